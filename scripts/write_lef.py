@@ -1,0 +1,182 @@
+# ============================================================================
+# write_lef.py              LEF abstract of a slice from its GDS
+# ============================================================================
+"""Usage: write_lef.py CELL.gds CELL.toml OUT.lef
+
+Pins come from the text labels of the cell description's pins, each taking
+the whole Metal1 or Metal2 shape that it labels.  Every other Metal1 and
+Metal2 shape becomes an obstruction.
+"""
+
+import sys
+import tomllib
+from pathlib import Path
+
+import klayout.db as db
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "pcells"))
+from hvslice.layers import LAYERS                      # noqa: E402
+from hvslice.template import load                      # noqa: E402
+
+METALS = {"Metal1": "Metal1.text", "Metal2": "Metal2.text"}
+USES = {"input": "SIGNAL", "output": "SIGNAL", "inout": "SIGNAL",
+        "power": "POWER", "ground": "GROUND"}
+DIRECTIONS = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT",
+              "power": "INOUT", "ground": "INOUT"}
+
+
+class LefError(RuntimeError):
+    """A layout or description the writer cannot turn into a true abstract."""
+
+
+def number(value):
+    text = f"{value:.3f}".rstrip("0").rstrip(".")
+    return "0" if text in ("-0", "") else text
+
+
+def read_description(path):
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except OSError as error:
+        raise LefError(f"{path}: cannot be read ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise LefError(f"{path}: garbled TOML ({error})") from None
+    pins = data.get("pin")
+    if not isinstance(data.get("name"), str) or not isinstance(pins, list) or not pins:
+        raise LefError(f"{path}: needs a name and at least one [[pin]]")
+    for pin in pins:
+        if pin.get("direction") not in DIRECTIONS or not isinstance(pin.get("name"), str):
+            raise LefError(f"{path}: pin {pin.get('name')!r} needs a name and a direction "
+                           f"of {', '.join(DIRECTIONS)}")
+    return data
+
+
+def flat_region(layout, cell, layer):
+    index = layout.find_layer(*LAYERS[layer])
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def labels(layout, cell, layer):
+    index = layout.find_layer(*LAYERS[layer])
+    found = {}
+    if index is None:
+        return found
+    shapes = cell.begin_shapes_rec(index)
+    while not shapes.at_end():
+        shape = shapes.shape()
+        if shape.is_text():
+            text = shape.text.transformed(shapes.trans())
+            found.setdefault(text.string, []).append(db.Point(text.x, text.y))
+        shapes.next()
+    return found
+
+
+def rectangles(region):
+    boxes = []
+    for polygon in region.decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each():
+        if not polygon.is_box():
+            raise LefError("a metal shape is not Manhattan")
+        boxes.append(polygon.bbox())
+    return sorted(boxes, key=lambda box: (box.bottom, box.left))
+
+
+def abstract(gds, description, template=None):
+    """LEF text of one cell."""
+    template = template or load()
+    desc = read_description(description)
+    name = desc["name"]
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise LefError(f"{gds}: cannot be read as GDS ({error})") from None
+    cell = layout.cell(name)
+    if cell is None:
+        raise LefError(f"{gds}: no cell {name}")
+    unit = layout.dbu
+
+    boundary = flat_region(layout, cell, "prBoundary").bbox()
+    if boundary.empty():
+        raise LefError(f"{name}: no prBoundary")
+    width, height = boundary.width() * unit, boundary.height() * unit
+    if boundary.left != 0 or boundary.bottom != 0:
+        raise LefError(f"{name}: prBoundary must start at the origin")
+    if abs(height - template.height) > 1e-6:
+        raise LefError(f"{name}: height {height} um is not the template's {template.height} um")
+    template.sites(width)
+
+    metal = {layer: flat_region(layout, cell, layer) for layer in METALS}
+    texts = {layer: labels(layout, cell, text) for layer, text in METALS.items()}
+    used = {layer: db.Region() for layer in METALS}
+    pins = []
+    for pin in desc["pin"]:
+        ports = []
+        for layer in METALS:
+            for point in texts[layer].get(pin["name"], []):
+                piece = metal[layer].interacting(db.Region(db.Box(point, point).enlarged(1)))
+                if piece.is_empty():
+                    raise LefError(f"{name}: label {pin['name']} on {layer} lies on no {layer}")
+                ports.append((layer, piece))
+                used[layer] += piece
+        if not ports:
+            raise LefError(f"{name}: pin {pin['name']} has no label on Metal1 or Metal2")
+        pins.append((pin, ports))
+
+    lines = [
+        "# " + "=" * 76,
+        f"# {name}.lef".ljust(28) + "LEF abstract of the slice",
+        "# " + "=" * 76,
+        f"# Generated by scripts/write_lef.py from the GDS and template/slice.toml.",
+        "",
+        "VERSION 5.8 ;",
+        "BUSBITCHARS \"[]\" ;",
+        "DIVIDERCHAR \"/\" ;",
+        "",
+        f"MACRO {name}",
+        "  CLASS CORE ;",
+        "  ORIGIN 0 0 ;",
+        f"  FOREIGN {name} 0 0 ;",
+        f"  SIZE {number(width)} BY {number(height)} ;",
+        "  SYMMETRY X Y ;",
+        f"  SITE {template['site.name']} ;",
+    ]
+    for pin, ports in pins:
+        lines += [f"  PIN {pin['name']}",
+                  f"    DIRECTION {DIRECTIONS[pin['direction']]} ;",
+                  f"    USE {USES[pin['direction']]} ;"]
+        if pin["direction"] in ("power", "ground"):
+            lines.append("    SHAPE ABUTMENT ;")
+        lines.append("    PORT")
+        for layer, piece in ports:
+            lines.append(f"      LAYER {layer} ;")
+            lines += [f"        RECT {number(b.left * unit)} {number(b.bottom * unit)} "
+                      f"{number(b.right * unit)} {number(b.top * unit)} ;" for b in rectangles(piece)]
+        lines += ["    END", f"  END {pin['name']}"]
+    obstruction = []
+    for layer in METALS:
+        rest = metal[layer] - used[layer]
+        if not rest.is_empty():
+            obstruction.append(f"    LAYER {layer} ;")
+            obstruction += [f"      RECT {number(b.left * unit)} {number(b.bottom * unit)} "
+                            f"{number(b.right * unit)} {number(b.top * unit)} ;"
+                            for b in rectangles(rest)]
+    if obstruction:
+        lines += ["  OBS"] + obstruction + ["  END"]
+    lines += [f"END {name}", "", "END LIBRARY", ""]
+    return "\n".join(lines)
+
+
+def main(argv):
+    if len(argv) != 4:
+        sys.exit(__doc__.strip())
+    try:
+        text = abstract(argv[1], argv[2])
+    except (LefError, ValueError) as error:
+        sys.exit(f"write_lef: {error}")
+    Path(argv[3]).write_text(text)
+
+
+if __name__ == "__main__":
+    main(sys.argv)

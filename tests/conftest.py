@@ -1,0 +1,32 @@
+# ============================================================================
+# conftest.py               import paths and cell builds for the tests
+# ============================================================================
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+for folder in ("pcells", "scripts"):
+    if str(ROOT / folder) not in sys.path:
+        sys.path.insert(0, str(ROOT / folder))
+
+
+@pytest.fixture
+def build_gds(tmp_path):
+    """Run a cell script as the Makefile does and return its GDS path."""
+
+    def build(cell):
+        out = tmp_path / f"{cell}.gds"
+        result = subprocess.run(
+            [sys.executable, f"cells/{cell}/{cell}.py", str(out)],
+            cwd=ROOT, env={**os.environ, "PYTHONPATH": "pcells"},
+            capture_output=True, text=True)
+        assert result.returncode == 0, result.stderr
+        return out
+
+    return build

@@ -1,0 +1,119 @@
+# ============================================================================
+# test_lef.py               LEF abstracts written from the slice GDS
+# ============================================================================
+
+import re
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from report_area import macro_size
+from write_lef import LefError, abstract
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+INVERTER = ROOT / "cells" / "slice_inv_x1" / "slice_inv_x1.toml"
+
+
+def pin_block(lef, name):
+    return re.search(rf"^  PIN {name}\n(.*?)^  END {name}$", lef, re.S | re.M)[1]
+
+
+def edited_gds(source, out, change):
+    """Copy of a GDS with change(layout, top cell) applied."""
+    layout = db.Layout()
+    layout.read(str(source))
+    change(layout, layout.top_cell())
+    layout.write(str(out))
+    return out
+
+
+@pytest.fixture
+def inverter_gds(build_gds):
+    return build_gds("slice_inv_x1")
+
+
+@pytest.fixture
+def inverter_lef(inverter_gds):
+    return abstract(inverter_gds, INVERTER)
+
+
+# ---------------------------------------------------------------- inverter abstract
+def test_inverter_size(inverter_lef):
+    assert "  SIZE 1.44 BY 5.46 ;" in inverter_lef.splitlines()
+
+
+def test_inverter_area(inverter_lef, tmp_path):
+    lef = tmp_path / "slice_inv_x1.lef"
+    lef.write_text(inverter_lef)
+
+    name, width, height = macro_size(lef)
+    assert name == "slice_inv_x1"
+    assert abs(width * height - 7.8624) < 1e-9
+
+
+@pytest.mark.parametrize("pin", ["A", "Y"])
+def test_signal_pin_spans_metal2_track(inverter_lef, pin):
+    block = pin_block(inverter_lef, pin)
+    rects = re.findall(r"RECT (\S+) (\S+) (\S+) (\S+) ;", block)
+    assert "LAYER Metal2 ;" in block and "Metal1" not in block
+    assert len(rects) == 1
+    assert (float(rects[0][1]), float(rects[0][3])) == pytest.approx((0.36, 5.10))
+
+
+@pytest.mark.parametrize("pin, use", [("VDD", "POWER"), ("VSS", "GROUND")])
+def test_supply_pin_use(inverter_lef, pin, use):
+    assert f"USE {use} ;" in pin_block(inverter_lef, pin)
+
+
+# ---------------------------------------------------------------- committed views
+@pytest.mark.parametrize("cell", ["slice_inv_x1", "slice_fill"])
+def test_abstract_matches_committed_lef(build_gds, cell):
+    folder = ROOT / "cells" / cell
+    lef = abstract(build_gds(cell), folder / f"{cell}.toml")
+    assert lef == (folder / f"{cell}.lef").read_text()
+
+
+# ---------------------------------------------------------------- refused inputs
+def test_missing_pin_label_is_refused(inverter_gds, tmp_path):
+    def erase_label(layout, cell):
+        shapes = cell.shapes(layout.find_layer(10, 25))
+        labels = [shape for shape in shapes.each() if shape.is_text() and shape.text_string == "A"]
+        assert labels
+        for shape in labels:
+            shapes.erase(shape)
+
+    gds = edited_gds(inverter_gds, tmp_path / "no_label.gds", erase_label)
+    with pytest.raises(LefError, match="pin A"):
+        abstract(gds, INVERTER)
+
+
+def test_missing_gds_is_refused(tmp_path):
+    with pytest.raises(LefError, match="absent.gds"):
+        abstract(tmp_path / "absent.gds", INVERTER)
+
+
+def test_garbled_description_is_refused(inverter_gds):
+    with pytest.raises(LefError, match="garbled TOML"):
+        abstract(inverter_gds, CASES / "description_garbled.toml")
+
+
+def test_unknown_pin_direction_is_refused(inverter_gds, tmp_path):
+    description = tmp_path / "slice_inv_x1.toml"
+    description.write_text(INVERTER.read_text().replace('"output"', '"sideways"'))
+
+    with pytest.raises(LefError, match="'Y'"):
+        abstract(inverter_gds, description)
+
+
+def test_wrong_boundary_height_is_refused(inverter_gds, tmp_path):
+    def shorten_boundary(layout, cell):
+        boundary = layout.find_layer(189, 4)
+        box = cell.bbox(boundary)
+        cell.shapes(boundary).clear()
+        cell.shapes(boundary).insert(db.Box(box.left, box.bottom, box.right, box.top - 420))
+
+    gds = edited_gds(inverter_gds, tmp_path / "short.gds", shorten_boundary)
+    with pytest.raises(LefError, match="5.46"):
+        abstract(gds, INVERTER)
