@@ -5,7 +5,7 @@
 VENV     := .venv
 PYTHON   := $(VENV)/bin/python
 RUN      := PYTHONPATH=pcells $(PYTHON)
-CELLS    := slice_inv_x1 slice_fill
+CELLS    := slice_inv_x1 slice_tgff_x1 slice_fill
 PCELLS   := $(wildcard pcells/hvslice/*.py)
 TEMPLATE := template/slice.toml
 SIGNOFF  := signoff
@@ -13,6 +13,8 @@ SIGNOFF  := signoff
 GDS      := $(CELLS:%=build/gds/%.gds)
 LEF      := $(CELLS:%=build/lef/%.lef)
 COMMITTED_LEF := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef)
+DESCRIPTIONS  := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).toml)
+SCHEMATICS    := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice)
 
 .PHONY: all cells lef views reports extract test pytest signoff pending env clean
 .SECONDEXPANSION:
@@ -52,10 +54,13 @@ views: lef
 	cp build/lef/hvslice_site.lef template/hvslice_site.lef
 
 # ---------------------------------------------------------------- reports
-reports: reports/area.md
+reports: reports/area.md reports/transistors.md
 
-reports/area.md: $(COMMITTED_LEF) scripts/report_area.py | $(VENV)/ready
-	$(RUN) scripts/report_area.py $@ $(COMMITTED_LEF)
+reports/area.md: $(COMMITTED_LEF) $(DESCRIPTIONS) scripts/report_area.py | $(VENV)/ready
+	$(RUN) scripts/report_area.py $@ $(CELLS)
+
+reports/transistors.md: $(SCHEMATICS) $(DESCRIPTIONS) scripts/count_devices.py | $(VENV)/ready
+	$(RUN) scripts/count_devices.py $@ $(CELLS)
 
 extract: cells
 	$(SIGNOFF) extract signoff/hvslice.toml $(CELLS)

@@ -1,59 +1,121 @@
 # ============================================================================
-# report_area.py            cell area table from LEF abstracts
+# report_area.py            cell area tables from LEF abstracts
 # ============================================================================
-"""Usage: report_area.py OUT.md CELL.lef [CELL.lef ...]"""
+"""Usage: report_area.py OUT.md CELL [CELL ...]
 
+Areas are read from cells/CELL/CELL.lef.  Flip-flops are set beside the
+TGFF slice, the normalised areas of the feedback recovery FF paper (Table I)
+and the kit's sg13g2_dfrbpq_1.
+"""
+
+import os
 import re
 import sys
+import tomllib
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parents[1]
 MACRO = re.compile(r"^\s*MACRO\s+(\S+)\s*$")
 SIZE = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;\s*$")
+BASELINE = "slice_tgff_x1"
+KIT_CELL = "sg13g2_dfrbpq_1"
+KIT_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 
 
 class AreaError(RuntimeError):
-    """A LEF file whose size cannot be read."""
+    """A LEF file or description whose figures cannot be read."""
 
 
-def macro_size(path):
-    """(name, width, height) in um of the one macro in a LEF file."""
+def macro_sizes(path):
+    """{name: (width, height)} in um of every macro in a LEF file."""
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise AreaError(f"{path}: cannot be read ({error.strerror})") from None
-    name, size = None, None
+    sizes, name = {}, None
     for line in text.splitlines():
         if match := MACRO.match(line):
-            if name is not None:
-                raise AreaError(f"{path}: more than one MACRO")
             name = match[1]
-        elif (match := SIZE.match(line)) and name is not None:
+        elif line.strip().startswith("SIZE") and name is not None:
+            match = SIZE.match(line)
             try:
                 size = float(match[1]), float(match[2])
-            except ValueError:
-                raise AreaError(f"{path}: SIZE '{line.strip()}' is not two numbers") from None
-        elif line.strip().startswith("SIZE") and name is not None:
-            raise AreaError(f"{path}: cannot read '{line.strip()}'")
-    if name is None or size is None:
+            except (TypeError, ValueError):
+                raise AreaError(f"{path}: cannot read '{line.strip()}'") from None
+            if min(size) <= 0:
+                raise AreaError(f"{path}: SIZE {size[0]} BY {size[1]} is not a positive area")
+            sizes[name] = size
+    if not sizes:
         raise AreaError(f"{path}: no MACRO with a SIZE")
-    if min(size) <= 0:
-        raise AreaError(f"{path}: SIZE {size[0]} BY {size[1]} is not a positive area")
-    return name, size[0], size[1]
+    return sizes
 
 
-def table(paths):
-    rows = ["| Cell | Width (um) | Height (um) | Area (um2) |", "|---|---|---|---|"]
-    for path in paths:
-        name, width, height = macro_size(path)
-        rows.append(f"| {name} | {width:.2f} | {height:.2f} | {width * height:.2f} |")
-    return rows
+def macro_size(path):
+    """(name, width, height) of the one macro in a LEF file."""
+    sizes = macro_sizes(path)
+    if len(sizes) != 1:
+        raise AreaError(f"{path}: more than one MACRO")
+    (name, (width, height)), = sizes.items()
+    return name, width, height
+
+
+def kit_area(cell=KIT_CELL):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise AreaError("PDK_ROOT is not set, so the kit's LEF cannot be read")
+    sizes = macro_sizes(Path(root) / KIT_LEF)
+    if cell not in sizes:
+        raise AreaError(f"the kit's LEF has no {cell}")
+    width, height = sizes[cell]
+    return width * height
+
+
+def cell_figures(cell, root=ROOT):
+    """(width, height, bits, paper area or None) of one of the library's cells."""
+    folder = root / "cells" / cell
+    name, width, height = macro_size(folder / f"{cell}.lef")
+    if name != cell:
+        raise AreaError(f"{cell}.lef holds {name}")
+    try:
+        description = tomllib.loads((folder / f"{cell}.toml").read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise AreaError(f"{cell}.toml: {error}") from None
+    bits = description.get("bits", 0)
+    if not isinstance(bits, int) or bits < 0:
+        raise AreaError(f"{cell}.toml: bits must be a whole number")
+    return width, height, bits, description.get("paper_area")
+
+
+def tables(cells, root=ROOT, kit=None):
+    figures = {cell: cell_figures(cell, root) for cell in cells}
+    kit = kit_area() if kit is None else kit
+    cells_table = ["| Cell | Width (um) | Height (um) | Area (um2) | Bits | Area per bit (um2) |",
+                   "|---|---|---|---|---|---|"]
+    for cell, (width, height, bits, _) in figures.items():
+        area = width * height
+        per_bit = f"{area / bits:.2f}" if bits else ""
+        cells_table.append(f"| {cell} | {width:.2f} | {height:.2f} | {area:.2f} | "
+                           f"{bits or ''} | {per_bit} |")
+
+    registers = {cell: values for cell, values in figures.items() if values[2]}
+    if BASELINE not in registers:
+        return cells_table, []
+    baseline = registers[BASELINE][0] * registers[BASELINE][1]
+    register_table = ["| Cell | Area per bit (um2) | To TGFF | Paper, to TGFF | To sg13g2_dfrbpq_1 |",
+                      "|---|---|---|---|---|"]
+    for cell, (width, height, bits, paper) in registers.items():
+        per_bit = width * height / bits
+        register_table.append(f"| {cell} | {per_bit:.2f} | {per_bit / baseline:.2f} | "
+                              f"{'' if paper is None else f'{paper:.2f}'} | {per_bit / kit:.2f} |")
+    return cells_table, register_table
 
 
 def main(argv):
     if len(argv) < 3:
         sys.exit(__doc__.strip())
     try:
-        rows = table(argv[2:])
+        kit = kit_area()
+        cells_table, register_table = tables(argv[2:], kit=kit)
     except AreaError as error:
         sys.exit(f"report_area: {error}")
     text = [
@@ -61,12 +123,26 @@ def main(argv):
         "",
         "# Cell area",
         "",
-        "Each area is the width times the height of the cell's LEF SIZE, so it counts",
-        "whole sites of the slice template.",
+        "## 1 Cells",
         "",
-        *rows,
+        "Each area below is the width times the height of the cell's LEF SIZE, as made by",
+        "`make reports`, so it counts whole sites of the slice template.",
+        "",
+        *cells_table,
         "",
     ]
+    if register_table:
+        text += [
+            "## 2 Registers",
+            "",
+            "The register slices are compared below with the TGFF slice, with the areas of",
+            "Table I of the feedback recovery FF paper (normalised to its TGFF, drawn in a",
+            f"65 nm process), and with the kit's {KIT_CELL} ({kit:.2f} um2 in its LEF), a",
+            "1.2 V flip-flop with reset.",
+            "",
+            *register_table,
+            "",
+        ]
     Path(argv[1]).write_text("\n".join(text))
 
 

@@ -14,6 +14,7 @@ from write_lef import LefError, abstract
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 INVERTER = ROOT / "cells" / "slice_inv_x1" / "slice_inv_x1.toml"
+FLIP_FLOP = ROOT / "cells" / "slice_tgff_x1" / "slice_tgff_x1.toml"
 
 
 def pin_block(lef, name):
@@ -67,8 +68,31 @@ def test_supply_pin_use(inverter_lef, pin, use):
     assert f"USE {use} ;" in pin_block(inverter_lef, pin)
 
 
+# ---------------------------------------------------------------- flip-flop abstract
+@pytest.fixture
+def flip_flop_lef(build_gds):
+    return abstract(build_gds("slice_tgff_x1"), FLIP_FLOP)
+
+
+def test_flip_flop_pins_on_metal2_tracks(flip_flop_lef):
+    spans = {}
+    for pin in ("D", "CLK", "Q"):
+        block = pin_block(flip_flop_lef, pin)
+        rects = re.findall(r"RECT (\S+) (\S+) (\S+) (\S+) ;", block)
+        assert "LAYER Metal2 ;" in block and "Metal1" not in block
+        assert len(rects) == 1
+        left, bottom, right, top = (float(value) for value in rects[0])
+        spans[pin] = ((left + right) / 2, bottom, top)
+
+    assert spans == {
+        "D":   pytest.approx((0.24,  0.36, 5.10)),
+        "CLK": pytest.approx((0.72,  0.36, 5.10)),
+        "Q":   pytest.approx((11.28, 0.36, 5.10)),
+    }
+
+
 # ---------------------------------------------------------------- committed views
-@pytest.mark.parametrize("cell", ["slice_inv_x1", "slice_fill"])
+@pytest.mark.parametrize("cell", ["slice_inv_x1", "slice_tgff_x1", "slice_fill"])
 def test_abstract_matches_committed_lef(build_gds, cell):
     folder = ROOT / "cells" / cell
     lef = abstract(build_gds(cell), folder / f"{cell}.toml")

@@ -1,0 +1,145 @@
+# ============================================================================
+# test_channel.py           channel floor plan checks
+# ============================================================================
+
+import klayout.db as db
+import pytest
+
+from hvslice.channel import SUPPLY, Channel, ChannelError, Strip
+from hvslice.slice import Slice
+
+WN, WP, L = 0.45, 1.05, 0.45
+ROW_PITCH = 0.38
+LEFT      = 0.12
+
+
+def channel(rows, row_pitch=ROW_PITCH, pin_tracks=(), sites=8):
+    return Channel(Slice("channel_test", sites=sites), WN, WP, L, rows, row_pitch, LEFT,
+                   pin_tracks=pin_tracks)
+
+
+def texts(gds, layer, datatype):
+    """{label: (x, y)} in um of the texts on one layer of the top cell."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    shapes = top.shapes(layout.find_layer(layer, datatype))
+    unit = layout.dbu
+    return {shape.text_string: (round(shape.text_pos.x * unit, 6), round(shape.text_pos.y * unit, 6))
+            for shape in shapes.each() if shape.is_text()}
+
+
+# ---------------------------------------------------------------- rows
+def test_seven_rows_fit_between_the_bands():
+    assert channel({"a": [1, 7]}).row_y(7) == pytest.approx(3.55)
+
+
+def test_eighth_row_is_refused():
+    with pytest.raises(ChannelError, match="8 rows"):
+        channel({"a": [1, 8]})
+
+
+@pytest.mark.parametrize("row_pitch", [0.365, 0.38])
+def test_row_pitch_clears_a_via_pad(row_pitch):
+    assert channel({"a": [1], "b": [2]}, row_pitch).row_y(2) == pytest.approx(1.27 + row_pitch)
+
+
+def test_narrow_row_pitch_is_refused():
+    with pytest.raises(ChannelError, match="M1.b"):
+        channel({"a": [1], "b": [2]}, 0.36)
+
+
+# ---------------------------------------------------------------- strips and gates
+@pytest.mark.parametrize("rows, row_pitch", [
+    ({"a": [1], "b": [3]}, 0.38),
+    ({"a": [1], "b": [2]}, 0.48),
+])
+def test_split_gate_rows_clear_gat_b(rows, row_pitch):
+    plan = channel(rows, row_pitch)
+    plan.place([Strip([SUPPLY, "x"], [("a", "b")])])
+    assert plan.points == {("a", 1): [0.685], ("b", max(rows["b"])): [0.685]}
+
+
+@pytest.mark.parametrize("rows, row_pitch", [
+    ({"a": [1], "b": [2]}, 0.38),
+    ({"a": [1], "b": [2]}, 0.475),
+    ({"a": [2], "b": [1]}, 0.48),
+])
+def test_split_gate_rows_too_close_are_refused(rows, row_pitch):
+    plan = channel(rows, row_pitch)
+    with pytest.raises(ChannelError, match="Gat.b"):
+        plan.place([Strip([SUPPLY, "x"], [("a", "b")])])
+
+
+def test_strip_with_a_column_per_gate_is_refused():
+    plan = channel({"a": [1]})
+    with pytest.raises(ChannelError, match="one more column"):
+        plan.place([Strip([SUPPLY, "a"], [("a", "a"), ("a", "a")])])
+
+
+# ---------------------------------------------------------------- rows shared by nets
+def test_nets_on_one_row_at_m1_b_are_routed():
+    plan = channel({"a": [1], "b": [1]})
+    plan.connect("a", 1, 1.0)
+    plan.connect("b", 1, 1.47)
+    plan.route()
+
+
+def test_nets_on_one_row_closer_than_m1_b_are_refused():
+    plan = channel({"a": [1], "b": [1]})
+    plan.connect("a", 1, 1.0)
+    plan.connect("b", 1, 1.465)
+    with pytest.raises(ChannelError, match="row 1: a and b"):
+        plan.route()
+
+
+def test_connection_to_a_foreign_row_is_refused():
+    plan = channel({"a": [1], "b": [2]})
+    with pytest.raises(ChannelError, match="net a has no row 2"):
+        plan.connect("a", 2, 1.0)
+
+
+# ---------------------------------------------------------------- straps and pins
+def test_strap_moves_off_a_pin_track():
+    plan = channel({"a": [1]}, pin_tracks=[0])
+    plan.column(0.565, "a")
+    assert plan.straps == [pytest.approx(0.65)]
+
+
+def test_strap_that_cannot_clear_a_pin_track_is_refused():
+    plan = channel({"a": [1]}, pin_tracks=[0])
+    with pytest.raises(ChannelError, match="cannot clear the pin at 0.24"):
+        plan.column(0.56, "a")
+
+
+def test_pin_beside_a_strap_at_m2_b():
+    plan = channel({"a": [1]})
+    plan.column(0.65, "a")
+    plan.pin("D", 0, "a")
+    assert plan.points[("a", 1)] == pytest.approx([0.65, 0.24])
+
+
+def test_pin_within_m2_b_of_a_strap_is_refused():
+    plan = channel({"a": [1]})
+    plan.column(0.645, "a")
+    with pytest.raises(ChannelError, match="pin D"):
+        plan.pin("D", 0, "a")
+
+
+# ---------------------------------------------------------------- labels
+def test_label_of_an_unknown_net_is_refused():
+    plan = channel({"a": [1]})
+    plan.connect("a", 1, 1.0)
+    with pytest.raises(ChannelError, match="net ghost"):
+        plan.label("ghost")
+
+
+# ---------------------------------------------------------------- flip-flop layout
+def test_flip_flop_labels(build_gds):
+    gds = build_gds("slice_tgff_x1")
+
+    nodes = texts(gds, 8, 25)
+    assert set(nodes) == {"m1", "m2", "mf", "s1", "s2", "sf", "VDD", "VSS"}
+
+    pins = {name: x for name, (x, _) in texts(gds, 10, 25).items()}
+    assert pins == {"D": 0.24, "CLK": 0.72, "Q": 11.28}

@@ -1,0 +1,130 @@
+# ============================================================================
+# test_count_devices.py     transistor counts of the schematics
+# ============================================================================
+
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from count_devices import NetlistError, cell_counts, count, report
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+PAPER = Path(__file__).resolve().parent / "fixtures" / "paper_table1.toml"
+CELLS = ["slice_inv_x1", "slice_tgff_x1", "slice_fill"]
+TGFF = "slice_tgff_x1"
+
+
+def schematic(cell):
+    return ROOT / "cells" / cell / f"{cell}.spice"
+
+
+def description(cell):
+    return tomllib.loads((ROOT / "cells" / cell / f"{cell}.toml").read_text())
+
+
+def paper():
+    return tomllib.loads(PAPER.read_text())
+
+
+# ---------------------------------------------------------------- library schematics
+@pytest.mark.parametrize("cell, nmos, pmos", [
+    ("slice_tgff_x1", 12, 12),
+    ("slice_inv_x1",  1,  1),
+    ("slice_fill",    0,  0),
+])
+def test_schematic_count(cell, nmos, pmos):
+    assert count(schematic(cell)) == {cell: {"sg13_hv_nmos": nmos, "sg13_hv_pmos": pmos}}
+
+
+@pytest.mark.parametrize("cell, total", [
+    ("slice_tgff_x1", 24),
+    ("slice_inv_x1",  2),
+    ("slice_fill",    0),
+])
+def test_schematic_agrees_with_description(cell, total):
+    drawn, described, _ = cell_counts(cell)
+    assert drawn == described == total
+
+
+def test_transistor_report_matches_committed(tmp_path):
+    out = tmp_path / "transistors.md"
+    result = subprocess.run([sys.executable, "scripts/count_devices.py", str(out), *CELLS],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert out.read_text() == (ROOT / "reports" / "transistors.md").read_text()
+
+
+# ---------------------------------------------------------------- paper table
+def test_paper_table_rows():
+    table = paper()
+    assert {name: (row["transistors"], row["area"]) for name, row in table.items()} == {
+        "TGFF":  (24, 1.00),
+        "FRFF":  (26, 1.06),
+        "DFRFF": (30, 1.18),
+        "GGFF":  (36, 1.47),
+    }
+
+
+def test_tgff_description_quotes_the_paper():
+    row = paper()["TGFF"]
+    cell = description(TGFF)
+    assert (cell["paper_count"], cell["paper_area"]) == (row["transistors"], row["area"])
+
+
+def test_tgff_schematic_matches_the_paper():
+    drawn, _, quoted = cell_counts(TGFF)
+    assert drawn == quoted == paper()["TGFF"]["transistors"]
+
+
+# ---------------------------------------------------------------- mismatches
+@pytest.mark.parametrize("key, flagged", [
+    ("transistors", "schematic 24, description 25, paper 24"),
+    ("paper_count", "schematic 24, description 24, paper 25"),
+])
+def test_report_flags_a_wrong_count(tmp_path, key, flagged):
+    folder = tmp_path / "cells" / TGFF
+    folder.mkdir(parents=True)
+    shutil.copy(schematic(TGFF), folder)
+    text = (ROOT / "cells" / TGFF / f"{TGFF}.toml").read_text()
+    old = f"{key:<11} = 24"
+    assert old in text
+    (folder / f"{TGFF}.toml").write_text(text.replace(old, f"{key:<11} = 25"))
+
+    _, wrong = report([TGFF], tmp_path)
+    assert wrong == [f"{TGFF}: {flagged}"]
+
+
+def test_report_of_the_library_flags_nothing():
+    rows, wrong = report(CELLS)
+    assert wrong == []
+    assert rows[3] == "| slice_tgff_x1 | 24 | 24 | 24 |"
+
+
+# ---------------------------------------------------------------- netlist reading
+def test_continuation_lines_are_joined():
+    assert count(CASES / "netlist_continued.spice") == {
+        "slice_inv_x1": {"sg13_hv_nmos": 1, "sg13_hv_pmos": 1}}
+
+
+# ---------------------------------------------------------------- refused netlists
+@pytest.mark.parametrize("case, message", [
+    ("netlist_no_ends.spice",      "has no .ENDS"),
+    ("netlist_short_device.spice", "too few fields"),
+    ("netlist_thin_oxide.spice",   "sg13_lv_nmos"),
+    ("netlist_nested.spice",       "inside nokit_buf_x1"),
+    ("netlist_stray_device.spice", "outside a subcircuit"),
+    ("netlist_empty.spice",        "no .SUBCKT"),
+])
+def test_garbled_netlist_is_refused(case, message):
+    with pytest.raises(NetlistError, match=message):
+        count(CASES / case)
+
+
+def test_missing_netlist_is_refused(tmp_path):
+    with pytest.raises(NetlistError, match="absent.spice"):
+        count(tmp_path / "absent.spice")

@@ -6,8 +6,8 @@ Each finding of the design review of the architecture is listed below with the t
 
 | Finding | Subject | Covered by | State |
 |---|---|---|---|
-| DR-1 | Implant bands break pSD.i1 and pSD.j1 | drc of slice_inv_x1 and slice_fill in `signoff run signoff/hvslice.toml`; tests/test_template.py refuses nmos.gate_bottom at 0.575 um (pSD.j1) and psd.pmos_gate_grow at 0.395 um (pSD.i1) | covered for the drawn slices |
-| DR-2 | Edge Metal1 tracks break M1.b | drc of every drawn slice; tests/test_template.py refuses metal1.first_track = 1 and metal1.last_track = 12 (M1.b) | covered |
+| DR-1 | Implant bands break pSD.i1 and pSD.j1 | drc and abutment of slice_inv_x1, slice_tgff_x1 and slice_fill in `signoff run signoff/hvslice.toml`, the flip-flop with PMOS gates at the band top (4.88 um); tests/test_template.py refuses nmos.gate_bottom at 0.575 um (pSD.j1) and psd.pmos_gate_grow at 0.395 um (pSD.i1) | covered for the drawn slices |
+| DR-2 | Edge Metal1 tracks break M1.b | drc of every drawn slice, slice_tgff_x1 with seven channel rows and its rail straps among them; tests/test_template.py refuses metal1.first_track = 1 and metal1.last_track = 12 (M1.b); tests/test_channel.py refuses a channel row too near the PMOS band and a row pitch that breaks M1.b beside a via pad | covered |
 | DR-3 | Metal2 pins meet the block's rail vias | tests/test_template.py refuses metal2.pin_inset at 0.35 um (M2.b); tests/test_lef.py reads the pin ends at 0.36 and 5.10 um; drc and lvs of the routed block come in step C | open until step C |
 | DR-4 | Narrow contacted devices break Cnt.c | tests/test_pcells.py refuses W = 0.295 um with Cnt.c and draws W = 0.30 um; the sweep's drc comes in step G | open until step G |
 | DR-5 | A held node printed no number | upset benches under `signoff run`, step F | open until step F |
@@ -19,4 +19,4 @@ Each finding of the design review of the architecture is listed below with the t
 | DR-11 | The upset study was three times its budget | run time of the upset benches in the CI log, step F | open until step F |
 | DR-12 | Characterising the bank broke the budget | run time of the bank's characterisation in the CI log, step E | open until step E |
 | DR-13 | The upset searches failed at their edges and in sense | tests of the search code past each edge, step F | open until step F |
-| DR-14 | The general NWell rules cost a track | every slice frame draws DigiBnd over its outline grown by 0.42 um (tests/test_slice.py), and drc of every drawn slice passes with NWell 0.31 um from the NMOS band, which only the DigiBnd rules allow | covered for the drawn slices |
+| DR-14 | The general NWell rules cost a track | every slice frame draws DigiBnd over its outline grown by 0.42 um (tests/test_slice.py), and drc of every drawn slice, slice_tgff_x1 included, passes with NWell 0.31 um from the NMOS band, which only the DigiBnd rules allow | covered for the drawn slices |

@@ -2,10 +2,24 @@
 
 # Cell area
 
-Each area is the width times the height of the cell's LEF SIZE, so it counts
-whole sites of the slice template.
+## 1 Cells
 
-| Cell | Width (um) | Height (um) | Area (um2) |
-|---|---|---|---|
-| slice_inv_x1 | 1.44 | 5.46 | 7.86 |
-| slice_fill | 0.48 | 5.46 | 2.62 |
+Each area below is the width times the height of the cell's LEF SIZE, as made by
+`make reports`, so it counts whole sites of the slice template.
+
+| Cell | Width (um) | Height (um) | Area (um2) | Bits | Area per bit (um2) |
+|---|---|---|---|---|---|
+| slice_inv_x1 | 1.44 | 5.46 | 7.86 |  |  |
+| slice_tgff_x1 | 11.52 | 5.46 | 62.90 | 1 | 62.90 |
+| slice_fill | 0.48 | 5.46 | 2.62 |  |  |
+
+## 2 Registers
+
+The register slices are compared below with the TGFF slice, with the areas of
+Table I of the feedback recovery FF paper (normalised to its TGFF, drawn in a
+65 nm process), and with the kit's sg13g2_dfrbpq_1 (48.99 um2 in its LEF), a
+1.2 V flip-flop with reset.
+
+| Cell | Area per bit (um2) | To TGFF | Paper, to TGFF | To sg13g2_dfrbpq_1 |
+|---|---|---|---|---|
+| slice_tgff_x1 | 62.90 | 1.00 | 1.00 | 1.28 |
