@@ -6,6 +6,9 @@ VENV     := .venv
 PYTHON   := $(VENV)/bin/python
 RUN      := PYTHONPATH=pcells $(PYTHON)
 CELLS    := slice_inv_x1 slice_tgff_x1 slice_fill
+LOGIC    := slice_inv_x1 slice_tgff_x1
+CHAR     := $(wildcard char/*.py)
+LIBS     := hvslice_typ_3p30V_25C hvslice_slow_3p00V_125C
 PCELLS   := $(wildcard pcells/hvslice/*.py)
 TEMPLATE := template/slice.toml
 SIGNOFF  := signoff
@@ -15,11 +18,17 @@ LEF      := $(CELLS:%=build/lef/%.lef)
 COMMITTED_LEF := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef)
 DESCRIPTIONS  := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).toml)
 SCHEMATICS    := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice)
+EXTRACTED     := $(LOGIC:%=build/extracted/%.spice)
+FIGURES       := $(foreach cell,$(LOGIC),build/char/$(cell).tt.json build/char/$(cell).ss.json)
+LIBERTY       := $(LIBS:%=build/lib/%.lib)
+VERILOG       := $(CELLS:%=build/verilog/%.v)
+DATASHEETS    := $(CELLS:%=build/datasheet/%.md)
 
-.PHONY: all cells lef views reports extract test pytest signoff pending env clean
+.PHONY: all cells lef extract char verilog datasheets views reports test pytest signoff \
+        pending env clean
 .SECONDEXPANSION:
 
-all: cells lef
+all: cells lef char verilog datasheets
 
 # ---------------------------------------------------------------- environment
 env: $(VENV)/ready
@@ -36,9 +45,7 @@ build/gds/%.gds: cells/$$*/$$*.py $(PCELLS) $(TEMPLATE) | $(VENV)/ready
 	@mkdir -p $(@D)
 	$(RUN) cells/$*/$*.py $@
 
-# ---------------------------------------------------------------- views
-# Views are built into build/.  `make views` copies them over the committed
-# ones, which signoff compares with each new build.
+# ---------------------------------------------------------------- abstracts
 lef: $(LEF) build/lef/hvslice_site.lef
 
 build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.toml scripts/write_lef.py $(TEMPLATE)
@@ -49,9 +56,46 @@ build/lef/hvslice_site.lef: $(TEMPLATE) scripts/write_site_lef.py $(PCELLS) | $(
 	@mkdir -p $(@D)
 	$(RUN) scripts/write_site_lef.py $(TEMPLATE) $@
 
-views: lef
-	for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; done
+# ---------------------------------------------------------------- models
+# The characteriser simulates the netlists that signoff extract writes, the
+# same ones that signoff simulates again in its arcs check.
+extract: $(EXTRACTED)
+
+$(EXTRACTED) &: $(LOGIC:%=build/gds/%.gds) $(foreach cell,$(LOGIC),cells/$(cell)/$(cell).spice) \
+                 signoff/hvslice.toml
+	$(SIGNOFF) extract signoff/hvslice.toml $(LOGIC)
+
+char: $(LIBERTY)
+
+build/char/%.tt.json build/char/%.ss.json: build/extracted/%.spice $(CHAR) signoff/hvslice.limits.toml
+	@mkdir -p $(@D)
+	$(PYTHON) -m char $*
+
+$(LIBERTY) &: $(FIGURES) $(CHAR) $(COMMITTED_LEF) $(DESCRIPTIONS)
+	$(PYTHON) -m char.liberty "make char" $(CELLS)
+
+verilog: $(VERILOG)
+
+build/verilog/%.v: cells/$$*/$$*.toml build/lib/hvslice_typ_3p30V_25C.lib scripts/write_verilog.py
+	@mkdir -p $(@D)
+	$(PYTHON) scripts/write_verilog.py $< build/lib/hvslice_typ_3p30V_25C.lib $@
+
+datasheets: $(DATASHEETS)
+
+build/datasheet/%.md: cells/$$*/$$*.toml $(LIBERTY) build/gds/%.gds scripts/write_datasheet.py $(TEMPLATE)
+	@mkdir -p $(@D)
+	$(RUN) scripts/write_datasheet.py $< $(LIBERTY) build/gds/$*.gds $@ build/datasheet/$*.png
+
+# ---------------------------------------------------------------- views
+# Views are built into build/.  `make views` copies them over the committed
+# ones, which signoff compares with each new build.
+views: lef char verilog datasheets
+	for cell in $(CELLS); do \
+	    cp build/lef/$$cell.lef build/verilog/$$cell.v build/datasheet/$$cell.md \
+	       build/datasheet/$$cell.png cells/$$cell/; \
+	done
 	cp build/lef/hvslice_site.lef template/hvslice_site.lef
+	cp $(LIBERTY) lib/
 
 # ---------------------------------------------------------------- reports
 reports: reports/area.md reports/transistors.md
@@ -62,13 +106,11 @@ reports/area.md: $(COMMITTED_LEF) $(DESCRIPTIONS) scripts/report_area.py | $(VEN
 reports/transistors.md: $(SCHEMATICS) $(DESCRIPTIONS) scripts/count_devices.py | $(VENV)/ready
 	$(RUN) scripts/count_devices.py $@ $(CELLS)
 
-extract: cells
-	$(SIGNOFF) extract signoff/hvslice.toml $(CELLS)
 
 # ---------------------------------------------------------------- tests
 test: pytest signoff pending
 
-pytest: $(VENV)/ready
+pytest: $(VENV)/ready extract
 	@start=$$(date +%s); $(PYTHON) -m pytest -q tests; status=$$?; \
 	echo "==== pytest: $$(( $$(date +%s) - start )) s"; exit $$status
 

@@ -1,0 +1,135 @@
+# ============================================================================
+# measure.py                crossings, slews, charge and searches
+# ============================================================================
+
+from pathlib import Path
+
+import numpy as np
+
+from .spice import CharError
+
+
+def read_wrdata(path, names):
+    """{name: array} of a wrdata file written with one scale and a header, the
+    columns taken in the order of names (time first)."""
+    try:
+        lines = Path(path).read_text().split("\n")
+    except OSError as error:
+        raise CharError(f"{path}: cannot be read ({error.strerror})") from None
+    header = lines[0].split()
+    if len(header) != len(names) or not header or header[0] != "time":
+        raise CharError(f"{path}: the header {header[:8]} does not hold {len(names)} vectors")
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError:
+        raise CharError(f"{path}: a value is not a number") from None
+    if data.ndim != 2 or data.shape[0] < 3 or data.shape[1] != len(names):
+        raise CharError(f"{path}: {len(names)} columns expected in every row")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise CharError(f"{path}: time runs backwards")
+    return {name: data[:, column] for column, name in enumerate(names)}
+
+
+def crossing(time, values, level, edge, after=None):
+    """Time of the first crossing of level in the sense of edge ('rise' or 'fall') after a time."""
+    if edge not in ("rise", "fall"):
+        raise CharError(f"edge must be rise or fall, not {edge!r}")
+    start = 0 if after is None else int(np.searchsorted(time, after))
+    below = values[start:] < level
+    steps = np.flatnonzero(below[:-1] & ~below[1:]) if edge == "rise" else \
+        np.flatnonzero(~below[:-1] & below[1:])
+    if not len(steps):
+        raise CharError(f"the waveform never {edge}s through {level:.4g}"
+                        + ("" if after is None else f" after {after:.4g} s"))
+    k = start + steps[0]
+    t0, t1, v0, v1 = time[k], time[k + 1], values[k], values[k + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def transition(time, values, low, high, edge, after=None):
+    """20 to 80 % time of the first edge after a time, with low and high the rails."""
+    lower, upper = low + 0.2 * (high - low), low + 0.8 * (high - low)
+    if edge == "rise":
+        start = crossing(time, values, lower, "rise", after)
+        return crossing(time, values, upper, "rise", start) - start
+    start = crossing(time, values, upper, "fall", after)
+    return crossing(time, values, lower, "fall", start) - start
+
+
+def integral(time, values, start, stop):
+    """Trapezoidal integral of values from start to stop."""
+    slack = 1e-6 * (time[-1] - time[0])
+    if not (time[0] - slack <= start < stop <= time[-1] + slack):
+        raise CharError(f"window {start:.4g} to {stop:.4g} s lies outside the run")
+    start, stop = max(start, time[0]), min(stop, time[-1])
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2)
+
+
+def settled(time, values, at, level, swing, share=0.1):
+    """Raise unless the waveform is within share of the swing of level at a time."""
+    value = float(np.interp(at, time, values))
+    if abs(value - level) > share * swing:
+        raise CharError(f"the output is {value:.3f} V at {at:.4g} s, not settled at {level:.3f} V")
+
+
+def greatest(values):
+    """The largest of several figures; an empty or unmeasured set is an error."""
+    values = list(values)
+    if not values or any(value is None or not np.isfinite(value) for value in values):
+        raise CharError("a figure to pick from is missing")
+    return max(values)
+
+
+def least(values):
+    """The smallest of several figures; an empty or unmeasured set is an error."""
+    return -greatest(-value if value is not None else None for value in values)
+
+
+# ---------------------------------------------------------------- searches
+def bisect(passes, low, high, steps):
+    """Least passing value between a failing low and a passing high end, in a fixed step count.
+
+    Both ends are tried first, so a search whose bracket does not hold its
+    answer fails instead of returning an end.
+    """
+    if not high > low or steps < 1:
+        raise CharError(f"bracket {low} to {high} in {steps} steps is no search")
+    if not passes(high):
+        raise CharError(f"the search fails at its high end, {high:.4g}")
+    if passes(low):
+        raise CharError(f"the search passes at its low end, {low:.4g}")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if passes(middle):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def search_log(rows, steps):
+    """Replay the 'value pass' rows an ngspice bisection printed; return its answer.
+
+    rows: [(value, passed)], the high end first, then the low end, then each
+    step.  The replay must narrow the bracket exactly as bisect() does.
+    """
+    if len(rows) != steps + 2:
+        raise CharError(f"the search printed {len(rows)} steps, not {steps + 2}")
+    (high, high_passed), (low, low_passed) = rows[0], rows[1]
+    if not high_passed:
+        raise CharError(f"the search fails at its high end, {high:.4g}")
+    if low_passed:
+        raise CharError(f"the search passes at its low end, {low:.4g}")
+    for value, passed in rows[2:]:
+        middle = (low + high) / 2
+        # ngspice prints six digits, and steps from the printed values
+        if abs(value - middle) > 1e-5 * abs(middle) + 1e-3 * (high - low):
+            raise CharError(f"step at {value:.6g} is not the middle of {low:.6g} to {high:.6g}")
+        if passed:
+            high = value
+        else:
+            low = value
+    return high

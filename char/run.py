@@ -1,0 +1,300 @@
+# ============================================================================
+# run.py                    characterisation jobs and their figures
+# ============================================================================
+
+import itertools
+import json
+import os
+import resource
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import benches, grid
+from .cells import load
+from .measure import (crossing, greatest, integral, read_wrdata, search_log, settled,
+                      transition)
+from .spice import ROOT, CharError, corners, results, run
+
+NANO = 1e-9
+
+
+# ---------------------------------------------------------------- jobs
+class Job:
+    """One ngspice process in its own folder."""
+
+    def __init__(self, key, folder, deck, may_fail=()):
+        self.key, self.folder, self.deck, self.may_fail = key, Path(folder), deck, may_fail
+
+    def __call__(self):
+        return run(self.deck, self.folder, "deck", self.may_fail)
+
+
+def run_jobs(jobs, workers):
+    """Run every job, workers at a time; any failure stops the whole run."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        outputs = list(pool.map(lambda job: job(), jobs))
+    return dict(zip((job.key for job in jobs), outputs))
+
+
+# ---------------------------------------------------------------- analysis
+def window_energy(wave, vdd, start, stop):
+    """Energy the supply gives in a window, less its standing current at the window's end."""
+    current = -wave["ivdd"]
+    tail = (wave["time"] >= stop - 0.1 * (stop - start)) & (wave["time"] <= stop)
+    if tail.sum() < 2:
+        raise CharError(f"too few points at the end of the window ending {stop:.4g} s")
+    standing = float(np.mean(current[tail]))
+    return vdd * (integral(wave["time"], current, start, stop) - standing * (stop - start))
+
+
+def input_charge(wave, pin, start, stop):
+    return abs(integral(wave["time"], -wave[f"i{pin.lower()}"], start, stop))
+
+
+def edge_figures(wave, vdd, pin, output, in_edge, out_edge, start, stop, load):
+    """Delay, slew and internal energy of one output edge caused by one input edge."""
+    time_axis = wave["time"]
+    begin = start * NANO
+    settled(time_axis, wave[output.lower()], stop * NANO, vdd if out_edge == "rise" else 0, vdd)
+    launched = crossing(time_axis, wave[pin.lower()], vdd / 2, in_edge, begin)
+    arrived = crossing(time_axis, wave[output.lower()], vdd / 2, out_edge, begin)
+    slew = transition(time_axis, wave[output.lower()], 0, vdd, out_edge, begin)
+    energy = window_energy(wave, vdd, begin, stop * NANO)
+    if out_edge == "rise":
+        energy -= load * 1e-12 * vdd ** 2
+    return {"delay": (arrived - launched) / NANO, "slew": slew / NANO, "energy": energy}
+
+
+def names_for(cell, inputs):
+    return benches.vector_names(cell, inputs)
+
+
+def combinational_tables(cell, corner, outputs_by_key):
+    """{(pin, side): tables} from the arc jobs of a combinational cell."""
+    vdd, output = corner.vdd, cell.outputs[0]
+    tables = {}
+    for (kind, pin, side, sense, slew_index), (folder, times) in outputs_by_key.items():
+        table = tables.setdefault((pin, side, sense), {
+            name: np.zeros((len(grid.SLEWS), len(grid.LOADS)))
+            for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                         "rise_power", "fall_power", "rise_charge", "fall_charge")})
+        for load_index, load in enumerate(grid.LOADS):
+            wave = read_wrdata(Path(folder) / f"point{load_index}", names_for(cell, [pin]))
+            first = (times["first"], times["second"])
+            second = (times["second"], times["stop"])
+            rise_out = "rise" if sense == "positive" else "fall"
+            fall_out = "fall" if sense == "positive" else "rise"
+            for (in_edge, out_edge), (start, stop) in (((("rise", rise_out), first)),
+                                                       ((("fall", fall_out), second))):
+                figures = edge_figures(wave, vdd, pin, output, in_edge, out_edge, start, stop, load)
+                table[f"cell_{out_edge}"][slew_index, load_index] = figures["delay"]
+                table[f"{out_edge}_transition"][slew_index, load_index] = figures["slew"]
+                table[f"{out_edge}_power"][slew_index, load_index] = figures["energy"] / 1e-12
+                table[f"{in_edge}_charge"][slew_index, load_index] = \
+                    input_charge(wave, pin, start * NANO, stop * NANO)
+    return tables
+
+
+def slowest(tables, names=("cell_rise", "cell_fall", "rise_transition", "fall_transition")):
+    """Per pin, the tables of the side state whose delays are the longest at each point."""
+    picked = {}
+    for (pin, side, sense), table in tables.items():
+        if pin not in picked:
+            picked[pin] = {"sense": sense, **{name: values.copy() for name, values in table.items()}}
+            continue
+        if picked[pin]["sense"] != sense:
+            raise CharError(f"{pin} is unate in both senses, which one table cannot hold")
+        for name in names:
+            picked[pin][name] = np.maximum(picked[pin][name], table[name])
+    return picked
+
+
+def capacitance(charge_rise, charge_fall, vdd):
+    """(rise, fall, stated) capacitance in pF at the capacitance point of the grid."""
+    slew_index = grid.SLEWS.index(grid.CAPACITANCE_POINT[0])
+    load_index = grid.LOADS.index(grid.CAPACITANCE_POINT[1])
+    rise = charge_rise[slew_index, load_index] / vdd / 1e-12
+    fall = charge_fall[slew_index, load_index] / vdd / 1e-12
+    return rise, fall, greatest([rise, fall])
+
+
+def register_tables(cell, corner, outputs_by_key):
+    vdd, output = corner.vdd, cell.outputs[0]
+    data_pin, clock_pin = cell.data, cell.clock
+    shape = (len(grid.SLEWS), len(grid.LOADS))
+    names = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power",
+             "fall_power", "clock_rise_power", "clock_fall_power", "data_rise_power",
+             "data_fall_power", "clock_rise_charge", "clock_fall_charge", "data_rise_charge",
+             "data_fall_charge")
+    table = {name: np.zeros(shape) for name in names}
+    for (kind, slew_index), (folder, times) in outputs_by_key.items():
+        start, half = times["start"], times["half"]
+        for load_index, load in enumerate(grid.LOADS):
+            wave = read_wrdata(Path(folder) / f"point{load_index}",
+                               names_for(cell, [data_pin, clock_pin]))
+            at = (slew_index, load_index)
+            for event, edge in ((3, "rise"), (6, "fall")):
+                figures = edge_figures(wave, vdd, clock_pin, output, "rise", edge, start[event],
+                                       start[event] + half, load)
+                table[f"cell_{edge}"][at] = figures["delay"]
+                table[f"{edge}_transition"][at] = figures["slew"]
+                table[f"{edge}_power"][at] = figures["energy"] / 1e-12
+            windows = {"clock_rise": 8, "clock_fall": 9, "data_rise": 2, "data_fall": 5}
+            for name, event in windows.items():
+                begin, stop = start[event] * NANO, (start[event] + half) * NANO
+                level = 1 if event in (3, 4, 5) else 0
+                settled(wave["time"], wave[output.lower()], stop, level * vdd, vdd)
+                table[f"{name}_power"][at] = window_energy(wave, vdd, begin, stop) / 1e-12
+                pin = clock_pin if name.startswith("clock") else data_pin
+                table[f"{name}_charge"][at] = input_charge(wave, pin, begin, stop)
+    return table
+
+
+def search_result(text):
+    """Answer in ns of one search's output."""
+    rows = []
+    for words in results(text, "search"):
+        try:
+            rows.append((float(words[0]), float(words[1]) == 1))
+        except (IndexError, ValueError):
+            raise CharError(f"cannot read search row {words}") from None
+    return search_log(rows, grid.STEPS) / NANO
+
+
+def leakage_figures(text, states, vdd):
+    """[(state, pW)] of a leakage run; a state whose stored Q is lost is an error."""
+    found = {}
+    for words in results(text, "leak"):
+        try:
+            number, current, level = int(words[0]), float(words[1]), float(words[2])
+        except (IndexError, ValueError):
+            raise CharError(f"cannot read leakage row {words}") from None
+        found[number] = (current, level)
+    figures = []
+    for number, state in enumerate(states):
+        if number not in found:
+            raise CharError(f"no leakage printed for state {state}")
+        current, level = found[number]
+        if "Q" in state and abs(level - state["Q"] * vdd) > 0.1 * vdd:
+            raise CharError(f"state {state} lost its stored Q ({level:.3f} V)")
+        figures.append((state, -current * vdd / 1e-12))
+    return figures
+
+
+def leakage_states(cell):
+    if cell.kind == "flipflop":
+        return [{cell.clock: c, cell.data: d, "Q": q}
+                for c, d, q in itertools.product((0, 1), repeat=3)]
+    return [dict(zip(cell.inputs, levels))
+            for levels in itertools.product((0, 1), repeat=len(cell.inputs))]
+
+
+# ---------------------------------------------------------------- cells
+def characterise(name, corner, folder, workers):
+    """Figures of one cell at one corner, as a dictionary that the Liberty writer reads."""
+    cell = load(name)
+    folder = Path(folder)
+    settle = grid.SETTLE[corner.name]
+    result = {"cell": name, "corner": corner.name, "kind": cell.kind}
+    if cell.kind == "passive":
+        return result
+
+    jobs, meta = [], {}
+    if cell.kind == "combinational":
+        for pin in cell.inputs:
+            for side, sense in cell.sensitising(pin, cell.outputs[0]):
+                label = "_".join(f"{key}{value}" for key, value in side.items()) or "alone"
+                for index, slew in enumerate(grid.SLEWS):
+                    key = ("arc", pin, tuple(side.items()), sense, index)
+                    deck, times = benches.combinational(cell, corner, pin, side, slew, settle)
+                    path = folder / f"arc_{pin}_{label}_{index}"
+                    jobs.append(Job(key, path, deck))
+                    meta[key] = (path, times)
+    else:
+        for index, slew in enumerate(grid.SLEWS):
+            key = ("table", index)
+            deck, times = benches.register_table(cell, corner, slew, settle)
+            path = folder / f"table_{index}"
+            jobs.append(Job(key, path, deck))
+            meta[key] = (path, times)
+        searched = ("crossed", "qback")
+        for kind, edge, (i, data_slew), (j, clock_slew) in itertools.product(
+                ("setup", "hold"), ("rise", "fall"), enumerate(grid.CONSTRAINT_SLEWS),
+                enumerate(grid.CONSTRAINT_SLEWS)):
+            deck = benches.constraint(cell, corner, kind, edge, data_slew, clock_slew, settle)
+            jobs.append(Job((kind, edge, i, j), folder / f"{kind}_{edge}_{i}_{j}", deck, searched))
+        for level, edge, (i, clock_slew) in itertools.product(
+                (1, 0), ("rise", "fall"), enumerate(grid.CONSTRAINT_SLEWS)):
+            deck = benches.pulse_width(cell, corner, level, edge, clock_slew, settle)
+            jobs.append(Job(("pulse", level, edge, i), folder / f"pulse_{level}_{edge}_{i}", deck,
+                            searched))
+    states = leakage_states(cell)
+    jobs.append(Job(("leakage",), folder / "leakage", benches.leakage(cell, corner, states)))
+
+    outputs = run_jobs(jobs, workers)
+    vdd = corner.vdd
+    result["leakage"] = [{"when": state, "pw": watts}
+                         for state, watts in leakage_figures(outputs[("leakage",)], states, vdd)]
+
+    if cell.kind == "combinational":
+        arcs = {key: meta[key] for key in meta if key[0] == "arc"}
+        tables = combinational_tables(cell, corner, {
+            (kind, pin, side, sense, index): value
+            for (kind, pin, side, sense, index), value in arcs.items()})
+        picked = slowest(tables)
+        result["pins"] = {}
+        for pin, table in picked.items():
+            rise, fall, stated = capacitance(table["rise_charge"], table["fall_charge"], vdd)
+            result["pins"][pin] = {"rise_capacitance": rise, "fall_capacitance": fall,
+                                   "capacitance": stated}
+            result.setdefault("arcs", {})[pin] = {
+                "sense": table["sense"],
+                **{name: table[name].tolist() for name in ("cell_rise", "cell_fall", "rise_transition",
+                                                           "fall_transition", "rise_power", "fall_power")}}
+        return result
+
+    table = register_tables(cell, corner, {key: meta[key] for key in meta if key[0] == "table"})
+    result["pins"] = {}
+    for pin, prefix in ((cell.clock, "clock"), (cell.data, "data")):
+        rise, fall, stated = capacitance(table[f"{prefix}_rise_charge"], table[f"{prefix}_fall_charge"], vdd)
+        load_index = 0
+        result["pins"][pin] = {
+            "rise_capacitance": rise, "fall_capacitance": fall, "capacitance": stated,
+            "rise_power": table[f"{prefix}_rise_power"][:, load_index].tolist(),
+            "fall_power": table[f"{prefix}_fall_power"][:, load_index].tolist()}
+    result["arcs"] = {cell.clock: {name: table[name].tolist() for name in (
+        "cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}}
+    size = len(grid.CONSTRAINT_SLEWS)
+    for kind in ("setup", "hold"):
+        for edge in ("rise", "fall"):
+            values = np.zeros((size, size))
+            for i, j in itertools.product(range(size), repeat=2):
+                values[i, j] = search_result(outputs[(kind, edge, i, j)])
+            result.setdefault("constraints", {}).setdefault(kind, {})[edge] = values.tolist()
+    for level, name in ((1, "high"), (0, "low")):
+        widths = [greatest(search_result(outputs[("pulse", level, edge, i)]) for edge in ("rise", "fall"))
+                  for i in range(size)]
+        result.setdefault("pulse", {})[name] = widths
+    return result
+
+
+def main(argv):
+    """python -m char.run CELL [CELL ...]: figures into build/char/CELL.CORNER.json."""
+    if len(argv) < 2:
+        raise SystemExit(main.__doc__)
+    workers = os.cpu_count() or 1
+    started = time.time()
+    for name in argv[1:]:
+        for corner in corners().values():
+            folder = ROOT / "build" / "char" / name / corner.name
+            result = characterise(name, corner, folder, workers)
+            out = ROOT / "build" / "char" / f"{name}.{corner.name}.json"
+            out.write_text(json.dumps(result, indent=1))
+    wall = time.time() - started
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = children.ru_utime + children.ru_stime
+    print(f"characterisation: {cpu / 60:.1f} CPU-minutes, {wall / 60:.1f} minutes wall "
+          f"on {workers} cores")

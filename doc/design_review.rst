@@ -1,0 +1,190 @@
+.. ===========================================================================
+.. design_review.rst         review findings and the runs that cover them
+.. ===========================================================================
+
+==============================
+zeroflip-hvslice design review
+==============================
+
+1 Findings
+==========
+
+Each finding of the design review of the architecture is listed below with
+the case that fails without its fix, its severity, the fix, and the test or
+run of this repository that covers it. A finding whose part is not built yet
+names the step that brings it and has a row in signoff/pending. DR-15 and
+DR-16 are the two cases of the second review of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 25 32
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - A PMOS gate at the top of the old band left 0.18 um of pSD beyond
+       it (pSD.i1 asks 0.40 um), and an NMOS gate at 0.36 um sat 0.18 um
+       from the tap's pSD (pSD.j1), so every slice failed drc.
+     - high
+     - NMOS gates start at y = 0.58 um, PMOS gates lie between 2.16 and
+       4.88 um, and pSD grows 0.40 um past the PMOS gates.
+     - drc and abutment of slice_inv_x1, slice_tgff_x1 and slice_fill in
+       ``signoff run``, the flip-flop with PMOS gates at 4.88 um;
+       tests/test_template.py refuses a gate bottom of 0.575 um (pSD.j1)
+       and a pSD growth of 0.395 um (pSD.i1).
+   * - DR-2
+     - A 0.16 um wire on Metal1 track 1 is 0.12 um from the rail, where
+       M1.b asks 0.18 um.
+     - high
+     - Signal tracks are k = 2 to 11.
+     - drc of every slice; tests/test_template.py refuses tracks 1 and 12,
+       and tests/test_channel.py refuses a channel row too near the PMOS
+       band and a row pitch that breaks M1.b beside a via pad.
+   * - DR-3
+     - A Metal4 strap's via stack on a shared rail puts a Metal2 pad over
+       a pin that ends 0.11 um inside the cell edge.
+     - high
+     - Metal2 pins end 0.36 um inside the top and bottom edges.
+     - tests/test_template.py refuses an inset of 0.35 um (M2.b) and
+       tests/test_lef.py reads the pin ends at 0.36 and 5.10 um. The drc
+       and lvs of the routed block come in step C (hvslice:routed).
+   * - DR-4
+     - hv_mos_stack drew W = 0.20 um, which leaves 0.02 um of Activ around
+       a contact where Cnt.c asks 0.07 um.
+     - high
+     - W of 0.30 um or more where a contact sits, refused with Cnt.c.
+     - tests/test_pcells.py refuses W = 0.295 um and draws 0.30 um. The
+       sweep's drc comes in step G (zeroflip:sweep:pcells).
+   * - DR-5
+     - A bench printing "above 1000 fC" for a held node gave a figure
+       with no value, so its row failed.
+     - high
+     - Each bench prints the least critical charge and the count of held
+       nodes, and reports show held nodes as over 1000 fC.
+     - The upset benches of step F (zeroflip:study:upset).
+   * - DR-6
+     - One fault entry named lvs and a spec row, and ``fails`` takes one
+       check, so the configuration was refused.
+     - high
+     - Two entries, dfrff_guard_cut_lvs and dfrff_guard_cut_qcrit.
+     - The faults check from step F (zeroflip:fault:dfrff_guard_cut_lvs
+       and zeroflip:fault:dfrff_guard_cut_qcrit).
+   * - DR-7
+     - A fault copy with the old build passes drc on the old GDS, and a
+       full rebuild stops the characteriser on the broken cell, which is
+       no catch.
+     - high
+     - Each fault's build remakes only the GDS its patch touches and never
+       characterises.
+     - tgff_d_clk_swap in signoff/hvslice.toml builds only
+       build/gds/slice_tgff_x1.gds, and the faults check of ``signoff
+       run`` shows it caught by logic. pcell_short_gate comes in step G.
+   * - DR-8
+     - Cutting the guard gate's delayed input left a floating gate, so the
+       operating point was singular or the latch lost its state unstruck.
+     - high
+     - The patch cuts sf and ties the input to m2, and the row judges the
+       master node the guard gate protects, over labelled nodes.
+     - dfrff_guard_cut_lvs and dfrff_guard_cut_qcrit, step F.
+   * - DR-9
+     - The routed check came after the bank and the study, and without
+       filler, ThickGateOx 0.12 um apart across a two-site gap breaks
+       TGO.e.
+     - high
+     - slice_fill in step A and a first hk_regs in step C.
+     - slice_fill passes drc, abutment and lef now; routed stays pending
+       until step C (hvslice:routed).
+   * - DR-10
+     - The steps ran in series to 55 minutes against 45, the upset benches
+       ran twice, and a 2-core machine took three times as long.
+     - high
+     - Budgets in CPU-minutes counted from runs, the study run once under
+       ``signoff``, and CI printing nproc and each step's time.
+     - .ci/run prints nproc and the time of each step; ``make char``
+       prints the CPU-minutes and wall time of each characterisation run,
+       which the CI log holds beside the 20 CPU-minutes of the slices'
+       budget.
+   * - DR-11
+     - 13,104 upset runs took about 24 minutes on 8 cores.
+     - high
+     - 1000 fC first, then 10 log steps in one ngspice process a search,
+       started from an .ic, with other pulse lengths and stack strikes at
+       tt on each cell's worst node.
+     - The benches' run time in the CI log, steps D3 and F.
+   * - DR-12
+     - 288 bank constraint searches of 12 steps took 51 minutes on 8 cores.
+     - high
+     - All eight bits in the same runs, bracketed around the DFRFF's
+       values, in 8 steps.
+     - The bank's characterisation time in the CI log, step E.
+   * - DR-13
+     - A cell broken at 0 fC read as a tiny critical charge, the filter
+       search returned its bracket end, and an n stack's middle node was
+       struck from VDD.
+     - high
+     - A 0 fC run that must hold, a bracketed filter search reported only
+       where the guard gate closes the loop, and the strike sense taken
+       from the struck drain's implant.
+     - Tests of the search code past each edge, step D3.
+   * - DR-14
+     - The general NWell rules cost a Metal1 track.
+     - high
+     - Every slice carries DigiBnd over its outline grown by 0.42 um, so
+       the digital NWell rules apply; the PCells keep the general ones.
+     - tests/test_slice.py and drc of every drawn slice, the TGFF with
+       NWell 0.31 um from its NMOS band.
+   * - DR-15
+     - With Q = 0 held and D moved to 1, a strike on the clock inverter's
+       output cn makes a false clock pulse that loads the new D. The plan
+       struck only storage nodes from a state where Q equals D.
+     - high
+     - cn, cp and the clock buffer's nodes are struck with D opposite to
+       Q in both phases, and a spec row holds the DFRFF's least
+       clock-node critical charge to its least storage-node one.
+     - Shown on the extracted TGFF by the bench tgff_clock_strike (rows
+       tgff_cn_clk*_holds_at*fc, printed at tt): Q held at 40 fC on cn
+       and took the new D at 80 fC, at CLK = 0 and at CLK = 1. The DFRFF
+       rows come in step D3 and the bank's in step E
+       (zeroflip:study:clock_nodes).
+   * - DR-16
+     - qd follows Q, so a DFRFF pulse width found at light load ends
+       before qd follows a heavily loaded Q, and sf returns the old value.
+     - high
+     - The DFRFF and the bank are searched with every Q at its capped
+       max_capacitance, for both data values (see DR-17).
+     - The characterisation of step D2
+       (zeroflip:char:dfrff_loaded_constraints).
+   * - DR-17
+     - A pulse width found at 0.3 pF is far over the light-load one, so
+       the arcs check, which re-simulates at light load, fails it.
+     - high
+     - Q's max_capacitance is capped so that the width and setup stay
+       within 1.3 times their light-load values.
+     - arcs of slice_dfrff_x1 at both corners, step D2.
+   * - DR-18
+     - After each write edge sf floats until qd follows Q, so m1 is only
+       dynamic for about 2.4 ns at ss and 0.3 pF.
+     - high
+     - The write window is measured at the capped load with a spec row
+       and printed in the datasheet; strikes at CLK = 1 come after it.
+     - A write-window bench in step D2 and the upset benches of step F.
+   * - DR-19
+     - The study grew to about 95 CPU-minutes against 60 for all signoff
+       work, and CI took 68 minutes on 2 cores.
+     - medium
+     - Buffer nodes struck at tt with one D value a phase, every bench
+       stating its minutes, one search timed first, and CI stated to need
+       4 cores.
+     - The CI log's step times, steps D3 and F.
+   * - DR-20
+     - cn carries about 13 fF from a 0.45/1.05 um inverter, so about
+       40 fC opens the master, and a stronger driver changes the CLK pin
+       load that the clock tree is sized for.
+     - high
+     - cn and cp of the DFRFF are searched at tt in step D3, and the clock
+       driver is settled before step E.
+     - The clock-node spec row of step D3. The TGFF probe above (DR-15)
+       puts the same inverter's upset between 40 and 80 fC.

@@ -1,0 +1,279 @@
+# ============================================================================
+# write_datasheet.py        one-page Markdown datasheet of a slice
+# ============================================================================
+"""Usage: write_datasheet.py CELL.toml TYPICAL.lib SLOW.lib CELL.gds OUT.md [OUT.png]
+
+The layout picture is written to OUT.png, by default CELL.png beside OUT.md.
+"""
+
+import os
+import sys
+from pathlib import Path
+from typing import NamedTuple
+
+import klayout.lay as lay
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "pcells"))
+from hvslice.template import TemplateError, load                                  # noqa: E402
+from write_verilog import (CONSTRAINT_POINT, DELAY_POINT, LOAD, PULSE_POINT,   # noqa: E402
+                           SLEW, UNITS, VerilogError, attribute, entry, function_names,
+                           larger_constraint, library_cell, liberty_pins, output_functions,
+                           read_description, read_liberty, register, register_outputs,
+                           signal_pins, timing)
+
+LIBERTY_UNITS = {**UNITS, "leakage_power_unit": "1pW"}
+LAYER_PROPERTIES = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+PICTURE_SCALE = 80
+PICTURE_MARGIN = 0.2
+DELAY_TABLES = (("Delay {source} to {target}, rise", "cell_rise"),
+                ("Delay {source} to {target}, fall", "cell_fall"),
+                ("Transition {target} from {source}, rise", "rise_transition"),
+                ("Transition {target} from {source}, fall", "fall_transition"))
+
+
+class DatasheetError(RuntimeError):
+    """A description, Liberty or layout the datasheet cannot be written from."""
+
+
+class Corner(NamedTuple):
+    name: str
+    label: str
+    library: str
+    comment: str
+    cell: object
+    pins: dict
+
+
+# ---------------------------------------------------------------- inputs
+def read_corner(name, path, description):
+    library = read_liberty(path, LIBERTY_UNITS)
+    where = f"library {library.args[0]}"
+    voltage, temperature, comment = (attribute(library, key, where)
+                                     for key in ("nom_voltage", "nom_temperature", "comment"))
+    if not isinstance(voltage, (int, float)) or not isinstance(temperature, (int, float)):
+        raise DatasheetError(f"{path}: needs a numeric nom_voltage and nom_temperature")
+    if comment is None:
+        raise DatasheetError(f"{path}: has no comment naming the run that made it")
+    cell = library_cell(library, description["name"])
+    label = f"{name}, {voltage:.2f} V, {temperature:g} C"
+    return Corner(name, label, library.args[0], str(comment), cell, liberty_pins(description, cell))
+
+
+def timing_rows(description, corner):
+    """[(figure, ns)] of one corner at the reference point."""
+    name = description["name"]
+    pins = corner.pins
+    flop = register(corner.cell, pins, name)
+    rows = []
+    if flop is None:
+        inputs = [pin["name"] for pin in signal_pins(description) if pin["direction"] == "input"]
+        for output, tree in output_functions(description, pins, inputs):
+            where = f"{name} pin {output}"
+            for source in function_names(tree):
+                arc = timing(pins[output], source, "combinational", where)
+                rows += [(label.format(source=source, target=output),
+                          entry(arc, table, DELAY_POINT, where)) for label, table in DELAY_TABLES]
+        return rows
+
+    for output, _ in register_outputs(description, pins, flop):
+        where = f"{name} pin {output}"
+        arc = timing(pins[output], flop.clock, "rising_edge", where)
+        rows += [(label.format(source=flop.clock, target=output),
+                  entry(arc, table, DELAY_POINT, where)) for label, table in DELAY_TABLES[:2]]
+    for pin in signal_pins(description):
+        if pin["direction"] != "input" or pin["name"] == flop.clock:
+            continue
+        where = f"{name} pin {pin['name']}"
+        for label, kind in ((f"Setup {pin['name']} to {flop.clock}", "setup_rising"),
+                            (f"Hold {pin['name']} from {flop.clock}", "hold_rising")):
+            arc = timing(pins[pin["name"]], flop.clock, kind, where)
+            rows.append((label, larger_constraint(arc, where)))
+    where = f"{name} pin {flop.clock}"
+    pulse = timing(pins[flop.clock], flop.clock, "min_pulse_width", where)
+    for level, table in (("high", "rise_constraint"), ("low", "fall_constraint")):
+        rows.append((f"Minimum pulse width {flop.clock}, {level}",
+                     entry(pulse, table, PULSE_POINT, where)))
+    return rows
+
+
+# ---------------------------------------------------------------- layout picture
+def draw_picture(gds, name, out):
+    """Write a PNG of the cell at every hierarchy level, PICTURE_SCALE pixels to the um."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise DatasheetError("PDK_ROOT is not set, so the kit's layer properties cannot be read")
+    properties = Path(root) / LAYER_PROPERTIES
+    if not properties.is_file():
+        raise DatasheetError(f"the kit has no layer properties at $PDK_ROOT/{LAYER_PROPERTIES}")
+
+    # The kit's colours are meant for a dark background; its Metal2 is nearly white.
+    view = lay.LayoutView()
+    view.set_config("background-color", "#000000")
+    try:
+        view.load_layout(str(gds), True)
+    except RuntimeError as error:
+        raise DatasheetError(f"{gds}: cannot be read as GDS ({error})") from None
+    cellview = view.active_cellview()
+    cell = cellview.layout().cell(name)
+    if cell is None:
+        raise DatasheetError(f"{gds}: no cell {name}")
+    cellview.cell = cell
+    view.load_layer_props(str(properties))
+    view.max_hier()
+
+    box = cell.dbbox().enlarged(PICTURE_MARGIN, PICTURE_MARGIN)
+    width, height = round(PICTURE_SCALE * box.width()), round(PICTURE_SCALE * box.height())
+    view.save_image_with_options(str(out), width, height, 0, 0, 0, box, False)
+
+
+# ---------------------------------------------------------------- sections
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    return lines + ["| " + " | ".join(row) + " |" for row in rows]
+
+
+def pin_section(description, corners, sites):
+    rows = []
+    for pin in description["pin"]:
+        where = f"{description['name']} pin {pin['name']}"
+        if pin["direction"] not in ("input", "output"):
+            rows.append([pin["name"], pin["direction"], "Metal1 rail", "", ""])
+            continue
+        track = pin.get("track")
+        if not isinstance(track, int) or not -sites <= track < sites:
+            raise DatasheetError(f"{where}: needs a Metal2 track within the cell's {sites} sites")
+        capacitances = [attribute(corner.pins[pin["name"]], "capacitance", where)
+                        for corner in corners]
+        if pin["direction"] == "input" and not all(isinstance(value, (int, float))
+                                                   for value in capacitances):
+            raise DatasheetError(f"{where}: an input needs a capacitance in both libraries")
+        rows.append([pin["name"], pin["direction"], str(track % sites)]
+                    + ["" if value is None else f"{value * 1000:.2f}" for value in capacitances])
+    return [
+        "Signal pins are Metal2 tracks over the cell's height, counted from 0 at the left edge, "
+        "and the supplies are the Metal1 rails. Capacitances are the Liberty's pin capacitance.",
+        "",
+        *table(["Pin", "Direction", "Metal2 track"]
+               + [f"Capacitance at {corner.name} (fF)" for corner in corners], rows),
+    ]
+
+
+def area_section(name, corners, sites, width, height):
+    for corner in corners:
+        area = attribute(corner.cell, "area", name)
+        if not isinstance(area, (int, float)) or abs(area - width * height) > 0.005:
+            raise DatasheetError(f"{name}: library {corner.library} gives an area of {area} um2, "
+                                 f"not {width:.2f} x {height:.2f} um")
+    return [
+        "The size follows the site grid of the slice template, and the area is the Liberty's.",
+        "",
+        *table(["Sites", "Width (um)", "Height (um)", "Area (um2)"],
+               [[str(sites), f"{width:.2f}", f"{height:.2f}",
+                 f"{attribute(corners[0].cell, 'area', name):.2f}"]]),
+    ]
+
+
+def timing_section(description, corners):
+    name = description["name"]
+    typical_rows, slow_rows = (timing_rows(description, corner) for corner in corners)
+    if [label for label, _ in typical_rows] != [label for label, _ in slow_rows]:
+        raise DatasheetError(f"{name}: the typical and slow libraries have different arcs")
+    rows = [[label, f"{typical_value:.3f}", f"{slow_value:.3f}"]
+            for (label, typical_value), (_, slow_value) in zip(typical_rows, slow_rows)]
+    intro = (f"The figures below are the Liberty's table entries at an input slew of {SLEW:g} ns "
+             f"and a load of {LOAD * 1000:g} fF.")
+    if register(corners[0].cell, corners[0].pins, name) is not None:
+        intro += (" Setup and hold take the larger of the rising and falling data edge, with "
+                  f"{CONSTRAINT_POINT[0]:g} ns on both pins.")
+    return [intro, "", *table(["Figure"] + [f"{corner.label} (ns)" for corner in corners], rows)]
+
+
+def leakage_section(name, corners):
+    rows = []
+    for corner in corners:
+        leakage = attribute(corner.cell, "cell_leakage_power", name)
+        if not isinstance(leakage, (int, float)):
+            raise DatasheetError(f"{name}: library {corner.library} gives no cell_leakage_power")
+        rows.append([corner.label, f"{leakage:.2f}"])
+    return ["The leakage below is the Liberty's cell leakage power.", "",
+            *table(["Corner", "Leakage (pW)"], rows)]
+
+
+def run_lines(typical, slow):
+    """The run named in each library's comment, quoted as the library gives it."""
+    if typical.comment == slow.comment:
+        return [f"The typical library {typical.library} and the slow library {slow.library} "
+                "name the run that made their figures in the same comment:", "",
+                f"> {typical.comment}"]
+    return [f"The typical library {typical.library} names the run that made its figures thus:",
+            "", f"> {typical.comment}", "",
+            f"The slow library {slow.library} names its run thus:", "", f"> {slow.comment}"]
+
+
+# ---------------------------------------------------------------- sheet
+def datasheet(description_path, typical_path, slow_path, gds, markdown_path, picture_path=None):
+    """Markdown text of one cell's datasheet; the layout picture is written as well."""
+    # The Liberty readers are write_verilog's, which raise its own error class.
+    try:
+        return compose(description_path, typical_path, slow_path, gds, markdown_path, picture_path)
+    except (VerilogError, TemplateError) as error:
+        raise DatasheetError(str(error)) from None
+
+
+def compose(description_path, typical_path, slow_path, gds, markdown_path, picture_path):
+    description = read_description(description_path)
+    name = description["name"]
+    summary, sites = description.get("description"), description.get("sites")
+    if not isinstance(summary, str) or not isinstance(sites, int) or sites < 1:
+        raise DatasheetError(f"{description_path}: needs a description and a whole number of sites")
+    corners = [read_corner("tt", typical_path, description),
+               read_corner("ss", slow_path, description)]
+    template = load()
+    width, height = sites * template.site_width, template.height
+
+    sections = [("Pins", pin_section(description, corners, sites)),
+                ("Area", area_section(name, corners, sites, width, height))]
+    if signal_pins(description):
+        sections += [("Timing", timing_section(description, corners)),
+                     ("Leakage", leakage_section(name, corners))]
+
+    picture_path = picture_path or Path(markdown_path).parent / f"{name}.png"
+    draw_picture(gds, name, picture_path)
+    link = Path(os.path.relpath(picture_path, Path(markdown_path).parent)).as_posix()
+    sections.append(("Layout", [
+        f"The layout is drawn at every hierarchy level in the kit's layer colours, "
+        f"{width:.2f} um wide.",
+        "",
+        f"![layout]({link})",
+    ]))
+
+    sources = ", ".join(Path(path).name for path in (description_path, typical_path, slow_path))
+    function = description.get("function")
+    text = [
+        f"<!-- Generated by scripts/write_datasheet.py from {sources} and {Path(gds).name}. -->",
+        "",
+        f"# {name}",
+        "",
+        f"{summary}. "
+        + (f"Its function is `{function}`." if function else "It has no logic function."),
+        "",
+        *run_lines(*corners),
+        "",
+    ]
+    for number, (title, lines) in enumerate(sections, 1):
+        text += [f"## {number} {title}", "", *lines, ""]
+    return "\n".join(text)
+
+
+def main(argv):
+    if len(argv) not in (6, 7):
+        sys.exit(__doc__.strip())
+    try:
+        text = datasheet(*argv[1:])
+    except DatasheetError as error:
+        sys.exit(f"write_datasheet: {error}")
+    Path(argv[5]).write_text(text)
+
+
+if __name__ == "__main__":
+    main(sys.argv)

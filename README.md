@@ -20,20 +20,47 @@ The inverter has Wn = 0.74 um and Wp = 1.80 um. Its rise over fall delay at a fa
 
 The TGFF slice (slice_tgff_x1) is the baseline that the hardened flip-flops are measured against. It is three diffusion strips of hv_mos_stack devices (Wn = 0.45 um, Wp = 1.05 um) under a channel of seven Metal1 rows, with Metal2 straps joining the n and p columns. D, CLK and Q sit on the first, second and last Metal2 tracks, and the storage nodes m1, m2, mf, s1, s2 and sf carry Metal1 labels for probes. Its area is 1.28 times that of the kit's 1.2 V sg13g2_dfrbpq_1 (reports/area.md), and `signoff run` holds it to the library's goal of 80 um2.
 
-## 3 Commands
+A strike on the TGFF's clock node cn, with D moved away from the stored Q, makes a false clock pulse that loads the new D. The bench `tgff_clock_strike` (seu/tgff_clock_strike.sp) shows it on the extracted cell at the typical corner under `signoff run`: Q holds after 40 fC on cn and takes the new D after 80 fC, at CLK = 0 and at CLK = 1. Its rows are printed only, because the TGFF is the unhardened baseline, and the hardened cells' clock nodes are judged in step D3.
 
-The build needs Python 3.11 and the tools of the machine image (KLayout, Magic, Netgen, ngspice and `signoff`). Both commands create the Python environment in `.venv` from requirements.txt when it is missing.
+## 3 Models
+
+The characteriser in `char/` simulates the netlists that `signoff extract` writes, with ngspice in batch mode, one thread and one run folder a job, and the model sections that `signoff` loads at each corner. It follows the units, thresholds and table shapes of the kit's sg13g2_stdcell Liberty (ns, pF, 50 % delay points, 20 % to 80 % slews, 7 x 7 delay and slew tables, 3 x 3 constraint tables) with a straight-ramp input edge. Setup, hold and minimum pulse width are bisections of 12 steps inside one ngspice process, on the criterion written in each Liberty header. The corners are those of the kit's 3.3 V I/O library.
+
+| Corner | Process | VDD | Temperature | Liberty |
+|---|---|---|---|---|
+| tt | mos_tt | 3.30 V | 25 C | lib/hvslice_typ_3p30V_25C.lib |
+| ss | mos_ss | 3.00 V | 125 C | lib/hvslice_slow_3p00V_125C.lib |
+
+The Verilog model of each cell (cells/CELL/CELL.v) comes from its description and the typical Liberty, with specify delays, setup, hold and widths taken from the Liberty at 0.463 ns input slew and 2.2 fF load. Each cell also has a one-page datasheet (cells/CELL/CELL.md) with a layout picture.
+
+The key figures at 0.463 ns input slew and 2.2 fF load are given below, from `make char` at the commit that carries these Liberty files.
+
+| Figure | tt (ns) | ss (ns) |
+|---|---|---|
+| slice_inv_x1 delay A to Y, rise | 0.114 | 0.133 |
+| slice_inv_x1 delay A to Y, fall | 0.067 | 0.110 |
+| slice_tgff_x1 clock-to-Q, rise | 0.580 | 0.833 |
+| slice_tgff_x1 clock-to-Q, fall | 0.670 | 0.978 |
+| slice_tgff_x1 setup | 0.079 | 0.128 |
+| slice_tgff_x1 hold | 0.053 | 0.107 |
+
+The TGFF's clock-to-Q is over the library's goal of 0.30 ns, which stays on signoff/pending until the clock and output inverters are resized.
+
+## 4 Commands
+
+The build needs Python 3.11 and the tools of the machine image (KLayout, Magic, Netgen, ngspice, Yosys, Icarus Verilog and `signoff`). Every command creates the Python environment in `.venv` from requirements.txt when it is missing.
 
 | Command | Does |
 |---|---|
-| `make` | builds every GDS into build/gds and every LEF into build/lef |
+| `make` | builds every GDS, LEF, extracted netlist, Liberty, Verilog model and datasheet into build/ |
 | `make test` | runs pytest, then `signoff run signoff/hvslice.toml` on what was just built, then prints signoff/pending |
-| `make views` | copies the built LEF files over the committed ones |
-| `make reports` | writes reports/area.md from the committed LEF files |
 | `make extract` | writes build/extracted/CELL.spice with `signoff extract` |
+| `make char` | characterises the logic cells into build/char/ and writes build/lib/ |
+| `make views` | copies the built LEF, Liberty, Verilog and datasheets over the committed ones |
+| `make reports` | writes reports/area.md and reports/transistors.md |
 
-## 4 Sign-off
+## 5 Sign-off
 
-`signoff` is a required tool, installed on the machine and not part of this repository. It judges the built views against the kit's DRC and LVS decks, the abutment of the row cells, the LEF abstracts and, from step B on, the Liberty and Verilog views. Its configuration is signoff/hvslice.toml, which includes the locked limits in signoff/hvslice.limits.toml.
+`signoff` is a required tool, installed on the machine and not part of this repository. It judges the built views against the kit's DRC and LVS decks, the abutment of the row cells, the LEF abstracts, and the Liberty and Verilog views against fresh ngspice runs. It also plants each fault of tests/faults in a copy of the project and requires a check to catch it. Its configuration is signoff/hvslice.toml, which includes the locked limits in signoff/hvslice.limits.toml.
 
 The last line of a run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is listed in signoff/pending with its reason. That list also holds every cell, view, study and fault not built yet, and no release is cut while it holds a row.
