@@ -24,11 +24,11 @@ LIBERTY       := $(LIBS:%=build/lib/%.lib)
 VERILOG       := $(CELLS:%=build/verilog/%.v)
 DATASHEETS    := $(CELLS:%=build/datasheet/%.md)
 
-.PHONY: all cells lef extract char verilog datasheets views reports test pytest signoff \
-        pending env clean
+.PHONY: all cells lef extract char verilog datasheets block views reports test pytest \
+        signoff pending env clean
 .SECONDEXPANSION:
 
-all: cells lef char verilog datasheets
+all: cells lef char verilog datasheets block
 
 # ---------------------------------------------------------------- environment
 env: $(VENV)/ready
@@ -86,16 +86,52 @@ build/datasheet/%.md: cells/$$*/$$*.toml $(LIBERTY) build/gds/%.gds scripts/writ
 	@mkdir -p $(@D)
 	$(RUN) scripts/write_datasheet.py $< $(LIBERTY) build/gds/$*.gds $@ build/datasheet/$*.png
 
+# ---------------------------------------------------------------- block
+# hk_regs is placed and routed from the committed views, as a user of the
+# library would, in its own run folder build/block with its own log.
+BLOCK_OUT := build/block/hk_regs.odb build/block/hk_regs.def build/block/hk_regs.v \
+             build/block/figures.txt
+
+block: build/block/hk_regs.gds build/block/block.md
+
+build/block/hk_regs.synth.v: block/hk_regs.v block/synth.ys block/cells_map.v \
+                             lib/hvslice_typ_3p30V_25C.lib
+	@mkdir -p $(@D)
+	yosys -q -l build/block/synth.log block/synth.ys
+
+build/block/template.tcl: $(TEMPLATE) block/template_tcl.py | $(VENV)/ready
+	@mkdir -p $(@D)
+	$(RUN) block/template_tcl.py $(TEMPLATE) $@
+
+$(BLOCK_OUT) &: block/flow.tcl block/hk_regs.sdc build/block/hk_regs.synth.v \
+                build/block/template.tcl $(COMMITTED_LEF) template/hvslice_site.lef \
+                $(LIBS:%=lib/%.lib)
+	@start=$$(date +%s); \
+	openroad -no_init -no_splash -exit -log build/block/flow.log block/flow.tcl \
+	    > /dev/null; status=$$?; \
+	echo "==== block flow: $$(( $$(date +%s) - start )) s (budget 5 min on 8 cores)"; \
+	exit $$status
+
+build/block/block.md: build/block/figures.txt scripts/report_block.py $(COMMITTED_LEF) | $(VENV)/ready
+	$(RUN) scripts/report_block.py $< $@ "make block"
+
+build/block/hk_regs.gds: build/block/hk_regs.def block/def2gds.py $(GDS)
+	$(RUN) block/def2gds.py build/block/hk_regs.def $@ \
+	    --lef $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef \
+	    --lef template/hvslice_site.lef $(COMMITTED_LEF:%=--lef %) $(GDS:%=--gds %) \
+	    --map $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.map
+
 # ---------------------------------------------------------------- views
 # Views are built into build/.  `make views` copies them over the committed
 # ones, which signoff compares with each new build.
-views: lef char verilog datasheets
+views: lef char verilog datasheets block
 	for cell in $(CELLS); do \
 	    cp build/lef/$$cell.lef build/verilog/$$cell.v build/datasheet/$$cell.md \
 	       build/datasheet/$$cell.png cells/$$cell/; \
 	done
 	cp build/lef/hvslice_site.lef template/hvslice_site.lef
 	cp $(LIBERTY) lib/
+	cp build/block/block.md reports/block.md
 
 # ---------------------------------------------------------------- reports
 reports: reports/area.md reports/transistors.md
@@ -110,7 +146,7 @@ reports/transistors.md: $(SCHEMATICS) $(DESCRIPTIONS) scripts/count_devices.py |
 # ---------------------------------------------------------------- tests
 test: pytest signoff pending
 
-pytest: $(VENV)/ready extract
+pytest: $(VENV)/ready extract build/block/figures.txt
 	@start=$$(date +%s); $(PYTHON) -m pytest -q tests; status=$$?; \
 	echo "==== pytest: $$(( $$(date +%s) - start )) s"; exit $$status
 

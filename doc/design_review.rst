@@ -49,8 +49,9 @@ DR-16 are the two cases of the second review of the plan.
      - high
      - Metal2 pins end 0.36 um inside the top and bottom edges.
      - tests/test_template.py refuses an inset of 0.35 um (M2.b) and
-       tests/test_lef.py reads the pin ends at 0.36 and 5.10 um. The drc
-       and lvs of the routed block come in step C (hvslice:routed).
+       tests/test_lef.py reads the pin ends at 0.36 and 5.10 um. The
+       routed check of ``signoff run`` passes drc and lvs of hk_regs,
+       whose Metal4 straps drop via stacks onto every rail.
    * - DR-4
      - hv_mos_stack drew W = 0.20 um, which leaves 0.02 um of Activ around
        a contact where Cnt.c asks 0.07 um.
@@ -95,8 +96,9 @@ DR-16 are the two cases of the second review of the plan.
        TGO.e.
      - high
      - slice_fill in step A and a first hk_regs in step C.
-     - slice_fill passes drc, abutment and lef now; routed stays pending
-       until step C (hvslice:routed).
+     - slice_fill passes drc, abutment and lef, fills every gap of
+       hk_regs, and the routed check of ``signoff run`` passes on the block
+       built by ``make block``.
    * - DR-10
      - The steps ran in series to 55 minutes against 45, the upset benches
        ran twice, and a 2-core machine took three times as long.
@@ -135,7 +137,7 @@ DR-16 are the two cases of the second review of the plan.
      - Every slice carries DigiBnd over its outline grown by 0.42 um, so
        the digital NWell rules apply; the PCells keep the general ones.
      - tests/test_slice.py and drc of every drawn slice, the TGFF with
-       NWell 0.31 um from its NMOS band.
+       NWell 0.31 um from its NMOS band, and drc of the routed hk_regs.
    * - DR-15
      - With Q = 0 held and D moved to 1, a strike on the clock inverter's
        output cn makes a false clock pulse that loads the new D. The plan

@@ -134,3 +134,22 @@ def test_pcell_activ_matches_drawing():
 
     box = cell.dbbox(layout.find_layer(1, 0))
     assert (box.left, box.bottom, box.right, box.top) == pytest.approx(activ)
+
+
+# ---------------------------------------------------------------- defaults
+# A PCell that refuses its own defaults is handed back by KLayout as an empty
+# cell, with the error only printed, so the layers are checked here.
+def test_every_pcell_draws_at_its_defaults():
+    library = db.Library.library_by_name(hvslice.LIBRARY_NAME)
+    names = library.layout().pcell_names()
+    assert names
+
+    for name in names:
+        layout = db.Layout()
+        layout.dbu = 0.001
+        cell = layout.create_cell(name, hvslice.LIBRARY_NAME, {})
+        assert cell is not None, f"{name} cannot be placed"
+        for layer, number in (("Activ", (1, 0)), ("GatPoly", (5, 0))):
+            index = layout.find_layer(*number)
+            assert index is not None and not cell.begin_shapes_rec(index).at_end(), \
+                f"{name} at its defaults draws no {layer}"

@@ -46,9 +46,13 @@ The key figures at 0.463 ns input slew and 2.2 fF load are given below, from `ma
 
 The TGFF's clock-to-Q is over the library's goal of 0.30 ns, which stays on signoff/pending until the clock and output inverters are resized.
 
-## 4 Commands
+## 4 Routed block
 
-The build needs Python 3.11 and the tools of the machine image (KLayout, Magic, Netgen, ngspice, Yosys, Icarus Verilog and `signoff`). Every command creates the Python environment in `.venv` from requirements.txt when it is missing.
+hk_regs (block/) is a housekeeping configuration chain: 16 slice_tgff_x1 in a shift register with a parallel read port, and three slice_inv_x1 in the chain and at the serial output. Yosys maps it onto the library, and block/flow.tcl places and routes it in OpenROAD on hvslice_site, with the Metal1 rails of the slices, Metal3 and Metal4 straps, a fixed router seed and slice_fill in every gap. There is no clock tree until slice_buf_x2 exists, so the clock is routed from its port as an ordinary net. block/def2gds.py merges the cell GDS into build/block/hk_regs.gds, which the routed check of `signoff run` judges with the kit's DRC and LVS decks. reports/block.md gives the area, cell counts and slacks of the last `make block`.
+
+## 5 Commands
+
+The build needs Python 3.11 and the tools of the machine image (KLayout, Magic, Netgen, ngspice, Yosys, Icarus Verilog, OpenROAD and `signoff`). Every command creates the Python environment in `.venv` from requirements.txt when it is missing.
 
 | Command | Does |
 |---|---|
@@ -56,10 +60,11 @@ The build needs Python 3.11 and the tools of the machine image (KLayout, Magic, 
 | `make test` | runs pytest, then `signoff run signoff/hvslice.toml` on what was just built, then prints signoff/pending |
 | `make extract` | writes build/extracted/CELL.spice with `signoff extract` |
 | `make char` | characterises the logic cells into build/char/ and writes build/lib/ |
-| `make views` | copies the built LEF, Liberty, Verilog and datasheets over the committed ones |
+| `make block` | synthesises, places and routes hk_regs into build/block/ |
+| `make views` | copies the built LEF, Liberty, Verilog, datasheets and reports/block.md over the committed ones |
 | `make reports` | writes reports/area.md and reports/transistors.md |
 
-## 5 Sign-off
+## 6 Sign-off
 
 `signoff` is a required tool, installed on the machine and not part of this repository. It judges the built views against the kit's DRC and LVS decks, the abutment of the row cells, the LEF abstracts, and the Liberty and Verilog views against fresh ngspice runs. It also plants each fault of tests/faults in a copy of the project and requires a check to catch it. Its configuration is signoff/hvslice.toml, which includes the locked limits in signoff/hvslice.limits.toml.
 
