@@ -5,8 +5,8 @@
 VENV     := .venv
 PYTHON   := $(VENV)/bin/python
 RUN      := PYTHONPATH=pcells $(PYTHON)
-CELLS    := slice_inv_x1 slice_tgff_x1 slice_fill
-LOGIC    := slice_inv_x1 slice_tgff_x1
+CELLS    := slice_inv_x1 slice_tgff_x1 slice_frff_x1 slice_fill
+LOGIC    := slice_inv_x1 slice_tgff_x1 slice_frff_x1
 CHAR     := $(wildcard char/*.py)
 LIBS     := hvslice_typ_3p30V_25C hvslice_slow_3p00V_125C
 PCELLS   := $(wildcard pcells/hvslice/*.py)

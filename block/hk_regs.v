@@ -23,11 +23,20 @@ module hk_regs #(
         for (bit = 0; bit < BITS; bit = bit + 1) begin : stage
             wire d = (bit == BITS / 2) ? ~chain[bit] : chain[bit];
 
-            slice_tgff_x1 register (
-                .D   (d),
-                .CLK (clk),
-                .Q   (chain[bit + 1])
-            );
+            // the upper half holds hardened registers
+            if (bit < BITS / 2) begin : plain
+                slice_tgff_x1 register (
+                    .D   (d),
+                    .CLK (clk),
+                    .Q   (chain[bit + 1])
+                );
+            end else begin : hardened
+                slice_frff_x1 register (
+                    .D   (d),
+                    .CLK (clk),
+                    .Q   (chain[bit + 1])
+                );
+            end
         end
     endgenerate
 

@@ -101,8 +101,10 @@ def register_table(cell, corner, slew, settle):
              f"v{data_pin.lower()} {data_pin} 0 {pwl(data, corner.vdd)}",
              f"v{clock_pin.lower()} {clock_pin} 0 {pwl(clock, corner.vdd)}",
              f"cl {output} 0 {grid.LOADS[0]}p", ".control"]
+    # Q's edge at light load is far quicker than the clock ramp
+    limit = min(step_limit(slew), grid.REGISTER_STEP)
     for k, load in enumerate(grid.LOADS):
-        lines += [f"alter cl = {load}p", f"tran 1p {stop:.9g}n 0 {step_limit(slew):.6g}n",
+        lines += [f"alter cl = {load}p", f"tran 1p {stop:.9g}n 0 {limit:.6g}n",
                   f"wrdata point{k} {probes(cell, [data_pin, clock_pin])}"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines), {"start": start, "stop": stop, "half": half}
@@ -241,7 +243,12 @@ def pulse_width(cell, corner, level, edge, clock_slew, settle):
 # ---------------------------------------------------------------- leakage
 def leakage(cell, corner, states):
     """Each state of the inputs (and of the stored Q of a flip-flop) held for a long
-    wait; prints 'leak number current q-level'."""
+    wait; prints 'leak number current q-level'.
+
+    The wait is a millisecond, because a node between two off devices (the
+    inner node of a guard-gate stack) charges through leakage alone, and its
+    current has not died away after tens of nanoseconds.
+    """
     vdd, wait = corner.vdd, grid.LEAKAGE_WAIT
     lines = [preamble(cell, corner, "leakage"), ".option abstol=1e-16"]
     names = cell.inputs
@@ -261,8 +268,8 @@ def leakage(cell, corner, states):
     for number, state in enumerate(states):
         lines += [f"alterparam {pin.lower()}_level = {state[pin]}" for pin in names]
         lines += [f"alterparam stored = {state.get('Q', 0)}", "reset",
-                  f"tran 10p {wait}n 0 0.5n",
-                  f"meas tran current avg i(vdd) from={wait - 10}n to={wait}n"]
+                  f"tran 10p {wait}n 0 {wait / 1000:.6g}n",
+                  f"meas tran current avg i(vdd) from={0.9 * wait:.6g}n to={wait}n"]
         level = f"v({output.lower()})[length(v({output.lower()})) - 1]" if output else "0"
         lines += [f"let qlevel = {level}", f'echo "leak {number} $&current $&qlevel"']
     lines += [".endc", ".end", ""]

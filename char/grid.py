@@ -22,7 +22,8 @@ LOWER, UPPER      = 0.2, 0.8
 # time for an output to settle after an edge (ns), beyond the edge itself
 SETTLE = {"tt": 3.0, "ss": 6.0}
 GATE_STEP = 0.002
-LEAKAGE_WAIT = 60.0
+REGISTER_STEP = 0.005
+LEAKAGE_WAIT = 1.0e6
 
 CRITERION = ("Setup, hold and minimum pulse width are each the passing end of a bisection "
              f"in {STEPS} steps: the least time at which Q settles to the right value with "

@@ -31,8 +31,9 @@ DR-16 are the two cases of the second review of the plan.
      - high
      - NMOS gates start at y = 0.58 um, PMOS gates lie between 2.16 and
        4.88 um, and pSD grows 0.40 um past the PMOS gates.
-     - drc and abutment of slice_inv_x1, slice_tgff_x1 and slice_fill in
-       ``signoff run``, the flip-flop with PMOS gates at 4.88 um;
+     - drc and abutment of slice_inv_x1, slice_tgff_x1, slice_frff_x1 and
+       slice_fill in ``signoff run``, the flip-flops with PMOS gates at
+       4.88 um;
        tests/test_template.py refuses a gate bottom of 0.575 um (pSD.j1)
        and a pSD growth of 0.395 um (pSD.i1).
    * - DR-2
@@ -108,7 +109,8 @@ DR-16 are the two cases of the second review of the plan.
      - .ci/run prints nproc and the time of each step; ``make char``
        prints the CPU-minutes and wall time of each characterisation run,
        which the CI log holds beside the 20 CPU-minutes of the slices'
-       budget.
+       budget. Three logic cells already take 37 CPU-minutes, listed as
+       zeroflip:budget:characterisation.
    * - DR-11
      - 13,104 upset runs took about 24 minutes on 8 cores.
      - high
@@ -136,8 +138,9 @@ DR-16 are the two cases of the second review of the plan.
      - high
      - Every slice carries DigiBnd over its outline grown by 0.42 um, so
        the digital NWell rules apply; the PCells keep the general ones.
-     - tests/test_slice.py and drc of every drawn slice, the TGFF with
-       NWell 0.31 um from its NMOS band, and drc of the routed hk_regs.
+     - tests/test_slice.py and drc of every drawn slice, the TGFF and FRFF
+       with NWell 0.31 um from their NMOS band, and drc of the routed
+       hk_regs.
    * - DR-15
      - With Q = 0 held and D moved to 1, a strike on the clock inverter's
        output cn makes a false clock pulse that loads the new D. The plan

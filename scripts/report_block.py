@@ -79,7 +79,7 @@ def report(figures, run, root=ROOT):
         "",
         "## 1 Floorplan",
         "",
-        "hk_regs is a 16-bit serial configuration chain of slice_tgff_x1 with a parallel "
+        "hk_regs is a serial configuration chain of the library's registers with a parallel "
         "read port, placed and routed by block/flow.tcl in OpenROAD. Utilisation counts the "
         "logic cells over the core, and the filled share counts slice_fill too.",
         "",

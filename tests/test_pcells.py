@@ -6,7 +6,7 @@ import klayout.db as db
 import pytest
 
 import hvslice
-from hvslice import devices
+from hvslice import devices, rules
 
 
 def layer_boxes(drawing, layer):
@@ -60,7 +60,7 @@ def test_inverter_gap_under_least_is_refused():
 
 
 def test_inverter_least_gap_is_drawn():
-    assert devices.inverter(0.74, 1.80, 0.45, gap=0.44).gates
+    assert devices.inverter(0.74, 1.80, 0.45, gap=0.80).gates
 
 
 def test_tgate_gap_under_least_is_refused():
@@ -68,7 +68,7 @@ def test_tgate_gap_under_least_is_refused():
 
 
 def test_tgate_least_gap_is_drawn():
-    assert devices.tgate(0.74, 1.00, 0.45, gap=0.73).gates
+    assert devices.tgate(0.74, 1.00, 0.45, gap=0.80).gates
 
 
 # ---------------------------------------------------------------- stack geometry
@@ -120,9 +120,10 @@ def test_library_is_registered():
     assert library is not None and library.name() == "hvslice"
 
 
-def test_library_lists_three_pcells():
+def test_library_lists_four_pcells():
     library = db.Library.library_by_name("hvslice")
-    assert sorted(library.layout().pcell_names()) == ["hv_inverter", "hv_mos_stack", "hv_tgate"]
+    assert sorted(library.layout().pcell_names()) == ["hv_guard_gate", "hv_inverter",
+                                                      "hv_mos_stack", "hv_tgate"]
 
 
 def test_pcell_activ_matches_drawing():
@@ -153,3 +154,141 @@ def test_every_pcell_draws_at_its_defaults():
             index = layout.find_layer(*number)
             assert index is not None and not cell.begin_shapes_rec(index).at_end(), \
                 f"{name} at its defaults draws no {layer}"
+
+
+# ---------------------------------------------------------------- guard gate
+WN, WP, L, GAP = 0.74, 1.80, 0.45, 0.80
+
+
+def centre(box):
+    left, bottom, right, top = box
+    return (left + right) / 2, (bottom + top) / 2
+
+
+def gate_contacts(drawing, wn=WN, gap=GAP):
+    return [centre(box) for box in layer_boxes(drawing, "Cont")
+            if wn < centre(box)[1] < wn + gap]
+
+
+def test_guard_gate_short_gate_is_refused():
+    assert "Gat.a3" in refusal(devices.guard_gate, WN, WP, 0.445)
+
+
+@pytest.mark.parametrize("side", ["wn", "wp"])
+def test_guard_gate_narrow_width_is_refused(side):
+    widths = {"wn": WN, "wp": WP, side: 0.295}
+    assert "Cnt.c" in refusal(devices.guard_gate, l=L, **widths)
+
+
+def test_guard_gate_zero_fingers_is_refused():
+    assert "fingers" in refusal(devices.guard_gate, WN, WP, L, fingers=0)
+
+
+@pytest.mark.parametrize("name, value", [("wn", 0.7412), ("wp", 1.802), ("l", 0.452),
+                                         ("gap", 0.803)])
+def test_guard_gate_off_grid_value_is_refused(name, value):
+    values = {"wn": WN, "wp": WP, "l": L, "gap": GAP, name: value}
+    assert "grid" in refusal(devices.guard_gate, **values)
+
+
+def test_guard_gate_least_values_are_drawn():
+    drawing = devices.guard_gate(0.30, 0.30, 0.45)
+    heights = sorted(top - bottom for _, bottom, _, top in layer_boxes(drawing, "Activ"))
+    assert heights == pytest.approx([0.30, 0.30])
+    assert len(gate_contacts(drawing, wn=0.30)) == 2
+
+
+def test_guard_gate_gap_under_least_is_refused():
+    assert "Cnt.e" in refusal(devices.guard_gate, WN, WP, L, gap=0.435)
+
+
+def test_guard_gate_least_gap_is_drawn():
+    assert devices.guard_gate(WN, WP, L, gap=0.80).gates
+
+
+@pytest.mark.parametrize("fingers", [1, 2])
+def test_guard_gate_lines_cross_both_devices(fingers):
+    drawing = devices.guard_gate(WN, WP, L, fingers)
+    poly = layer_boxes(drawing, "GatPoly")
+    assert len(drawing.gates) == 2 * fingers
+    for gate in drawing.gates:
+        lines = [box for box in poly if box[0] == pytest.approx(gate)
+                 and box[2] == pytest.approx(gate + L)]
+        assert len(lines) == 1
+        _, bottom, _, top = lines[0]
+        assert bottom < 0 and top > WN + GAP + WP
+
+
+@pytest.mark.parametrize("fingers", [1, 2])
+def test_guard_gate_contacts_each_gate_in_the_gap(fingers):
+    drawing = devices.guard_gate(WN, WP, L, fingers)
+    contacts = gate_contacts(drawing)
+    assert len(contacts) == 2 * fingers
+    for gate in drawing.gates:
+        assert sum(1 for x, _ in contacts if gate < x < gate + L) == 1
+
+
+def test_guard_gate_contact_pads_keep_their_spacing():
+    drawing = devices.guard_gate(WN, WP, L)
+    for layer, name in (("GatPoly", "Gat.b"), ("Metal1", "M1.b")):
+        pads = sorted(box for box in layer_boxes(drawing, layer)
+                      if WN < box[1] and box[3] < WN + GAP)
+        assert len(pads) == 2
+        assert pads[1][0] - pads[0][2] >= rules.rule(name) - 1e-9
+
+
+@pytest.mark.parametrize("fingers", [1, 2])
+def test_guard_gate_devices_are_stacks_of_two(fingers):
+    drawing = devices.guard_gate(WN, WP, L, fingers)
+    activ = sorted(layer_boxes(drawing, "Activ"), key=lambda box: box[1])
+    for box, kind, width in zip(activ, "np", (WN, WP)):
+        (alone,) = layer_boxes(devices.mos_stack(kind, width, L, fingers, 2), "Activ")
+        assert box[2] - box[0] == pytest.approx(alone[2])
+    assert len(drawing.columns) == fingers + 1
+
+    # no column between the series gates
+    contacts = [centre(box)[0] for box in layer_boxes(drawing, "Cont")]
+    for first, second in zip(drawing.gates[0::2], drawing.gates[1::2]):
+        assert not any(first + L < x < second for x in contacts)
+
+
+@pytest.mark.parametrize("fingers", [1, 2])
+def test_guard_gate_joins_only_outputs(fingers):
+    drawing = devices.guard_gate(WN, WP, L, fingers)
+    crossing = [centre(box)[0] for box in layer_boxes(drawing, "Metal1")
+                if box[1] < WN and box[3] > WN + GAP]
+    assert crossing == pytest.approx(drawing.columns[1::2])
+
+
+def test_guard_gate_offsets_crowded_contacts(monkeypatch):
+    monkeypatch.setitem(rules.RULES, "M1.b", 0.45)
+    assert "Cnt.e" in refusal(devices.guard_gate, WN, WP, L, gap=1.185)
+
+    drawing = devices.guard_gate(WN, WP, L, gap=1.20)
+    (_, a_y), (_, b_y) = sorted(gate_contacts(drawing, gap=1.20))
+    assert b_y - a_y >= 0.30 + 0.45 - 1e-9
+
+
+def test_guard_gate_is_in_the_slice_table():
+    from hvslice.slice import Slice
+    drawing = Slice.drawing("hv_guard_gate", wn=WN, wp=WP, l=L, fingers=2)
+    assert drawing.boxes == devices.guard_gate(WN, WP, L, 2).boxes
+
+
+def test_guard_gate_pcell_matches_drawing():
+    parameters = {"wn": 0.74, "wp": 1.00, "l": 0.50, "fingers": 2, "gap": 0.90}
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("hv_guard_gate", "hvslice", parameters)
+    drawing = devices.guard_gate(0.74, 1.00, 0.50, 2, 0.90)
+
+    for layer, number in (("Activ", (1, 0)), ("GatPoly", (5, 0)), ("Cont", (6, 0))):
+        shapes = cell.shapes(layout.find_layer(*number))
+        assert shapes.size() == len(layer_boxes(drawing, layer))
+
+
+# ---------------------------------------------------------------- implant gap
+@pytest.mark.parametrize("build, wp", [(devices.inverter, 1.80), (devices.tgate, 1.00),
+                                       (devices.guard_gate, 1.80)])
+def test_gap_inside_the_p_implant_is_refused(build, wp):
+    assert "pSD.j1" in refusal(build, 0.74, wp, 0.45, gap=0.795)

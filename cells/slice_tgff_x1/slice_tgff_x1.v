@@ -21,7 +21,7 @@ module slice_tgff_x1 (
     assign Q = IQ;
 
     specify
-        (posedge CLK => (Q +: D)) = (0.579635, 0.669985);
+        (posedge CLK => (Q +: D)) = (0.572837, 0.662957);
         $setup(D, posedge CLK, 0.0791015);
         $hold(posedge CLK, D, 0.0527344);
         $width(posedge CLK, 0.388672);

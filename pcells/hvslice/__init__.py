@@ -73,6 +73,19 @@ class HvTgate(_Device):
         return devices.tgate(self.wn, self.wp, self.l, self.gap)
 
 
+class HvGuardGate(_Device):
+    def __init__(self):
+        super().__init__()
+        self.param("wn", self.TypeDouble, "Wn (um)", default=0.74)
+        self.param("wp", self.TypeDouble, "Wp (um)", default=1.80)
+        self.param("l", self.TypeDouble, "L (um)", default=0.45)
+        self.param("fingers", self.TypeInt, "Fingers", default=1)
+        self.param("gap", self.TypeDouble, "Activ gap (um)", default=0.80)
+
+    def drawing(self):
+        return devices.guard_gate(self.wn, self.wp, self.l, self.fingers, self.gap)
+
+
 class HvsliceLibrary(db.Library):
     def __init__(self):
         super().__init__()
@@ -81,6 +94,7 @@ class HvsliceLibrary(db.Library):
         self.layout().register_pcell("hv_mos_stack", HvMosStack())
         self.layout().register_pcell("hv_inverter", HvInverter())
         self.layout().register_pcell("hv_tgate", HvTgate())
+        self.layout().register_pcell("hv_guard_gate", HvGuardGate())
         self.register(LIBRARY_NAME)
 
 

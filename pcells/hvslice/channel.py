@@ -28,7 +28,7 @@ class ChannelError(ValueError):
 
 
 class Channel:
-    def __init__(self, cell, wn, wp, l, rows, row_pitch, left, pin_tracks=()):
+    def __init__(self, cell, wn, wp, l, rows, row_pitch, left, pin_tracks=(), shifts=None):
         self.cell = cell
         self.t = cell.template
         self.wn, self.wp, self.l = wn, wp, l
@@ -43,6 +43,8 @@ class Channel:
         self.gates = []                         # (x centre, n net, p net)
         self.straps = []                        # x of each Metal2 strap
         self.pin_xs = [cell.template.metal2_track(track, cell.width) for track in pin_tracks]
+        self.shifts = shifts or {}                # net -> x offset of its straps in the pads
+        self.inner = []                           # (x, (n net, p net)) of unjoined columns
         self.check_rows()
 
     # ---------------------------------------------------------------- rows
@@ -94,12 +96,16 @@ class Channel:
         n_middle = snap(self.n_bottom + self.wn / 2)
         p_middle = snap(self.p_bottom + self.wp / 2)
         self.columns.append((x, net))
+        if isinstance(net, tuple):
+            # a column whose n and p sides are different nets stays unjoined
+            self.inner.append((x, net))
+            return
         if net == SUPPLY:
             self.cell.metal1(x - half, 0, x + half, n_middle)
             self.cell.metal1(x - half, p_middle, x + half, self.cell.height)
             return
         width = self.t["metal2.width"] / 2
-        x = self.strap_x(x)
+        x = self.strap_x(x, self.shifts.get(net, 0.0))
         self.cell.via1(x, n_middle)
         self.cell.via1(x, p_middle)
         self.cell.box("Metal2", x - width, n_middle, x + width, p_middle)
@@ -108,16 +114,20 @@ class Channel:
             self.cell.via1(x, self.row_y(row), along="x")
             self.connect(net, row, x)
 
-    def strap_x(self, x):
-        """The column's x, moved off a pin track by at most the pad's slack."""
+    def strap_x(self, x, shift=0.0):
+        """The column's x, moved by shift and off a pin track, within the pad's slack."""
+        column = x
+        x = snap(x + shift)
         clear = self.t["metal2.width"] + rule("M2.b")
         slack = (rule("M1.a") + 2 * rule("Cnt.f")) / 2 - rule("V1.a") / 2 - rule("V1.c")
+        if abs(shift) > slack + 1e-9:
+            raise ChannelError(f"a strap at x = {column} cannot move {shift:.3f} um within its pad")
         for pin in self.pin_xs:
-            shift = clear - abs(x - pin)
-            if shift > 1e-9:
-                if shift > slack + 1e-9:
-                    raise ChannelError(f"a strap at x = {x} cannot clear the pin at {pin}")
-                x = snap(x + shift if x > pin else x - shift)
+            away = clear - abs(x - pin)
+            if away > 1e-9:
+                x = snap(x + away if x > pin else x - away)
+                if abs(x - column) > slack + 1e-9:
+                    raise ChannelError(f"a strap at x = {column} cannot clear the pin at {pin}")
         return x
 
     def gate(self, left, n_net, p_net):
@@ -174,7 +184,8 @@ class Channel:
                     raise ChannelError(f"row {row}: {net} and {other} are {left - right:.3f} um apart")
 
     def label(self, net):
-        """A Metal1 label on the net's first row, else on its first column."""
+        """A Metal1 label on the net's first row, else on its first column or
+        on its side of an unjoined column."""
         for (name, row), xs in sorted(self.points.items()):
             if name == net:
                 self.cell.node(net, min(xs), self.row_y(row))
@@ -182,5 +193,12 @@ class Channel:
         for x, name in self.columns:
             if name == net:
                 self.cell.node(net, x, snap(self.n_bottom + self.wn / 2))
+                return
+        for x, (n_net, p_net) in self.inner:
+            if net == n_net:
+                self.cell.node(net, x, snap(self.n_bottom + self.wn / 2))
+                return
+            if net == p_net:
+                self.cell.node(net, x, snap(self.p_bottom + self.wp / 2))
                 return
         raise ChannelError(f"no wire of net {net} to label")

@@ -96,11 +96,16 @@ def contact_column(drawing, x, bottom, top):
     drawing.add("Metal1", x - width / 2, middle - height / 2, x + width / 2, middle + height / 2)
 
 
+def gate_pads():
+    """Sides of the poly pad and the Metal1 pad of a gate contact."""
+    size = rule("Cnt.a")
+    return size + 2 * rule("Cnt.d"), max(math.sqrt(rule("M1.d")), size + 2 * rule("M1.c1"))
+
+
 def gate_contact(drawing, x, y):
     """A contact on poly at (x, y) with a Metal1 pad of M1.d area."""
     size = rule("Cnt.a")
-    pad = max(math.sqrt(rule("M1.d")), size + 2 * rule("M1.c1"))
-    poly = size + 2 * rule("Cnt.d")
+    poly, pad = gate_pads()
     drawing.add("Cont", x - size / 2, y - size / 2, x + size / 2, y + size / 2)
     drawing.add("GatPoly", x - poly / 2, y - poly / 2, x + poly / 2, y + poly / 2)
     drawing.add("Metal1", x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
@@ -154,6 +159,11 @@ def check_gap(gap, least, what):
     check_grid(gap=gap)
     if gap < least - 1e-9:
         raise ValueError(f"Cnt.e: gap = {gap} um is under the {least:.2f} um that {what} needs")
+    # the p device's implant reaches pSD.i1 below its Activ
+    implant = rule("pSD.i1") + rule("pSD.j1")
+    if gap < implant - 1e-9:
+        raise ValueError(f"pSD.j1: gap = {gap} um puts the n Activ inside the p device's "
+                         f"implant ({implant:.2f} um needed)")
 
 
 def gate_contact_reach():
@@ -215,4 +225,51 @@ def tgate(wn, wp, l, gap=0.80):
     d.add("GatPoly", gate, wn + gap - rule("Gat.c"), gate + l, top + reach)
     gate_contact(d, centre, wn + rule("Cnt.e") + rule("Cnt.a") / 2)
     gate_contact(d, centre, top + rule("Cnt.e") + rule("Cnt.a") / 2)
+    return d
+
+
+def guard_gate(wn, wp, l, fingers=1, gap=0.80):
+    """Two series n under two series p on shared straight gates, each gate
+    contacted in the gap.
+
+    In every finger the left gate is input A and the right one B.  Supply
+    columns are columns[0::2] and the output Y is columns[1::2].
+    """
+    check_width(wn)
+    check_width(wp)
+    check_grid(Wn=wn, Wp=wp, L=l, gap=gap)
+    check_count(fingers=fingers)
+    check_length("n", l)
+    check_length("p", l)
+
+    # contacts side by side, else A below B
+    poly, pad = gate_pads()
+    pitch = l + stack_spacing()
+    rise, what = 0.0, "a row of gate contacts"
+    if pitch - poly < rule("Gat.b") or pitch - pad < rule("M1.b"):
+        rise, what = max(poly + rule("Gat.b"), pad + rule("M1.b")), "A's contact below B's"
+    check_gap(gap, 2 * rule("Cnt.e") + rule("Cnt.a") + rise, what)
+
+    n = mos_stack("n", wn, l, fingers, 2)
+    p = mos_stack("p", wp, l, fingers, 2).moved(0, wn + gap)
+    d = Drawing(width=n.width, gates=n.gates, columns=n.columns)
+    d.boxes = [box for box in n.boxes + p.boxes if box[0] not in ("GatPoly", "ThickGateOx")]
+
+    # One oxide box spans both devices, because two boxes would leave a
+    # space in the gap far under TGO.e outside a slice.
+    grow = rule("TGO.c")
+    d.add("ThickGateOx", -grow, -grow, n.width + grow, wn + gap + wp + grow)
+
+    # Contact centres are snapped, because half an odd gap or L would put
+    # one edge of the cut off grid and draw it as a short contact bar.
+    middle = wn + gap / 2
+    for k, gate in enumerate(n.gates):
+        d.add("GatPoly", gate, -rule("Gat.c"), gate + l, wn + gap + wp + rule("Gat.c"))
+        offset = rise / 2 if k % 2 else -rise / 2
+        gate_contact(d, snap(gate + l / 2), snap(middle + offset))
+
+    # outputs joined across the gap
+    for column in n.columns[1::2]:
+        d.add("Metal1", column - rule("Cnt.a") / 2, wn / 2, column + rule("Cnt.a") / 2,
+              wn + gap + wp / 2)
     return d

@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-zeroflip-hvslice is a library of upset-hardened register slices for the 3.3 V domain of IHP SG13G2, meant for radiation-tolerant configuration and housekeeping registers. Every transistor is an sg13_hv_nmos or sg13_hv_pmos with a 0.45 um gate, drawn by the library's own KLayout PCells (`hvslice`: hv_mos_stack, hv_inverter, hv_tgate). All slices share one template, `template/slice.toml`, which sets the 0.48 x 5.46 um site, the Metal1 rails and tracks, the Metal2 pin tracks, the device bands, wells, implants and taps. Any slice therefore abuts any other in a row, in every flip.
+zeroflip-hvslice is a library of upset-hardened register slices for the 3.3 V domain of IHP SG13G2, meant for radiation-tolerant configuration and housekeeping registers. Every transistor is an sg13_hv_nmos or sg13_hv_pmos with a 0.45 um gate, drawn by the library's own KLayout PCells (`hvslice`: hv_mos_stack, hv_inverter, hv_tgate, hv_guard_gate). All slices share one template, `template/slice.toml`, which sets the 0.48 x 5.46 um site, the Metal1 rails and tracks, the Metal2 pin tracks, the device bands, wells, implants and taps. Any slice therefore abuts any other in a row, in every flip.
 
 Each cell has a layout script, a hand-written schematic and a cell description in `cells/CELL/`. The layout is rebuilt from source on every build, and the LEF abstract is generated from that GDS and the template.
 
@@ -14,11 +14,14 @@ The cells drawn so far are listed below. Areas come from the LEF abstracts (`mak
 |---|---|---|---|---|
 | slice_inv_x1 | Y = !A | 2 | 1.44 x 5.46 | 7.86 |
 | slice_tgff_x1 | Q = D at rising CLK | 24 | 11.52 x 5.46 | 62.90 |
+| slice_frff_x1 | Q = D at rising CLK, hardened at CLK = 1 | 26 | 12.48 x 5.46 | 68.14 |
 | slice_fill | filler, rails, wells, implants and taps | 0 | 0.48 x 5.46 | 2.62 |
 
 The inverter has Wn = 0.74 um and Wp = 1.80 um. Its rise over fall delay at a fanout of four is judged at the typical corner by the bench `inv_balance` under `signoff run` (spec rows inv_rise_over_fall_max and _min, 0.8333 to 1.2).
 
 The TGFF slice (slice_tgff_x1) is the baseline that the hardened flip-flops are measured against. It is three diffusion strips of hv_mos_stack devices (Wn = 0.45 um, Wp = 1.05 um) under a channel of seven Metal1 rows, with Metal2 straps joining the n and p columns. D, CLK and Q sit on the first, second and last Metal2 tracks, and the storage nodes m1, m2, mf, s1, s2 and sf carry Metal1 labels for probes. Its area is 1.28 times that of the kit's 1.2 V sg13g2_dfrbpq_1 (reports/area.md), and `signoff run` holds it to the library's goal of 80 um2.
+
+The feedback recovery flip-flop (slice_frff_x1) is the TGFF with its master feedback inverter replaced by a guard gate on m2 and sf, so the master is restored from the slave while CLK = 1. It keeps the TGFF's device sizes and channel, and the guard gate's inner nodes ma and mb sit on a contacted column of their own, labelled like the storage nodes. It is 26 sites wide, 1.083 times the TGFF (the specification allows 1.15). At a rising edge that loads a new D, mf still floats at the old level when the feedback gate joins it to m1. The bench `frff_edge` (cells/slice_frff_x1/slice_frff_x1_edge.sp) moves D from 0.2 to 2 ns before the edge and holds m1 at least 0.3 V clear of half the supply at both corners (row frff_edge_m1_margin).
 
 A strike on the TGFF's clock node cn, with D moved away from the stored Q, makes a false clock pulse that loads the new D. The bench `tgff_clock_strike` (seu/tgff_clock_strike.sp) shows it on the extracted cell at the typical corner under `signoff run`: Q holds after 40 fC on cn and takes the new D after 80 fC, at CLK = 0 and at CLK = 1. Its rows are printed only, because the TGFF is the unhardened baseline, and the hardened cells' clock nodes are judged in step D3.
 
@@ -39,16 +42,20 @@ The key figures at 0.463 ns input slew and 2.2 fF load are given below, from `ma
 |---|---|---|
 | slice_inv_x1 delay A to Y, rise | 0.114 | 0.133 |
 | slice_inv_x1 delay A to Y, fall | 0.067 | 0.110 |
-| slice_tgff_x1 clock-to-Q, rise | 0.580 | 0.833 |
-| slice_tgff_x1 clock-to-Q, fall | 0.670 | 0.978 |
+| slice_tgff_x1 clock-to-Q, rise | 0.573 | 0.827 |
+| slice_tgff_x1 clock-to-Q, fall | 0.663 | 0.972 |
 | slice_tgff_x1 setup | 0.079 | 0.128 |
 | slice_tgff_x1 hold | 0.053 | 0.107 |
+| slice_frff_x1 clock-to-Q, rise | 0.590 | 0.849 |
+| slice_frff_x1 clock-to-Q, fall | 0.675 | 0.991 |
+| slice_frff_x1 setup | 0.104 | 0.162 |
+| slice_frff_x1 hold | 0.151 | 0.213 |
 
-The TGFF's clock-to-Q is over the library's goal of 0.30 ns, which stays on signoff/pending until the clock and output inverters are resized.
+The TGFF's clock-to-Q is over the library's goal of 0.40 ns, which stays on signoff/pending until the clock inverters are sized with their upset hardness. The FRFF's guard gate adds about 2 % to clock-to-Q, and its hold time is 0.1 ns longer than the TGFF's.
 
 ## 4 Routed block
 
-hk_regs (block/) is a housekeeping configuration chain: 16 slice_tgff_x1 in a shift register with a parallel read port, and three slice_inv_x1 in the chain and at the serial output. Yosys maps it onto the library, and block/flow.tcl places and routes it in OpenROAD on hvslice_site, with the Metal1 rails of the slices, Metal3 and Metal4 straps, a fixed router seed and slice_fill in every gap. There is no clock tree until slice_buf_x2 exists, so the clock is routed from its port as an ordinary net. block/def2gds.py merges the cell GDS into build/block/hk_regs.gds, which the routed check of `signoff run` judges with the kit's DRC and LVS decks. reports/block.md gives the area, cell counts and slacks of the last `make block`.
+hk_regs (block/) is a housekeeping configuration chain: a 16-bit shift register with a parallel read port, of eight slice_tgff_x1 and eight slice_frff_x1, with three slice_inv_x1 in the chain and at the serial output. Yosys maps it onto the library, and block/flow.tcl places and routes it in OpenROAD on hvslice_site, with the Metal1 rails of the slices, Metal3 and Metal4 straps, a fixed router seed and slice_fill in every gap. There is no clock tree until slice_buf_x2 exists, so the clock is routed from its port as an ordinary net. block/def2gds.py merges the cell GDS into build/block/hk_regs.gds, which the routed check of `signoff run` judges with the kit's DRC and LVS decks. reports/block.md gives the area, cell counts and slacks of the last `make block`.
 
 ## 5 Commands
 

@@ -4,7 +4,7 @@
 
 ## 1 Floorplan
 
-hk_regs is a 16-bit serial configuration chain of slice_tgff_x1 with a parallel read port, placed and routed by block/flow.tcl in OpenROAD. Utilisation counts the logic cells over the core, and the filled share counts slice_fill too.
+hk_regs is a serial configuration chain of the library's registers with a parallel read port, placed and routed by block/flow.tcl in OpenROAD. Utilisation counts the logic cells over the core, and the filled share counts slice_fill too.
 
 | Figure | Value |
 |---|---|
@@ -12,8 +12,8 @@ hk_regs is a 16-bit serial configuration chain of slice_tgff_x1 with a parallel 
 | Die area (um2) | 2987.7 |
 | Core (um) | 43.20 x 43.68 |
 | Core area (um2) | 1887.0 |
-| Logic cell area (um2) | 1030.0 |
-| Utilisation | 54.6 % |
+| Logic cell area (um2) | 1071.9 |
+| Utilisation | 56.8 % |
 | Filled share | 100.0 % |
 | Routing violations after detailed routing | 0 |
 
@@ -23,9 +23,10 @@ The cell counts below are those of the final database.
 
 | Cell | Count | Area each (um2) |
 |---|---|---|
-| slice_fill | 327 | 2.62 |
+| slice_fill | 311 | 2.62 |
+| slice_frff_x1 | 8 | 68.14 |
 | slice_inv_x1 | 3 | 7.86 |
-| slice_tgff_x1 | 16 | 62.90 |
+| slice_tgff_x1 | 8 | 62.90 |
 
 ## 3 Timing
 
@@ -33,5 +34,5 @@ OpenSTA inside OpenROAD times the block at both corners after routing, with para
 
 | Corner | Worst setup slack (ns) | Worst hold slack (ns) |
 |---|---|---|
-| tt | 15.048 | 0.314 |
-| ss | 14.688 | 0.619 |
+| tt | 15.031 | 0.192 |
+| ss | 14.663 | 0.155 |

@@ -34,8 +34,8 @@ The figures below are the Liberty's table entries at an input slew of 0.463 ns a
 
 | Figure | tt, 3.30 V, 25 C (ns) | ss, 3.00 V, 125 C (ns) |
 |---|---|---|
-| Delay CLK to Q, rise | 0.580 | 0.833 |
-| Delay CLK to Q, fall | 0.670 | 0.978 |
+| Delay CLK to Q, rise | 0.573 | 0.827 |
+| Delay CLK to Q, fall | 0.663 | 0.972 |
 | Setup D to CLK | 0.079 | 0.128 |
 | Hold D from CLK | 0.053 | 0.107 |
 | Minimum pulse width CLK, high | 0.389 | 0.534 |
