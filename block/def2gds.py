@@ -16,6 +16,8 @@ SECTION = re.compile(r"^\s*COMPONENTS\s+(\d+)\s*;\s*\n(.*?)^\s*END\s+COMPONENTS\
 COMPONENT = re.compile(r"- (\S+) (\S+) (?:\+ SOURCE \S+ )?\+ (?:PLACED|FIXED) "
                        r"\( -?\d+ -?\d+ \) (?:N|S|E|W|FN|FS|FE|FW) ;")
 MACRO = re.compile(r"^\s*MACRO\s+(\S+)", re.M)
+ROW = re.compile(r"ROW \S+ \S+ -?\d+ -?\d+ (?:N|S|E|W|FN|FS|FE|FW) DO \d+ BY \d+ "
+                 r"(?:STEP -?\d+ -?\d+ )?;")
 
 
 class BlockError(RuntimeError):
@@ -36,6 +38,11 @@ def components(path):
     section = SECTION.search(text)
     if design is None or section is None:
         raise BlockError(f"{path}: needs a DESIGN and a COMPONENTS section")
+
+    # KLayout takes a row of unknown orientation without a word
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.strip().startswith("ROW ") and ROW.fullmatch(" ".join(line.split())) is None:
+            raise BlockError(f"{path}:{number}: row line does not parse: {line.strip()}")
 
     # KLayout drops a component whose placement keyword is misspelt, so every
     # line is matched here before the reader sees it.

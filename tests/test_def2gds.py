@@ -105,6 +105,7 @@ def test_missing_def_is_named(inverter_gds, tmp_path):
 @pytest.mark.parametrize("case, detail", [
     ("def_garbled_component.def", "PLACD"),
     ("def_garbled_diearea.def",   "5x60"),
+    ("def_garbled_row.def",       "row line does not parse"),
 ])
 def test_garbled_def_is_refused(inverter_gds, tmp_path, case, detail):
     out = tmp_path / "garbled_block.gds"
