@@ -5,8 +5,10 @@
 VENV     := .venv
 PYTHON   := $(VENV)/bin/python
 RUN      := PYTHONPATH=pcells $(PYTHON)
-CELLS    := slice_inv_x1 slice_tgff_x1 slice_frff_x1 slice_fill
+CELLS    := slice_inv_x1 slice_tgff_x1 slice_frff_x1 slice_dfrff_x1 slice_fill
 LOGIC    := slice_inv_x1 slice_tgff_x1 slice_frff_x1
+# slice_dfrff_x1 has no Liberty until it is characterised at its capped Q load
+MODELLED := $(LOGIC) slice_fill
 CHAR     := $(wildcard char/*.py)
 LIBS     := hvslice_typ_3p30V_25C hvslice_slow_3p00V_125C
 PCELLS   := $(wildcard pcells/hvslice/*.py)
@@ -21,8 +23,8 @@ SCHEMATICS    := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice)
 EXTRACTED     := $(LOGIC:%=build/extracted/%.spice)
 FIGURES       := $(foreach cell,$(LOGIC),build/char/$(cell).tt.json build/char/$(cell).ss.json)
 LIBERTY       := $(LIBS:%=build/lib/%.lib)
-VERILOG       := $(CELLS:%=build/verilog/%.v)
-DATASHEETS    := $(CELLS:%=build/datasheet/%.md)
+VERILOG       := $(MODELLED:%=build/verilog/%.v)
+DATASHEETS    := $(MODELLED:%=build/datasheet/%.md)
 
 .PHONY: all cells lef extract char verilog datasheets block views reports test pytest \
         signoff pending env clean
@@ -72,7 +74,7 @@ build/char/%.tt.json build/char/%.ss.json: build/extracted/%.spice $(CHAR) signo
 	$(PYTHON) -m char $*
 
 $(LIBERTY) &: $(FIGURES) $(CHAR) $(COMMITTED_LEF) $(DESCRIPTIONS)
-	$(PYTHON) -m char.liberty "make char" $(CELLS)
+	$(PYTHON) -m char.liberty "make char" $(MODELLED)
 
 verilog: $(VERILOG)
 
@@ -125,9 +127,10 @@ build/block/hk_regs.gds: build/block/hk_regs.def block/def2gds.py $(GDS)
 # Views are built into build/.  `make views` copies them over the committed
 # ones, which signoff compares with each new build.
 views: lef char verilog datasheets block
-	for cell in $(CELLS); do \
-	    cp build/lef/$$cell.lef build/verilog/$$cell.v build/datasheet/$$cell.md \
-	       build/datasheet/$$cell.png cells/$$cell/; \
+	for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/; done
+	for cell in $(MODELLED); do \
+	    cp build/verilog/$$cell.v build/datasheet/$$cell.md build/datasheet/$$cell.png \
+	       cells/$$cell/; \
 	done
 	cp build/lef/hvslice_site.lef template/hvslice_site.lef
 	cp $(LIBERTY) lib/

@@ -31,9 +31,9 @@ DR-16 are the two cases of the second review of the plan.
      - high
      - NMOS gates start at y = 0.58 um, PMOS gates lie between 2.16 and
        4.88 um, and pSD grows 0.40 um past the PMOS gates.
-     - drc and abutment of slice_inv_x1, slice_tgff_x1, slice_frff_x1 and
-       slice_fill in ``signoff run``, the flip-flops with PMOS gates at
-       4.88 um;
+     - drc and abutment of slice_inv_x1, slice_tgff_x1, slice_frff_x1,
+       slice_dfrff_x1 and slice_fill in ``signoff run``, the flip-flops
+       with PMOS gates at 4.88 um;
        tests/test_template.py refuses a gate bottom of 0.575 um (pSD.j1)
        and a pSD growth of 0.395 um (pSD.i1).
    * - DR-2
@@ -138,7 +138,7 @@ DR-16 are the two cases of the second review of the plan.
      - high
      - Every slice carries DigiBnd over its outline grown by 0.42 um, so
        the digital NWell rules apply; the PCells keep the general ones.
-     - tests/test_slice.py and drc of every drawn slice, the TGFF and FRFF
+     - tests/test_slice.py and drc of every drawn slice, the flip-flops
        with NWell 0.31 um from their NMOS band, and drc of the routed
        hk_regs.
    * - DR-15
@@ -160,8 +160,9 @@ DR-16 are the two cases of the second review of the plan.
      - high
      - The DFRFF and the bank are searched with every Q at its capped
        max_capacitance, for both data values (see DR-17).
-     - The characterisation of step D2
-       (zeroflip:char:dfrff_loaded_constraints).
+     - The rule stands in the description of slice_dfrff_x1, which is
+       drawn and has no Liberty until the characterisation of step D2
+       searches it at the cap (zeroflip:char:dfrff_loaded_constraints).
    * - DR-17
      - A pulse width found at 0.3 pF is far over the light-load one, so
        the arcs check, which re-simulates at light load, fails it.

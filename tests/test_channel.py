@@ -78,17 +78,22 @@ def test_strip_with_a_column_per_gate_is_refused():
 
 
 # ---------------------------------------------------------------- rows shared by nets
+# each piece spans two points, so it is long enough for M1.d as drawn
 def test_nets_on_one_row_at_m1_b_are_routed():
     plan = channel({"a": [1], "b": [1]})
+    plan.connect("a", 1, 0.5)
     plan.connect("a", 1, 1.0)
     plan.connect("b", 1, 1.47)
+    plan.connect("b", 1, 2.0)
     plan.route()
 
 
 def test_nets_on_one_row_closer_than_m1_b_are_refused():
     plan = channel({"a": [1], "b": [1]})
+    plan.connect("a", 1, 0.5)
     plan.connect("a", 1, 1.0)
     plan.connect("b", 1, 1.465)
+    plan.connect("b", 1, 2.0)
     with pytest.raises(ChannelError, match="row 1: a and b"):
         plan.route()
 
@@ -143,3 +148,44 @@ def test_flip_flop_labels(build_gds):
 
     pins = {name: x for name, (x, _) in texts(gds, 10, 25).items()}
     assert pins == {"D": 0.24, "CLK": 0.72, "Q": 11.28}
+
+
+# ---------------------------------------------------------------- row area and straps
+def row_boxes(plan, net, row):
+    """Metal1 boxes of the cell drawn at a row's y."""
+    layout, cell = plan.cell.layout, plan.cell.cell
+    y = round(plan.row_y(row) / layout.dbu)
+    shapes = cell.shapes(layout.find_layer(8, 0))
+    return [shape.box for shape in shapes.each()
+            if shape.is_box() and shape.box.bottom < y < shape.box.top
+            and shape.box.height() == round(0.16 / layout.dbu)]
+
+
+@pytest.mark.parametrize("span", [0.10, 0.50])
+def test_short_row_piece_grows_to_the_least_metal1_area(span):
+    plan = channel({"a": [1]})
+    plan.connect("a", 1, 2.0)
+    plan.connect("a", 1, 2.0 + span)
+    plan.route()
+    (box,), unit = row_boxes(plan, "a", 1), plan.cell.layout.dbu
+    length = box.width() * unit
+    # a via pad's reach of 0.145 um on each end, at least 0.09 um2 in all,
+    # grown in steps of 5 nm at each end
+    assert max(span + 0.29, 0.5625) - 1e-9 <= length <= max(span + 0.29, 0.5625) + 0.01
+    assert length * 0.16 >= 0.09 - 1e-9
+    assert box.center().x * unit == pytest.approx(2.0 + span / 2, abs=0.003)
+
+
+def test_strap_moves_by_its_shift_within_the_pad():
+    plan = Channel(Slice("channel_test", sites=8), WN, WP, L, {"x": [1]}, ROW_PITCH, LEFT,
+                   shifts={"x": -0.05})
+    plan.place([Strip([SUPPLY, "x"], [("x", "x")])])
+    column = plan.columns[-1][0]
+    assert plan.straps == [pytest.approx(column - 0.05)]
+
+
+def test_strap_shift_past_the_pad_is_refused():
+    plan = Channel(Slice("channel_test", sites=8), WN, WP, L, {"x": [1]}, ROW_PITCH, LEFT,
+                   shifts={"x": -0.09})
+    with pytest.raises(ChannelError, match="cannot move"):
+        plan.place([Strip([SUPPLY, "x"], [("x", "x")])])

@@ -15,7 +15,7 @@ from count_devices import NetlistError, cell_counts, count, report
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 PAPER = Path(__file__).resolve().parent / "fixtures" / "paper_table1.toml"
-CELLS = ["slice_inv_x1", "slice_tgff_x1", "slice_frff_x1", "slice_fill"]
+CELLS = ["slice_inv_x1", "slice_tgff_x1", "slice_frff_x1", "slice_dfrff_x1", "slice_fill"]
 TGFF = "slice_tgff_x1"
 
 
@@ -35,6 +35,7 @@ def paper():
 @pytest.mark.parametrize("cell, nmos, pmos", [
     ("slice_tgff_x1", 12, 12),
     ("slice_frff_x1", 13, 13),
+    ("slice_dfrff_x1", 15, 15),
     ("slice_inv_x1",  1,  1),
     ("slice_fill",    0,  0),
 ])
@@ -45,6 +46,7 @@ def test_schematic_count(cell, nmos, pmos):
 @pytest.mark.parametrize("cell, total", [
     ("slice_tgff_x1", 24),
     ("slice_frff_x1", 26),
+    ("slice_dfrff_x1", 30),
     ("slice_inv_x1",  2),
     ("slice_fill",    0),
 ])

@@ -10,6 +10,7 @@ above.  Columns that are not supplies are joined n to p by a Metal2 strap.
 Every other net runs on a Metal1 row of the channel.
 """
 
+import math
 from dataclasses import dataclass
 
 from .rules import rule, snap
@@ -174,6 +175,11 @@ class Channel:
         spans = {}
         for (net, row), xs in self.points.items():
             left, right = min(xs) - end, max(xs) + end
+            # a short row piece grows evenly to the least Metal1 area
+            short = rule("M1.d") / rule("M1.a") - (right - left)
+            if short > 1e-9:
+                grow = math.ceil(short / 2 / 0.005 - 1e-9) * 0.005
+                left, right = snap(left - grow), snap(right + grow)
             y = self.row_y(row)
             self.cell.metal1(left, y - half, right, y + half)
             spans.setdefault(row, []).append((left, right, net))

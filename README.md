@@ -15,6 +15,7 @@ The cells drawn so far are listed below. Areas come from the LEF abstracts (`mak
 | slice_inv_x1 | Y = !A | 2 | 1.44 x 5.46 | 7.86 |
 | slice_tgff_x1 | Q = D at rising CLK | 24 | 11.52 x 5.46 | 62.90 |
 | slice_frff_x1 | Q = D at rising CLK, hardened at CLK = 1 | 26 | 12.48 x 5.46 | 68.14 |
+| slice_dfrff_x1 | Q = D at rising CLK, hardened at CLK = 0 and 1 (drawn, no models yet) | 30 | 14.40 x 5.46 | 78.62 |
 | slice_fill | filler, rails, wells, implants and taps | 0 | 0.48 x 5.46 | 2.62 |
 
 The inverter has Wn = 0.74 um and Wp = 1.80 um. Its rise over fall delay at a fanout of four is judged at the typical corner by the bench `inv_balance` under `signoff run` (spec rows inv_rise_over_fall_max and _min, 0.8333 to 1.2).
@@ -22,6 +23,8 @@ The inverter has Wn = 0.74 um and Wp = 1.80 um. Its rise over fall delay at a fa
 The TGFF slice (slice_tgff_x1) is the baseline that the hardened flip-flops are measured against. It is three diffusion strips of hv_mos_stack devices (Wn = 0.45 um, Wp = 1.05 um) under a channel of seven Metal1 rows, with Metal2 straps joining the n and p columns. D, CLK and Q sit on the first, second and last Metal2 tracks, and the storage nodes m1, m2, mf, s1, s2 and sf carry Metal1 labels for probes. Its area is 1.28 times that of the kit's 1.2 V sg13g2_dfrbpq_1 (reports/area.md), and `signoff run` holds it to the library's goal of 80 um2.
 
 The feedback recovery flip-flop (slice_frff_x1) is the TGFF with its master feedback inverter replaced by a guard gate on m2 and sf, so the master is restored from the slave while CLK = 1. It keeps the TGFF's device sizes and channel, and the guard gate's inner nodes ma and mb sit on a contacted column of their own, labelled like the storage nodes. It is 26 sites wide, 1.083 times the TGFF (the specification allows 1.15). At a rising edge that loads a new D, mf still floats at the old level when the feedback gate joins it to m1. The bench `frff_edge` (cells/slice_frff_x1/slice_frff_x1_edge.sp) moves D from 0.2 to 2 ns before the edge and holds m1 at least 0.3 V clear of half the supply at both corners (row frff_edge_m1_margin).
+
+The dual feedback recovery flip-flop (slice_dfrff_x1) also replaces the slave feedback inverter by a guard gate on s2 and qd, where qd is one inverter driven from Q. Its clock input inverter sits at the left edge, so that the far end of CLK's row carries qd. It passes the drawn checks, and its Liberty, Verilog and datasheet wait for characterisation at a capped Q load, because qd, and with it the minimum CLK high width, the setup time and the write window, follows the load on Q.
 
 A strike on the TGFF's clock node cn, with D moved away from the stored Q, makes a false clock pulse that loads the new D. The bench `tgff_clock_strike` (seu/tgff_clock_strike.sp) shows it on the extracted cell at the typical corner under `signoff run`: Q holds after 40 fC on cn and takes the new D after 80 fC, at CLK = 0 and at CLK = 1. Its rows are printed only, because the TGFF is the unhardened baseline, and the hardened cells' clock nodes are judged in step D3.
 

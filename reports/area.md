@@ -12,6 +12,7 @@ Each area below is the width times the height of the cell's LEF SIZE, as made by
 | slice_inv_x1 | 1.44 | 5.46 | 7.86 |  |  |
 | slice_tgff_x1 | 11.52 | 5.46 | 62.90 | 1 | 62.90 |
 | slice_frff_x1 | 12.48 | 5.46 | 68.14 | 1 | 68.14 |
+| slice_dfrff_x1 | 14.40 | 5.46 | 78.62 | 1 | 78.62 |
 | slice_fill | 0.48 | 5.46 | 2.62 |  |  |
 
 ## 2 Registers
@@ -25,3 +26,4 @@ Table I of the feedback recovery FF paper (normalised to its TGFF, drawn in a
 |---|---|---|---|---|
 | slice_tgff_x1 | 62.90 | 1.00 | 1.00 | 1.28 |
 | slice_frff_x1 | 68.14 | 1.08 | 1.06 | 1.39 |
+| slice_dfrff_x1 | 78.62 | 1.25 | 1.18 | 1.60 |

@@ -12,4 +12,5 @@ FDSOI process). Counts were made by `make reports`.
 | slice_inv_x1 | 2 | 2 |  |
 | slice_tgff_x1 | 24 | 24 | 24 |
 | slice_frff_x1 | 26 | 26 | 26 |
+| slice_dfrff_x1 | 30 | 30 | 30 |
 | slice_fill | 0 | 0 |  |
