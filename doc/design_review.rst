@@ -109,7 +109,7 @@ DR-16 are the two cases of the second review of the plan.
      - .ci/run prints nproc and the time of each step; ``make char``
        prints the CPU-minutes and wall time of each characterisation run,
        which the CI log holds beside the 20 CPU-minutes of the slices'
-       budget. Three logic cells already take 37 CPU-minutes, listed as
+       budget. Three logic cells took 41 CPU-minutes in CI, listed as
        zeroflip:budget:characterisation.
    * - DR-11
      - 13,104 upset runs took about 24 minutes on 8 cores.

@@ -292,3 +292,19 @@ def test_guard_gate_pcell_matches_drawing():
                                        (devices.guard_gate, 1.80)])
 def test_gap_inside_the_p_implant_is_refused(build, wp):
     assert "pSD.j1" in refusal(build, 0.74, wp, 0.45, gap=0.795)
+
+
+# ---------------------------------------------------------------- oxide and grid
+@pytest.mark.parametrize("build, wp", [(devices.inverter, 1.80), (devices.tgate, 1.00),
+                                       (devices.guard_gate, 1.80)])
+def test_one_oxide_box_spans_n_and_p(build, wp):
+    boxes = layer_boxes(build(0.74, wp, 0.45, gap=0.80), "ThickGateOx")
+    assert len(boxes) == 1
+    bottom, top = boxes[0][1], boxes[0][3]
+    assert bottom < 0 and top > 0.74 + 0.80 + wp
+
+
+def test_inverter_contact_at_an_odd_gap_stays_on_grid():
+    drawing = devices.inverter(0.74, 1.80, 0.45, gap=0.805)
+    for box in layer_boxes(drawing, "Cont"):
+        assert all(rules.on_grid(value) for value in box)

@@ -13,7 +13,7 @@ Every other net runs on a Metal1 row of the channel.
 import math
 from dataclasses import dataclass
 
-from .rules import rule, snap
+from .rules import GRID, rule, snap
 
 SUPPLY = "supply"
 
@@ -178,7 +178,7 @@ class Channel:
             # a short row piece grows evenly to the least Metal1 area
             short = rule("M1.d") / rule("M1.a") - (right - left)
             if short > 1e-9:
-                grow = math.ceil(short / 2 / 0.005 - 1e-9) * 0.005
+                grow = math.ceil(short / 2 / GRID - 1e-9) * GRID
                 left, right = snap(left - grow), snap(right + grow)
             y = self.row_y(row)
             self.cell.metal1(left, y - half, right, y + half)

@@ -166,6 +166,19 @@ def check_gap(gap, least, what):
                          f"implant ({implant:.2f} um needed)")
 
 
+def over(n, p, wn, gap, wp):
+    """n and p drawings as one, without their poly, under one oxide box.
+
+    Two boxes of ThickGateOx would leave a space in the gap far under TGO.e
+    when the device stands outside a slice.
+    """
+    d = Drawing(width=n.width, gates=n.gates, columns=n.columns)
+    d.boxes = [box for box in n.boxes + p.boxes if box[0] not in ("GatPoly", "ThickGateOx")]
+    grow = rule("TGO.c")
+    d.add("ThickGateOx", -grow, -grow, n.width + grow, wn + gap + wp + grow)
+    return d
+
+
 def gate_contact_reach():
     """From an Activ edge to the far edge of a poly contact pad beyond it."""
     return rule("Cnt.e") + rule("Cnt.a") + rule("Cnt.d")
@@ -183,11 +196,10 @@ def inverter(wn, wp, l, fingers=1, gap=0.80):
 
     n = mos_stack("n", wn, l, fingers, 1)
     p = mos_stack("p", wp, l, fingers, 1).moved(0, wn + gap)
-    d = Drawing(width=n.width, gates=n.gates, columns=n.columns)
-    d.boxes = [box for box in n.boxes + p.boxes if box[0] != "GatPoly"]
+    d = over(n, p, wn, gap, wp)
     for gate in n.gates:
         d.add("GatPoly", gate, -rule("Gat.c"), gate + l, wn + gap + wp + rule("Gat.c"))
-    middle = wn + gap / 2
+    middle = snap(wn + gap / 2)
     if fingers > 1:
         poly = rule("Cnt.a") + 2 * rule("Cnt.d")
         d.add("GatPoly", n.gates[0], middle - poly / 2, n.gates[-1] + l, middle + poly / 2)
@@ -215,8 +227,7 @@ def tgate(wn, wp, l, gap=0.80):
 
     n = mos_stack("n", wn, l)
     p = mos_stack("p", wp, l).moved(0, wn + gap)
-    d = Drawing(width=n.width, gates=n.gates, columns=n.columns)
-    d.boxes = [box for box in n.boxes + p.boxes if box[0] != "GatPoly"]
+    d = over(n, p, wn, gap, wp)
     gate = n.gates[0]
     centre = gate + l / 2
     reach = gate_contact_reach()
@@ -252,13 +263,7 @@ def guard_gate(wn, wp, l, fingers=1, gap=0.80):
 
     n = mos_stack("n", wn, l, fingers, 2)
     p = mos_stack("p", wp, l, fingers, 2).moved(0, wn + gap)
-    d = Drawing(width=n.width, gates=n.gates, columns=n.columns)
-    d.boxes = [box for box in n.boxes + p.boxes if box[0] not in ("GatPoly", "ThickGateOx")]
-
-    # One oxide box spans both devices, because two boxes would leave a
-    # space in the gap far under TGO.e outside a slice.
-    grow = rule("TGO.c")
-    d.add("ThickGateOx", -grow, -grow, n.width + grow, wn + gap + wp + grow)
+    d = over(n, p, wn, gap, wp)
 
     # Contact centres are snapped, because half an odd gap or L would put
     # one edge of the cut off grid and draw it as a short contact bar.
