@@ -6,8 +6,7 @@ VENV     := .venv
 PYTHON   := $(VENV)/bin/python
 RUN      := PYTHONPATH=pcells $(PYTHON)
 CELLS    := slice_inv_x1 slice_tgff_x1 slice_frff_x1 slice_dfrff_x1 slice_fill
-LOGIC    := slice_inv_x1 slice_tgff_x1 slice_frff_x1
-# slice_dfrff_x1 has no Liberty until it is characterised at its capped Q load
+LOGIC    := slice_inv_x1 slice_tgff_x1 slice_frff_x1 slice_dfrff_x1
 MODELLED := $(LOGIC) slice_fill
 CHAR     := $(wildcard char/*.py)
 LIBS     := hvslice_typ_3p30V_25C hvslice_slow_3p00V_125C
@@ -26,11 +25,11 @@ LIBERTY       := $(LIBS:%=build/lib/%.lib)
 VERILOG       := $(MODELLED:%=build/verilog/%.v)
 DATASHEETS    := $(MODELLED:%=build/datasheet/%.md)
 
-.PHONY: all cells lef extract char verilog datasheets block views reports test pytest \
+.PHONY: all cells lef extract char compare qload verilog datasheets block views reports test pytest \
         signoff pending env clean
 .SECONDEXPANSION:
 
-all: cells lef char verilog datasheets block
+all: cells lef char compare verilog datasheets block
 
 # ---------------------------------------------------------------- environment
 env: $(VENV)/ready
@@ -76,6 +75,24 @@ build/char/%.tt.json build/char/%.ss.json: build/extracted/%.spice $(CHAR) signo
 $(LIBERTY) &: $(FIGURES) $(CHAR) $(COMMITTED_LEF) $(DESCRIPTIONS)
 	$(PYTHON) -m char.liberty "make char" $(MODELLED)
 
+# D-Q delay and power of the flip-flops at tt, beside the TGFF and the paper
+COMPARED := slice_tgff_x1 slice_frff_x1 slice_dfrff_x1
+
+compare: build/compare/compare.md
+
+build/compare/compare.md: $(COMPARED:%=build/extracted/%.spice) \
+                          $(foreach cell,$(COMPARED),cells/$(cell)/$(cell).toml) $(CHAR)
+	@mkdir -p $(@D)
+	$(PYTHON) -m char.compare $@ "make compare" $(COMPARED)
+
+# The load study behind the DFRFF's capped Q load.  It takes about 8
+# CPU-minutes, so it is run by hand when the cell changes, not by all.
+QLOADS := 0.0005 0.005 0.01 0.02 0.04 0.08
+
+qload: build/extracted/slice_dfrff_x1.spice $(CHAR) cells/slice_dfrff_x1/slice_dfrff_x1_window.sp
+	$(PYTHON) -m char.qload slice_dfrff_x1 $(QLOADS) > build/dfrff_qload.md
+	mv build/dfrff_qload.md reports/dfrff_qload.md
+
 verilog: $(VERILOG)
 
 build/verilog/%.v: cells/$$*/$$*.toml build/lib/hvslice_typ_3p30V_25C.lib scripts/write_verilog.py
@@ -84,9 +101,21 @@ build/verilog/%.v: cells/$$*/$$*.toml build/lib/hvslice_typ_3p30V_25C.lib script
 
 datasheets: $(DATASHEETS)
 
-build/datasheet/%.md: cells/$$*/$$*.toml $(LIBERTY) build/gds/%.gds scripts/write_datasheet.py $(TEMPLATE)
+# Figures that a datasheet quotes from a bench come from signoff sim, so the
+# sheet prints what signoff run judges.
+SHEET_BENCHES := dfrff_window
+SHEET_DECKS   := cells/slice_dfrff_x1/slice_dfrff_x1_window.sp
+
+build/spec/values.csv: $(SHEET_DECKS) build/gds/slice_dfrff_x1.gds signoff/hvslice.toml
 	@mkdir -p $(@D)
-	$(RUN) scripts/write_datasheet.py $< $(LIBERTY) build/gds/$*.gds $@ build/datasheet/$*.png
+	for bench in $(SHEET_BENCHES); do $(SIGNOFF) sim signoff/hvslice.toml $$bench || exit 1; done
+	awk 'FNR > 1 || NR == 1' $(SHEET_BENCHES:%=build/signoff/hvslice.sim.%/spec/values.csv) > $@
+
+build/datasheet/%.md: cells/$$*/$$*.toml $(LIBERTY) build/gds/%.gds build/spec/values.csv \
+                      scripts/write_datasheet.py $(TEMPLATE)
+	@mkdir -p $(@D)
+	$(RUN) scripts/write_datasheet.py --values build/spec/values.csv $< $(LIBERTY) \
+	    build/gds/$*.gds $@ build/datasheet/$*.png
 
 # ---------------------------------------------------------------- block
 # hk_regs is placed and routed from the committed views, as a user of the
@@ -126,7 +155,7 @@ build/block/hk_regs.gds: build/block/hk_regs.def block/def2gds.py $(GDS)
 # ---------------------------------------------------------------- views
 # Views are built into build/.  `make views` copies them over the committed
 # ones, which signoff compares with each new build.
-views: lef char verilog datasheets block
+views: lef char compare verilog datasheets block
 	for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/; done
 	for cell in $(MODELLED); do \
 	    cp build/verilog/$$cell.v build/datasheet/$$cell.md build/datasheet/$$cell.png \
@@ -135,6 +164,7 @@ views: lef char verilog datasheets block
 	cp build/lef/hvslice_site.lef template/hvslice_site.lef
 	cp $(LIBERTY) lib/
 	cp build/block/block.md reports/block.md
+	cp build/compare/compare.md reports/compare.md
 
 # ---------------------------------------------------------------- reports
 reports: reports/area.md reports/transistors.md

@@ -10,7 +10,7 @@ source $out/template.tcl
 # ---------------------------------------------------------------- design
 read_lef $kit/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 read_lef template/hvslice_site.lef
-foreach cell {slice_inv_x1 slice_tgff_x1 slice_frff_x1 slice_fill} {
+foreach cell {slice_inv_x1 slice_tgff_x1 slice_frff_x1 slice_dfrff_x1 slice_fill} {
     read_lef cells/$cell/$cell.lef
 }
 
@@ -25,7 +25,7 @@ read_sdc block/hk_regs.sdc
 # The core starts on a whole site and a whole row, so cell pins fall on the
 # Metal2 tracks and the rails on Metal1 tracks.
 set sites 90
-set rows  8
+set rows  12
 set margin_x [expr {12 * $template(site_width)}]
 set margin_y $template(row_height)
 set core_x [expr {$sites * $template(site_width)}]
@@ -96,6 +96,7 @@ set block [ord::get_db_block]
 set die  [$block getDieArea]
 set core [$block getCoreArea]
 figure $figures route_violations $route_violations
+figure $figures max_cap_violations [sta::max_capacitance_violation_count]
 figure $figures die_um  "[ord::dbu_to_microns [$die dx]] [ord::dbu_to_microns [$die dy]]"
 figure $figures core_um "[ord::dbu_to_microns [$core dx]] [ord::dbu_to_microns [$core dy]]"
 foreach inst [$block getInsts] {

@@ -5,7 +5,7 @@
 `timescale 1ns/1ps
 
 module hk_regs #(
-    parameter integer BITS = 16
+    parameter integer BITS = 24
 ) (
     input  wire            clk,
     input  wire            sdi,
@@ -13,25 +13,33 @@ module hk_regs #(
     output wire [BITS-1:0] cfg
 );
 
+    localparam integer PART = BITS / 3;
+
     wire [BITS:0] chain;
 
-    // The lower half of the chain holds sdi inverted, the upper half true.
+    // Each third of the chain holds sdi with the opposite sense to the last.
     assign chain[0] = ~sdi;
 
     genvar bit;
     generate
         for (bit = 0; bit < BITS; bit = bit + 1) begin : stage
-            wire d = (bit == BITS / 2) ? ~chain[bit] : chain[bit];
+            wire d = (bit != 0 && bit % PART == 0) ? ~chain[bit] : chain[bit];
 
-            // the upper half holds hardened registers
-            if (bit < BITS / 2) begin : plain
+            // plain, then hardened at CLK = 1, then at both phases
+            if (bit < PART) begin : plain
                 slice_tgff_x1 register (
                     .D   (d),
                     .CLK (clk),
                     .Q   (chain[bit + 1])
                 );
-            end else begin : hardened
+            end else if (bit < 2 * PART) begin : hardened
                 slice_frff_x1 register (
+                    .D   (d),
+                    .CLK (clk),
+                    .Q   (chain[bit + 1])
+                );
+            end else begin : dual
+                slice_dfrff_x1 register (
                     .D   (d),
                     .CLK (clk),
                     .Q   (chain[bit + 1])

@@ -161,9 +161,10 @@ def trial(corner, output, edge, clock_time, stop, limit):
     ]
 
 
-def constraint(cell, corner, kind, edge, data_slew, clock_slew, settle):
-    """Setup or hold search for a data edge ('rise' or 'fall').  The gap runs from the
-    data's 50 % point to the clock's (setup) or from the clock's to the data's (hold)."""
+def constraint(cell, corner, kind, edge, data_slew, clock_slew, settle, load):
+    """Setup or hold search for a data edge ('rise' or 'fall') with load (pF) on the
+    output.  The gap runs from the data's 50 % point to the clock's (setup) or from
+    the clock's to the data's (hold)."""
     data_pin, clock_pin, output = cell.data, cell.clock, cell.outputs[0]
     vdd = corner.vdd
     clock_full, data_full = ramp(clock_slew), ramp(data_slew)
@@ -195,7 +196,7 @@ def constraint(cell, corner, kind, edge, data_slew, clock_slew, settle):
     lines = [preamble(cell, corner, f"{kind} search, data {edge}"), ".param gap=0",
              f"v{data_pin.lower()} {data_pin} 0 {wave}",
              f"v{clock_pin.lower()} {clock_pin} 0 {pwl(clock, vdd)}",
-             f"cl {output} 0 {grid.CONSTRAINT_LOAD}p", ".control"]
+             f"cl {output} 0 {load:.6g}p", ".control"]
     test = trial(corner, output, q_edge, f"{(capture - clock_full / 2) * 1e-9:.9g}", stop,
                  step_limit(min(clock_slew, data_slew)))
     bracket = grid.SETUP_BRACKET if kind == "setup" else grid.HOLD_BRACKET
@@ -210,8 +211,9 @@ def pulse(start, width, full):
             f"({start:.9g} + {width} + {full:.6g} - time) / {full:.6g})))")
 
 
-def pulse_width(cell, corner, level, edge, clock_slew, settle):
-    """Search of the least clock pulse at level (1 high, 0 low) that moves Q with edge."""
+def pulse_width(cell, corner, level, edge, clock_slew, settle, load):
+    """Search of the least clock pulse at level (1 high, 0 low) that moves Q with edge,
+    with load (pF) on the output."""
     data_pin, clock_pin, output = cell.data, cell.clock, cell.outputs[0]
     vdd = corner.vdd
     full = ramp(clock_slew)
@@ -234,7 +236,7 @@ def pulse_width(cell, corner, level, edge, clock_slew, settle):
              ".param gap=0",
              f"v{data_pin.lower()} {data_pin} 0 {data}",
              f"b{clock_pin.lower()} {clock_pin} 0 V = {clock}",
-             f"cl {output} 0 {grid.CONSTRAINT_LOAD}p", ".control"]
+             f"cl {output} 0 {load:.6g}p", ".control"]
     test = trial(corner, output, edge, clock_time, stop, step_limit(clock_slew))
     lines += search_block(test, grid.STEPS, *grid.PULSE_BRACKET) + [".endc", ".end", ""]
     return "\n".join(lines)

@@ -8,6 +8,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import grid
 from .spice import ROOT, CharError
 
 SUPPLIES = ("VDD", "VSS")
@@ -50,6 +51,36 @@ class Cell:
         if not self.outputs:
             return "passive"
         return "flipflop" if self.clock else "combinational"
+
+    @property
+    def capped_load(self):
+        """The output max_capacitance (pF) that the description caps, or None.
+
+        A cell whose internal path runs through its output (the DFRFF's qd
+        follows Q) states the cap, and its constraints are searched at it.
+        """
+        caps = [self.pins[name]["max_capacitance"] for name in self.outputs
+                if "max_capacitance" in self.pins[name]]
+        if not caps:
+            return None
+        if len(caps) != len(self.outputs):
+            raise CharError(f"{self.name}: every output or none states max_capacitance")
+        for cap in caps:
+            if isinstance(cap, bool) or not isinstance(cap, (int, float)) \
+                    or not grid.CONSTRAINT_LOAD < cap <= grid.LOADS[-1]:
+                raise CharError(f"{self.name}: max_capacitance {cap!r} is not a load in pF "
+                                f"over {grid.CONSTRAINT_LOAD} and at most {grid.LOADS[-1]}")
+        if len(set(caps)) != 1:
+            raise CharError(f"{self.name}: outputs state different max_capacitance {caps}")
+        return float(caps[0])
+
+    @property
+    def constraint_loads(self):
+        """Loads (pF) on the output at which setup, hold and pulse width are searched:
+        the light load, and the cap where the description states one, so that the
+        Liberty takes the greater of the two (design review DR-16)."""
+        capped = self.capped_load
+        return (grid.CONSTRAINT_LOAD,) if capped is None else (grid.CONSTRAINT_LOAD, capped)
 
     def function(self, output):
         """A Python callable of the output's Liberty-style function over the inputs."""

@@ -170,7 +170,7 @@ def cell_group(description, figures, area):
         out = Group("pin", [output])
         out["direction"] = "output"
         out["function"] = quoted("IQ")
-        out["max_capacitance"] = grid.LOADS[-1]
+        out["max_capacitance"] = max_capacitance(pins[output], figures)
         timing = Group("timing", [])
         timing["related_pin"] = quoted(clock)
         timing["timing_type"] = "rising_edge"
@@ -183,7 +183,7 @@ def cell_group(description, figures, area):
     out = Group("pin", [output])
     out["direction"] = "output"
     out["function"] = quoted(pins[output]["function"])
-    out["max_capacitance"] = grid.LOADS[-1]
+    out["max_capacitance"] = max_capacitance(pins[output], figures)
     inputs = []
     for name, arc in figures["arcs"].items():
         inputs.append(input_pin(name, figures["pins"][name]))
@@ -196,6 +196,22 @@ def cell_group(description, figures, area):
         out.groups.append(power_group(name, arc))
     cell.groups += inputs + [out]
     return cell
+
+
+def max_capacitance(pin, figures):
+    """The description's cap on an output, which the figures must have been searched
+    at, or else the largest load of the tables."""
+    cap = pin.get("max_capacitance")
+    searched = figures.get("constraint_loads", [grid.CONSTRAINT_LOAD])
+    if cap is None:
+        if len(searched) != 1:
+            raise CharError(f"pin {pin['name']}: figures searched at {searched} pF, but the "
+                            "description states no max_capacitance")
+        return grid.LOADS[-1]
+    if searched[-1] != cap:
+        raise CharError(f"pin {pin['name']}: max_capacitance {cap} pF, but the figures were "
+                        f"searched at {searched} pF: characterise again")
+    return cap
 
 
 def area_of(description, root=ROOT):

@@ -221,16 +221,18 @@ def characterise(name, corner, folder, workers):
             jobs.append(Job(key, path, deck))
             meta[key] = (path, times)
         searched = ("crossed", "qback")
-        for kind, edge, (i, data_slew), (j, clock_slew) in itertools.product(
-                ("setup", "hold"), ("rise", "fall"), enumerate(grid.CONSTRAINT_SLEWS),
-                enumerate(grid.CONSTRAINT_SLEWS)):
-            deck = benches.constraint(cell, corner, kind, edge, data_slew, clock_slew, settle)
-            jobs.append(Job((kind, edge, i, j), folder / f"{kind}_{edge}_{i}_{j}", deck, searched))
-        for level, edge, (i, clock_slew) in itertools.product(
-                (1, 0), ("rise", "fall"), enumerate(grid.CONSTRAINT_SLEWS)):
-            deck = benches.pulse_width(cell, corner, level, edge, clock_slew, settle)
-            jobs.append(Job(("pulse", level, edge, i), folder / f"pulse_{level}_{edge}_{i}", deck,
+        for (n, out_load), kind, edge, (i, data_slew), (j, clock_slew) in itertools.product(
+                enumerate(cell.constraint_loads), ("setup", "hold"), ("rise", "fall"),
+                enumerate(grid.CONSTRAINT_SLEWS), enumerate(grid.CONSTRAINT_SLEWS)):
+            deck = benches.constraint(cell, corner, kind, edge, data_slew, clock_slew, settle, out_load)
+            jobs.append(Job((kind, edge, i, j, n), folder / f"{kind}_{edge}_{i}_{j}_{n}", deck,
                             searched))
+        for (n, out_load), level, edge, (i, clock_slew) in itertools.product(
+                enumerate(cell.constraint_loads), (1, 0), ("rise", "fall"),
+                enumerate(grid.CONSTRAINT_SLEWS)):
+            deck = benches.pulse_width(cell, corner, level, edge, clock_slew, settle, out_load)
+            jobs.append(Job(("pulse", level, edge, i, n), folder / f"pulse_{level}_{edge}_{i}_{n}",
+                            deck, searched))
     states = leakage_states(cell)
     jobs.append(Job(("leakage",), folder / "leakage", benches.leakage(cell, corner, states)))
 
@@ -267,18 +269,49 @@ def characterise(name, corner, folder, workers):
             "fall_power": table[f"{prefix}_fall_power"][:, load_index].tolist()}
     result["arcs"] = {cell.clock: {name: table[name].tolist() for name in (
         "cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}}
-    size = len(grid.CONSTRAINT_SLEWS)
+    size, loads = len(grid.CONSTRAINT_SLEWS), cell.constraint_loads
+    result["constraint_loads"] = list(loads)
+    searched = {key: search_result(text) for key, text in outputs.items()
+                if key[0] in ("setup", "hold", "pulse")}
     for kind in ("setup", "hold"):
         for edge in ("rise", "fall"):
             values = np.zeros((size, size))
             for i, j in itertools.product(range(size), repeat=2):
-                values[i, j] = search_result(outputs[(kind, edge, i, j)])
+                values[i, j] = greatest([searched[(kind, edge, i, j, n)] for n in range(len(loads))])
             result.setdefault("constraints", {}).setdefault(kind, {})[edge] = values.tolist()
     for level, name in ((1, "high"), (0, "low")):
-        widths = [greatest(search_result(outputs[("pulse", level, edge, i)]) for edge in ("rise", "fall"))
+        widths = [greatest([searched[("pulse", level, edge, i, n)]
+                            for edge in ("rise", "fall") for n in range(len(loads))])
                   for i in range(size)]
         result.setdefault("pulse", {})[name] = widths
+    if len(loads) == 2:
+        result["load_check"] = load_check(searched, loads)
     return result
+
+
+def load_check(searched, loads, bound=grid.CAP_BOUND):
+    """Each setup and pulse-width search at the capped load against the light load.
+
+    searched maps (kind, edge, i, j, n) and ("pulse", level, edge, i, n) to ns, with
+    n = 0 at the light load and 1 at the cap.  Every pair must stay within bound
+    (design review DR-17), else the cap is too high and the run stops.
+    """
+    rows = []
+    for key in sorted((k for k in searched if k[-1] == 0 and k[0] in ("setup", "pulse")), key=str):
+        light, capped = searched[key], searched[key[:-1] + (1,)]
+        rows.append({"search": list(key[:-1]), "light": light, "capped": capped})
+        if not within(light, capped, bound):
+            raise CharError(f"{key[:-1]}: {capped:.4g} ns at {loads[1]} pF is over {bound} times "
+                            f"{light:.4g} ns at {loads[0]} pF: lower max_capacitance")
+    if not rows:
+        raise CharError("no setup or pulse-width search to hold to the light load")
+    return rows
+
+
+def within(light, capped, bound):
+    """Whether capped is within bound times light; for a light value at or under
+    zero, within the same share of its size above it."""
+    return capped <= light + (bound - 1) * abs(light)
 
 
 def main(argv):

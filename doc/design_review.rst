@@ -13,7 +13,8 @@ Each finding of the design review of the architecture is listed below with
 the case that fails without its fix, its severity, the fix, and the test or
 run of this repository that covers it. A finding whose part is not built yet
 names the step that brings it and has a row in signoff/pending. DR-15 and
-DR-16 are the two cases of the second review of the plan.
+DR-16 are the two cases of the second review of the plan, and DR-17 to
+DR-20 those of the review of its turn-order changes.
 
 .. list-table::
    :header-rows: 1
@@ -158,25 +159,40 @@ DR-16 are the two cases of the second review of the plan.
      - qd follows Q, so a DFRFF pulse width found at light load ends
        before qd follows a heavily loaded Q, and sf returns the old value.
      - high
-     - The DFRFF and the bank are searched with every Q at its capped
-       max_capacitance, for both data values (see DR-17).
-     - The rule stands in the description of slice_dfrff_x1, which is
-       drawn and has no Liberty until the characterisation of step D2
-       searches it at the cap (zeroflip:char:dfrff_loaded_constraints).
+     - The DFRFF is searched at 2.2 fF and at Q's capped max_capacitance
+       of 0.04 pF, both data values, and the Liberty takes the greater of
+       the two. The bank follows in step E
+       (zeroflip:char:bank_loaded_constraints).
+     - ``make char`` (char/run.py) on slice_dfrff_x1 at tt and ss, and
+       tests/test_char_cap.py. The load study reports/dfrff_qload.md
+       (``python -m char.qload``) found the case milder than feared: the
+       high width at ss grows from 0.533 ns at 0.5 fF to 0.571 ns at
+       0.08 pF, because a slave guard gate whose inputs disagree lets sf
+       float rather than drive the old value.
    * - DR-17
      - A pulse width found at 0.3 pF is far over the light-load one, so
        the arcs check, which re-simulates at light load, fails it.
      - high
      - Q's max_capacitance is capped so that the width and setup stay
-       within 1.3 times their light-load values.
-     - arcs of slice_dfrff_x1 at both corners, step D2.
+       within 1.3 times their light-load values. The cap of 0.04 pF is
+       set by the write window (DR-18), which is the tighter limit.
+     - arcs of slice_dfrff_x1 at tt and ss in ``signoff run`` (passed).
+       The characteriser stops if any setup or width at the cap is over
+       1.3 times its 2.2 fF value; the largest ratio was 1.095 (ss, high
+       width at 0.1 ns slew). tests/test_char_cap.py holds the bound just
+       past its edge.
    * - DR-18
      - After each write edge sf floats until qd follows Q, so m1 is only
        dynamic for about 2.4 ns at ss and 0.3 pF.
      - high
      - The write window is measured at the capped load with a spec row
        and printed in the datasheet; strikes at CLK = 1 come after it.
-     - A write-window bench in step D2 and the upset benches of step F.
+       The cap keeps it under the 2 ns at which the study strikes.
+     - Bench dfrff_window (rows dfrff_write_window at 0.04 pF and
+       dfrff_write_window_light at 0.5 fF, at most 2 ns): 1.151 and
+       1.688 ns at 0.04 pF, 0.780 and 1.154 ns at 0.5 fF, at tt and ss.
+       The datasheet of slice_dfrff_x1 prints both. Strikes after it
+       come with the upset benches of step F.
    * - DR-19
      - The study grew to about 95 CPU-minutes against 60 for all signoff
        work, and CI took 68 minutes on 2 cores.

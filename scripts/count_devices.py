@@ -8,12 +8,16 @@ and sets them beside the counts in the cell description, where the
 flip-flops also carry the count of the feedback recovery FF paper (Table I).
 """
 
+import os
 import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
+KIT_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+KIT_CELL = "sg13g2_dfrbpq_1"
+KIT_CDL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
 
 
 class NetlistError(RuntimeError):
@@ -36,12 +40,16 @@ def logical_lines(text):
     return lines
 
 
-def count(path):
+def count(path, models=MODELS):
     """{subcircuit: {model: devices}} of a SPICE or CDL file."""
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise NetlistError(f"{path}: cannot be read ({error.strerror})") from None
+    return count_text(text, path, models)
+
+
+def count_text(text, path, models):
     found, current = {}, None
     for line in logical_lines(text):
         words = line.split()
@@ -52,7 +60,7 @@ def count(path):
             if len(words) < 2:
                 raise NetlistError(f"{path}: a .SUBCKT line has no name")
             current = words[1]
-            found[current] = dict.fromkeys(MODELS, 0)
+            found[current] = dict.fromkeys(models, 0)
         elif keyword == ".ends":
             if current is None:
                 raise NetlistError(f"{path}: .ENDS with no .SUBCKT")
@@ -63,8 +71,8 @@ def count(path):
             if len(words) < 6:
                 raise NetlistError(f"{path}: {words[0]} has too few fields for a MOSFET")
             model = words[5]
-            if model not in MODELS:
-                raise NetlistError(f"{path}: {words[0]} is a {model}, not an hv MOSFET")
+            if model not in models:
+                raise NetlistError(f"{path}: {words[0]} is a {model}, not one of {', '.join(models)}")
             found[current][model] += 1
         elif keyword.startswith("."):
             continue
@@ -75,6 +83,26 @@ def count(path):
     if not found:
         raise NetlistError(f"{path}: no .SUBCKT")
     return found
+
+
+def kit_count(path, cell):
+    """Transistors of one subcircuit of the kit's CDL, which holds other devices too."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise NetlistError(f"{path}: cannot be read ({error.strerror})") from None
+    block, inside = [], False
+    for line in lines:
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
+            inside = True
+        if inside:
+            block.append(line)
+            if words and words[0].lower() == ".ends":
+                break
+    if not block:
+        raise NetlistError(f"{path}: no subcircuit {cell}")
+    return sum(count_text("\n".join(block) + "\n", f"{path} {cell}", KIT_MODELS)[cell].values())
 
 
 def cell_counts(cell, root=ROOT):
@@ -92,22 +120,30 @@ def cell_counts(cell, root=ROOT):
     return sum(subcircuits[cell].values()), description["transistors"], description.get("paper_count")
 
 
-def report(cells, root=ROOT):
-    rows = ["| Cell | Schematic | Description | Paper |", "|---|---|---|---|"]
+def report(cells, root=ROOT, kit=None):
+    """Table rows and mismatches; flip-flops are set beside kit, the kit cell's count."""
+    rows = ["| Cell | Schematic | Description | Paper | To " + KIT_CELL + " |",
+            "|---|---|---|---|---|"]
     wrong = []
     for cell in cells:
         drawn, described, paper = cell_counts(cell, root)
         if drawn != described or (paper is not None and drawn != paper):
             wrong.append(f"{cell}: schematic {drawn}, description {described}, paper {paper}")
-        rows.append(f"| {cell} | {drawn} | {described} | {'' if paper is None else paper} |")
+        ratio = "" if paper is None or kit is None else f"{drawn / kit:.2f}"
+        rows.append(f"| {cell} | {drawn} | {described} | {'' if paper is None else paper} "
+                    f"| {ratio} |")
     return rows, wrong
 
 
 def main(argv):
     if len(argv) < 3:
         sys.exit(__doc__.strip())
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        sys.exit("count_devices: PDK_ROOT is not set, so the kit's CDL cannot be read")
     try:
-        rows, wrong = report(argv[2:])
+        kit = kit_count(Path(pdk) / KIT_CDL, KIT_CELL)
+        rows, wrong = report(argv[2:], kit=kit)
     except NetlistError as error:
         sys.exit(f"count_devices: {error}")
     if wrong:
@@ -120,7 +156,9 @@ def main(argv):
         "The table counts the sg13_hv_nmos and sg13_hv_pmos devices of each hand-written",
         "schematic. The paper column is Table I of the feedback recovery FF paper",
         "(Radiation-hardened flip-flops with small area and delay overheads in a 65 nm",
-        "FDSOI process). Counts were made by `make reports`.",
+        f"FDSOI process). The flip-flops are also set beside the kit's {KIT_CELL}, a 1.2 V",
+        f"flip-flop with reset, which holds {kit} sg13_lv_nmos and sg13_lv_pmos devices in",
+        "the kit's CDL. Counts were made by `make reports`.",
         "",
         *rows,
         "",

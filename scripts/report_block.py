@@ -16,7 +16,7 @@ from report_area import AreaError, macro_size
 ROOT = Path(__file__).resolve().parents[1]
 FILLER = "slice_fill"
 NEEDED = ("setup_slack_tt", "hold_slack_tt", "setup_slack_ss", "hold_slack_ss",
-          "route_violations", "die_um", "core_um")
+          "route_violations", "max_cap_violations", "die_um", "core_um")
 
 
 class BlockError(RuntimeError):
@@ -93,6 +93,8 @@ def report(figures, run, root=ROOT):
         f"| Utilisation | {block['utilisation'] * 100:.1f} % |",
         f"| Filled share | {block['filled'] * 100:.1f} % |",
         f"| Routing violations after detailed routing | {int(figures['route_violations'][0])} |",
+        f"| Outputs over their Liberty max_capacitance | "
+        f"{int(figures['max_cap_violations'][0])} |",
         "",
         "## 2 Cells",
         "",

@@ -1,11 +1,14 @@
 # ============================================================================
 # write_datasheet.py        one-page Markdown datasheet of a slice
 # ============================================================================
-"""Usage: write_datasheet.py CELL.toml TYPICAL.lib SLOW.lib CELL.gds OUT.md [OUT.png]
+"""Usage: write_datasheet.py [--values VALUES.csv] CELL.toml TYPICAL.lib SLOW.lib CELL.gds OUT.md [OUT.png]
 
 The layout picture is written to OUT.png, by default CELL.png beside OUT.md.
+A cell whose description lists [[figure]] rows takes their values at tt and
+ss from VALUES.csv, the table that signoff sim leaves for its benches.
 """
 
+import csv
 import os
 import sys
 from pathlib import Path
@@ -137,7 +140,7 @@ def pin_section(description, corners, sites):
     for pin in description["pin"]:
         where = f"{description['name']} pin {pin['name']}"
         if pin["direction"] not in ("input", "output"):
-            rows.append([pin["name"], pin["direction"], "Metal1 rail", "", ""])
+            rows.append([pin["name"], pin["direction"], "Metal1 rail", "", "", ""])
             continue
         track = pin.get("track")
         if not isinstance(track, int) or not -sites <= track < sites:
@@ -147,14 +150,24 @@ def pin_section(description, corners, sites):
         if pin["direction"] == "input" and not all(isinstance(value, (int, float))
                                                    for value in capacitances):
             raise DatasheetError(f"{where}: an input needs a capacitance in both libraries")
+        loads = [attribute(corner.pins[pin["name"]], "max_capacitance", where)
+                 for corner in corners]
+        if pin["direction"] == "output" and not all(isinstance(value, (int, float))
+                                                    for value in loads):
+            raise DatasheetError(f"{where}: an output needs a max_capacitance in both libraries")
+        if pin["direction"] == "output" and loads[0] != loads[1]:
+            raise DatasheetError(f"{where}: the libraries give max_capacitance {loads}")
         rows.append([pin["name"], pin["direction"], str(track % sites)]
-                    + ["" if value is None else f"{value * 1000:.2f}" for value in capacitances])
+                    + ["" if value is None else f"{value * 1000:.2f}" for value in capacitances]
+                    + [f"{loads[0] * 1000:g}" if pin["direction"] == "output" else ""])
     return [
         "Signal pins are Metal2 tracks over the cell's height, counted from 0 at the left edge, "
-        "and the supplies are the Metal1 rails. Capacitances are the Liberty's pin capacitance.",
+        "and the supplies are the Metal1 rails. Capacitances are the Liberty's pin capacitance, "
+        "and the largest load is an output's max_capacitance, the same in both libraries.",
         "",
         *table(["Pin", "Direction", "Metal2 track"]
-               + [f"Capacitance at {corner.name} (fF)" for corner in corners], rows),
+               + [f"Capacitance at {corner.name} (fF)" for corner in corners]
+               + ["Largest load (fF)"], rows),
     ]
 
 
@@ -173,7 +186,49 @@ def area_section(name, corners, sites, width, height):
     ]
 
 
-def timing_section(description, corners):
+def read_values(path):
+    """{(row, corner): value} of a signoff spec table (row, where, value, unit, netlist)."""
+    try:
+        with open(path, newline="") as handle:
+            records = list(csv.DictReader(handle))
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    values = {}
+    for number, record in enumerate(records, 2):
+        try:
+            key, value = (record["row"], record["where"]), float(record["value"])
+        except (KeyError, TypeError, ValueError):
+            raise DatasheetError(f"{path} line {number}: no row, where and number") from None
+        values[key] = (value, record.get("unit"), number)
+    return values
+
+
+def figure_rows(description, corners, values_path):
+    """[(label, (tt, ss))] of the description's [[figure]] rows, from signoff's values."""
+    figures = description.get("figure", [])
+    if not figures:
+        return []
+    if values_path is None:
+        raise DatasheetError(f"{description['name']}: its [[figure]] rows need --values")
+    values = read_values(values_path)
+    rows = []
+    for figure in figures:
+        if not isinstance(figure.get("row"), str) or not isinstance(figure.get("label"), str):
+            raise DatasheetError(f"{description['name']}: a [[figure]] needs a row and a label")
+        found = []
+        for corner in corners:
+            key = (figure["row"], corner.name)
+            if key not in values:
+                raise DatasheetError(f"{values_path}: no value of {key[0]} at {key[1]}")
+            value, unit, number = values[key]
+            if unit != "ns":
+                raise DatasheetError(f"{values_path} line {number}: {key[0]} is not in ns")
+            found.append(value)
+        rows.append((figure["label"], found))
+    return rows
+
+
+def timing_section(description, corners, values_path=None):
     name = description["name"]
     typical_rows, slow_rows = (timing_rows(description, corner) for corner in corners)
     if [label for label, _ in typical_rows] != [label for label, _ in slow_rows]:
@@ -185,6 +240,12 @@ def timing_section(description, corners):
     if register(corners[0].cell, corners[0].pins, name) is not None:
         intro += (" Setup and hold take the larger of the rising and falling data edge, with "
                   f"{CONSTRAINT_POINT[0]:g} ns on both pins.")
+    benched = figure_rows(description, corners, values_path)
+    if benched:
+        names = " and ".join(figure["row"] for figure in description["figure"])
+        intro += (" The last rows are not Liberty's. signoff sim prints them from the cell's "
+                  f"own benches on the extracted netlist, as the spec rows {names}.")
+        rows += [[label, f"{typical:.3f}", f"{slow:.3f}"] for label, (typical, slow) in benched]
     return [intro, "", *table(["Figure"] + [f"{corner.label} (ns)" for corner in corners], rows)]
 
 
@@ -211,16 +272,19 @@ def run_lines(typical, slow):
 
 
 # ---------------------------------------------------------------- sheet
-def datasheet(description_path, typical_path, slow_path, gds, markdown_path, picture_path=None):
+def datasheet(description_path, typical_path, slow_path, gds, markdown_path, picture_path=None,
+              values_path=None):
     """Markdown text of one cell's datasheet; the layout picture is written as well."""
     # The Liberty readers are write_verilog's, which raise its own error class.
     try:
-        return compose(description_path, typical_path, slow_path, gds, markdown_path, picture_path)
+        return compose(description_path, typical_path, slow_path, gds, markdown_path, picture_path,
+                       values_path)
     except (VerilogError, TemplateError) as error:
         raise DatasheetError(str(error)) from None
 
 
-def compose(description_path, typical_path, slow_path, gds, markdown_path, picture_path):
+def compose(description_path, typical_path, slow_path, gds, markdown_path, picture_path,
+            values_path):
     description = read_description(description_path)
     name = description["name"]
     summary, sites = description.get("description"), description.get("sites")
@@ -234,7 +298,7 @@ def compose(description_path, typical_path, slow_path, gds, markdown_path, pictu
     sections = [("Pins", pin_section(description, corners, sites)),
                 ("Area", area_section(name, corners, sites, width, height))]
     if signal_pins(description):
-        sections += [("Timing", timing_section(description, corners)),
+        sections += [("Timing", timing_section(description, corners, values_path)),
                      ("Leakage", leakage_section(name, corners))]
 
     picture_path = picture_path or Path(markdown_path).parent / f"{name}.png"
@@ -266,10 +330,13 @@ def compose(description_path, typical_path, slow_path, gds, markdown_path, pictu
 
 
 def main(argv):
+    values = None
+    if len(argv) > 2 and argv[1] == "--values":
+        values, argv = argv[2], argv[:1] + argv[3:]
     if len(argv) not in (6, 7):
         sys.exit(__doc__.strip())
     try:
-        text = datasheet(*argv[1:])
+        text = datasheet(*argv[1:6], argv[6] if len(argv) == 7 else None, values)
     except DatasheetError as error:
         sys.exit(f"write_datasheet: {error}")
     Path(argv[5]).write_text(text)

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -30,3 +31,15 @@ def build_gds(tmp_path):
         return out
 
     return build
+
+
+@pytest.fixture
+def measured():
+    """Reader of one figure that an ngspice .meas line printed."""
+
+    def read(text, name):
+        found = re.findall(rf"^{name}\s*=\s*([-+0-9.eE]+)", text, re.M)
+        assert len(found) == 1, f"ngspice printed no single {name}"
+        return float(found[0])
+
+    return read

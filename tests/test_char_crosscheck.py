@@ -6,7 +6,6 @@ again from a plain transient whose figures come from ngspice's own .meas
 lines, not from the characteriser's waveform code."""
 
 import os
-import re
 from pathlib import Path
 
 import pytest
@@ -42,12 +41,6 @@ cl Y 0 {load_ff}f
 """
 
 
-def measured(text, name):
-    found = re.findall(rf"^{name}\s*=\s*([-+0-9.eE]+)", text, re.M)
-    assert len(found) == 1, f"ngspice printed no single {name}"
-    return float(found[0])
-
-
 def liberty_entry(table, slew, load=None):
     cell = parse_liberty(LIBERTY.read_text()).get_group("cell", "slice_inv_x1")
     pin = cell.get_group("pin", "Y")
@@ -73,13 +66,13 @@ def transients(tmp_path_factory):
 # The inverter's rising output is 70 % slower than its falling one at this
 # point, so a swapped edge falls far outside the 2 % allowed.
 @pytest.mark.parametrize("table, name", [("cell_rise", "trise"), ("cell_fall", "tfall")])
-def test_delay_point_matches_a_plain_transient(transients, table, name):
+def test_delay_point_matches_a_plain_transient(transients, measured, table, name):
     plain = measured(transients["delay"], name) * 1e9
     assert liberty_entry(table, 0.463, 0.0022) == pytest.approx(plain, rel=0.02)
 
 
 @pytest.mark.parametrize("key, name, sign", [("rise_capacitance", "qrise", -1),
                                              ("fall_capacitance", "qfall", 1)])
-def test_pin_capacitance_matches_charge_over_swing(transients, key, name, sign):
+def test_pin_capacitance_matches_charge_over_swing(transients, measured, key, name, sign):
     plain = sign * measured(transients["charge"], name) / VDD * 1e12
     assert input_capacitance(key) == pytest.approx(plain, rel=0.03)

@@ -2,6 +2,7 @@
 # test_count_devices.py     transistor counts of the schematics
 # ============================================================================
 
+import os
 import shutil
 import subprocess
 import sys
@@ -10,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from count_devices import NetlistError, cell_counts, count, report
+from count_devices import KIT_CDL, KIT_CELL, NetlistError, cell_counts, count, kit_count, report
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -74,10 +75,13 @@ def test_paper_table_rows():
     }
 
 
-def test_tgff_description_quotes_the_paper():
-    row = paper()["TGFF"]
-    cell = description(TGFF)
-    assert (cell["paper_count"], cell["paper_area"]) == (row["transistors"], row["area"])
+@pytest.mark.parametrize("cell, row", [("slice_tgff_x1", "TGFF"), ("slice_frff_x1", "FRFF"),
+                                       ("slice_dfrff_x1", "DFRFF")])
+def test_descriptions_quote_the_paper(cell, row):
+    quoted, table = description(cell), paper()[row]
+    assert (quoted["paper_count"], quoted["paper_area"], quoted["paper_dq"],
+            quoted["paper_power"]) == (table["transistors"], table["area"], table["dq"],
+                                       table["power"])
 
 
 def test_tgff_schematic_matches_the_paper():
@@ -106,7 +110,38 @@ def test_report_flags_a_wrong_count(tmp_path, key, flagged):
 def test_report_of_the_library_flags_nothing():
     rows, wrong = report(CELLS)
     assert wrong == []
-    assert rows[3] == "| slice_tgff_x1 | 24 | 24 | 24 |"
+    assert rows[3] == "| slice_tgff_x1 | 24 | 24 | 24 |  |"
+
+
+def test_report_sets_flip_flops_beside_the_kit_cell():
+    rows, _ = report(["slice_inv_x1", "slice_dfrff_x1"], kit=32)
+    assert rows[0].endswith(f"| To {KIT_CELL} |")
+    assert rows[2:] == ["| slice_inv_x1 | 2 | 2 |  |  |", "| slice_dfrff_x1 | 30 | 30 | 30 | 0.94 |"]
+
+
+# ---------------------------------------------------------------- kit cell
+def test_kit_flip_flop_count_is_its_listing():
+    """The kit's CDL lists MN0 to MN15 and MP0 to MP15 in sg13g2_dfrbpq_1."""
+    assert kit_count(Path(os.environ["PDK_ROOT"]) / KIT_CDL, KIT_CELL) == 32
+
+
+def test_kit_count_reads_only_its_subcircuit():
+    assert kit_count(CASES / "netlist_kit_cells.cdl", "kit_dff") == 3
+
+
+@pytest.mark.parametrize("cell, message", [
+    ("kit_none", "no subcircuit kit_none"),
+    ("kit_resistor", "cannot read"),
+    ("kit_thick", "not one of sg13_lv_nmos, sg13_lv_pmos"),
+])
+def test_kit_count_refuses_a_missing_or_foreign_subcircuit(cell, message):
+    with pytest.raises(NetlistError, match=message):
+        kit_count(CASES / "netlist_kit_cells.cdl", cell)
+
+
+def test_kit_count_of_a_missing_file_fails(tmp_path):
+    with pytest.raises(NetlistError, match="cannot be read"):
+        kit_count(tmp_path / "absent.cdl", KIT_CELL)
 
 
 # ---------------------------------------------------------------- netlist reading

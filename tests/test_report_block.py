@@ -48,21 +48,47 @@ def test_count_of_a_cell_with_no_lef_fails(tmp_path):
         summary(figures)
 
 
-def clock_to_q(table, load):
+REGISTERS = ("slice_tgff_x1", "slice_frff_x1", "slice_dfrff_x1")
+
+
+def entry(cell, pin, table, slew, load):
     library = parse_liberty((ROOT / "lib" / "hvslice_typ_3p30V_25C.lib").read_text())
-    group = library.get_group("cell", "slice_tgff_x1").get_group("pin", "Q") \
+    group = library.get_group("cell", cell).get_group("pin", pin) \
         .get_group("timing").get_group(table)
     slews = list(group.get_array("index_1")[0])
     loads = list(group.get_array("index_2")[0])
-    return float(group.get_array("values")[slews.index(0.463), loads.index(load)])
+    return float(group.get_array("values")[slews.index(slew), loads.index(load)])
+
+
+def at_no_slew(cell, table, load):
+    """Clock-to-Q at a clock slew of 0, extrapolated from the table's first two slews
+    as OpenSTA does."""
+    first, second = (entry(cell, "Q", table, slew, load) for slew in (0.05, 0.1))
+    return first - (second - first)
 
 
 def test_built_setup_slack_matches_a_hand_calculation():
     """The worst setup path at tt is a register to an output port: the period
     less the uncertainty and the output delay of block/hk_regs.sdc, less the
-    TGFF's falling clock-to-Q at 0.463 ns clock slew and a Q load between the
-    port's 2.2 fF and 20 fF.  The clock is ideal, as no tree is built."""
+    clock-to-Q of a register with its Q load between the port's 2.2 fF and
+    20 fF, and on the sdo path one inverter more.  The clock is ideal, as no
+    tree is built, so its slew at the registers is 0.  Every register drives a
+    cfg port directly, so the worst slack is at most the period's budget less
+    the slowest clock-to-Q at 2.2 fF."""
     assert BUILT.is_file(), f"{BUILT} is missing: run make block first"
     slack = read_figures(BUILT)["setup_slack_tt"][0]
     budget = 20.0 - 0.25 - 4.0
-    assert budget - clock_to_q("cell_fall", 0.02) <= slack <= budget - clock_to_q("cell_fall", 0.0022)
+    tables = ("cell_rise", "cell_fall")
+    fastest_worst = max(at_no_slew(cell, table, 0.0022) for cell in REGISTERS for table in tables)
+    slowest = max(entry(cell, "Q", table, 0.05, 0.02) for cell in REGISTERS for table in tables)
+    inverter = max(entry("slice_inv_x1", "Y", table, 0.463, 0.005) for table in tables)
+    assert budget - slowest - inverter <= slack <= budget - fastest_worst
+
+
+def test_built_block_loads_no_output_past_its_max_capacitance():
+    """By hand, the heaviest Q in the chain drives one D pin (at most 5.0 fF),
+    one inverter (5.7 fF) and a 2.2 fF port, about 13 fF with its wire, well
+    under the DFRFF's cap of 40 fF, so OpenSTA must count no violation."""
+    figures = read_figures(BUILT)
+    assert figures["max_cap_violations"] == [0.0]
+    assert figures["cells_slice_dfrff_x1"] == [8.0]

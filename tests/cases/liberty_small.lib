@@ -65,6 +65,7 @@ library (hvslice_small) {
     pin (Y) {
       direction : output;
       function : "!A";
+      max_capacitance : 0.08;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
@@ -249,6 +250,7 @@ library (hvslice_small) {
     pin (Q) {
       direction : output;
       function : "IQ";
+      max_capacitance : 0.04;
       timing () {
         related_pin : "CLK";
         timing_type : rising_edge;

@@ -15,7 +15,7 @@ The cells drawn so far are listed below. Areas come from the LEF abstracts (`mak
 | slice_inv_x1 | Y = !A | 2 | 1.44 x 5.46 | 7.86 |
 | slice_tgff_x1 | Q = D at rising CLK | 24 | 11.52 x 5.46 | 62.90 |
 | slice_frff_x1 | Q = D at rising CLK, hardened at CLK = 1 | 26 | 12.48 x 5.46 | 68.14 |
-| slice_dfrff_x1 | Q = D at rising CLK, hardened at CLK = 0 and 1 (drawn, no models yet) | 30 | 14.40 x 5.46 | 78.62 |
+| slice_dfrff_x1 | Q = D at rising CLK, hardened at CLK = 0 and 1 | 30 | 14.40 x 5.46 | 78.62 |
 | slice_fill | filler, rails, wells, implants and taps | 0 | 0.48 x 5.46 | 2.62 |
 
 The inverter has Wn = 0.74 um and Wp = 1.80 um. Its rise over fall delay at a fanout of four is judged at the typical corner by the bench `inv_balance` under `signoff run` (spec rows inv_rise_over_fall_max and _min, 0.8333 to 1.2).
@@ -24,7 +24,7 @@ The TGFF slice (slice_tgff_x1) is the baseline that the hardened flip-flops are 
 
 The feedback recovery flip-flop (slice_frff_x1) is the TGFF with its master feedback inverter replaced by a guard gate on m2 and sf, so the master is restored from the slave while CLK = 1. It keeps the TGFF's device sizes and channel, and the guard gate's inner nodes ma and mb sit on a contacted column of their own, labelled like the storage nodes. It is 26 sites wide, 1.083 times the TGFF (the specification allows 1.15). At a rising edge that loads a new D, mf still floats at the old level when the feedback gate joins it to m1. The bench `frff_edge` (cells/slice_frff_x1/slice_frff_x1_edge.sp) moves D from 0.2 to 2 ns before the edge and holds m1 at least 0.3 V clear of half the supply at both corners (row frff_edge_m1_margin).
 
-The dual feedback recovery flip-flop (slice_dfrff_x1) also replaces the slave feedback inverter by a guard gate on s2 and qd, where qd is one inverter driven from Q. Its clock input inverter sits at the left edge, so that the far end of CLK's row carries qd. It passes the drawn checks, and its Liberty, Verilog and datasheet wait for characterisation at a capped Q load, because qd, and with it the minimum CLK high width, the setup time and the write window, follows the load on Q.
+The dual feedback recovery flip-flop (slice_dfrff_x1) also replaces the slave feedback inverter by a guard gate on s2 and qd, where qd is one inverter driven from Q. Its clock input inverter sits at the left edge, so that the far end of CLK's row carries qd. It is 30 sites wide, 1.25 times the TGFF against the paper's 1.18. Because qd follows the load on Q, so do the minimum CLK high width, the setup time and the write window after each edge that loads a new D, in which sf floats and m1 is only dynamic. Q's max_capacitance is capped at 0.04 pF, and the constraints are searched at 2.2 fF and at the cap, with the greater taken. The load study reports/dfrff_qload.md (`make qload`) shows that the width and setup move by at most 7 % up to 0.08 pF, while the write window at ss reaches 2.17 ns at 0.08 pF and 1.69 ns at 0.04 pF. The cap keeps the window under the 2 ns at which the upset study strikes. The bench `dfrff_window` (cells/slice_dfrff_x1/slice_dfrff_x1_window.sp) holds the window to 2 ns at the cap and at 0.5 fF (rows dfrff_write_window and dfrff_write_window_light), and the datasheet prints it.
 
 A strike on the TGFF's clock node cn, with D moved away from the stored Q, makes a false clock pulse that loads the new D. The bench `tgff_clock_strike` (seu/tgff_clock_strike.sp) shows it on the extracted cell at the typical corner under `signoff run`: Q holds after 40 fC on cn and takes the new D after 80 fC, at CLK = 0 and at CLK = 1. Its rows are printed only, because the TGFF is the unhardened baseline, and the hardened cells' clock nodes are judged in step D3.
 
@@ -53,12 +53,27 @@ The key figures at 0.463 ns input slew and 2.2 fF load are given below, from `ma
 | slice_frff_x1 clock-to-Q, fall | 0.675 | 0.991 |
 | slice_frff_x1 setup | 0.104 | 0.162 |
 | slice_frff_x1 hold | 0.151 | 0.213 |
+| slice_dfrff_x1 clock-to-Q, rise | 0.575 | 0.829 |
+| slice_dfrff_x1 clock-to-Q, fall | 0.640 | 0.938 |
+| slice_dfrff_x1 setup | 0.087 | 0.129 |
+| slice_dfrff_x1 hold | 0.149 | 0.220 |
+| slice_dfrff_x1 minimum CLK high width | 0.396 | 0.552 |
 
-The TGFF's clock-to-Q is over the library's goal of 0.40 ns, which stays on signoff/pending until the clock inverters are sized with their upset hardness. The FRFF's guard gate adds about 2 % to clock-to-Q, and its hold time is 0.1 ns longer than the TGFF's.
+The TGFF's clock-to-Q is over the library's goal of 0.40 ns, which stays on signoff/pending until the clock inverters are sized with their upset hardness. The FRFF's guard gate adds about 2 % to clock-to-Q, and its hold time is 0.1 ns longer than the TGFF's. The DFRFF's falling clock-to-Q is 3 % shorter than the TGFF's, because its slave guard gate floats sf instead of fighting the new value on s1.
+
+`make compare` measures D-Q delay and power at 10 % data activity of the three flip-flops at tt on the extracted netlists (reports/compare.md). D-Q delay is the least time from D to Q over a sweep of the D edge toward the clock edge. The ratios of the run at the commit that carries that report are given below beside Table I of the feedback recovery FF paper, whose ratios are the library's goals.
+
+| Cell | D-Q (ns) | To TGFF | Paper | Power (uW) | To TGFF | Paper |
+|---|---|---|---|---|---|---|
+| slice_tgff_x1 | 0.735 | 1.000 | 1.00 | 36.07 | 1.000 | 1.00 |
+| slice_frff_x1 | 0.758 | 1.030 | 1.06 | 37.40 | 1.037 | 1.03 |
+| slice_dfrff_x1 | 0.725 | 0.986 | 1.08 | 35.64 | 0.988 | 1.02 |
+
+The FRFF's power is 0.7 % over its goal and stays on signoff/pending.
 
 ## 4 Routed block
 
-hk_regs (block/) is a housekeeping configuration chain: a 16-bit shift register with a parallel read port, of eight slice_tgff_x1 and eight slice_frff_x1, with three slice_inv_x1 in the chain and at the serial output. Yosys maps it onto the library, and block/flow.tcl places and routes it in OpenROAD on hvslice_site, with the Metal1 rails of the slices, Metal3 and Metal4 straps, a fixed router seed and slice_fill in every gap. There is no clock tree until slice_buf_x2 exists, so the clock is routed from its port as an ordinary net. block/def2gds.py merges the cell GDS into build/block/hk_regs.gds, which the routed check of `signoff run` judges with the kit's DRC and LVS decks. reports/block.md gives the area, cell counts and slacks of the last `make block`.
+hk_regs (block/) is a housekeeping configuration chain: a 24-bit shift register with a parallel read port, of eight slice_tgff_x1, eight slice_frff_x1 and eight slice_dfrff_x1, with four slice_inv_x1 in the chain and at the serial output. Yosys maps it onto the library, and block/flow.tcl places and routes it in OpenROAD on hvslice_site, with the Metal1 rails of the slices, Metal3 and Metal4 straps, a fixed router seed and slice_fill in every gap. There is no clock tree until slice_buf_x2 exists, so the clock is routed from its port as an ordinary net. block/def2gds.py merges the cell GDS into build/block/hk_regs.gds, which the routed check of `signoff run` judges with the kit's DRC and LVS decks. reports/block.md gives the area, cell counts, slacks and the count of outputs over their max_capacitance of the last `make block`.
 
 ## 5 Commands
 
@@ -70,8 +85,10 @@ The build needs Python 3.11 and the tools of the machine image (KLayout, Magic, 
 | `make test` | runs pytest, then `signoff run signoff/hvslice.toml` on what was just built, then prints signoff/pending |
 | `make extract` | writes build/extracted/CELL.spice with `signoff extract` |
 | `make char` | characterises the logic cells into build/char/ and writes build/lib/ |
+| `make compare` | measures D-Q delay and power of the flip-flops into build/compare/compare.md |
+| `make qload` | reruns the DFRFF's load study into reports/dfrff_qload.md (about 8 CPU-minutes) |
 | `make block` | synthesises, places and routes hk_regs into build/block/ |
-| `make views` | copies the built LEF, Liberty, Verilog, datasheets and reports/block.md over the committed ones |
+| `make views` | copies the built LEF, Liberty, Verilog, datasheets, reports/block.md and reports/compare.md over the committed ones |
 | `make reports` | writes reports/area.md and reports/transistors.md |
 
 ## 6 Sign-off

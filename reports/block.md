@@ -8,14 +8,15 @@ hk_regs is a serial configuration chain of the library's registers with a parall
 
 | Figure | Value |
 |---|---|
-| Die (um) | 54.72 x 54.60 |
-| Die area (um2) | 2987.7 |
-| Core (um) | 43.20 x 43.68 |
-| Core area (um2) | 1887.0 |
-| Logic cell area (um2) | 1071.9 |
-| Utilisation | 56.8 % |
+| Die (um) | 54.72 x 76.44 |
+| Die area (um2) | 4182.8 |
+| Core (um) | 43.20 x 65.52 |
+| Core area (um2) | 2830.5 |
+| Logic cell area (um2) | 1708.8 |
+| Utilisation | 60.4 % |
 | Filled share | 100.0 % |
 | Routing violations after detailed routing | 0 |
+| Outputs over their Liberty max_capacitance | 0 |
 
 ## 2 Cells
 
@@ -23,9 +24,10 @@ The cell counts below are those of the final database.
 
 | Cell | Count | Area each (um2) |
 |---|---|---|
-| slice_fill | 311 | 2.62 |
+| slice_dfrff_x1 | 8 | 78.62 |
+| slice_fill | 428 | 2.62 |
 | slice_frff_x1 | 8 | 68.14 |
-| slice_inv_x1 | 3 | 7.86 |
+| slice_inv_x1 | 4 | 7.86 |
 | slice_tgff_x1 | 8 | 62.90 |
 
 ## 3 Timing
@@ -34,5 +36,5 @@ OpenSTA inside OpenROAD times the block at both corners after routing, with para
 
 | Corner | Worst setup slack (ns) | Worst hold slack (ns) |
 |---|---|---|
-| tt | 15.031 | 0.192 |
-| ss | 14.663 | 0.155 |
+| tt | 15.077 | 0.183 |
+| ss | 14.735 | 0.221 |

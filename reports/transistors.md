@@ -5,12 +5,14 @@
 The table counts the sg13_hv_nmos and sg13_hv_pmos devices of each hand-written
 schematic. The paper column is Table I of the feedback recovery FF paper
 (Radiation-hardened flip-flops with small area and delay overheads in a 65 nm
-FDSOI process). Counts were made by `make reports`.
+FDSOI process). The flip-flops are also set beside the kit's sg13g2_dfrbpq_1, a 1.2 V
+flip-flop with reset, which holds 32 sg13_lv_nmos and sg13_lv_pmos devices in
+the kit's CDL. Counts were made by `make reports`.
 
-| Cell | Schematic | Description | Paper |
-|---|---|---|---|
-| slice_inv_x1 | 2 | 2 |  |
-| slice_tgff_x1 | 24 | 24 | 24 |
-| slice_frff_x1 | 26 | 26 | 26 |
-| slice_dfrff_x1 | 30 | 30 | 30 |
-| slice_fill | 0 | 0 |  |
+| Cell | Schematic | Description | Paper | To sg13g2_dfrbpq_1 |
+|---|---|---|---|---|
+| slice_inv_x1 | 2 | 2 |  |  |
+| slice_tgff_x1 | 24 | 24 | 24 | 0.75 |
+| slice_frff_x1 | 26 | 26 | 26 | 0.81 |
+| slice_dfrff_x1 | 30 | 30 | 30 | 0.94 |
+| slice_fill | 0 | 0 |  |  |
