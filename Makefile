@@ -25,7 +25,7 @@ LIBERTY       := $(LIBS:%=build/lib/%.lib)
 VERILOG       := $(MODELLED:%=build/verilog/%.v)
 DATASHEETS    := $(MODELLED:%=build/datasheet/%.md)
 
-.PHONY: all cells lef extract char compare qload verilog datasheets block views reports test pytest \
+.PHONY: all cells lef extract char compare qload search-times upset verilog datasheets block views reports test pytest \
         signoff pending env clean
 .SECONDEXPANSION:
 
@@ -151,6 +151,23 @@ build/block/hk_regs.gds: build/block/hk_regs.def block/def2gds.py $(GDS)
 	    --lef $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef \
 	    --lef template/hvslice_site.lef $(COMMITTED_LEF:%=--lef %) $(GDS:%=--gds %) \
 	    --map $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.map
+
+# ---------------------------------------------------------------- upset study
+# The strike benches run under signoff run.  One search on each of two cells
+# is timed here for the study's budget, and reports/upset.md is written from
+# the last signoff run, so make upset comes after make test.
+search-times: build/seu/times.txt
+
+build/seu/times.txt: build/extracted/slice_tgff_x1.spice build/extracted/slice_dfrff_x1.spice \
+                     seu/qcrit.py $(CHAR)
+	@mkdir -p $(@D)
+	rm -f $@
+	$(PYTHON) -m seu.qcrit time slice_tgff_x1 cn $@
+	$(PYTHON) -m seu.qcrit time slice_dfrff_x1 cn $@
+
+upset: build/seu/times.txt
+	$(PYTHON) -m seu.report_upset build/signoff/hvslice/spec/dfrff_clock/tt/nodes.csv $< \
+	    reports/upset.md "make test and make search-times"
 
 # ---------------------------------------------------------------- views
 # Views are built into build/.  `make views` copies them over the committed

@@ -67,7 +67,10 @@ DR-20 those of the review of its turn-order changes.
      - high
      - Each bench prints the least critical charge and the count of held
        nodes, and reports show held nodes as over 1000 fC.
-     - The upset benches of step F (zeroflip:study:upset).
+     - dfrff_clock prints the least critical charge of each phase with
+       the counts held (clock_held_clk0 and the like), and
+       reports/upset.md shows held searches as over 1000 fC; the other
+       upset benches come in step F (zeroflip:study:upset).
    * - DR-6
      - One fault entry named lvs and a spec row, and ``fails`` takes one
        check, so the configuration was refused.
@@ -118,7 +121,12 @@ DR-20 those of the review of its turn-order changes.
      - 1000 fC first, then 10 log steps in one ngspice process a search,
        started from an .ic, with other pulse lengths and stack strikes at
        tt on each cell's worst node.
-     - The benches' run time in the CI log, steps D3 and F.
+     - The CI log's search-times step and dfrff_clock's own
+       bench_seconds. seu/qcrit.py runs 1000 fC and the 10 steps of each
+       node in one ngspice process, but starts each run at t = 0 with a
+       clock pulse that loads Q rather than from an .ic, so each run
+       simulates 7 or 13 ns; the .ic start is left to the study's budget
+       in step F.
    * - DR-12
      - 288 bank constraint searches of 12 steps took 51 minutes on 8 cores.
      - high
@@ -133,7 +141,11 @@ DR-20 those of the review of its turn-order changes.
      - A 0 fC run that must hold, a bracketed filter search reported only
        where the guard gate closes the loop, and the strike sense taken
        from the struck drain's implant.
-     - Tests of the search code past each edge, step D3.
+     - tests/test_seu_qcrit.py: a cell upset with no strike fails the
+       search, a 1 pF node reads held at 1000 fC, a node with only a p+
+       drain sitting high is refused, a lone 100 fF node needs C times
+       its switching voltage within 10 %, and garbled output fails. The
+       filter search comes in step F (zeroflip:study:filter_width).
    * - DR-14
      - The general NWell rules cost a Metal1 track.
      - high
@@ -150,10 +162,12 @@ DR-20 those of the review of its turn-order changes.
      - cn, cp and the clock buffer's nodes are struck with D opposite to
        Q in both phases, and a spec row holds the DFRFF's least
        clock-node critical charge to its least storage-node one.
-     - Shown on the extracted TGFF by the bench tgff_clock_strike (rows
-       tgff_cn_clk*_holds_at*fc, printed at tt): Q held at 40 fC on cn
-       and took the new D at 80 fC, at CLK = 0 and at CLK = 1. The DFRFF
-       rows come in step D3 and the bank's in step E
+     - Bench dfrff_clock (seu/qcrit.py) on the extracted DFRFF at tt,
+       rows dfrff_clock_over_storage_clk0 and _clk1 (at least 1): cn
+       upsets at 78.6 fC at CLK = 0 and 77.0 fC at CLK = 1, against
+       35.2 fC on s1 and 34.5 fC on m1, a ratio of 2.23 in both phases
+       (reports/upset.md). The TGFF probe tgff_clock_strike shows the
+       same case on the baseline. The bank's buffer nodes come in step E
        (zeroflip:study:clock_nodes).
    * - DR-16
      - qd follows Q, so a DFRFF pulse width found at light load ends
@@ -200,7 +214,10 @@ DR-20 those of the review of its turn-order changes.
      - Buffer nodes struck at tt with one D value a phase, every bench
        stating its minutes, one search timed first, and CI stated to need
        4 cores.
-     - The CI log's step times, steps D3 and F.
+     - ``make search-times``, a step of its own in the CI log, times one
+       search on the extracted TGFF and one on the DFRFF, and
+       reports/upset.md sets the plan of step F against Table 9 of the
+       architecture from the slower one. dfrff_clock states 5 minutes.
    * - DR-20
      - cn carries about 13 fF from a 0.45/1.05 um inverter, so about
        40 fC opens the master, and a stronger driver changes the CLK pin
@@ -208,5 +225,8 @@ DR-20 those of the review of its turn-order changes.
      - high
      - cn and cp of the DFRFF are searched at tt in step D3, and the clock
        driver is settled before step E.
-     - The clock-node spec row of step D3. The TGFF probe above (DR-15)
-       puts the same inverter's upset between 40 and 80 fC.
+     - The rows of DR-15: the clock nodes need 77 fC or more, over twice
+       the least storage node, so the clock inverters were kept at
+       0.45/1.05 um, the count stays 30 and the CLK pin stays at 6.00 fF
+       at tt. The weakest nodes are m1 at CLK = 1 and s1 at CLK = 0,
+       which the upset study of step F takes up.

@@ -1,0 +1,182 @@
+# ============================================================================
+# report_upset.py           upset report from the strike benches
+# ============================================================================
+"""python3 -m seu.report_upset NODES.csv TIMES.txt OUT.md RUN
+
+NODES.csv is the table that the dfrff_clock bench leaves in its run folder,
+TIMES.txt the timed searches of make search-times.
+"""
+
+import csv
+import sys
+from pathlib import Path
+
+from .qcrit import HIGHEST, LOWEST, STEPS, QcritError
+
+CLOCK_NODES = ("cn", "cp")
+
+# searches planned for step F, counted from the architecture's upset study:
+# (what, count, corners)
+PLAN = (
+    ("slice_tgff_x1: 8 nodes, 2 phases, 2 D values", 32, 2),
+    ("slice_frff_x1: 10 nodes with ma and mb, 2 phases, 2 D values", 40, 2),
+    ("slice_dfrff_x1: 13 nodes with qd, sa and sb, 2 phases, 2 D values", 52, 2),
+    ("slice_ggff_x1: 16 nodes with its guard-gate and delay-chain nodes, 2 phases, "
+     "2 D values", 64, 2),
+    ("slice_buf_x2 in the bank: 2 nodes, 2 phases, 1 D value", 4, 1),
+    ("tf = 20 and 150 ps: each cell's worst node in each phase, 4 cells", 16, 1),
+    ("guard-gate stacks: 5 guard gates, 2 stacks each, one and both devices", 20, 1),
+)
+SIGNOFF_CPU_MINUTES = 60
+SIGNOFF_WALL_MINUTES_8 = 12
+SLOW_FACTOR = 1.5
+
+
+class ReportError(RuntimeError):
+    """Bench output or timings that cannot be reported."""
+
+
+def read_nodes(path):
+    """[(phase, stored, node, level, sense, charge or None)] of a nodes table."""
+    try:
+        with open(path, newline="") as handle:
+            records = list(csv.DictReader(handle))
+    except OSError as error:
+        raise ReportError(f"{path}: {error}") from None
+    rows = []
+    for number, record in enumerate(records, 2):
+        try:
+            value = record["qcrit_fc"]
+            charge = None if value == "held" else float(value)
+            rows.append((int(record["phase"]), int(record["stored"]), record["node"],
+                         float(record["level"]), record["sense"], charge))
+        except (KeyError, TypeError, ValueError):
+            raise ReportError(f"{path} line {number}: cannot be read") from None
+        if charge is not None and not LOWEST <= charge <= HIGHEST:
+            raise ReportError(f"{path} line {number}: {charge} fC is outside the search")
+    if not rows:
+        raise ReportError(f"{path}: no searches")
+    return rows
+
+
+def read_times(path):
+    """[(cell, node, wall s, CPU s)] of the timed searches."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise ReportError(f"{path}: {error}") from None
+    times = []
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        try:
+            cell, node, wall, cpu = words[0], words[1], float(words[2]), float(words[3])
+        except (IndexError, ValueError):
+            raise ReportError(f"{path}:{number}: '{line}' is not cell, node, wall and CPU") from None
+        if len(words) != 4 or wall <= 0 or cpu <= 0:
+            raise ReportError(f"{path}:{number}: '{line}' is not cell, node, wall and CPU")
+        times.append((cell, node, wall, cpu))
+    if not times:
+        raise ReportError(f"{path}: no timed search")
+    return times
+
+
+def phase_figures(rows, phase):
+    """(least clock, clock held, least storage, storage held) of one phase."""
+    figures = []
+    for clock in (True, False):
+        charges = [charge for p, _, node, _, _, charge in rows
+                   if p == phase and (node in CLOCK_NODES) == clock]
+        if not charges:
+            raise ReportError(f"no {'clock' if clock else 'storage'} node at CLK = {phase}")
+        figures += [min(HIGHEST if charge is None else charge for charge in charges),
+                    sum(charge is None for charge in charges)]
+    return tuple(figures)
+
+
+def budget(times, rows):
+    """(searches, CPU-minutes if every search upsets, CPU-minutes at the bench's
+    own share of held searches) of the plan, from the slowest timed search.
+
+    A timed search that upsets runs the 0 fC settle run, 1000 fC and every
+    step; a search that holds runs 1000 fC alone, and the settle run is shared
+    by the nodes of one phase and stored value.
+    """
+    per_run = max(cpu for _, _, _, cpu in times) / (STEPS + 2)
+    searches = sum(count * corners for _, count, corners in PLAN)
+    units = sum(count * (1 + (SLOW_FACTOR if corners == 2 else 0)) for _, count, corners in PLAN)
+    held = sum(row[5] is None for row in rows)
+    cases = len({row[:2] for row in rows})
+    mean_runs = (held + (len(rows) - held) * (STEPS + 1) + cases) / len(rows)
+    return (searches, units * per_run * (STEPS + 2) / 60, units * per_run * mean_runs / 60)
+
+
+def charge_text(charge):
+    return "held (over 1000)" if charge is None else f"{charge:.1f}"
+
+
+def report(rows, times, run):
+    lines = [f"<!-- Generated by seu/report_upset.py from the runs of {run}. -->", "",
+             "# Upset study", "",
+             "## 1 Clock nodes against storage nodes", "",
+             "The bench dfrff_clock strikes the extracted slice_dfrff_x1 at tt, with D moved "
+             "away from the stored Q 0.5 ns into each clock phase and the strike 2 ns into it, "
+             "after the write window. A strike is a double-exponential current of 5 ps rise "
+             "and 50 ps fall whose sense follows the struck drain's implant. Each search runs "
+             f"0 fC, which must leave Q, then {HIGHEST:g} fC, and otherwise bisects from "
+             f"{LOWEST:g} to {HIGHEST:g} fC on a log scale in {STEPS} steps. An upset is a "
+             f"wrong Q at the end of the phase. The figures below are from `{run}`, and a "
+             f"node that holds at {HIGHEST:g} fC counts as {HIGHEST:g} fC in the least.", "",
+             "| Phase | Least clock node (fC) | Clock searches held | Least storage node (fC) "
+             "| Storage searches held | Clock over storage |",
+             "|---|---|---|---|---|---|"]
+    for phase in (0, 1):
+        clock, clock_held, storage, storage_held = phase_figures(rows, phase)
+        lines.append(f"| CLK = {phase} | {clock:.1f} | {clock_held} | {storage:.1f} | "
+                     f"{storage_held} | {clock / storage:.2f} |")
+    lines += ["", "## 2 Every search", "",
+              "Each search is listed with the level of its node before the strike (to 10 mV) "
+              "and the sense that the implant of its off drain allows.", "",
+              "| Phase | Q before | Node | Level (V) | Strike | Critical charge (fC) |",
+              "|---|---|---|---|---|---|"]
+    for phase, stored, node, level, sense, charge in sorted(rows, key=lambda row: row[:3]):
+        lines.append(f"| CLK = {phase} | {stored} | {node} | {abs(level):.2f} | {sense} | "
+                     f"{charge_text(charge)} |")
+    searches, worst, expected = budget(times, rows)
+    held = sum(row[5] is None for row in rows)
+    lines += ["", "## 3 Cost of a search", "",
+              "One search was timed on each cell below by `make search-times`, at tt on one "
+              "thread, at CLK = 0 with Q = 0 on cn, which upsets and so runs every step. "
+              "Wall times depend on the machine's load.", "",
+              "| Cell | Node | Wall (s) | CPU (s) |", "|---|---|---|---|"]
+    lines += [f"| {cell} | {node} | {wall:.1f} | {cpu:.1f} |" for cell, node, wall, cpu in times]
+    lines += ["", f"The study of step F is planned at {searches} searches, counted below from "
+              "the architecture's upset study, with the slow corner taken as "
+              f"{SLOW_FACTOR:g} times the typical one (not yet measured). If every search "
+              f"upset and ran all its steps at the cost of the slowest search above, it would "
+              f"take {worst:.0f} CPU-minutes, {worst / 4:.0f} minutes on 4 cores. In the "
+              f"bench above {held} of {len(rows)} searches held at {HIGHEST:g} fC after one "
+              f"run, and at that share the study takes {expected:.0f} CPU-minutes, "
+              f"{expected / 4:.0f} minutes on 4 cores and {expected / 8:.0f} on 8. Table 9 of "
+              f"the architecture allows {SIGNOFF_CPU_MINUTES} CPU-minutes and "
+              f"{SIGNOFF_WALL_MINUTES_8} minutes on 8 cores for every signoff run with the "
+              f"study, which leaves {SIGNOFF_CPU_MINUTES - expected:.0f} CPU-minutes for the "
+              "other checks at the share held here. Starting each run from an .ic of the "
+              "settled state instead of a loading clock pulse is the saving kept in hand.", "",
+              "| Searches | At each corner | Corners |", "|---|---|---|"]
+    for what, count, corners in PLAN:
+        lines.append(f"| {what} | {count} | {'tt and ss' if corners == 2 else 'tt'} |")
+    return "\n".join(lines + [""])
+
+
+def main(argv):
+    if len(argv) != 5:
+        sys.exit(__doc__.strip())
+    try:
+        text = report(read_nodes(argv[1]), read_times(argv[2]), argv[4])
+    except (ReportError, QcritError) as error:
+        sys.exit(f"report_upset: {error}")
+    Path(argv[3]).write_text(text)
+
+
+if __name__ == "__main__":
+    main(sys.argv)

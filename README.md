@@ -75,7 +75,20 @@ The FRFF's power is 0.7 % over its goal and stays on signoff/pending.
 
 hk_regs (block/) is a housekeeping configuration chain: a 24-bit shift register with a parallel read port, of eight slice_tgff_x1, eight slice_frff_x1 and eight slice_dfrff_x1, with four slice_inv_x1 in the chain and at the serial output. Yosys maps it onto the library, and block/flow.tcl places and routes it in OpenROAD on hvslice_site, with the Metal1 rails of the slices, Metal3 and Metal4 straps, a fixed router seed and slice_fill in every gap. There is no clock tree until slice_buf_x2 exists, so the clock is routed from its port as an ordinary net. block/def2gds.py merges the cell GDS into build/block/hk_regs.gds, which the routed check of `signoff run` judges with the kit's DRC and LVS decks. reports/block.md gives the area, cell counts, slacks and the count of outputs over their max_capacitance of the last `make block`.
 
-## 5 Commands
+## 5 Upset study
+
+The critical-charge search in seu/qcrit.py strikes a node of an extracted cell with a double-exponential current (5 ps rise, 50 ps fall) in the sense that the implant of its off drain allows. Each search runs 0 fC, which must leave Q, then 1000 fC, which reads as held if Q survives, and otherwise bisects from 1 to 1000 fC on a log scale in 10 steps inside one ngspice process. An upset is a wrong Q at the end of the clock phase.
+
+The bench `dfrff_clock` runs the search under `signoff run` on the DFRFF at tt, in both phases and for both stored values, with D moved away from Q, so that a false clock pulse on cn or cp would load it. Its rows hold the least clock-node charge to the least storage-node charge in each phase. The figures below are from the `signoff run` of step D3 (reports/upset.md).
+
+| Phase | Least of cn and cp (fC) | Least of m1, m2, s1 and s2 (fC) | Ratio |
+|---|---|---|---|
+| CLK = 0 | 78.6 (cn) | 35.2 (s1) | 2.23 |
+| CLK = 1 | 77.0 (cn) | 34.5 (m1) | 2.23 |
+
+The clock inverters are therefore kept at the TGFF's size. The weakest nodes are m1 at CLK = 1 and s1 at CLK = 0. The likely cause, which the study of step F will look at node by node, is that the guard gate stops driving mf (or sf) as soon as m2 (or s2) follows the strike, so nothing restores the struck node. `make search-times` times one search on the TGFF and one on the DFRFF, and `make upset` writes reports/upset.md from the last `signoff run`, with the budget of the full study.
+
+## 6 Commands
 
 The build needs Python 3.11 and the tools of the machine image (KLayout, Magic, Netgen, ngspice, Yosys, Icarus Verilog, OpenROAD and `signoff`). Every command creates the Python environment in `.venv` from requirements.txt when it is missing.
 
@@ -90,8 +103,10 @@ The build needs Python 3.11 and the tools of the machine image (KLayout, Magic, 
 | `make block` | synthesises, places and routes hk_regs into build/block/ |
 | `make views` | copies the built LEF, Liberty, Verilog, datasheets, reports/block.md and reports/compare.md over the committed ones |
 | `make reports` | writes reports/area.md and reports/transistors.md |
+| `make search-times` | times one critical-charge search on the TGFF and one on the DFRFF |
+| `make upset` | writes reports/upset.md from the last `signoff run` and the search times |
 
-## 6 Sign-off
+## 7 Sign-off
 
 `signoff` is a required tool, installed on the machine and not part of this repository. It judges the built views against the kit's DRC and LVS decks, the abutment of the row cells, the LEF abstracts, and the Liberty and Verilog views against fresh ngspice runs. It also plants each fault of tests/faults in a copy of the project and requires a check to catch it. Its configuration is signoff/hvslice.toml, which includes the locked limits in signoff/hvslice.limits.toml.
 
