@@ -224,7 +224,8 @@ def characterise(name, corner, folder, workers):
         for (n, out_load), kind, edge, (i, data_slew), (j, clock_slew) in itertools.product(
                 enumerate(cell.constraint_loads), ("setup", "hold"), ("rise", "fall"),
                 enumerate(grid.CONSTRAINT_SLEWS), enumerate(grid.CONSTRAINT_SLEWS)):
-            deck = benches.constraint(cell, corner, kind, edge, data_slew, clock_slew, settle, out_load)
+            deck = benches.constraint(cell, corner, kind, edge, data_slew, clock_slew, settle,
+                                     out_load)
             jobs.append(Job((kind, edge, i, j, n), folder / f"{kind}_{edge}_{i}_{j}_{n}", deck,
                             searched))
         for (n, out_load), level, edge, (i, clock_slew) in itertools.product(

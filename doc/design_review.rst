@@ -13,7 +13,7 @@ Each finding of the design review of the architecture is listed below with
 the case that fails without its fix, its severity, the fix, and the test or
 run of this repository that covers it. A finding whose part is not built yet
 names the step that brings it and has a row in signoff/pending. DR-15 and
-DR-16 are the two cases of the second review of the plan, and DR-17 to
+DR-16 are the two cases of the second review of the architecture, and DR-17 to
 DR-20 those of the review of its turn-order changes.
 
 .. list-table::
@@ -156,7 +156,7 @@ DR-20 those of the review of its turn-order changes.
        hk_regs.
    * - DR-15
      - With Q = 0 held and D moved to 1, a strike on the clock inverter's
-       output cn makes a false clock pulse that loads the new D. The plan
+       output cn makes a false clock pulse that loads the new D. The architecture
        struck only storage nodes from a state where Q equals D.
      - high
      - cn, cp and the clock buffer's nodes are struck with D opposite to

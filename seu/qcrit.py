@@ -23,6 +23,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from char.benches import pwl, ramp
 from char.spice import ROOT, CharError, corners, header, results, run
 
 # double-exponential strike (s), and the search on a log scale (fC)
@@ -32,7 +33,7 @@ LOWEST, HIGHEST, STEPS = 1.0, 1000.0, 10
 # stimulus (ns): clock and data edges of 0.463 ns (20 to 80 %), 6 ns phases;
 # D moves away from the stored Q 0.5 ns into the phase, the strike comes 2 ns
 # into it, after the DFRFF's write window, and Q is judged at its end
-FULL = 0.463 / 0.6
+FULL = ramp(0.463)
 PHASE = 6.0
 MOVE = 0.5
 INTO = 2.0
@@ -103,20 +104,15 @@ def sense(node, level, vdd, kinds):
 
 # ---------------------------------------------------------------- decks
 def times(case):
-    """Strike, judge and stop times (ns) of a case, and its D and CLK PWL points."""
+    """Strike, judge and stop times (ns) of a case, and its D and CLK edges as the
+    characteriser's PWL events."""
     first_mid = 1.0 + FULL / 2
     start = first_mid if case.phase else first_mid + PHASE
     end = 1.0 + PHASE if case.phase else 1.0 + 2 * PHASE
-    clock = [(0, 0), (1.0, 0), (1.0 + FULL, 1), (1.0 + PHASE, 1), (1.0 + PHASE + FULL, 0),
-             (1.0 + 2 * PHASE, 0), (1.0 + 2 * PHASE + FULL, 1)]
-    move = start + MOVE
-    data = [(0, case.stored), (move, case.stored), (move + FULL, 1 - case.stored)]
+    clock = [(1.0, 1, FULL), (1.0 + PHASE, 0, FULL), (1.0 + 2 * PHASE, 1, FULL)]
+    data = [(start + MOVE, 1 - case.stored, FULL)]
     return {"strike": start + INTO, "judge": end - 0.05, "stop": end, "clock": clock,
             "data": data}
-
-
-def pwl(points, vdd):
-    return "pwl(" + " ".join(f"{at:.6g}n {level * vdd:.6g}" for at, level in points) + ")"
 
 
 def deck(cell, header_path, netlist_path, case, senses, vdd, control):
@@ -127,7 +123,8 @@ def deck(cell, header_path, netlist_path, case, senses, vdd, control):
              f".include {netlist_path}",
              ".param " + " ".join(f"q_{node}=0" for node in senses),
              "vdd VDD 0 {vdd}", "vss VSS 0 0",
-             f"vclk CLK 0 {pwl(at['clock'], vdd)}", f"vd D 0 {pwl(at['data'], vdd)}",
+             f"vclk CLK 0 {pwl(at['clock'], vdd)}",
+             f"vd D 0 {pwl(at['data'], vdd, start=case.stored)}",
              f"xdut D CLK Q VDD VSS {cell}", f"cq Q 0 {LOAD:.6g}"]
     for node, sign in senses.items():
         # EXP rising with the short and falling with the long time constant from
