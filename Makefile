@@ -67,6 +67,7 @@ $(EXTRACTED) &: $(LOGIC:%=build/gds/%.gds) $(foreach cell,$(LOGIC),cells/$(cell)
 	$(SIGNOFF) extract signoff/hvslice.toml $(LOGIC)
 
 char: $(LIBERTY)
+	$(PYTHON) -m char.times $(LOGIC)
 
 build/char/%.tt.json build/char/%.ss.json: build/extracted/%.spice $(CHAR) signoff/hvslice.limits.toml
 	@mkdir -p $(@D)

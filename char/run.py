@@ -16,7 +16,7 @@ from . import benches, grid
 from .cells import load
 from .measure import (crossing, greatest, integral, read_wrdata, search_log, settled,
                       transition)
-from .spice import ROOT, CharError, corners, results, run
+from .spice import ROOT, CharError, corners, results, run_timed
 
 NANO = 1e-9
 
@@ -27,9 +27,11 @@ class Job:
 
     def __init__(self, key, folder, deck, may_fail=()):
         self.key, self.folder, self.deck, self.may_fail = key, Path(folder), deck, may_fail
+        self.cpu = None
 
     def __call__(self):
-        return run(self.deck, self.folder, "deck", self.may_fail)
+        text, self.cpu = run_timed(self.deck, self.folder, "deck", self.may_fail)
+        return text
 
 
 def run_jobs(jobs, workers):
@@ -66,6 +68,23 @@ def edge_figures(wave, vdd, pin, output, in_edge, out_edge, start, stop, load):
     if out_edge == "rise":
         energy -= load * 1e-12 * vdd ** 2
     return {"delay": (arrived - launched) / NANO, "slew": slew / NANO, "energy": energy}
+
+
+# Delay, slew, internal energy and pin capacitance all come from the same
+# table runs, so their CPU time is one share.
+RUN_KINDS = {"arc": "tables", "table": "tables", "setup": "setup", "hold": "hold",
+             "pulse": "pulse width", "leakage": "leakage"}
+
+
+def cpu_by_kind(jobs):
+    """{kind of run: ngspice CPU seconds} of finished jobs."""
+    shares = {}
+    for job in jobs:
+        if job.cpu is None:
+            raise CharError(f"job {job.key} has no CPU time")
+        kind = RUN_KINDS[job.key[0]]
+        shares[kind] = shares.get(kind, 0.0) + job.cpu
+    return shares
 
 
 def names_for(cell, inputs):
@@ -238,6 +257,7 @@ def characterise(name, corner, folder, workers):
     jobs.append(Job(("leakage",), folder / "leakage", benches.leakage(cell, corner, states)))
 
     outputs = run_jobs(jobs, workers)
+    result["cpu"] = cpu_by_kind(jobs)
     vdd = corner.vdd
     result["leakage"] = [{"when": state, "pw": watts}
                          for state, watts in leakage_figures(outputs[("leakage",)], states, vdd)]
@@ -324,9 +344,14 @@ def main(argv):
     for name in argv[1:]:
         for corner in corners().values():
             folder = ROOT / "build" / "char" / name / corner.name
+            begun = time.time()
             result = characterise(name, corner, folder, workers)
+            result["wall"] = time.time() - begun
             out = ROOT / "build" / "char" / f"{name}.{corner.name}.json"
             out.write_text(json.dumps(result, indent=1))
+            shares = ", ".join(f"{kind} {seconds / 60:.2f}"
+                               for kind, seconds in result.get("cpu", {}).items())
+            print(f"{name} at {corner.name}: {result['wall']:.0f} s wall, CPU-minutes {shares}")
     wall = time.time() - started
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = children.ru_utime + children.ru_stime

@@ -107,20 +107,34 @@ def results(text, tag):
 
 def run(deck, folder, name, may_fail=()):
     """Run one deck in its own folder, in batch mode; return ngspice's output."""
+    return run_timed(deck, folder, name, may_fail)[0]
+
+
+def run_timed(deck, folder, name, may_fail=()):
+    """(output, CPU seconds of the ngspice process) of one deck run in batch mode."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
     (folder / f"{name}.sp").write_text(deck)
     environment = {**os.environ, "SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2",
                    "OMP_NUM_THREADS": "1"}
+    log, errors = folder / f"{name}.out", folder / f"{name}.err"
+
+    # wait4 gives this child's own CPU time, which RUSAGE_CHILDREN cannot
+    # tell apart while other threads run ngspice too
     try:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
-                              capture_output=True, text=True)
+        with open(log, "w") as out, open(errors, "w") as err:
+            process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                                       env=environment, stdin=subprocess.DEVNULL,
+                                       stdout=out, stderr=err)
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
     except FileNotFoundError:
         raise CharError("ngspice is not on PATH") from None
-    text = done.stdout + done.stderr
-    (folder / f"{name}.out").write_text(text)
-    if done.returncode != 0:
-        raise CharError(f"ngspice exited {done.returncode} on {folder / name}.sp")
+    text = log.read_text() + errors.read_text()
+    log.write_text(text)
+    errors.unlink()
+    if process.returncode != 0:
+        raise CharError(f"ngspice exited {process.returncode} on {folder / name}.sp")
     check_log(text, may_fail)
-    return text
+    return text, usage.ru_utime + usage.ru_stime
