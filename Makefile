@@ -25,7 +25,7 @@ LIBERTY       := $(LIBS:%=build/lib/%.lib)
 VERILOG       := $(MODELLED:%=build/verilog/%.v)
 DATASHEETS    := $(MODELLED:%=build/datasheet/%.md)
 
-.PHONY: all cells lef extract char compare qload search-times upset verilog datasheets block views reports test pytest \
+.PHONY: all cells lef extract char libdiff compare qload search-times upset verilog datasheets block views reports test pytest \
         signoff pending env clean
 .SECONDEXPANSION:
 
@@ -76,6 +76,18 @@ build/char/%.tt.json build/char/%.ss.json: build/extracted/%.spice $(CHAR) signo
 $(LIBERTY) &: $(FIGURES) $(CHAR) $(COMMITTED_LEF) $(DESCRIPTIONS)
 	$(PYTHON) -m char.liberty "make char" $(MODELLED)
 
+# The Liberty files of commit BASE against the ones just built, table by table;
+# exit status 1 when a value moves past its bound
+BASE ?= fa8a0cf
+
+libdiff: $(LIBERTY)
+	@mkdir -p build/libdiff/$(BASE)
+	@status=0; for lib in $(LIBS); do \
+	    git show $(BASE):lib/$$lib.lib > build/libdiff/$(BASE)/$$lib.lib || exit 2; \
+	    $(PYTHON) -m char.libdiff build/libdiff/$(BASE)/$$lib.lib build/lib/$$lib.lib || status=$$?; \
+	    echo; \
+	done; exit $$status
+
 # D-Q delay and power of the flip-flops at tt, beside the TGFF and the paper
 COMPARED := slice_tgff_x1 slice_frff_x1 slice_dfrff_x1
 
@@ -86,7 +98,7 @@ build/compare/compare.md: $(COMPARED:%=build/extracted/%.spice) \
 	@mkdir -p $(@D)
 	$(PYTHON) -m char.compare $@ "make compare" $(COMPARED)
 
-# The load study behind the DFRFF's capped Q load.  It takes about 8
+# The load study behind the DFRFF's capped Q load.  It takes about 4
 # CPU-minutes, so it is run by hand when the cell changes, not by all.
 QLOADS := 0.0005 0.005 0.01 0.02 0.04 0.08
 

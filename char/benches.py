@@ -1,11 +1,15 @@
 # ============================================================================
 # benches.py                ngspice decks of the characteriser
 # ============================================================================
-"""Each function returns the text of one deck.  Times are in ns unless the
-name says otherwise, and every deck runs from its own folder."""
+"""Each function returns the text of one deck, or for a search the two decks of
+a Search.  Times are in ns unless the name says otherwise, and every deck runs
+from its own folder."""
+
+from collections.abc import Callable
+from dataclasses import dataclass
 
 from . import grid
-from .spice import header
+from .spice import CharError, header
 
 
 def ramp(slew):
@@ -81,72 +85,118 @@ def combinational(cell, corner, pin, side, slew, settle):
 
 
 # ---------------------------------------------------------------- flip-flop
-def register_sequence(half, full, data_full):
-    """(D events, CLK events, named event times) of the table run of a flip-flop."""
-    start = [0.5 + k * half for k in range(10)]
+def register_sequence(windows, full, data_full):
+    """(D events, CLK events, start of each window) of a table run of a flip-flop.
+
+    The windows (ns) hold, in order: a pulse that stores 0, D rising, the edge
+    that moves Q up, the clock falling, D falling and the edge that moves Q
+    down; a full run then adds a pulse with no change of Q, whose clock edges
+    give the clock pin's energy.
+    """
+    start = [0.5]
+    for length in windows[:-1]:
+        start.append(start[-1] + length)
     clock = [(start[0], 1, full), (start[1], 0, full), (start[3], 1, full), (start[4], 0, full),
-             (start[6], 1, full), (start[7], 0, full), (start[8], 1, full), (start[9], 0, full)]
+             (start[6], 1, full)]
+    if len(windows) == 10:
+        clock += [(start[7], 0, full), (start[8], 1, full), (start[9], 0, full)]
+    elif len(windows) != 7:
+        raise CharError(f"a table run has 7 or 10 windows, not {len(windows)}")
     data = [(start[2], 1, data_full), (start[5], 0, data_full)]
     return data, clock, start
 
 
-def register_table(cell, corner, slew, settle):
-    """Clock and data edges at one slew, for every load of the grid."""
+def register_windows(half, full, full_run):
+    """Window lengths of a table run.  Only the windows measured at every load (the
+    two edges of Q) and the first, in which Q may swing a whole rail, need half;
+    the clock and D pins are measured at the first load only, in the full run."""
+    if full_run:
+        return [half] * 10
+    short = round(full + grid.LEAD, 3)
+    return [half, short, short, half, short, short, half]
+
+
+def register_table(cell, corner, slew, settle, loads, full_run):
+    """Clock and data edges at one slew, for each load index given."""
     data_pin, clock_pin, output = cell.data, cell.clock, cell.outputs[0]
     full = ramp(slew)
     half = round(full + settle, 3)
-    data, clock, start = register_sequence(half, full, full)
-    stop = start[-1] + half
+    windows = register_windows(half, full, full_run)
+    data, clock, start = register_sequence(windows, full, full)
+    stop = start[-1] + windows[-1]
     lines = [preamble(cell, corner, f"clock and data edges at slew {slew} ns"),
+             f".option reltol={grid.TABLE_RELTOL:g}",
              f"v{data_pin.lower()} {data_pin} 0 {pwl(data, corner.vdd)}",
              f"v{clock_pin.lower()} {clock_pin} 0 {pwl(clock, corner.vdd)}",
-             f"cl {output} 0 {grid.LOADS[0]}p", ".control"]
-    # Q's edge at light load is far quicker than the clock ramp
-    limit = min(step_limit(slew), grid.REGISTER_STEP)
-    for k, load in enumerate(grid.LOADS):
-        lines += [f"alter cl = {load}p", f"tran 1p {stop:.9g}n 0 {limit:.6g}n",
+             f"cl {output} 0 {grid.LOADS[loads[0]]}p", ".control"]
+    # Q's edge at light load is far quicker than the clock ramp, so its steps
+    # are set by the truncation tolerance rather than by the step limit
+    limit = step_limit(slew)
+    for k in loads:
+        lines += [f"alter cl = {grid.LOADS[k]}p", f"tran 1p {stop:.9g}n 0 {limit:.6g}n",
                   f"wrdata point{k} {probes(cell, [data_pin, clock_pin])}"]
     lines += [".endc", ".end", ""]
-    return "\n".join(lines), {"start": start, "stop": stop, "half": half}
+    return "\n".join(lines), {"start": start, "stop": stop, "half": half, "loads": list(loads),
+                              "full_run": full_run}
 
 
 # ---------------------------------------------------------------- searches
-def search_block(test, steps, low, high):
+def search_block(test, steps, low, high, narrow=None):
     """Control lines of a bisection on the parameter gap (ns at the ends); each
     trial prints 'search gap pass delay', the high end first, then the low end.
+    With narrow (a, b, width), b and a are tried after the high end, and where
+    b passes and a fails the bisection runs width steps between them; else it
+    tries the low end and runs the whole search.
 
     The state lives in control variables, because each tran makes a new
     current plot in which vectors of the last one are no longer seen.
     """
     report = 'echo "search $gap $pass $delay"'
-    return [f"set low = {low}e-9", f"set high = {high}e-9", "set reference = 0",
-            "set gap = $high", *test, report, "if $pass = 1", "set reference = $delay", "end",
-            "set gap = $low", *test, report,
-            "set count = 0", f"while $count < {steps}",
-            "let middle = ($low + $high) / 2", 'set gap = "$&middle"', *test, report,
-            "if $pass = 1", "set high = $gap", "else", "set low = $gap", "end",
-            "let next = $count + 1", 'set count = "$&next"', "end"]
+    lines = [f"set low = {low}e-9", f"set high = {high}e-9", "set reference = 0",
+             "set gap = $high", *test, report, "if $pass = 1", "set reference = $delay", "end",
+             f"set steps = {steps}"]
+    whole = ["set gap = $low", *test, report]
+    if narrow is None:
+        lines += whole
+    else:
+        a, b, width = narrow
+        lines += [f"set gap = {b:.9g}e-9", *test, report, "set upper = $pass",
+                  f"set gap = {a:.9g}e-9", *test, report, "set lower = $pass",
+                  "set inside = 0", "if $upper = 1", "if $lower = 0", "set inside = 1", "end",
+                  "end", "if $inside = 1", f"set low = {a:.9g}e-9", f"set high = {b:.9g}e-9",
+                  f"set steps = {width}", "else", *whole, "end"]
+    return lines + [
+        "set count = 0", "while $count < $steps",
+        "let middle = ($low + $high) / 2", 'set gap = "$&middle"', *test, report,
+        "if $pass = 1", "set high = $gap", "else", "set low = $gap", "end",
+        "let next = $count + 1", 'set count = "$&next"', "end"]
 
 
 def trial(corner, output, edge, clock_time, stop, limit):
     """One run of a search.  Q must cross half the swing in the sense of edge after
-    clock_time (seconds, an expression that may hold gap), within the push-out of
-    the reference delay, end within 10 % of its new rail and never swing back."""
+    clock_time, within the push-out of the reference delay, end within 10 % of its
+    new rail and never swing back before stop.  Both times are expressions in
+    seconds that may hold gap, so the run can end sooner for a shorter gap."""
     vdd, node = corner.vdd, f"v({output.lower()})"
     final = f"qend > {0.9 * vdd:.6g}" if edge == "rise" else f"qend < {0.1 * vdd:.6g}"
-    back = f"qback > {vdd / 2:.6g}" if edge == "rise" else f"qback < {vdd / 2:.6g}"
+    # qback is measured from the crossing itself, where Q is at half the swing,
+    # so a swing back must pass it by a margin to count
+    margin = grid.BACK_MARGIN * vdd
+    back = (f"qback > {vdd / 2 - margin:.6g}" if edge == "rise"
+            else f"qback < {vdd / 2 + margin:.6g}")
     extreme = "min" if edge == "rise" else "max"
     return [
         "alterparam gap = $gap", "reset",
-        f"tran 1p {stop:.6g}n 0 {limit:.6g}n",
-        f"let start = {clock_time.replace('gap', '$gap')}",
+        f"let endtime = {stop.replace('gap', '($gap)')}",
+        f"tran 1p $&endtime 0 {limit:.6g}n",
+        f"let start = {clock_time.replace('gap', '($gap)')}",
         "let crossed = -1", "let qback = -1", "let pass = 0",
         f"meas tran crossed when {node}={vdd / 2:.6g} {edge}=1 td=$&start",
         "let delay = crossed - start",
         f"let qend = {node}[length({node}) - 1]",
         "let reference = $reference",
         "if crossed > 0",
-        f"meas tran qback {extreme} {node} from=$&crossed to={stop:.6g}n",
+        f"meas tran qback {extreme} {node} from=$&crossed to=$&endtime",
         "let within = 1",
         "if reference > 0",
         f"if delay > {1 + grid.PUSH_OUT} * reference",
@@ -161,47 +211,109 @@ def trial(corner, output, edge, clock_time, stop, limit):
     ]
 
 
-def constraint(cell, corner, kind, edge, data_slew, clock_slew, settle, load):
+@dataclass
+class Search:
+    """A bisection run in two parts.  The history run takes the cell from power-up
+    to split (ns), the last time at which every trial of the bisection is still
+    the same; trials(state) is the deck of the trials, each of which starts from
+    the history's node voltages (.ic) with its stimulus shifted by split."""
+    history: str
+    split: float
+    trials: Callable[[dict], str]
+
+
+def history_deck(lines, split, limit):
+    """Control lines that run the history and write its last point as ASCII."""
+    return "\n".join(lines + [
+        ".control",
+        f"tran 1p {split:.9g}n {split - grid.HISTORY_SAVED:.9g}n {limit:.6g}n",
+        "set filetype=ascii", "write history.raw", ".endc", ".end", ""])
+
+
+def initial_conditions(state, driven):
+    """.ic line of every node of the history's state but the driven ones."""
+    skipped = {name.lower() for name in driven}
+    pairs = [f"v({node})={volts:.9g}" for node, volts in sorted(state.items())
+             if node.lower() not in skipped]
+    if not pairs:
+        raise CharError("the history left no node to start the trials from")
+    return ".ic " + " ".join(pairs)
+
+
+def shifted(points, origin, vdd):
+    """pwl(...) text of (time ns or expression in s, level) points seen from origin
+    (ns); points before it are dropped, the wave holding its level there."""
+    level, kept = points[0][1], []
+    for time, new in points:
+        if isinstance(time, str):
+            kept.append((f"{{{time} - {origin * 1e-9:.9g}}}", new))
+        elif time < origin:
+            level = new
+        elif not kept and time > origin and new != level:
+            raise CharError(f"the wave moves across the split at {origin} ns")
+        else:
+            kept.append((f"{time - origin:.6g}n", new))
+    words = [f"0 {level * vdd:.6g}"] + [f"{time} {new * vdd:.6g}" for time, new in kept]
+    return "pwl(" + " ".join(words) + ")"
+
+
+def constraint(cell, corner, kind, edge, data_slew, clock_slew, settle, load, narrow=None):
     """Setup or hold search for a data edge ('rise' or 'fall') with load (pF) on the
     output.  The gap runs from the data's 50 % point to the clock's (setup) or from
-    the clock's to the data's (hold)."""
+    the clock's to the data's (hold).  narrow, if given, is the bracket that
+    search_block() tries first."""
     data_pin, clock_pin, output = cell.data, cell.clock, cell.outputs[0]
     vdd = corner.vdd
     clock_full, data_full = ramp(clock_slew), ramp(data_slew)
-    half = max(clock_full, data_full) + settle + 4.0
+    low, high = grid.SETUP_BRACKET if kind == "setup" else grid.HOLD_BRACKET
+    half = max(clock_full, data_full) + settle + grid.MARGIN
     new = 1 if edge == "rise" else 0
+    old = 1 - new
+    ns = 1e-9
     t0 = 0.5
     capture = t0 + 3 * half + clock_full / 2
-    clock = [(t0, 1, clock_full), (t0 + half, 0, clock_full), (capture - clock_full / 2, 1, clock_full)]
-    sign = "-" if kind == "setup" else "+"
-    middle = f"{capture * 1e-9:.9g} {sign} gap"
-    moved = (f"{{{middle} - {data_full / 2 * 1e-9:.6g}}} {{level}} "
-             f"{{{middle} + {data_full / 2 * 1e-9:.6g}}} {new * vdd}")
+    clock = [(t0, 0), (t0 + clock_full, 1), (t0 + half, 1), (t0 + half + clock_full, 0),
+             (capture - clock_full / 2, 0), (capture + clock_full / 2, 1)]
 
     # setup: the first pulse stores the old level, the edge under test the new one;
     # hold: the first pulse stores the new level, the old one is loaded and must
-    # be kept although D returns to the new level just after the clock
+    # be kept although D returns to the new level just after the clock.  The
+    # history ends just before the capture edge or the earliest data move of the
+    # bracket, whichever comes first.
     if kind == "setup":
-        old = 1 - new
-        wave = f"pwl(0 {old * vdd} " + moved.replace("{level}", str(old * vdd)) + ")"
-        shown = new
+        middle = f"{capture * ns:.9g} - gap"
+        data = [(0.0, old)]
+        first_move = capture - high - data_full / 2
+        shown, after = new, f"{capture * ns:.9g} + max(-gap, 0)"
     else:
-        old = 1 - new
+        middle = f"{capture * ns:.9g} + gap"
         loaded = t0 + half + clock_full
-        wave = (f"pwl(0 {new * vdd} {loaded:.6g}n {new * vdd} {loaded + data_full:.6g}n {old * vdd} "
-                + moved.replace("{level}", str(old * vdd)) + ")")
-        shown = old
-    stop = capture + half + 4.0
-    q_edge = "rise" if shown else "fall"
-    lines = [preamble(cell, corner, f"{kind} search, data {edge}"), ".param gap=0",
-             f"v{data_pin.lower()} {data_pin} 0 {wave}",
-             f"v{clock_pin.lower()} {clock_pin} 0 {pwl(clock, vdd)}",
-             f"cl {output} 0 {load:.6g}p", ".control"]
-    test = trial(corner, output, q_edge, f"{(capture - clock_full / 2) * 1e-9:.9g}", stop,
-                 step_limit(min(clock_slew, data_slew)))
-    bracket = grid.SETUP_BRACKET if kind == "setup" else grid.HOLD_BRACKET
-    lines += search_block(test, grid.STEPS, *bracket) + [".endc", ".end", ""]
-    return "\n".join(lines)
+        data = [(0.0, new), (loaded, new), (loaded + data_full, old)]
+        first_move = capture + low - data_full / 2
+        shown, after = old, f"{capture * ns:.9g} + max(gap, 0)"
+    split = min(first_move, capture - clock_full / 2) - grid.HISTORY_LEAD
+    data += [(f"{middle} - {data_full / 2 * ns:.6g}", old),
+             (f"{middle} + {data_full / 2 * ns:.6g}", new)]
+    stop = f"{after} + {(max(clock_full, data_full) + settle / 2) * ns:.9g}"
+    limit = step_limit(min(clock_slew, data_slew))
+    title = f"{kind} search, data {edge}"
+    gap_at_split = high if kind == "setup" else low
+
+    def deck(origin):
+        return [preamble(cell, corner, title), f".param gap={gap_at_split}e-9",
+                f"v{data_pin.lower()} {data_pin} 0 {shifted(data, origin, vdd)}",
+                f"v{clock_pin.lower()} {clock_pin} 0 {shifted(clock, origin, vdd)}",
+                f"cl {output} 0 {load:.6g}p"]
+
+    def trials(state):
+        origin = f" - {split * ns:.9g}"
+        test = trial(corner, output, "rise" if shown else "fall",
+                     f"{(capture - clock_full / 2 - split) * ns:.9g}", stop + origin, limit)
+        lines = deck(split) + [initial_conditions(state, (data_pin, clock_pin)), ".control"]
+        return "\n".join(lines + search_block(test, grid.STEPS, low, high, narrow)
+                         + [".endc", ".end", ""])
+
+    return Search(history_deck(deck(0.0), split, limit), split, trials)
 
 
 def pulse(start, width, full):
@@ -211,35 +323,51 @@ def pulse(start, width, full):
             f"({start:.9g} + {width} + {full:.6g} - time) / {full:.6g})))")
 
 
-def pulse_width(cell, corner, level, edge, clock_slew, settle, load):
+def pulse_width(cell, corner, level, edge, clock_slew, settle, load, narrow=None):
     """Search of the least clock pulse at level (1 high, 0 low) that moves Q with edge,
-    with load (pF) on the output."""
+    with load (pF) on the output.  narrow, if given, is the bracket that
+    search_block() tries first."""
     data_pin, clock_pin, output = cell.data, cell.clock, cell.outputs[0]
     vdd = corner.vdd
     full = ramp(clock_slew)
-    half = full + settle + 4.0
+    half = full + settle + grid.MARGIN
     new = 1 if edge == "rise" else 0
     t0 = 0.5
     test_start = t0 + 3 * half
     loaded = t0 + half + full
-    data = pwl([(loaded, new, ramp(grid.CONSTRAINT_SLEWS[0]))], vdd, start=1 - new)
+    data_full = ramp(grid.CONSTRAINT_SLEWS[0])
+    data = [(0.0, 1 - new), (loaded, 1 - new), (loaded + data_full, new)]
     full_s, t0_s, test_s = full * 1e-9, t0 * 1e-9, test_start * 1e-9
     if level:
         clock = f"{vdd} * ({pulse(t0_s, f'{half * 1e-9:.6g}', full_s)} + {pulse(test_s, '{gap}', full_s)})"
-        clock_time = f"{test_s:.9g}"
+        clock_time = test_s
     else:
         rise = f"max(0, min(1, (time - {t0_s:.9g}) / {full_s:.6g}))"
         clock = f"{vdd} * ({rise} - {pulse(test_s, '{gap}', full_s)})"
         clock_time = f"{test_s:.9g} + gap"
-    stop = test_start + half + grid.PULSE_BRACKET[1] + 4.0
-    lines = [preamble(cell, corner, f"{'high' if level else 'low'} pulse search, Q {edge}"),
-             ".param gap=0",
-             f"v{data_pin.lower()} {data_pin} 0 {data}",
-             f"b{clock_pin.lower()} {clock_pin} 0 V = {clock}",
-             f"cl {output} 0 {load:.6g}p", ".control"]
-    test = trial(corner, output, edge, clock_time, stop, step_limit(clock_slew))
-    lines += search_block(test, grid.STEPS, *grid.PULSE_BRACKET) + [".endc", ".end", ""]
-    return "\n".join(lines)
+    split = test_start - grid.HISTORY_LEAD
+    stop = f"{test_s:.9g} + gap + {(2 * full + settle / 2) * 1e-9:.9g}"
+    limit = step_limit(clock_slew)
+    title = f"{'high' if level else 'low'} pulse search, Q {edge}"
+
+    # the clock is a B-source, so it is seen from the split by its own time
+    def deck(origin):
+        seen = clock.replace("time", f"(time + {origin * 1e-9:.9g})")
+        return [preamble(cell, corner, title), ".param gap=0",
+                f"v{data_pin.lower()} {data_pin} 0 {shifted(data, origin, vdd)}",
+                f"b{clock_pin.lower()} {clock_pin} 0 V = {seen}",
+                f"cl {output} 0 {load:.6g}p"]
+
+    def trials(state):
+        origin = f" - {split * 1e-9:.9g}"
+        start = (f"{clock_time - split * 1e-9:.9g}" if level
+                 else f"{test_s - split * 1e-9:.9g} + gap")
+        test = trial(corner, output, edge, start, stop + origin, limit)
+        lines = deck(split) + [initial_conditions(state, (data_pin, clock_pin)), ".control"]
+        return "\n".join(lines + search_block(test, grid.STEPS, *grid.PULSE_BRACKET, narrow)
+                         + [".endc", ".end", ""])
+
+    return Search(history_deck(deck(0.0), split, limit), split, trials)
 
 
 # ---------------------------------------------------------------- leakage

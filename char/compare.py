@@ -53,7 +53,7 @@ def dq_deck(cell, corner, edge, gaps=GAPS):
              f"v{clock_pin.lower()} {clock_pin} 0 {benches.pwl(clock, vdd)}",
              f"cl {output} 0 {LOAD}p", ".control", "set reference = 0"]
     # the trial times Q from D's half-supply point, so its delay is D to Q
-    test = benches.trial(corner, output, edge, f"{capture * 1e-9:.9g} - gap", stop,
+    test = benches.trial(corner, output, edge, f"{capture * 1e-9:.9g} - gap", f"{stop * 1e-9:.9g}",
                          benches.step_limit(SLEW))
     for gap in gaps:
         lines += [f"set gap = {gap}e-9", *test, 'echo "dq $gap $pass $delay"']

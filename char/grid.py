@@ -14,7 +14,13 @@ STEPS            = 12
 SETUP_BRACKET    = (-1.0, 3.0)
 HOLD_BRACKET     = (-1.0, 3.0)
 PULSE_BRACKET    = (0.0, 4.0)
+PRIOR_STEPS      = 6        # steps of a capped-load search inside its bracket
+PRIOR_SHIFT      = 0.01     # bracket centre over the light-load answer (ns)
 PUSH_OUT         = 0.10
+BACK_MARGIN      = 0.001    # share of the supply a swing back must pass half the swing by
+MARGIN           = 4.0      # settling added to each phase of a search's history (ns)
+HISTORY_LEAD     = 0.2      # history end before a search's earliest moving edge (ns)
+HISTORY_SAVED    = 0.002    # span of the history's end that is written out (ns)
 
 # points where pin capacitance is read, and the edge shares of a slew
 CAPACITANCE_POINT = (0.1, 0.0005)
@@ -23,14 +29,18 @@ LOWER, UPPER      = 0.2, 0.8
 # time for an output to settle after an edge (ns), beyond the edge itself
 SETTLE = {"tt": 3.0, "ss": 6.0}
 GATE_STEP = 0.002
-REGISTER_STEP = 0.005
+TABLE_RELTOL = 1e-6
+LEAD = 1.0                # unmeasured windows of a short table run, beyond the ramp
 LEAKAGE_WAIT = 1.0e6
 
 CRITERION = ("Setup, hold and minimum pulse width are each the passing end of a bisection "
-             f"in {STEPS} steps: the least time at which Q settles to the right value with "
-             f"clock-to-Q at most {round(PUSH_OUT * 100)} % over its value with the data far "
-             "from the clock edge, and with no excursion back past half the swing. A cell "
+             f"to 1/{2 ** STEPS} of its bracket ({STEPS} steps): the least time at which Q "
+             f"settles to the right value with clock-to-Q at most {round(PUSH_OUT * 100)} % "
+             "over its value with the data far from the clock edge, and with no excursion "
+             f"back past half the swing by more than {BACK_MARGIN:.1%} of the supply. A cell "
              "whose output states a max_capacitance is searched at "
              f"{CONSTRAINT_LOAD * 1000:g} fF and at that cap, and takes the greater; every "
-             "other cell is searched at "
-             f"{CONSTRAINT_LOAD * 1000:g} fF.")
+             f"other cell is searched at {CONSTRAINT_LOAD * 1000:g} fF. A search at the cap "
+             f"first bisects {2 ** PRIOR_STEPS} steps of the same grid around the answer at "
+             f"{CONSTRAINT_LOAD * 1000:g} fF, and the whole bracket where that part does not "
+             "hold the answer.")

@@ -30,6 +30,34 @@ def read_wrdata(path, names):
     return {name: data[:, column] for column, name in enumerate(names)}
 
 
+def read_state(path):
+    """{node: volts} at the last point of an ASCII raw file, for the circuit's own
+    nodes (a device's inner nodes, named with '#', are left to the solver)."""
+    try:
+        lines = Path(path).read_text().split("\n")
+    except OSError as error:
+        raise CharError(f"{path}: cannot be read ({error.strerror})") from None
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split()[-1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split()[-1])
+        first = lines.index("Variables:") + 1
+        variables = [lines[first + k].split() for k in range(count)]
+        words = " ".join(lines[lines.index("Values:") + 1:]).split()
+        values = [float(word) for word in words]
+    except (StopIteration, ValueError, IndexError):
+        raise CharError(f"{path}: not an ASCII raw file") from None
+    if points < 1 or len(values) != points * (count + 1) or variables[0][1] != "time":
+        raise CharError(f"{path}: {len(values)} numbers for {points} points of {count} vectors")
+    last = values[-count:]
+    state = {}
+    for (_, name, kind, *_), volts in zip(variables, last):
+        if kind == "voltage" and name.startswith("v(") and "#" not in name:
+            state[name[2:-1]] = volts
+    if not state:
+        raise CharError(f"{path}: no node voltage")
+    return state
+
+
 def crossing(time, values, level, edge, after=None):
     """Time of the first crossing of level in the sense of edge ('rise' or 'fall') after a time."""
     if edge not in ("rise", "fall"):
@@ -110,20 +138,25 @@ def bisect(passes, low, high, steps):
     return high
 
 
-def search_log(rows, steps):
-    """Replay the 'value pass' rows an ngspice bisection printed; return its answer.
+def narrowed(prior, low, high, steps, width):
+    """(a, b, width) of a bracket of 2**width steps of the full bisection's grid,
+    aligned on it and centred on prior, inside low to high.
 
-    rows: [(value, passed)], the high end first, then the low end, then each
-    step.  The replay must narrow the bracket exactly as bisect() does.
+    A bisection of width steps from a to b ends on the same grid point as the
+    full one of steps from low to high wherever the answer lies inside it and
+    the pass is monotonic there.
     """
-    if len(rows) != steps + 2:
-        raise CharError(f"the search printed {len(rows)} steps, not {steps + 2}")
-    (high, high_passed), (low, low_passed) = rows[0], rows[1]
-    if not high_passed:
-        raise CharError(f"the search fails at its high end, {high:.4g}")
-    if low_passed:
-        raise CharError(f"the search passes at its low end, {low:.4g}")
-    for value, passed in rows[2:]:
+    if not 0 < width < steps or not high > low:
+        raise CharError(f"a bracket of {width} of {steps} steps is no narrowing")
+    step = (high - low) / 2 ** steps
+    index = int(np.floor((prior - low) / step)) - 2 ** (width - 1)
+    index = min(max(index, 0), 2 ** steps - 2 ** width)
+    return low + index * step, low + (index + 2 ** width) * step, width
+
+
+def replay(rows, low, high):
+    """The bracket that the printed steps leave from low to high."""
+    for value, passed in rows:
         middle = (low + high) / 2
         # ngspice prints six digits, and steps from the printed values
         if abs(value - middle) > 1e-5 * abs(middle) + 1e-3 * (high - low):
@@ -133,3 +166,36 @@ def search_log(rows, steps):
         else:
             low = value
     return high
+
+
+def search_log(rows, steps, narrow=None):
+    """Replay the 'value pass' rows an ngspice bisection printed; return its answer.
+
+    rows: [(value, passed)], the high end first, then the low end, then each
+    step.  The replay must narrow the bracket exactly as bisect() does.  With
+    narrow (a, b, width), the high end is followed by b and a; where b passes
+    and a fails, width steps follow from a to b, and otherwise the low end and
+    the whole search.
+    """
+    if narrow is not None:
+        a, b, width = narrow
+        if len(rows) < 3:
+            raise CharError(f"the search printed {len(rows)} steps, not at least 3")
+        for (value, _), end in ((rows[1], b), (rows[2], a)):
+            if abs(value - end) > 1e-5 * abs(end) + 1e-18:
+                raise CharError(f"the narrowed end {value:.6g} is not {end:.6g}")
+        if not rows[0][1]:
+            raise CharError(f"the search fails at its high end, {rows[0][0]:.4g}")
+        if rows[1][1] and not rows[2][1]:
+            if len(rows) != width + 3:
+                raise CharError(f"the narrowed search printed {len(rows)} steps, not {width + 3}")
+            return replay(rows[3:], rows[2][0], rows[1][0])
+        rows = [rows[0]] + rows[3:]
+    if len(rows) != steps + 2:
+        raise CharError(f"the search printed {len(rows)} steps, not {steps + 2}")
+    (high, high_passed), (low, low_passed) = rows[0], rows[1]
+    if not high_passed:
+        raise CharError(f"the search fails at its high end, {high:.4g}")
+    if low_passed:
+        raise CharError(f"the search passes at its low end, {low:.4g}")
+    return replay(rows[2:], low, high)

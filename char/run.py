@@ -14,8 +14,8 @@ import numpy as np
 
 from . import benches, grid
 from .cells import load
-from .measure import (crossing, greatest, integral, read_wrdata, search_log, settled,
-                      transition)
+from .measure import (crossing, greatest, integral, narrowed, read_state, read_wrdata,
+                      search_log, settled, transition)
 from .spice import ROOT, CharError, corners, results, run_timed
 
 NANO = 1e-9
@@ -23,14 +23,22 @@ NANO = 1e-9
 
 # ---------------------------------------------------------------- jobs
 class Job:
-    """One ngspice process in its own folder."""
+    """One ngspice process in its own folder, or for a search, its history run in
+    a folder of its own and then its trials."""
 
-    def __init__(self, key, folder, deck, may_fail=()):
+    def __init__(self, key, folder, deck, may_fail=(), narrow=None):
         self.key, self.folder, self.deck, self.may_fail = key, Path(folder), deck, may_fail
-        self.cpu = None
+        self.narrow, self.cpu = narrow, None
 
     def __call__(self):
-        text, self.cpu = run_timed(self.deck, self.folder, "deck", self.may_fail)
+        if not isinstance(self.deck, benches.Search):
+            text, self.cpu = run_timed(self.deck, self.folder, "deck", self.may_fail)
+            return text
+        history = self.folder / "history"
+        _, before = run_timed(self.deck.history, history, "deck")
+        state = read_state(history / "history.raw")
+        text, trials = run_timed(self.deck.trials(state), self.folder, "deck", self.may_fail)
+        self.cpu = before + trials
         return text
 
 
@@ -141,6 +149,8 @@ def capacitance(charge_rise, charge_fall, vdd):
 
 
 def register_tables(cell, corner, outputs_by_key):
+    """Tables of a flip-flop from its table runs: Q's edges at every load, the
+    clock and data pins' energy and charge at the first load, from the full run."""
     vdd, output = corner.vdd, cell.outputs[0]
     data_pin, clock_pin = cell.data, cell.clock
     shape = (len(grid.SLEWS), len(grid.LOADS))
@@ -148,10 +158,11 @@ def register_tables(cell, corner, outputs_by_key):
              "fall_power", "clock_rise_power", "clock_fall_power", "data_rise_power",
              "data_fall_power", "clock_rise_charge", "clock_fall_charge", "data_rise_charge",
              "data_fall_charge")
-    table = {name: np.zeros(shape) for name in names}
-    for (kind, slew_index), (folder, times) in outputs_by_key.items():
+    table = {name: np.full(shape, np.nan) for name in names}
+    for (kind, slew_index, *_), (folder, times) in outputs_by_key.items():
         start, half = times["start"], times["half"]
-        for load_index, load in enumerate(grid.LOADS):
+        for load_index in times["loads"]:
+            load = grid.LOADS[load_index]
             wave = read_wrdata(Path(folder) / f"point{load_index}",
                                names_for(cell, [data_pin, clock_pin]))
             at = (slew_index, load_index)
@@ -161,6 +172,8 @@ def register_tables(cell, corner, outputs_by_key):
                 table[f"cell_{edge}"][at] = figures["delay"]
                 table[f"{edge}_transition"][at] = figures["slew"]
                 table[f"{edge}_power"][at] = figures["energy"] / 1e-12
+            if not times["full_run"]:
+                continue
             windows = {"clock_rise": 8, "clock_fall": 9, "data_rise": 2, "data_fall": 5}
             for name, event in windows.items():
                 begin, stop = start[event] * NANO, (start[event] + half) * NANO
@@ -169,18 +182,58 @@ def register_tables(cell, corner, outputs_by_key):
                 table[f"{name}_power"][at] = window_energy(wave, vdd, begin, stop) / 1e-12
                 pin = clock_pin if name.startswith("clock") else data_pin
                 table[f"{name}_charge"][at] = input_charge(wave, pin, begin, stop)
+    for name in names[:6]:
+        if np.isnan(table[name]).any():
+            raise CharError(f"{cell.name}: the table runs left {name} incomplete")
     return table
 
 
-def search_result(text):
-    """Answer in ns of one search's output."""
+def search_result(text, narrow=None):
+    """Answer in ns of one search's output; narrow is the bracket (ns) it tried first."""
     rows = []
     for words in results(text, "search"):
         try:
             rows.append((float(words[0]), float(words[1]) == 1))
         except (IndexError, ValueError):
             raise CharError(f"cannot read search row {words}") from None
-    return search_log(rows, grid.STEPS) / NANO
+    if narrow is not None:
+        narrow = (narrow[0] * NANO, narrow[1] * NANO, narrow[2])
+    return search_log(rows, grid.STEPS, narrow) / NANO
+
+
+SEARCHES = ("setup", "hold", "pulse")
+
+
+def search_jobs(cell, corner, folder, n, light):
+    """Setup, hold and pulse-width searches of a flip-flop at its n-th constraint
+    load; where light holds the answer at the light load, each search first tries
+    an aligned bracket around it."""
+    settle, out_load = grid.SETTLE[corner.name], cell.constraint_loads[n]
+    may_fail = ("crossed", "qback")
+
+    def bracket(key, low, high):
+        if not light:
+            return None
+        return narrowed(light[key[:-1] + (0,)] + grid.PRIOR_SHIFT, low, high, grid.STEPS,
+                        grid.PRIOR_STEPS)
+
+    jobs = []
+    for kind, edge, (i, data_slew), (j, clock_slew) in itertools.product(
+            ("setup", "hold"), ("rise", "fall"), enumerate(grid.CONSTRAINT_SLEWS),
+            enumerate(grid.CONSTRAINT_SLEWS)):
+        key = (kind, edge, i, j, n)
+        narrow = bracket(key, *(grid.SETUP_BRACKET if kind == "setup" else grid.HOLD_BRACKET))
+        deck = benches.constraint(cell, corner, kind, edge, data_slew, clock_slew, settle,
+                                  out_load, narrow)
+        jobs.append(Job(key, folder / f"{kind}_{edge}_{i}_{j}_{n}", deck, may_fail, narrow))
+    for level, edge, (i, clock_slew) in itertools.product((1, 0), ("rise", "fall"),
+                                                          enumerate(grid.CONSTRAINT_SLEWS)):
+        key = ("pulse", level, edge, i, n)
+        narrow = bracket(key, *grid.PULSE_BRACKET)
+        deck = benches.pulse_width(cell, corner, level, edge, clock_slew, settle, out_load,
+                                   narrow)
+        jobs.append(Job(key, folder / f"pulse_{level}_{edge}_{i}_{n}", deck, may_fail, narrow))
+    return jobs
 
 
 def leakage_figures(text, states, vdd):
@@ -233,30 +286,34 @@ def characterise(name, corner, folder, workers):
                     jobs.append(Job(key, path, deck))
                     meta[key] = (path, times)
     else:
-        for index, slew in enumerate(grid.SLEWS):
-            key = ("table", index)
-            deck, times = benches.register_table(cell, corner, slew, settle)
-            path = folder / f"table_{index}"
+        # the first load in a full run that also times the pins, the rest in
+        # a shorter one
+        parts = (("full", [0], True), ("short", list(range(1, len(grid.LOADS))), False))
+        for (index, slew), (part, loads, full_run) in itertools.product(enumerate(grid.SLEWS),
+                                                                          parts):
+            key = ("table", index, part)
+            deck, times = benches.register_table(cell, corner, slew, settle, loads, full_run)
+            path = folder / f"table_{index}_{part}"
             jobs.append(Job(key, path, deck))
             meta[key] = (path, times)
-        searched = ("crossed", "qback")
-        for (n, out_load), kind, edge, (i, data_slew), (j, clock_slew) in itertools.product(
-                enumerate(cell.constraint_loads), ("setup", "hold"), ("rise", "fall"),
-                enumerate(grid.CONSTRAINT_SLEWS), enumerate(grid.CONSTRAINT_SLEWS)):
-            deck = benches.constraint(cell, corner, kind, edge, data_slew, clock_slew, settle,
-                                     out_load)
-            jobs.append(Job((kind, edge, i, j, n), folder / f"{kind}_{edge}_{i}_{j}_{n}", deck,
-                            searched))
-        for (n, out_load), level, edge, (i, clock_slew) in itertools.product(
-                enumerate(cell.constraint_loads), (1, 0), ("rise", "fall"),
-                enumerate(grid.CONSTRAINT_SLEWS)):
-            deck = benches.pulse_width(cell, corner, level, edge, clock_slew, settle, out_load)
-            jobs.append(Job(("pulse", level, edge, i, n), folder / f"pulse_{level}_{edge}_{i}_{n}",
-                            deck, searched))
+        jobs += search_jobs(cell, corner, folder, 0, {})
     states = leakage_states(cell)
     jobs.append(Job(("leakage",), folder / "leakage", benches.leakage(cell, corner, states)))
 
     outputs = run_jobs(jobs, workers)
+    searched = {job.key: search_result(outputs[job.key], job.narrow) for job in jobs
+                if job.key[0] in SEARCHES}
+
+    # a capped load is searched in a bracket around the light load's answer
+    if cell.kind == "flipflop" and len(cell.constraint_loads) == 2:
+        capped = search_jobs(cell, corner, folder, 1, searched)
+        outputs.update(run_jobs(capped, workers))
+        searched.update({job.key: search_result(outputs[job.key], job.narrow)
+                         for job in capped})
+        jobs += capped
+        whole = sum(len(results(outputs[job.key], "search")) != grid.PRIOR_STEPS + 3
+                    for job in capped)
+        result["narrowed"] = {"searches": len(capped), "whole": whole}
     result["cpu"] = cpu_by_kind(jobs)
     vdd = corner.vdd
     result["leakage"] = [{"when": state, "pw": watts}
@@ -292,8 +349,6 @@ def characterise(name, corner, folder, workers):
         "cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}}
     size, loads = len(grid.CONSTRAINT_SLEWS), cell.constraint_loads
     result["constraint_loads"] = list(loads)
-    searched = {key: search_result(text) for key, text in outputs.items()
-                if key[0] in ("setup", "hold", "pulse")}
     for kind in ("setup", "hold"):
         for edge in ("rise", "fall"):
             values = np.zeros((size, size))

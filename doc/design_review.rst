@@ -13,8 +13,9 @@ Each finding of the design review of the architecture is listed below with
 the case that fails without its fix, its severity, the fix, and the test or
 run of this repository that covers it. A finding whose part is not built yet
 names the step that brings it and has a row in signoff/pending. DR-15 and
-DR-16 are the two cases of the second review of the architecture, and DR-17 to
-DR-20 those of the review of its turn-order changes.
+DR-16 are the two cases of the second review of the architecture, DR-17 to
+DR-20 those of the review of its turn-order changes, and DR-21 to DR-25 those
+of the upset study, the re-sizing and the characteriser's budget.
 
 .. list-table::
    :header-rows: 1
@@ -180,7 +181,7 @@ DR-20 those of the review of its turn-order changes.
      - ``make char`` (char/run.py) on slice_dfrff_x1 at tt and ss, and
        tests/test_char_cap.py. The load study reports/dfrff_qload.md
        (``python -m char.qload``) found the case milder than feared: the
-       high width at ss grows from 0.533 ns at 0.5 fF to 0.571 ns at
+       high width at ss grows from 0.533 ns at 0.5 fF to 0.572 ns at
        0.08 pF, because a slave guard gate whose inputs disagree lets sf
        float rather than drive the old value.
    * - DR-17
@@ -192,8 +193,11 @@ DR-20 those of the review of its turn-order changes.
        set by the write window (DR-18), which is the tighter limit.
      - arcs of slice_dfrff_x1 at tt and ss in ``signoff run`` (passed).
        The characteriser stops if any setup or width at the cap is over
-       1.3 times its 2.2 fF value; the largest ratio was 1.095 (ss, high
-       width at 0.1 ns slew). tests/test_char_cap.py holds the bound just
+       1.3 times its 2.2 fF value. The ``make char`` runs of fa8a0cf and
+       of repair R both give a largest ratio of 1.286, for setup with D
+       rising at tt (0.1 ns on D, 0.463 ns on CLK, 13.7 to 17.6 ps) and
+       at ss (0.463 and 2 ns, -13.7 to -9.8 ps). Both lie 0.2 ps inside
+       the rule, a fifth of a search step. tests/test_char_cap.py holds the bound just
        past its edge.
    * - DR-18
      - After each write edge sf floats until qd follows Q, so m1 is only
@@ -230,3 +234,58 @@ DR-20 those of the review of its turn-order changes.
        0.45/1.05 um, the count stays 30 and the CLK pin stays at 6.00 fF
        at tt. The weakest nodes are m1 at CLK = 1 and s1 at CLK = 0,
        which the upset study of step F takes up.
+   * - DR-21
+     - The FRFF at CLK = 0 with D opposite to Q leaves ma joined to mf at
+       about 0.4 V, off both rails, and a search that exempts only
+       guard-gate outputs stops there.
+     - high
+     - Floating nodes are found from each state's settled operating point
+       as the nets with no conducting path to a rail, and all of them
+       follow the floating-node rule.
+     - Not built yet: step F1, with a test of a floating inner node
+       (signoff/pending row zeroflip:study:upset).
+   * - DR-22
+     - A re-sized DFRFF whose storage nodes reach twice the TGFF's leaves
+       cn and cp (77 to 79 fC at tt) at about the same charge, so the
+       clock-node rows fall to about 1.
+     - high
+     - The clock-inverter widths are parameters of the sizing sweep, and
+       each point is scored by its least charge over storage, floating
+       and clock nodes together.
+     - Not built yet: the sweep report and the clock-node rows of step F2
+       (signoff/pending row zeroflip:study:sizing_sweep).
+   * - DR-23
+     - A test that held lib/ to a committed copy would fail as soon as
+       step F2 moves a clock-to-Q by more than 1 %, and 81 CPU-minutes for
+       today's four cells would grow to about 110 for the core list.
+     - medium
+     - The accuracy of the faster characteriser is shown once, by
+       char/libdiff.py comparing the Liberty files before and after the
+       change, and the aim for today's four cells is 14 CPU-minutes, so
+       the core list fits the 20 of Table 9 of the architecture.
+     - reports/char_speed.md and the CI log of repair R. ``make char``
+       on 8 cores fell from 77.4 to 21.8 CPU-minutes (10.4 to 3.0
+       minutes of wall time), over the aim of 14, so the budget row
+       stays on signoff/pending. Every Liberty value is within 1 % or
+       2 ps of fa8a0cf's but one hold time of slice_frff_x1 at ss, which
+       was wrong before (reports/char_speed.md, section 4).
+   * - DR-24
+     - The minimum-size cells read 0.92 to 0.97 against hardness rows of
+       2, and the schematic probe traded one phase for the other, so no
+       point may meet every row inside the FRFF's 1.15 area limit.
+     - medium
+     - Failing hardness rows are listed in signoff/pending from step F1
+       on, and step F2 draws the best point of its grid inside the area
+       limits where none meets the rows.
+     - Not built yet: signoff/pending from step F1 and
+       reports/hardening.md of step F2 (row zeroflip:study:upset).
+   * - DR-25
+     - m1 and s1 are held by their capacitance, the forward inverter and
+       the feedback drive as in the TGFF, so a re-sized DFRFF could read
+       twice the minimum TGFF while its guard gates add nothing at the
+       weakest node.
+     - high
+     - The TGFF is swept on the same grid, and the Pareto fronts of least
+       charge against area are set side by side.
+     - Not built yet: the TGFF front in reports/hardening.md of step F2
+       (row zeroflip:study:sizing_sweep).

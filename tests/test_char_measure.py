@@ -7,8 +7,8 @@ import pytest
 
 from char import benches, grid
 from char.cells import load
-from char.measure import (bisect, crossing, greatest, integral, least, read_wrdata,
-                          search_log, transition)
+from char.measure import (bisect, crossing, greatest, integral, least, narrowed,
+                          read_wrdata, search_log, transition)
 from char.run import capacitance, leakage_figures, search_result, slowest
 from char.spice import CharError, check_log, corners
 
@@ -163,6 +163,61 @@ def test_search_log_refuses_a_short_or_wandering_search():
     rows[5] = (rows[5][0] + 0.1, rows[5][1])
     with pytest.raises(CharError, match="not the middle"):
         search_log(rows, grid.STEPS)
+
+
+def narrowed_rows(value, narrow, low=-1.0, high=3.0, steps=grid.STEPS):
+    """The rows a search that tries narrow first prints for a pass at or over value."""
+    a, b, width = narrow
+    rows = [(high, high >= value), (b, b >= value), (a, a >= value)]
+    if b >= value > a:
+        return rows + search_rows(value, a, b, width)[2:]
+    return rows + search_rows(value, low, high, steps)[1:]
+
+
+GRID = 4.0 / 2 ** grid.STEPS
+
+
+def test_narrowed_bracket_lies_on_the_grid_around_its_prior():
+    a, b, width = narrowed(0.3, -1.0, 3.0, grid.STEPS, 6)
+    assert width == 6 and b - a == pytest.approx(64 * GRID)
+    assert (a + 1.0) / GRID == pytest.approx(round((a + 1.0) / GRID), abs=1e-9)
+    assert a <= 0.3 <= b and abs((a + b) / 2 - 0.3) <= GRID
+
+
+@pytest.mark.parametrize("prior, end", [(-0.99, "low"), (2.99, "high")])
+def test_narrowed_bracket_stays_inside_the_whole_one(prior, end):
+    a, b, _ = narrowed(prior, -1.0, 3.0, grid.STEPS, 6)
+    assert (a == -1.0) if end == "low" else (b == pytest.approx(3.0))
+    assert -1.0 <= a < b <= 3.0 + 1e-12
+
+
+def test_narrowing_wider_than_the_search_is_refused():
+    with pytest.raises(CharError, match="no narrowing"):
+        narrowed(0.3, -1.0, 3.0, grid.STEPS, grid.STEPS)
+
+
+@pytest.mark.parametrize("value", [0.3, 0.3 + 20 * GRID, 0.3 - 40 * GRID, 0.3 + 40 * GRID, 2.5,
+                                   -0.9])
+def test_narrowed_search_ends_where_the_whole_one_does(value):
+    # a prior of 0.3 holds the first three answers and misses the others on both sides
+    narrow = narrowed(0.3, -1.0, 3.0, grid.STEPS, 6)
+    whole = bisect(threshold(value), -1.0, 3.0, grid.STEPS)
+    assert search_log(narrowed_rows(value, narrow), grid.STEPS, narrow) == pytest.approx(whole)
+
+
+def test_narrowed_search_of_the_wrong_shape_fails():
+    narrow = narrowed(0.3, -1.0, 3.0, grid.STEPS, 6)
+    rows = narrowed_rows(0.3, narrow)
+    with pytest.raises(CharError, match="not 9"):
+        search_log(rows[:-1], grid.STEPS, narrow)
+    moved = [rows[0], (rows[1][0] + 0.01, rows[1][1])] + rows[2:]
+    with pytest.raises(CharError, match="narrowed end"):
+        search_log(moved, grid.STEPS, narrow)
+    failed = [(rows[0][0], False)] + rows[1:]
+    with pytest.raises(CharError, match="high end"):
+        search_log(failed, grid.STEPS, narrow)
+    with pytest.raises(CharError, match="at least 3"):
+        search_log(rows[:2], grid.STEPS, narrow)
 
 
 def test_garbled_search_output_fails_and_never_reads_as_zero():

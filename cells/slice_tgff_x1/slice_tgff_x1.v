@@ -21,11 +21,11 @@ module slice_tgff_x1 (
     assign Q = IQ;
 
     specify
-        (posedge CLK => (Q +: D)) = (0.572837, 0.662957);
+        (posedge CLK => (Q +: D)) = (0.572725, 0.662941);
         $setup(D, posedge CLK, 0.0791015);
         $hold(posedge CLK, D, 0.0527344);
-        $width(posedge CLK, 0.388672);
-        $width(negedge CLK, 0.459961);
+        $width(posedge CLK, 0.386719);
+        $width(negedge CLK, 0.460938);
     endspecify
 
 endmodule

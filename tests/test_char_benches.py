@@ -1,0 +1,218 @@
+# ============================================================================
+# test_char_benches.py      schedules and trial criterion of the decks
+# ============================================================================
+
+import itertools
+import re
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from char import benches, grid
+from char.cells import load
+from char.measure import bisect, narrowed, read_state
+from char.run import register_tables, search_result
+from char.spice import CharError, corners, results, run
+
+TT = corners()["tt"]
+
+
+# ---------------------------------------------------------------- table runs
+def test_full_table_run_has_ten_windows_of_half():
+    assert benches.register_windows(3.77, 0.77, True) == [3.77] * 10
+
+
+def test_short_table_run_keeps_half_only_where_q_moves():
+    windows = benches.register_windows(3.77, 0.77, False)
+    assert windows == [3.77, 1.77, 1.77, 3.77, 1.77, 1.77, 3.77]
+    data, clock, start = benches.register_sequence(windows, 0.77, 0.77)
+    # Q's rising and falling edges are launched at the starts of windows 3 and 6
+    assert [event[0] for event in clock if event[1] == 1] == [start[0], start[3], start[6]]
+    assert [event[0] for event in data] == [start[2], start[5]]
+
+
+def test_table_run_of_another_length_is_refused():
+    with pytest.raises(CharError, match="7 or 10"):
+        benches.register_sequence([1.0] * 8, 0.1, 0.1)
+
+
+def test_table_with_a_load_never_run_fails():
+    cell = SimpleNamespace(name="dummy", data="D", clock="CLK", outputs=["Q"])
+    with pytest.raises(CharError, match="incomplete"):
+        register_tables(cell, TT, {})
+
+
+# ---------------------------------------------------------------- search schedules
+STATE = {"xdut.m1": 3.3, "xdut.s1": 0.0, "q": 0.0, "d": 3.3, "clk": 0.0}
+
+
+def pwl_points(wave, gap):
+    """(times s, volts) of a deck's pwl(...) text at one gap."""
+    inside = wave[wave.index("pwl(") + 4:wave.rindex(")")]
+    words = re.findall(r"\{[^}]*\}|\S+", inside)
+    times = []
+    for word in words[0::2]:
+        if word.startswith("{"):
+            times.append(eval(word[1:-1].replace("gap", repr(gap))))
+        else:
+            times.append(float(word.rstrip("n")) * (1e-9 if word.endswith("n") else 1))
+    return np.array(times), np.array([float(word) for word in words[1::2]])
+
+
+def sources(deck):
+    return {line.split()[0]: line for line in deck.splitlines() if line.startswith("v")}
+
+
+def control_value(deck, name, gap):
+    line = next(line for line in deck.splitlines() if line.startswith(f"let {name} = "))
+    expression = line.split(" = ", 1)[1].replace("($gap)", repr(gap))
+    return eval(expression, {"max": max})
+
+
+def searches():
+    cell = load("slice_tgff_x1")
+    for kind, edge in itertools.product(("setup", "hold"), ("rise", "fall")):
+        bracket = grid.SETUP_BRACKET if kind == "setup" else grid.HOLD_BRACKET
+        for data_slew, clock_slew in itertools.product(grid.CONSTRAINT_SLEWS, repeat=2):
+            search = benches.constraint(cell, TT, kind, edge, data_slew, clock_slew,
+                                        grid.SETTLE["tt"], grid.CONSTRAINT_LOAD)
+            yield (kind, edge, data_slew, clock_slew), search, bracket
+
+
+def test_trials_see_the_history_stimulus_shifted_by_the_split():
+    for label, search, (low, high) in searches():
+        history, trials = sources(search.history), sources(search.trials(STATE))
+        split = search.split * 1e-9
+        for gap, name in itertools.product((low * 1e-9, 0.0, high * 1e-9), ("vd", "vclk")):
+            if name == "vd" or gap == 0.0:
+                whole, seen = pwl_points(history[name], gap), pwl_points(trials[name], gap)
+                after = np.linspace(split, whole[0][-1] + 1e-9, 400)
+                assert np.allclose(np.interp(after, *whole),
+                                   np.interp(after - split, *seen), atol=1e-3), (label, gap, name)
+                assert np.all(np.diff(seen[0]) > 0), (label, gap, name)
+
+
+def test_history_ends_before_every_moving_edge():
+    for label, search, (low, high) in searches():
+        history = sources(search.history)
+        split = search.split * 1e-9
+        for name, gap in itertools.product(("vd", "vclk"), (low * 1e-9, high * 1e-9)):
+            times, volts = pwl_points(history[name], gap)
+            for (start, stop), (before, after) in zip(zip(times, times[1:]), zip(volts, volts[1:])):
+                assert before == after or not start < split < stop, (label, name, gap)
+            # the edges that differ between trials all come after the split
+            moved, _ = pwl_points(history[name], gap + 1e-12)
+            assert all(a == b or b >= split for a, b in zip(times, moved)), (label, name, gap)
+
+
+def test_trials_end_after_their_last_edge_and_grow_with_the_gap():
+    for label, search, (low, high) in searches():
+        deck = search.trials(STATE)
+        for gap in (low * 1e-9, high * 1e-9):
+            last = max(pwl_points(sources(deck)[name], gap)[0][-1] for name in ("vd", "vclk"))
+            assert control_value(deck, "endtime", gap) >= last + grid.SETTLE["tt"] / 2 * 1e-9, label
+        if label[0] == "hold":
+            grown = control_value(deck, "endtime", 3e-9) - control_value(deck, "endtime", 0.0)
+            assert grown == pytest.approx(3e-9)
+
+
+def test_trials_start_from_every_undriven_node():
+    _, search, _ = next(searches())
+    line = next(line for line in search.trials(STATE).splitlines() if line.startswith(".ic"))
+    assert line == ".ic v(q)=0 v(xdut.m1)=3.3 v(xdut.s1)=0"
+    with pytest.raises(CharError, match="no node"):
+        search.trials({"d": 3.3, "CLK": 0.0})
+
+
+def test_pulse_search_clock_is_seen_from_the_split():
+    cell = load("slice_tgff_x1")
+    search = benches.pulse_width(cell, TT, 1, "rise", 0.463, grid.SETTLE["tt"],
+                                 grid.CONSTRAINT_LOAD)
+    history = next(line for line in search.history.splitlines() if line.startswith("bclk"))
+    trials = next(line for line in search.trials(STATE).splitlines() if line.startswith("bclk"))
+    assert "(time + 0)" in history
+    assert f"(time + {search.split * 1e-9:.9g})" in trials
+    assert history.replace("(time + 0)", "") == trials.replace(
+        f"(time + {search.split * 1e-9:.9g})", "")
+
+
+def test_wave_that_moves_across_the_split_fails():
+    with pytest.raises(CharError, match="across the split"):
+        benches.shifted([(0.0, 0), (1.0, 0), (2.0, 1)], 1.5, 3.3)
+
+
+# ---------------------------------------------------------------- trial criterion
+def trial_deck(dip):
+    """Q rises through half the supply at 2 ns, then dips back by dip volts."""
+    half = TT.vdd / 2
+    lines = ["* trial criterion", "vq q 0 pwl(0 0 1n 0 3n 3.3 4n 3.3 4.2n "
+             f"{half - dip:.6g} 4.4n 3.3)", "rq q 0 1k", ".param gap=0", ".control",
+             "set reference = 0", "set gap = 0"]
+    lines += benches.trial(TT, "Q", "rise", "0", "6e-9", 0.01)
+    lines += ['echo "search $gap $pass $delay"', ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+@pytest.mark.parametrize("share, passed", [(0.5, True), (2.0, False)])
+def test_swing_back_counts_only_past_its_margin(tmp_path, share, passed):
+    text = run(trial_deck(share * grid.BACK_MARGIN * TT.vdd), tmp_path, "deck",
+               ("crossed", "qback"))
+    rows = results(text, "search")
+    assert len(rows) == 1 and (float(rows[0][1]) == 1) is passed
+
+
+# ---------------------------------------------------------------- history state
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_state_is_the_last_point_of_the_circuit_nodes():
+    state = read_state(CASES / "history_state.raw")
+    assert state == {"clk": 0.0, "q": 1.25e-3, "xdut.m1": 3.299}
+
+
+def test_short_or_garbled_raw_fails(tmp_path):
+    text = (CASES / "history_state.raw").read_text()
+    short = tmp_path / "short.raw"
+    short.write_text(text[: text.rindex("3.299")])
+    with pytest.raises(CharError, match="numbers for 2 points"):
+        read_state(short)
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_text(text.replace("1.250000000000000e-03", "1.25e-03V"))
+    with pytest.raises(CharError, match="not an ASCII raw"):
+        read_state(garbled)
+    with pytest.raises(CharError, match="cannot be read"):
+        read_state(tmp_path / "none.raw")
+
+
+def test_raw_without_node_voltages_fails(tmp_path):
+    text = (CASES / "history_state.raw").read_text()
+    for name in ("v(clk)", "v(q)", "v(xdut.m1)"):
+        text = text.replace(f"\t{name}\tvoltage", f"\ti({name[2:-1]})\tcurrent")
+    path = tmp_path / "currents.raw"
+    path.write_text(text)
+    with pytest.raises(CharError, match="no node voltage"):
+        read_state(path)
+
+
+# ---------------------------------------------------------------- bisection block
+def block_deck(value, narrow):
+    """A bisection whose trial passes at or over value (ns), run by ngspice alone."""
+    test = ["let g = $gap", "set pass = 0", f"if g >= {value}e-9", "set pass = 1", "end",
+            'set delay = "1e-9"']
+    lines = ["* bisection block", "r1 a 0 1k", "v1 a 0 1", ".control", "op"]
+    lines += benches.search_block(test, grid.STEPS, *grid.SETUP_BRACKET, narrow)
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+@pytest.mark.parametrize("value", [0.3, 0.32, 0.1, 1.7])
+def test_narrowed_block_in_ngspice_ends_where_the_whole_search_does(tmp_path, value):
+    narrow = narrowed(0.3, *grid.SETUP_BRACKET, grid.STEPS, 6)
+    text = run(block_deck(value, narrow), tmp_path, "deck")
+    rows = results(text, "search")
+    inside = narrow[0] < value <= narrow[1]
+    assert len(rows) == (9 if inside else 16)
+    whole = bisect(lambda gap: gap >= value, *grid.SETUP_BRACKET, grid.STEPS)
+    # ngspice prints six digits, a hundredth of a picosecond here
+    assert search_result(text, narrow) == pytest.approx(whole, abs=1e-5)

@@ -32,6 +32,8 @@ A strike on the TGFF's clock node cn, with D moved away from the stored Q, makes
 
 The characteriser in `char/` simulates the netlists that `signoff extract` writes, with ngspice in batch mode, one thread and one run folder a job, and the model sections that `signoff` loads at each corner. It follows the units, thresholds and table shapes of the kit's sg13g2_stdcell Liberty (ns, pF, 50 % delay points, 20 % to 80 % slews, 7 x 7 delay and slew tables, 3 x 3 constraint tables) with a straight-ramp input edge. Setup, hold and minimum pulse width are bisections of 12 steps inside one ngspice process, on the criterion written in each Liberty header. The corners are those of the kit's 3.3 V I/O library.
 
+A flip-flop's delay, slew and energy tables come from two runs at each input slew. The full run at the lightest load also gives the pin capacitance and the energy of the clock and data pins, and a shorter run covers the other six loads with only the windows in which Q moves kept at full length. Their time step is set by a truncation tolerance (reltol = 1e-6) under a limit of a tenth of the input ramp. Each constraint search first simulates its stimulus once from power-up to just before the earliest edge that differs between its trials. Every trial of the bisection then starts from the node voltages at that point (.ic), so the clock pulses and settling times before the edge under test are simulated once a search instead of once a trial, and the time step near the edge stays that of the whole run. A search at the DFRFF's capped Q load first bisects 64 steps of the same grid around its answer at 2.2 fF, and falls back to the whole bracket where the answer lies outside them. `make char` prints the CPU time of each kind of run at each corner (char/times.py), and `python -m char.libdiff OLD NEW` compares two Liberty files table by table. reports/char_speed.md gives both for the change that brought these methods in.
+
 | Corner | Process | VDD | Temperature | Liberty |
 |---|---|---|---|---|
 | tt | mos_tt | 3.30 V | 25 C | lib/hvslice_typ_3p30V_25C.lib |
@@ -50,14 +52,14 @@ The key figures at 0.463 ns input slew and 2.2 fF load are given below, from `ma
 | slice_tgff_x1 setup | 0.079 | 0.128 |
 | slice_tgff_x1 hold | 0.053 | 0.107 |
 | slice_frff_x1 clock-to-Q, rise | 0.590 | 0.849 |
-| slice_frff_x1 clock-to-Q, fall | 0.675 | 0.991 |
-| slice_frff_x1 setup | 0.104 | 0.162 |
+| slice_frff_x1 clock-to-Q, fall | 0.675 | 0.992 |
+| slice_frff_x1 setup | 0.105 | 0.162 |
 | slice_frff_x1 hold | 0.151 | 0.213 |
 | slice_dfrff_x1 clock-to-Q, rise | 0.575 | 0.829 |
 | slice_dfrff_x1 clock-to-Q, fall | 0.640 | 0.938 |
 | slice_dfrff_x1 setup | 0.087 | 0.129 |
 | slice_dfrff_x1 hold | 0.149 | 0.220 |
-| slice_dfrff_x1 minimum CLK high width | 0.396 | 0.552 |
+| slice_dfrff_x1 minimum CLK high width | 0.396 | 0.553 |
 
 The TGFF's clock-to-Q is over the library's goal of 0.40 ns, which stays on signoff/pending until the clock inverters are sized with their upset hardness. The FRFF's guard gate adds about 2 % to clock-to-Q, and its hold time is 0.1 ns longer than the TGFF's. The DFRFF's falling clock-to-Q is 3 % shorter than the TGFF's, because its slave guard gate floats sf instead of fighting the new value on s1.
 
@@ -97,9 +99,9 @@ The build needs Python 3.11 and the tools of the machine image (KLayout, Magic, 
 | `make` | builds every GDS, LEF, extracted netlist, Liberty, Verilog model and datasheet into build/ |
 | `make test` | runs pytest, then `signoff run signoff/hvslice.toml` on what was just built, then prints signoff/pending |
 | `make extract` | writes build/extracted/CELL.spice with `signoff extract` |
-| `make char` | characterises the logic cells into build/char/ and writes build/lib/ |
+| `make char` | characterises the logic cells into build/char/, writes build/lib/ and prints the CPU time of each kind of run |
 | `make compare` | measures D-Q delay and power of the flip-flops into build/compare/compare.md |
-| `make qload` | reruns the DFRFF's load study into reports/dfrff_qload.md (about 8 CPU-minutes) |
+| `make qload` | reruns the DFRFF's load study into reports/dfrff_qload.md (about 4 CPU-minutes) |
 | `make block` | synthesises, places and routes hk_regs into build/block/ |
 | `make views` | copies the built LEF, Liberty, Verilog, datasheets, reports/block.md and reports/compare.md over the committed ones |
 | `make reports` | writes reports/area.md and reports/transistors.md |

@@ -36,5 +36,5 @@ OpenSTA inside OpenROAD times the block at both corners after routing, with para
 
 | Corner | Worst setup slack (ns) | Worst hold slack (ns) |
 |---|---|---|
-| tt | 15.077 | 0.183 |
-| ss | 14.735 | 0.221 |
+| tt | 15.076 | 0.183 |
+| ss | 14.735 | 0.415 |

@@ -2,16 +2,16 @@
 
 # slice_dfrff_x1: clock width and setup against the load on Q
 
-Made by `python -m char.qload slice_dfrff_x1 0.0005 0.005 0.01 0.02 0.04 0.08` (7.9 CPU-minutes). Each figure is searched at 0.463 ns on CLK and D, as the characteriser searches it, and is given in ns with its ratio to the value at 0.0005 pF.
+Made by `python -m char.qload slice_dfrff_x1 0.0005 0.005 0.01 0.02 0.04 0.08` (3.5 CPU-minutes). Each figure is searched at 0.463 ns on CLK and D, as the characteriser searches it, and is given in ns with its ratio to the value at 0.0005 pF.
 
 | Corner | Figure | 0.0005 pF | 0.005 pF | 0.01 pF | 0.02 pF | 0.04 pF | 0.08 pF |
 |---|---|---|---|---|---|---|---|
-| tt | CLK high width | 0.388 (1.00) | 0.389 (1.00) | 0.390 (1.01) | 0.392 (1.01) | 0.396 (1.02) | 0.406 (1.05) |
-| tt | CLK low width | 0.460 (1.00) | 0.461 (1.00) | 0.461 (1.00) | 0.461 (1.00) | 0.462 (1.00) | 0.462 (1.00) |
+| tt | CLK high width | 0.387 (1.00) | 0.388 (1.00) | 0.389 (1.01) | 0.391 (1.01) | 0.396 (1.02) | 0.405 (1.05) |
+| tt | CLK low width | 0.462 (1.00) | 0.462 (1.00) | 0.462 (1.00) | 0.462 (1.00) | 0.463 (1.00) | 0.463 (1.00) |
 | tt | setup, D rising | 0.083 (1.00) | 0.084 (1.01) | 0.085 (1.02) | 0.086 (1.04) | 0.087 (1.05) | 0.088 (1.06) |
-| tt | setup, D falling | 0.023 (1.00) | 0.022 (0.96) | 0.022 (0.96) | 0.022 (0.96) | 0.021 (0.92) | 0.021 (0.92) |
-| ss | CLK high width | 0.533 (1.00) | 0.535 (1.00) | 0.537 (1.01) | 0.542 (1.02) | 0.552 (1.03) | 0.571 (1.07) |
-| ss | CLK low width | 0.591 (1.00) | 0.591 (1.00) | 0.592 (1.00) | 0.592 (1.00) | 0.593 (1.00) | 0.594 (1.00) |
+| tt | setup, D falling | 0.023 (1.00) | 0.023 (1.00) | 0.022 (0.96) | 0.022 (0.96) | 0.021 (0.92) | 0.021 (0.92) |
+| ss | CLK high width | 0.533 (1.00) | 0.535 (1.00) | 0.538 (1.01) | 0.542 (1.02) | 0.553 (1.04) | 0.572 (1.07) |
+| ss | CLK low width | 0.590 (1.00) | 0.590 (1.00) | 0.591 (1.00) | 0.591 (1.00) | 0.592 (1.00) | 0.592 (1.00) |
 | ss | setup, D rising | 0.127 (1.00) | 0.127 (1.00) | 0.127 (1.00) | 0.127 (1.00) | 0.129 (1.02) | 0.131 (1.03) |
 | ss | setup, D falling | 0.012 (1.00) | 0.011 (0.92) | 0.011 (0.92) | 0.009 (0.75) | 0.007 (0.58) | 0.005 (0.42) |
 
