@@ -167,8 +167,9 @@ build/block/hk_regs.gds: build/block/hk_regs.def block/def2gds.py $(GDS)
 
 # ---------------------------------------------------------------- upset study
 # The strike benches run under signoff run.  One search on each of two cells
-# is timed here for the study's budget, and reports/upset.md is written from
-# the last signoff run, so make upset comes after make test.
+# is timed here from the history's state and from power-up, and the traced
+# runs and reports/upset.md are made from the last signoff run, so make upset
+# comes after make test.
 search-times: build/seu/times.txt
 
 build/seu/times.txt: build/extracted/slice_tgff_x1.spice build/extracted/slice_dfrff_x1.spice \
@@ -179,8 +180,9 @@ build/seu/times.txt: build/extracted/slice_tgff_x1.spice build/extracted/slice_d
 	$(PYTHON) -m seu.qcrit time slice_dfrff_x1 cn $@
 
 upset: build/seu/times.txt
-	$(PYTHON) -m seu.report_upset build/signoff/hvslice/spec/dfrff_clock/tt/nodes.csv $< \
-	    reports/upset.md "make test and make search-times"
+	$(PYTHON) -m seu.trace build/signoff/hvslice/spec/upset_map/tt build/seu/traces.csv
+	$(PYTHON) -m seu.report_upset build/signoff/hvslice/spec build/seu/traces.csv $< \
+	    reports/upset.md "make test, make search-times and make upset"
 
 # ---------------------------------------------------------------- views
 # Views are built into build/.  `make views` copies them over the committed

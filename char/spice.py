@@ -83,9 +83,12 @@ FATAL = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too sm
 FAILED_MEASURE = re.compile(r"^\s*(?:error: measure\s+(\w+)|meas\w*\s+\w+\s+(\w+)\s.*failed!)", re.I)
 
 
-def check_log(text, may_fail=()):
-    """Raise on any ngspice error but a failed measure that the caller expects."""
+def check_log(text, may_fail=(), recovered=()):
+    """Raise on any ngspice error but a failed measure that the caller expects, or
+    a line of recovered, which the caller has counted against its own retries."""
     for line in text.splitlines():
+        if any(pattern.search(line) for pattern in recovered):
+            continue
         failed = FAILED_MEASURE.match(line)
         if failed and (failed[1] or failed[2]).lower() in may_fail:
             continue
@@ -105,12 +108,12 @@ def results(text, tag):
     return rows
 
 
-def run(deck, folder, name, may_fail=()):
+def run(deck, folder, name, may_fail=(), recovered=()):
     """Run one deck in its own folder, in batch mode; return ngspice's output."""
-    return run_timed(deck, folder, name, may_fail)[0]
+    return run_timed(deck, folder, name, may_fail, recovered)[0]
 
 
-def run_timed(deck, folder, name, may_fail=()):
+def run_timed(deck, folder, name, may_fail=(), recovered=()):
     """(output, CPU seconds of the ngspice process) of one deck run in batch mode."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -136,5 +139,5 @@ def run_timed(deck, folder, name, may_fail=()):
     errors.unlink()
     if process.returncode != 0:
         raise CharError(f"ngspice exited {process.returncode} on {folder / name}.sp")
-    check_log(text, may_fail)
+    check_log(text, may_fail, recovered)
     return text, usage.ru_utime + usage.ru_stime

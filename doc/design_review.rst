@@ -68,10 +68,9 @@ of the upset study, the re-sizing and the characteriser's budget.
      - high
      - Each bench prints the least critical charge and the count of held
        nodes, and reports show held nodes as over 1000 fC.
-     - dfrff_clock prints the least critical charge of each phase with
-       the counts held (clock_held_clk0 and the like), and
-       reports/upset.md shows held searches as over 1000 fC; the other
-       upset benches come in step F (zeroflip:study:upset).
+     - upset_map prints each cell's least critical charge in each phase
+       with the counts held (tgff_held_clk0 and the like), held searches
+       count at 1000 fC, and reports/upset.md shows them as held.
    * - DR-6
      - One fault entry named lvs and a spec row, and ``fails`` takes one
        check, so the configuration was refused.
@@ -122,12 +121,15 @@ of the upset study, the re-sizing and the characteriser's budget.
      - 1000 fC first, then 10 log steps in one ngspice process a search,
        started from an .ic, with other pulse lengths and stack strikes at
        tt on each cell's worst node.
-     - The CI log's search-times step and dfrff_clock's own
-       bench_seconds. seu/qcrit.py runs 1000 fC and the 10 steps of each
-       node in one ngspice process, but starts each run at t = 0 with a
-       clock pulse that loads Q rather than from an .ic, so each run
-       simulates 7 or 13 ns; the .ic start is left to the study's budget
-       in step F.
+     - The CI log's search-times step and the map's own map_cpu_minutes.
+       seu/qcrit.py runs 1000 fC and the 10 steps of each node in one
+       ngspice process, and since step F1 starts every run from the node
+       voltages of the state's 0 fC run 0.1 ns before the strike. One
+       search on cn from that state took 4.2 CPU-s against 9.5 from
+       power-up on the TGFF at tt, with 77.0 against 76.5 fC;
+       tests/test_seu_qcrit.py holds the two starts within 5 % on the
+       TGFF's m1. The map of three cells took 2.9 CPU-minutes at tt and
+       2.5 at ss when run alone.
    * - DR-12
      - 288 bank constraint searches of 12 steps took 51 minutes on 8 cores.
      - high
@@ -163,11 +165,11 @@ of the upset study, the re-sizing and the characteriser's budget.
      - cn, cp and the clock buffer's nodes are struck with D opposite to
        Q in both phases, and a spec row holds the DFRFF's least
        clock-node critical charge to its least storage-node one.
-     - Bench dfrff_clock (seu/qcrit.py) on the extracted DFRFF at tt,
-       rows dfrff_clock_over_storage_clk0 and _clk1 (at least 1): cn
-       upsets at 78.6 fC at CLK = 0 and 77.0 fC at CLK = 1, against
-       35.2 fC on s1 and 34.5 fC on m1, a ratio of 2.23 in both phases
-       (reports/upset.md). The TGFF probe tgff_clock_strike shows the
+     - Bench upset_map (seu/qcrit.py) on the extracted DFRFF at tt and
+       ss since step F1 (dfrff_clock at tt before it), rows
+       dfrff_clock_over_storage_clk0 and _clk1 (at least 1): 2.22 to
+       2.36, cn and cp needing 78.1 fC or more at tt against 35.0 fC on
+       m1 and 35.5 fC on s1 (reports/upset.md). The TGFF probe tgff_clock_strike shows the
        same case on the baseline. The bank's buffer nodes come in step E
        (zeroflip:study:clock_nodes).
    * - DR-16
@@ -219,9 +221,11 @@ of the upset study, the re-sizing and the characteriser's budget.
        stating its minutes, one search timed first, and CI stated to need
        4 cores.
      - ``make search-times``, a step of its own in the CI log, times one
-       search on the extracted TGFF and one on the DFRFF, and
-       reports/upset.md sets the plan of step F against Table 9 of the
-       architecture from the slower one. dfrff_clock states 5 minutes.
+       search on the extracted TGFF and one on the DFRFF from the
+       history's state and from power-up. upset_map states 10 minutes
+       and guard_filter 3, and the signoff run of step F1 with both took
+       172 s on 8 cores; reports/upset.md gives the map's CPU-minutes at
+       each corner.
    * - DR-20
      - cn carries about 13 fF from a 0.45/1.05 um inverter, so about
        40 fC opens the master, and a stronger driver changes the CLK pin
@@ -242,8 +246,12 @@ of the upset study, the re-sizing and the characteriser's budget.
      - Floating nodes are found from each state's settled operating point
        as the nets with no conducting path to a rail, and all of them
        follow the floating-node rule.
-     - Not built yet: step F1, with a test of a floating inner node
-       (signoff/pending row zeroflip:study:upset).
+     - tests/test_seu_qcrit.py finds a guard gate's output and inner node
+       floating when its inputs disagree, strikes them in every sense their
+       implants allow, and fails a node off both rails that is not
+       floating. upset_map found and struck ma, mb, mf, sa and sb of the
+       FRFF and the DFRFF floating at 0.05 to 2.40 V (reports/upset.md,
+       section 3).
    * - DR-22
      - A re-sized DFRFF whose storage nodes reach twice the TGFF's leaves
        cn and cp (77 to 79 fC at tt) at about the same charge, so the
@@ -277,8 +285,10 @@ of the upset study, the re-sizing and the characteriser's budget.
      - Failing hardness rows are listed in signoff/pending from step F1
        on, and step F2 draws the best point of its grid inside the area
        limits where none meets the rows.
-     - Not built yet: signoff/pending from step F1 and
-       reports/hardening.md of step F2 (row zeroflip:study:upset).
+     - The rows frff_hardness_clk1, dfrff_hardness_clk0 and
+       dfrff_hardness_clk1 of upset_map read 0.92 to 0.99 at tt and ss
+       and stand on signoff/pending with their figures, so the order of
+       work goes on; reports/hardening.md follows in step F2.
    * - DR-25
      - m1 and s1 are held by their capacitance, the forward inverter and
        the feedback drive as in the TGFF, so a re-sized DFRFF could read

@@ -1,21 +1,23 @@
 # ============================================================================
 # qcrit.py                  critical-charge searches on extracted slices
 # ============================================================================
-"""python3 -m seu.qcrit bench CELL CLOCK_NODES STORAGE_NODES
+"""python3 -m seu.qcrit map CELL [CELL ...]
 python3 -m seu.qcrit time CELL NODE TIMES.txt
 
-bench runs under signoff as a [[bench]] command: it reads $SIGNOFF_HEADER,
-$SIGNOFF_NETLIST and $SIGNOFF_VDD, works in $SIGNOFF_DIR and prints, for
-each clock phase, the least critical charge of the clock nodes and of the
-storage nodes (comma-separated lists), the count of searches that held and
-the ratio of the two.  time runs one search on build/extracted/CELL.spice
-at tt, prints its wall and CPU time and adds them to TIMES.txt.
+map runs under signoff as a [[bench]] command: it reads $SIGNOFF_HEADER,
+$SIGNOFF_NETLIST (of its own cell, the first named) and $SIGNOFF_VDD, takes
+the other cells' netlists from build/extracted, works in $SIGNOFF_DIR, leaves
+nodes_CELL.csv there and prints each cell's least critical charge in each
+clock phase, the hardness ratios and, at tt, the pulse-length searches.
+time runs one search on build/extracted/CELL.spice at tt, from the history's
+state and from power-up, and adds both times to TIMES.txt.
 """
 
 import csv
 import itertools
 import math
 import os
+import re
 import resource
 import sys
 import time
@@ -23,22 +25,41 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from char.benches import pwl, ramp
+from char.benches import pwl, ramp, shifted
 from char.spice import ROOT, CharError, corners, header, results, run
 
 # double-exponential strike (s), and the search on a log scale (fC)
 RISE_TAU, FALL_TAU = 5e-12, 50e-12
+PULSE_TAUS = (20e-12, 150e-12)
 LOWEST, HIGHEST, STEPS = 1.0, 1000.0, 10
 
 # stimulus (ns): clock and data edges of 0.463 ns (20 to 80 %), 6 ns phases;
 # D moves away from the stored Q 0.5 ns into the phase, the strike comes 2 ns
-# into it, after the DFRFF's write window, and Q is judged at its end
+# into it, after the DFRFF's write window, and Q is judged at its end; the
+# searches start from the state 0.1 ns before the strike
 FULL = ramp(0.463)
 PHASE = 6.0
 MOVE = 0.5
 INTO = 2.0
 LOAD = 2.2e-15
-MAX_STEP = 0.01
+MAX_STEP = 0.005
+HISTORY_LEAD = 0.1
+FIRST_STEP = ("1p", "0.1p")
+SEARCH_GROUPS = 3
+
+# the nodes of each cell's map: the storage nodes of Table 4 of the
+# architecture that the cell has, and the clock nodes
+CLOCK_NODES = ("cn", "cp")
+STORAGE_NODES = {
+    "slice_tgff_x1": ("m1", "m2", "mf", "s1", "s2", "sf"),
+    "slice_frff_x1": ("m1", "m2", "mf", "s1", "s2", "sf", "ma", "mb"),
+    "slice_dfrff_x1": ("m1", "m2", "mf", "s1", "s2", "sf", "qd", "ma", "mb", "sa", "sb"),
+}
+BASELINE = "slice_tgff_x1"
+# the hardened cells' claims: (cell, phase) over the TGFF in the same phase
+CLAIMS = (("slice_frff_x1", 1), ("slice_dfrff_x1", 0), ("slice_dfrff_x1", 1))
+INPUTS = ("D", "CLK")
+RAILS = ("VDD", "VSS", "0")
 
 
 class QcritError(RuntimeError):
@@ -54,23 +75,56 @@ class Case:
     def label(self):
         return f"clk{self.phase}_q{self.stored}"
 
+    @property
+    def following(self):
+        """Q at the end of the phase after the strike's: a rising edge loads D."""
+        return 1 - self.stored if self.phase == 0 else self.stored
+
+
+@dataclass(frozen=True)
+class Strike:
+    node: str
+    sign: int        # +1 discharges an n+ drain, -1 charges a p+ drain
+    floating: bool   # judged at the end of the following phase
+
+    @property
+    def key(self):
+        return f"{self.node}_{'d' if self.sign > 0 else 'c'}"
+
+    @property
+    def sense(self):
+        return {1: "discharge", -1: "charge", 0: "none"}[self.sign]
+
 
 # ---------------------------------------------------------------- netlist
-def implants(text, cell):
-    """{node: {'n', 'p'}}: the drain and source implants that touch each net of
-    the cell's subcircuit."""
-    lines, inside, found = [], False, {}
+@dataclass
+class Circuit:
+    devices: list    # (drain, gate, source, kind) of every MOS device and resistor
+    nets: set
+    implants: dict   # net: {'n', 'p'} of the drains and sources on it
+
+
+def logical_lines(text):
+    lines = []
     for raw in text.splitlines():
         line = raw.strip()
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         elif line and not line.startswith("*"):
             lines.append(line)
-    for line in lines:
+    return lines
+
+
+def circuit(text, cell):
+    """The MOS devices and nets of one subcircuit of a netlist."""
+    inside, devices, nets, found = False, [], set(), {}
+    for line in logical_lines(text):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":
             inside = len(words) > 1 and words[1] == cell
+            if inside:
+                nets.update(words[2:])
         elif keyword == ".ends":
             inside = False
         elif inside and keyword[0] in "xm":
@@ -80,11 +134,44 @@ def implants(text, cell):
             kind = "n" if "nmos" in model else "p" if "pmos" in model else None
             if kind is None:
                 continue
-            for node in (words[1], words[3]):
+            drain, gate, source = words[1], words[2], words[3]
+            devices.append((drain, gate, source, kind))
+            nets.update(words[1:5])
+            for node in (drain, source):
                 found.setdefault(node, set()).add(kind)
-    if not found:
+        elif inside and keyword[0] == "r" and len(words) >= 3:
+            # a resistor always conducts
+            devices.append((words[1], None, words[2], "r"))
+            nets.update(words[1:3])
+        elif inside and keyword[0] == "c" and len(words) >= 3:
+            nets.update(words[1:3])
+    if not any(kind in "np" for *_, kind in devices):
         raise QcritError(f"no devices of {cell} in the netlist")
-    return found
+    return Circuit(devices, nets, found)
+
+
+def implants(text, cell):
+    """{node: {'n', 'p'}}: the drain and source implants that touch each net."""
+    return circuit(text, cell).implants
+
+
+def floating(devices, levels, vdd, driven):
+    """Nets with no path to a driven net through devices whose gate turns them on."""
+    joined = {}
+    for drain, gate, source, kind in devices:
+        if kind != "r" and gate not in levels:
+            raise QcritError(f"no level for the gate net {gate}")
+        on = kind == "r" or (levels[gate] > vdd / 2 if kind == "n" else levels[gate] < vdd / 2)
+        if on:
+            joined.setdefault(drain, set()).add(source)
+            joined.setdefault(source, set()).add(drain)
+    reached, stack = set(driven), list(driven)
+    while stack:
+        for other in joined.get(stack.pop(), ()):
+            if other not in reached:
+                reached.add(other)
+                stack.append(other)
+    return {net for net in levels if net not in reached}
 
 
 def sense(node, level, vdd, kinds):
@@ -95,76 +182,145 @@ def sense(node, level, vdd, kinds):
     elif level < 0.1 * vdd:
         needed, sign = "p", -1
     else:
-        raise QcritError(f"{node} sits at {level:.3f} V, off both rails, so no strike sense")
+        raise QcritError(f"{node} sits at {level:.3f} V, off both rails, and is not floating")
     if needed not in kinds:
         raise QcritError(f"refused: {node} at {level:.3f} V can only be struck through an "
                          f"{needed}+ drain, and it has none")
     return sign
 
 
+def strikes(nodes, levels, floats, vdd, kinds):
+    """The strikes of a case: a held node in the sense its level allows, a floating
+    node in every sense its implants allow."""
+    found = []
+    for node in nodes:
+        if node in floats:
+            signs = [sign for sign, implant in ((1, "n"), (-1, "p")) if implant in kinds[node]]
+            if not signs:
+                raise QcritError(f"floating {node} has no drain to strike")
+            found += [Strike(node, sign, True) for sign in signs]
+        else:
+            # a node at a rail whose drains can only push it further that way
+            # cannot be upset in this state, and is listed with no search
+            try:
+                found.append(Strike(node, sense(node, levels[node], vdd, kinds[node]), False))
+            except QcritError as error:
+                if not str(error).startswith("refused"):
+                    raise
+                found.append(Strike(node, 0, False))
+    return found
+
+
 # ---------------------------------------------------------------- decks
 def times(case):
-    """Strike, judge and stop times (ns) of a case, and its D and CLK edges as the
-    characteriser's PWL events."""
+    """Strike, judge, split and stop times (ns) of a case, and its D and CLK edges
+    as the characteriser's PWL events."""
     first_mid = 1.0 + FULL / 2
     start = first_mid if case.phase else first_mid + PHASE
     end = 1.0 + PHASE if case.phase else 1.0 + 2 * PHASE
     clock = [(1.0, 1, FULL), (1.0 + PHASE, 0, FULL), (1.0 + 2 * PHASE, 1, FULL)]
     data = [(start + MOVE, 1 - case.stored, FULL)]
-    return {"strike": start + INTO, "judge": end - 0.05, "stop": end, "clock": clock,
-            "data": data}
+    # a run that ends on a clock edge's breakpoint can stall there, so each run
+    # ends just before its phase does
+    return {"strike": start + INTO, "judge": end - 0.05, "stop": end - 0.02,
+            "next_judge": end + PHASE - 0.05, "next_stop": end + PHASE - 0.02,
+            "split": start + INTO - HISTORY_LEAD, "clock": clock, "data": data}
 
 
-def deck(cell, header_path, netlist_path, case, senses, vdd, control):
-    """A deck with a strike source on each node of senses; control holds the runs."""
+def points(events, start):
+    """(time, level) corners of the characteriser's PWL events."""
+    found, level = [(0.0, start)], start
+    for at, new, full in events:
+        if new != level:
+            found += [(at, level), (at + full, new)]
+            level = new
+    return found
+
+
+def deck(cell, header_path, netlist_path, case, chosen, vdd, control, state=None,
+         fall_tau=FALL_TAU):
+    """A deck with a strike source on each of chosen; control holds the runs.  With
+    state, the deck starts at the split from those node voltages (.ic)."""
     at = times(case)
-    strike = at["strike"] * 1e-9
+    origin = at["split"] if state is not None else 0.0
+    strike = (at["strike"] - origin) * 1e-9
+    if state is None:
+        clock, data = pwl(at["clock"], vdd), pwl(at["data"], vdd, start=case.stored)
+    else:
+        clock = shifted(points(at["clock"], 0), origin, vdd)
+        data = shifted(points(at["data"], case.stored), origin, vdd)
     lines = [f"* {cell} strikes at {case.label}", f".include {header_path}",
              f".include {netlist_path}",
-             ".param " + " ".join(f"q_{node}=0" for node in senses),
-             "vdd VDD 0 {vdd}", "vss VSS 0 0",
-             f"vclk CLK 0 {pwl(at['clock'], vdd)}",
-             f"vd D 0 {pwl(at['data'], vdd, start=case.stored)}",
+             ".param " + " ".join([f"q_{item.key}=0" for item in chosen] or ["q_none=0"]),
+             "vdd VDD 0 {vdd}", "vss VSS 0 0", f"vclk CLK 0 {clock}", f"vd D 0 {data}",
              f"xdut D CLK Q VDD VSS {cell}", f"cq Q 0 {LOAD:.6g}"]
-    for node, sign in senses.items():
+    for item in chosen:
         # EXP rising with the short and falling with the long time constant from
         # the same instant is the double exponential; positive current leaves
         # the struck node
-        peak = f"{{{sign} * q_{node} * 1e-15 / {FALL_TAU - RISE_TAU:g}}}"
-        lines.append(f"i_{node} xdut.{node} 0 exp(0 {peak} {strike:.9g} {RISE_TAU:g} "
-                     f"{strike:.9g} {FALL_TAU:g})")
-    return "\n".join(lines + [".control", *control, ".endc", ".end", ""])
+        peak = f"{{{item.sign} * q_{item.key} * 1e-15 / {fall_tau - RISE_TAU:g}}}"
+        lines.append(f"i_{item.key} xdut.{item.node} 0 exp(0 {peak} {strike:.9g} {RISE_TAU:g} "
+                     f"{strike:.9g} {fall_tau:g})")
+    if state is not None:
+        lines.append(".ic " + " ".join(f"v({node_name(net)})={volts:.9g}"
+                                       for net, volts in sorted(state.items())))
+    # a closing operating point, because ngspice exits 1 when every run of the deck
+    # stopped on its last step, although their measures stand
+    return "\n".join(lines + [".control", *control, "op", ".endc", ".end", ""])
 
 
-def tran(case):
+def node_name(net):
+    """The deck's name of a net of the cell: a port by its top-level net."""
+    return net.lower() if net in ("Q", "D", "CLK") else f"xdut.{net}"
+
+
+def tran(case, floating_too, origin=0.0):
+    """The run of a case to the end of its phase, or of the following one.  A run
+    that stops before Q is judged (time step too small, which a large strike on
+    a small node can cause) is run again once from a smaller first step, and the
+    count of runs is left in $runs.  A run that stops after Q is judged, which
+    ngspice can do on its last step, has all that is measured."""
     at = times(case)
-    return [f"tran 1p {at['stop']:.6g}n 0 {MAX_STEP:g}n",
-            f"meas tran qend find v(q) at={at['judge']:.6g}n"]
+    stop = at["next_stop"] if floating_too else at["stop"]
+    judged = at["next_judge"] if floating_too else at["judge"]
+    command = f"tran {{}} {stop - origin:.6g}n 0 {MAX_STEP:g}n"
+    reached = f"time[length(time) - 1] lt {(judged - origin + MAX_STEP) * 1e-9:.6g}"
+    lines = [command.format(FIRST_STEP[0]), "set runs = 1", f"let short = {reached}",
+             "if short = 1", "reset", command.format(FIRST_STEP[1]), "set runs = 2", "end",
+             f"meas tran qend find v(q) at={at['judge'] - origin:.6g}n"]
+    if floating_too:
+        lines.append(f"meas tran qnext find v(q) at={at['next_judge'] - origin:.6g}n")
+    return lines
 
 
-def settle_control(case, nodes):
-    """The 0 fC run: each node's level at the strike time, and Q at the end."""
+def settle_control(case, nets):
+    """The 0 fC run from power-up: each net's level at the split and at the strike,
+    and Q at the end of the phase and of the following one."""
     at = times(case)
-    lines = tran(case)
-    for node in nodes:
-        lines += [f"meas tran level_{node} find v(xdut.{node}) at={at['strike']:.6g}n",
-                  f'echo "level {node} $&level_{node}"']
-    return lines + ['echo "settled_q $&qend"']
+    lines = tran(case, True)
+    for net in nets:
+        for tag, when in (("state", at["split"]), ("level", at["strike"])):
+            lines += [f"meas tran {tag}_{net} find v({node_name(net)}) at={when:.6g}n",
+                      f'echo "{tag} {net} $&{tag}_{net}"']
+    return lines + ['echo "settled_q $&qend $&qnext"']
 
 
-def search_control(case, nodes, vdd):
-    """For each node, 1000 fC and, if that upsets, a bisection on a log scale;
-    each run prints 'strike node charge upset'.
+def search_control(case, chosen, vdd, origin=0.0):
+    """For each strike, 1000 fC and, if that upsets, a bisection on a log scale;
+    each run prints 'strike key charge upset'.  A floating node is judged at the
+    end of the following phase.
 
     The bracket lives in control variables, because each tran makes a new
     current plot in which vectors of the last one are no longer seen.
     """
-    expected = case.stored * vdd
     lines = []
-    for node in nodes:
-        trial = [f"alterparam q_{node} = $charge", "reset", *tran(case),
-                 f"let upset = abs(qend - {expected:g}) gt {vdd / 2:g}",
-                 'set upset = "$&upset"', f'echo "strike {node} $charge $upset"']
+    for item in chosen:
+        judged = "qnext" if item.floating else "qend"
+        expected = (case.following if item.floating else case.stored) * vdd
+        trial = [f"alterparam q_{item.key} = $charge", "reset",
+                 *tran(case, item.floating, origin),
+                 f"let upset = abs({judged} - {expected:g}) gt {vdd / 2:g}",
+                 'set upset = "$&upset"', f'echo "strike {item.key} $charge $upset $runs"']
         lines += [f"set charge = {HIGHEST:g}", *trial,
                   "if $upset = 1",
                   f"set low = {LOWEST:g}", f"set high = {HIGHEST:g}", "set done = 0",
@@ -172,32 +328,39 @@ def search_control(case, nodes, vdd):
                   "let middle = sqrt($low * $high)", 'set charge = "$&middle"', *trial,
                   "if $upset = 1", "set high = $charge", "else", "set low = $charge", "end",
                   "let next = $done + 1", 'set done = "$&next"', "end", "end",
-                  f"alterparam q_{node} = 0"]
+                  f"alterparam q_{item.key} = 0"]
     return lines
 
 
 # ---------------------------------------------------------------- output
-def levels(text, nodes, case, vdd):
-    """{node: volts} of the 0 fC run, which must keep Q."""
+def tagged(text, tag, nets):
+    """{net: volts} of the rows 'tag net volts' that a run printed for every net."""
     found = {}
-    for words in results(text, "level"):
+    for words in results(text, tag):
         try:
             found[words[0]] = float(words[1])
         except (IndexError, ValueError):
-            raise QcritError(f"cannot read level row {words}") from None
-    missing = [node for node in nodes if node not in found]
+            raise QcritError(f"cannot read {tag} row {words}") from None
+    missing = [net for net in nets if net not in found]
     if missing:
-        raise QcritError(f"no level printed for {', '.join(missing)}")
+        raise QcritError(f"no {tag} printed for {', '.join(missing)}")
+    return found
+
+
+def settled(text, nets, case, vdd):
+    """(state at the split, levels at the strike, Q after the following phase) of
+    the 0 fC run, which must keep Q to the end of its phase."""
+    state, found = tagged(text, "state", nets), tagged(text, "level", nets)
     ends = results(text, "settled_q")
     try:
-        (value,), = ends
-        qend = float(value)
+        (qend, qnext), = ends
+        qend, qnext = float(qend), float(qnext)
     except ValueError:
-        raise QcritError(f"cannot read the end of Q from {ends}") from None
+        raise QcritError(f"cannot read the ends of Q from {ends}") from None
     if abs(qend - case.stored * vdd) > 0.1 * vdd:
         raise QcritError(f"{case.label}: Q is {qend:.3f} V at the end with no strike, so "
                          "the cell is upset at 0 fC")
-    return found
+    return state, found, qnext
 
 
 def replay(rows):
@@ -226,18 +389,28 @@ def replay(rows):
     return high
 
 
-def searches(text, nodes):
-    """{node: critical charge or None} from the output of a search run."""
-    rows = {node: [] for node in nodes}
+ABORTED = (re.compile(r"timestep too small", re.I),
+           re.compile(r"simulation\(s\) aborted", re.I))
+
+
+def searches(text, keys):
+    """{key: critical charge or None} from the output of a search run.  Every run
+    that stopped short must have been run again, once."""
+    rows, again = {key: [] for key in keys}, 0
     for words in results(text, "strike"):
         try:
-            node, charge, upset = words[0], float(words[1]), float(words[2])
+            key, charge, upset, runs = words[0], float(words[1]), float(words[2]), int(words[3])
         except (IndexError, ValueError):
             raise QcritError(f"cannot read strike row {words}") from None
-        if node not in rows or upset not in (0.0, 1.0):
-            raise QcritError(f"strike row {words} names no searched node or no 0 or 1")
-        rows[node].append((charge, upset == 1.0))
-    return {node: replay(found) for node, found in rows.items()}
+        if key not in rows or upset not in (0.0, 1.0) or runs not in (1, 2) or len(words) != 4:
+            raise QcritError(f"strike row {words} names no searched node, no 0 or 1, "
+                             "or no count of runs")
+        rows[key].append((charge, upset == 1.0))
+        again += runs - 1
+    stopped = sum(bool(ABORTED[0].search(line)) for line in text.splitlines())
+    if again > stopped:
+        raise QcritError(f"{again} runs were run again, but only {stopped} stopped")
+    return {key: replay(found) for key, found in rows.items()}
 
 
 def least(values):
@@ -250,51 +423,196 @@ def least(values):
     return min(charges), sum(value is None for value in values)
 
 
+def ratio(hardened, baseline):
+    """A hardened cell's least charge over the baseline's; both must be searched."""
+    if not (hardened > 0 and baseline > 0):
+        raise QcritError(f"no ratio of {hardened} over {baseline} fC")
+    return hardened / baseline
+
+
 # ---------------------------------------------------------------- runs
-def run_case(cell, header_path, netlist_path, case, nodes, kinds, vdd, folder):
-    """Settle run and search run of one case: {node: (level, sense, qcrit)}."""
-    for node in nodes:
-        if node not in kinds:
-            raise QcritError(f"{cell} has no net {node} in its netlist")
+@dataclass(frozen=True)
+class Outcome:
+    strike: Strike
+    level: float
+    charge: float    # None where it held at the top of the range
+
+
+def settle(cell, header_path, netlist_path, case, circuit_of, vdd, folder):
+    """State at the split, levels at the strike, and floating nets of a case."""
+    nets = sorted(circuit_of.nets - set(INPUTS) - set(RAILS))
+    text = run(deck(cell, header_path, netlist_path, case, [], vdd, settle_control(case, nets)),
+               folder / "settle", "deck", recovered=ABORTED)
+    state, levels, qnext = settled(text, nets, case, vdd)
+    levels.update({"VDD": vdd, "VSS": 0.0, "0": 0.0, "D": (1 - case.stored) * vdd,
+                   "CLK": case.phase * vdd})
+    floats = floating(circuit_of.devices, levels, vdd, set(RAILS) | set(INPUTS))
+    return state, levels, floats, qnext
+
+
+@dataclass
+class Prepared:
+    """A settled case, ready for its searches."""
+    cell: str
+    netlist: Path
+    case: Case
+    state: dict
+    levels: dict
+    chosen: list
+
+
+def prepare(cell, header_path, netlist_path, case, nodes, circuit_of, vdd, folder):
+    missing = [node for node in nodes if node not in circuit_of.nets]
+    if missing:
+        raise QcritError(f"{cell} has no net {', '.join(missing)} in its netlist")
     try:
-        settled = run(deck(cell, header_path, netlist_path, case, dict.fromkeys(nodes, 1), vdd,
-                           settle_control(case, nodes)), folder / "settle", "deck")
-        found = levels(settled, nodes, case, vdd)
-        senses = {node: sense(node, found[node], vdd, kinds[node]) for node in nodes}
-        text = run(deck(cell, header_path, netlist_path, case, senses, vdd,
-                        search_control(case, nodes, vdd)), folder / "search", "deck")
+        state, levels, floats, qnext = settle(cell, header_path, netlist_path, case,
+                                              circuit_of, vdd, folder)
     except CharError as error:
         raise QcritError(str(error)) from None
-    charges = searches(text, nodes)
-    return {node: (found[node], senses[node], charges[node]) for node in nodes}
+    chosen = strikes(nodes, levels, floats, vdd, circuit_of.implants)
+    if any(item.floating for item in chosen) and abs(qnext - case.following * vdd) > 0.1 * vdd:
+        raise QcritError(f"{case.label}: Q is {qnext:.3f} V after the following phase with "
+                         "no strike, so a floating node cannot be judged there")
+    return Prepared(cell, Path(netlist_path), case, state, levels, chosen)
 
 
-def bench(cell, clock_nodes, storage_nodes, header_path, netlist_path, vdd, folder):
-    """Every case of both phases and stored values; returns the printed figures."""
-    kinds = implants(Path(netlist_path).read_text(), cell)
-    nodes = clock_nodes + storage_nodes
-    cases = [Case(phase, stored) for phase, stored in itertools.product((0, 1), (0, 1))]
-    with ThreadPoolExecutor(max_workers=len(cases)) as pool:
-        outcomes = list(pool.map(lambda case: run_case(
-            cell, header_path, netlist_path, case, nodes, kinds, vdd, folder / case.label),
-            cases))
-    with open(folder / "nodes.csv", "w", newline="") as handle:
+def search(prepared, part, header_path, vdd, folder, from_state=True, fall_tau=FALL_TAU):
+    """{key: charge} of some strikes of a prepared case, from the history's state at
+    the split or from power-up; a strike of no sense is not run."""
+    case = prepared.case
+    immune = {item.key: None for item in part if item.sign == 0}
+    part = [item for item in part if item.sign != 0]
+    if not part:
+        return immune
+    origin = times(case)["split"] if from_state else 0.0
+    try:
+        text = run(deck(prepared.cell, header_path, prepared.netlist, case, part, vdd,
+                        search_control(case, part, vdd, origin),
+                        prepared.state if from_state else None, fall_tau), folder, "deck",
+                   recovered=ABORTED)
+    except CharError as error:
+        raise QcritError(str(error)) from None
+    return {**immune, **searches(text, [item.key for item in part])}
+
+
+def run_case(cell, header_path, netlist_path, case, nodes, circuit_of, vdd, folder,
+             from_state=True):
+    """Settle run and search run of one case: [Outcome]."""
+    prepared = prepare(cell, header_path, netlist_path, case, nodes, circuit_of, vdd, folder)
+    charges = search(prepared, prepared.chosen, header_path, vdd, folder / "search", from_state)
+    return [Outcome(item, prepared.levels[item.node], charges[item.key])
+            for item in prepared.chosen]
+
+
+def write_nodes(path, cell, corner, found):
+    with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["cell", "phase", "stored", "node", "level", "sense", "qcrit_fc"])
-        for case, outcome in zip(cases, outcomes):
-            for node, (level, sign, charge) in outcome.items():
-                writer.writerow([cell, case.phase, case.stored, node, f"{level:.4g}",
-                                 "discharge" if sign > 0 else "charge",
-                                 "held" if charge is None else f"{charge:.4g}"])
-    figures = {}
+        writer.writerow(["cell", "corner", "phase", "stored", "node", "level", "sense",
+                         "floating", "qcrit_fc"])
+        for prepared, outcomes in found:
+            for item in outcomes:
+                charge = ("immune" if item.strike.sign == 0 else "held" if item.charge is None
+                          else f"{item.charge:.4g}")
+                writer.writerow([cell, corner, prepared.case.phase, prepared.case.stored,
+                                 item.strike.node, f"{item.level:.4g}", item.strike.sense,
+                                 int(item.strike.floating), charge])
+
+
+def weakest(found, phase, nodes=None):
+    """(least charge, held count, prepared case, outcome) of a phase over the
+    searched strikes of the given nodes, the first of equal ones in the order
+    searched."""
+    picked = [(prepared, item) for prepared, outcomes in found if prepared.case.phase == phase
+              for item in outcomes if (nodes is None or item.strike.node in nodes)
+              and item.strike.sign != 0]
+    charge, held = least(item.charge for _, item in picked)
+    for prepared, item in picked:
+        if (HIGHEST if item.charge is None else item.charge) == charge:
+            return charge, held, prepared, item
+    raise QcritError("no search in the phase")
+
+
+def map_cells(cells, netlists, header_path, vdd, folder, workers):
+    """{cell: [(prepared case, [Outcome])]} of every case of every cell.  The cases
+    settle in parallel, and their strikes are then spread over the workers."""
+    cases = [Case(phase, stored) for phase, stored in itertools.product((0, 1), (0, 1))]
+    jobs = []
+    for cell in cells:
+        if cell not in STORAGE_NODES:
+            raise QcritError(f"{cell} has no node list for the map")
+        circuit_of = circuit(Path(netlists[cell]).read_text(), cell)
+        nodes = list(STORAGE_NODES[cell] + CLOCK_NODES)
+        jobs += [(cell, case, nodes, circuit_of) for case in cases]
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        prepared = list(pool.map(lambda job: prepare(
+            job[0], header_path, netlists[job[0]], job[1], job[2], job[3], vdd,
+            folder / job[0] / job[1].label), jobs))
+    parts = [(done, done.chosen[index::SEARCH_GROUPS], index) for done in prepared
+             for index in range(SEARCH_GROUPS) if done.chosen[index::SEARCH_GROUPS]]
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        charges = list(pool.map(lambda part: search(
+            part[0], part[1], header_path, vdd,
+            folder / part[0].cell / part[0].case.label / f"search{part[2]}"), parts))
+    found = {}
+    for done in prepared:
+        merged = {}
+        for (owner, _, _), part_charges in zip(parts, charges):
+            if owner is done:
+                merged.update(part_charges)
+        outcomes = [Outcome(item, done.levels[item.node], merged[item.key])
+                    for item in done.chosen]
+        found.setdefault(done.cell, []).append((done, outcomes))
+    return found
+
+
+def pulse_lengths(found, header_path, vdd, folder):
+    """{(phase, fall_tau): charge} on a cell's weakest node of each phase."""
+    jobs = []
     for phase in (0, 1):
-        picked = [outcome for case, outcome in zip(cases, outcomes) if case.phase == phase]
-        clock, clock_held = least(o[n][2] for o in picked for n in clock_nodes)
-        storage, storage_held = least(o[n][2] for o in picked for n in storage_nodes)
-        figures.update({f"clock_clk{phase}_fc": clock, f"clock_held_clk{phase}": clock_held,
-                        f"storage_clk{phase}_fc": storage,
-                        f"storage_held_clk{phase}": storage_held,
-                        f"clock_over_storage_clk{phase}": clock / storage})
+        _, _, prepared, item = weakest(found, phase)
+        for tau in PULSE_TAUS:
+            jobs.append(((phase, tau), prepared, item.strike,
+                         folder / f"clk{phase}_tf{round(tau * 1e12)}"))
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        texts = list(pool.map(lambda job: search(job[1], [job[2]], header_path, vdd, job[3],
+                                                 fall_tau=job[0][1]), jobs))
+    return {job[0]: text[job[2].key] for job, text in zip(jobs, texts)}
+
+
+def short(cell):
+    return cell.removeprefix("slice_").removesuffix("_x1")
+
+
+def study(cells, netlists, header_path, vdd, corner, folder, workers):
+    """Printed figures of the map of every cell, its hardness ratios and, at tt, the
+    pulse-length searches on each cell's weakest nodes."""
+    mapped = map_cells(cells, netlists, header_path, vdd, folder, workers)
+    figures, lows = {}, {}
+    for cell, found in mapped.items():
+        write_nodes(folder / f"nodes_{cell}.csv", cell, corner, found)
+        for phase in (0, 1):
+            charge, held, _, _ = weakest(found, phase)
+            floats = sum(item.strike.floating for prepared, outcomes in found
+                         if prepared.case.phase == phase for item in outcomes)
+            lows[(cell, phase)] = charge
+            figures.update({f"{short(cell)}_least_clk{phase}_fc": charge,
+                            f"{short(cell)}_held_clk{phase}": held,
+                            f"{short(cell)}_floating_clk{phase}": floats})
+            if cell == "slice_dfrff_x1":
+                clock, _, _, _ = weakest(found, phase, CLOCK_NODES)
+                storage, _, _, _ = weakest(found, phase, ("m1", "m2", "s1", "s2"))
+                figures[f"dfrff_clock_over_storage_clk{phase}"] = ratio(clock, storage)
+    for cell, phase in CLAIMS:
+        if cell in mapped and BASELINE in mapped:
+            figures[f"{short(cell)}_over_tgff_clk{phase}"] = ratio(lows[(cell, phase)],
+                                                                   lows[(BASELINE, phase)])
+    if corner == "tt":
+        for cell, found in mapped.items():
+            lengths = pulse_lengths(found, header_path, vdd, folder / cell / "pulse")
+            for (phase, tau), charge in lengths.items():
+                figures[f"{short(cell)}_tf{round(tau * 1e12)}_clk{phase}_fc"] = \
+                    HIGHEST if charge is None else charge
     return figures
 
 
@@ -305,19 +623,36 @@ def environment(name):
     return value
 
 
+def timed(label, work):
+    started, before = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = work()
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    return result, time.time() - started, cpu
+
+
 def main(argv):
-    if len(argv) == 5 and argv[1] == "bench":
+    if len(argv) >= 3 and argv[1] == "map":
+        cells = argv[2:]
         folder = Path(environment("SIGNOFF_DIR"))
         try:
             vdd = float(environment("SIGNOFF_VDD"))
         except ValueError:
             raise QcritError("$SIGNOFF_VDD is not a number") from None
-        started = time.time()
-        figures = bench(argv[2], argv[3].split(","), argv[4].split(","),
-                        environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), vdd, folder)
+        netlists = {cell: ROOT / "build" / "extracted" / f"{cell}.spice" for cell in cells}
+        netlists[cells[0]] = Path(environment("SIGNOFF_NETLIST")).resolve()
+        for cell, path in netlists.items():
+            if not Path(path).is_file():
+                raise QcritError(f"{path} is missing: run make extract first")
+        corner = os.environ.get("SIGNOFF_CORNER", "")
+        workers = os.cpu_count() or 1
+        figures, wall, cpu = timed("map", lambda: study(
+            cells, netlists, Path(environment("SIGNOFF_HEADER")).resolve(), vdd, corner, folder,
+            workers))
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
-        print(f"bench_seconds = {time.time() - started:.1f}")
+        print(f"map_seconds = {wall:.1f}")
+        print(f"map_cpu_minutes = {cpu / 60:.2f}")
     elif len(argv) == 5 and argv[1] == "time":
         cell, node, out = argv[2], argv[3], Path(argv[4])
         corner = corners()["tt"]
@@ -327,18 +662,17 @@ def main(argv):
         netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
         if not netlist.is_file():
             raise QcritError(f"{netlist} is missing: run make extract first")
-        kinds = implants(netlist.read_text(), cell)
-        started, before = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN)
-        result = run_case(cell, folder / "header.spice", netlist, Case(0, 0), [node], kinds,
-                          corner.vdd, folder)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        wall = time.time() - started
-        cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-        charge = result[node][2]
-        with open(out, "a") as handle:
-            handle.write(f"{cell} {node} {wall:.2f} {cpu:.2f}\n")
-        print(f"==== one search on {cell} {node} at tt, CLK = 0, Q = 0: {wall:.1f} s wall, "
-              f"{cpu:.1f} CPU-s, {'held at 1000 fC' if charge is None else f'{charge:.1f} fC'}")
+        circuit_of = circuit(netlist.read_text(), cell)
+        for start, from_state in (("history", True), ("power-up", False)):
+            found, wall, cpu = timed(start, lambda: run_case(
+                cell, folder / "header.spice", netlist, Case(0, 0), [node], circuit_of,
+                corner.vdd, folder / start, from_state))
+            charge = found[0].charge
+            with open(out, "a") as handle:
+                handle.write(f"{cell} {node} {start} {wall:.2f} {cpu:.2f}\n")
+            print(f"==== one search on {cell} {node} at tt, CLK = 0, Q = 0, from {start}: "
+                  f"{wall:.1f} s wall, {cpu:.1f} CPU-s, "
+                  f"{'held at 1000 fC' if charge is None else f'{charge:.1f} fC'}")
     else:
         raise SystemExit(__doc__)
 

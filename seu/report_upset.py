@@ -1,43 +1,36 @@
 # ============================================================================
 # report_upset.py           upset report from the strike benches
 # ============================================================================
-"""python3 -m seu.report_upset NODES.csv TIMES.txt OUT.md RUN
+"""python3 -m seu.report_upset SPEC_FOLDER TRACES.csv TIMES.txt OUT.md RUN
 
-NODES.csv is the table that the dfrff_clock bench leaves in its run folder,
-TIMES.txt the timed searches of make search-times.
+SPEC_FOLDER is the spec folder of a signoff run, which holds the run folders
+upset_map/CORNER (nodes_CELL.csv and command.log) and guard_filter/CORNER
+(command.log); TRACES.csv is written by seu.trace, TIMES.txt by make
+search-times.
 """
 
 import csv
+import re
 import sys
 from pathlib import Path
 
-from .qcrit import HIGHEST, LOWEST, STEPS, QcritError
+from .qcrit import (BASELINE, CLAIMS, CLOCK_NODES, FALL_TAU, HIGHEST, LOWEST, PULSE_TAUS, STEPS,
+                    STORAGE_NODES, QcritError, short)
 
-CLOCK_NODES = ("cn", "cp")
-
-# searches planned for step F, counted from the architecture's upset study:
-# (what, count, corners)
-PLAN = (
-    ("slice_tgff_x1: 8 nodes, 2 phases, 2 D values", 32, 2),
-    ("slice_frff_x1: 10 nodes with ma and mb, 2 phases, 2 D values", 40, 2),
-    ("slice_dfrff_x1: 13 nodes with qd, sa and sb, 2 phases, 2 D values", 52, 2),
-    ("slice_ggff_x1: 16 nodes with its guard-gate and delay-chain nodes, 2 phases, "
-     "2 D values", 64, 2),
-    ("slice_buf_x2 in the bank: 2 nodes, 2 phases, 1 D value", 4, 1),
-    ("tf = 20 and 150 ps: each cell's worst node in each phase, 4 cells", 16, 1),
-    ("guard-gate stacks: 5 guard gates, 2 stacks each, one and both devices", 20, 1),
-)
+CORNERS = ("tt", "ss")
+CASES = ((0, 0), (0, 1), (1, 0), (1, 1))
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
 SIGNOFF_CPU_MINUTES = 60
-SIGNOFF_WALL_MINUTES_8 = 12
-SLOW_FACTOR = 1.5
 
 
 class ReportError(RuntimeError):
     """Bench output or timings that cannot be reported."""
 
 
+# ---------------------------------------------------------------- reading
 def read_nodes(path):
-    """[(phase, stored, node, level, sense, charge or None)] of a nodes table."""
+    """[(phase, stored, node, level, sense, floating, charge)] of a map table, with
+    charge None where the search held and 'immune' where no strike was run."""
     try:
         with open(path, newline="") as handle:
             records = list(csv.DictReader(handle))
@@ -47,20 +40,53 @@ def read_nodes(path):
     for number, record in enumerate(records, 2):
         try:
             value = record["qcrit_fc"]
-            charge = None if value == "held" else float(value)
+            charge = None if value == "held" else value if value == "immune" else float(value)
             rows.append((int(record["phase"]), int(record["stored"]), record["node"],
-                         float(record["level"]), record["sense"], charge))
+                         float(record["level"]), record["sense"], record["floating"] == "1",
+                         charge))
         except (KeyError, TypeError, ValueError):
             raise ReportError(f"{path} line {number}: cannot be read") from None
-        if charge is not None and not LOWEST <= charge <= HIGHEST:
+        if isinstance(charge, float) and not LOWEST <= charge <= HIGHEST:
             raise ReportError(f"{path} line {number}: {charge} fC is outside the search")
+        if record["floating"] not in ("0", "1"):
+            raise ReportError(f"{path} line {number}: floating is neither 0 nor 1")
     if not rows:
         raise ReportError(f"{path}: no searches")
     return rows
 
 
+def read_figures(path):
+    """{name: value} of the 'name = number' lines that a bench printed."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise ReportError(f"{path}: {error}") from None
+    found = {}
+    for line in lines:
+        matched = FIGURE.match(line.strip())
+        if matched:
+            try:
+                found[matched[1]] = float(matched[2])
+            except ValueError:
+                raise ReportError(f"{path}: '{line}' is not a number") from None
+    if not found:
+        raise ReportError(f"{path}: no figures")
+    return found
+
+
+def read_traces(path):
+    try:
+        with open(path, newline="") as handle:
+            records = list(csv.DictReader(handle))
+    except OSError as error:
+        raise ReportError(f"{path}: {error}") from None
+    if not records or any("cell" not in record or "m1_ps" not in record for record in records):
+        raise ReportError(f"{path}: no traced runs")
+    return records
+
+
 def read_times(path):
-    """[(cell, node, wall s, CPU s)] of the timed searches."""
+    """[(cell, node, start, wall s, CPU s)] of the timed searches."""
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
@@ -69,113 +95,214 @@ def read_times(path):
     for number, line in enumerate(lines, 1):
         words = line.split()
         try:
-            cell, node, wall, cpu = words[0], words[1], float(words[2]), float(words[3])
+            cell, node, start, wall, cpu = words[0], words[1], words[2], float(words[3]), \
+                float(words[4])
         except (IndexError, ValueError):
-            raise ReportError(f"{path}:{number}: '{line}' is not cell, node, wall and CPU") from None
-        if len(words) != 4 or wall <= 0 or cpu <= 0:
-            raise ReportError(f"{path}:{number}: '{line}' is not cell, node, wall and CPU")
-        times.append((cell, node, wall, cpu))
+            raise ReportError(f"{path}:{number}: '{line}' is not cell, node, start, wall and CPU") \
+                from None
+        if len(words) != 5 or wall <= 0 or cpu <= 0:
+            raise ReportError(f"{path}:{number}: '{line}' is not cell, node, start, wall and CPU")
+        times.append((cell, node, start, wall, cpu))
     if not times:
         raise ReportError(f"{path}: no timed search")
     return times
 
 
-def phase_figures(rows, phase):
-    """(least clock, clock held, least storage, storage held) of one phase."""
-    figures = []
-    for clock in (True, False):
-        charges = [charge for p, _, node, _, _, charge in rows
-                   if p == phase and (node in CLOCK_NODES) == clock]
-        if not charges:
-            raise ReportError(f"no {'clock' if clock else 'storage'} node at CLK = {phase}")
-        figures += [min(HIGHEST if charge is None else charge for charge in charges),
-                    sum(charge is None for charge in charges)]
-    return tuple(figures)
+def figure(figures, name, where):
+    if name not in figures:
+        raise ReportError(f"{where}: no figure {name}")
+    return figures[name]
 
 
-def budget(times, rows):
-    """(searches, CPU-minutes if every search upsets, CPU-minutes at the bench's
-    own share of held searches) of the plan, from the slowest timed search.
-
-    A timed search that upsets runs the 0 fC settle run, 1000 fC and every
-    step; a search that holds runs 1000 fC alone, and the settle run is shared
-    by the nodes of one phase and stored value.
-    """
-    per_run = max(cpu for _, _, _, cpu in times) / (STEPS + 2)
-    searches = sum(count * corners for _, count, corners in PLAN)
-    units = sum(count * (1 + (SLOW_FACTOR if corners == 2 else 0)) for _, count, corners in PLAN)
-    held = sum(row[5] is None for row in rows)
-    cases = len({row[:2] for row in rows})
-    mean_runs = (held + (len(rows) - held) * (STEPS + 1) + cases) / len(rows)
-    return (searches, units * per_run * (STEPS + 2) / 60, units * per_run * mean_runs / 60)
+# ---------------------------------------------------------------- tables
+def weakest(rows, phase):
+    """(charge, node, stored) of the least searched charge of a phase; a held
+    search counts at the top of the range, and the first of equal ones wins."""
+    searched = [(HIGHEST if charge is None else charge, node, stored)
+                for p, stored, node, _, _, _, charge in rows if p == phase and charge != "immune"]
+    if not searched:
+        raise ReportError(f"no search at CLK = {phase}")
+    return min(searched, key=lambda item: item[0])
 
 
-def charge_text(charge):
-    return "held (over 1000)" if charge is None else f"{charge:.1f}"
+def cell_text(charges):
+    """Text of one map cell: the least of a node's searches in one case."""
+    if not charges:
+        return "-"
+    if all(charge == "immune" for charge, _ in charges):
+        return "no strike"
+    searched = [(HIGHEST if charge is None else charge, floating) for charge, floating in charges
+                if charge != "immune"]
+    charge, floating = min(searched)
+    held = all(value is None for value, _ in charges if value != "immune")
+    text = "held" if held else f"{charge:.1f}"
+    return text + (" (f)" if floating else "")
 
 
-def report(rows, times, run):
+def report(maps, filters, traces, times, run):
+    """maps: {(corner, cell): rows}; filters and the map figures: {corner: figures}."""
+    cells = list(STORAGE_NODES)
+    tau = round(FALL_TAU * 1e12)
     lines = [f"<!-- Generated by seu/report_upset.py from the runs of {run}. -->", "",
              "# Upset study", "",
-             "## 1 Clock nodes against storage nodes", "",
-             "The bench dfrff_clock strikes the extracted slice_dfrff_x1 at tt, with D moved "
-             "away from the stored Q 0.5 ns into each clock phase and the strike 2 ns into it, "
-             "after the write window. A strike is a double-exponential current of 5 ps rise "
-             "and 50 ps fall whose sense follows the struck drain's implant. Each search runs "
-             f"0 fC, which must leave Q, then {HIGHEST:g} fC, and otherwise bisects from "
-             f"{LOWEST:g} to {HIGHEST:g} fC on a log scale in {STEPS} steps. An upset is a "
-             f"wrong Q at the end of the phase. The figures below are from `{run}`, and a "
-             f"node that holds at {HIGHEST:g} fC counts as {HIGHEST:g} fC in the least.", "",
-             "| Phase | Least clock node (fC) | Clock searches held | Least storage node (fC) "
-             "| Storage searches held | Clock over storage |",
+             "The bench upset_map strikes every storage node of Table 4 of the architecture "
+             "and the clock nodes cn and cp of the extracted slice_tgff_x1, slice_frff_x1 and "
+             "slice_dfrff_x1 at tt and ss. D moves away from the stored Q 0.5 ns into each "
+             "clock phase and the strike comes 2 ns into it, after the DFRFF's write window. "
+             f"A strike is a double-exponential current of 5 ps rise and {tau} ps fall whose "
+             "sense follows the struck drain's implant. Each search starts from the node "
+             "voltages of a 0 fC run 0.1 ns before the strike (.ic), runs "
+             f"{HIGHEST:g} fC and otherwise bisects from {LOWEST:g} to {HIGHEST:g} fC on a log "
+             f"scale in {STEPS} steps. An upset is a wrong Q at the end of the phase. A "
+             "floating node, a net with no conducting path to a rail at the strike, is struck "
+             "in every sense its implants allow and judged on Q at the end of the following "
+             "phase, after the edge at which it meets m1 or s1. The figures are from "
+             f"`{run}`.", "",
+             "## 1 Least critical charge and hardness", "",
+             "The table below gives each cell's least critical charge over every node in each "
+             "phase, floating and clock nodes included, with the node and the stored Q. A node "
+             f"that holds at {HIGHEST:g} fC counts as {HIGHEST:g} fC.", "",
+             "| Cell | Corner | CLK = 0 (fC) | Node, Q | CLK = 1 (fC) | Node, Q |",
              "|---|---|---|---|---|---|"]
-    for phase in (0, 1):
-        clock, clock_held, storage, storage_held = phase_figures(rows, phase)
-        lines.append(f"| CLK = {phase} | {clock:.1f} | {clock_held} | {storage:.1f} | "
-                     f"{storage_held} | {clock / storage:.2f} |")
-    lines += ["", "## 2 Every search", "",
-              "Each search is listed with the level of its node before the strike (to 10 mV) "
-              "and the sense that the implant of its off drain allows.", "",
-              "| Phase | Q before | Node | Level (V) | Strike | Critical charge (fC) |",
-              "|---|---|---|---|---|---|"]
-    for phase, stored, node, level, sense, charge in sorted(rows, key=lambda row: row[:3]):
-        lines.append(f"| CLK = {phase} | {stored} | {node} | {abs(level):.2f} | {sense} | "
-                     f"{charge_text(charge)} |")
-    searches, worst, expected = budget(times, rows)
-    held = sum(row[5] is None for row in rows)
-    lines += ["", "## 3 Cost of a search", "",
-              "One search was timed on each cell below by `make search-times`, at tt on one "
-              "thread, at CLK = 0 with Q = 0 on cn, which upsets and so runs every step. "
-              "Wall times depend on the machine's load.", "",
-              "| Cell | Node | Wall (s) | CPU (s) |", "|---|---|---|---|"]
-    lines += [f"| {cell} | {node} | {wall:.1f} | {cpu:.1f} |" for cell, node, wall, cpu in times]
-    lines += ["", f"The study of step F is planned at {searches} searches, counted below from "
-              "the architecture's upset study, with the slow corner taken as "
-              f"{SLOW_FACTOR:g} times the typical one (not yet measured). If every search "
-              f"upset and ran all its steps at the cost of the slowest search above, it would "
-              f"take {worst:.0f} CPU-minutes, {worst / 4:.0f} minutes on 4 cores. In the "
-              f"bench above {held} of {len(rows)} searches held at {HIGHEST:g} fC after one "
-              f"run, and at that share the study takes {expected:.0f} CPU-minutes, "
-              f"{expected / 4:.0f} minutes on 4 cores and {expected / 8:.0f} on 8. Table 9 of "
-              f"the architecture allows {SIGNOFF_CPU_MINUTES} CPU-minutes and "
-              f"{SIGNOFF_WALL_MINUTES_8} minutes on 8 cores for every signoff run with the "
-              f"study, which leaves {SIGNOFF_CPU_MINUTES - expected:.0f} CPU-minutes for the "
-              "other checks at the share held here. Starting each run from an .ic of the "
-              "settled state instead of a loading clock pulse is the saving kept in hand.", "",
-              "| Searches | At each corner | Corners |", "|---|---|---|"]
-    for what, count, corners in PLAN:
-        lines.append(f"| {what} | {count} | {'tt and ss' if corners == 2 else 'tt'} |")
-    return "\n".join(lines + [""])
+    least = {}
+    for cell in cells:
+        for corner in CORNERS:
+            row = [cell, corner]
+            for phase in (0, 1):
+                charge, node, stored = weakest(maps[(corner, cell)], phase)
+                least[(corner, cell, phase)] = charge
+                row += [f"{charge:.1f}", f"{node}, {stored}"]
+            lines.append("| " + " | ".join(row) + " |")
+    lines += ["", "The hardened cells are held against the drawn minimum-size TGFF in the "
+              "phases they claim. The rows require at least 2 and print the library's goal "
+              "of 5.", "",
+              "| Claim | tt | ss |", "|---|---|---|"]
+    for cell, phase in CLAIMS:
+        ratios = [least[(corner, cell, phase)] / least[(corner, BASELINE, phase)]
+                  for corner in CORNERS]
+        lines.append(f"| {cell} at CLK = {phase} over {BASELINE} | "
+                     + " | ".join(f"{value:.2f}" for value in ratios) + " |")
+
+    lines += ["", "## 2 Node map", "",
+              "Each entry is the least critical charge (fC) of a node in one state, over the "
+              "senses struck. (f) marks a floating node, and no strike a node at a rail whose "
+              "drains can only push it further toward that rail.", ""]
+    for corner in CORNERS:
+        for cell in cells:
+            rows = maps[(corner, cell)]
+            lines += [f"The table below gives {cell} at {corner}.", "",
+                      "| Node | CLK = 0, Q = 0 | CLK = 0, Q = 1 | CLK = 1, Q = 0 | CLK = 1, Q = 1 |",
+                      "|---|---|---|---|---|"]
+            for node in STORAGE_NODES[cell] + CLOCK_NODES:
+                entries = [cell_text([(charge, floating) for p, s, n, _, _, floating, charge in rows
+                                      if (p, s, n) == (phase, stored, node)])
+                           for phase, stored in CASES]
+                lines.append(f"| {node} | " + " | ".join(entries) + " |")
+            lines.append("")
+
+    lines += ["## 3 Floating nodes", "",
+              "The table below lists each floating node with its level before the strike.", "",
+              "| Cell | Corner | CLK | Q | Node | Level (V) | Senses | Least (fC) |",
+              "|---|---|---|---|---|---|---|---|"]
+    for cell in cells:
+        for corner in CORNERS:
+            found = {}
+            for phase, stored, node, level, sense, floating, charge in maps[(corner, cell)]:
+                if floating:
+                    found.setdefault((phase, stored, node, level), []).append((sense, charge))
+            for (phase, stored, node, level), struck in sorted(found.items()):
+                senses = ", ".join(sense for sense, _ in struck)
+                lines.append(f"| {cell} | {corner} | {phase} | {stored} | {node} | {level:.2f} | "
+                             f"{senses} | {cell_text([(c, True) for _, c in struck])[:-4]} |")
+
+    lines += ["", "## 4 Why m1 is weak", "",
+              "m1 at CLK = 1 is struck at tt with 1.1 times its critical charge, in the stored "
+              "state where it is weakest (`python -m seu.trace`). The table gives the time "
+              "after the strike at which each node crosses half the supply, and, for the "
+              "DFRFF, the interval in which the master guard gate's inputs m2 and sf disagree, "
+              "so that it drives mf neither way.", "",
+              "| Cell | Q before | Critical (fC) | Struck (fC) | m1 (ps) | m2 (ps) | mf (ps) | "
+              "sf (ps) | Q (ps) | Guard gate drives neither way (ps) |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+    for record in traces:
+        gap = (f"{record['neither_from_ps']} to {record['neither_to_ps']}"
+               if record["neither_from_ps"] else "no guard gate")
+        lines.append(f"| {record['cell']} | {record['stored']} | {record['qcrit_fc']} | "
+                     f"{record['struck_fc']} | {record['m1_ps'] or '-'} | {record['m2_ps'] or '-'} | "
+                     f"{record['mf_ps'] or '-'} | {record['sf_ps'] or '-'} | {record['q_ps'] or '-'} "
+                     f"| {gap} |")
+    lines += ["", "At CLK = 1 the master feedback gate is open, so in both cells the strike drags "
+              "mf across half the supply with m1, before m2 has moved, and the feedback that "
+              "would restore m1 is lost with it. In the DFRFF the guard gate then sees m2 and "
+              "sf disagree and drives mf neither way until the transparent slave has carried "
+              "the wrong value round to sf. The guard gate filters a disturbance on m2, not "
+              "one on m1 or mf.", ""]
+
+    lines += ["## 5 Guard-gate filter width", "",
+              "The bench guard_filter forces a guard gate's direct input to the other rail "
+              "through 1 S, with 5 ps ramps, for a width found by bisection, in the phase in "
+              "which the gate closes the loop, and takes the least over both stored values of "
+              "the longest width that leaves Q intact. The two-inverter delay is that of a "
+              "slice_inv_x1 driving a copy of itself which drives a third, as the mean of both "
+              "edges at its input.", "",
+              "| Guard gate | tt (ns) | Over two inverters | ss (ns) | Over two inverters |",
+              "|---|---|---|---|---|"]
+    for name, label in (("frff_m2_clk1", "FRFF master, m2 at CLK = 1"),
+                        ("dfrff_m2_clk1", "DFRFF master, m2 at CLK = 1"),
+                        ("dfrff_s2_clk0", "DFRFF slave, s2 at CLK = 0")):
+        values = []
+        for corner in CORNERS:
+            width = figure(filters[corner], f"{name}_filter_ns", f"guard_filter at {corner}")
+            held = figure(filters[corner], f"{name}_held", f"guard_filter at {corner}")
+            ratio = figure(filters[corner], f"{name}_over_inverters", f"guard_filter at {corner}")
+            values += ["held" if held else f"{width:.3f}", f"{ratio:.2f}"]
+        lines.append(f"| {label} | " + " | ".join(values) + " |")
+    lines += ["", "The two-inverter delay is "
+              + " and ".join(f"{figure(filters[corner], 'inverter_pair_ns', corner):.3f} ns at "
+                             f"{corner}" for corner in CORNERS) + ".", ""]
+
+    map_figures = maps["figures"]
+    lines += ["## 6 Pulse length", "",
+              "Each cell's weakest node in each phase at tt is struck again with a fall of 20 "
+              f"and 150 ps, beside the {tau} ps of the map.", "",
+              "| Cell | Phase | 20 ps (fC) | "
+              f"{tau} ps (fC) | 150 ps (fC) |", "|---|---|---|---|---|"]
+    for cell in cells:
+        for phase in (0, 1):
+            values = [figure(map_figures["tt"], f"{short(cell)}_tf{round(t * 1e12)}_clk{phase}_fc",
+                             "upset_map at tt") for t in PULSE_TAUS]
+            lines.append(f"| {cell} | CLK = {phase} | {values[0]:.1f} | "
+                         f"{least[('tt', cell, phase)]:.1f} | {values[1]:.1f} |")
+
+    lines += ["", "## 7 Cost", "",
+              "One search on cn at tt, CLK = 0 and Q = 0 was timed by `make search-times` from "
+              "the history's state and from power-up, each with its own 0 fC run.", "",
+              "| Cell | Node | Start | Wall (s) | CPU (s) |", "|---|---|---|---|---|"]
+    lines += [f"| {cell} | {node} | {start} | {wall:.1f} | {cpu:.1f} |"
+              for cell, node, start, wall, cpu in times]
+    spent = [figure(map_figures[corner], "map_cpu_minutes", f"upset_map at {corner}")
+             for corner in CORNERS]
+    lines += ["", f"The map took {spent[0]:.1f} CPU-minutes at tt, with the pulse-length runs, "
+              f"and {spent[1]:.1f} at ss, against the {SIGNOFF_CPU_MINUTES} that Table 9 of the "
+              "architecture allows for every signoff run.", ""]
+    return "\n".join(lines)
 
 
 def main(argv):
-    if len(argv) != 5:
+    if len(argv) != 6:
         sys.exit(__doc__.strip())
+    spec, traces, times, out, run = Path(argv[1]), argv[2], argv[3], Path(argv[4]), argv[5]
     try:
-        text = report(read_nodes(argv[1]), read_times(argv[2]), argv[4])
+        maps = {(corner, cell): read_nodes(spec / "upset_map" / corner / f"nodes_{cell}.csv")
+                for corner in CORNERS for cell in STORAGE_NODES}
+        maps["figures"] = {corner: read_figures(spec / "upset_map" / corner / "command.log")
+                           for corner in CORNERS}
+        filters = {corner: read_figures(spec / "guard_filter" / corner / "command.log")
+                   for corner in CORNERS}
+        text = report(maps, filters, read_traces(traces), read_times(times), run)
     except (ReportError, QcritError) as error:
         sys.exit(f"report_upset: {error}")
-    Path(argv[3]).write_text(text)
+    out.write_text(text)
 
 
 if __name__ == "__main__":

@@ -1,61 +1,55 @@
 # ============================================================================
-# test_seu_report.py        upset report tables and the study's budget
+# test_seu_report.py        upset report tables from the strike benches
 # ============================================================================
-
-from pathlib import Path
 
 import pytest
 
-from seu.report_upset import (PLAN, ReportError, budget, phase_figures, read_nodes, read_times,
-                              report)
+from seu.qcrit import STORAGE_NODES
+from seu.report_upset import (ReportError, cell_text, read_figures, read_nodes, read_times,
+                              read_traces, report, weakest)
 
-HEADER = "cell,phase,stored,node,level,sense,qcrit_fc\n"
+HEADER = "cell,corner,phase,stored,node,level,sense,floating,qcrit_fc\n"
 
 
-def nodes_file(tmp_path, body):
-    path = tmp_path / "nodes.csv"
+def nodes_file(tmp_path, body, name="nodes.csv"):
+    path = tmp_path / name
     path.write_text(HEADER + body)
     return path
 
 
-ROWS = ("slice_dfrff_x1,0,0,cn,3.3,discharge,78.6\n"
-        "slice_dfrff_x1,0,1,cp,0,charge,held\n"
-        "slice_dfrff_x1,0,0,s1,0,charge,35.2\n"
-        "slice_dfrff_x1,0,1,s1,3.3,discharge,36.9\n"
-        "slice_dfrff_x1,1,0,cn,0,charge,held\n"
-        "slice_dfrff_x1,1,0,cp,3.3,discharge,held\n"
-        "slice_dfrff_x1,1,0,m1,3.3,discharge,34.8\n"
-        "slice_dfrff_x1,1,1,m2,3.3,discharge,held\n")
+def line(cell, phase, stored, node, charge, sense="discharge", floating=0, level=3.3):
+    return f"{cell},tt,{phase},{stored},{node},{level},{sense},{floating},{charge}\n"
 
 
 # ---------------------------------------------------------------- least per phase
-def test_phase_figures_take_the_least_and_count_held(tmp_path):
-    rows = read_nodes(nodes_file(tmp_path, ROWS))
-    assert phase_figures(rows, 0) == (78.6, 1, 35.2, 0)
-    assert phase_figures(rows, 1) == (1000.0, 2, 34.8, 1)
+@pytest.mark.parametrize("first, second", [(35.2, 36.9), (36.9, 35.2)])
+def test_weakest_takes_the_least_in_either_order(tmp_path, first, second):
+    body = line("c", 0, 0, "s1", first) + line("c", 0, 1, "m1", second)
+    charge, node, stored = weakest(read_nodes(nodes_file(tmp_path, body)), 0)
+    assert charge == 35.2 and (node, stored) == (("s1", 0) if first == 35.2 else ("m1", 1))
 
 
-@pytest.mark.parametrize("body", [
-    "slice_dfrff_x1,0,0,cn,3.3,discharge,60\nslice_dfrff_x1,0,0,cp,0,charge,50\n"
-    "slice_dfrff_x1,0,0,m1,0,charge,held\n",
-    "slice_dfrff_x1,0,0,cp,0,charge,50\nslice_dfrff_x1,0,0,cn,3.3,discharge,60\n"
-    "slice_dfrff_x1,0,0,m1,0,charge,held\n"])
-def test_least_clock_node_in_either_order(tmp_path, body):
-    assert phase_figures(read_nodes(nodes_file(tmp_path, body)), 0)[:2] == (50.0, 0)
+def test_held_counts_at_the_top_and_immune_not_at_all(tmp_path):
+    body = (line("c", 1, 0, "m1", "held") + line("c", 1, 0, "mb", "immune", "none")
+            + line("c", 1, 1, "m2", "held"))
+    assert weakest(read_nodes(nodes_file(tmp_path, body)), 1)[0] == 1000.0
+    with pytest.raises(ReportError, match="no search at CLK = 0"):
+        weakest(read_nodes(nodes_file(tmp_path, body)), 0)
 
 
-def test_phase_without_clock_nodes_fails(tmp_path):
-    rows = read_nodes(nodes_file(tmp_path, "slice_dfrff_x1,0,0,m1,0,charge,20\n"))
-    with pytest.raises(ReportError, match="no clock node at CLK = 0"):
-        phase_figures(rows, 0)
+def test_map_entry_takes_the_least_sense_and_marks_floating():
+    assert cell_text([(48.0, True), (31.0, True)]) == "31.0 (f)"
+    assert cell_text([(None, False)]) == "held"
+    assert cell_text([("immune", False)]) == "no strike"
+    assert cell_text([]) == "-"
 
 
 @pytest.mark.parametrize("body, message", [
     ("", "no searches"),
-    ("slice_dfrff_x1,0,0,cn,3.3,discharge,lots\n", "line 2: cannot be read"),
-    ("slice_dfrff_x1,zero,0,cn,3.3,discharge,50\n", "line 2: cannot be read"),
-    ("slice_dfrff_x1,0,0,cn,3.3,discharge,1500\n", "outside the search"),
-    ("slice_dfrff_x1,0,0,cn,3.3,discharge,0\n", "outside the search"),
+    (line("c", 0, 0, "cn", "lots"), "line 2: cannot be read"),
+    (line("c", "zero", 0, "cn", 50), "line 2: cannot be read"),
+    (line("c", 0, 0, "cn", 1500), "outside the search"),
+    (line("c", 0, 0, "cn", 50, floating=2), "neither 0 nor 1"),
 ])
 def test_garbled_or_empty_nodes_fail(tmp_path, body, message):
     with pytest.raises(ReportError, match=message):
@@ -67,28 +61,25 @@ def test_missing_nodes_file_fails(tmp_path):
         read_nodes(tmp_path / "absent.csv")
 
 
-# ---------------------------------------------------------------- times and budget
-def test_budget_is_the_plan_at_the_slowest_search(tmp_path):
-    """By hand: the plan holds 416 searches, 376 of them at both corners.  Half of
-    those at tt cost one unit, half at ss 1.5, and the 40 at tt alone one each:
-    188 + 282 + 40 = 510 units.  A timed search of 12 runs in 6 CPU-s is 0.5 s a
-    run, so 12 runs a search give 51 CPU-minutes.  ROWS hold 4 held searches
-    of 8 in 4 cases: (4 + 4 x 11 + 4) / 8 = 6.5 runs, 27.6 CPU-minutes."""
-    rows = read_nodes(nodes_file(tmp_path, ROWS))
-    assert sum(count * corners for _, count, corners in PLAN) == 416
-    searches, worst, expected = budget([("a", "cn", 9.0, 6.0), ("b", "cn", 3.0, 2.0)], rows)
-    assert searches == 416
-    assert worst == pytest.approx(51.0)
-    assert expected == pytest.approx(510 * 0.5 * 6.5 / 60)
-    assert budget([("b", "cn", 3.0, 2.0), ("a", "cn", 9.0, 6.0)], rows)[1] == pytest.approx(51.0)
+# ---------------------------------------------------------------- bench output
+def test_figures_are_read_and_garbled_ones_fail(tmp_path):
+    path = tmp_path / "command.log"
+    path.write_text("tgff_least_clk0_fc = 36.19\nnoise line\nmap_cpu_minutes = 2.9\n")
+    assert read_figures(path) == {"tgff_least_clk0_fc": 36.19, "map_cpu_minutes": 2.9}
+    path.write_text("tgff_least_clk0_fc = fast\n")
+    with pytest.raises(ReportError, match="not a number"):
+        read_figures(path)
+    path.write_text("nothing\n")
+    with pytest.raises(ReportError, match="no figures"):
+        read_figures(path)
 
 
 @pytest.mark.parametrize("text, message", [
     ("", "no timed search"),
-    ("slice_tgff_x1 cn 5.0\n", "is not cell, node, wall and CPU"),
-    ("slice_tgff_x1 cn 5.0 fast\n", "is not cell, node, wall and CPU"),
-    ("slice_tgff_x1 cn 5.0 0\n", "is not cell, node, wall and CPU"),
-    ("slice_tgff_x1 cn 5.0 4.0 extra\n", "is not cell, node, wall and CPU"),
+    ("slice_tgff_x1 cn history 5.0\n", "is not cell, node, start, wall and CPU"),
+    ("slice_tgff_x1 cn history 5.0 fast\n", "is not cell, node, start, wall and CPU"),
+    ("slice_tgff_x1 cn history 5.0 0\n", "is not cell, node, start, wall and CPU"),
+    ("slice_tgff_x1 cn history 5.0 4.0 extra\n", "is not cell, node, start, wall and CPU"),
 ])
 def test_garbled_or_empty_times_fail(tmp_path, text, message):
     path = tmp_path / "times.txt"
@@ -97,14 +88,51 @@ def test_garbled_or_empty_times_fail(tmp_path, text, message):
         read_times(path)
 
 
-def test_report_names_its_run_and_shows_held_nodes(tmp_path):
-    rows = read_nodes(nodes_file(tmp_path, ROWS))
-    text = report(rows, [("slice_dfrff_x1", "cn", 8.0, 6.0)], "make upset")
+def test_traces_without_runs_fail(tmp_path):
+    path = tmp_path / "traces.csv"
+    path.write_text("cell,stored\n")
+    with pytest.raises(ReportError, match="no traced runs"):
+        read_traces(path)
+
+
+# ---------------------------------------------------------------- report
+def fake_maps(tmp_path):
+    """Each cell's m1 at 30 fC times its index at CLK = 1, s1 at 40 fC at CLK = 0."""
+    maps = {}
+    for corner in ("tt", "ss"):
+        for index, cell in enumerate(STORAGE_NODES, 1):
+            body = (line(cell, 0, 0, "s1", 40.0 * index) + line(cell, 1, 1, "m1", 30.0 * index)
+                    + line(cell, 0, 1, "mf", "held", "charge", 1, 0.36))
+            maps[(corner, cell)] = read_nodes(nodes_file(tmp_path, body, f"{corner}_{cell}.csv"))
+    names = [f"{cell.removeprefix('slice_').removesuffix('_x1')}_tf{tau}_clk{phase}_fc"
+             for cell in STORAGE_NODES for tau in (20, 150) for phase in (0, 1)]
+    maps["figures"] = {corner: {**{name: 25.0 for name in names}, "map_cpu_minutes": 2.5}
+                       for corner in ("tt", "ss")}
+    return maps
+
+
+def test_report_sets_each_claim_over_the_tgff_in_its_corner(tmp_path):
+    filters = {corner: {"inverter_pair_ns": 0.128, **{
+        f"{name}_{kind}": value for name in ("frff_m2_clk1", "dfrff_m2_clk1", "dfrff_s2_clk0")
+        for kind, value in (("filter_ns", 0.25), ("held", 0), ("over_inverters", 1.95))}}
+        for corner in ("tt", "ss")}
+    traces = [{"cell": "slice_dfrff_x1", "stored": "1", "qcrit_fc": "34.75", "struck_fc": "38.23",
+               "m1_ps": "24.1", "m2_ps": "134.5", "mf_ps": "83.9", "sf_ps": "563.9",
+               "q_ps": "405.3", "neither_from_ps": "134.5", "neither_to_ps": "563.9"}]
+    text = report(fake_maps(tmp_path), filters, traces,
+                  [("slice_tgff_x1", "cn", "history", 4.3, 4.2)], "make upset")
     lines = text.splitlines()
     assert lines[0] == "<!-- Generated by seu/report_upset.py from the runs of make upset. -->"
-    assert "| CLK = 0 | 78.6 | 1 | 35.2 | 0 | 2.23 |" in lines
-    assert "| CLK = 1 | 1000.0 | 2 | 34.8 | 1 | 28.74 |" in lines
-    assert "| CLK = 1 | 1 | m2 | 3.30 | discharge | held (over 1000) |" in lines
-    assert "it would take 51 CPU-minutes, 13 minutes on 4 cores" in text
-    assert "4 of 8 searches held at 1000 fC" in text
-    assert "the study takes 28 CPU-minutes, 7 minutes on 4 cores and 3 on 8" in text
+    # the FRFF is the second cell listed (60 fC at CLK = 1) over the TGFF's 30 fC
+    assert "| slice_frff_x1 at CLK = 1 over slice_tgff_x1 | 2.00 | 2.00 |" in lines
+    assert "| slice_dfrff_x1 at CLK = 0 over slice_tgff_x1 | 3.00 | 3.00 |" in lines
+    assert "| slice_tgff_x1 | tt | 40.0 | s1, 0 | 30.0 | m1, 1 |" in lines
+    assert "| slice_tgff_x1 | tt | 0 | 1 | mf | 0.36 | charge | held |" in lines
+    assert "| 134.5 to 563.9 |" in text
+    assert "| FRFF master, m2 at CLK = 1 | 0.250 | 1.95 | 0.250 | 1.95 |" in lines
+
+
+def test_report_without_a_filter_figure_fails(tmp_path):
+    with pytest.raises(ReportError, match="no figure frff_m2_clk1_filter_ns"):
+        report(fake_maps(tmp_path), {"tt": {"x": 1.0}, "ss": {"x": 1.0}}, [],
+               [("c", "cn", "history", 1.0, 1.0)], "run")

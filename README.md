@@ -79,16 +79,17 @@ hk_regs (block/) is a housekeeping configuration chain: a 24-bit shift register 
 
 ## 5 Upset study
 
-The critical-charge search in seu/qcrit.py strikes a node of an extracted cell with a double-exponential current (5 ps rise, 50 ps fall) in the sense that the implant of its off drain allows. Each search runs 0 fC, which must leave Q, then 1000 fC, which reads as held if Q survives, and otherwise bisects from 1 to 1000 fC on a log scale in 10 steps inside one ngspice process. An upset is a wrong Q at the end of the clock phase.
+The critical-charge search in seu/qcrit.py strikes a node of an extracted cell with a double-exponential current (5 ps rise, 50 ps fall) in the sense that the implant of its off drain allows. A 0 fC run settles each state (both clock phases, both stored values, D moved away from Q 0.5 ns into the phase), and every search then starts from its node voltages 0.1 ns before the strike (.ic). A search runs 1000 fC, which reads as held if Q survives, and otherwise bisects from 1 to 1000 fC on a log scale in 10 steps inside one ngspice process. An upset is a wrong Q at the end of the phase. The nets with no conducting path to a rail at the strike are floating. Such a node is struck in every sense its implants allow and judged at the end of the following phase, after the edge at which it meets m1 or s1.
 
-The bench `dfrff_clock` runs the search under `signoff run` on the DFRFF at tt, in both phases and for both stored values, with D moved away from Q, so that a false clock pulse on cn or cp would load it. Its rows hold the least clock-node charge to the least storage-node charge in each phase. The figures below are from the `signoff run` of step D3 (reports/upset.md).
+The bench `upset_map` runs under `signoff run` at tt and ss on the TGFF, the FRFF and the DFRFF. It strikes every storage node of Table 4 of the architecture that a cell has, and cn and cp. Its rows hold each hardened cell's least charge to the TGFF's in the phases it claims (at least 2, with stretch rows at the goal of 5), and the DFRFF's clock nodes to its storage nodes. The figures below are from the `signoff run` of step F1 (reports/upset.md, `make upset`).
 
-| Phase | Least of cn and cp (fC) | Least of m1, m2, s1 and s2 (fC) | Ratio |
-|---|---|---|---|
-| CLK = 0 | 78.6 (cn) | 35.2 (s1) | 2.23 |
-| CLK = 1 | 77.0 (cn) | 34.5 (m1) | 2.23 |
+| Cell | tt, CLK = 0 (fC) | tt, CLK = 1 (fC) | ss, CLK = 0 (fC) | ss, CLK = 1 (fC) |
+|---|---|---|---|---|
+| slice_tgff_x1 | 36.4 (s1) | 37.9 (m1) | 29.8 (s1) | 30.8 (m1) |
+| slice_frff_x1 | 39.8 (s1) | 35.5 (m1) | 32.7 (s1) | 28.8 (m1) |
+| slice_dfrff_x1 | 35.5 (s1) | 35.0 (m1) | 29.4 (s1) | 28.6 (m1) |
 
-The clock inverters are therefore kept at the TGFF's size. The weakest nodes are m1 at CLK = 1 and s1 at CLK = 0. The likely cause, which the study of step F will look at node by node, is that the guard gate stops driving mf (or sf) as soon as m2 (or s2) follows the strike, so nothing restores the struck node. `make search-times` times one search on the TGFF and one on the DFRFF, and `make upset` writes reports/upset.md from the last `signoff run`, with the budget of the full study.
+The hardened cells are therefore no harder than the TGFF at their weakest node. The ratios are 0.93 (FRFF at CLK = 1), 0.97 to 0.99 (DFRFF at CLK = 0) and 0.92 to 0.93 (DFRFF at CLK = 1), so the three hardness rows stay on signoff/pending until step F2 re-sizes the cells. A traced strike shows why m1 is weak. At CLK = 1 the open feedback gate lets the strike drag mf with m1 before m2 moves. The DFRFF's guard gate then drives mf neither way for 430 ps, until the slave has carried the wrong value round to sf. The guard gates do filter a disturbance on their own input: the bench `guard_filter` finds that m2 must be forced for 0.27 ns (FRFF) or 0.45 ns (DFRFF) at tt to upset the cell, 2.1 and 3.5 times the delay of two slice_inv_x1, and s2 for 0.24 ns (1.9 times). The map takes about 3 CPU-minutes a corner on its own. `make search-times` times one search from the history's state and one from power-up, and the first is about half the second.
 
 ## 6 Commands
 
@@ -105,8 +106,8 @@ The build needs Python 3.11 and the tools of the machine image (KLayout, Magic, 
 | `make block` | synthesises, places and routes hk_regs into build/block/ |
 | `make views` | copies the built LEF, Liberty, Verilog, datasheets, reports/block.md and reports/compare.md over the committed ones |
 | `make reports` | writes reports/area.md and reports/transistors.md |
-| `make search-times` | times one critical-charge search on the TGFF and one on the DFRFF |
-| `make upset` | writes reports/upset.md from the last `signoff run` and the search times |
+| `make search-times` | times one critical-charge search on the TGFF and one on the DFRFF, from the history's state and from power-up |
+| `make upset` | runs the traced strikes on m1 and writes reports/upset.md from the last `signoff run` and the search times |
 
 ## 7 Sign-off
 
