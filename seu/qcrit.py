@@ -554,13 +554,12 @@ def map_cells(cells, netlists, header_path, vdd, folder, workers):
         charges = list(pool.map(lambda part: search(
             part[0], part[1], header_path, vdd,
             folder / part[0].cell / part[0].case.label / f"search{part[2]}"), parts))
+    merged = {id(done): {} for done in prepared}
+    for (owner, _, _), part_charges in zip(parts, charges):
+        merged[id(owner)].update(part_charges)
     found = {}
     for done in prepared:
-        merged = {}
-        for (owner, _, _), part_charges in zip(parts, charges):
-            if owner is done:
-                merged.update(part_charges)
-        outcomes = [Outcome(item, done.levels[item.node], merged[item.key])
+        outcomes = [Outcome(item, done.levels[item.node], merged[id(done)][item.key])
                     for item in done.chosen]
         found.setdefault(done.cell, []).append((done, outcomes))
     return found
@@ -623,7 +622,7 @@ def environment(name):
     return value
 
 
-def timed(label, work):
+def timed(work):
     started, before = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN)
     result = work()
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -646,7 +645,7 @@ def main(argv):
                 raise QcritError(f"{path} is missing: run make extract first")
         corner = os.environ.get("SIGNOFF_CORNER", "")
         workers = os.cpu_count() or 1
-        figures, wall, cpu = timed("map", lambda: study(
+        figures, wall, cpu = timed(lambda: study(
             cells, netlists, Path(environment("SIGNOFF_HEADER")).resolve(), vdd, corner, folder,
             workers))
         for name, value in figures.items():
@@ -664,7 +663,7 @@ def main(argv):
             raise QcritError(f"{netlist} is missing: run make extract first")
         circuit_of = circuit(netlist.read_text(), cell)
         for start, from_state in (("history", True), ("power-up", False)):
-            found, wall, cpu = timed(start, lambda: run_case(
+            found, wall, cpu = timed(lambda: run_case(
                 cell, folder / "header.spice", netlist, Case(0, 0), [node], circuit_of,
                 corner.vdd, folder / start, from_state))
             charge = found[0].charge

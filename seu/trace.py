@@ -18,6 +18,7 @@ from char.measure import crossing, read_wrdata
 from char.spice import ROOT, CharError, corners, header, run
 
 from .qcrit import (ABORTED, Case, QcritError, Strike, circuit, deck, prepare, times, tran)
+from .report_upset import ReportError, read_nodes
 
 CELLS = ("slice_tgff_x1", "slice_dfrff_x1")
 TRACED = ("m1", "m2", "mf", "sf", "q")
@@ -28,20 +29,11 @@ GUARDED = {"slice_dfrff_x1"}
 def read_map(path, node="m1", phase=1):
     """(stored, sense, charge fC) of the weakest search of a node in a phase."""
     try:
-        with open(path, newline="") as handle:
-            records = list(csv.DictReader(handle))
-    except OSError as error:
-        raise QcritError(f"{path}: {error}") from None
-    found = []
-    for number, record in enumerate(records, 2):
-        try:
-            if record["node"] != node or int(record["phase"]) != phase:
-                continue
-            if record["qcrit_fc"] in ("held", "immune"):
-                continue
-            found.append((float(record["qcrit_fc"]), int(record["stored"]), record["sense"]))
-        except (KeyError, TypeError, ValueError):
-            raise QcritError(f"{path} line {number}: cannot be read") from None
+        rows = read_nodes(path)
+    except ReportError as error:
+        raise QcritError(str(error)) from None
+    found = [(charge, stored, sense) for p, stored, n, _, sense, _, charge in rows
+             if n == node and p == phase and isinstance(charge, float)]
     if not found:
         raise QcritError(f"{path}: no upsetting search of {node} at CLK = {phase}")
     charge, stored, sense = min(found)
