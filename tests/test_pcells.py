@@ -156,6 +156,65 @@ def test_every_pcell_draws_at_its_defaults():
                 f"{name} at its defaults draws no {layer}"
 
 
+# The defaults that a cell placed from the library browser gets.  L is the
+# library's 0.45 um for both types, so n and p share one gate line.
+DEFAULTS = {
+    "hv_mos_stack":  {"type": "n", "w": 0.74, "l": 0.45, "fingers": 1, "stack": 1},
+    "hv_inverter":   {"wn": 0.74, "wp": 1.80, "l": 0.45, "fingers": 1, "gap": 0.80},
+    "hv_tgate":      {"wn": 0.74, "wp": 1.00, "l": 0.45, "gap": 0.80},
+    "hv_guard_gate": {"wn": 0.74, "wp": 1.80, "l": 0.45, "fingers": 1, "gap": 0.80},
+}
+
+
+def declared(name):
+    library = db.Library.library_by_name(hvslice.LIBRARY_NAME)
+    declaration = library.layout().pcell_declaration(name)
+    return {parameter.name: parameter.default for parameter in declaration.get_parameters()}
+
+
+def channels(name, parameters):
+    """(L, W) of every gate over Activ of a PCell placed with these parameters."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name, hvslice.LIBRARY_NAME, parameters)
+    activ = db.Region(cell.begin_shapes_rec(layout.find_layer(1, 0)))
+    poly = db.Region(cell.begin_shapes_rec(layout.find_layer(5, 0)))
+    boxes = [polygon.bbox() for polygon in (activ & poly).each_merged()]
+    return sorted((round(box.width() * layout.dbu, 3), round(box.height() * layout.dbu, 3))
+                  for box in boxes)
+
+
+def test_pinned_defaults_cover_every_pcell():
+    library = db.Library.library_by_name(hvslice.LIBRARY_NAME)
+    assert sorted(library.layout().pcell_names()) == sorted(DEFAULTS)
+
+
+@pytest.mark.parametrize("name", sorted(DEFAULTS))
+def test_pcell_defaults_are_pinned(name):
+    defaults = declared(name)
+    assert sorted(defaults) == sorted(DEFAULTS[name])
+    for key, value in DEFAULTS[name].items():
+        assert defaults[key] == (value if isinstance(value, str) else pytest.approx(value)), key
+
+
+@pytest.mark.parametrize("name, kind, count", [
+    ("hv_mos_stack",  "n", 1),
+    ("hv_mos_stack",  "p", 1),
+    ("hv_inverter",   "",  2),
+    ("hv_tgate",      "",  2),
+    ("hv_guard_gate", "",  4),
+])
+def test_defaults_draw_the_declared_gates(name, kind, count):
+    values = DEFAULTS[name]
+    parameters = {"type": kind} if kind else {}
+    widths = [values["w"]] if "w" in values else [values["wn"], values["wp"]]
+
+    gates = channels(name, parameters)
+    assert len(gates) == count
+    assert {length for length, _ in gates} == {values["l"]}
+    assert {width for _, width in gates} == set(widths)
+
+
 # ---------------------------------------------------------------- guard gate
 WN, WP, L, GAP = 0.74, 1.80, 0.45, 0.80
 

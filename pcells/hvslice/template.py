@@ -31,6 +31,10 @@ SCHEMA = {
 class TemplateError(ValueError):
     """A template that is missing, garbled or breaks a rule."""
 
+    def __init__(self, message, breaks=()):
+        super().__init__(message)
+        self.breaks = list(breaks)
+
 
 @dataclass(frozen=True)
 class Template:
@@ -117,14 +121,22 @@ def load(path=DEFAULT_PATH):
         raise TemplateError(f"template {path}: unknown section [{sorted(unknown)[0]}]")
 
     template = Template(values)
+    breaks = list(broken_rules(template))
+    if breaks:
+        lines = "\n".join(f"  {text}" for _, _, text in breaks)
+        raise TemplateError(f"template {path}: {len(breaks)} rule(s) broken\n{lines}",
+                            [(key, name) for key, name, _ in breaks])
+    return template
+
+
+def broken_rules(template):
+    """(key, rule, text) for every equality and rule the template breaks."""
     for key, what, expected, have in equal_checks(template):
         if abs(have - expected) > 1e-9:
-            raise TemplateError(f"template {path}: {key} = {have} must equal the {what}, {expected}")
+            yield key, what, f"{key} = {have} must equal the {what}, {expected}"
     for key, need, have in rule_checks(template):
         if have < need - 1e-9:
-            raise TemplateError(f"template {path}: {key} breaks {need.rule}: "
-                                f"{have:.3f} where {need:.3f} is needed")
-    return template
+            yield key, need.rule, f"{key} breaks {need.rule}: {have:.4f} where {need:.4f} is needed"
 
 
 class Need(float):
@@ -185,7 +197,7 @@ def rule_checks(t):
     yield "psd.pmos_gate_grow", need("pSD.d1"), ntap_bottom - band_top
     yield "psd.tap_grow", need("pSD.c1"), t["psd.tap_grow"]
     yield "psd.side_overhang", need("pSD.c1"), t["psd.side_overhang"]
-    yield "psd.side_overhang", need("pSD.k", math.sqrt(rule("pSD.k"))), math.sqrt(one_site_psd)
+    yield "psd.side_overhang", need("pSD.k", math.sqrt(rule("pSD.k"))), math.sqrt(max(one_site_psd, 0.0))
 
     # ------------------------------------------------------------ wells and markers
     yield "nwell.top_over_vdd", need("NW.e1.digibnd"), t["nwell.top_over_vdd"] - tap

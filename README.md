@@ -4,6 +4,8 @@
 
 zeroflip-hvslice is a library of upset-hardened register slices for the 3.3 V domain of IHP SG13G2, meant for radiation-tolerant configuration and housekeeping registers. Every transistor is an sg13_hv_nmos or sg13_hv_pmos with a 0.45 um gate, drawn by the library's own KLayout PCells (`hvslice`: hv_mos_stack, hv_inverter, hv_tgate, hv_guard_gate). All slices share one template, `template/slice.toml`, which sets the 0.48 x 5.46 um site, the Metal1 rails and tracks, the Metal2 pin tracks, the device bands, wells, implants and taps. Any slice therefore abuts any other in a row, in every flip.
 
+The template loader refuses a value that breaks any of its 32 rule checks or 4 site-grid equalities and lists every one it breaks. tests/test_template.py holds a case one grid step past each of the 36 and a case at each limit where the committed template does not sit on it, and tests/test_pcells.py pins the default parameters of the four PCells and the gate length and widths they draw.
+
 Each cell has a layout script, a hand-written schematic and a cell description in `cells/CELL/`. The layout is rebuilt from source on every build, and the LEF abstract is generated from that GDS and the template.
 
 ## 2 Cells
