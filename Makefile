@@ -25,7 +25,7 @@ LIBERTY       := $(LIBS:%=build/lib/%.lib)
 VERILOG       := $(MODELLED:%=build/verilog/%.v)
 DATASHEETS    := $(MODELLED:%=build/datasheet/%.md)
 
-.PHONY: all cells lef extract char libdiff compare qload search-times upset verilog datasheets block views reports test pytest \
+.PHONY: all cells lef extract char libdiff compare qload search-times upset sweep hardening verilog datasheets block views reports test pytest \
         signoff pending env clean
 .SECONDEXPANSION:
 
@@ -99,8 +99,11 @@ build/compare/compare.md: $(COMPARED:%=build/extracted/%.spice) \
 	$(PYTHON) -m char.compare $@ "make compare" $(COMPARED)
 
 # The load study behind the DFRFF's capped Q load.  It takes about 4
-# CPU-minutes, so it is run by hand when the cell changes, not by all.
-QLOADS := 0.0005 0.005 0.01 0.02 0.04 0.08
+# CPU-minutes, so it is run by hand when the cell changes, not by all.  The
+# re-sized DFRFF's Q does not settle at 0.08 pF within the time a setup
+# trial waits (its D-rising search fails at the 3 ns top of the bracket at
+# both corners), so the study stops at 0.04 pF.
+QLOADS := 0.0005 0.005 0.01 0.02 0.04
 
 qload: build/extracted/slice_dfrff_x1.spice $(CHAR) cells/slice_dfrff_x1/slice_dfrff_x1_window.sp
 	$(PYTHON) -m char.qload slice_dfrff_x1 $(QLOADS) > build/dfrff_qload.md
@@ -183,6 +186,17 @@ upset: build/seu/times.txt
 	$(PYTHON) -m seu.trace build/signoff/hvslice/spec/upset_map/tt build/seu/traces.csv
 	$(PYTHON) -m seu.report_upset build/signoff/hvslice/spec build/seu/traces.csv $< \
 	    reports/upset.md "make test, make search-times and make upset"
+
+# The sizing sweep scores every point of the grid of the three flip-flops on
+# their schematics at tt.  It takes about an hour on 8 cores, so it is run by
+# hand when the grid or a schematic changes, and its report after make test.
+sweep: | $(VENV)/ready
+	$(RUN) -m seu.sweep_sizes run build/sweep/points.csv
+	mv build/sweep/points.csv reports/sweep_points.csv
+
+hardening:
+	$(RUN) -m seu.sweep_sizes report build/signoff/hvslice/spec reports/hardening.md \
+	    "make sweep and make test"
 
 # ---------------------------------------------------------------- views
 # Views are built into build/.  `make views` copies them over the committed

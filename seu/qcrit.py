@@ -66,6 +66,11 @@ class QcritError(RuntimeError):
     """A search that gave no trustworthy critical charge."""
 
 
+class Unsettled(QcritError):
+    """A cell that with no strike does not hold, settle or load its state: a fault
+    of the circuit rather than of the search."""
+
+
 @dataclass(frozen=True)
 class Case:
     phase: int   # the clock level during the strike
@@ -182,7 +187,7 @@ def sense(node, level, vdd, kinds):
     elif level < 0.1 * vdd:
         needed, sign = "p", -1
     else:
-        raise QcritError(f"{node} sits at {level:.3f} V, off both rails, and is not floating")
+        raise Unsettled(f"{node} sits at {level:.3f} V, off both rails, and is not floating")
     if needed not in kinds:
         raise QcritError(f"refused: {node} at {level:.3f} V can only be struck through an "
                          f"{needed}+ drain, and it has none")
@@ -277,16 +282,20 @@ def node_name(net):
 def tran(case, floating_too, origin=0.0):
     """The run of a case to the end of its phase, or of the following one.  A run
     that stops before Q is judged (time step too small, which a large strike on
-    a small node can cause) is run again once from a smaller first step, and the
-    count of runs is left in $runs.  A run that stops after Q is judged, which
-    ngspice can do on its last step, has all that is measured."""
+    a small node can cause) is run again from a smaller first step, and if that
+    stops too, once more with gear integration, which then goes back to the
+    trapezoidal rule; the count of runs is left in $runs.  A run that stops
+    after Q is judged, which ngspice can do on its last step, has all that is
+    measured."""
     at = times(case)
     stop = at["next_stop"] if floating_too else at["stop"]
     judged = at["next_judge"] if floating_too else at["judge"]
     command = f"tran {{}} {stop - origin:.6g}n 0 {MAX_STEP:g}n"
     reached = f"time[length(time) - 1] lt {(judged - origin + MAX_STEP) * 1e-9:.6g}"
     lines = [command.format(FIRST_STEP[0]), "set runs = 1", f"let short = {reached}",
-             "if short = 1", "reset", command.format(FIRST_STEP[1]), "set runs = 2", "end",
+             "if short = 1", "reset", command.format(FIRST_STEP[1]), "set runs = 2",
+             f"let short = {reached}", "if short = 1", "reset", "option method=gear",
+             command.format(FIRST_STEP[1]), "option method=trap", "set runs = 3", "end", "end",
              f"meas tran qend find v(q) at={at['judge'] - origin:.6g}n"]
     if floating_too:
         lines.append(f"meas tran qnext find v(q) at={at['next_judge'] - origin:.6g}n")
@@ -358,7 +367,7 @@ def settled(text, nets, case, vdd):
     except ValueError:
         raise QcritError(f"cannot read the ends of Q from {ends}") from None
     if abs(qend - case.stored * vdd) > 0.1 * vdd:
-        raise QcritError(f"{case.label}: Q is {qend:.3f} V at the end with no strike, so "
+        raise Unsettled(f"{case.label}: Q is {qend:.3f} V at the end with no strike, so "
                          "the cell is upset at 0 fC")
     return state, found, qnext
 
@@ -402,7 +411,7 @@ def searches(text, keys):
             key, charge, upset, runs = words[0], float(words[1]), float(words[2]), int(words[3])
         except (IndexError, ValueError):
             raise QcritError(f"cannot read strike row {words}") from None
-        if key not in rows or upset not in (0.0, 1.0) or runs not in (1, 2) or len(words) != 4:
+        if key not in rows or upset not in (0.0, 1.0) or runs not in (1, 2, 3) or len(words) != 4:
             raise QcritError(f"strike row {words} names no searched node, no 0 or 1, "
                              "or no count of runs")
         rows[key].append((charge, upset == 1.0))
@@ -461,7 +470,7 @@ class Prepared:
     chosen: list
 
 
-def prepare(cell, header_path, netlist_path, case, nodes, circuit_of, vdd, folder):
+def prepare(cell, header_path, netlist_path, case, nodes, circuit_of, vdd, folder, loads=False):
     missing = [node for node in nodes if node not in circuit_of.nets]
     if missing:
         raise QcritError(f"{cell} has no net {', '.join(missing)} in its netlist")
@@ -471,9 +480,13 @@ def prepare(cell, header_path, netlist_path, case, nodes, circuit_of, vdd, folde
     except CharError as error:
         raise QcritError(str(error)) from None
     chosen = strikes(nodes, levels, floats, vdd, circuit_of.implants)
-    if any(item.floating for item in chosen) and abs(qnext - case.following * vdd) > 0.1 * vdd:
-        raise QcritError(f"{case.label}: Q is {qnext:.3f} V after the following phase with "
-                         "no strike, so a floating node cannot be judged there")
+    # a floating node is judged after the following edge, so a cell that does
+    # not load D there cannot be judged; with loads, every cell must load it
+    if (loads or any(item.floating for item in chosen)) \
+            and abs(qnext - case.following * vdd) > 0.1 * vdd:
+        raise Unsettled(f"{case.label}: Q is {qnext:.3f} V after the following phase with "
+                        "no strike, so the cell does not load D and a floating node cannot "
+                        "be judged there")
     return Prepared(cell, Path(netlist_path), case, state, levels, chosen)
 
 
@@ -533,10 +546,12 @@ def weakest(found, phase, nodes=None):
     raise QcritError("no search in the phase")
 
 
-def map_cells(cells, netlists, header_path, vdd, folder, workers):
-    """{cell: [(prepared case, [Outcome])]} of every case of every cell.  The cases
-    settle in parallel, and their strikes are then spread over the workers."""
-    cases = [Case(phase, stored) for phase, stored in itertools.product((0, 1), (0, 1))]
+def map_cells(cells, netlists, header_path, vdd, folder, workers, phases=(0, 1), loads=False):
+    """{cell: [(prepared case, [Outcome])]} of every case of every cell in the given
+    clock phases.  The cases settle in parallel, and their strikes are then spread
+    over the workers.  With loads, each cell must load D at the edge after each
+    case's phase, floating node or not."""
+    cases = [Case(phase, stored) for phase, stored in itertools.product(phases, (0, 1))]
     jobs = []
     for cell in cells:
         if cell not in STORAGE_NODES:
@@ -547,7 +562,7 @@ def map_cells(cells, netlists, header_path, vdd, folder, workers):
     with ThreadPoolExecutor(max_workers=workers) as pool:
         prepared = list(pool.map(lambda job: prepare(
             job[0], header_path, netlists[job[0]], job[1], job[2], job[3], vdd,
-            folder / job[0] / job[1].label), jobs))
+            folder / job[0] / job[1].label, loads), jobs))
     parts = [(done, done.chosen[index::SEARCH_GROUPS], index) for done in prepared
              for index in range(SEARCH_GROUPS) if done.chosen[index::SEARCH_GROUPS]]
     with ThreadPoolExecutor(max_workers=workers) as pool:

@@ -5,7 +5,8 @@
 import klayout.db as db
 import pytest
 
-from hvslice.channel import SUPPLY, Channel, ChannelError, Strip
+from hvslice.channel import SUPPLY, Channel, ChannelError, Strip, assign_rows, positions
+from hvslice.layers import LAYERS
 from hvslice.slice import Slice
 
 WN, WP, L = 0.45, 1.05, 0.45
@@ -189,3 +190,69 @@ def test_strap_shift_past_the_pad_is_refused():
                    shifts={"x": -0.09})
     with pytest.raises(ChannelError, match="cannot move"):
         plan.place([Strip([SUPPLY, "x"], [("x", "x")])])
+
+
+# ---------------------------------------------------------------- gates of two lengths
+def test_strip_of_two_lengths_shares_its_middle_column():
+    # 0.34 + 0.45 + 0.38 + 0.90 + 0.34 = 2.41 um from the strip's left edge
+    plan = channel({"a": [1], "b": [3]})
+    right = plan.place([Strip([SUPPLY, "x", SUPPLY], [("a", "a"), ("b", "b")], {1: 0.9})])
+    assert right == pytest.approx(LEFT + 2.41)
+    assert [x for x, _ in plan.columns] == pytest.approx([0.27, 1.10, 2.38])
+    assert [x for x, _, _ in plan.gates] == pytest.approx([0.685, 1.74])
+
+
+def test_lengthened_gate_outside_the_strip_is_refused():
+    plan = channel({"a": [1]})
+    with pytest.raises(ChannelError, match="no gate 2"):
+        plan.place([Strip([SUPPLY, "x"], [("a", "a")], {2: 0.9})])
+
+
+def test_positions_match_the_placed_strips():
+    strips = [Strip([SUPPLY, "x", SUPPLY], [("a", "a"), ("b", "b")], {1: 0.9}),
+              Strip(["x", SUPPLY], [("a", "b")])]
+    plan = channel({"a": [1], "b": [3]})
+    plan.place(strips)
+    columns, gates = positions(strips, LEFT, WN, L)
+    assert columns == [(pytest.approx(x), net) for x, net in plan.columns]
+    assert gates == [(pytest.approx(x), n, p) for x, n, p in plan.gates]
+
+
+# ---------------------------------------------------------------- row search
+def test_row_search_keeps_split_gates_two_rows_apart():
+    strips = [Strip([SUPPLY, "x", "y", SUPPLY], [("a", "a"), ("a", "b"), ("b", "b")])]
+    rows = assign_rows(strips, LEFT, WN, L, 3)
+    assert rows["b"][0] - rows["a"][0] >= 2
+
+
+def test_row_search_gives_a_doubled_net_two_rows():
+    strips = [Strip([SUPPLY, "x", "y", "z"], [("a", "a"), ("a", "b"), ("b", "a")])]
+    rows = assign_rows(strips, LEFT, WN, L, 5, doubled=("a",))
+    assert len(rows["a"]) == 2 and min(rows["a"]) + 2 <= rows["b"][0] <= max(rows["a"]) - 2
+
+
+def test_row_search_with_too_few_rows_fails():
+    strips = [Strip([SUPPLY, "x", "y", "z", "w"], [("a", "a"), ("b", "b"), ("a", "a"),
+                                                    ("b", "b")])]
+    assert len(set(map(tuple, assign_rows(strips, LEFT, WN, L, 2).values()))) == 2
+    with pytest.raises(ChannelError, match="no assignment of 2 nets to 1 rows"):
+        assign_rows(strips, LEFT, WN, L, 1)
+
+
+# ---------------------------------------------------------------- inner nets of two fingers
+def test_inner_columns_across_a_supply_are_joined_in_metal2():
+    plan = channel({"a": [1], "b": [3]}, sites=12)
+    plan.place([Strip(["x", ("i", "j"), SUPPLY, ("i", "j"), "x"],
+                      [("a", "a"), ("b", "b"), ("b", "b"), ("a", "a")])])
+    plan.join_inner()
+    metal2 = plan.cell.layout.layer(*LAYERS["Metal2"])
+    wide = [box for box in plan.cell.cell.shapes(metal2).each() if box.bbox().width() > 1000]
+    assert len(wide) == 2
+
+
+def test_inner_columns_across_a_signal_column_are_refused():
+    plan = channel({"a": [1], "b": [3], "x": [5]}, sites=12)
+    plan.place([Strip([SUPPLY, ("i", "j"), "x", ("i", "j"), SUPPLY],
+                      [("a", "a"), ("b", "b"), ("b", "b"), ("a", "a")])])
+    with pytest.raises(ChannelError, match="inner net i"):
+        plan.join_inner()

@@ -13,7 +13,7 @@ from char.qload import CAPPED, largest_within, ratios, window_deck, window_value
 from char.run import load_check, within
 from char.spice import ROOT, CharError, corners
 
-LOADS = (grid.CONSTRAINT_LOAD, 0.04)
+LOADS = (grid.CONSTRAINT_LOAD, 0.005)
 
 
 @pytest.fixture
@@ -30,7 +30,7 @@ def cell_root(tmp_path):
 
 def with_cap(root, text):
     path = root / "cells" / "slice_dfrff_x1" / "slice_dfrff_x1.toml"
-    path.write_text(path.read_text().replace("max_capacitance = 0.04", text))
+    path.write_text(path.read_text().replace("max_capacitance = 0.005", text))
     return load("slice_dfrff_x1", root)
 
 
@@ -94,8 +94,8 @@ def test_load_check_without_a_search_fails():
 
 # ---------------------------------------------------------------- Liberty
 def test_liberty_takes_the_cap_the_figures_were_searched_at():
-    pin = {"name": "Q", "max_capacitance": 0.04}
-    assert max_capacitance(pin, {"constraint_loads": list(LOADS)}) == 0.04
+    pin = {"name": "Q", "max_capacitance": LOADS[1]}
+    assert max_capacitance(pin, {"constraint_loads": list(LOADS)}) == LOADS[1]
     assert max_capacitance({"name": "Q"}, {"constraint_loads": [grid.CONSTRAINT_LOAD]}) \
         == grid.LOADS[-1]
 

@@ -10,7 +10,7 @@ import pytest
 from char.spice import corners, header
 from seu.qcrit import (HIGHEST, LOWEST, STEPS, Case, QcritError, Strike, circuit, floating,
                        implants, least, ratio, replay, run_case, searches, sense, settled,
-                       strikes)
+                       strikes, tran)
 
 CASES = Path(__file__).resolve().parent / "cases"
 CAPS = CASES / "strike_lone_cap.spice"
@@ -129,7 +129,7 @@ def test_searches_read_every_node_and_refuse_garbled_rows():
     found = searches(text, ["m1", "s1"])
     assert found["s1"] is None and 40 <= found["m1"] < 41
     for garbled in ("strike m1 x 1 1", "strike m1 31.6 0.5 1", "strike q9 31.6 1 1", "strike m1",
-                    "strike m1 31.6 1", "strike m1 31.6 1 3"):
+                    "strike m1 31.6 1", "strike m1 31.6 1 3", "strike m1 31.6 1 4"):
         with pytest.raises(QcritError):
             searches(text + garbled + "\n", ["m1", "s1"])
 
@@ -146,6 +146,20 @@ def test_run_again_only_after_a_run_that_stopped():
     assert searches(aborted + f"strike m1 {HIGHEST:g} 0 1\n", ["m1"]) == {"m1": None}
     with pytest.raises(QcritError, match="1 runs were run again, but only 0 stopped"):
         searches(f"strike m1 {HIGHEST:g} 0 2\n", ["m1"])
+
+
+def test_third_run_only_after_two_that_stopped():
+    aborted = "doAnalyses: TRAN:  Timestep too small; time = 1e-10\n"
+    assert searches(2 * aborted + f"strike m1 {HIGHEST:g} 0 3\n", ["m1"]) == {"m1": None}
+    with pytest.raises(QcritError, match="2 runs were run again, but only 1 stopped"):
+        searches(aborted + f"strike m1 {HIGHEST:g} 0 3\n", ["m1"])
+
+
+def test_third_run_is_gear_and_goes_back_to_trap():
+    lines = tran(Case(1, 0), False)
+    gear = lines.index("option method=gear")
+    assert lines[gear - 1] == "reset" and lines[gear + 2] == "option method=trap"
+    assert lines[gear + 1].startswith("tran 0.1p")
 
 
 # ---------------------------------------------------------------- settle run

@@ -21,7 +21,7 @@ xdut  D CLK Q VDD VSS slice_dfrff_x1
 cq    Q   0 {load}
 
 .control
-set capped = 0.04p
+set capped = 0.005p
 let window_capped = 0
 let window_light = 0
 foreach load $capped 0.5f

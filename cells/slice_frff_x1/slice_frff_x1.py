@@ -6,7 +6,8 @@ from hvslice.channel import SUPPLY, Channel, Strip
 from hvslice.slice import Slice, output_path
 
 WN, WP, L = 0.45, 1.05, 0.45
-SITES     = 26
+FORWARD_L = 0.9
+SITES     = 27
 ROW_PITCH = 0.38
 LEFT      = 0.12
 
@@ -28,12 +29,13 @@ ROWS = {
 SHIFTS = {"sf": -0.055}
 
 # master with its guard gate, whose n and p stacks meet at the unjoined
-# column ma over mb; slave and output; slave inverter with the clock input
-# inverter; clock output inverter
+# column ma over mb, and its forward inverter at L = 0.9 um; slave and
+# output; slave inverter with the clock input inverter; clock output
+# inverter
 STRIPS = [
     Strip([SUPPLY, "dn", "m1", "mf", ("ma", "mb"), SUPPLY, "m2", "s1", "sf", SUPPLY, "Q"],
           [("D", "D"), ("cn", "cp"), ("cp", "cn"), ("m2", "m2"), ("sf", "sf"), ("m1", "m1"),
-           ("cp", "cn"), ("cn", "cp"), ("s2", "s2"), ("s2", "s2")]),
+           ("cp", "cn"), ("cn", "cp"), ("s2", "s2"), ("s2", "s2")], {5: FORWARD_L}),
     Strip(["s2", SUPPLY, "cn"], [("s1", "s1"), ("CLK", "CLK")]),
     Strip(["cp", SUPPLY], [("cn", "cn")]),
 ]

@@ -10,9 +10,11 @@ above.  Columns that are not supplies are joined n to p by a Metal2 strap.
 Every other net runs on a Metal1 row of the channel.
 """
 
+import itertools
 import math
 from dataclasses import dataclass
 
+from . import devices
 from .rules import GRID, rule, snap
 
 SUPPLY = "supply"
@@ -22,10 +24,142 @@ SUPPLY = "supply"
 class Strip:
     columns: list           # net of each contacted column, SUPPLY for VSS below and VDD above
     gates: list             # (n gate net, p gate net) between consecutive columns
+    lengths: dict = None    # gate index: L where it differs from the channel's
 
 
 class ChannelError(ValueError):
     """A floor plan whose wiring would break a rule or short two nets."""
+
+
+def strip_lengths(strip, l):
+    lengths = [l] * len(strip.gates)
+    for index, length in (strip.lengths or {}).items():
+        if not 0 <= index < len(lengths):
+            raise ChannelError(f"a strip has no gate {index} to lengthen")
+        lengths[index] = length
+    return lengths
+
+
+def runs(x, lengths, w):
+    """(x, L, fingers) of the stacks of a strip whose gates have these lengths: one
+    for each run of equal lengths, each starting on the last column of the one
+    before."""
+    found = []
+    for length in lengths:
+        if found and abs(found[-1][1] - length) < 1e-9:
+            found[-1][2] += 1
+        else:
+            found.append([None, length, 1])
+    shared = 2 * rule("Cnt.c") + rule("Cnt.a")
+    for index, run in enumerate(found):
+        run[0] = snap(x - shared) if index else x
+        x = snap(run[0] + devices.mos_stack("n", w, run[1], run[2]).width)
+    return [tuple(run) for run in found]
+
+
+def positions(strips, left, w, l):
+    """(columns [(x, net)], gates [(x centre, n net, p net)]) of strips placed from
+    left, as Channel.place draws them."""
+    columns, gates, x = [], [], left
+    for strip in strips:
+        xs, centres = [], []
+        for start, length, fingers in runs(x, strip_lengths(strip, l), w):
+            stack = devices.mos_stack("n", w, length, fingers).moved(start, 0)
+            xs += stack.columns[1:] if xs else stack.columns
+            centres += [snap(gate + length / 2) for gate in stack.gates]
+            x = snap(start + stack.width)
+        columns += list(zip(xs, strip.columns))
+        gates += [(centre, n_net, p_net) for centre, (n_net, p_net) in zip(centres, strip.gates)]
+        x = snap(x + rule("Act.b"))
+    return columns, gates
+
+
+def assign_rows(strips, left, w, l, count, pins=(), doubled=()):
+    """{net: [rows]} of every net that joins two or more points in the channel, found
+    by search: nets on one row keep M1.b between their pieces, each split gate finds
+    its n net's lowest row at least two rows under its p net's highest, and each net
+    of doubled takes two rows.  pins are (net, x) of the Metal2 pins, which join a
+    net's lowest row."""
+    columns, gates = positions(strips, left, w, l)
+    every, low, high = {}, {}, {}
+    for x, net in columns:
+        if net != SUPPLY and not isinstance(net, tuple):
+            every.setdefault(net, []).append(x)
+    for x, n_net, p_net in gates:
+        if n_net == p_net:
+            every.setdefault(n_net, []).append(x)
+        else:
+            low.setdefault(n_net, []).append(x)
+            high.setdefault(p_net, []).append(x)
+    for net, x in pins:
+        low.setdefault(net, []).append(x)
+    nets = [net for net in set(every) | set(low) | set(high)
+            if len(set(every.get(net, []) + low.get(net, []) + high.get(net, []))) > 1
+            or net in high or net in low]
+    splits = [(n_net, p_net) for _, n_net, p_net in gates if n_net != p_net]
+    end = max(rule("Cnt.a") / 2 + rule("M1.c1"), rule("V1.a") / 2 + rule("V1.c1"))
+    reach = rule("Cnt.a") / 2 + rule("Cnt.d")
+    pitch_rows = math.ceil((rule("Gat.b") + 2 * reach) / 0.38 - 1e-9)
+
+    def spans(net, rows):
+        """{row: (left, right)} of a net on its rows."""
+        found = {}
+        for row in rows:
+            xs = list(every.get(net, []))
+            if row == min(rows):
+                xs += low.get(net, [])
+            if row == max(rows):
+                xs += high.get(net, [])
+            if xs:
+                left_x, right_x = min(xs) - end, max(xs) + end
+                short = rule("M1.d") / rule("M1.a") - (right_x - left_x)
+                if short > 0:
+                    left_x, right_x = left_x - short / 2, right_x + short / 2
+                found[row] = (left_x, right_x)
+        return found
+
+    def free(taken, piece):
+        return all(piece[0] - other[1] >= rule("M1.b") - 1e-9 or
+                   other[0] - piece[1] >= rule("M1.b") - 1e-9 for other in taken)
+
+    def splits_hold(assigned):
+        for n_net, p_net in splits:
+            if n_net in assigned and p_net in assigned and \
+                    max(assigned[p_net]) - min(assigned[n_net]) < pitch_rows:
+                return False
+        return True
+
+    order = sorted(nets, key=lambda net: -(max(every.get(net, []) + low.get(net, []) +
+                                               high.get(net, [])) -
+                                           min(every.get(net, []) + low.get(net, []) +
+                                               high.get(net, []))))
+    choices = {net: list(itertools.combinations(range(1, count + 1),
+                                                2 if net in doubled else 1)) for net in nets}
+
+    def search(index, assigned, taken):
+        if index == len(order):
+            return dict(assigned)
+        net = order[index]
+        for rows in choices[net]:
+            pieces = spans(net, rows)
+            if not all(free(taken.get(row, []), piece) for row, piece in pieces.items()):
+                continue
+            assigned[net] = list(rows)
+            if splits_hold(assigned):
+                for row, piece in pieces.items():
+                    taken.setdefault(row, []).append(piece)
+                found = search(index + 1, assigned, taken)
+                if found:
+                    return found
+                for row, piece in pieces.items():
+                    taken[row].remove(piece)
+            del assigned[net]
+        return None
+
+    found = search(0, {}, {})
+    if found is None:
+        raise ChannelError(f"no assignment of {len(nets)} nets to {count} rows")
+    return found
 
 
 class Channel:
@@ -80,17 +214,32 @@ class Channel:
         for strip in strips:
             if len(strip.columns) != len(strip.gates) + 1:
                 raise ChannelError("a strip needs one more column than gates")
-            fingers = len(strip.gates)
-            n = self.cell.device("hv_mos_stack", x, self.n_bottom, type="n", w=self.wn,
-                                 l=self.l, fingers=fingers)
-            self.cell.device("hv_mos_stack", x, self.p_bottom, type="p", w=self.wp,
-                             l=self.l, fingers=fingers)
-            for column, net in zip(n.columns, strip.columns):
+            lengths = [self.l] * len(strip.gates)
+            for index, length in (strip.lengths or {}).items():
+                if not 0 <= index < len(lengths):
+                    raise ChannelError(f"a strip has no gate {index} to lengthen")
+                lengths[index] = length
+            columns, gates, x = self.stacks(x, lengths)
+            for column, net in zip(columns, strip.columns):
                 self.column(column, net)
-            for gate, (n_net, p_net) in zip(n.gates, strip.gates):
-                self.gate(gate, n_net, p_net)
-            x = snap(x + n.width + rule("Act.b"))
+            for (gate, length), (n_net, p_net) in zip(gates, strip.gates):
+                self.gate(gate, n_net, p_net, length)
+            x = snap(x + rule("Act.b"))
         return snap(x - rule("Act.b"))
+
+    def stacks(self, x, lengths):
+        """One n and one p hv_mos_stack for each run of equal gate lengths, each run
+        starting on the last column of the one before; (columns, (gate, L), right edge)."""
+        columns, gates = [], []
+        for start, length, fingers in runs(x, lengths, self.wn):
+            n = self.cell.device("hv_mos_stack", start, self.n_bottom, type="n", w=self.wn,
+                                 l=length, fingers=fingers)
+            self.cell.device("hv_mos_stack", start, self.p_bottom, type="p", w=self.wp,
+                             l=length, fingers=fingers)
+            columns += n.columns[1:] if columns else n.columns
+            gates += [(gate, length) for gate in n.gates]
+            x = snap(start + n.width)
+        return columns, gates, x
 
     def column(self, x, net):
         half = rule("M1.a") / 2
@@ -131,8 +280,8 @@ class Channel:
                     raise ChannelError(f"a strap at x = {column} cannot clear the pin at {pin}")
         return x
 
-    def gate(self, left, n_net, p_net):
-        l = self.l
+    def gate(self, left, n_net, p_net, l=None):
+        l = self.l if l is None else l
         centre = snap(left + l / 2)
         self.gates.append((centre, n_net, p_net))
         reach = rule("Cnt.a") / 2 + rule("Cnt.d")
@@ -188,6 +337,31 @@ class Channel:
             for (_, right, net), (left, _, other) in zip(pieces, pieces[1:]):
                 if left - right < rule("M1.b") - 1e-9:
                     raise ChannelError(f"row {row}: {net} and {other} are {left - right:.3f} um apart")
+
+    def join_inner(self):
+        """Join the columns of one inner net, such as both fingers of a guard-gate
+        stack, by Metal2 across the middle of their Activ; only supply columns,
+        which carry no Metal2, may stand between them."""
+        half = self.t["metal2.width"] / 2
+        clear = half + rule("M2.b") + rule("V1.a") / 2 + rule("M2.c1")
+        for side, middle in ((0, snap(self.n_bottom + self.wn / 2)),
+                             (1, snap(self.p_bottom + self.wp / 2))):
+            found = {}
+            for x, nets in self.inner:
+                found.setdefault(nets[side], []).append(x)
+            for net, xs in found.items():
+                xs.sort()
+                for left, right in zip(xs, xs[1:]):
+                    between = [x for x, other in self.columns if left < x < right
+                               and other != SUPPLY]
+                    metal2 = [x for x in self.straps + self.pin_xs
+                              if left - clear < x < right + clear]
+                    if between or metal2:
+                        raise ChannelError(f"inner net {net} at x = {left} and {right} has "
+                                           "Metal2 or a signal column between its columns")
+                    self.cell.via1(left, middle)
+                    self.cell.via1(right, middle)
+                    self.cell.box("Metal2", left, middle - half, right, middle + half)
 
     def label(self, net):
         """A Metal1 label on the net's first row, else on its first column or

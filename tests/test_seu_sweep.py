@@ -1,0 +1,244 @@
+# ============================================================================
+# test_seu_sweep.py         sizing sweep: schematic, area, choice and failure
+# ============================================================================
+
+from pathlib import Path
+
+import pytest
+
+from seu import qcrit, sweep_sizes
+from seu.sweep_sizes import MINIMUM, SweepError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+
+def point(**changes):
+    return {**MINIMUM, **changes}
+
+
+# ---------------------------------------------------------------- grid
+def test_grid_holds_64_points_with_the_minimum_once():
+    found = sweep_sizes.points()
+    assert len(found) == 64
+    assert found.count(MINIMUM) == 1
+
+
+# ---------------------------------------------------------------- schematic
+def test_sized_schematic_changes_only_the_named_devices():
+    text = (ROOT / "cells/slice_dfrff_x1/slice_dfrff_x1.spice").read_text()
+    lines = {line.split()[0]: line for line in
+             sweep_sizes.sized(text, "slice_dfrff_x1", point(master_l=0.9, guard=2)).splitlines()
+             if line.startswith("X")}
+    assert len(lines) == 30
+    assert "l=0.9u" in lines["XMN4"] and "m=1" in lines["XMN4"]
+    assert "l=0.45u" in lines["XMN8"]
+    for name in ("XMN5", "XMN12", "XMP5", "XMP12", "XMN9", "XMN13", "XMP9", "XMP13"):
+        assert "m=2" in lines[name] and "l=0.45u" in lines[name]
+    for name in ("XMN0", "XMN6", "XMN2", "XMN14"):
+        assert "m=1" in lines[name] and "l=0.45u" in lines[name]
+
+
+def test_sized_schematic_without_a_named_device_fails():
+    text = (ROOT / "cells/slice_tgff_x1/slice_tgff_x1.spice").read_text()
+    with pytest.raises(SweepError, match="MN10"):
+        sweep_sizes.sized(text.replace("MN10", "MN99"), "slice_tgff_x1", MINIMUM)
+
+
+# ---------------------------------------------------------------- area
+@pytest.mark.parametrize("cell, sites", [("slice_tgff_x1", 24), ("slice_frff_x1", 26),
+                                         ("slice_dfrff_x1", 30)])
+def test_minimum_points_are_the_drawn_widths(cell, sites):
+    assert sweep_sizes.area_sites(cell, MINIMUM) == sites
+
+
+def test_area_of_one_point_against_a_count_by_hand():
+    # DFRFF with the master forward inverter at 0.9 um and guard gates of two
+    # fingers: strips of 1, 12 and 2 gates, and an added strip of 4 guard gates.
+    #   1 gate:   0.68 + 0.45                         =  1.13
+    #   12 gates: 0.68 + 11 x 0.45 + 0.90 + 11 x 0.38 = 10.71
+    #   2 gates:  0.68 + 2 x 0.45 + 0.38              =  1.96
+    #   4 gates:  0.68 + 4 x 0.45 + 3 x 0.38          =  3.62
+    # 0.24 of margins and 3 x 0.21 between the strips give 18.29 um, 38.1 sites.
+    assert sweep_sizes.area_sites("slice_dfrff_x1", point(master_l=0.9, guard=2)) == 39
+
+
+def test_unknown_finger_count_fails():
+    with pytest.raises(SweepError, match="clock"):
+        sweep_sizes.area_sites("slice_tgff_x1", point(clock=3))
+
+
+# ---------------------------------------------------------------- choice
+def record(cell, sites, clk0, clk1, delay=0.5, status="ok"):
+    return {"cell": cell, "sites": sites, "status": status, "least_clk0_fc": clk0, "least_clk1_fc": clk1,
+            "clk_to_q_rise_ns": delay, "clk_to_q_fall_ns": delay, **MINIMUM}
+
+
+BASE = record("slice_tgff_x1", 24, 30.0, 35.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pick_takes_the_smaller_of_two_passing_points(order):
+    small = record("slice_dfrff_x1", 31, 61.0, 71.0)
+    large = record("slice_dfrff_x1", 34, 90.0, 95.0)
+    chosen, meets = sweep_sizes.pick([small, large][::order], "slice_dfrff_x1", BASE)
+    assert chosen is small and meets
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pick_needs_every_claimed_phase(order):
+    one_phase = record("slice_dfrff_x1", 31, 59.0, 90.0)
+    both = record("slice_dfrff_x1", 33, 60.0, 70.0)
+    chosen, meets = sweep_sizes.pick([one_phase, both][::order], "slice_dfrff_x1", BASE)
+    assert chosen is both and meets
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pick_with_no_passing_point_takes_the_highest_charge(order):
+    low = record("slice_frff_x1", 26, None, 40.0)
+    high = record("slice_frff_x1", 27, None, 55.0)
+    chosen, meets = sweep_sizes.pick([low, high][::order], "slice_frff_x1", BASE, 27)
+    assert chosen is high and not meets
+
+
+def test_pick_keeps_inside_the_area_limit():
+    inside = record("slice_frff_x1", 27, None, 40.0)
+    outside = record("slice_frff_x1", 28, None, 80.0)
+    chosen, meets = sweep_sizes.pick([outside, inside], "slice_frff_x1", BASE, 27)
+    assert chosen is inside and not meets
+
+
+def test_frff_limit_is_27_sites_of_a_24_site_tgff():
+    assert sweep_sizes.limit_sites("slice_frff_x1", 24) == 27
+    assert sweep_sizes.limit_sites("slice_dfrff_x1", 24) is None
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_front_drops_a_beaten_point(order):
+    better = record("slice_tgff_x1", 26, 40.0, 45.0)
+    beaten = record("slice_tgff_x1", 27, 39.0, 44.0)
+    larger = record("slice_tgff_x1", 30, 50.0, 52.0)
+    kept = sweep_sizes.front([better, beaten, larger][::order], (0, 1))
+    assert kept == [better, larger]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_best_within_an_area(order):
+    records = [record("slice_tgff_x1", 26, 40.0, 45.0), record("slice_tgff_x1", 30, 50.0, 52.0)]
+    assert sweep_sizes.best_within(records[::order], (1,), 29) == 45.0
+    assert sweep_sizes.best_within(records[::order], (1,), 30) == 52.0
+
+
+def test_best_within_no_point_fails():
+    with pytest.raises(SweepError):
+        sweep_sizes.best_within([BASE], (1,), 23)
+
+
+# ---------------------------------------------------------------- agreement
+@pytest.mark.parametrize("swept, extracted", [(110.0, 100.0), (90.0, 100.0)])
+def test_agreement_at_ten_percent_stands(swept, extracted):
+    assert abs(sweep_sizes.agreement(swept, extracted)) == pytest.approx(0.10)
+
+
+@pytest.mark.parametrize("swept, extracted", [(110.2, 100.0), (89.8, 100.0)])
+def test_agreement_past_ten_percent_fails(swept, extracted):
+    with pytest.raises(SweepError, match="past 10%"):
+        sweep_sizes.agreement(swept, extracted)
+
+
+# ---------------------------------------------------------------- points table
+def test_points_table_reads():
+    records = sweep_sizes.read_points(CASES / "sweep_points.csv")
+    assert [record["cell"] for record in records] == ["slice_tgff_x1", "slice_frff_x1"]
+    assert records[1]["least_clk0_fc"] is None and records[1]["least_clk1_fc"] == 35.5
+
+
+@pytest.mark.parametrize("name", ["sweep_points_garbled.csv", "sweep_points_no_charge.csv",
+                                  "absent.csv"])
+def test_bad_points_table_fails(name):
+    with pytest.raises(SweepError):
+        sweep_sizes.read_points(CASES / name)
+
+
+# ---------------------------------------------------------------- a failing point
+def test_point_whose_search_fails_fails_the_sweep(tmp_path, monkeypatch):
+    monkeypatch.setattr(sweep_sizes, "points", lambda: [MINIMUM, point(clock=2)])
+    monkeypatch.setattr(sweep_sizes, "ROOT", tmp_path)
+    (tmp_path / "cells").symlink_to(ROOT / "cells")
+
+    def fake_map(cells, netlists, header_path, vdd, folder, workers, phases, loads):
+        if "c2" in str(folder):
+            raise qcrit.QcritError("the search printed 3 steps, not 10")
+        return {cells[0]: []}
+
+    monkeypatch.setattr(qcrit, "map_cells", fake_map)
+    monkeypatch.setattr(sweep_sizes, "least_by_phase", lambda mapped, phases:
+                        {phase: (40.0, "m1") for phase in phases})
+    monkeypatch.setattr(sweep_sizes, "timing", lambda cell, corner, folder: {
+        "clk_to_q_rise": 0.5, "clk_to_q_fall": 0.5, "setup_rise": 0.1, "setup_fall": 0.1,
+        "clk_pf": 0.004})
+    out = tmp_path / "points.csv"
+    with pytest.raises(SweepError, match="m0.45_s0.45_f1_g1_b1_c2"):
+        sweep_sizes.sweep(["slice_tgff_x1"], out, 2)
+    assert not out.exists()
+
+
+# ---------------------------------------------------------------- timing against Liberty
+# The sweep's timing runs on the extracted TGFF must give the committed
+# Liberty's figures, which the characteriser took from other runs of the
+# same netlist: clock-to-Q of each edge, setup of each data edge and the CLK
+# pin capacitance.
+def liberty_value(cell, pin, timing_type, table, first, second):
+    from liberty.parser import parse_liberty
+    library = parse_liberty((ROOT / "lib" / "hvslice_typ_3p30V_25C.lib").read_text())
+    group = library.get_group("cell", cell).get_group("pin", pin)
+    for timing in group.get_groups("timing"):
+        if str(timing["timing_type"]).strip('"') == timing_type:
+            values = timing.get_group(table)
+            rows = list(values.get_array("index_1")[0])
+            columns = list(values.get_array("index_2")[0])
+            return float(values.get_array("values")[rows.index(first), columns.index(second)])
+    raise AssertionError(f"no {timing_type or 'delay'} timing on {cell} {pin}")
+
+
+def test_sweep_timing_matches_the_liberty(tmp_path):
+    from char.cells import load
+    from char.spice import corners
+    from liberty.parser import parse_liberty
+
+    cell = load("slice_tgff_x1")
+    figures = sweep_sizes.timing(cell, corners()["tt"], tmp_path)
+    for edge in ("rise", "fall"):
+        stated = liberty_value("slice_tgff_x1", "Q", "rising_edge", f"cell_{edge}", 0.463, 0.0022)
+        assert figures[f"clk_to_q_{edge}"] == pytest.approx(stated, abs=0.002), edge
+        stated = liberty_value("slice_tgff_x1", "D", "setup_rising", f"{edge}_constraint",
+                               0.463, 0.463)
+        assert figures[f"setup_{edge}"] == pytest.approx(stated, abs=0.002), edge
+    library = parse_liberty((ROOT / "lib" / "hvslice_typ_3p30V_25C.lib").read_text())
+    stated = float(library.get_group("cell", "slice_tgff_x1").get_group("pin", "CLK")["capacitance"])
+    assert figures["clk_pf"] == pytest.approx(stated, rel=0.01)
+
+
+def test_unsettled_point_is_kept_and_never_chosen(tmp_path, monkeypatch):
+    monkeypatch.setattr(sweep_sizes, "points", lambda: [MINIMUM, point(guard=2)])
+    monkeypatch.setattr(sweep_sizes, "ROOT", tmp_path)
+    (tmp_path / "cells").symlink_to(ROOT / "cells")
+
+    def fake_map(cells, netlists, header_path, vdd, folder, workers, phases, loads):
+        assert loads
+        if "g2" in str(folder):
+            raise qcrit.Unsettled("clk0_q1: Q is 3.300 V after the following phase")
+        return {cells[0]: []}
+
+    monkeypatch.setattr(qcrit, "map_cells", fake_map)
+    monkeypatch.setattr(sweep_sizes, "least_by_phase", lambda mapped, phases:
+                        {phase: (40.0, "m1") for phase in phases})
+    monkeypatch.setattr(sweep_sizes, "timing", lambda cell, corner, folder: {
+        "clk_to_q_rise": 0.5, "clk_to_q_fall": 0.5, "setup_rise": 0.1, "setup_fall": 0.1,
+        "clk_pf": 0.004})
+    out = tmp_path / "points.csv"
+    sweep_sizes.sweep(["slice_dfrff_x1"], out, 2)
+    records = sweep_sizes.read_points(out)
+    assert [record["status"][:10] for record in records] == ["ok", "unsettled:"]
+    chosen, meets = sweep_sizes.pick(records, "slice_dfrff_x1", BASE)
+    assert chosen["guard"] == 1 and meets is False

@@ -11,8 +11,8 @@ Each area below is the width times the height of the cell's LEF SIZE, as made by
 |---|---|---|---|---|---|
 | slice_inv_x1 | 1.44 | 5.46 | 7.86 |  |  |
 | slice_tgff_x1 | 11.52 | 5.46 | 62.90 | 1 | 62.90 |
-| slice_frff_x1 | 12.48 | 5.46 | 68.14 | 1 | 68.14 |
-| slice_dfrff_x1 | 14.40 | 5.46 | 78.62 | 1 | 78.62 |
+| slice_frff_x1 | 12.96 | 5.46 | 70.76 | 1 | 70.76 |
+| slice_dfrff_x1 | 20.64 | 5.46 | 112.69 | 1 | 112.69 |
 | slice_fill | 0.48 | 5.46 | 2.62 |  |  |
 
 ## 2 Registers
@@ -25,5 +25,5 @@ Table I of the feedback recovery FF paper (normalised to its TGFF, drawn in a
 | Cell | Area per bit (um2) | To TGFF | Paper, to TGFF | To sg13g2_dfrbpq_1 |
 |---|---|---|---|---|
 | slice_tgff_x1 | 62.90 | 1.00 | 1.00 | 1.28 |
-| slice_frff_x1 | 68.14 | 1.08 | 1.06 | 1.39 |
-| slice_dfrff_x1 | 78.62 | 1.25 | 1.18 | 1.60 |
+| slice_frff_x1 | 70.76 | 1.12 | 1.06 | 1.44 |
+| slice_dfrff_x1 | 112.69 | 1.79 | 1.18 | 2.30 |
