@@ -190,6 +190,9 @@ upset: build/seu/times.txt
 # The sizing sweep scores every point of the grid of the three flip-flops on
 # their schematics at tt.  It takes about an hour on 8 cores, so it is run by
 # hand when the grid or a schematic changes, and its report after make test.
+# Each point keeps its score beside its netlist in build/sweep, and a run
+# again after a failure scores only the new ones: remove build/sweep when
+# the scoring code changes.
 sweep: | $(VENV)/ready
 	$(RUN) -m seu.sweep_sizes run build/sweep/points.csv
 	mv build/sweep/points.csv reports/sweep_points.csv

@@ -25,8 +25,9 @@ from .spice import ROOT, CharError, corners, results
 SLEW = 0.463
 LOAD = 0.0022
 
-# D edge before the clock edge, both at half the supply (ns), widest first
-GAPS = [round(0.40 - 0.01 * step, 3) for step in range(51)]
+# D edge before the clock edge, both at half the supply (ns), widest first;
+# the re-sized DFRFF needs 0.49 ns of setup at tt
+GAPS = [round(0.80 - 0.01 * step, 3) for step in range(91)]
 
 # power run: clock period (ns), cycles, cycles in which D moves
 PERIOD = 10.0

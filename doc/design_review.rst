@@ -260,8 +260,12 @@ of the upset study, the re-sizing and the characteriser's budget.
      - The clock-inverter widths are parameters of the sizing sweep, and
        each point is scored by its least charge over storage, floating
        and clock nodes together.
-     - Not built yet: the sweep report and the clock-node rows of step F2
-       (signoff/pending row zeroflip:study:sizing_sweep).
+     - The sweep of step F2 (``make sweep``, reports/sweep_points.csv)
+       scores every point over storage, floating and clock nodes, with
+       the clock inverters at one or two fingers; the DFRFF was drawn with
+       two. The rows dfrff_clock_over_storage_clk0 and _clk1 of upset_map
+       read 11.3 to 12.0 at tt and ss on the drawn cell, whose cn and cp
+       hold at 1000 fC while s2 and m1 upset at 88 fC.
    * - DR-23
      - A test that held lib/ to a committed copy would fail as soon as
        step F2 moves a clock-to-Q by more than 1 %, and 81 CPU-minutes for
@@ -288,7 +292,11 @@ of the upset study, the re-sizing and the characteriser's budget.
      - The rows frff_hardness_clk1, dfrff_hardness_clk0 and
        dfrff_hardness_clk1 of upset_map read 0.92 to 0.99 at tt and ss
        and stand on signoff/pending with their figures, so the order of
-       work goes on; reports/hardening.md follows in step F2.
+       work goes on. In step F2 the DFRFF rows pass (2.32 to 2.94), and no
+       FRFF point inside 27 sites reaches 2 on the schematic, so the FRFF
+       is drawn at the point with the highest least charge inside the
+       limit and its row stays pending at 1.39 (tt) and 1.45 (ss);
+       reports/hardening.md gives the choice.
    * - DR-25
      - m1 and s1 are held by their capacitance, the forward inverter and
        the feedback drive as in the TGFF, so a re-sized DFRFF could read
@@ -297,5 +305,7 @@ of the upset study, the re-sizing and the characteriser's budget.
      - high
      - The TGFF is swept on the same grid, and the Pareto fronts of least
        charge against area are set side by side.
-     - Not built yet: the TGFF front in reports/hardening.md of step F2
-       (row zeroflip:study:sizing_sweep).
+     - The TGFF is swept on the same 64 points (``make sweep``), and
+       reports/hardening.md (``make hardening``) sets its front beside the
+       FRFF's and the DFRFF's and splits each claim into the gain of the
+       sizing alone and that of the guard gates at equal area.

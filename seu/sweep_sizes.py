@@ -12,6 +12,7 @@ fronts and the check against the extracted cells.
 
 import csv
 import itertools
+import json
 import math
 import os
 import re
@@ -267,14 +268,28 @@ def score(cell, point, corner, header_path, folder):
     description = tomllib.loads((ROOT / "cells" / cell / f"{cell}.toml").read_text())
     ports = ["D", "CLK", "Q", "VDD", "VSS"]
     sites = area_sites(cell, point)
+    stored = folder / "score.json"
+    if stored.is_file():
+        kept = json.loads(stored.read_text())
+        if kept.get("netlist") == netlist.read_text():
+            least = {int(phase): tuple(value) for phase, value in kept["least"].items()}
+            return Score(cell, point, sites, least, kept["figures"], kept["status"])
     try:
         mapped = qcrit.map_cells([cell], {cell: netlist}, header_path, corner.vdd, folder / "map",
                                  1, PHASES[cell], loads=True)[cell]
+        # a phase the cell does not claim is only settled, so that a point that
+        # does not load D at either edge is known for that
+        circuit_of = qcrit.circuit(netlist.read_text(), cell)
+        for phase in {0, 1} - set(PHASES[cell]):
+            for level in (0, 1):
+                qcrit.prepare(cell, header_path, netlist, qcrit.Case(phase, level), [],
+                              circuit_of, corner.vdd, folder / "loads" / f"clk{phase}_q{level}",
+                              loads=True)
     except qcrit.Unsettled as error:
         # a point whose cell does not hold or load its state with no strike is
         # kept with the reason, and can never be chosen
         print(f"{cell} {label(point)}: {sites} sites, unsettled: {error}", flush=True)
-        return Score(cell, point, sites, {}, {}, f"unsettled: {error}")
+        return keep(stored, netlist, Score(cell, point, sites, {}, {}, f"unsettled: {error}"))
     except (qcrit.QcritError, CharError) as error:
         raise SweepError(f"{cell} at {label(point)}: {error}") from None
     try:
@@ -282,10 +297,20 @@ def score(cell, point, corner, header_path, folder):
         figures = timing(Cell(cell, description, netlist, ports), corner, folder / "timing")
     except (qcrit.QcritError, CharError) as error:
         raise SweepError(f"{cell} at {label(point)}: {error}") from None
-    result = Score(cell, point, sites, least, figures)
+    result = keep(stored, netlist, Score(cell, point, sites, least, figures))
     lows = ", ".join(f"CLK = {phase} {charge:.1f} fC ({node})"
                      for phase, (charge, node) in least.items())
     print(f"{cell} {label(point)}: {result.sites} sites, {lows}", flush=True)
+    return result
+
+
+def keep(path, netlist, result):
+    """Store a point's score beside its netlist, so that a sweep run again after a
+    failure scores only the points whose netlist is new."""
+    path.write_text(json.dumps({"netlist": netlist.read_text(), "status": result.status,
+                                "least": result.least,
+                                "figures": {name: float(value)
+                                            for name, value in result.figures.items()}}))
     return result
 
 
@@ -598,7 +623,9 @@ def report(records, figures, run):
     lines += ["## 4 Sweep against the extracted cells", "",
               "The least charge of each drawn point on its schematic is set below beside the "
               "upset map's figure at tt on the extracted cell, and must agree within 10 %.", "",
-              "| Cell | Phases | Sweep (fC) | Extracted (fC) | Difference |", "|---|---|---|---|---|"]
+              "| Cell | Phases | Sweep (fC) | Extracted (fC) | Difference | Within 10 % |",
+              "|---|---|---|---|---|---|"]
+    misses = []
     for cell, record, _ in rows:
         phases = PHASES[cell] if cell != "slice_tgff_x1" else (0, 1)
         swept = least_of(record, phases)
@@ -606,9 +633,14 @@ def report(records, figures, run):
             measured = min(figures[f"tgff_least_clk{phase}_fc"] for phase in phases)
         else:
             measured = extracted_least(figures, cell, phases)
-        share = agreement(swept, measured)
+        try:
+            agreement(swept, measured)
+            within = "yes"
+        except SweepError as error:
+            misses.append(f"{cell}: {error}")
+            within = "no"
         lines.append(f"| {cell} | {phase_text(phases)} | {swept:.1f} | {measured:.1f} | "
-                     f"{share:+.1%} |")
+                     f"{swept / measured - 1:+.1%} | {within} |")
     lines.append("")
 
     # every point
@@ -635,7 +667,7 @@ def report(records, figures, run):
             f"{record['sites']} | {lows[0]} | {lows[1]} | {record['clk_to_q_rise_ns']:.3f}, "
             f"{record['clk_to_q_fall_ns']:.3f} | {record['setup_rise_ns']:.3f}, "
             f"{record['setup_fall_ns']:.3f} | {record['clk_pf'] * 1000:.2f} |")
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n", misses
 
 
 def main(argv):
@@ -656,8 +688,11 @@ def main(argv):
             figures = read_figures(Path(argv[2]) / "upset_map" / "tt" / "command.log")
         except ReportError as error:
             raise SweepError(str(error)) from None
-        text = report(read_points(ROOT / "reports" / "sweep_points.csv"), figures, argv[4])
+        text, misses = report(read_points(ROOT / "reports" / "sweep_points.csv"), figures,
+                              argv[4])
         Path(argv[3]).write_text(text)
+        if misses:
+            raise SweepError("wrote the report, but " + "; ".join(misses))
     else:
         raise SystemExit(__doc__)
 

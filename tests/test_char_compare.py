@@ -73,7 +73,7 @@ def test_least_one_row_before_the_narrowest_gap_is_taken():
 
 @pytest.mark.parametrize("text, message", [
     (sweep_text(bowl(0.7, 30, 35)).replace(f"dq {GAPS[3]}e-9", "dq x"), "cannot read sweep row"),
-    ("\n".join(sweep_text(bowl(0.7, 30, 35)).splitlines()[:-1]), "printed 50 rows, not 51"),
+    ("\n".join(sweep_text(bowl(0.7, 30, 35)).splitlines()[:-1]), "printed 90 rows, not 91"),
     ("", "printed 0 rows"),
     (sweep_text(bowl(0.7, 30, 35)).replace(f"dq {GAPS[4]}e-9", f"dq {GAPS[2]}e-9"),
      "do not narrow"),

@@ -242,3 +242,46 @@ def test_unsettled_point_is_kept_and_never_chosen(tmp_path, monkeypatch):
     assert [record["status"][:10] for record in records] == ["ok", "unsettled:"]
     chosen, meets = sweep_sizes.pick(records, "slice_dfrff_x1", BASE)
     assert chosen["guard"] == 1 and meets is False
+
+
+# ---------------------------------------------------------------- report
+def report_records():
+    tgff = [record("slice_tgff_x1", 24, 33.0, 37.0), record("slice_tgff_x1", 29, 45.0, 50.0)]
+    tgff[1]["guard"] = 2
+    frff = [record("slice_frff_x1", 26, None, 34.0), record("slice_frff_x1", 27, None, 45.0)]
+    frff[1]["master_l"] = 0.9
+    dfrff = [record("slice_dfrff_x1", 30, 33.0, 34.0), record("slice_dfrff_x1", 43, 67.0, 76.0)]
+    dfrff[1]["guard"] = 2
+    for each in tgff + frff + dfrff:
+        each.update({"setup_rise_ns": 0.1, "setup_fall_ns": 0.1, "clk_pf": 0.004,
+                     "node_clk0": "s1", "node_clk1": "m1"})
+    return tgff + frff + dfrff
+
+
+FIGURES = {"tgff_least_clk0_fc": 34.0, "tgff_least_clk1_fc": 38.0, "frff_least_clk1_fc": 47.0,
+           "dfrff_least_clk0_fc": 70.0, "dfrff_least_clk1_fc": 80.0}
+
+
+def test_report_picks_splits_and_checks(monkeypatch):
+    monkeypatch.setattr(sweep_sizes, "points", lambda: [MINIMUM, point(guard=2)])
+    text, misses = sweep_sizes.report(report_records(), FIGURES, "a test")
+    assert misses == []
+    # the DFRFF's 67 fC over the minimum TGFF's 33 fC, and over 45 fC at 29 sites
+    assert "| slice_dfrff_x1 at CLK = 0 | 33.0 | 45.0 | 67.0 | 1.36 | 1.49 |" in text
+    assert "slice_frff_x1 | L 0.9/0.45" in text and "| 27 | 1.125 |" in text
+
+
+def test_report_lists_a_point_past_ten_percent_of_the_extracted_cell(monkeypatch):
+    monkeypatch.setattr(sweep_sizes, "points", lambda: [MINIMUM, point(guard=2)])
+    text, misses = sweep_sizes.report(report_records(), {**FIGURES, "dfrff_least_clk0_fc": 88.0},
+                                      "a test")
+    assert len(misses) == 1 and misses[0].startswith("slice_dfrff_x1")
+    assert "| slice_dfrff_x1 | CLK = 0 and CLK = 1 | 67.0 | 80.0 | -16.2% | no |" in text
+
+
+def test_report_without_an_extracted_figure_fails(monkeypatch):
+    monkeypatch.setattr(sweep_sizes, "points", lambda: [MINIMUM, point(guard=2)])
+    figures = dict(FIGURES)
+    del figures["frff_least_clk1_fc"]
+    with pytest.raises(SweepError, match="frff_least_clk1_fc"):
+        sweep_sizes.report(report_records(), figures, "a test")

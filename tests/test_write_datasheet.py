@@ -108,7 +108,7 @@ def test_bench_figure_without_label_is_refused(build_gds, tmp_path):
 
 def test_output_without_max_capacitance_is_refused(build_gds, tmp_path):
     liberty = tmp_path / "no_cap.lib"
-    liberty.write_text(LIBERTY.read_text().replace("max_capacitance : 0.005;", ""))
+    liberty.write_text(LIBERTY.read_text().replace("max_capacitance : 0.04;", ""))
     with pytest.raises(DatasheetError, match="needs a max_capacitance"):
         datasheet(description("slice_tgff_x1"), LIBERTY, liberty, build_gds("slice_tgff_x1"),
                   tmp_path / "sheet.md")

@@ -21,11 +21,11 @@ module slice_dfrff_x1 (
     assign Q = IQ;
 
     specify
-        (posedge CLK => (Q +: D)) = (0.574722, 0.640128);
-        $setup(D, posedge CLK, 0.086914);
-        $hold(posedge CLK, D, 0.149415);
-        $width(posedge CLK, 0.395508);
-        $width(negedge CLK, 0.462891);
+        (posedge CLK => (Q +: D)) = (0.918992, 0.915194);
+        $setup(D, posedge CLK, 0.500977);
+        $hold(posedge CLK, D, 0.192383);
+        $width(posedge CLK, 0.664063);
+        $width(negedge CLK, 0.641603);
     endspecify
 
 endmodule

@@ -21,11 +21,11 @@ module slice_frff_x1 (
     assign Q = IQ;
 
     specify
-        (posedge CLK => (Q +: D)) = (0.589685, 0.675371);
-        $setup(D, posedge CLK, 0.105469);
-        $hold(posedge CLK, D, 0.151367);
-        $width(posedge CLK, 0.404297);
-        $width(negedge CLK, 0.472657);
+        (posedge CLK => (Q +: D)) = (0.63067, 0.72927);
+        $setup(D, posedge CLK, 0.202149);
+        $hold(posedge CLK, D, 0.177735);
+        $width(posedge CLK, 0.425782);
+        $width(negedge CLK, 0.522462);
     endspecify
 
 endmodule

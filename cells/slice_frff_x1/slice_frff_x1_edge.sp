@@ -8,8 +8,10 @@
 * to m1 before the slave has turned sf.  Each run moves D a given time
 * before the edge and records how close m1 comes to half the supply from
 * the edge, or from the time m1 has made 90 % of its move if that is later,
-* to 2 ns after the edge; Q must still take the new D.
-.param lead=0.2n level=1 slew_full=0.772n
+* to 2 ns after the edge; Q must still take the new D.  The shortest lead
+* is just over the setup time at ss (0.328 ns, D rising, 0.463 ns edges),
+* because the master forward inverter is 0.9 um long.
+.param lead=0.35n level=1 slew_full=0.772n
 vdd   VDD 0 {vdd}
 vss   VSS 0 0
 vclk  CLK 0 pwl(0 0 1n 0 {1n + slew_full} {vdd} 3n {vdd} {3n + slew_full} 0
@@ -22,7 +24,7 @@ cq    Q   0 2.2f
 .control
 let least = 1e3
 foreach level 0 1
-  foreach lead 0.2n 0.3n 0.5n 1n 2n
+  foreach lead 0.35n 0.5n 1n 2n
     alterparam level = $level
     alterparam lead = $lead
     reset

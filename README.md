@@ -16,17 +16,17 @@ The cells drawn so far are listed below. Areas come from the LEF abstracts (`mak
 |---|---|---|---|---|
 | slice_inv_x1 | Y = !A | 2 | 1.44 x 5.46 | 7.86 |
 | slice_tgff_x1 | Q = D at rising CLK | 24 | 11.52 x 5.46 | 62.90 |
-| slice_frff_x1 | Q = D at rising CLK, hardened at CLK = 1 | 26 | 12.48 x 5.46 | 68.14 |
-| slice_dfrff_x1 | Q = D at rising CLK, hardened at CLK = 0 and 1 | 30 | 14.40 x 5.46 | 78.62 |
+| slice_frff_x1 | Q = D at rising CLK, hardened at CLK = 1 | 26 | 12.96 x 5.46 | 70.76 |
+| slice_dfrff_x1 | Q = D at rising CLK, hardened at CLK = 0 and 1 | 30 | 20.64 x 5.46 | 112.69 |
 | slice_fill | filler, rails, wells, implants and taps | 0 | 0.48 x 5.46 | 2.62 |
 
 The inverter has Wn = 0.74 um and Wp = 1.80 um. Its rise over fall delay at a fanout of four is judged at the typical corner by the bench `inv_balance` under `signoff run` (spec rows inv_rise_over_fall_max and _min, 0.8333 to 1.2).
 
 The TGFF slice (slice_tgff_x1) is the baseline that the hardened flip-flops are measured against. It is three diffusion strips of hv_mos_stack devices (Wn = 0.45 um, Wp = 1.05 um) under a channel of seven Metal1 rows, with Metal2 straps joining the n and p columns. D, CLK and Q sit on the first, second and last Metal2 tracks, and the storage nodes m1, m2, mf, s1, s2 and sf carry Metal1 labels for probes. Its area is 1.28 times that of the kit's 1.2 V sg13g2_dfrbpq_1 (reports/area.md), and `signoff run` holds it to the library's goal of 80 um2.
 
-The feedback recovery flip-flop (slice_frff_x1) is the TGFF with its master feedback inverter replaced by a guard gate on m2 and sf, so the master is restored from the slave while CLK = 1. It keeps the TGFF's device sizes and channel, and the guard gate's inner nodes ma and mb sit on a contacted column of their own, labelled like the storage nodes. It is 26 sites wide, 1.083 times the TGFF (the specification allows 1.15). At a rising edge that loads a new D, mf still floats at the old level when the feedback gate joins it to m1. The bench `frff_edge` (cells/slice_frff_x1/slice_frff_x1_edge.sp) moves D from 0.2 to 2 ns before the edge and holds m1 at least 0.3 V clear of half the supply at both corners (row frff_edge_m1_margin).
+The feedback recovery flip-flop (slice_frff_x1) is the TGFF with its master feedback inverter replaced by a guard gate on m2 and sf, so the master is restored from the slave while CLK = 1. It keeps the TGFF's device widths and channel, and the guard gate's inner nodes ma and mb sit on a contacted column of their own, labelled like the storage nodes. Its master forward inverter (m1 to m2) is 0.9 um long, the point of the sizing sweep (section 5) with the highest least critical charge inside the area limit. It is 27 sites wide, 1.125 times the TGFF (the specification allows 1.15). A strip may hold gates of two lengths, drawn as abutted hv_mos_stack instances that share their middle column. At a rising edge that loads a new D, mf still floats at the old level when the feedback gate joins it to m1. The bench `frff_edge` (cells/slice_frff_x1/slice_frff_x1_edge.sp) moves D from 0.35 ns (just over its setup time at ss) to 2 ns before the edge and holds m1 at least 0.3 V clear of half the supply at both corners (row frff_edge_m1_margin).
 
-The dual feedback recovery flip-flop (slice_dfrff_x1) also replaces the slave feedback inverter by a guard gate on s2 and qd, where qd is one inverter driven from Q. Its clock input inverter sits at the left edge, so that the far end of CLK's row carries qd. It is 30 sites wide, 1.25 times the TGFF against the paper's 1.18. Because qd follows the load on Q, so do the minimum CLK high width, the setup time and the write window after each edge that loads a new D, in which sf floats and m1 is only dynamic. Q's max_capacitance is capped at 0.04 pF, and the constraints are searched at 2.2 fF and at the cap, with the greater taken. The load study reports/dfrff_qload.md (`make qload`) shows that the width and setup move by at most 7 % up to 0.08 pF, while the write window at ss reaches 2.17 ns at 0.08 pF and 1.69 ns at 0.04 pF. The cap keeps the window under the 2 ns at which the upset study strikes. The bench `dfrff_window` (cells/slice_dfrff_x1/slice_dfrff_x1_window.sp) holds the window to 2 ns at the cap and at 0.5 fF (rows dfrff_write_window and dfrff_write_window_light), and the datasheet prints it.
+The dual feedback recovery flip-flop (slice_dfrff_x1) also replaces the slave feedback inverter by a guard gate on s2 and qd, where qd is one inverter driven from Q. It is drawn at the point that the sizing sweep chose (section 5): both forward inverters at L = 0.9 um, and the two guard gates and the two clock inverters of two fingers each. The second finger of each guard-gate stack stands on the far side of a shared supply column, and its inner nodes join the first finger's by Metal2 across the middle of the diffusion. The channel rows of this cell are found by a search (hvslice.channel.assign_rows) that keeps M1.b between the nets of a row and every split gate's two nets two rows apart. It is 43 sites wide, 1.79 times the TGFF against the paper's 1.18, and its CLK pin is 9.37 fF at tt. Because qd follows the load on Q, so do the minimum CLK high width, the setup time and the write window after each edge that loads a new D, in which sf floats and m1 is only dynamic. Q's max_capacitance is capped at 0.005 pF, and the constraints are searched at 2.2 fF and at the cap, with the greater taken. The load study reports/dfrff_qload.md (`make qload`) shows that the width and setup move by at most 23 % up to 0.04 pF, while the write window at ss is 1.83 ns at 0.5 fF, 1.92 ns at 0.005 pF and 2.01 ns at 0.01 pF. The cap keeps the window under the 2 ns at which the upset study strikes, and it is under one D pin and an output port, so the eight DFRFF outputs of hk_regs are over it (signoff/pending). At 0.08 pF the slow Q does not settle within a setup trial, so the study stops at 0.04 pF. The bench `dfrff_window` (cells/slice_dfrff_x1/slice_dfrff_x1_window.sp) holds the window to 2 ns at the cap and at 0.5 fF (rows dfrff_write_window and dfrff_write_window_light), and the datasheet prints it.
 
 A strike on the TGFF's clock node cn, with D moved away from the stored Q, makes a false clock pulse that loads the new D. The bench `tgff_clock_strike` (seu/tgff_clock_strike.sp) shows it on the extracted cell at the typical corner under `signoff run`: Q holds after 40 fC on cn and takes the new D after 80 fC, at CLK = 0 and at CLK = 1. Its rows are printed only, because the TGFF is the unhardened baseline, and the hardened cells' clock nodes are judged in step D3.
 
@@ -53,27 +53,27 @@ The key figures at 0.463 ns input slew and 2.2 fF load are given below, from `ma
 | slice_tgff_x1 clock-to-Q, fall | 0.663 | 0.972 |
 | slice_tgff_x1 setup | 0.079 | 0.128 |
 | slice_tgff_x1 hold | 0.053 | 0.107 |
-| slice_frff_x1 clock-to-Q, rise | 0.590 | 0.849 |
-| slice_frff_x1 clock-to-Q, fall | 0.675 | 0.992 |
-| slice_frff_x1 setup | 0.105 | 0.162 |
-| slice_frff_x1 hold | 0.151 | 0.213 |
-| slice_dfrff_x1 clock-to-Q, rise | 0.575 | 0.829 |
-| slice_dfrff_x1 clock-to-Q, fall | 0.640 | 0.938 |
-| slice_dfrff_x1 setup | 0.087 | 0.129 |
-| slice_dfrff_x1 hold | 0.149 | 0.220 |
-| slice_dfrff_x1 minimum CLK high width | 0.396 | 0.553 |
+| slice_frff_x1 clock-to-Q, rise | 0.631 | 0.912 |
+| slice_frff_x1 clock-to-Q, fall | 0.729 | 1.086 |
+| slice_frff_x1 setup | 0.202 | 0.328 |
+| slice_frff_x1 hold | 0.178 | 0.267 |
+| slice_dfrff_x1 clock-to-Q, rise | 0.919 | 1.429 |
+| slice_dfrff_x1 clock-to-Q, fall | 0.915 | 1.429 |
+| slice_dfrff_x1 setup | 0.501 | 0.745 |
+| slice_dfrff_x1 hold | 0.192 | 0.235 |
+| slice_dfrff_x1 minimum CLK high width | 0.664 | 1.072 |
 
-The TGFF's clock-to-Q is over the library's goal of 0.40 ns, which stays on signoff/pending until the clock inverters are sized with their upset hardness. The FRFF's guard gate adds about 2 % to clock-to-Q, and its hold time is 0.1 ns longer than the TGFF's. The DFRFF's falling clock-to-Q is 3 % shorter than the TGFF's, because its slave guard gate floats sf instead of fighting the new value on s1.
+Setup and hold are the greater of the two data edges. The TGFF's clock-to-Q is over the library's goal of 0.40 ns, which stays on signoff/pending until the clock inverters are sized with their upset hardness. The re-sizing of step F2 costs speed. The FRFF's master forward inverter at L = 0.9 um adds 10 % to clock-to-Q and doubles its setup time. The DFRFF's slave forward inverter at the same length drives s2 into a guard gate of two fingers and the output inverter, so its clock-to-Q is 1.4 to 1.6 times the TGFF's, and its setup time is 0.5 ns at tt.
 
 `make compare` measures D-Q delay and power at 10 % data activity of the three flip-flops at tt on the extracted netlists (reports/compare.md). D-Q delay is the least time from D to Q over a sweep of the D edge toward the clock edge. The ratios of the run at the commit that carries that report are given below beside Table I of the feedback recovery FF paper, whose ratios are the library's goals.
 
 | Cell | D-Q (ns) | To TGFF | Paper | Power (uW) | To TGFF | Paper |
 |---|---|---|---|---|---|---|
 | slice_tgff_x1 | 0.735 | 1.000 | 1.00 | 36.07 | 1.000 | 1.00 |
-| slice_frff_x1 | 0.758 | 1.030 | 1.06 | 37.40 | 1.037 | 1.03 |
-| slice_dfrff_x1 | 0.725 | 0.986 | 1.08 | 35.64 | 0.988 | 1.02 |
+| slice_frff_x1 | 0.967 | 1.316 | 1.06 | 37.94 | 1.052 | 1.03 |
+| slice_dfrff_x1 | 1.476 | 2.007 | 1.08 | 50.59 | 1.403 | 1.02 |
 
-The FRFF's power is 0.7 % over its goal and stays on signoff/pending.
+Both hardened cells are over their goals of D-Q delay, and both over their goals of power, the DFRFF by 38 points, because its guard gates and clock inverters have two fingers. Each figure stays on signoff/pending. The sweep of section 5 sets these costs beside the gain in critical charge.
 
 ## 4 Routed block
 
@@ -81,17 +81,17 @@ hk_regs (block/) is a housekeeping configuration chain: a 24-bit shift register 
 
 ## 5 Upset study
 
-The critical-charge search in seu/qcrit.py strikes a node of an extracted cell with a double-exponential current (5 ps rise, 50 ps fall) in the sense that the implant of its off drain allows. A 0 fC run settles each state (both clock phases, both stored values, D moved away from Q 0.5 ns into the phase), and every search then starts from its node voltages 0.1 ns before the strike (.ic). A search runs 1000 fC, which reads as held if Q survives, and otherwise bisects from 1 to 1000 fC on a log scale in 10 steps inside one ngspice process. An upset is a wrong Q at the end of the phase. The nets with no conducting path to a rail at the strike are floating. Such a node is struck in every sense its implants allow and judged at the end of the following phase, after the edge at which it meets m1 or s1.
+The critical-charge search in seu/qcrit.py strikes a node of an extracted cell with a double-exponential current (5 ps rise, 50 ps fall) in the sense that the implant of its off drain allows. A 0 fC run settles each state (both clock phases, both stored values, D moved away from Q 0.5 ns into the phase), and every search then starts from its node voltages 0.1 ns before the strike (.ic). A run that stops on too small a time step is run again from a 0.1 ps first step, and if that stops too, once more with gear integration. A search runs 1000 fC, which reads as held if Q survives, and otherwise bisects from 1 to 1000 fC on a log scale in 10 steps inside one ngspice process. An upset is a wrong Q at the end of the phase. The nets with no conducting path to a rail at the strike are floating. Such a node is struck in every sense its implants allow and judged at the end of the following phase, after the edge at which it meets m1 or s1.
 
-The bench `upset_map` runs under `signoff run` at tt and ss on the TGFF, the FRFF and the DFRFF. It strikes every storage node of Table 4 of the architecture that a cell has, and cn and cp. Its rows hold each hardened cell's least charge to the TGFF's in the phases it claims (at least 2, with stretch rows at the goal of 5), and the DFRFF's clock nodes to its storage nodes. The figures below are from the `signoff run` of step F1 (reports/upset.md, `make upset`).
+The bench `upset_map` runs under `signoff run` at tt and ss on the TGFF, the FRFF and the DFRFF. It strikes every storage node of Table 4 of the architecture that a cell has, and cn and cp. Its rows hold each hardened cell's least charge to the TGFF's in the phases it claims (at least 2, with stretch rows at the goal of 5), and the DFRFF's clock nodes to its storage nodes. The figures below are from the `signoff run` of step F2 on the re-sized cells (reports/upset.md, `make upset`).
 
 | Cell | tt, CLK = 0 (fC) | tt, CLK = 1 (fC) | ss, CLK = 0 (fC) | ss, CLK = 1 (fC) |
 |---|---|---|---|---|
 | slice_tgff_x1 | 36.4 (s1) | 37.9 (m1) | 29.8 (s1) | 30.8 (m1) |
-| slice_frff_x1 | 39.8 (s1) | 35.5 (m1) | 32.7 (s1) | 28.8 (m1) |
-| slice_dfrff_x1 | 35.5 (s1) | 35.0 (m1) | 29.4 (s1) | 28.6 (m1) |
+| slice_frff_x1 | 40.0 (s1) | 52.8 (m1) | 32.9 (s1) | 44.6 (m1) |
+| slice_dfrff_x1 | 88.2 (s2) | 88.2 (m1) | 87.6 (s2) | 83.5 (m1) |
 
-The hardened cells are therefore no harder than the TGFF at their weakest node. The ratios are 0.93 (FRFF at CLK = 1), 0.97 to 0.99 (DFRFF at CLK = 0) and 0.92 to 0.93 (DFRFF at CLK = 1), so the three hardness rows stay on signoff/pending until step F2 re-sizes the cells. A traced strike shows why m1 is weak. At CLK = 1 the open feedback gate lets the strike drag mf with m1 before m2 moves. The DFRFF's guard gate then drives mf neither way for 430 ps, until the slave has carried the wrong value round to sf. The guard gates do filter a disturbance on their own input: the bench `guard_filter` finds that m2 must be forced for 0.27 ns (FRFF) or 0.45 ns (DFRFF) at tt to upset the cell, 2.1 and 3.5 times the delay of two slice_inv_x1, and s2 for 0.24 ns (1.9 times). The map takes about 3 CPU-minutes a corner on its own. `make search-times` times one search from the history's state and one from power-up, and the first is about half the second.
+At minimum size (step F1) the hardened cells were no harder than the TGFF at their weakest node, 0.92 to 0.99 times its least charge. Re-sized, the DFRFF reads 2.42 (CLK = 0) and 2.32 (CLK = 1) times the TGFF at tt and 2.94 and 2.71 at ss, so its hardness rows pass, and its cn and cp hold at 1000 fC, 11 to 12 times its storage nodes. The FRFF reads 1.39 at tt and 1.45 at ss at CLK = 1, inside the 27 sites that its area limit leaves, and its row stays on signoff/pending. A traced strike of step F1 shows why m1 was weak at minimum size. At CLK = 1 the open feedback gate let the strike drag mf with m1 before m2 moved, and the DFRFF's guard gate then drove mf neither way for 430 ps, until the slave had carried the wrong value round to sf. The guard gates do filter a disturbance on their own input: the bench `guard_filter` finds that m2 must be forced for 0.27 ns (FRFF) or 0.62 ns (DFRFF) at tt to upset the cell, 2.1 and 4.9 times the delay of two slice_inv_x1, and s2 for 0.24 ns (1.9 times). The map takes about 3 CPU-minutes a corner on its own. `make search-times` times one search from the history's state and one from power-up, and the first is about half the second.
 
 ## 6 Commands
 
@@ -110,6 +110,8 @@ The build needs Python 3.11 and the tools of the machine image (KLayout, Magic, 
 | `make reports` | writes reports/area.md and reports/transistors.md |
 | `make search-times` | times one critical-charge search on the TGFF and one on the DFRFF, from the history's state and from power-up |
 | `make upset` | runs the traced strikes on m1 and writes reports/upset.md from the last `signoff run` and the search times |
+| `make sweep` | scores the 64 sizing points of each flip-flop on its schematic into reports/sweep_points.csv (about an hour on 8 cores) |
+| `make hardening` | writes reports/hardening.md from the sweep and the upset map of the last `signoff run` |
 
 ## 7 Sign-off
 

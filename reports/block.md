@@ -12,11 +12,11 @@ hk_regs is a serial configuration chain of the library's registers with a parall
 | Die area (um2) | 4182.8 |
 | Core (um) | 43.20 x 65.52 |
 | Core area (um2) | 2830.5 |
-| Logic cell area (um2) | 1708.8 |
-| Utilisation | 60.4 % |
+| Logic cell area (um2) | 2002.3 |
+| Utilisation | 70.7 % |
 | Filled share | 100.0 % |
 | Routing violations after detailed routing | 0 |
-| Outputs over their Liberty max_capacitance | 0 |
+| Outputs over their Liberty max_capacitance | 8 |
 
 ## 2 Cells
 
@@ -24,9 +24,9 @@ The cell counts below are those of the final database.
 
 | Cell | Count | Area each (um2) |
 |---|---|---|
-| slice_dfrff_x1 | 8 | 78.62 |
-| slice_fill | 428 | 2.62 |
-| slice_frff_x1 | 8 | 68.14 |
+| slice_dfrff_x1 | 8 | 112.69 |
+| slice_fill | 316 | 2.62 |
+| slice_frff_x1 | 8 | 70.76 |
 | slice_inv_x1 | 4 | 7.86 |
 | slice_tgff_x1 | 8 | 62.90 |
 
@@ -36,5 +36,5 @@ OpenSTA inside OpenROAD times the block at both corners after routing, with para
 
 | Corner | Worst setup slack (ns) | Worst hold slack (ns) |
 |---|---|---|
-| tt | 15.076 | 0.183 |
-| ss | 14.735 | 0.415 |
+| tt | 14.756 | 0.209 |
+| ss | 14.187 | 0.450 |

@@ -2,14 +2,14 @@
 
 # Flip-flop delay and power
 
-The flip-flops are compared at tt (3.30 V, 25 C) on their extracted netlists, with 0.463 ns edges on D and CLK and 2.2 fF on Q, by `make compare`. D-Q delay is the least time from D to Q, both at half the supply, over a sweep of the D edge from 0.4 ns to -0.1 ns before the clock edge in 51 steps. The larger of the rising and falling figures is the cell's. Power is the mean supply power over 20 clock cycles of 10 ns in which D moves in 2, which is 10 % data activity.
+The flip-flops are compared at tt (3.30 V, 25 C) on their extracted netlists, with 0.463 ns edges on D and CLK and 2.2 fF on Q, by `make compare`. D-Q delay is the least time from D to Q, both at half the supply, over a sweep of the D edge from 0.8 ns to -0.1 ns before the clock edge in 91 steps. The larger of the rising and falling figures is the cell's. Power is the mean supply power over 20 clock cycles of 10 ns in which D moves in 2, which is 10 % data activity.
 
 Ratios are to slice_tgff_x1, and the paper's are Table I of the feedback recovery FF paper (65 nm FDSOI at 1.2 V).
 
 | Cell | D-Q, D rising (ns) | D-Q, D falling (ns) | D-Q (ns) | To TGFF | Paper | Power (uW) | To TGFF | Paper |
 |---|---|---|---|---|---|---|---|---|
 | slice_tgff_x1 | 0.707 | 0.735 | 0.735 | 1.000 | 1.00 | 36.07 | 1.000 | 1.00 |
-| slice_frff_x1 | 0.744 | 0.758 | 0.758 | 1.030 | 1.06 | 37.40 | 1.037 | 1.03 |
-| slice_dfrff_x1 | 0.711 | 0.725 | 0.725 | 0.986 | 1.08 | 35.64 | 0.988 | 1.02 |
+| slice_frff_x1 | 0.919 | 0.967 | 0.967 | 1.316 | 1.06 | 37.94 | 1.052 | 1.03 |
+| slice_dfrff_x1 | 1.476 | 1.332 | 1.476 | 2.007 | 1.08 | 50.59 | 1.403 | 1.02 |
 
-The library's goals are the paper's ratios. Over their goal: slice_frff_x1 power (1.037 against 1.03).
+The library's goals are the paper's ratios. Over their goal: slice_frff_x1 D-Q delay (1.316 against 1.06), slice_frff_x1 power (1.052 against 1.03), slice_dfrff_x1 D-Q delay (2.007 against 1.08), slice_dfrff_x1 power (1.403 against 1.02).

@@ -12,18 +12,18 @@ The table below gives each cell's least critical charge over every node in each 
 |---|---|---|---|---|---|
 | slice_tgff_x1 | tt | 36.4 | s1, 0 | 37.9 | m1, 0 |
 | slice_tgff_x1 | ss | 29.8 | s1, 0 | 30.8 | m1, 1 |
-| slice_frff_x1 | tt | 39.8 | s1, 0 | 35.5 | m1, 0 |
-| slice_frff_x1 | ss | 32.7 | s1, 0 | 28.8 | m1, 1 |
-| slice_dfrff_x1 | tt | 35.5 | s1, 0 | 35.0 | m1, 1 |
-| slice_dfrff_x1 | ss | 29.4 | s1, 0 | 28.6 | m1, 1 |
+| slice_frff_x1 | tt | 40.0 | s1, 0 | 52.8 | m1, 0 |
+| slice_frff_x1 | ss | 32.9 | s1, 0 | 44.6 | m1, 0 |
+| slice_dfrff_x1 | tt | 88.2 | s2, 0 | 88.2 | m1, 0 |
+| slice_dfrff_x1 | ss | 87.6 | s2, 0 | 83.5 | m1, 0 |
 
 The hardened cells are held against the drawn minimum-size TGFF in the phases they claim. The rows require at least 2 and print the library's goal of 5.
 
 | Claim | tt | ss |
 |---|---|---|
-| slice_frff_x1 at CLK = 1 over slice_tgff_x1 | 0.93 | 0.93 |
-| slice_dfrff_x1 at CLK = 0 over slice_tgff_x1 | 0.97 | 0.99 |
-| slice_dfrff_x1 at CLK = 1 over slice_tgff_x1 | 0.92 | 0.93 |
+| slice_frff_x1 at CLK = 1 over slice_tgff_x1 | 1.39 | 1.45 |
+| slice_dfrff_x1 at CLK = 0 over slice_tgff_x1 | 2.42 | 2.94 |
+| slice_dfrff_x1 at CLK = 1 over slice_tgff_x1 | 2.32 | 2.71 |
 
 ## 2 Node map
 
@@ -46,34 +46,34 @@ The table below gives slice_frff_x1 at tt.
 
 | Node | CLK = 0, Q = 0 | CLK = 0, Q = 1 | CLK = 1, Q = 0 | CLK = 1, Q = 1 |
 |---|---|---|---|---|
-| m1 | held | held | 35.5 | 35.5 |
-| m2 | held | held | 161.8 | 148.2 |
-| mf | held (f) | held (f) | 41.4 | 43.1 |
-| s1 | 39.8 | 41.1 | 121.9 | 99.5 |
-| s2 | 51.4 | 55.0 | held | held |
-| sf | 61.7 | 63.8 | 733.2 | 530.4 |
-| ma | held (f) | no strike | 134.0 (f) | no strike |
-| mb | no strike | held (f) | no strike | 264.8 (f) |
-| cn | 81.3 | 81.3 | 80.2 | 81.9 |
-| cp | held | 79.7 | 526.8 | 92.4 |
+| m1 | held | held | 52.8 | 53.9 |
+| m2 | held | held | 88.8 | 82.4 |
+| mf | held (f) | held (f) | 61.2 | 63.4 |
+| s1 | 40.0 | 41.1 | 71.0 | 65.5 |
+| s2 | 51.7 | 55.0 | held | held |
+| sf | 62.1 | 64.2 | 563.6 | 363.5 |
+| ma | held (f) | no strike | 203.5 (f) | no strike |
+| mb | no strike | held (f) | no strike | 386.3 (f) |
+| cn | 88.2 | 90.0 | 98.2 | 97.6 |
+| cp | held | 179.0 | held | held |
 
 The table below gives slice_dfrff_x1 at tt.
 
 | Node | CLK = 0, Q = 0 | CLK = 0, Q = 1 | CLK = 1, Q = 0 | CLK = 1, Q = 1 |
 |---|---|---|---|---|
-| m1 | held | held | 35.2 | 35.0 |
-| m2 | held | held | 322.0 | 229.8 |
-| mf | held (f) | held (f) | 41.1 | 42.5 |
-| s1 | 35.5 | 37.2 | 174.3 | 121.1 |
-| s2 | 114.7 | 156.4 | held | held |
-| sf | 48.7 | 48.0 | 598.9 | 363.5 |
+| m1 | held | held | 88.2 | 89.4 |
+| m2 | held | held | 305.1 | 219.2 |
+| mf | held (f) | held (f) | 133.1 | 144.3 |
+| s1 | 91.2 | 95.6 | 344.4 | 191.5 |
+| s2 | 88.2 | 110.9 | held | held |
+| sf | 134.0 | 130.4 | 839.1 | 454.2 |
 | qd | held | held | held | held |
-| ma | held (f) | no strike | 132.2 (f) | no strike |
-| mb | no strike | held (f) | no strike | 263.0 (f) |
-| sa | no strike | held (f) | no strike | 941.1 (f) |
+| ma | held (f) | no strike | 402.2 (f) | no strike |
+| mb | no strike | held (f) | no strike | 723.4 (f) |
+| sa | no strike | held (f) | no strike | held (f) |
 | sb | held (f) | no strike | held (f) | no strike |
-| cn | 79.7 | held | 78.1 | 78.1 |
-| cp | held | 83.5 | held | 83.5 |
+| cn | held | held | held | held |
+| cp | held | held | held | held |
 
 The table below gives slice_tgff_x1 at ss.
 
@@ -92,34 +92,34 @@ The table below gives slice_frff_x1 at ss.
 
 | Node | CLK = 0, Q = 0 | CLK = 0, Q = 1 | CLK = 1, Q = 0 | CLK = 1, Q = 1 |
 |---|---|---|---|---|
-| m1 | held | held | 29.4 | 28.8 |
-| m2 | held | held | 206.3 | 152.3 |
-| mf | held (f) | held (f) | 33.8 | 35.2 |
-| s1 | 32.7 | 33.6 | 181.5 | 105.8 |
-| s2 | 41.7 | 45.5 | held | held |
-| sf | 52.5 | 51.7 | 909.9 | 436.2 |
-| ma | held (f) | no strike | 134.0 (f) | no strike |
-| mb | no strike | held (f) | no strike | 305.1 (f) |
-| cn | held | 68.2 | 70.1 | 70.6 |
-| cp | held | held | held | 88.2 |
+| m1 | held | held | 44.6 | 46.1 |
+| m2 | held | held | 101.6 | 87.6 |
+| mf | held (f) | held (f) | 59.6 | 73.5 |
+| s1 | 32.9 | 33.6 | 82.4 | 66.4 |
+| s2 | 42.0 | 45.8 | held | held |
+| sf | 52.8 | 52.1 | 598.9 | 324.1 |
+| ma | held (f) | no strike | 220.7 (f) | no strike |
+| mb | no strike | held (f) | no strike | 451.1 (f) |
+| cn | 74.0 | 79.2 | 96.2 | 108.7 |
+| cp | held | 244.2 | held | held |
 
 The table below gives slice_dfrff_x1 at ss.
 
 | Node | CLK = 0, Q = 0 | CLK = 0, Q = 1 | CLK = 1, Q = 0 | CLK = 1, Q = 1 |
 |---|---|---|---|---|
-| m1 | held | held | 29.0 | 28.6 |
-| m2 | held | held | 376.0 | 242.5 |
-| mf | held (f) | held (f) | 33.6 | 35.0 |
-| s1 | 29.4 | 30.8 | 206.3 | 120.2 |
-| s2 | 144.3 | 200.8 | held | held |
-| sf | 40.9 | 39.5 | 738.2 | 319.8 |
+| m1 | held | held | 83.5 | 93.1 |
+| m2 | held | held | 268.4 | 196.8 |
+| mf | held (f) | held (f) | 137.6 | 190.2 |
+| s1 | 95.0 | 95.0 | 388.9 | 198.1 |
+| s2 | 87.6 | 113.2 | held | held |
+| sf | 136.7 | 117.8 | 947.5 | 424.6 |
 | qd | held | held | held | held |
-| ma | held (f) | no strike | 132.2 (f) | no strike |
-| mb | no strike | held (f) | no strike | 301.0 (f) |
-| sa | no strike | held (f) | no strike | 897.7 (f) |
+| ma | held (f) | no strike | 424.6 (f) | no strike |
+| mb | no strike | held (f) | no strike | 822.3 (f) |
+| sa | no strike | held (f) | no strike | held (f) |
 | sb | held (f) | no strike | held (f) | no strike |
-| cn | held | 65.1 | 68.2 | 67.3 |
-| cp | held | held | held | 80.2 |
+| cn | held | held | held | held |
+| cp | held | held | held | held |
 
 ## 3 Floating nodes
 
@@ -127,38 +127,38 @@ The table below lists each floating node with its level before the strike.
 
 | Cell | Corner | CLK | Q | Node | Level (V) | Senses | Least (fC) |
 |---|---|---|---|---|---|---|---|
-| slice_frff_x1 | tt | 0 | 0 | ma | 2.40 | discharge | held |
-| slice_frff_x1 | tt | 0 | 0 | mf | 3.52 | discharge, charge | held |
-| slice_frff_x1 | tt | 0 | 1 | mb | 1.26 | charge | held |
-| slice_frff_x1 | tt | 0 | 1 | mf | 0.36 | discharge, charge | held |
-| slice_frff_x1 | tt | 1 | 0 | ma | -0.24 | discharge | 134.0 |
-| slice_frff_x1 | tt | 1 | 1 | mb | 3.40 | charge | 264.8 |
-| slice_frff_x1 | ss | 0 | 0 | ma | 2.10 | discharge | held |
-| slice_frff_x1 | ss | 0 | 0 | mf | 3.17 | discharge, charge | held |
-| slice_frff_x1 | ss | 0 | 1 | mb | 1.20 | charge | held |
-| slice_frff_x1 | ss | 0 | 1 | mf | 0.34 | discharge, charge | held |
-| slice_frff_x1 | ss | 1 | 0 | ma | -0.21 | discharge | 134.0 |
-| slice_frff_x1 | ss | 1 | 1 | mb | 3.20 | charge | 305.1 |
-| slice_dfrff_x1 | tt | 0 | 0 | ma | 2.40 | discharge | held |
-| slice_dfrff_x1 | tt | 0 | 0 | mf | 3.52 | discharge, charge | held |
-| slice_dfrff_x1 | tt | 0 | 0 | sb | 3.55 | charge | held |
-| slice_dfrff_x1 | tt | 0 | 1 | mb | 1.26 | charge | held |
-| slice_dfrff_x1 | tt | 0 | 1 | mf | 0.41 | discharge, charge | held |
-| slice_dfrff_x1 | tt | 0 | 1 | sa | -0.23 | discharge | held |
-| slice_dfrff_x1 | tt | 1 | 0 | ma | -0.28 | discharge | 132.2 |
-| slice_dfrff_x1 | tt | 1 | 0 | sb | 3.57 | charge | held |
-| slice_dfrff_x1 | tt | 1 | 1 | mb | 3.59 | charge | 263.0 |
-| slice_dfrff_x1 | tt | 1 | 1 | sa | -0.24 | discharge | 941.1 |
-| slice_dfrff_x1 | ss | 0 | 0 | ma | 2.10 | discharge | held |
-| slice_dfrff_x1 | ss | 0 | 0 | mf | 3.17 | discharge, charge | held |
+| slice_frff_x1 | tt | 0 | 0 | ma | 2.38 | discharge | held |
+| slice_frff_x1 | tt | 0 | 0 | mf | 3.44 | discharge, charge | held |
+| slice_frff_x1 | tt | 0 | 1 | mb | 1.27 | charge | held |
+| slice_frff_x1 | tt | 0 | 1 | mf | 0.33 | discharge, charge | held |
+| slice_frff_x1 | tt | 1 | 0 | ma | -0.24 | discharge | 203.5 |
+| slice_frff_x1 | tt | 1 | 1 | mb | 3.60 | charge | 386.3 |
+| slice_frff_x1 | ss | 0 | 0 | ma | 2.04 | discharge | held |
+| slice_frff_x1 | ss | 0 | 0 | mf | 3.12 | discharge, charge | held |
+| slice_frff_x1 | ss | 0 | 1 | mb | 1.25 | charge | held |
+| slice_frff_x1 | ss | 0 | 1 | mf | 0.26 | discharge, charge | held |
+| slice_frff_x1 | ss | 1 | 0 | ma | -0.27 | discharge | 220.7 |
+| slice_frff_x1 | ss | 1 | 1 | mb | 3.23 | charge | 451.1 |
+| slice_dfrff_x1 | tt | 0 | 0 | ma | 2.36 | discharge | held |
+| slice_dfrff_x1 | tt | 0 | 0 | mf | 3.51 | discharge, charge | held |
+| slice_dfrff_x1 | tt | 0 | 0 | sb | 3.44 | charge | held |
+| slice_dfrff_x1 | tt | 0 | 1 | mb | 1.28 | charge | held |
+| slice_dfrff_x1 | tt | 0 | 1 | mf | 0.06 | discharge, charge | held |
+| slice_dfrff_x1 | tt | 0 | 1 | sa | 0.07 | discharge | held |
+| slice_dfrff_x1 | tt | 1 | 0 | ma | -0.25 | discharge | 402.2 |
+| slice_dfrff_x1 | tt | 1 | 0 | sb | 3.44 | charge | held |
+| slice_dfrff_x1 | tt | 1 | 1 | mb | 3.27 | charge | 723.4 |
+| slice_dfrff_x1 | tt | 1 | 1 | sa | 0.07 | discharge | held |
+| slice_dfrff_x1 | ss | 0 | 0 | ma | 1.91 | discharge | held |
+| slice_dfrff_x1 | ss | 0 | 0 | mf | 3.18 | discharge, charge | held |
 | slice_dfrff_x1 | ss | 0 | 0 | sb | 2.97 | charge | held |
-| slice_dfrff_x1 | ss | 0 | 1 | mb | 1.20 | charge | held |
-| slice_dfrff_x1 | ss | 0 | 1 | mf | 0.30 | discharge, charge | held |
+| slice_dfrff_x1 | ss | 0 | 1 | mb | 1.32 | charge | held |
+| slice_dfrff_x1 | ss | 0 | 1 | mf | -0.02 | discharge, charge | held |
 | slice_dfrff_x1 | ss | 0 | 1 | sa | 0.05 | discharge | held |
-| slice_dfrff_x1 | ss | 1 | 0 | ma | -0.21 | discharge | 132.2 |
+| slice_dfrff_x1 | ss | 1 | 0 | ma | -0.20 | discharge | 424.6 |
 | slice_dfrff_x1 | ss | 1 | 0 | sb | 2.97 | charge | held |
-| slice_dfrff_x1 | ss | 1 | 1 | mb | 2.94 | charge | 301.0 |
-| slice_dfrff_x1 | ss | 1 | 1 | sa | 0.05 | discharge | 897.7 |
+| slice_dfrff_x1 | ss | 1 | 1 | mb | 2.97 | charge | 822.3 |
+| slice_dfrff_x1 | ss | 1 | 1 | sa | 0.05 | discharge | held |
 
 ## 4 Why m1 is weak
 
@@ -167,7 +167,7 @@ m1 at CLK = 1 is struck at tt with 1.1 times its critical charge, in the stored 
 | Cell | Q before | Critical (fC) | Struck (fC) | m1 (ps) | m2 (ps) | mf (ps) | sf (ps) | Q (ps) | Guard gate drives neither way (ps) |
 |---|---|---|---|---|---|---|---|---|---|
 | slice_tgff_x1 | 0 | 37.94 | 41.73 | 21.5 | 147.9 | 86.2 | 362.1 | 413.8 | no guard gate |
-| slice_dfrff_x1 | 1 | 34.99 | 38.49 | 23.9 | 132.8 | 82.3 | 561.2 | 402.5 | 132.8 to 561.2 |
+| slice_dfrff_x1 | 0 | 88.17 | 96.99 | 14.2 | 253.2 | 66.6 | 1107.4 | 832.6 | 253.2 to 1107.4 |
 
 At CLK = 1 the master feedback gate is open, so in both cells the strike drags mf across half the supply with m1, before m2 has moved, and the feedback that would restore m1 is lost with it. In the DFRFF the guard gate then sees m2 and sf disagree and drives mf neither way until the transparent slave has carried the wrong value round to sf. The guard gate filters a disturbance on m2, not one on m1 or mf.
 
@@ -177,9 +177,9 @@ The bench guard_filter forces a guard gate's direct input to the other rail thro
 
 | Guard gate | tt (ns) | Over two inverters | ss (ns) | Over two inverters |
 |---|---|---|---|---|
-| FRFF master, m2 at CLK = 1 | 0.274 | 2.13 | 0.375 | 2.00 |
-| DFRFF master, m2 at CLK = 1 | 0.445 | 3.46 | 0.725 | 3.88 |
-| DFRFF slave, s2 at CLK = 0 | 0.243 | 1.89 | 0.304 | 1.63 |
+| FRFF master, m2 at CLK = 1 | 0.274 | 2.13 | 0.315 | 1.68 |
+| DFRFF master, m2 at CLK = 1 | 0.624 | 4.86 | 1.054 | 5.64 |
+| DFRFF slave, s2 at CLK = 0 | 0.243 | 1.89 | 0.315 | 1.68 |
 
 The two-inverter delay is 0.128 ns at tt and 0.187 ns at ss.
 
@@ -191,10 +191,10 @@ Each cell's weakest node in each phase at tt is struck again with a fall of 20 a
 |---|---|---|---|---|
 | slice_tgff_x1 | CLK = 0 | 31.8 | 36.4 | 53.9 |
 | slice_tgff_x1 | CLK = 1 | 33.4 | 37.9 | 54.2 |
-| slice_frff_x1 | CLK = 0 | 35.7 | 39.8 | 57.3 |
-| slice_frff_x1 | CLK = 1 | 32.5 | 35.5 | 46.8 |
-| slice_dfrff_x1 | CLK = 0 | 32.5 | 35.5 | 48.4 |
-| slice_dfrff_x1 | CLK = 1 | 31.6 | 35.0 | 47.7 |
+| slice_frff_x1 | CLK = 0 | 35.7 | 40.0 | 57.3 |
+| slice_frff_x1 | CLK = 1 | 49.7 | 52.8 | 63.8 |
+| slice_dfrff_x1 | CLK = 0 | 95.0 | 88.2 | 87.0 |
+| slice_dfrff_x1 | CLK = 1 | 98.9 | 88.2 | 104.4 |
 
 ## 7 Cost
 
@@ -202,9 +202,9 @@ One search on cn at tt, CLK = 0 and Q = 0 was timed by `make search-times` from 
 
 | Cell | Node | Start | Wall (s) | CPU (s) |
 |---|---|---|---|---|
-| slice_tgff_x1 | cn | history | 6.3 | 6.3 |
-| slice_tgff_x1 | cn | power-up | 10.8 | 10.8 |
-| slice_dfrff_x1 | cn | history | 7.1 | 7.1 |
-| slice_dfrff_x1 | cn | power-up | 19.4 | 19.4 |
+| slice_tgff_x1 | cn | history | 5.2 | 4.5 |
+| slice_tgff_x1 | cn | power-up | 12.3 | 11.2 |
+| slice_dfrff_x1 | cn | history | 3.3 | 3.0 |
+| slice_dfrff_x1 | cn | power-up | 4.2 | 4.0 |
 
-The map took 7.3 CPU-minutes at tt, with the pulse-length runs, and 6.4 at ss, against the 60 that Table 9 of the architecture allows for every signoff run.
+The map took 6.9 CPU-minutes at tt, with the pulse-length runs, and 5.7 at ss, against the 60 that Table 9 of the architecture allows for every signoff run.

@@ -14,9 +14,9 @@ Signal pins are Metal2 tracks over the cell's height, counted from 0 at the left
 
 | Pin | Direction | Metal2 track | Capacitance at tt (fF) | Capacitance at ss (fF) | Largest load (fF) |
 |---|---|---|---|---|---|
-| D | input | 0 | 4.33 | 4.22 |  |
-| CLK | input | 1 | 7.50 | 7.38 |  |
-| Q | output | 25 |  |  | 80 |
+| D | input | 0 | 4.34 | 4.22 |  |
+| CLK | input | 1 | 7.61 | 7.49 |  |
+| Q | output | 26 |  |  | 80 |
 | VDD | power | Metal1 rail |  |  |  |
 | VSS | ground | Metal1 rail |  |  |  |
 
@@ -26,7 +26,7 @@ The size follows the site grid of the slice template, and the area is the Libert
 
 | Sites | Width (um) | Height (um) | Area (um2) |
 |---|---|---|---|
-| 26 | 12.48 | 5.46 | 68.14 |
+| 27 | 12.96 | 5.46 | 70.76 |
 
 ## 3 Timing
 
@@ -34,12 +34,12 @@ The figures below are the Liberty's table entries at an input slew of 0.463 ns a
 
 | Figure | tt, 3.30 V, 25 C (ns) | ss, 3.00 V, 125 C (ns) |
 |---|---|---|
-| Delay CLK to Q, rise | 0.590 | 0.849 |
-| Delay CLK to Q, fall | 0.675 | 0.992 |
-| Setup D to CLK | 0.105 | 0.162 |
-| Hold D from CLK | 0.151 | 0.213 |
-| Minimum pulse width CLK, high | 0.404 | 0.555 |
-| Minimum pulse width CLK, low | 0.473 | 0.607 |
+| Delay CLK to Q, rise | 0.631 | 0.912 |
+| Delay CLK to Q, fall | 0.729 | 1.086 |
+| Setup D to CLK | 0.202 | 0.328 |
+| Hold D from CLK | 0.178 | 0.267 |
+| Minimum pulse width CLK, high | 0.426 | 0.581 |
+| Minimum pulse width CLK, low | 0.522 | 0.702 |
 
 ## 4 Leakage
 
@@ -47,11 +47,11 @@ The leakage below is the Liberty's cell leakage power.
 
 | Corner | Leakage (pW) |
 |---|---|
-| tt, 3.30 V, 25 C | 2.87 |
-| ss, 3.00 V, 125 C | 381.42 |
+| tt, 3.30 V, 25 C | 2.70 |
+| ss, 3.00 V, 125 C | 364.04 |
 
 ## 5 Layout
 
-The layout is drawn at every hierarchy level in the kit's layer colours, 12.48 um wide.
+The layout is drawn at every hierarchy level in the kit's layer colours, 12.96 um wide.
 
 ![layout](slice_frff_x1.png)
