@@ -308,4 +308,7 @@ of the upset study, the re-sizing and the characteriser's budget.
      - The TGFF is swept on the same 64 points (``make sweep``), and
        reports/hardening.md (``make hardening``) sets its front beside the
        FRFF's and the DFRFF's and splits each claim into the gain of the
-       sizing alone and that of the guard gates at equal area.
+       sizing alone and that of the guard gates at equal area. On the
+       schematics the sizing alone gives 1.33 to 2.29 times the minimum
+       TGFF, and the drawn points over the best TGFF of their width read
+       1.03 (FRFF), 1.06 (DFRFF, CLK = 0) and 0.89 (DFRFF, CLK = 1).

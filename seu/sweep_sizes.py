@@ -608,7 +608,8 @@ def report(records, figures, run):
     for sites in steps:
         texts = []
         for cell, phases in columns:
-            inside = [least_of(record, phases) for record in cells[cell] if record["sites"] <= sites]
+            inside = [least_of(record, phases) for record in cells[cell]
+                      if record["sites"] <= sites and record["status"] == "ok"]
             texts.append(f"{max(inside):.1f}" if inside else "")
         lines.append(f"| {sites} | " + " | ".join(texts) + " |")
     lines.append("")

@@ -161,14 +161,17 @@ def test_bad_points_table_fails(name):
 
 
 # ---------------------------------------------------------------- a failing point
-def test_point_whose_search_fails_fails_the_sweep(tmp_path, monkeypatch):
-    monkeypatch.setattr(sweep_sizes, "points", lambda: [MINIMUM, point(clock=2)])
+def faked(monkeypatch, tmp_path, second, error):
+    """Sweep of two points with the searches faked; the second fails with error."""
+    monkeypatch.setattr(sweep_sizes, "points", lambda: [MINIMUM, second])
     monkeypatch.setattr(sweep_sizes, "ROOT", tmp_path)
     (tmp_path / "cells").symlink_to(ROOT / "cells")
+    failing = sweep_sizes.label(second)
 
     def fake_map(cells, netlists, header_path, vdd, folder, workers, phases, loads):
-        if "c2" in str(folder):
-            raise qcrit.QcritError("the search printed 3 steps, not 10")
+        assert loads
+        if failing in str(folder):
+            raise error
         return {cells[0]: []}
 
     monkeypatch.setattr(qcrit, "map_cells", fake_map)
@@ -177,10 +180,25 @@ def test_point_whose_search_fails_fails_the_sweep(tmp_path, monkeypatch):
     monkeypatch.setattr(sweep_sizes, "timing", lambda cell, corner, folder: {
         "clk_to_q_rise": 0.5, "clk_to_q_fall": 0.5, "setup_rise": 0.1, "setup_fall": 0.1,
         "clk_pf": 0.004})
-    out = tmp_path / "points.csv"
+    return tmp_path / "points.csv"
+
+
+def test_point_whose_search_fails_fails_the_sweep(tmp_path, monkeypatch):
+    out = faked(monkeypatch, tmp_path, point(clock=2),
+                qcrit.QcritError("the search printed 3 steps, not 10"))
     with pytest.raises(SweepError, match="m0.45_s0.45_f1_g1_b1_c2"):
         sweep_sizes.sweep(["slice_tgff_x1"], out, 2)
     assert not out.exists()
+
+
+def test_unsettled_point_is_kept_and_never_chosen(tmp_path, monkeypatch):
+    out = faked(monkeypatch, tmp_path, point(guard=2),
+                qcrit.Unsettled("clk0_q1: Q is 3.300 V after the following phase"))
+    sweep_sizes.sweep(["slice_dfrff_x1"], out, 2)
+    records = sweep_sizes.read_points(out)
+    assert [record["status"][:10] for record in records] == ["ok", "unsettled:"]
+    chosen, meets = sweep_sizes.pick(records, "slice_dfrff_x1", BASE)
+    assert chosen["guard"] == 1 and meets is False
 
 
 # ---------------------------------------------------------------- timing against Liberty
@@ -217,31 +235,6 @@ def test_sweep_timing_matches_the_liberty(tmp_path):
     library = parse_liberty((ROOT / "lib" / "hvslice_typ_3p30V_25C.lib").read_text())
     stated = float(library.get_group("cell", "slice_tgff_x1").get_group("pin", "CLK")["capacitance"])
     assert figures["clk_pf"] == pytest.approx(stated, rel=0.01)
-
-
-def test_unsettled_point_is_kept_and_never_chosen(tmp_path, monkeypatch):
-    monkeypatch.setattr(sweep_sizes, "points", lambda: [MINIMUM, point(guard=2)])
-    monkeypatch.setattr(sweep_sizes, "ROOT", tmp_path)
-    (tmp_path / "cells").symlink_to(ROOT / "cells")
-
-    def fake_map(cells, netlists, header_path, vdd, folder, workers, phases, loads):
-        assert loads
-        if "g2" in str(folder):
-            raise qcrit.Unsettled("clk0_q1: Q is 3.300 V after the following phase")
-        return {cells[0]: []}
-
-    monkeypatch.setattr(qcrit, "map_cells", fake_map)
-    monkeypatch.setattr(sweep_sizes, "least_by_phase", lambda mapped, phases:
-                        {phase: (40.0, "m1") for phase in phases})
-    monkeypatch.setattr(sweep_sizes, "timing", lambda cell, corner, folder: {
-        "clk_to_q_rise": 0.5, "clk_to_q_fall": 0.5, "setup_rise": 0.1, "setup_fall": 0.1,
-        "clk_pf": 0.004})
-    out = tmp_path / "points.csv"
-    sweep_sizes.sweep(["slice_dfrff_x1"], out, 2)
-    records = sweep_sizes.read_points(out)
-    assert [record["status"][:10] for record in records] == ["ok", "unsettled:"]
-    chosen, meets = sweep_sizes.pick(records, "slice_dfrff_x1", BASE)
-    assert chosen["guard"] == 1 and meets is False
 
 
 # ---------------------------------------------------------------- report

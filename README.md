@@ -93,6 +93,15 @@ The bench `upset_map` runs under `signoff run` at tt and ss on the TGFF, the FRF
 
 At minimum size (step F1) the hardened cells were no harder than the TGFF at their weakest node, 0.92 to 0.99 times its least charge. Re-sized, the DFRFF reads 2.42 (CLK = 0) and 2.32 (CLK = 1) times the TGFF at tt and 2.94 and 2.71 at ss, so its hardness rows pass, and its cn and cp hold at 1000 fC, 11 to 12 times its storage nodes. The FRFF reads 1.39 at tt and 1.45 at ss at CLK = 1, inside the 27 sites that its area limit leaves, and its row stays on signoff/pending. A traced strike of step F1 shows why m1 was weak at minimum size. At CLK = 1 the open feedback gate let the strike drag mf with m1 before m2 moved, and the DFRFF's guard gate then drove mf neither way for 430 ps, until the slave had carried the wrong value round to sf. The guard gates do filter a disturbance on their own input: the bench `guard_filter` finds that m2 must be forced for 0.27 ns (FRFF) or 0.62 ns (DFRFF) at tt to upset the cell, 2.1 and 4.9 times the delay of two slice_inv_x1, and s2 for 0.24 ns (1.9 times). The map takes about 3 CPU-minutes a corner on its own. `make search-times` times one search from the history's state and one from power-up, and the first is about half the second.
 
+The FRFF and the DFRFF were re-sized in step F2 by a sweep of their schematics at tt (seu/sweep_sizes.py, `make sweep`), and the TGFF was swept on the same grid. Each cell has 64 points: four pairs of master and slave forward-inverter lengths, times one or two fingers for the forward inverters, the guard-gate stacks (the TGFF's feedback inverters), the feedback gates and the clock inverters. Each point is scored by its least critical charge over every node in the phases the cell claims, with the study's searches, and by clock-to-Q, setup, CLK pin capacitance and its width in sites from the strips it needs. The run of the sweep took 278 CPU-minutes, 48 minutes wall on 8 cores. The drawn point is the smallest that reaches twice the minimum TGFF's least charge, inside the FRFF's area limit. reports/hardening.md (`make hardening`) gives every point, the Pareto fronts and the choice, summarised below.
+
+| Cell | Drawn point | Sites | Schematic least (fC) | Over minimum TGFF | Over TGFF of equal area |
+|---|---|---|---|---|---|
+| slice_frff_x1 | master forward L = 0.9 um | 27 | 50.4 at CLK = 1 | 1.36 | 1.03 |
+| slice_dfrff_x1 | forward L = 0.9 um, guard gates and clock inverters of two fingers | 43 | 66.9 at CLK = 0, 75.5 at CLK = 1 | 2.02 | 1.06 at CLK = 0, 0.89 at CLK = 1 |
+
+The sizing, not the guard gate, gives most of the gain at the weakest node: a TGFF of the DFRFF's width reaches 62.9 fC at CLK = 0 and 84.7 fC at CLK = 1 on the same grid. The FRFF cannot reach twice the TGFF inside 27 sites, so its row stays pending. The schematic reads the TGFF 9.0 % and the FRFF 4.6 % under their extracted cells, but the DFRFF 24 % under, so the schematic sweep misses the wiring of the larger cell (signoff/pending).
+
 ## 6 Commands
 
 The build needs Python 3.11 and the tools of the machine image (KLayout, Magic, Netgen, ngspice, Yosys, Icarus Verilog, OpenROAD and `signoff`). Every command creates the Python environment in `.venv` from requirements.txt when it is missing.
