@@ -177,7 +177,8 @@ of the upset study, the re-sizing and the characteriser's budget.
        before qd follows a heavily loaded Q, and sf returns the old value.
      - high
      - The DFRFF is searched at 2.2 fF and at Q's capped max_capacitance
-       of 0.04 pF, both data values, and the Liberty takes the greater of
+       (0.04 pF at minimum size, 0.005 pF since the re-sizing of step F2),
+       both data values, and the Liberty takes the greater of
        the two. The bank follows in step E
        (zeroflip:char:bank_loaded_constraints).
      - ``make char`` (char/run.py) on slice_dfrff_x1 at tt and ss, and
@@ -185,14 +186,17 @@ of the upset study, the re-sizing and the characteriser's budget.
        (``python -m char.qload``) found the case milder than feared: the
        high width at ss grows from 0.533 ns at 0.5 fF to 0.572 ns at
        0.08 pF, because a slave guard gate whose inputs disagree lets sf
-       float rather than drive the old value.
+       float rather than drive the old value. On the re-sized cell of
+       step F2 it grows at ss from 1.048 ns at 0.5 fF to 1.274 ns at
+       0.04 pF (``make qload``).
    * - DR-17
      - A pulse width found at 0.3 pF is far over the light-load one, so
        the arcs check, which re-simulates at light load, fails it.
      - high
      - Q's max_capacitance is capped so that the width and setup stay
-       within 1.3 times their light-load values. The cap of 0.04 pF is
-       set by the write window (DR-18), which is the tighter limit.
+       within 1.3 times their light-load values. The cap (0.04 pF at
+       minimum size, 0.005 pF since step F2) is set by the write window
+       (DR-18), which is the tighter limit.
      - arcs of slice_dfrff_x1 at tt and ss in ``signoff run`` (passed).
        The characteriser stops if any setup or width at the cap is over
        1.3 times its 2.2 fF value. The ``make char`` runs of fa8a0cf and
@@ -208,9 +212,11 @@ of the upset study, the re-sizing and the characteriser's budget.
      - The write window is measured at the capped load with a spec row
        and printed in the datasheet; strikes at CLK = 1 come after it.
        The cap keeps it under the 2 ns at which the study strikes.
-     - Bench dfrff_window (rows dfrff_write_window at 0.04 pF and
-       dfrff_write_window_light at 0.5 fF, at most 2 ns): 1.151 and
-       1.688 ns at 0.04 pF, 0.780 and 1.154 ns at 0.5 fF, at tt and ss.
+     - Bench dfrff_window (rows dfrff_write_window at the cap and
+       dfrff_write_window_light at 0.5 fF, at most 2 ns). On the re-sized
+       cell of step F2: 1.232 and 1.917 ns at 0.005 pF, 1.177 and
+       1.825 ns at 0.5 fF, at tt and ss (``signoff run`` of ``make test``);
+       at minimum size they were 1.151 and 1.688 ns at 0.04 pF.
        The datasheet of slice_dfrff_x1 prints both. Strikes after it
        come with the upset benches of step F.
    * - DR-19

@@ -25,8 +25,8 @@ from pathlib import Path
 
 from char import benches, grid
 from char.cells import Cell
-from char.measure import crossing, read_wrdata
-from char.run import Job, input_charge, names_for, search_result
+from char.measure import read_wrdata
+from char.run import Job, edge_figures, input_charge, names_for, search_result
 from char.spice import ROOT, CharError, corners, header
 
 from . import qcrit
@@ -214,11 +214,12 @@ def timing(cell, corner, folder):
     job()
     wave = read_wrdata(folder / "delay" / f"point{load_index}",
                        names_for(cell, [cell.data, cell.clock]))
+    # the characteriser's own reading of a table run's edges of Q
     for event, edge in ((3, "rise"), (6, "fall")):
-        begin = times["start"][event] * 1e-9
-        launched = crossing(wave["time"], wave[cell.clock.lower()], vdd / 2, "rise", begin)
-        arrived = crossing(wave["time"], wave["q"], vdd / 2, edge, begin)
-        figures[f"clk_to_q_{edge}"] = (arrived - launched) / 1e-9
+        start = times["start"][event]
+        figures[f"clk_to_q_{edge}"] = edge_figures(
+            wave, vdd, cell.clock, cell.outputs[0], "rise", edge, start, start + times["half"],
+            grid.CONSTRAINT_LOAD)["delay"]
 
     cap_slew, cap_load = grid.CAPACITANCE_POINT
     deck, times = benches.register_table(cell, corner, cap_slew, settle,

@@ -221,22 +221,32 @@ def test_positions_match_the_placed_strips():
 # ---------------------------------------------------------------- row search
 def test_row_search_keeps_split_gates_two_rows_apart():
     strips = [Strip([SUPPLY, "x", "y", SUPPLY], [("a", "a"), ("a", "b"), ("b", "b")])]
-    rows = assign_rows(strips, LEFT, WN, L, 3)
+    rows = assign_rows(strips, LEFT, WN, L, 3, ROW_PITCH)
     assert rows["b"][0] - rows["a"][0] >= 2
+
+
+@pytest.mark.parametrize("row_pitch, count, found", [(0.38, 2, False), (0.6, 2, True)])
+def test_row_search_spaces_split_gates_by_the_row_pitch(row_pitch, count, found):
+    strips = [Strip([SUPPLY, "x", "y", SUPPLY], [("a", "a"), ("a", "b"), ("b", "b")])]
+    if found:
+        assert assign_rows(strips, LEFT, WN, L, count, row_pitch) == {"a": [1], "b": [2]}
+    else:
+        with pytest.raises(ChannelError, match="no assignment"):
+            assign_rows(strips, LEFT, WN, L, count, row_pitch)
 
 
 def test_row_search_gives_a_doubled_net_two_rows():
     strips = [Strip([SUPPLY, "x", "y", "z"], [("a", "a"), ("a", "b"), ("b", "a")])]
-    rows = assign_rows(strips, LEFT, WN, L, 5, doubled=("a",))
+    rows = assign_rows(strips, LEFT, WN, L, 5, ROW_PITCH, doubled=("a",))
     assert len(rows["a"]) == 2 and min(rows["a"]) + 2 <= rows["b"][0] <= max(rows["a"]) - 2
 
 
 def test_row_search_with_too_few_rows_fails():
     strips = [Strip([SUPPLY, "x", "y", "z", "w"], [("a", "a"), ("b", "b"), ("a", "a"),
                                                     ("b", "b")])]
-    assert len(set(map(tuple, assign_rows(strips, LEFT, WN, L, 2).values()))) == 2
+    assert len(set(map(tuple, assign_rows(strips, LEFT, WN, L, 2, ROW_PITCH).values()))) == 2
     with pytest.raises(ChannelError, match="no assignment of 2 nets to 1 rows"):
-        assign_rows(strips, LEFT, WN, L, 1)
+        assign_rows(strips, LEFT, WN, L, 1, ROW_PITCH)
 
 
 # ---------------------------------------------------------------- inner nets of two fingers

@@ -32,7 +32,7 @@ cell = Slice("slice_dfrff_x1", sites=SITES)
 t = cell.template
 pins = {"D": t["metal2.d_track"], "CLK": t["metal2.clk_track"], "Q": -1 - t["metal2.q_track"]}
 pin_xs = [(name, t.metal2_track(track, cell.width)) for name, track in pins.items()]
-rows = assign_rows(STRIPS, LEFT, WN, L, ROW_COUNT, pins=pin_xs, doubled=("cn",))
+rows = assign_rows(STRIPS, LEFT, WN, L, ROW_COUNT, ROW_PITCH, pins=pin_xs, doubled=("cn",))
 channel = Channel(cell, WN, WP, L, rows, ROW_PITCH, LEFT, pin_tracks=pins.values())
 channel.place(STRIPS)
 for name, track in pins.items():

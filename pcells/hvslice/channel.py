@@ -74,10 +74,11 @@ def positions(strips, left, w, l):
     return columns, gates
 
 
-def assign_rows(strips, left, w, l, count, pins=(), doubled=()):
+def assign_rows(strips, left, w, l, count, row_pitch, pins=(), doubled=()):
     """{net: [rows]} of every net that joins two or more points in the channel, found
     by search: nets on one row keep M1.b between their pieces, each split gate finds
-    its n net's lowest row at least two rows under its p net's highest, and each net
+    its n net's lowest row far enough under its p net's highest for Gat.b
+    at row_pitch, and each net
     of doubled takes two rows.  pins are (net, x) of the Metal2 pins, which join a
     net's lowest row."""
     columns, gates = positions(strips, left, w, l)
@@ -99,7 +100,7 @@ def assign_rows(strips, left, w, l, count, pins=(), doubled=()):
     splits = [(n_net, p_net) for _, n_net, p_net in gates if n_net != p_net]
     end = max(rule("Cnt.a") / 2 + rule("M1.c1"), rule("V1.a") / 2 + rule("V1.c1"))
     reach = rule("Cnt.a") / 2 + rule("Cnt.d")
-    pitch_rows = math.ceil((rule("Gat.b") + 2 * reach) / 0.38 - 1e-9)
+    pitch_rows = math.ceil((rule("Gat.b") + 2 * reach) / row_pitch - 1e-9)
 
     def spans(net, rows):
         """{row: (left, right)} of a net on its rows."""
