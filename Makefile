@@ -5,8 +5,8 @@
 VENV     := .venv
 PYTHON   := $(VENV)/bin/python
 RUN      := PYTHONPATH=pcells $(PYTHON)
-CELLS    := slice_inv_x1 slice_tgff_x1 slice_frff_x1 slice_dfrff_x1 slice_fill
-LOGIC    := slice_inv_x1 slice_tgff_x1 slice_frff_x1 slice_dfrff_x1
+CELLS    := slice_inv_x1 slice_buf_x2 slice_tgff_x1 slice_frff_x1 slice_dfrff_x1 slice_fill
+LOGIC    := slice_inv_x1 slice_buf_x2 slice_tgff_x1 slice_frff_x1 slice_dfrff_x1
 MODELLED := $(LOGIC) slice_fill
 CHAR     := $(wildcard char/*.py)
 LIBS     := hvslice_typ_3p30V_25C hvslice_slow_3p00V_125C
@@ -137,7 +137,7 @@ build/datasheet/%.md: cells/$$*/$$*.toml $(LIBERTY) build/gds/%.gds build/spec/v
 # hk_regs is placed and routed from the committed views, as a user of the
 # library would, in its own run folder build/block with its own log.
 BLOCK_OUT := build/block/hk_regs.odb build/block/hk_regs.def build/block/hk_regs.v \
-             build/block/figures.txt
+             build/block/figures.txt build/block/clock_tt.rpt build/block/clock_ss.rpt
 
 block: build/block/hk_regs.gds build/block/block.md
 
@@ -159,7 +159,8 @@ $(BLOCK_OUT) &: block/flow.tcl block/hk_regs.sdc build/block/hk_regs.synth.v \
 	echo "==== block flow: $$(( $$(date +%s) - start )) s (budget 5 min on 8 cores)"; \
 	exit $$status
 
-build/block/block.md: build/block/figures.txt scripts/report_block.py $(COMMITTED_LEF) | $(VENV)/ready
+build/block/block.md: build/block/figures.txt build/block/clock_tt.rpt build/block/clock_ss.rpt \
+                      scripts/report_block.py $(COMMITTED_LEF) | $(VENV)/ready
 	$(RUN) scripts/report_block.py $< $@ "make block"
 
 build/block/hk_regs.gds: build/block/hk_regs.def block/def2gds.py $(GDS)

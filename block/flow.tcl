@@ -10,7 +10,7 @@ source $out/template.tcl
 # ---------------------------------------------------------------- design
 read_lef $kit/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 read_lef template/hvslice_site.lef
-foreach cell {slice_inv_x1 slice_tgff_x1 slice_frff_x1 slice_dfrff_x1 slice_fill} {
+foreach cell {slice_inv_x1 slice_buf_x2 slice_tgff_x1 slice_frff_x1 slice_dfrff_x1 slice_fill} {
     read_lef cells/$cell/$cell.lef
 }
 
@@ -63,13 +63,21 @@ global_placement -density 0.65
 detailed_placement
 check_placement -verbose
 
-# There is no clock tree until slice_buf_x2 exists: the clock is routed from
-# its port as an ordinary net, and OpenSTA times the skew of the chain.
+# ---------------------------------------------------------------- clock tree
+set_wire_rc -signal -layer Metal3
+set_wire_rc -clock  -layer Metal4
+estimate_parasitics -placement
+# The dummy loads that CTS would add to balance its branches are
+# inverters, so they are left out and the tree holds slice_buf_x2 alone.
+clock_tree_synthesis -root_buf slice_buf_x2 -buf_list slice_buf_x2 -dont_use_dummy_load
+set_propagated_clock [all_clocks]
+# the tree's buffers are new instances, so their rails are joined again
+global_connect
+detailed_placement
+check_placement -verbose
 
 # ---------------------------------------------------------------- routing
 set_routing_layers -signal Metal2-Metal5
-set_wire_rc -signal -layer Metal3
-set_wire_rc -clock  -layer Metal4
 global_route -congestion_iterations 50
 estimate_parasitics -global_routing
 detailed_route -output_drc $out/route_drc.rpt -or_seed $seed -verbose 1
@@ -107,7 +115,31 @@ foreach inst [$block getInsts] {
         set count($master) 1
     }
 }
+# the tree: its buffers, and the most pins that one of them drives
+set buffers 0
+set fanout 0
+foreach inst [$block getInsts] {
+    if {[[$inst getMaster] getName] ne "slice_buf_x2"} {
+        continue
+    }
+    set net [[$inst findITerm X] getNet]
+    if {$net eq "NULL" || [$net getSigType] ne "CLOCK"} {
+        continue
+    }
+    incr buffers
+    set fanout [expr {max($fanout, [llength [$net getITerms]] - 1)}]
+}
+figure $figures clock_buffers $buffers
+figure $figures clock_fanout $fanout
 foreach master [lsort [array names count]] {
     figure $figures cells_$master $count($master)
 }
 close $figures
+
+# OpenSTA's own clock reports, one file a corner, read by the block report
+foreach corner {tt ss} {
+    sta::redirect_file_begin $out/clock_$corner.rpt
+    report_clock_latency -scenes $corner -digits 3
+    report_checks -path_delay max -corner $corner -format full_clock_expanded -digits 3
+    sta::redirect_file_end
+}

@@ -103,7 +103,9 @@ of the upset study, the re-sizing and the characteriser's budget.
      - slice_fill in step A and a first hk_regs in step C.
      - slice_fill passes drc, abutment and lef, fills every gap of
        hk_regs, and the routed check of ``signoff run`` passes on the block
-       built by ``make block``.
+       built by ``make block``. From step E1 the block is clocked through
+       a tree of slice_buf_x2 that OpenROAD's clock tree synthesis builds,
+       and the routed check judges it with the tree.
    * - DR-10
      - The steps ran in series to 55 minutes against 45, the upset benches
        ran twice, and a 2-core machine took three times as long.
@@ -243,7 +245,12 @@ of the upset study, the re-sizing and the characteriser's budget.
        the least storage node, so the clock inverters were kept at
        0.45/1.05 um, the count stays 30 and the CLK pin stays at 6.00 fF
        at tt. The weakest nodes are m1 at CLK = 1 and s1 at CLK = 0,
-       which the upset study of step F takes up.
+       which the upset study of step F takes up. Step F2 doubled the
+       clock inverters and the CLK pin became 9.37 fF, and step E1 sized
+       slice_buf_x2 for eight such pins and the Metal2 bridge.
+       tests/test_buffer_load.py holds the buffer's described load to the
+       typical Liberty's CLK pin, and the spec rows buf_rise_over_fall and
+       buf_slew_rise_over_fall hold its edges at that load within 20 %.
    * - DR-21
      - The FRFF at CLK = 0 with D opposite to Q leaves ma joined to mf at
        about 0.4 V, off both rails, and a search that exempts only

@@ -16,7 +16,8 @@ from count_devices import KIT_CDL, KIT_CELL, NetlistError, cell_counts, count, k
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 PAPER = Path(__file__).resolve().parent / "fixtures" / "paper_table1.toml"
-CELLS = ["slice_inv_x1", "slice_tgff_x1", "slice_frff_x1", "slice_dfrff_x1", "slice_fill"]
+CELLS = ["slice_inv_x1", "slice_buf_x2", "slice_tgff_x1", "slice_frff_x1", "slice_dfrff_x1",
+         "slice_fill"]
 TGFF = "slice_tgff_x1"
 
 
@@ -38,6 +39,7 @@ def paper():
     ("slice_frff_x1", 13, 13),
     ("slice_dfrff_x1", 15, 15),
     ("slice_inv_x1",  1,  1),
+    ("slice_buf_x2",  2,  2),
     ("slice_fill",    0,  0),
 ])
 def test_schematic_count(cell, nmos, pmos):
@@ -49,6 +51,7 @@ def test_schematic_count(cell, nmos, pmos):
     ("slice_frff_x1", 26),
     ("slice_dfrff_x1", 30),
     ("slice_inv_x1",  2),
+    ("slice_buf_x2",  4),
     ("slice_fill",    0),
 ])
 def test_schematic_agrees_with_description(cell, total):
@@ -110,7 +113,8 @@ def test_report_flags_a_wrong_count(tmp_path, key, flagged):
 def test_report_of_the_library_flags_nothing():
     rows, wrong = report(CELLS)
     assert wrong == []
-    assert rows[3] == "| slice_tgff_x1 | 24 | 24 | 24 |  |"
+    assert rows[3] == "| slice_buf_x2 | 4 | 4 |  |  |"
+    assert rows[4] == "| slice_tgff_x1 | 24 | 24 | 24 |  |"
 
 
 def test_report_sets_flip_flops_beside_the_kit_cell():

@@ -16,7 +16,9 @@ xl3   Y   n3 VDD VSS slice_inv_x1
 xl4   Y   n4 VDD VSS slice_inv_x1
 
 .tran 1p 10n
-.meas tran fall_ps trig v(A) val='vdd/2' rise=1 targ v(Y) val='vdd/2' fall=1
-.meas tran rise_ps trig v(A) val='vdd/2' fall=1 targ v(Y) val='vdd/2' rise=1
-.meas tran rise_over_fall param='rise_ps/fall_ps'
+.meas tran fall trig v(A) val='vdd/2' rise=1 targ v(Y) val='vdd/2' fall=1
+.meas tran rise trig v(A) val='vdd/2' fall=1 targ v(Y) val='vdd/2' rise=1
+.meas tran fall_ps param='fall * 1e12'
+.meas tran rise_ps param='rise * 1e12'
+.meas tran rise_over_fall param='rise / fall'
 .end

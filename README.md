@@ -15,12 +15,20 @@ The cells drawn so far are listed below. Areas come from the LEF abstracts (`mak
 | Cell | Function | Transistors | Size (um) | Area (um2) |
 |---|---|---|---|---|
 | slice_inv_x1 | Y = !A | 2 | 1.44 x 5.46 | 7.86 |
+| slice_buf_x2 | X = A, clock buffer | 4 | 3.84 x 5.46 | 20.97 |
 | slice_tgff_x1 | Q = D at rising CLK | 24 | 11.52 x 5.46 | 62.90 |
 | slice_frff_x1 | Q = D at rising CLK, hardened at CLK = 1 | 26 | 12.96 x 5.46 | 70.76 |
 | slice_dfrff_x1 | Q = D at rising CLK, hardened at CLK = 0 and 1 | 30 | 20.64 x 5.46 | 112.69 |
 | slice_fill | filler, rails, wells, implants and taps | 0 | 0.48 x 5.46 | 2.62 |
 
 The inverter has Wn = 0.74 um and Wp = 1.80 um. Its rise over fall delay at a fanout of four is judged at the typical corner by the bench `inv_balance` under `signoff run` (spec rows inv_rise_over_fall_max and _min, 0.8333 to 1.2).
+
+The clock buffer (slice_buf_x2) is two inverters of 0.74/2.00 um devices, the second of two fingers. It is sized for the clock of the register bank, eight CLK pins of slice_dfrff_x1 (9.37 fF each at tt) and a Metal2 bridge over eight rows (4.06 fF from the kit's technology LEF), 79.0 fF in all. Its P devices are wider than the inverter's so that the rising output slew at that load comes within 20 % of the falling one. The bench `buf_balance` (cells/slice_buf_x2/slice_buf_x2_balance.sp) drives the eight CLK pins from a 0.463 ns ramp on A, and the spec rows buf_rise_over_fall and buf_slew_rise_over_fall hold both ratios between 0.8333 and 1.2 at tt. `signoff sim signoff/hvslice.toml buf_balance` gave the figures below on the extracted cell.
+
+| Corner | Delay, rise (ns) | Delay, fall (ns) | Slew, rise (ns) | Slew, fall (ns) |
+|---|---|---|---|---|
+| tt | 0.330 | 0.360 | 0.259 | 0.231 |
+| ss | 0.471 | 0.476 | 0.393 | 0.327 |
 
 The TGFF slice (slice_tgff_x1) is the baseline that the hardened flip-flops are measured against. It is three diffusion strips of hv_mos_stack devices (Wn = 0.45 um, Wp = 1.05 um) under a channel of seven Metal1 rows, with Metal2 straps joining the n and p columns. D, CLK and Q sit on the first, second and last Metal2 tracks, and the storage nodes m1, m2, mf, s1, s2 and sf carry Metal1 labels for probes. Its area is 1.28 times that of the kit's 1.2 V sg13g2_dfrbpq_1 (reports/area.md), and `signoff run` holds it to the library's goal of 80 um2.
 
@@ -49,6 +57,8 @@ The key figures at 0.463 ns input slew and 2.2 fF load are given below, from `ma
 |---|---|---|
 | slice_inv_x1 delay A to Y, rise | 0.114 | 0.133 |
 | slice_inv_x1 delay A to Y, fall | 0.067 | 0.110 |
+| slice_buf_x2 delay A to X, rise | 0.178 | 0.246 |
+| slice_buf_x2 delay A to X, fall | 0.211 | 0.266 |
 | slice_tgff_x1 clock-to-Q, rise | 0.573 | 0.827 |
 | slice_tgff_x1 clock-to-Q, fall | 0.663 | 0.972 |
 | slice_tgff_x1 setup | 0.079 | 0.128 |
@@ -77,7 +87,12 @@ Both hardened cells are over their goals of D-Q delay, and both over their goals
 
 ## 4 Routed block
 
-hk_regs (block/) is a housekeeping configuration chain: a 24-bit shift register with a parallel read port, of eight slice_tgff_x1, eight slice_frff_x1 and eight slice_dfrff_x1, with four slice_inv_x1 in the chain and at the serial output. Yosys maps it onto the library, and block/flow.tcl places and routes it in OpenROAD on hvslice_site, with the Metal1 rails of the slices, Metal3 and Metal4 straps, a fixed router seed and slice_fill in every gap. There is no clock tree until slice_buf_x2 exists, so the clock is routed from its port as an ordinary net. block/def2gds.py merges the cell GDS into build/block/hk_regs.gds, which the routed check of `signoff run` judges with the kit's DRC and LVS decks. reports/block.md gives the area, cell counts, slacks and the count of outputs over their max_capacitance of the last `make block`.
+hk_regs (block/) is a housekeeping configuration chain: a 24-bit shift register with a parallel read port, of eight slice_tgff_x1, eight slice_frff_x1 and eight slice_dfrff_x1, with four slice_inv_x1 in the chain and at the serial output. Yosys maps it onto the library, and block/flow.tcl places and routes it in OpenROAD on hvslice_site, with the Metal1 rails of the slices, Metal3 and Metal4 straps, a fixed router seed and slice_fill in every gap. OpenROAD's clock tree synthesis builds the clock tree from slice_buf_x2 alone after placement. block/hk_regs.sdc limits fanout to eight, the load the buffer is sized for, and CTS takes its leaf fanout from that limit, so the 24 registers hang from four leaf buffers under one root. OpenSTA then times the block with propagated clocks. block/def2gds.py merges the cell GDS into build/block/hk_regs.gds, which the routed check of `signoff run` judges with the kit's DRC and LVS decks. reports/block.md gives the area, cell counts, the tree's buffers, insertion delay and skew, the slacks and the count of outputs over their max_capacitance of the last `make block`. The run of the commit that carries that report gave the figures below.
+
+| Corner | Insertion delay, rise (ns) | Skew, rise (ns) | Worst setup slack (ns) | Worst hold slack (ns) |
+|---|---|---|---|---|
+| tt | 0.481 to 0.515 | 0.033 | 14.220 | 0.219 |
+| ss | 0.701 to 0.750 | 0.048 | 13.402 | 0.459 |
 
 ## 5 Upset study
 

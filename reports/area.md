@@ -10,6 +10,7 @@ Each area below is the width times the height of the cell's LEF SIZE, as made by
 | Cell | Width (um) | Height (um) | Area (um2) | Bits | Area per bit (um2) |
 |---|---|---|---|---|---|
 | slice_inv_x1 | 1.44 | 5.46 | 7.86 |  |  |
+| slice_buf_x2 | 3.84 | 5.46 | 20.97 |  |  |
 | slice_tgff_x1 | 11.52 | 5.46 | 62.90 | 1 | 62.90 |
 | slice_frff_x1 | 12.96 | 5.46 | 70.76 | 1 | 70.76 |
 | slice_dfrff_x1 | 20.64 | 5.46 | 112.69 | 1 | 112.69 |

@@ -12,8 +12,8 @@ hk_regs is a serial configuration chain of the library's registers with a parall
 | Die area (um2) | 4182.8 |
 | Core (um) | 43.20 x 65.52 |
 | Core area (um2) | 2830.5 |
-| Logic cell area (um2) | 2002.3 |
-| Utilisation | 70.7 % |
+| Logic cell area (um2) | 2107.1 |
+| Utilisation | 74.4 % |
 | Filled share | 100.0 % |
 | Routing violations after detailed routing | 0 |
 | Outputs over their Liberty max_capacitance | 8 |
@@ -24,17 +24,29 @@ The cell counts below are those of the final database.
 
 | Cell | Count | Area each (um2) |
 |---|---|---|
+| slice_buf_x2 | 5 | 20.97 |
 | slice_dfrff_x1 | 8 | 112.69 |
-| slice_fill | 316 | 2.62 |
+| slice_fill | 276 | 2.62 |
 | slice_frff_x1 | 8 | 70.76 |
 | slice_inv_x1 | 4 | 7.86 |
 | slice_tgff_x1 | 8 | 62.90 |
 
-## 3 Timing
+## 3 Clock tree
 
-OpenSTA inside OpenROAD times the block at both corners after routing, with parasitics estimated from the global route and the kit's layer RC. The clock is an ordinary routed net until slice_buf_x2 exists.
+OpenROAD's clock tree synthesis builds the tree of the clock from slice_buf_x2 alone, 5 buffers in all, the most that one drives being 6 pins. The insertion delay runs from the clk port to the register CLK pins, and the skew is the greatest less the least of them, as OpenSTA's report_clock_latency gives them after routing.
+
+| Corner | Edge | Least insertion delay (ns) | Greatest insertion delay (ns) | Skew (ns) |
+|---|---|---|---|---|
+| tt | rise | 0.481 | 0.515 | 0.033 |
+| tt | fall | 0.533 | 0.568 | 0.035 |
+| ss | rise | 0.701 | 0.750 | 0.048 |
+| ss | fall | 0.732 | 0.779 | 0.047 |
+
+## 4 Timing
+
+OpenSTA inside OpenROAD times the block at both corners after routing, with propagated clocks and parasitics estimated from the global route and the kit's layer RC.
 
 | Corner | Worst setup slack (ns) | Worst hold slack (ns) |
 |---|---|---|
-| tt | 14.756 | 0.209 |
-| ss | 14.187 | 0.450 |
+| tt | 14.220 | 0.219 |
+| ss | 13.402 | 0.459 |

@@ -12,6 +12,7 @@ the kit's CDL. Counts were made by `make reports`.
 | Cell | Schematic | Description | Paper | To sg13g2_dfrbpq_1 |
 |---|---|---|---|---|
 | slice_inv_x1 | 2 | 2 |  |  |
+| slice_buf_x2 | 4 | 4 |  |  |
 | slice_tgff_x1 | 24 | 24 | 24 | 0.75 |
 | slice_frff_x1 | 26 | 26 | 26 | 0.81 |
 | slice_dfrff_x1 | 30 | 30 | 30 | 0.94 |
