@@ -8,6 +8,7 @@ RUN      := PYTHONPATH=pcells $(PYTHON)
 CELLS    := slice_inv_x1 slice_buf_x2 slice_tgff_x1 slice_frff_x1 slice_dfrff_x1 slice_fill
 LOGIC    := slice_inv_x1 slice_buf_x2 slice_tgff_x1 slice_frff_x1 slice_dfrff_x1
 MODELLED := $(LOGIC) slice_fill
+BANK     := regbank8_dfrff
 CHAR     := $(wildcard char/*.py)
 LIBS     := hvslice_typ_3p30V_25C hvslice_slow_3p00V_125C
 PCELLS   := $(wildcard pcells/hvslice/*.py)
@@ -22,10 +23,11 @@ SCHEMATICS    := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice)
 EXTRACTED     := $(LOGIC:%=build/extracted/%.spice)
 FIGURES       := $(foreach cell,$(LOGIC),build/char/$(cell).tt.json build/char/$(cell).ss.json)
 LIBERTY       := $(LIBS:%=build/lib/%.lib)
-VERILOG       := $(MODELLED:%=build/verilog/%.v)
-DATASHEETS    := $(MODELLED:%=build/datasheet/%.md)
+VERILOG       := $(MODELLED:%=build/verilog/%.v) build/verilog/$(BANK).v
+DATASHEETS    := $(MODELLED:%=build/datasheet/%.md) build/datasheet/$(BANK).md
+BANK_FIGURES  := build/char/$(BANK).tt.json build/char/$(BANK).ss.json
 
-.PHONY: all cells lef extract char libdiff compare qload search-times upset sweep hardening verilog datasheets block views reports test pytest \
+.PHONY: all cells lef extract char char-slices bank-sta libdiff compare qload search-times upset sweep hardening verilog datasheets block views reports test pytest \
         signoff pending env clean
 .SECONDEXPANSION:
 
@@ -40,18 +42,26 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 # ---------------------------------------------------------------- layout
-cells: $(GDS)
+cells: $(GDS) build/gds/$(BANK).gds
 
 build/gds/%.gds: cells/$$*/$$*.py $(PCELLS) $(TEMPLATE) | $(VENV)/ready
 	@mkdir -p $(@D)
 	$(RUN) cells/$*/$*.py $@
 
+# the bank is tiled from the slices' GDS and committed LEF
+build/gds/$(BANK).gds: bank/tile_bank.py $(GDS) $(COMMITTED_LEF) $(PCELLS) $(TEMPLATE)
+	$(RUN) bank/tile_bank.py $@
+
 # ---------------------------------------------------------------- abstracts
-lef: $(LEF) build/lef/hvslice_site.lef
+lef: $(LEF) build/lef/hvslice_site.lef build/lef/$(BANK).lef
 
 build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.toml scripts/write_lef.py $(TEMPLATE)
 	@mkdir -p $(@D)
 	$(RUN) scripts/write_lef.py $< cells/$*/$*.toml $@
+
+build/lef/$(BANK).lef: build/gds/$(BANK).gds bank/$(BANK).toml scripts/write_lef.py $(TEMPLATE)
+	@mkdir -p $(@D)
+	$(RUN) scripts/write_lef.py $< bank/$(BANK).toml $@
 
 build/lef/hvslice_site.lef: $(TEMPLATE) scripts/write_site_lef.py $(PCELLS) | $(VENV)/ready
 	@mkdir -p $(@D)
@@ -60,21 +70,36 @@ build/lef/hvslice_site.lef: $(TEMPLATE) scripts/write_site_lef.py $(PCELLS) | $(
 # ---------------------------------------------------------------- models
 # The characteriser simulates the netlists that signoff extract writes, the
 # same ones that signoff simulates again in its arcs check.
-extract: $(EXTRACTED)
+extract: $(EXTRACTED) build/extracted/$(BANK).spice
 
 $(EXTRACTED) &: $(LOGIC:%=build/gds/%.gds) $(foreach cell,$(LOGIC),cells/$(cell)/$(cell).spice) \
                  signoff/hvslice.toml
 	$(SIGNOFF) extract signoff/hvslice.toml $(LOGIC)
 
-char: $(LIBERTY)
+build/extracted/$(BANK).spice: build/gds/$(BANK).gds bank/$(BANK).spice $(SCHEMATICS) signoff/hvslice.toml
+	$(SIGNOFF) extract signoff/hvslice.toml $(BANK)
+
+# The slices are characterised first: the bank's searches start from the
+# DFRFF's answers moved by the buffer's delay.
+char-slices: $(FIGURES)
 	$(PYTHON) -m char.times $(LOGIC)
+
+char: $(LIBERTY)
+	$(PYTHON) -m char.times $(LOGIC) $(BANK)
 
 build/char/%.tt.json build/char/%.ss.json: build/extracted/%.spice $(CHAR) signoff/hvslice.limits.toml
 	@mkdir -p $(@D)
 	$(PYTHON) -m char $*
 
-$(LIBERTY) &: $(FIGURES) $(CHAR) $(COMMITTED_LEF) $(DESCRIPTIONS)
-	$(PYTHON) -m char.liberty "make char" $(MODELLED)
+$(BANK_FIGURES) &: build/extracted/$(BANK).spice $(CHAR) signoff/hvslice.limits.toml \
+                   build/char/slice_dfrff_x1.tt.json build/char/slice_dfrff_x1.ss.json \
+                   build/char/slice_buf_x2.tt.json build/char/slice_buf_x2.ss.json \
+                   bank/$(BANK).toml cells/slice_buf_x2/slice_buf_x2.toml
+	$(PYTHON) -m char $(BANK)
+
+$(LIBERTY) &: $(FIGURES) $(BANK_FIGURES) $(CHAR) $(COMMITTED_LEF) $(DESCRIPTIONS) \
+              bank/$(BANK).lef bank/$(BANK).toml
+	$(PYTHON) -m char.liberty "make char" $(MODELLED) $(BANK)
 
 # The Liberty files of commit BASE against the ones just built, table by table;
 # exit status 1 when a value moves past its bound
@@ -115,6 +140,10 @@ build/verilog/%.v: cells/$$*/$$*.toml build/lib/hvslice_typ_3p30V_25C.lib script
 	@mkdir -p $(@D)
 	$(PYTHON) scripts/write_verilog.py $< build/lib/hvslice_typ_3p30V_25C.lib $@
 
+build/verilog/$(BANK).v: bank/$(BANK).toml build/lib/hvslice_typ_3p30V_25C.lib scripts/write_verilog.py
+	@mkdir -p $(@D)
+	$(PYTHON) scripts/write_verilog.py $< build/lib/hvslice_typ_3p30V_25C.lib $@
+
 datasheets: $(DATASHEETS)
 
 # Figures that a datasheet quotes from a bench come from signoff sim, so the
@@ -132,6 +161,22 @@ build/datasheet/%.md: cells/$$*/$$*.toml $(LIBERTY) build/gds/%.gds build/spec/v
 	@mkdir -p $(@D)
 	$(RUN) scripts/write_datasheet.py --values build/spec/values.csv $< $(LIBERTY) \
 	    build/gds/$*.gds $@ build/datasheet/$*.png
+
+build/datasheet/$(BANK).md: bank/$(BANK).toml $(LIBERTY) build/gds/$(BANK).gds bank/$(BANK).lef \
+                            cells/slice_dfrff_x1/slice_dfrff_x1.lef scripts/write_datasheet.py
+	@mkdir -p $(@D)
+	$(RUN) scripts/write_datasheet.py --lef bank/$(BANK).lef \
+	    --lef cells/slice_dfrff_x1/slice_dfrff_x1.lef $< $(LIBERTY) build/gds/$(BANK).gds $@ \
+	    build/datasheet/$(BANK).png
+
+# ---------------------------------------------------------------- bank timing
+# OpenSTA reads the bank's committed Liberty at each corner and reports a
+# clock-to-Q path and a hold path with the clock propagated through the buffer.
+bank-sta: build/bank/sta_tt.rpt build/bank/sta_ss.rpt
+
+build/bank/sta_%.rpt: bank/sta_bank.tcl bank/sta_top.v $(LIBS:%=lib/%.lib)
+	@mkdir -p $(@D)
+	BANK_CORNER=$* sta -no_init -no_splash -exit bank/sta_bank.tcl
 
 # ---------------------------------------------------------------- block
 # hk_regs is placed and routed from the committed views, as a user of the
@@ -207,6 +252,8 @@ hardening:
 # ones, which signoff compares with each new build.
 views: lef char compare verilog datasheets block
 	for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/; done
+	cp build/lef/$(BANK).lef build/verilog/$(BANK).v build/datasheet/$(BANK).md \
+	   build/datasheet/$(BANK).png bank/
 	for cell in $(MODELLED); do \
 	    cp build/verilog/$$cell.v build/datasheet/$$cell.md build/datasheet/$$cell.png \
 	       cells/$$cell/; \

@@ -35,7 +35,7 @@ def pwl(events, vdd, start=0):
 
 
 def instance(cell):
-    return f"xdut {' '.join(cell.ports)} {cell.name}"
+    return f"xdut {' '.join(cell.port_node(port) for port in cell.ports)} {cell.name}"
 
 
 def preamble(cell, corner, title):
@@ -52,13 +52,28 @@ def preamble(cell, corner, title):
 
 
 def probes(cell, inputs):
-    nodes = [f"v({pin.lower()})" for pin in cell.inputs + cell.outputs]
+    nodes = [f"v({pin.lower()})" for pin in cell.inputs] + [f"v({node})" for node in cell.output_nodes]
     return " ".join(nodes + ["i(vdd)"] + [f"i(v{pin.lower()})" for pin in inputs])
 
 
 def vector_names(cell, inputs):
-    return (["time"] + [pin.lower() for pin in cell.inputs + cell.outputs] + ["ivdd"]
+    return (["time"] + [pin.lower() for pin in cell.inputs] + cell.output_nodes + ["ivdd"]
             + [f"i{pin.lower()}" for pin in inputs])
+
+
+def suffixes(cell):
+    """Name endings of the load capacitors and search references, one per output bit."""
+    nodes = cell.output_nodes
+    return [""] if len(nodes) == 1 else [f"_{bit}" for bit in range(len(nodes))]
+
+
+def load_lines(cell, value):
+    """A capacitor of value (text with its unit) on every output bit."""
+    return [f"cl{suffix} {node} 0 {value}" for suffix, node in zip(suffixes(cell), cell.output_nodes)]
+
+
+def alter_lines(cell, value):
+    return [f"alter cl{suffix} = {value}" for suffix in suffixes(cell)]
 
 
 # ---------------------------------------------------------------- combinational
@@ -118,7 +133,7 @@ def register_windows(half, full, full_run):
 
 def register_table(cell, corner, slew, settle, loads, full_run):
     """Clock and data edges at one slew, for each load index given."""
-    data_pin, clock_pin, output = cell.data, cell.clock, cell.outputs[0]
+    data_pin, clock_pin = cell.data, cell.clock
     full = ramp(slew)
     half = round(full + settle, 3)
     windows = register_windows(half, full, full_run)
@@ -128,12 +143,12 @@ def register_table(cell, corner, slew, settle, loads, full_run):
              f".option reltol={grid.TABLE_RELTOL:g}",
              f"v{data_pin.lower()} {data_pin} 0 {pwl(data, corner.vdd)}",
              f"v{clock_pin.lower()} {clock_pin} 0 {pwl(clock, corner.vdd)}",
-             f"cl {output} 0 {grid.LOADS[loads[0]]}p", ".control"]
+             *load_lines(cell, f"{grid.LOADS[loads[0]]}p"), ".control"]
     # Q's edge at light load is far quicker than the clock ramp, so its steps
     # are set by the truncation tolerance rather than by the step limit
     limit = step_limit(slew)
     for k in loads:
-        lines += [f"alter cl = {grid.LOADS[k]}p", f"tran 1p {stop:.9g}n 0 {limit:.6g}n",
+        lines += [*alter_lines(cell, f"{grid.LOADS[k]}p"), f"tran 1p {stop:.9g}n 0 {limit:.6g}n",
                   f"wrdata point{k} {probes(cell, [data_pin, clock_pin])}"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines), {"start": start, "stop": stop, "half": half, "loads": list(loads),
@@ -141,19 +156,22 @@ def register_table(cell, corner, slew, settle, loads, full_run):
 
 
 # ---------------------------------------------------------------- searches
-def search_block(test, steps, low, high, narrow=None):
+def search_block(test, steps, low, high, narrow=None, references=("",)):
     """Control lines of a bisection on the parameter gap (ns at the ends); each
     trial prints 'search gap pass delay', the high end first, then the low end.
     With narrow (a, b, width), b and a are tried after the high end, and where
     b passes and a fails the bisection runs width steps between them; else it
-    tries the low end and runs the whole search.
+    tries the low end and runs the whole search.  references name the delay
+    of each output bit that the high end sets as its reference.
 
     The state lives in control variables, because each tran makes a new
     current plot in which vectors of the last one are no longer seen.
     """
     report = 'echo "search $gap $pass $delay"'
-    lines = [f"set low = {low}e-9", f"set high = {high}e-9", "set reference = 0",
-             "set gap = $high", *test, report, "if $pass = 1", "set reference = $delay", "end",
+    lines = [f"set low = {low}e-9", f"set high = {high}e-9",
+             *(f"set reference{suffix} = 0" for suffix in references),
+             "set gap = $high", *test, report, "if $pass = 1",
+             *(f"set reference{suffix} = $delay{suffix}" for suffix in references), "end",
              f"set steps = {steps}"]
     whole = ["set gap = $low", *test, report]
     if narrow is None:
@@ -172,12 +190,9 @@ def search_block(test, steps, low, high, narrow=None):
         "let next = $count + 1", 'set count = "$&next"', "end"]
 
 
-def trial(corner, output, edge, clock_time, stop, limit):
-    """One run of a search.  Q must cross half the swing in the sense of edge after
-    clock_time, within the push-out of the reference delay, end within 10 % of its
-    new rail and never swing back before stop.  Both times are expressions in
-    seconds that may hold gap, so the run can end sooner for a shorter gap."""
-    vdd, node = corner.vdd, f"v({output.lower()})"
+def judged(corner, node, edge, suffix):
+    """Lines that judge one output node of a trial and leave ok and delay."""
+    vdd, wave = corner.vdd, f"v({node})"
     final = f"qend > {0.9 * vdd:.6g}" if edge == "rise" else f"qend < {0.1 * vdd:.6g}"
     # qback is measured from the crossing itself, where Q is at half the swing,
     # so a swing back must pass it by a margin to count
@@ -186,17 +201,13 @@ def trial(corner, output, edge, clock_time, stop, limit):
             else f"qback < {vdd / 2 + margin:.6g}")
     extreme = "min" if edge == "rise" else "max"
     return [
-        "alterparam gap = $gap", "reset",
-        f"let endtime = {stop.replace('gap', '($gap)')}",
-        f"tran 1p $&endtime 0 {limit:.6g}n",
-        f"let start = {clock_time.replace('gap', '($gap)')}",
-        "let crossed = -1", "let qback = -1", "let pass = 0",
-        f"meas tran crossed when {node}={vdd / 2:.6g} {edge}=1 td=$&start",
+        "let crossed = -1", "let qback = -1", "let ok = 0",
+        f"meas tran crossed when {wave}={vdd / 2:.6g} {edge}=1 td=$&start",
         "let delay = crossed - start",
-        f"let qend = {node}[length({node}) - 1]",
-        "let reference = $reference",
+        f"let qend = {wave}[length({wave}) - 1]",
+        f"let reference = $reference{suffix}",
         "if crossed > 0",
-        f"meas tran qback {extreme} {node} from=$&crossed to=$&endtime",
+        f"meas tran qback {extreme} {wave} from=$&crossed to=$&endtime",
         "let within = 1",
         "if reference > 0",
         f"if delay > {1 + grid.PUSH_OUT} * reference",
@@ -204,11 +215,36 @@ def trial(corner, output, edge, clock_time, stop, limit):
         "end",
         "end",
         f"if (within = 1) & ({final}) & ({back})",
-        "let pass = 1",
+        "let ok = 1",
         "end",
         "end",
-        'set pass = "$&pass"', 'set delay = "$&delay"',
     ]
+
+
+def trial(corner, outputs, edge, clock_time, stop, limit):
+    """One run of a search.  Every output node must cross half the swing in the
+    sense of edge after clock_time, within the push-out of its own reference
+    delay, end within 10 % of its new rail and never swing back before stop; the
+    delay printed is the slowest node's.  Both times are expressions in seconds
+    that may hold gap, so the run can end sooner for a shorter gap.  outputs is
+    one pin's name or a list of deck nodes."""
+    nodes = [outputs.lower()] if isinstance(outputs, str) else list(outputs)
+    lines = [
+        "alterparam gap = $gap", "reset",
+        f"let endtime = {stop.replace('gap', '($gap)')}",
+        f"tran 1p $&endtime 0 {limit:.6g}n",
+        f"let start = {clock_time.replace('gap', '($gap)')}",
+    ]
+    if len(nodes) == 1:
+        return lines + judged(corner, nodes[0], edge, "") + [
+            'set pass = "$&ok"', 'set delay = "$&delay"']
+    lines += ["let pass = 1", "let slowest = -1"]
+    for bit, node in enumerate(nodes):
+        lines += judged(corner, node, edge, f"_{bit}") + [
+            "if ok = 0", "let pass = 0", "end",
+            "if delay > slowest", "let slowest = delay", "end",
+            f'set delay_{bit} = "$&delay"']
+    return lines + ['set pass = "$&pass"', 'set delay = "$&slowest"']
 
 
 @dataclass
@@ -262,7 +298,7 @@ def constraint(cell, corner, kind, edge, data_slew, clock_slew, settle, load, na
     output.  The gap runs from the data's 50 % point to the clock's (setup) or from
     the clock's to the data's (hold).  narrow, if given, is the bracket that
     search_block() tries first."""
-    data_pin, clock_pin, output = cell.data, cell.clock, cell.outputs[0]
+    data_pin, clock_pin = cell.data, cell.clock
     vdd = corner.vdd
     clock_full, data_full = ramp(clock_slew), ramp(data_slew)
     low, high = grid.SETUP_BRACKET if kind == "setup" else grid.HOLD_BRACKET
@@ -303,14 +339,14 @@ def constraint(cell, corner, kind, edge, data_slew, clock_slew, settle, load, na
         return [preamble(cell, corner, title), f".param gap={gap_at_split}e-9",
                 f"v{data_pin.lower()} {data_pin} 0 {shifted(data, origin, vdd)}",
                 f"v{clock_pin.lower()} {clock_pin} 0 {shifted(clock, origin, vdd)}",
-                f"cl {output} 0 {load:.6g}p"]
+                *load_lines(cell, f"{load:.6g}p")]
 
     def trials(state):
         origin = f" - {split * ns:.9g}"
-        test = trial(corner, output, "rise" if shown else "fall",
+        test = trial(corner, cell.output_nodes, "rise" if shown else "fall",
                      f"{(capture - clock_full / 2 - split) * ns:.9g}", stop + origin, limit)
         lines = deck(split) + [initial_conditions(state, (data_pin, clock_pin)), ".control"]
-        return "\n".join(lines + search_block(test, grid.STEPS, low, high, narrow)
+        return "\n".join(lines + search_block(test, grid.STEPS, low, high, narrow, suffixes(cell))
                          + [".endc", ".end", ""])
 
     return Search(history_deck(deck(0.0), split, limit), split, trials)
@@ -327,7 +363,7 @@ def pulse_width(cell, corner, level, edge, clock_slew, settle, load, narrow=None
     """Search of the least clock pulse at level (1 high, 0 low) that moves Q with edge,
     with load (pF) on the output.  narrow, if given, is the bracket that
     search_block() tries first."""
-    data_pin, clock_pin, output = cell.data, cell.clock, cell.outputs[0]
+    data_pin, clock_pin = cell.data, cell.clock
     vdd = corner.vdd
     full = ramp(clock_slew)
     half = full + settle + grid.MARGIN
@@ -356,15 +392,16 @@ def pulse_width(cell, corner, level, edge, clock_slew, settle, load, narrow=None
         return [preamble(cell, corner, title), ".param gap=0",
                 f"v{data_pin.lower()} {data_pin} 0 {shifted(data, origin, vdd)}",
                 f"b{clock_pin.lower()} {clock_pin} 0 V = {seen}",
-                f"cl {output} 0 {load:.6g}p"]
+                *load_lines(cell, f"{load:.6g}p")]
 
     def trials(state):
         origin = f" - {split * 1e-9:.9g}"
         start = (f"{clock_time - split * 1e-9:.9g}" if level
                  else f"{test_s - split * 1e-9:.9g} + gap")
-        test = trial(corner, output, edge, start, stop + origin, limit)
+        test = trial(corner, cell.output_nodes, edge, start, stop + origin, limit)
         lines = deck(split) + [initial_conditions(state, (data_pin, clock_pin)), ".control"]
-        return "\n".join(lines + search_block(test, grid.STEPS, *grid.PULSE_BRACKET, narrow)
+        return "\n".join(lines + search_block(test, grid.STEPS, *grid.PULSE_BRACKET, narrow,
+                                               suffixes(cell))
                          + [".endc", ".end", ""])
 
     return Search(history_deck(deck(0.0), split, limit), split, trials)
@@ -373,7 +410,7 @@ def pulse_width(cell, corner, level, edge, clock_slew, settle, load, narrow=None
 # ---------------------------------------------------------------- leakage
 def leakage(cell, corner, states):
     """Each state of the inputs (and of the stored Q of a flip-flop) held for a long
-    wait; prints 'leak number current q-level'.
+    wait; prints 'leak number current q-level', with a level for each bit of a bus.
 
     The wait is a millisecond, because a node between two off devices (the
     inner node of a guard-gate stack) charges through leakage alone, and its
@@ -381,6 +418,9 @@ def leakage(cell, corner, states):
     """
     vdd, wait = corner.vdd, grid.LEAKAGE_WAIT
     lines = [preamble(cell, corner, "leakage"), ".option abstol=1e-16"]
+    # gear took minutes of CPU a state on a bank; its wait has no edge to ring
+    if cell.bits:
+        lines.append(".option method=trap")
     names = cell.inputs
     lines += [f".param {pin.lower()}_level=0" for pin in names] + [".param stored=0"]
     if cell.kind == "flipflop":
@@ -393,14 +433,20 @@ def leakage(cell, corner, states):
                      f"5n 0 5.1n {{{clock_pin.lower()}_level*{vdd}}})")
     else:
         lines += [f"v{pin.lower()} {pin} 0 {{{pin.lower()}_level*{vdd}}}" for pin in names]
-    output = cell.outputs[0] if cell.outputs else None
+    nodes = cell.output_nodes if cell.outputs else []
     lines.append(".control")
     for number, state in enumerate(states):
         lines += [f"alterparam {pin.lower()}_level = {state[pin]}" for pin in names]
         lines += [f"alterparam stored = {state.get('Q', 0)}", "reset",
                   f"tran 10p {wait}n 0 {wait / 1000:.6g}n",
                   f"meas tran current avg i(vdd) from={0.9 * wait:.6g}n to={wait}n"]
-        level = f"v({output.lower()})[length(v({output.lower()})) - 1]" if output else "0"
+        if len(nodes) > 1:
+            lines += [f"let qlevel_{bit} = v({node})[length(v({node})) - 1]"
+                      for bit, node in enumerate(nodes)]
+            levels = " ".join(f"$&qlevel_{bit}" for bit in range(len(nodes)))
+            lines.append(f'echo "leak {number} $&current {levels}"')
+            continue
+        level = f"v({nodes[0]})[length(v({nodes[0]})) - 1]" if nodes else "0"
         lines += [f"let qlevel = {level}", f'echo "leak {number} $&current $&qlevel"']
     lines += [".endc", ".end", ""]
     return "\n".join(lines)

@@ -22,6 +22,44 @@ class Cell:
     ports: list
 
     @property
+    def bits(self):
+        """Bits of each bus pin, {name: width}; a plain pin has none."""
+        widths = {}
+        for pin in self.description["pin"]:
+            width = pin.get("bus")
+            if width is None:
+                continue
+            if isinstance(width, bool) or not isinstance(width, int) or width < 2:
+                raise CharError(f"{self.name}: pin {pin['name']} has bus {width!r}, not a width of 2 or more")
+            widths[pin["name"]] = width
+        return widths
+
+    def node(self, pin, bit=None):
+        """Deck node of a pin or of one bit of a bus.  Every bit of a bus input
+        is tied to the one node of its pin, so all bits move in the same runs;
+        a bus output gets a node a bit, because ngspice's control language
+        cannot name a node that holds brackets."""
+        if bit is None:
+            return pin.lower()
+        return pin.lower() if pin in self.inputs else f"{pin.lower()}_{bit}"
+
+    @property
+    def output_nodes(self):
+        """Deck nodes of every output bit, in bit order."""
+        nodes = []
+        for pin in self.outputs:
+            width = self.bits.get(pin)
+            nodes += [self.node(pin)] if width is None else [self.node(pin, bit) for bit in range(width)]
+        return nodes
+
+    def port_node(self, port):
+        """Deck node of one port of the netlist (D[3] of a bus, or a plain pin)."""
+        match = re.fullmatch(r"(\w+)\[(\d+)\]", port)
+        if match and match.group(1) in self.bits:
+            return self.node(match.group(1), int(match.group(2)))
+        return port
+
+    @property
     def pins(self):
         return {pin["name"]: pin for pin in self.description["pin"]}
 
@@ -109,9 +147,27 @@ class Cell:
         return found
 
 
+def folder_of(name, root=ROOT):
+    """Folder of a cell's description and views: cells/NAME for a slice, bank/ for
+    a tiled block."""
+    folder = root / "cells" / name
+    if (folder / f"{name}.toml").is_file() or not (root / "bank" / f"{name}.toml").is_file():
+        return folder
+    return root / "bank"
+
+
+def port_names(description):
+    """Ports of a description, a bus expanded to its bits as the netlist names them."""
+    names = []
+    for pin in description.get("pin", []):
+        width = pin.get("bus")
+        names += [pin["name"]] if width is None else [f"{pin['name']}[{bit}]" for bit in range(width)]
+    return names
+
+
 def load(name, root=ROOT):
     """The description and the extracted netlist of one cell."""
-    folder = root / "cells" / name
+    folder = folder_of(name, root)
     try:
         description = tomllib.loads((folder / f"{name}.toml").read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
@@ -126,7 +182,10 @@ def load(name, root=ROOT):
             ports = words[2:]
     if ports is None:
         raise CharError(f"{netlist} has no subcircuit {name}")
-    expected = [pin["name"] for pin in description.get("pin", [])]
+    expected = port_names(description)
     if sorted(ports) != sorted(expected):
         raise CharError(f"{netlist}: ports {ports} are not the description's {expected}")
-    return Cell(name, description, netlist, ports)
+    cell = Cell(name, description, netlist, ports)
+    if cell.bits and cell.kind != "flipflop":
+        raise CharError(f"{name}: only a register bank may have bus pins")
+    return cell

@@ -10,6 +10,7 @@ from pathlib import Path
 from liberty.types import Attribute, EscapedString, Group
 
 from . import grid
+from .cells import folder_of
 from .spice import ROOT, CharError, corners
 
 DELAY, POWER, CONSTRAINT, PULSE, PASSIVE = \
@@ -40,8 +41,36 @@ def template(kind, name, variables, indices):
     return group
 
 
-def when(state):
-    return '"' + "&".join(name if level else f"!{name}" for name, level in state.items()) + '"'
+def when(state, widths=None):
+    """Liberty condition of a state; a bus named in it stands for all its bits."""
+    widths = widths or {}
+    terms = []
+    for name, level in state.items():
+        for bit in bits_of(name, widths.get(name)):
+            terms.append(bit if level else f"!{bit}")
+    return '"' + "&".join(terms) + '"'
+
+
+def bits_of(name, width):
+    return [name] if width is None else [f"{name}[{bit}]" for bit in range(width)]
+
+
+def bus_type(width):
+    """Library type of a bus of width bits, highest bit first."""
+    group = Group("type", [f"bus{width}"])
+    for key, value in (("base_type", "array"), ("data_type", "bit"), ("bit_width", width),
+                       ("bit_from", width - 1), ("bit_to", 0), ("downto", "true")):
+        group[key] = value
+    return group
+
+
+def pin_group(pin):
+    """pin (NAME), or bus (NAME) of its type where the description gives a width."""
+    if pin.get("bus") is None:
+        return Group("pin", [pin["name"]])
+    group = Group("bus", [pin["name"]])
+    group["bus_type"] = f"bus{pin['bus']}"
+    return group
 
 
 def quoted(text):
@@ -113,8 +142,8 @@ def passive_power(figures):
     return power
 
 
-def input_pin(name, figures, clock=False):
-    pin = Group("pin", [name])
+def input_pin(name, figures, clock=False, description=None):
+    pin = pin_group(description or {"name": name})
     pin["direction"] = "input"
     if clock:
         pin["clock"] = "true"
@@ -129,20 +158,25 @@ def cell_group(description, figures, area):
     cell["area"] = round(area, 6)
     if figures["kind"] == "passive":
         return cell
+    pins = {pin["name"]: pin for pin in description["pin"]}
+    widths = {name: pin["bus"] for name, pin in pins.items() if pin.get("bus") is not None}
     leakage = figures["leakage"]
     cell["cell_leakage_power"] = round(sum(state["pw"] for state in leakage) / len(leakage), 6)
     for state in leakage:
         group = Group("leakage_power", [])
         group["value"] = round(state["pw"], 6)
-        group["when"] = when(state["when"])
+        group["when"] = when(state["when"], widths)
         cell.groups.append(group)
 
-    pins = {pin["name"]: pin for pin in description["pin"]}
     output = next(name for name, pin in pins.items() if pin["direction"] == "output")
     if figures["kind"] == "flipflop":
         clock = next(name for name, pin in pins.items() if pin.get("clock"))
         data = next(name for name, pin in pins.items() if pin["direction"] == "input" and name != clock)
-        flop = Group("ff", ["IQ", "IQN"])
+        widths_seen = set(widths.values())
+        if len(widths_seen) > 1:
+            raise CharError(f"{description['name']}: buses of widths {sorted(widths_seen)}")
+        flop = (Group("ff_bank", ["IQ", "IQN", widths_seen.pop()]) if widths_seen
+                else Group("ff", ["IQ", "IQN"]))
         flop["clocked_on"] = quoted(clock)
         flop["next_state"] = quoted(data)
         cell.groups.append(flop)
@@ -155,7 +189,7 @@ def cell_group(description, figures, area):
         width.groups.append(table(("fall_constraint", PULSE), figures["pulse"]["low"], grid.CONSTRAINT_SLEWS))
         clock_pin.groups += [width, passive_power(figures["pins"][clock])]
 
-        data_pin = input_pin(data, figures["pins"][data])
+        data_pin = input_pin(data, figures["pins"][data], description=pins[data])
         for kind in ("setup", "hold"):
             check = Group("timing", [])
             check["related_pin"] = quoted(clock)
@@ -167,7 +201,7 @@ def cell_group(description, figures, area):
             data_pin.groups.append(check)
         data_pin.groups.append(passive_power(figures["pins"][data]))
 
-        out = Group("pin", [output])
+        out = pin_group(pins[output])
         out["direction"] = "output"
         out["function"] = quoted("IQ")
         out["max_capacitance"] = max_capacitance(pins[output], figures)
@@ -215,7 +249,7 @@ def max_capacitance(pin, figures):
 
 
 def area_of(description, root=ROOT):
-    lef = root / "cells" / description["name"] / f"{description['name']}.lef"
+    lef = folder_of(description["name"], root) / f"{description['name']}.lef"
     for line in lef.read_text().splitlines():
         words = line.split()
         if len(words) == 5 and words[0] == "SIZE" and words[2] == "BY":
@@ -235,9 +269,10 @@ def write(cells, run, root=ROOT):
     for corner in corners().values():
         name = Path(corner.lib).stem
         library = header(name, corner, run)
+        widths = set()
         for cell in cells:
             try:
-                description = tomllib.loads((root / "cells" / cell / f"{cell}.toml").read_text())
+                description = tomllib.loads((folder_of(cell, root) / f"{cell}.toml").read_text())
                 figures = passive_figures(description, corner) or json.loads(
                     (root / "build" / "char" / f"{cell}.{corner.name}.json").read_text())
             except (OSError, ValueError) as error:
@@ -245,6 +280,12 @@ def write(cells, run, root=ROOT):
             if figures.get("cell") != cell or figures.get("corner") != corner.name:
                 raise CharError(f"{cell} at {corner.name}: the figures are of another cell or corner")
             library.groups.append(cell_group(description, figures, area_of(description, root)))
+            widths |= {pin["bus"] for pin in description.get("pin", []) if pin.get("bus") is not None}
+        # bus types go before the cells that use them
+        if widths:
+            first = next(index for index, group in enumerate(library.groups)
+                         if group.group_name == "cell")
+            library.groups[first:first] = [bus_type(width) for width in sorted(widths)]
         rule = "=" * 74
         text = (f"/* {rule}\n   {Path(corner.lib).name.ljust(28)}slice library at one corner\n"
                 f"   {rule}\n   Generated by char/liberty.py from the runs of make char. */\n"

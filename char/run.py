@@ -7,6 +7,7 @@ import json
 import os
 import resource
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -148,10 +149,25 @@ def capacitance(charge_rise, charge_fall, vdd):
     return rise, fall, greatest([rise, fall])
 
 
+def slowest_bit(figures):
+    """The longest delay and slew of an edge over every output bit."""
+    if not figures:
+        raise CharError("no output bit to read")
+    return {"delay": greatest([bit["delay"] for bit in figures]),
+            "slew": greatest([bit["slew"] for bit in figures])}
+
+
 def register_tables(cell, corner, outputs_by_key):
     """Tables of a flip-flop from its table runs: Q's edges at every load, the
-    clock and data pins' energy and charge at the first load, from the full run."""
-    vdd, output = corner.vdd, cell.outputs[0]
+    clock and data pins' energy and charge at the first load, from the full run.
+
+    In a bank every bit moves in the same runs.  Its delay and slew tables are
+    the slowest bit's.  Each bit's Q energy is the clock's share, from the
+    clock pulse of the same slew that moves no Q, and an eighth of the rest,
+    so that it stands for an edge that moves one bit.  The data pin's charge
+    and energy are shared among the bits that its one source drives."""
+    vdd, nodes = corner.vdd, cell.output_nodes
+    bits = len(nodes)
     data_pin, clock_pin = cell.data, cell.clock
     shape = (len(grid.SLEWS), len(grid.LOADS))
     names = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power",
@@ -159,6 +175,7 @@ def register_tables(cell, corner, outputs_by_key):
              "data_fall_power", "clock_rise_charge", "clock_fall_charge", "data_rise_charge",
              "data_fall_charge")
     table = {name: np.full(shape, np.nan) for name in names}
+    whole = {edge: np.full(shape, np.nan) for edge in ("rise", "fall")}
     for (kind, slew_index, *_), (folder, times) in outputs_by_key.items():
         start, half = times["start"], times["half"]
         for load_index in times["loads"]:
@@ -167,21 +184,34 @@ def register_tables(cell, corner, outputs_by_key):
                                names_for(cell, [data_pin, clock_pin]))
             at = (slew_index, load_index)
             for event, edge in ((3, "rise"), (6, "fall")):
-                figures = edge_figures(wave, vdd, clock_pin, output, "rise", edge, start[event],
-                                       start[event] + half, load)
-                table[f"cell_{edge}"][at] = figures["delay"]
-                table[f"{edge}_transition"][at] = figures["slew"]
-                table[f"{edge}_power"][at] = figures["energy"] / 1e-12
+                figures = [edge_figures(wave, vdd, clock_pin, node, "rise", edge, start[event],
+                                        start[event] + half, load) for node in nodes]
+                picked = slowest_bit(figures)
+                table[f"cell_{edge}"][at] = picked["delay"]
+                table[f"{edge}_transition"][at] = picked["slew"]
+                energy = window_energy(wave, vdd, start[event] * NANO,
+                                       (start[event] + half) * NANO)
+                if edge == "rise":
+                    energy -= bits * load * 1e-12 * vdd ** 2
+                whole[edge][at] = energy / 1e-12
             if not times["full_run"]:
                 continue
             windows = {"clock_rise": 8, "clock_fall": 9, "data_rise": 2, "data_fall": 5}
             for name, event in windows.items():
                 begin, stop = start[event] * NANO, (start[event] + half) * NANO
                 level = 1 if event in (3, 4, 5) else 0
-                settled(wave["time"], wave[output.lower()], stop, level * vdd, vdd)
-                table[f"{name}_power"][at] = window_energy(wave, vdd, begin, stop) / 1e-12
+                for node in nodes:
+                    settled(wave["time"], wave[node], stop, level * vdd, vdd)
+                share = bits if name.startswith("data") else 1
+                table[f"{name}_power"][at] = window_energy(wave, vdd, begin, stop) / 1e-12 / share
                 pin = clock_pin if name.startswith("clock") else data_pin
-                table[f"{name}_charge"][at] = input_charge(wave, pin, begin, stop)
+                table[f"{name}_charge"][at] = input_charge(wave, pin, begin, stop) / share
+    for edge in ("rise", "fall"):
+        if bits == 1:
+            table[f"{edge}_power"] = whole[edge]
+            continue
+        clock = table["clock_rise_power"][:, [0]]
+        table[f"{edge}_power"] = clock + (whole[edge] - clock) / bits
     for name in names[:6]:
         if np.isnan(table[name]).any():
             raise CharError(f"{cell.name}: the table runs left {name} incomplete")
@@ -204,18 +234,22 @@ def search_result(text, narrow=None):
 SEARCHES = ("setup", "hold", "pulse")
 
 
-def search_jobs(cell, corner, folder, n, light):
+def whole_searches(jobs, outputs):
+    """How many bracketed searches missed their bracket and ran the whole one."""
+    return sum(len(results(outputs[job.key], "search")) != job.narrow[2] + 3 for job in jobs)
+
+
+def search_jobs(cell, corner, folder, n, centres, width=grid.PRIOR_STEPS):
     """Setup, hold and pulse-width searches of a flip-flop at its n-th constraint
-    load; where light holds the answer at the light load, each search first tries
-    an aligned bracket around it."""
+    load; where centres holds a time for a search (keyed as at the light load),
+    it first tries an aligned bracket of width steps around it."""
     settle, out_load = grid.SETTLE[corner.name], cell.constraint_loads[n]
     may_fail = ("crossed", "qback")
 
     def bracket(key, low, high):
-        if not light:
+        if not centres:
             return None
-        return narrowed(light[key[:-1] + (0,)] + grid.PRIOR_SHIFT, low, high, grid.STEPS,
-                        grid.PRIOR_STEPS)
+        return narrowed(centres[key[:-1] + (0,)], low, high, grid.STEPS, width)
 
     jobs = []
     for kind, edge, (i, data_slew), (j, clock_slew) in itertools.product(
@@ -236,22 +270,70 @@ def search_jobs(cell, corner, folder, n, light):
     return jobs
 
 
+def buffered(figures, pin, slew, load):
+    """(rise, fall) delay and the mean slew (ns) of a buffer's arc at an input slew
+    of the grid and a load (pF) inside it."""
+    arc = figures["arcs"][pin]
+    index = grid.SLEWS.index(slew)
+
+    def at(name):
+        return float(np.interp(load, grid.LOADS, arc[name][index]))
+
+    return at("cell_rise"), at("cell_fall"), (at("rise_transition") + at("fall_transition")) / 2
+
+
+def bank_centres(cell, corner, root=ROOT):
+    """Where a bank's searches at the light load are first bracketed: its slice's
+    answer, read at the slew that the bank's clock buffer gives the slices and
+    moved by the buffer's delay."""
+    description = cell.description
+    try:
+        slice_name, buffer = description["slice"], description["buffer"]
+        flop = json.loads((root / "build" / "char" / f"{slice_name}.{corner.name}.json").read_text())
+        driver = json.loads((root / "build" / "char" / f"{buffer}.{corner.name}.json").read_text())
+        load = tomllib.loads((root / "cells" / buffer / f"{buffer}.toml").read_text())["load"]["total_pf"]
+        pin = next(pin["name"] for pin in tomllib.loads(
+            (root / "cells" / buffer / f"{buffer}.toml").read_text())["pin"]
+                   if pin["direction"] == "input")
+        constraints, widths = flop["constraints"], flop["pulse"]
+    except (OSError, ValueError, KeyError, StopIteration) as error:
+        raise CharError(f"{cell.name}: no slice or buffer figures to bracket from ({error})") from None
+    slews = grid.CONSTRAINT_SLEWS
+    centres = {}
+    for j, clock_slew in enumerate(slews):
+        rise, fall, inner = buffered(driver, pin, clock_slew, load)
+        for edge, (i, _) in itertools.product(("rise", "fall"), enumerate(slews)):
+            for kind, sign in (("setup", -1), ("hold", 1)):
+                inside = np.interp(inner, slews, constraints[kind][edge][i])
+                centres[(kind, edge, i, j, 0)] = float(inside + sign * rise)
+        for level, name, sign in ((1, "high", -1), (0, "low", 1)):
+            inside = np.interp(inner, slews, widths[name])
+            for edge in ("rise", "fall"):
+                centres[("pulse", level, edge, j, 0)] = float(inside + sign * (fall - rise))
+    return centres
+
+
 def leakage_figures(text, states, vdd):
-    """[(state, pW)] of a leakage run; a state whose stored Q is lost is an error."""
+    """[(state, pW)] of a leakage run; a state whose stored Q is lost on any bit is
+    an error."""
     found = {}
     for words in results(text, "leak"):
         try:
-            number, current, level = int(words[0]), float(words[1]), float(words[2])
+            number, current = int(words[0]), float(words[1])
+            levels = [float(word) for word in words[2:]]
         except (IndexError, ValueError):
-            raise CharError(f"cannot read leakage row {words}") from None
-        found[number] = (current, level)
+            levels = []
+        if not levels:
+            raise CharError(f"cannot read leakage row {words}")
+        found[number] = (current, levels)
     figures = []
     for number, state in enumerate(states):
         if number not in found:
             raise CharError(f"no leakage printed for state {state}")
-        current, level = found[number]
-        if "Q" in state and abs(level - state["Q"] * vdd) > 0.1 * vdd:
-            raise CharError(f"state {state} lost its stored Q ({level:.3f} V)")
+        current, levels = found[number]
+        for level in levels:
+            if "Q" in state and abs(level - state["Q"] * vdd) > 0.1 * vdd:
+                raise CharError(f"state {state} lost its stored Q ({level:.3f} V)")
         figures.append((state, -current * vdd / 1e-12))
     return figures
 
@@ -296,24 +378,32 @@ def characterise(name, corner, folder, workers):
             path = folder / f"table_{index}_{part}"
             jobs.append(Job(key, path, deck))
             meta[key] = (path, times)
-        jobs += search_jobs(cell, corner, folder, 0, {})
+        if cell.bits:
+            jobs += search_jobs(cell, corner, folder, 0, bank_centres(cell, corner),
+                                grid.BANK_STEPS)
+        else:
+            jobs += search_jobs(cell, corner, folder, 0, {})
+    # the leakage run waits a millisecond in each state, so it goes first
     states = leakage_states(cell)
-    jobs.append(Job(("leakage",), folder / "leakage", benches.leakage(cell, corner, states)))
+    jobs.insert(0, Job(("leakage",), folder / "leakage", benches.leakage(cell, corner, states)))
 
     outputs = run_jobs(jobs, workers)
     searched = {job.key: search_result(outputs[job.key], job.narrow) for job in jobs
                 if job.key[0] in SEARCHES}
 
+    if cell.bits:
+        light = [job for job in jobs if job.key[0] in SEARCHES]
+        result["bracketed"] = {"searches": len(light), "whole": whole_searches(light, outputs)}
+
     # a capped load is searched in a bracket around the light load's answer
     if cell.kind == "flipflop" and len(cell.constraint_loads) == 2:
-        capped = search_jobs(cell, corner, folder, 1, searched)
+        centres = {key: value + grid.PRIOR_SHIFT for key, value in searched.items()}
+        capped = search_jobs(cell, corner, folder, 1, centres)
         outputs.update(run_jobs(capped, workers))
         searched.update({job.key: search_result(outputs[job.key], job.narrow)
                          for job in capped})
         jobs += capped
-        whole = sum(len(results(outputs[job.key], "search")) != grid.PRIOR_STEPS + 3
-                    for job in capped)
-        result["narrowed"] = {"searches": len(capped), "whole": whole}
+        result["narrowed"] = {"searches": len(capped), "whole": whole_searches(capped, outputs)}
     result["cpu"] = cpu_by_kind(jobs)
     vdd = corner.vdd
     result["leakage"] = [{"when": state, "pw": watts}

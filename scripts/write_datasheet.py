@@ -1,11 +1,15 @@
 # ============================================================================
-# write_datasheet.py        one-page Markdown datasheet of a slice
+# write_datasheet.py        one-page Markdown datasheet of a slice or bank
 # ============================================================================
-"""Usage: write_datasheet.py [--values VALUES.csv] CELL.toml TYPICAL.lib SLOW.lib CELL.gds OUT.md [OUT.png]
+"""Usage: write_datasheet.py [--values VALUES.csv] [--lef CELL.lef ...] CELL.toml TYPICAL.lib SLOW.lib CELL.gds OUT.md [OUT.png]
 
 The layout picture is written to OUT.png, by default CELL.png beside OUT.md.
 A cell whose description lists [[figure]] rows takes their values at tt and
 ss from VALUES.csv, the table that signoff sim leaves for its benches.
+
+A bank (row = false) takes its size and its slice's from LEF SIZE, by
+default in BANK.lef beside its description and cells/SLICE/SLICE.lef;
+--lef, given once for each file, names the LEF files instead.
 """
 
 import csv
@@ -18,16 +22,22 @@ import klayout.lay as lay
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "pcells"))
 from hvslice.template import TemplateError, load                                  # noqa: E402
+from report_area import AreaError, macro_sizes                                   # noqa: E402
 from write_verilog import (CONSTRAINT_POINT, DELAY_POINT, LOAD, PULSE_POINT,   # noqa: E402
-                           SLEW, UNITS, VerilogError, attribute, entry, function_names,
-                           larger_constraint, library_cell, liberty_pins, output_functions,
-                           read_description, read_liberty, register, register_outputs,
-                           signal_pins, timing)
+                           SLEW, UNITS, VerilogError, attribute, bus_range, entry,
+                           function_names, larger_constraint, library_cell, liberty_pins,
+                           output_functions, read_description, read_liberty, register,
+                           register_outputs, signal_pins, timing)
 
+ROOT = Path(__file__).resolve().parents[1]
 LIBERTY_UNITS = {**UNITS, "leakage_power_unit": "1pW"}
 LAYER_PROPERTIES = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 PICTURE_SCALE = 80
+BANK_PICTURE_SCALE = 20
 PICTURE_MARGIN = 0.2
+SIDES = ("left", "right", "bottom", "top")
+LOADS_SENTENCE = ("Capacitances are the Liberty's pin capacitance, and the largest load is an "
+                  "output's max_capacitance, the same in both libraries.")
 DELAY_TABLES = (("Delay {source} to {target}, rise", "cell_rise"),
                 ("Delay {source} to {target}, fall", "cell_fall"),
                 ("Transition {target} from {source}, rise", "rise_transition"),
@@ -59,7 +69,8 @@ def read_corner(name, path, description):
         raise DatasheetError(f"{path}: has no comment naming the run that made it")
     cell = library_cell(library, description["name"])
     label = f"{name}, {voltage:.2f} V, {temperature:g} C"
-    return Corner(name, label, library.args[0], str(comment), cell, liberty_pins(description, cell))
+    return Corner(name, label, library.args[0], str(comment), cell,
+                  liberty_pins(description, cell, library))
 
 
 def timing_rows(description, corner):
@@ -67,6 +78,7 @@ def timing_rows(description, corner):
     name = description["name"]
     pins = corner.pins
     flop = register(corner.cell, pins, name)
+    shown = {pin["name"]: pin["name"] + bus_range(pin) for pin in signal_pins(description)}
     rows = []
     if flop is None:
         inputs = [pin["name"] for pin in signal_pins(description) if pin["direction"] == "input"]
@@ -81,14 +93,14 @@ def timing_rows(description, corner):
     for output, _ in register_outputs(description, pins, flop):
         where = f"{name} pin {output}"
         arc = timing(pins[output], flop.clock, "rising_edge", where)
-        rows += [(label.format(source=flop.clock, target=output),
+        rows += [(label.format(source=flop.clock, target=shown[output]),
                   entry(arc, table, DELAY_POINT, where)) for label, table in DELAY_TABLES[:2]]
     for pin in signal_pins(description):
         if pin["direction"] != "input" or pin["name"] == flop.clock:
             continue
         where = f"{name} pin {pin['name']}"
-        for label, kind in ((f"Setup {pin['name']} to {flop.clock}", "setup_rising"),
-                            (f"Hold {pin['name']} from {flop.clock}", "hold_rising")):
+        for label, kind in ((f"Setup {shown[pin['name']]} to {flop.clock}", "setup_rising"),
+                            (f"Hold {shown[pin['name']]} from {flop.clock}", "hold_rising")):
             arc = timing(pins[pin["name"]], flop.clock, kind, where)
             rows.append((label, larger_constraint(arc, where)))
     where = f"{name} pin {flop.clock}"
@@ -100,8 +112,8 @@ def timing_rows(description, corner):
 
 
 # ---------------------------------------------------------------- layout picture
-def draw_picture(gds, name, out):
-    """Write a PNG of the cell at every hierarchy level, PICTURE_SCALE pixels to the um."""
+def draw_picture(gds, name, out, scale=PICTURE_SCALE):
+    """Write a PNG of the cell at every hierarchy level, scale pixels to the um."""
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise DatasheetError("PDK_ROOT is not set, so the kit's layer properties cannot be read")
@@ -125,7 +137,7 @@ def draw_picture(gds, name, out):
     view.max_hier()
 
     box = cell.dbbox().enlarged(PICTURE_MARGIN, PICTURE_MARGIN)
-    width, height = round(PICTURE_SCALE * box.width()), round(PICTURE_SCALE * box.height())
+    width, height = round(scale * box.width()), round(scale * box.height())
     view.save_image_with_options(str(out), width, height, 0, 0, 0, box, False)
 
 
@@ -133,6 +145,29 @@ def draw_picture(gds, name, out):
 def table(header, rows):
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     return lines + ["| " + " | ".join(row) + " |" for row in rows]
+
+
+def pin_loads(pin, corners, where):
+    """Table cells of a signal pin: its capacitance at each corner and its largest load, in fF."""
+    capacitances = [attribute(corner.pins[pin["name"]], "capacitance", where)
+                    for corner in corners]
+    if pin["direction"] == "input" and not all(isinstance(value, (int, float))
+                                               for value in capacitances):
+        raise DatasheetError(f"{where}: an input needs a capacitance in both libraries")
+    loads = [attribute(corner.pins[pin["name"]], "max_capacitance", where)
+             for corner in corners]
+    if pin["direction"] == "output" and not all(isinstance(value, (int, float))
+                                                for value in loads):
+        raise DatasheetError(f"{where}: an output needs a max_capacitance in both libraries")
+    if pin["direction"] == "output" and loads[0] != loads[1]:
+        raise DatasheetError(f"{where}: the libraries give max_capacitance {loads}")
+    return (["" if value is None else f"{value * 1000:.2f}" for value in capacitances]
+            + [f"{loads[0] * 1000:g}" if pin["direction"] == "output" else ""])
+
+
+def pin_header(first, corners):
+    return (first + [f"Capacitance at {corner.name} (fF)" for corner in corners]
+            + ["Largest load (fF)"])
 
 
 def pin_section(description, corners, sites):
@@ -145,44 +180,73 @@ def pin_section(description, corners, sites):
         track = pin.get("track")
         if not isinstance(track, int) or not -sites <= track < sites:
             raise DatasheetError(f"{where}: needs a Metal2 track within the cell's {sites} sites")
-        capacitances = [attribute(corner.pins[pin["name"]], "capacitance", where)
-                        for corner in corners]
-        if pin["direction"] == "input" and not all(isinstance(value, (int, float))
-                                                   for value in capacitances):
-            raise DatasheetError(f"{where}: an input needs a capacitance in both libraries")
-        loads = [attribute(corner.pins[pin["name"]], "max_capacitance", where)
-                 for corner in corners]
-        if pin["direction"] == "output" and not all(isinstance(value, (int, float))
-                                                    for value in loads):
-            raise DatasheetError(f"{where}: an output needs a max_capacitance in both libraries")
-        if pin["direction"] == "output" and loads[0] != loads[1]:
-            raise DatasheetError(f"{where}: the libraries give max_capacitance {loads}")
         rows.append([pin["name"], pin["direction"], str(track % sites)]
-                    + ["" if value is None else f"{value * 1000:.2f}" for value in capacitances]
-                    + [f"{loads[0] * 1000:g}" if pin["direction"] == "output" else ""])
+                    + pin_loads(pin, corners, where))
     return [
         "Signal pins are Metal2 tracks over the cell's height, counted from 0 at the left edge, "
-        "and the supplies are the Metal1 rails. Capacitances are the Liberty's pin capacitance, "
-        "and the largest load is an output's max_capacitance, the same in both libraries.",
+        "and the supplies are the Metal1 rails. " + LOADS_SENTENCE,
         "",
-        *table(["Pin", "Direction", "Metal2 track"]
-               + [f"Capacitance at {corner.name} (fF)" for corner in corners]
-               + ["Largest load (fF)"], rows),
+        *table(pin_header(["Pin", "Direction", "Metal2 track"], corners), rows),
     ]
 
 
-def area_section(name, corners, sites, width, height):
+def check_area(name, corners, width, height):
+    """Hold each library's area to the layout's width times height."""
     for corner in corners:
         area = attribute(corner.cell, "area", name)
         if not isinstance(area, (int, float)) or abs(area - width * height) > 0.005:
             raise DatasheetError(f"{name}: library {corner.library} gives an area of {area} um2, "
                                  f"not {width:.2f} x {height:.2f} um")
+    return attribute(corners[0].cell, "area", name)
+
+
+def area_section(name, corners, sites, width, height):
+    area = check_area(name, corners, width, height)
     return [
         "The size follows the site grid of the slice template, and the area is the Liberty's.",
         "",
         *table(["Sites", "Width (um)", "Height (um)", "Area (um2)"],
-               [[str(sites), f"{width:.2f}", f"{height:.2f}",
-                 f"{attribute(corners[0].cell, 'area', name):.2f}"]]),
+               [[str(sites), f"{width:.2f}", f"{height:.2f}", f"{area:.2f}"]]),
+    ]
+
+
+def bank_pin_section(description, corners):
+    rows = []
+    for pin in description["pin"]:
+        where = f"{description['name']} pin {pin['name']}"
+        if pin["direction"] not in ("input", "output"):
+            rows.append([pin["name"], pin["direction"], "Metal1 rails", "", "", ""])
+            continue
+        if pin.get("side") not in SIDES:
+            raise DatasheetError(f"{where}: needs a side of {', '.join(SIDES)}")
+        rows.append([pin["name"] + bus_range(pin), pin["direction"], f"{pin['side']} edge"]
+                    + pin_loads(pin, corners, where))
+    return [
+        "Signal pins are brought to an edge of the block, one pin for each bit of a bus, and "
+        "the supplies are the Metal1 rails of the rows, which the level above must join. "
+        "Each bit of a bus has the capacitance and load given for the bus. " + LOADS_SENTENCE,
+        "",
+        *table(pin_header(["Pin", "Direction", "Place"], corners), rows),
+    ]
+
+
+def bank_area_section(description, corners, size, slice_size):
+    name, bits, slice_name = description["name"], description["bits"], description["slice"]
+    area = check_area(name, corners, *size)
+    slice_width, slice_height = slice_size
+    stack = (slice_width, bits * slice_height)
+    stack_area = stack[0] * stack[1]
+    rows = [[layout, f"{width:.2f}", f"{height:.2f}", f"{total:.2f}", f"{total / bits:.2f}"]
+            for layout, (width, height), total in ((name, size, area),
+                                                   (f"{bits} x {slice_name}", stack, stack_area))]
+    return [
+        f"The size is the LEF's and the area the Liberty's. The second row stacks {bits} "
+        f"{slice_name} in a column, sized from the slice's own LEF, which is the bank without "
+        "its buffer row.",
+        "",
+        *table(["Layout", "Width (um)", "Height (um)", "Area (um2)", "Area per bit (um2)"], rows),
+        "",
+        f"The bank takes {area / stack_area:.3f} times the area of its {bits} slices.",
     ]
 
 
@@ -273,52 +337,46 @@ def run_lines(typical, slow):
 
 # ---------------------------------------------------------------- sheet
 def datasheet(description_path, typical_path, slow_path, gds, markdown_path, picture_path=None,
-              values_path=None):
+              values_path=None, lef_paths=()):
     """Markdown text of one cell's datasheet; the layout picture is written as well."""
-    # The Liberty readers are write_verilog's, which raise its own error class.
+    # The Liberty and LEF readers are other scripts', which raise their own error classes.
     try:
-        return compose(description_path, typical_path, slow_path, gds, markdown_path, picture_path,
-                       values_path)
-    except (VerilogError, TemplateError) as error:
+        description = read_description(description_path)
+        paths = (description_path, typical_path, slow_path, gds, markdown_path, picture_path)
+        if description.get("row", True) is False:
+            return compose_bank(description, *paths, lef_paths)
+        return compose(description, *paths, values_path)
+    except (VerilogError, TemplateError, AreaError) as error:
         raise DatasheetError(str(error)) from None
 
 
-def compose(description_path, typical_path, slow_path, gds, markdown_path, picture_path,
-            values_path):
-    description = read_description(description_path)
-    name = description["name"]
-    summary, sites = description.get("description"), description.get("sites")
-    if not isinstance(summary, str) or not isinstance(sites, int) or sites < 1:
-        raise DatasheetError(f"{description_path}: needs a description and a whole number of sites")
-    corners = [read_corner("tt", typical_path, description),
-               read_corner("ss", slow_path, description)]
-    template = load()
-    width, height = sites * template.site_width, template.height
+def read_corners(description, typical_path, slow_path):
+    return [read_corner("tt", typical_path, description),
+            read_corner("ss", slow_path, description)]
 
-    sections = [("Pins", pin_section(description, corners, sites)),
-                ("Area", area_section(name, corners, sites, width, height))]
-    if signal_pins(description):
-        sections += [("Timing", timing_section(description, corners, values_path)),
-                     ("Leakage", leakage_section(name, corners))]
 
+def layout_section(gds, name, markdown_path, picture_path, width, scale=PICTURE_SCALE):
     picture_path = picture_path or Path(markdown_path).parent / f"{name}.png"
-    draw_picture(gds, name, picture_path)
+    draw_picture(gds, name, picture_path, scale)
     link = Path(os.path.relpath(picture_path, Path(markdown_path).parent)).as_posix()
-    sections.append(("Layout", [
+    return ("Layout", [
         f"The layout is drawn at every hierarchy level in the kit's layer colours, "
         f"{width:.2f} um wide.",
         "",
         f"![layout]({link})",
-    ]))
+    ])
 
-    sources = ", ".join(Path(path).name for path in (description_path, typical_path, slow_path))
+
+def page(description, sources, gds, corners, sections):
+    """The sheet's text from its numbered sections."""
     function = description.get("function")
     text = [
-        f"<!-- Generated by scripts/write_datasheet.py from {sources} and {Path(gds).name}. -->",
+        f"<!-- Generated by scripts/write_datasheet.py from "
+        f"{', '.join(Path(path).name for path in sources)} and {Path(gds).name}. -->",
         "",
-        f"# {name}",
+        f"# {description['name']}",
         "",
-        f"{summary}. "
+        f"{description['description']}. "
         + (f"Its function is `{function}`." if function else "It has no logic function."),
         "",
         *run_lines(*corners),
@@ -329,17 +387,71 @@ def compose(description_path, typical_path, slow_path, gds, markdown_path, pictu
     return "\n".join(text)
 
 
+def compose(description, description_path, typical_path, slow_path, gds, markdown_path,
+            picture_path, values_path):
+    name = description["name"]
+    summary, sites = description.get("description"), description.get("sites")
+    if not isinstance(summary, str) or not isinstance(sites, int) or sites < 1:
+        raise DatasheetError(f"{description_path}: needs a description and a whole number of sites")
+    corners = read_corners(description, typical_path, slow_path)
+    template = load()
+    width, height = sites * template.site_width, template.height
+
+    sections = [("Pins", pin_section(description, corners, sites)),
+                ("Area", area_section(name, corners, sites, width, height))]
+    if signal_pins(description):
+        sections += [("Timing", timing_section(description, corners, values_path)),
+                     ("Leakage", leakage_section(name, corners))]
+    sections.append(layout_section(gds, name, markdown_path, picture_path, width))
+    return page(description, (description_path, typical_path, slow_path), gds, corners, sections)
+
+
+def compose_bank(description, description_path, typical_path, slow_path, gds, markdown_path,
+                 picture_path, lef_paths):
+    name = description["name"]
+    summary, bits, slice_name = (description.get(key) for key in ("description", "bits", "slice"))
+    if not isinstance(summary, str) or type(bits) is not int or bits < 1 \
+            or not isinstance(slice_name, str):
+        raise DatasheetError(f"{description_path}: a bank needs a description, a whole number "
+                             "of bits and the name of its slice")
+    corners = read_corners(description, typical_path, slow_path)
+    flop = register(corners[0].cell, corners[0].pins, name)
+    if flop is None or flop.width != bits:
+        raise DatasheetError(f"{name}: the typical library holds no register of the "
+                             f"description's {bits} bits")
+
+    lef_paths = list(lef_paths) or [Path(description_path).with_suffix(".lef"),
+                                    ROOT / "cells" / slice_name / f"{slice_name}.lef"]
+    sizes = {}
+    for path in lef_paths:
+        sizes |= macro_sizes(path)
+    for macro in (name, slice_name):
+        if macro not in sizes:
+            raise DatasheetError(f"no MACRO {macro} in {', '.join(map(str, lef_paths))}")
+
+    sections = [("Pins", bank_pin_section(description, corners)),
+                ("Area", bank_area_section(description, corners, sizes[name], sizes[slice_name])),
+                ("Timing", timing_section(description, corners)),
+                ("Leakage", leakage_section(name, corners)),
+                layout_section(gds, name, markdown_path, picture_path, sizes[name][0],
+                               BANK_PICTURE_SCALE)]
+    sources = (description_path, typical_path, slow_path, *lef_paths)
+    return page(description, sources, gds, corners, sections)
+
+
 def main(argv):
-    values = None
-    if len(argv) > 2 and argv[1] == "--values":
-        values, argv = argv[2], argv[:1] + argv[3:]
-    if len(argv) not in (6, 7):
+    options, arguments = {"--values": [], "--lef": []}, argv[1:]
+    while len(arguments) > 1 and arguments[0] in options:
+        options[arguments[0]].append(arguments[1])
+        arguments = arguments[2:]
+    if len(arguments) not in (5, 6) or len(options["--values"]) > 1:
         sys.exit(__doc__.strip())
     try:
-        text = datasheet(*argv[1:6], argv[6] if len(argv) == 7 else None, values)
+        text = datasheet(*arguments[:5], arguments[5] if len(arguments) == 6 else None,
+                         (options["--values"] or [None])[0], options["--lef"])
     except DatasheetError as error:
         sys.exit(f"write_datasheet: {error}")
-    Path(argv[5]).write_text(text)
+    Path(arguments[4]).write_text(text)
 
 
 if __name__ == "__main__":

@@ -1,11 +1,15 @@
 # ============================================================================
-# write_verilog.py          Verilog model of a slice with timing
+# write_verilog.py          Verilog model of a slice or bank with timing
 # ============================================================================
 """Usage: write_verilog.py CELL.toml TYPICAL.lib OUT.v
 
 Every specify value is an entry of the typical Liberty's tables at the
 reference point, 0.463 ns input slew and 2.2 fF load.  A table without a
 grid point there is refused rather than interpolated.
+
+A bus pin (bus = N in the description) is a Liberty bus whose one set of
+tables serves every bit, so its specify lines name the whole vector.  Icarus
+takes no bit-select in a module path under -gspecify.
 """
 
 import itertools
@@ -40,6 +44,7 @@ class Register(NamedTuple):
     inverted: str
     clock: str
     data: str
+    width: int = 1
 
 
 # ---------------------------------------------------------------- description
@@ -57,11 +62,21 @@ def read_description(path):
         if not isinstance(pin.get("name"), str) or pin.get("direction") not in SIGNALS + SUPPLIES:
             raise VerilogError(f"{path}: pin {pin.get('name')!r} needs a name and a direction "
                                f"of {', '.join(SIGNALS + SUPPLIES)}")
+        width = pin.get("bus")
+        if "bus" in pin and (pin["direction"] not in SIGNALS or type(width) is not int
+                             or width < 2):
+            raise VerilogError(f"{path}: pin {pin['name']} has bus = {width!r}, and a bus must "
+                               "be a signal pin of 2 bits or more")
     return data
 
 
 def signal_pins(description):
     return [pin for pin in description["pin"] if pin["direction"] in SIGNALS]
+
+
+def bus_range(pin):
+    """The Verilog range of a description pin, "[7:0]" for bus = 8, else empty."""
+    return f"[{pin['bus'] - 1}:0]" if "bus" in pin else ""
 
 
 # ---------------------------------------------------------------- Liberty
@@ -113,14 +128,31 @@ def library_cell(library, name):
     return cells[0]
 
 
-def liberty_pins(description, cell):
-    """{name: pin group} of the cell, checked against the description's signal pins."""
+def bus_width(library, cell, group, where):
+    """Bit count of a bus group, whose type must count down to bit 0."""
+    if group.get_groups("pin"):
+        raise VerilogError(f"{where}: pin groups inside a bus are not modelled")
+    kind = attribute(group, "bus_type", where)
+    types = cell.get_groups("type", kind) + library.get_groups("type", kind)
+    if kind is None or len(types) != 1:
+        raise VerilogError(f"{where}: bus_type {kind} is not one type group of the library")
+    width, first, last = (attribute(types[0], key, where)
+                          for key in ("bit_width", "bit_from", "bit_to"))
+    if type(width) is not int or (first, last) != (width - 1, 0):
+        raise VerilogError(f"{where}: bus_type {kind} must count from bit_width - 1 down to 0, "
+                           f"not bit_width {width}, bit_from {first}, bit_to {last}")
+    return width
+
+
+def liberty_pins(description, cell, library):
+    """{name: pin or bus group} of the cell, checked against the description's signal pins."""
     name = description["name"]
     pins = {}
-    for group in cell.get_groups("pin"):
+    for group in cell.get_groups("pin") + cell.get_groups("bus"):
         pin = str(plain(group.args[0])) if len(group.args) == 1 else None
         if pin is None or pin in pins:
-            raise VerilogError(f"{name}: Liberty pin group {group.args} is unnamed or repeated")
+            raise VerilogError(f"{name}: Liberty {group.group_name} group {group.args} is "
+                               "unnamed or repeated")
         pins[pin] = group
 
     for pin in signal_pins(description):
@@ -128,6 +160,13 @@ def liberty_pins(description, cell):
         group = pins.get(pin["name"])
         if group is None:
             raise VerilogError(f"{where}: missing from the Liberty")
+        kind = "bus" if "bus" in pin else "pin"
+        if group.group_name != kind:
+            raise VerilogError(f"{where}: the description makes it a {kind}, the Liberty a "
+                               f"{group.group_name}")
+        if kind == "bus" and bus_width(library, cell, group, where) != pin["bus"]:
+            raise VerilogError(f"{where}: the Liberty's bus is not the description's "
+                               f"{pin['bus']} bits")
         direction = attribute(group, "direction", where)
         if direction != pin["direction"]:
             raise VerilogError(f"{where}: the Liberty's direction {direction} is not the "
@@ -280,14 +319,22 @@ def output_functions(description, pins, names):
 
 # ---------------------------------------------------------------- flip-flops
 def register(cell, pins, name):
-    """The cell's ff group as a Register, or None for a combinational cell."""
-    groups = cell.get_groups("ff")
+    """The cell's ff or ff_bank group as a Register, or None for a combinational cell."""
+    groups = cell.get_groups("ff") + cell.get_groups("ff_bank")
+    buses = [pin for pin, group in pins.items() if group.group_name == "bus"]
     if not groups:
+        if buses:
+            raise VerilogError(f"{name}: bus {buses[0]} is modelled only on an ff_bank")
         return None
-    if len(groups) > 1 or len(groups[0].args) != 2:
-        raise VerilogError(f"{name}: only one ff group with two state names is modelled")
     group = groups[0]
-    where = f"{name} ff group"
+    bank = group.group_name == "ff_bank"
+    if len(groups) > 1 or len(group.args) != 2 + bank:
+        raise VerilogError(f"{name}: only one ff group with two state names, or ff_bank with "
+                           "a bit count as well, is modelled")
+    width = plain(group.args[2]) if bank else 1
+    if type(width) is not int or width < 1:
+        raise VerilogError(f"{name}: ff_bank bit count {width!r} is not a whole number")
+    where = f"{name} {group.group_name} group"
     for key in ("clear", "preset"):
         if key in group:
             raise VerilogError(f"{where}: {key} is not modelled")
@@ -302,17 +349,25 @@ def register(cell, pins, name):
         raise VerilogError(f"{where}: clocked_on and next_state must each name one input pin")
     if attribute(pins[clock], "clock", where) != "true":
         raise VerilogError(f"{where}: clocked_on pin {clock} is not a clock pin")
-    state, inverted = (str(plain(arg)) for arg in group.args)
-    return Register(state, inverted, clock, data)
+    if pins[clock].group_name != "pin" or (pins[data].group_name == "bus") != bank:
+        raise VerilogError(f"{where}: the clock must be one pin, and the data a bus exactly "
+                           "when the group is an ff_bank")
+    state, inverted = (str(plain(arg)) for arg in group.args[:2])
+    return Register(state, inverted, clock, data, width)
 
 
 def register_outputs(description, pins, flop):
     """[(output, inverted)] of a flip-flop, each output taken straight from the state."""
+    widths = {pin["name"]: pin.get("bus", 1) for pin in signal_pins(description)}
     found = []
     for output, tree in output_functions(description, pins, [flop.state, flop.inverted]):
+        where = f"{description['name']} pin {output}"
         if not isinstance(tree, str):
-            raise VerilogError(f"{description['name']} pin {output}: a flip-flop output must be "
-                               f"{flop.state} or {flop.inverted}")
+            raise VerilogError(f"{where}: a flip-flop output must be {flop.state} or "
+                               f"{flop.inverted}")
+        if {widths[output], widths[flop.data]} != {flop.width}:
+            raise VerilogError(f"{where}: the output and the data {flop.data} must have the "
+                               f"register's {flop.width} bits")
         found.append((output, tree == flop.inverted))
     return found
 
@@ -339,16 +394,19 @@ def combinational_body(description, pins):
 
 def register_body(description, pins, flop):
     name = description["name"]
-    statements = [f"reg {flop.state};", "",
+    vector = f"[{flop.width - 1}:0] " if flop.width > 1 else ""
+    statements = [f"reg {vector}{flop.state};", "",
                   f"always @(posedge {flop.clock}) {flop.state} <= {flop.data};", ""]
     paths = []
+    # A one-bit clock reaches a bus only by a full connection (*>).
+    connection = "*>" if flop.width > 1 else "=>"
     for output, inverted in register_outputs(description, pins, flop):
         where = f"{name} pin {output}"
         statements.append(f"assign {output} = {'~' if inverted else ''}{flop.state};")
         arc = timing(pins[output], flop.clock, "rising_edge", where)
         rise, fall = (entry(arc, table, DELAY_POINT, where) for table in ("cell_rise", "cell_fall"))
         polarity = "-" if inverted else "+"
-        paths.append(f"(posedge {flop.clock} => ({output} {polarity}: {flop.data})) "
+        paths.append(f"(posedge {flop.clock} {connection} ({output} {polarity}: {flop.data})) "
                      f"= ({number(rise)}, {number(fall)});")
 
     for pin in signal_pins(description):
@@ -374,8 +432,9 @@ def model(description_path, liberty_path):
     library = read_liberty(liberty_path)
     name = description["name"]
     cell = library_cell(library, name)
-    pins = liberty_pins(description, cell)
+    pins = liberty_pins(description, cell, library)
     flop = register(cell, pins, name)
+    kind = "slice" if flop is None or flop.width == 1 else "register bank"
 
     signals = signal_pins(description)
     origin = (f"Generated by scripts/write_verilog.py from {Path(description_path).name} and the "
@@ -385,7 +444,7 @@ def model(description_path, liberty_path):
                    f"{LOAD * 1000:g} fF load.")
     lines = [
         "// " + "=" * 76,
-        f"// {name}.v".ljust(28) + "Verilog model of the slice",
+        f"// {name}.v".ljust(28) + f"Verilog model of the {kind}",
         "// " + "=" * 76,
         *textwrap.wrap(origin, 76, initial_indent="// ", subsequent_indent="// "),
         "",
@@ -399,7 +458,10 @@ def model(description_path, liberty_path):
         statements, paths = combinational_body(description, pins)
     else:
         statements, paths = register_body(description, pins, flop)
-    ports = [f"    {pin['direction']:<6} {pin['name']}" for pin in signals]
+    ranges = [bus_range(pin) for pin in signals]
+    column = max(map(len, ranges)) + 1 if any(ranges) else 0
+    ports = [f"    {pin['direction']:<6} {bits:<{column}}{pin['name']}"
+             for pin, bits in zip(signals, ranges)]
     lines += [f"module {name} (", ",\n".join(ports), ");", ""]
     lines += [f"    {line}".rstrip() for line in statements]
     lines += ["", "    specify"] + [f"        {path}" for path in paths] + ["    endspecify", ""]

@@ -2,6 +2,7 @@
 # qcrit.py                  critical-charge searches on extracted slices
 # ============================================================================
 """python3 -m seu.qcrit map CELL [CELL ...]
+python3 -m seu.qcrit bank BANK CELL
 python3 -m seu.qcrit time CELL NODE TIMES.txt
 
 map runs under signoff as a [[bench]] command: it reads $SIGNOFF_HEADER,
@@ -9,6 +10,10 @@ $SIGNOFF_NETLIST (of its own cell, the first named) and $SIGNOFF_VDD, takes
 the other cells' netlists from build/extracted, works in $SIGNOFF_DIR, leaves
 nodes_CELL.csv there and prints each cell's least critical charge in each
 clock phase, the hardness ratios and, at tt, the pulse-length searches.
+bank runs under signoff too, at tt only, with $SIGNOFF_NETLIST the bank's: it
+strikes the bank's clock buffer with D opposite to Q on every bit, searches
+CELL's m1, m2, s1 and s2 from build/extracted beside it, leaves nodes_BANK.csv
+and nodes_CELL.csv and prints the least charges of each phase and their ratio.
 time runs one search on build/extracted/CELL.spice at tt, from the history's
 state and from power-up, and adds both times to TIMES.txt.
 """
@@ -56,9 +61,10 @@ STORAGE_NODES = {
     "slice_dfrff_x1": ("m1", "m2", "mf", "s1", "s2", "sf", "qd", "ma", "mb", "sa", "sb"),
 }
 BASELINE = "slice_tgff_x1"
+# the DFRFF's forward storage nodes, against which its clock is held
+FORWARD_NODES = ("m1", "m2", "s1", "s2")
 # the hardened cells' claims: (cell, phase) over the TGFF in the same phase
 CLAIMS = (("slice_frff_x1", 1), ("slice_dfrff_x1", 0), ("slice_dfrff_x1", 1))
-INPUTS = ("D", "CLK")
 RAILS = ("VDD", "VSS", "0")
 
 
@@ -99,6 +105,36 @@ class Strike:
     @property
     def sense(self):
         return {1: "discharge", -1: "charge", 0: "none"}[self.sign]
+
+
+@dataclass(frozen=True)
+class Harness:
+    """The cell's instance in a deck: each port net of its subcircuit, in order,
+    tied to a deck node (D, CLK, an output, VDD or VSS), and the outputs, each
+    loaded and judged."""
+    ports: tuple    # (port net, deck node)
+    outputs: tuple  # deck nodes of the outputs
+
+    def node(self, net):
+        """The deck's name of a net of the cell: a port by its top-level node."""
+        names = dict(self.ports)
+        return names[net].lower() if net in names else f"xdut.{net}"
+
+    def tied(self, node):
+        return [net for net, deck_node in self.ports if deck_node == node]
+
+    @property
+    def inputs(self):
+        return self.tied("D") + self.tied("CLK")
+
+    def ends(self, tag):
+        """(measure, node) of each output; a lone output's measure is the tag."""
+        if len(self.outputs) == 1:
+            return [(tag, self.outputs[0].lower())]
+        return [(f"{tag}{index}", node.lower()) for index, node in enumerate(self.outputs)]
+
+
+SLICE = Harness((("D", "D"), ("CLK", "CLK"), ("Q", "Q"), ("VDD", "VDD"), ("VSS", "VSS")), ("Q",))
 
 
 # ---------------------------------------------------------------- netlist
@@ -243,7 +279,7 @@ def points(events, start):
 
 
 def deck(cell, header_path, netlist_path, case, chosen, vdd, control, state=None,
-         fall_tau=FALL_TAU):
+         fall_tau=FALL_TAU, harness=SLICE):
     """A deck with a strike source on each of chosen; control holds the runs.  With
     state, the deck starts at the split from those node voltages (.ic)."""
     at = times(case)
@@ -258,7 +294,8 @@ def deck(cell, header_path, netlist_path, case, chosen, vdd, control, state=None
              f".include {netlist_path}",
              ".param " + " ".join([f"q_{item.key}=0" for item in chosen] or ["q_none=0"]),
              "vdd VDD 0 {vdd}", "vss VSS 0 0", f"vclk CLK 0 {clock}", f"vd D 0 {data}",
-             f"xdut D CLK Q VDD VSS {cell}", f"cq Q 0 {LOAD:.6g}"]
+             f"xdut {' '.join(node for _, node in harness.ports)} {cell}",
+             *(f"c{node.lower()} {node} 0 {LOAD:.6g}" for node in harness.outputs)]
     for item in chosen:
         # EXP rising with the short and falling with the long time constant from
         # the same instant is the double exponential; positive current leaves
@@ -267,19 +304,23 @@ def deck(cell, header_path, netlist_path, case, chosen, vdd, control, state=None
         lines.append(f"i_{item.key} xdut.{item.node} 0 exp(0 {peak} {strike:.9g} {RISE_TAU:g} "
                      f"{strike:.9g} {fall_tau:g})")
     if state is not None:
-        lines.append(".ic " + " ".join(f"v({node_name(net)})={volts:.9g}"
+        lines.append(".ic " + " ".join(f"v({node_name(net, harness)})={volts:.9g}"
                                        for net, volts in sorted(state.items())))
     # a closing operating point, because ngspice exits 1 when every run of the deck
     # stopped on its last step, although their measures stand
     return "\n".join(lines + [".control", *control, "op", ".endc", ".end", ""])
 
 
-def node_name(net):
-    """The deck's name of a net of the cell: a port by its top-level net."""
-    return net.lower() if net in ("Q", "D", "CLK") else f"xdut.{net}"
+def node_name(net, harness=SLICE):
+    return harness.node(net)
 
 
-def tran(case, floating_too, origin=0.0):
+def label(net):
+    """A net's name as an ngspice vector may hold it ([ ] cannot)."""
+    return re.sub(r"\W", "_", net)
+
+
+def tran(case, floating_too, origin=0.0, harness=SLICE):
     """The run of a case to the end of its phase, or of the following one.  A run
     that stops before Q is judged (time step too small, which a large strike on
     a small node can cause) is run again from a smaller first step, and if that
@@ -295,29 +336,35 @@ def tran(case, floating_too, origin=0.0):
     lines = [command.format(FIRST_STEP[0]), "set runs = 1", f"let short = {reached}",
              "if short = 1", "reset", command.format(FIRST_STEP[1]), "set runs = 2",
              f"let short = {reached}", "if short = 1", "reset", "option method=gear",
-             command.format(FIRST_STEP[1]), "option method=trap", "set runs = 3", "end", "end",
-             f"meas tran qend find v(q) at={at['judge'] - origin:.6g}n"]
+             command.format(FIRST_STEP[1]), "option method=trap", "set runs = 3", "end", "end"]
+    lines += [f"meas tran {name} find v({node}) at={at['judge'] - origin:.6g}n"
+              for name, node in harness.ends("qend")]
     if floating_too:
-        lines.append(f"meas tran qnext find v(q) at={at['next_judge'] - origin:.6g}n")
+        lines += [f"meas tran {name} find v({node}) at={at['next_judge'] - origin:.6g}n"
+                  for name, node in harness.ends("qnext")]
     return lines
 
 
-def settle_control(case, nets):
+def settle_control(case, nets, harness=SLICE):
     """The 0 fC run from power-up: each net's level at the split and at the strike,
-    and Q at the end of the phase and of the following one."""
+    and every Q at the end of the phase and of the following one.  Nets are
+    printed by their labels."""
     at = times(case)
-    lines = tran(case, True)
+    lines = tran(case, True, harness=harness)
     for net in nets:
         for tag, when in (("state", at["split"]), ("level", at["strike"])):
-            lines += [f"meas tran {tag}_{net} find v({node_name(net)}) at={when:.6g}n",
-                      f'echo "{tag} {net} $&{tag}_{net}"']
-    return lines + ['echo "settled_q $&qend $&qnext"']
+            name = f"{tag}_{label(net)}"
+            lines += [f"meas tran {name} find v({node_name(net, harness)}) at={when:.6g}n",
+                      f'echo "{tag} {label(net)} $&{name}"']
+    ends = zip(harness.ends("qend"), harness.ends("qnext"))
+    return lines + ['echo "settled_q ' + " ".join(f"$&{end} $&{following}"
+                                                  for (end, _), (following, _) in ends) + '"']
 
 
-def search_control(case, chosen, vdd, origin=0.0):
+def search_control(case, chosen, vdd, origin=0.0, harness=SLICE):
     """For each strike, 1000 fC and, if that upsets, a bisection on a log scale;
     each run prints 'strike key charge upset'.  A floating node is judged at the
-    end of the following phase.
+    end of the following phase, and a run with any output wrong is an upset.
 
     The bracket lives in control variables, because each tran makes a new
     current plot in which vectors of the last one are no longer seen.
@@ -326,9 +373,10 @@ def search_control(case, chosen, vdd, origin=0.0):
     for item in chosen:
         judged = "qnext" if item.floating else "qend"
         expected = (case.following if item.floating else case.stored) * vdd
+        wrong = " or ".join(f"abs({name} - {expected:g}) gt {vdd / 2:g}"
+                            for name, _ in harness.ends(judged))
         trial = [f"alterparam q_{item.key} = $charge", "reset",
-                 *tran(case, item.floating, origin),
-                 f"let upset = abs({judged} - {expected:g}) gt {vdd / 2:g}",
+                 *tran(case, item.floating, origin, harness), f"let upset = {wrong}",
                  'set upset = "$&upset"', f'echo "strike {item.key} $charge $upset $runs"']
         lines += [f"set charge = {HIGHEST:g}", *trial,
                   "if $upset = 1",
@@ -356,19 +404,24 @@ def tagged(text, tag, nets):
     return found
 
 
-def settled(text, nets, case, vdd):
+def settled(text, nets, case, vdd, outputs=1):
     """(state at the split, levels at the strike, Q after the following phase) of
-    the 0 fC run, which must keep Q to the end of its phase."""
+    the 0 fC run, which must keep every Q to the end of its phase; of several
+    outputs, the Q furthest from the value loaded at the following edge."""
     state, found = tagged(text, "state", nets), tagged(text, "level", nets)
     ends = results(text, "settled_q")
     try:
-        (qend, qnext), = ends
-        qend, qnext = float(qend), float(qnext)
+        (values,) = ends
+        values = [float(value) for value in values]
     except ValueError:
         raise QcritError(f"cannot read the ends of Q from {ends}") from None
-    if abs(qend - case.stored * vdd) > 0.1 * vdd:
-        raise Unsettled(f"{case.label}: Q is {qend:.3f} V at the end with no strike, so "
-                         "the cell is upset at 0 fC")
+    if len(values) != 2 * outputs:
+        raise QcritError(f"cannot read the ends of Q from {ends}")
+    for qend in values[0::2]:
+        if abs(qend - case.stored * vdd) > 0.1 * vdd:
+            raise Unsettled(f"{case.label}: Q is {qend:.3f} V at the end with no strike, so "
+                            "the cell is upset at 0 fC")
+    qnext = max(values[1::2], key=lambda value: abs(value - case.following * vdd))
     return state, found, qnext
 
 
@@ -447,15 +500,22 @@ class Outcome:
     charge: float    # None where it held at the top of the range
 
 
-def settle(cell, header_path, netlist_path, case, circuit_of, vdd, folder):
+def settle(cell, header_path, netlist_path, case, circuit_of, vdd, folder, harness=SLICE):
     """State at the split, levels at the strike, and floating nets of a case."""
-    nets = sorted(circuit_of.nets - set(INPUTS) - set(RAILS))
-    text = run(deck(cell, header_path, netlist_path, case, [], vdd, settle_control(case, nets)),
+    nets = sorted(circuit_of.nets - set(harness.inputs) - set(RAILS))
+    labels = {label(net): net for net in nets}
+    if len(labels) != len(nets):
+        raise QcritError(f"{cell}: two nets share a label once [ ] are replaced")
+    text = run(deck(cell, header_path, netlist_path, case, [], vdd,
+                    settle_control(case, nets, harness), harness=harness),
                folder / "settle", "deck", recovered=ABORTED)
-    state, levels, qnext = settled(text, nets, case, vdd)
-    levels.update({"VDD": vdd, "VSS": 0.0, "0": 0.0, "D": (1 - case.stored) * vdd,
-                   "CLK": case.phase * vdd})
-    floats = floating(circuit_of.devices, levels, vdd, set(RAILS) | set(INPUTS))
+    state, levels, qnext = settled(text, list(labels), case, vdd, len(harness.outputs))
+    state = {labels[name]: volts for name, volts in state.items()}
+    levels = {labels[name]: volts for name, volts in levels.items()}
+    levels.update({"VDD": vdd, "VSS": 0.0, "0": 0.0})
+    levels.update({net: (1 - case.stored) * vdd for net in harness.tied("D")})
+    levels.update({net: case.phase * vdd for net in harness.tied("CLK")})
+    floats = floating(circuit_of.devices, levels, vdd, set(RAILS) | set(harness.inputs))
     return state, levels, floats, qnext
 
 
@@ -468,15 +528,17 @@ class Prepared:
     state: dict
     levels: dict
     chosen: list
+    harness: Harness = SLICE
 
 
-def prepare(cell, header_path, netlist_path, case, nodes, circuit_of, vdd, folder, loads=False):
+def prepare(cell, header_path, netlist_path, case, nodes, circuit_of, vdd, folder, loads=False,
+            harness=SLICE):
     missing = [node for node in nodes if node not in circuit_of.nets]
     if missing:
         raise QcritError(f"{cell} has no net {', '.join(missing)} in its netlist")
     try:
         state, levels, floats, qnext = settle(cell, header_path, netlist_path, case,
-                                              circuit_of, vdd, folder)
+                                              circuit_of, vdd, folder, harness)
     except CharError as error:
         raise QcritError(str(error)) from None
     chosen = strikes(nodes, levels, floats, vdd, circuit_of.implants)
@@ -487,7 +549,7 @@ def prepare(cell, header_path, netlist_path, case, nodes, circuit_of, vdd, folde
         raise Unsettled(f"{case.label}: Q is {qnext:.3f} V after the following phase with "
                         "no strike, so the cell does not load D and a floating node cannot "
                         "be judged there")
-    return Prepared(cell, Path(netlist_path), case, state, levels, chosen)
+    return Prepared(cell, Path(netlist_path), case, state, levels, chosen, harness)
 
 
 def search(prepared, part, header_path, vdd, folder, from_state=True, fall_tau=FALL_TAU):
@@ -501,18 +563,19 @@ def search(prepared, part, header_path, vdd, folder, from_state=True, fall_tau=F
     origin = times(case)["split"] if from_state else 0.0
     try:
         text = run(deck(prepared.cell, header_path, prepared.netlist, case, part, vdd,
-                        search_control(case, part, vdd, origin),
-                        prepared.state if from_state else None, fall_tau), folder, "deck",
-                   recovered=ABORTED)
+                        search_control(case, part, vdd, origin, prepared.harness),
+                        prepared.state if from_state else None, fall_tau, prepared.harness),
+                   folder, "deck", recovered=ABORTED)
     except CharError as error:
         raise QcritError(str(error)) from None
     return {**immune, **searches(text, [item.key for item in part])}
 
 
 def run_case(cell, header_path, netlist_path, case, nodes, circuit_of, vdd, folder,
-             from_state=True):
+             from_state=True, harness=SLICE):
     """Settle run and search run of one case: [Outcome]."""
-    prepared = prepare(cell, header_path, netlist_path, case, nodes, circuit_of, vdd, folder)
+    prepared = prepare(cell, header_path, netlist_path, case, nodes, circuit_of, vdd, folder,
+                       harness=harness)
     charges = search(prepared, prepared.chosen, header_path, vdd, folder / "search", from_state)
     return [Outcome(item, prepared.levels[item.node], charges[item.key])
             for item in prepared.chosen]
@@ -546,23 +609,49 @@ def weakest(found, phase, nodes=None):
     raise QcritError("no search in the phase")
 
 
-def map_cells(cells, netlists, header_path, vdd, folder, workers, phases=(0, 1), loads=False):
-    """{cell: [(prepared case, [Outcome])]} of every case of every cell in the given
-    clock phases.  The cases settle in parallel, and their strikes are then spread
-    over the workers.  With loads, each cell must load D at the edge after each
-    case's phase, floating node or not."""
+@dataclass
+class Job:
+    """One case of one cell, to settle and then search on the given nodes.  With
+    loads, the cell must load D at the edge after the case's phase, floating
+    node or not."""
+    cell: str
+    netlist: Path
+    case: Case
+    nodes: list
+    circuit: Circuit
+    harness: Harness = SLICE
+    loads: bool = False
+
+
+def map_jobs(cells, netlists, phases=(0, 1), nodes=None, loads=False):
+    """The map's cases of each cell, both stored values in each phase, on the
+    cell's storage and clock nodes or on the nodes given."""
     cases = [Case(phase, stored) for phase, stored in itertools.product(phases, (0, 1))]
     jobs = []
     for cell in cells:
         if cell not in STORAGE_NODES:
             raise QcritError(f"{cell} has no node list for the map")
         circuit_of = circuit(Path(netlists[cell]).read_text(), cell)
-        nodes = list(STORAGE_NODES[cell] + CLOCK_NODES)
-        jobs += [(cell, case, nodes, circuit_of) for case in cases]
+        chosen = list(nodes or STORAGE_NODES[cell] + CLOCK_NODES)
+        jobs += [Job(cell, Path(netlists[cell]), case, chosen, circuit_of, loads=loads)
+                 for case in cases]
+    return jobs
+
+
+def map_cells(cells, netlists, header_path, vdd, folder, workers, phases=(0, 1), loads=False):
+    """{cell: [(prepared case, [Outcome])]} of every case of every cell in the given
+    clock phases."""
+    return run_jobs(map_jobs(cells, netlists, phases, loads=loads), header_path, vdd, folder,
+                    workers)
+
+
+def run_jobs(jobs, header_path, vdd, folder, workers):
+    """{cell: [(prepared case, [Outcome])]} of the jobs.  The cases settle in
+    parallel, and their strikes are then spread over the workers."""
     with ThreadPoolExecutor(max_workers=workers) as pool:
         prepared = list(pool.map(lambda job: prepare(
-            job[0], header_path, netlists[job[0]], job[1], job[2], job[3], vdd,
-            folder / job[0] / job[1].label, loads), jobs))
+            job.cell, header_path, job.netlist, job.case, job.nodes, job.circuit, vdd,
+            folder / job.cell / job.case.label, job.loads, job.harness), jobs))
     parts = [(done, done.chosen[index::SEARCH_GROUPS], index) for done in prepared
              for index in range(SEARCH_GROUPS) if done.chosen[index::SEARCH_GROUPS]]
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -615,7 +704,7 @@ def study(cells, netlists, header_path, vdd, corner, folder, workers):
                             f"{short(cell)}_floating_clk{phase}": floats})
             if cell == "slice_dfrff_x1":
                 clock, _, _, _ = weakest(found, phase, CLOCK_NODES)
-                storage, _, _, _ = weakest(found, phase, ("m1", "m2", "s1", "s2"))
+                storage, _, _, _ = weakest(found, phase, FORWARD_NODES)
                 figures[f"dfrff_clock_over_storage_clk{phase}"] = ratio(clock, storage)
     for cell, phase in CLAIMS:
         if cell in mapped and BASELINE in mapped:
@@ -628,6 +717,93 @@ def study(cells, netlists, header_path, vdd, corner, folder, workers):
                 figures[f"{short(cell)}_tf{round(tau * 1e12)}_clk{phase}_fc"] = \
                     HIGHEST if charge is None else charge
     return figures
+
+
+# ---------------------------------------------------------------- bank
+# slice_buf_x2 in the bank: its inner node and the clock net it drives, named
+# as the extractor names them
+BUFFER_NODES = ("xbuf_xn", "clkb")
+BANK_CORNER = "tt"
+# Q stored on every bit in each phase, D its opposite: the weaker value of
+# each phase when both were struck at tt, on the bank's flattened schematic
+# and on its extracted netlist
+BANK_STORED = {0: 0, 1: 1}
+
+
+def subcircuit_ports(text, cell):
+    for line in logical_lines(text):
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
+            return words[2:]
+    raise QcritError(f"no subcircuit {cell} in the netlist")
+
+
+def bank_harness(text, cell):
+    """Every D[i] of the bank tied to the one data source, and every Q[i] to its
+    own loaded output Qi; ngspice refuses [ ] in a vector name."""
+    ports, outputs = [], []
+    for net in subcircuit_ports(text, cell):
+        bus = re.fullmatch(r"([DQ])\[(\d+)\]", net)
+        if bus and bus[1] == "D":
+            ports.append((net, "D"))
+        elif bus:
+            ports.append((net, f"Q{bus[2]}"))
+            outputs.append(f"Q{bus[2]}")
+        elif net in ("CLK", "VDD", "VSS"):
+            ports.append((net, net))
+        else:
+            raise QcritError(f"{cell}: no deck node for its port {net}")
+    harness = Harness(tuple(ports), tuple(outputs))
+    if not outputs or len(harness.tied("D")) != len(outputs) or len(harness.tied("CLK")) != 1:
+        raise QcritError(f"{cell}: its ports are not D[i], CLK and Q[i] of the same bits")
+    return harness
+
+
+def bank_cases():
+    return [Case(phase, BANK_STORED[phase]) for phase in (0, 1)]
+
+
+def bank_jobs(cell, netlist):
+    """The buffer's cases in the bank; each must load the new D on every bit at
+    the edge after its phase, so that a false clock pulse shows."""
+    if not Path(netlist).is_file():
+        raise QcritError(f"{netlist} is missing: run signoff extract first")
+    text = Path(netlist).read_text()
+    circuit_of = circuit(text, cell)
+    missing = [node for node in BUFFER_NODES if node not in circuit_of.implants]
+    if missing:
+        raise QcritError(f"{cell} has no drain on {', '.join(missing)} in {netlist}")
+    harness = bank_harness(text, cell)
+    return [Job(cell, Path(netlist), case, list(BUFFER_NODES), circuit_of, harness, loads=True)
+            for case in bank_cases()]
+
+
+def bank_figures(bank_found, reference_found):
+    """Least buffer charge, the reference's least storage charge, and their ratio,
+    in each phase; a held buffer node counts at the top of the range."""
+    figures = {}
+    for phase in (0, 1):
+        buffer, held, _, _ = weakest(bank_found, phase, BUFFER_NODES)
+        storage, _, _, _ = weakest(reference_found, phase, FORWARD_NODES)
+        figures.update({f"buffer_least_clk{phase}_fc": buffer,
+                        f"buffer_held_clk{phase}": held,
+                        f"storage_least_clk{phase}_fc": storage,
+                        f"buffer_over_storage_clk{phase}": ratio(buffer, storage)})
+    return figures
+
+
+def bank_study(bank, reference, netlists, header_path, vdd, corner, folder, workers):
+    """The buffer's strikes in the bank and, in the same run, the reference
+    cell's forward storage nodes as the map strikes them."""
+    if corner != BANK_CORNER:
+        raise QcritError(f"the bank's buffer is struck at {BANK_CORNER} only, not at {corner}")
+
+    # the bank's searches are the longest, so they are queued first
+    jobs = bank_jobs(bank, netlists[bank]) + map_jobs([reference], netlists, nodes=FORWARD_NODES)
+    found = run_jobs(jobs, header_path, vdd, folder, workers)
+    for cell in (bank, reference):
+        write_nodes(folder / f"nodes_{cell}.csv", cell, corner, found[cell])
+    return bank_figures(found[bank], found[reference])
 
 
 def environment(name):
@@ -645,14 +821,18 @@ def timed(work):
     return result, time.time() - started, cpu
 
 
+def supply():
+    try:
+        return float(environment("SIGNOFF_VDD"))
+    except ValueError:
+        raise QcritError("$SIGNOFF_VDD is not a number") from None
+
+
 def main(argv):
     if len(argv) >= 3 and argv[1] == "map":
         cells = argv[2:]
         folder = Path(environment("SIGNOFF_DIR"))
-        try:
-            vdd = float(environment("SIGNOFF_VDD"))
-        except ValueError:
-            raise QcritError("$SIGNOFF_VDD is not a number") from None
+        vdd = supply()
         netlists = {cell: ROOT / "build" / "extracted" / f"{cell}.spice" for cell in cells}
         netlists[cells[0]] = Path(environment("SIGNOFF_NETLIST")).resolve()
         for cell, path in netlists.items():
@@ -667,6 +847,25 @@ def main(argv):
             print(f"{name} = {value:.6g}")
         print(f"map_seconds = {wall:.1f}")
         print(f"map_cpu_minutes = {cpu / 60:.2f}")
+    elif len(argv) == 4 and argv[1] == "bank":
+        bank, reference = argv[2], argv[3]
+        corner = environment("SIGNOFF_CORNER")
+        folder = Path(environment("SIGNOFF_DIR"))
+        netlists = {bank: Path(environment("SIGNOFF_NETLIST")).resolve(),
+                    reference: ROOT / "build" / "extracted" / f"{reference}.spice"}
+        for path in netlists.values():
+            if not path.is_file():
+                raise QcritError(f"{path} is missing: run signoff extract first")
+        header_path = Path(environment("SIGNOFF_HEADER")).resolve()
+        vdd = supply()
+        # the cores this process may run on, which a CI cpuset can hold under nproc
+        workers = len(os.sched_getaffinity(0))
+        figures, wall, cpu = timed(lambda: bank_study(bank, reference, netlists, header_path,
+                                                      vdd, corner, folder, workers))
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        print(f"bank_seconds = {wall:.1f}")
+        print(f"bank_cpu_minutes = {cpu / 60:.2f}")
     elif len(argv) == 5 and argv[1] == "time":
         cell, node, out = argv[2], argv[3], Path(argv[4])
         corner = corners()["tt"]

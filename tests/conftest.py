@@ -43,3 +43,20 @@ def measured():
         return float(found[0])
 
     return read
+
+
+@pytest.fixture(scope="session")
+def bank_gds(tmp_path_factory):
+    """The register bank tiled from freshly built slices; returns its GDS path."""
+    from bank.tile_bank import tile
+
+    folder = tmp_path_factory.mktemp("bank")
+    for cell in ("slice_dfrff_x1", "slice_buf_x2", "slice_fill"):
+        result = subprocess.run(
+            [sys.executable, f"cells/{cell}/{cell}.py", str(folder / f"{cell}.gds")],
+            cwd=ROOT, env={**os.environ, "PYTHONPATH": "pcells"},
+            capture_output=True, text=True)
+        assert result.returncode == 0, result.stderr
+    out = folder / "regbank8_dfrff.gds"
+    tile(out, folder)
+    return out

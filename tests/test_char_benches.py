@@ -39,7 +39,7 @@ def test_table_run_of_another_length_is_refused():
 
 
 def test_table_with_a_load_never_run_fails():
-    cell = SimpleNamespace(name="dummy", data="D", clock="CLK", outputs=["Q"])
+    cell = SimpleNamespace(name="dummy", data="D", clock="CLK", outputs=["Q"], output_nodes=["q"])
     with pytest.raises(CharError, match="incomplete"):
         register_tables(cell, TT, {})
 

@@ -141,3 +141,58 @@ def test_wrong_boundary_height_is_refused(inverter_gds, tmp_path):
     gds = edited_gds(inverter_gds, tmp_path / "short.gds", shorten_boundary)
     with pytest.raises(LefError, match="5.46"):
         abstract(gds, INVERTER)
+
+
+# ---------------------------------------------------------------- block abstract
+BANK = ROOT / "bank" / "regbank8_dfrff.toml"
+
+
+@pytest.fixture(scope="module")
+def bank_lef(bank_gds):
+    return abstract(bank_gds, BANK)
+
+
+def rects_of(block):
+    return [tuple(float(value) for value in rect)
+            for rect in re.findall(r"RECT (\S+) (\S+) (\S+) (\S+) ;", block)]
+
+
+def test_block_is_class_block_without_site(bank_lef):
+    lines = bank_lef.splitlines()
+    assert "  CLASS BLOCK ;" in lines and "  SYMMETRY X Y ;" in lines
+    assert not any(line.strip().startswith("SITE") for line in lines)
+    assert "SHAPE ABUTMENT" not in bank_lef
+
+
+def test_block_pins_follow_the_schematic(bank_lef):
+    schematic = (ROOT / "bank" / "regbank8_dfrff.spice").read_text()
+    ports = re.search(r"^\.SUBCKT regbank8_dfrff (.*)$", schematic, re.M)[1].split()
+    assert re.findall(r"^  PIN (\S+)$", bank_lef, re.M) == ports
+
+
+@pytest.mark.parametrize("pin, edge", [("D[0]", 0.0), ("D[7]", 0.0), ("CLK", 0.0),
+                                       ("Q[0]", 20.64), ("Q[7]", 20.64)])
+def test_block_signal_pin_reaches_its_edge_on_metal3(bank_lef, pin, edge):
+    block = pin_block(bank_lef, re.escape(pin))
+    rects = rects_of(block)
+    assert re.findall(r"LAYER (\S+) ;", block) == ["Metal3"]
+    assert len(rects) == 1 and edge in (rects[0][0], rects[0][2])
+
+
+@pytest.mark.parametrize("pin, first", [("VSS", 0), ("VDD", 1)])
+def test_block_supply_pins_are_the_rails(bank_lef, pin, first):
+    rects = rects_of(pin_block(bank_lef, pin))
+    assert {(left, right) for left, _, right, _ in rects} == {(0.0, 20.64)}
+    centres = [round((bottom + top) / 2, 6) for _, bottom, _, top in rects]
+    assert centres == [round(5.46 * k, 6) for k in range(first, 10, 2)]
+
+
+def test_block_abstract_matches_committed_lef(bank_lef):
+    assert bank_lef == (ROOT / "bank" / "regbank8_dfrff.lef").read_text()
+
+
+def test_bad_bus_width_is_refused(bank_gds, tmp_path):
+    description = tmp_path / "regbank8_dfrff.toml"
+    description.write_text(BANK.read_text().replace("bus       = 8", "bus       = 0"))
+    with pytest.raises(LefError, match="bus = 0"):
+        abstract(bank_gds, description)

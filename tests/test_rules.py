@@ -26,8 +26,10 @@ def kit_file(name):
 
 def json_name(name):
     """Key of a rule in the kit's technology JSON."""
-    if name.startswith("M2."):
+    if name.startswith(("M2.", "M3.")):
         name = "Mn." + name[3:]
+    elif name.startswith("V2."):
+        name = "Vn." + name[3:]
     return name.replace(".digibnd", "_digibnd").replace(".", "_")
 
 
@@ -46,7 +48,7 @@ def json_values():
 
 # ---------------------------------------------------------------- kit values
 # The JSON holds no value for a few rules (NW.c1, NW.d1 and NW.e1 inside
-# DigiBnd, and M2.c1), so those are read from the messages of the full deck.
+# DigiBnd, M2.c1 and M3.c1), so those are read from the messages of the full deck.
 @pytest.mark.parametrize("name", sorted(RULES))
 def test_rule_matches_kit(name):
     key = json_name(name)
@@ -56,7 +58,7 @@ def test_rule_matches_kit(name):
 
 def test_json_lacks_only_known_rules():
     missing = {name for name in RULES if json_name(name) not in json_values()}
-    assert missing <= {"M2.c1", "NW.c1.digibnd", "NW.d1.digibnd", "NW.e1.digibnd"}
+    assert missing <= {"M2.c1", "M3.c1", "NW.c1.digibnd", "NW.d1.digibnd", "NW.e1.digibnd"}
 
 
 # ---------------------------------------------------------------- lookup and grid

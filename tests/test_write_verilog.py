@@ -2,6 +2,7 @@
 # test_write_verilog.py     Verilog models from description and Liberty
 # ============================================================================
 
+import re
 import shutil
 import subprocess
 import sys
@@ -188,4 +189,111 @@ def test_command_exits_non_zero_on_a_missing_liberty(tmp_path):
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert result.returncode != 0
     assert "write_verilog:" in result.stderr and "absent.lib" in result.stderr
+    assert not out.exists()
+
+
+# ---------------------------------------------------------------- bank
+BANK = ROOT / "bank" / "regbank8_dfrff.toml"
+BANK_LIBERTY = LIBERTY.parent / "lib_bank.lib"
+
+
+def edited_bank_liberty(tmp_path, old, new):
+    """Copy of the bank case Liberty with one piece of text replaced."""
+    text = BANK_LIBERTY.read_text()
+    assert text.count(old) >= 1
+    out = tmp_path / "bank.lib"
+    out.write_text(text.replace(old, new))
+    return out
+
+
+def test_bank_model_has_bus_ports_and_table_values():
+    text = model(BANK, BANK_LIBERTY)
+    lines = text.splitlines()
+    assert lines[1] == "// regbank8_dfrff.v         Verilog model of the register bank"
+    assert "module regbank8_dfrff (\n    input  [7:0] D,\n    input        CLK,\n" \
+           "    output [7:0] Q\n);" in text
+    # Entries of lib_bank.lib read by hand at 0.463 ns and 2.2 fF, setup and
+    # hold at 0.463 ns on both pins, the larger of the two data edges.
+    for line in ["    reg [7:0] IQ;",
+                 "    always @(posedge CLK) IQ <= D;",
+                 "    assign Q = IQ;",
+                 "        (posedge CLK *> (Q +: D)) = (1.268992, 1.265194);",
+                 "        $setup(D, posedge CLK, 0.500977);",
+                 "        $hold(posedge CLK, D, 0.192383);",
+                 "        $width(posedge CLK, 0.664063);",
+                 "        $width(negedge CLK, 0.641603);"]:
+        assert line in lines
+    assert "VDD" not in text.split("module")[1]
+
+
+BANK_BENCH = """
+module bench;
+    reg  [7:0] D = 8'h00;
+    reg        CLK = 0;
+    wire [7:0] Q;
+    regbank8_dfrff dut (.D(D), .CLK(CLK), .Q(Q));
+    initial begin
+        #5 D = 8'ha5;
+        #5 CLK = 1;
+        #1.2 $display("before %h", Q);
+        #0.1 $display("after %h", Q);
+        #3.7 CLK = 0; D = 8'h3c;
+        #5 CLK = 1;
+        #2 $display("next %h", Q);
+        $finish;
+    end
+endmodule
+"""
+
+
+def test_bank_model_runs_in_icarus_with_specify_delays(tmp_path):
+    out = tmp_path / "regbank8_dfrff.v"
+    out.write_text(model(BANK, BANK_LIBERTY))
+    (tmp_path / "bench.v").write_text(BANK_BENCH)
+    compiled = subprocess.run(["iverilog", "-g2012", "-gspecify", "-s", "bench", "-o",
+                               str(tmp_path / "bench.vvp"), str(out), str(tmp_path / "bench.v")],
+                              capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    run = subprocess.run(["vvp", "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True)
+    # Q is unknown until the first edge and follows D 1.269 ns after it, the
+    # specify path's rise delay.
+    assert run.stdout.split()[:6] == ["before", "xx", "after", "a5", "next", "3c"]
+
+    yosys = subprocess.run(["yosys", "-q", "-p", f"read_verilog {out}"],
+                           capture_output=True, text=True)
+    assert yosys.returncode == 0, yosys.stderr + yosys.stdout
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("cell (regbank8_dfrff)", "cell (regbank8_dfrff_b)", "no cell regbank8_dfrff"),
+    ("bit_width : 8;", "bit_width : 4;", "bus_type bus8 must count from bit_width - 1 down to 0"),
+    ("bus_type : bus8;", "bus_type : bus16;", "bus_type bus16 is not one type group"),
+    ("bus (Q)", "pin (Q)", "pin Q: the description makes it a bus, the Liberty a pin"),
+    ("ff_bank (IQ, IQN, 8)", "ff_bank (IQ, IQN, 4)", "must have the register's 4 bits"),
+    ("ff_bank (IQ, IQN, 8)", "ff (IQ, IQN)", "the data a bus exactly when the group is an ff_bank"),
+    ('next_state : "D";', 'next_state : "CLK";', "the data a bus exactly"),
+    ("cell_fall (delay_7x7)", "cell_fell (delay_7x7)", "no cell_fall table"),
+])
+def test_refused_bank_liberty(tmp_path, old, new, message):
+    with pytest.raises(VerilogError, match=re.escape(message)):
+        model(BANK, edited_bank_liberty(tmp_path, old, new))
+
+
+def test_garbled_bank_liberty_is_refused(tmp_path):
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text(BANK_LIBERTY.read_text()[:4000])
+    with pytest.raises(VerilogError, match="garbled Liberty"):
+        model(BANK, garbled)
+
+
+def test_bank_command_writes_the_model_and_fails_on_a_missing_liberty(tmp_path):
+    out = tmp_path / "regbank8_dfrff.v"
+    command = [sys.executable, "scripts/write_verilog.py", str(BANK), str(BANK_LIBERTY), str(out)]
+    assert subprocess.run(command, cwd=ROOT).returncode == 0
+    assert out.read_text() == model(BANK, BANK_LIBERTY)
+
+    out.unlink()
+    command[3] = str(tmp_path / "absent.lib")
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0 and "absent.lib" in result.stderr
     assert not out.exists()

@@ -1,0 +1,31 @@
+# ============================================================================
+# lef_bank_no_size.lef      flip-flop macro that lost its SIZE
+# ============================================================================
+
+VERSION 5.8 ;
+
+MACRO slice_dfrff_x1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  SITE hvslice_site ;
+  PIN D
+    PORT
+      LAYER Metal2 ;
+        RECT 0.14 0.36 0.34 5.1 ;
+    END
+  END D
+  PIN CLK
+    PORT
+      LAYER Metal2 ;
+        RECT 0.62 0.36 0.82 5.1 ;
+    END
+  END CLK
+  PIN Q
+    PORT
+      LAYER Metal2 ;
+        RECT 20.3 0.36 20.5 5.1 ;
+    END
+  END Q
+END slice_dfrff_x1
+
+END LIBRARY
