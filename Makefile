@@ -27,7 +27,7 @@ VERILOG       := $(MODELLED:%=build/verilog/%.v) build/verilog/$(BANK).v
 DATASHEETS    := $(MODELLED:%=build/datasheet/%.md) build/datasheet/$(BANK).md
 BANK_FIGURES  := build/char/$(BANK).tt.json build/char/$(BANK).ss.json
 
-.PHONY: all cells lef extract char char-slices bank-sta libdiff compare qload search-times upset sweep hardening verilog datasheets block views reports test pytest \
+.PHONY: all cells lef extract char char-slices bank-sta bank-energy libdiff compare qload search-times upset sweep hardening verilog datasheets block views reports test pytest \
         signoff pending env clean
 .SECONDEXPANSION:
 
@@ -177,6 +177,11 @@ bank-sta: build/bank/sta_tt.rpt build/bank/sta_ss.rpt
 build/bank/sta_%.rpt: bank/sta_bank.tcl bank/sta_top.v $(LIBS:%=lib/%.lib)
 	@mkdir -p $(@D)
 	BANK_CORNER=$* sta -no_init -no_splash -exit bank/sta_bank.tcl
+
+# One bank bit's D moved alone with CLK low against the Liberty's per-bit D
+# energy, which signoff's arcs check cannot reach in the bank (signoff/pending).
+bank-energy: build/extracted/$(BANK).spice lib/hvslice_typ_3p30V_25C.lib lib/hvslice_slow_3p00V_125C.lib
+	$(PYTHON) -m char.bit_energy $(BANK) 1
 
 # ---------------------------------------------------------------- block
 # hk_regs is placed and routed from the committed views, as a user of the

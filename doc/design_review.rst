@@ -137,7 +137,13 @@ of the upset study, the re-sizing and the characteriser's budget.
      - high
      - All eight bits in the same runs, bracketed around the DFRFF's
        values, in 8 steps.
-     - The bank's characterisation time in the CI log, step E.
+     - ``make char`` of step E2 on regbank8_dfrff (char/run.py), and
+       tests/test_char_bank.py. Each of the 96 searches a corner (48 at
+       2.2 fF, 48 at the cap) drives all eight bits, and the brackets
+       missed 2 of the 48 light-load searches at each corner. The bank
+       took 159.5 CPU-minutes at two corners on 8 cores (21.2 minutes
+       wall), against the 40 of Table 9 of the architecture, so
+       zeroflip:budget:bank_characterisation stays on signoff/pending.
    * - DR-13
      - A cell broken at 0 fC read as a tiny critical charge, the filter
        search returned its bracket end, and an n stack's middle node was
@@ -172,8 +178,14 @@ of the upset study, the re-sizing and the characteriser's budget.
        dfrff_clock_over_storage_clk0 and _clk1 (at least 1): 2.22 to
        2.36, cn and cp needing 78.1 fC or more at tt against 35.0 fC on
        m1 and 35.5 fC on s1 (reports/upset.md). The TGFF probe tgff_clock_strike shows the
-       same case on the baseline. The bank's buffer nodes come in step E
-       (zeroflip:study:clock_nodes).
+       same case on the baseline. Bench bank_buffer (``python3 -m
+       seu.qcrit bank``, since step E2) strikes the buffer's inner node
+       and its output clkb in the extracted bank at tt, with D opposite
+       to Q on every bit, rows bank_buffer_over_storage_clk0 and _clk1
+       (at least 1): both nodes hold at 1000 fC at CLK = 0, and clkb
+       needs 485.9 fC at CLK = 1, 11.34 and 5.51 times the DFRFF's
+       88.2 fC (``signoff run`` of step E2). tests/test_seu_bank.py
+       holds the bank's harness and figures.
    * - DR-16
      - qd follows Q, so a DFRFF pulse width found at light load ends
        before qd follows a heavily loaded Q, and sf returns the old value.
@@ -181,8 +193,8 @@ of the upset study, the re-sizing and the characteriser's budget.
      - The DFRFF is searched at 2.2 fF and at Q's capped max_capacitance
        (0.04 pF at minimum size, 0.005 pF since the re-sizing of step F2),
        both data values, and the Liberty takes the greater of
-       the two. The bank follows in step E
-       (zeroflip:char:bank_loaded_constraints).
+       the two. Since step E2 the bank is searched the same way, every
+       Q at its own cap of 0.004 pF.
      - ``make char`` (char/run.py) on slice_dfrff_x1 at tt and ss, and
        tests/test_char_cap.py. The load study reports/dfrff_qload.md
        (``python -m char.qload``) found the case milder than feared: the
@@ -190,7 +202,10 @@ of the upset study, the re-sizing and the characteriser's budget.
        0.08 pF, because a slave guard gate whose inputs disagree lets sf
        float rather than drive the old value. On the re-sized cell of
        step F2 it grows at ss from 1.048 ns at 0.5 fF to 1.274 ns at
-       0.04 pF (``make qload``).
+       0.04 pF (``make qload``). ``make char`` of step E2 searches the
+       bank at 2.2 fF and at 0.004 pF with all eight bits moving; the
+       DFRFF's 0.005 pF stays on signoff/pending
+       (zeroflip:char:bank_loaded_constraints).
    * - DR-17
      - A pulse width found at 0.3 pF is far over the light-load one, so
        the arcs check, which re-simulates at light load, fails it.
@@ -206,7 +221,12 @@ of the upset study, the re-sizing and the characteriser's budget.
        rising at tt (0.1 ns on D, 0.463 ns on CLK, 13.7 to 17.6 ps) and
        at ss (0.463 and 2 ns, -13.7 to -9.8 ps). Both lie 0.2 ps inside
        the rule, a fifth of a search step. tests/test_char_cap.py holds the bound just
-       past its edge.
+       past its edge. For the bank in step E2 the largest ratio at
+       0.004 pF is 1.125 at tt and 1.188 at ss, both for setup with D
+       rising (0.1 ns on D, 2 ns on CLK). At 0.005 pF the same search
+       at ss reads 1.312 (15.6 to 20.5 ps) in one run of the
+       characteriser's bank searches at that load, not kept as a make
+       target, so the bank's cap is the lower one.
    * - DR-18
      - After each write edge sf floats until qd follows Q, so m1 is only
        dynamic for about 2.4 ns at ss and 0.3 pF.

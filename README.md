@@ -32,9 +32,9 @@ The clock buffer (slice_buf_x2) is two inverters of 0.74/2.00 um devices, the se
 
 The TGFF slice (slice_tgff_x1) is the baseline that the hardened flip-flops are measured against. It is three diffusion strips of hv_mos_stack devices (Wn = 0.45 um, Wp = 1.05 um) under a channel of seven Metal1 rows, with Metal2 straps joining the n and p columns. D, CLK and Q sit on the first, second and last Metal2 tracks, and the storage nodes m1, m2, mf, s1, s2 and sf carry Metal1 labels for probes. Its area is 1.28 times that of the kit's 1.2 V sg13g2_dfrbpq_1 (reports/area.md), and `signoff run` holds it to the library's goal of 80 um2.
 
-The feedback recovery flip-flop (slice_frff_x1) is the TGFF with its master feedback inverter replaced by a guard gate on m2 and sf, so the master is restored from the slave while CLK = 1. It keeps the TGFF's device widths and channel, and the guard gate's inner nodes ma and mb sit on a contacted column of their own, labelled like the storage nodes. Its master forward inverter (m1 to m2) is 0.9 um long, the point of the sizing sweep (section 5) with the highest least critical charge inside the area limit. It is 27 sites wide, 1.125 times the TGFF (the specification allows 1.15). A strip may hold gates of two lengths, drawn as abutted hv_mos_stack instances that share their middle column. At a rising edge that loads a new D, mf still floats at the old level when the feedback gate joins it to m1. The bench `frff_edge` (cells/slice_frff_x1/slice_frff_x1_edge.sp) moves D from 0.35 ns (just over its setup time at ss) to 2 ns before the edge and holds m1 at least 0.3 V clear of half the supply at both corners (row frff_edge_m1_margin).
+The feedback recovery flip-flop (slice_frff_x1) is the TGFF with its master feedback inverter replaced by a guard gate on m2 and sf, so the master is restored from the slave while CLK = 1. It keeps the TGFF's device widths and channel, and the guard gate's inner nodes ma and mb sit on a contacted column of their own, labelled like the storage nodes. Its master forward inverter (m1 to m2) is 0.9 um long, the point of the sizing sweep (section 6) with the highest least critical charge inside the area limit. It is 27 sites wide, 1.125 times the TGFF (the specification allows 1.15). A strip may hold gates of two lengths, drawn as abutted hv_mos_stack instances that share their middle column. At a rising edge that loads a new D, mf still floats at the old level when the feedback gate joins it to m1. The bench `frff_edge` (cells/slice_frff_x1/slice_frff_x1_edge.sp) moves D from 0.35 ns (just over its setup time at ss) to 2 ns before the edge and holds m1 at least 0.3 V clear of half the supply at both corners (row frff_edge_m1_margin).
 
-The dual feedback recovery flip-flop (slice_dfrff_x1) also replaces the slave feedback inverter by a guard gate on s2 and qd, where qd is one inverter driven from Q. It is drawn at the point that the sizing sweep chose (section 5): both forward inverters at L = 0.9 um, and the two guard gates and the two clock inverters of two fingers each. The second finger of each guard-gate stack stands on the far side of a shared supply column, and its inner nodes join the first finger's by Metal2 across the middle of the diffusion. The channel rows of this cell are found by a search (hvslice.channel.assign_rows) that keeps M1.b between the nets of a row and every split gate's two nets two rows apart. It is 43 sites wide, 1.79 times the TGFF against the paper's 1.18, and its CLK pin is 9.37 fF at tt. Because qd follows the load on Q, so do the minimum CLK high width, the setup time and the write window after each edge that loads a new D, in which sf floats and m1 is only dynamic. Q's max_capacitance is capped at 0.005 pF, and the constraints are searched at 2.2 fF and at the cap, with the greater taken. The load study reports/dfrff_qload.md (`make qload`) shows that the width and setup move by at most 23 % up to 0.04 pF, while the write window at ss is 1.83 ns at 0.5 fF, 1.92 ns at 0.005 pF and 2.01 ns at 0.01 pF. The cap keeps the window under the 2 ns at which the upset study strikes, and it is under one D pin and an output port, so the eight DFRFF outputs of hk_regs are over it (signoff/pending). At 0.08 pF the slow Q does not settle within a setup trial, so the study stops at 0.04 pF. The bench `dfrff_window` (cells/slice_dfrff_x1/slice_dfrff_x1_window.sp) holds the window to 2 ns at the cap and at 0.5 fF (rows dfrff_write_window and dfrff_write_window_light), and the datasheet prints it.
+The dual feedback recovery flip-flop (slice_dfrff_x1) also replaces the slave feedback inverter by a guard gate on s2 and qd, where qd is one inverter driven from Q. It is drawn at the point that the sizing sweep chose (section 6): both forward inverters at L = 0.9 um, and the two guard gates and the two clock inverters of two fingers each. The second finger of each guard-gate stack stands on the far side of a shared supply column, and its inner nodes join the first finger's by Metal2 across the middle of the diffusion. The channel rows of this cell are found by a search (hvslice.channel.assign_rows) that keeps M1.b between the nets of a row and every split gate's two nets two rows apart. It is 43 sites wide, 1.79 times the TGFF against the paper's 1.18, and its CLK pin is 9.37 fF at tt. Because qd follows the load on Q, so do the minimum CLK high width, the setup time and the write window after each edge that loads a new D, in which sf floats and m1 is only dynamic. Q's max_capacitance is capped at 0.005 pF, and the constraints are searched at 2.2 fF and at the cap, with the greater taken. The load study reports/dfrff_qload.md (`make qload`) shows that the width and setup move by at most 23 % up to 0.04 pF, while the write window at ss is 1.83 ns at 0.5 fF, 1.92 ns at 0.005 pF and 2.01 ns at 0.01 pF. The cap keeps the window under the 2 ns at which the upset study strikes, and it is under one D pin and an output port, so the eight DFRFF outputs of hk_regs are over it (signoff/pending). At 0.08 pF the slow Q does not settle within a setup trial, so the study stops at 0.04 pF. The bench `dfrff_window` (cells/slice_dfrff_x1/slice_dfrff_x1_window.sp) holds the window to 2 ns at the cap and at 0.5 fF (rows dfrff_write_window and dfrff_write_window_light), and the datasheet prints it.
 
 A strike on the TGFF's clock node cn, with D moved away from the stored Q, makes a false clock pulse that loads the new D. The bench `tgff_clock_strike` (seu/tgff_clock_strike.sp) shows it on the extracted cell at the typical corner under `signoff run`: Q holds after 40 fC on cn and takes the new D after 80 fC, at CLK = 0 and at CLK = 1. Its rows are printed only, because the TGFF is the unhardened baseline, and the hardened cells' clock nodes are judged in step D3.
 
@@ -83,9 +83,46 @@ Setup and hold are the greater of the two data edges. The TGFF's clock-to-Q is o
 | slice_frff_x1 | 0.967 | 1.316 | 1.06 | 37.94 | 1.052 | 1.03 |
 | slice_dfrff_x1 | 1.476 | 2.007 | 1.08 | 50.59 | 1.403 | 1.02 |
 
-Both hardened cells are over their goals of D-Q delay, and both over their goals of power, the DFRFF by 38 points, because its guard gates and clock inverters have two fingers. Each figure stays on signoff/pending. The sweep of section 5 sets these costs beside the gain in critical charge.
+Both hardened cells are over their goals of D-Q delay, and both over their goals of power, the DFRFF by 38 points, because its guard gates and clock inverters have two fingers. Each figure stays on signoff/pending. The sweep of section 6 sets these costs beside the gain in critical charge.
 
-## 4 Routed block
+## 4 Register bank
+
+regbank8_dfrff (bank/) is the demonstrator of the library: eight slice_dfrff_x1 and one slice_buf_x2, tiled by bank/tile_bank.py from the slices' GDS and committed LEF. The buffer sits in the bottom row with fillers, and the eight bits stand above it, each row flipped against the one below so that neighbours share a rail. The buffer's output is bridged on Metal2 up the CLK track of every row. D[7:0] and CLK come in at the left edge and Q[7:0] goes out at the right edge, each on a Metal3 stub at the middle of its row. The bank is a block (LEF CLASS BLOCK, row = false in signoff/hvslice.toml), so `signoff run` checks its DRC, LVS, arcs and logic but not its abutment. Its schematic bank/regbank8_dfrff.spice instantiates the slice subcircuits by hand.
+
+The bank's size and pins are given below, with eight slice_dfrff_x1 beside it. Pin capacitances are from `make char` at the commit that carries these Liberty files.
+
+| Figure | regbank8_dfrff | Eight slice_dfrff_x1 |
+|---|---|---|
+| Size (um) | 20.64 x 49.14 | 20.64 x 5.46 each |
+| Area (um2) | 1014.25 | 901.56 |
+| Area per bit (um2) | 126.78 | 112.69 |
+| Transistors | 244 | 240 |
+| CLK pin, tt (fF) | 5.83 | 8 x 9.37 |
+| D pin, tt (fF) | 5.61 | 5.57 |
+| Q max_capacitance (pF) | 0.004 | 0.005 |
+
+The bank costs 1.125 times the area of its eight flip-flops, the buffer's row. The clock-to-Q of the bank runs through the buffer, so it is about 0.3 ns longer than the slice's, and setup moves earlier and hold later by about as much.
+
+| Figure at 0.463 ns and 2.2 fF | tt (ns) | ss (ns) |
+|---|---|---|
+| clock-to-Q, rise | 1.216 | 1.883 |
+| clock-to-Q, fall | 1.212 | 1.881 |
+| setup | 0.214 | 0.284 |
+| hold | 0.522 | 0.660 |
+| minimum CLK high width | 0.656 | 1.084 |
+
+The characteriser drives all eight D pins from one source and loads every Q, so each run times the eight bits at once and the Liberty takes the slowest bit. The setup, hold and pulse-width searches start from the DFRFF's answers moved by the buffer's delay, in brackets of 8 steps, and fall back to the whole bracket where the answer lies outside them. Because qd follows Q in every bit, they are searched with every Q at 2.2 fF and at the bank's max_capacitance, for both data values, and the Liberty takes the greater. The bank's cap is 0.004 pF. At the slice's 0.005 pF one setup at ss (D rising, 0.1 ns on D, 2 ns on CLK) moves from 15.6 to 20.5 ps, 1.31 times its light-load value, past the 1.3 that the characteriser allows (signoff/pending). The `make char` of step E2 took 159.5 CPU-minutes for the bank at both corners on 8 cores (21.2 minutes wall), three quarters of it in the 96 searches of each corner, against a budget of 40 (signoff/pending). The bank is one Liberty cell with D and Q buses (ff_bank), and its Verilog model (bank/regbank8_dfrff.v) and datasheet (bank/regbank8_dfrff.md) come from the same generators as the slices'. `make bank-sta` reads the committed Liberty in OpenSTA at both corners and reports a clock-to-Q path and a hold path into build/bank/. The D pin's energy is that of one bit moving with CLK low, when its master follows D. `signoff run` cannot check it in the bank, because its sample of the bank's states holds no D fall with CLK low, so `make bank-energy` moves D[1] alone in ngspice as a stand-in (signoff/pending). It gave 258.5 fJ at tt and 209.6 fJ at ss against the Liberty's 242.8 and 198.4 fJ.
+
+The bench `bank_buffer` strikes the buffer's two nodes (its inner node and the clock net it drives) in the extracted bank at tt, with D opposite to Q on every bit, so that a false clock edge would load the new value. It strikes Q = 0 at CLK = 0 and Q = 1 at CLK = 1, one data value a phase, and the same run searches m1, m2, s1 and s2 of the extracted slice_dfrff_x1. The spec rows bank_buffer_over_storage_clk0 and _clk1 hold the buffer's least charge to the flip-flop's least in the same phase (at least 1). The `signoff run` of step E2 gave the figures below.
+
+| Phase | Buffer node, least (fC) | slice_dfrff_x1, least of m1, m2, s1, s2 (fC) | Ratio |
+|---|---|---|---|
+| CLK = 0, Q = 0 | held at 1000 (both nodes) | 88.2 (s2) | 11.34 |
+| CLK = 1, Q = 1 | 485.9 (clkb) | 88.2 (m1, Q = 0) | 5.51 |
+
+A false clock edge from the buffer would load the new D into all eight bits, and it needs 5.5 times the charge that upsets one bit at CLK = 1. The buffer's inner node holds at 1000 fC in both phases. The run took 3.7 CPU-minutes.
+
+## 5 Routed block
 
 hk_regs (block/) is a housekeeping configuration chain: a 24-bit shift register with a parallel read port, of eight slice_tgff_x1, eight slice_frff_x1 and eight slice_dfrff_x1, with four slice_inv_x1 in the chain and at the serial output. Yosys maps it onto the library, and block/flow.tcl places and routes it in OpenROAD on hvslice_site, with the Metal1 rails of the slices, Metal3 and Metal4 straps, a fixed router seed and slice_fill in every gap. OpenROAD's clock tree synthesis builds the clock tree from slice_buf_x2 alone after placement. block/hk_regs.sdc limits fanout to eight, the load the buffer is sized for, and CTS takes its leaf fanout from that limit, so the 24 registers hang from four leaf buffers under one root. OpenSTA then times the block with propagated clocks. block/def2gds.py merges the cell GDS into build/block/hk_regs.gds, which the routed check of `signoff run` judges with the kit's DRC and LVS decks. reports/block.md gives the area, cell counts, the tree's buffers, insertion delay and skew, the slacks and the count of outputs over their max_capacitance of the last `make block`. The run of the commit that carries that report gave the figures below.
 
@@ -94,7 +131,7 @@ hk_regs (block/) is a housekeeping configuration chain: a 24-bit shift register 
 | tt | 0.481 to 0.515 | 0.033 | 14.220 | 0.219 |
 | ss | 0.701 to 0.750 | 0.048 | 13.402 | 0.459 |
 
-## 5 Upset study
+## 6 Upset study
 
 The critical-charge search in seu/qcrit.py strikes a node of an extracted cell with a double-exponential current (5 ps rise, 50 ps fall) in the sense that the implant of its off drain allows. A 0 fC run settles each state (both clock phases, both stored values, D moved away from Q 0.5 ns into the phase), and every search then starts from its node voltages 0.1 ns before the strike (.ic). A run that stops on too small a time step is run again from a 0.1 ps first step, and if that stops too, once more with gear integration. A search runs 1000 fC, which reads as held if Q survives, and otherwise bisects from 1 to 1000 fC on a log scale in 10 steps inside one ngspice process. An upset is a wrong Q at the end of the phase. The nets with no conducting path to a rail at the strike are floating. Such a node is struck in every sense its implants allow and judged at the end of the following phase, after the edge at which it meets m1 or s1.
 
@@ -117,7 +154,7 @@ The FRFF and the DFRFF were re-sized in step F2 by a sweep of their schematics a
 
 The sizing, not the guard gate, gives most of the gain at the weakest node: a TGFF of the DFRFF's width reaches 62.9 fC at CLK = 0 and 84.7 fC at CLK = 1 on the same grid. The FRFF cannot reach twice the TGFF inside 27 sites, so its row stays pending. The schematic reads the TGFF 9.0 % and the FRFF 4.6 % under their extracted cells, but the DFRFF 24 % under, so the schematic sweep misses the wiring of the larger cell (signoff/pending).
 
-## 6 Commands
+## 7 Commands
 
 The build needs Python 3.11 and the tools of the machine image (KLayout, Magic, Netgen, ngspice, Yosys, Icarus Verilog, OpenROAD and `signoff`). Every command creates the Python environment in `.venv` from requirements.txt when it is missing.
 
@@ -126,18 +163,21 @@ The build needs Python 3.11 and the tools of the machine image (KLayout, Magic, 
 | `make` | builds every GDS, LEF, extracted netlist, Liberty, Verilog model and datasheet into build/ |
 | `make test` | runs pytest, then `signoff run signoff/hvslice.toml` on what was just built, then prints signoff/pending |
 | `make extract` | writes build/extracted/CELL.spice with `signoff extract` |
-| `make char` | characterises the logic cells into build/char/, writes build/lib/ and prints the CPU time of each kind of run |
+| `make char-slices` | characterises the logic cells into build/char/ and prints the CPU time of each kind of run |
+| `make char` | also characterises regbank8_dfrff, writes build/lib/ and prints the CPU time of each kind of run |
+| `make bank-sta` | times the bank's committed Liberty in OpenSTA at tt and ss into build/bank/ |
+| `make bank-energy` | moves D[1] of the bank alone with CLK low in ngspice and sets its energy beside the Liberty's at tt and ss |
 | `make compare` | measures D-Q delay and power of the flip-flops into build/compare/compare.md |
 | `make qload` | reruns the DFRFF's load study into reports/dfrff_qload.md (about 4 CPU-minutes) |
 | `make block` | synthesises, places and routes hk_regs into build/block/ |
-| `make views` | copies the built LEF, Liberty, Verilog, datasheets, reports/block.md and reports/compare.md over the committed ones |
+| `make views` | copies the built LEF, Liberty, Verilog, datasheets (the bank's into bank/), reports/block.md and reports/compare.md over the committed ones |
 | `make reports` | writes reports/area.md and reports/transistors.md |
 | `make search-times` | times one critical-charge search on the TGFF and one on the DFRFF, from the history's state and from power-up |
 | `make upset` | runs the traced strikes on m1 and writes reports/upset.md from the last `signoff run` and the search times |
 | `make sweep` | scores the 64 sizing points of each flip-flop on its schematic into reports/sweep_points.csv (about an hour on 8 cores) |
 | `make hardening` | writes reports/hardening.md from the sweep and the upset map of the last `signoff run` |
 
-## 7 Sign-off
+## 8 Sign-off
 
 `signoff` is a required tool, installed on the machine and not part of this repository. It judges the built views against the kit's DRC and LVS decks, the abutment of the row cells, the LEF abstracts, and the Liberty and Verilog views against fresh ngspice runs. It also plants each fault of tests/faults in a copy of the project and requires a check to catch it. Its configuration is signoff/hvslice.toml, which includes the locked limits in signoff/hvslice.limits.toml.
 
