@@ -14,8 +14,9 @@ the case that fails without its fix, its severity, the fix, and the test or
 run of this repository that covers it. A finding whose part is not built yet
 names the step that brings it and has a row in signoff/pending. DR-15 and
 DR-16 are the two cases of the second review of the architecture, DR-17 to
-DR-20 those of the review of its turn-order changes, and DR-21 to DR-25 those
-of the upset study, the re-sizing and the characteriser's budget.
+DR-20 those of the review of its turn-order changes, DR-21 to DR-25 those
+of the upset study, the re-sizing and the characteriser's budget, and DR-26
+to DR-30 those of the stacking, spacing and guard-cut plans of step F3.
 
 .. list-table::
    :header-rows: 1
@@ -76,8 +77,9 @@ of the upset study, the re-sizing and the characteriser's budget.
        check, so the configuration was refused.
      - high
      - Two entries, dfrff_guard_cut_lvs and dfrff_guard_cut_qcrit.
-     - The faults check from step F (zeroflip:fault:dfrff_guard_cut_lvs
-       and zeroflip:fault:dfrff_guard_cut_qcrit).
+     - The faults check since step F3, with both entries in
+       signoff/hvslice.toml (tests/faults/dfrff_guard_cut_lvs.patch and
+       dfrff_guard_cut_qcrit.patch).
    * - DR-7
      - A fault copy with the old build passes drc on the old GDS, and a
        full rebuild stops the characteriser on the broken cell, which is
@@ -156,7 +158,7 @@ of the upset study, the re-sizing and the characteriser's budget.
        search, a 1 pF node reads held at 1000 fC, a node with only a p+
        drain sitting high is refused, a lone 100 fF node needs C times
        its switching voltage within 10 %, and garbled output fails. The
-       filter search comes in step F (zeroflip:study:filter_width).
+       filter search came in step F1 (bench guard_filter).
    * - DR-14
      - The general NWell rules cost a Metal1 track.
      - high
@@ -239,8 +241,15 @@ of the upset study, the re-sizing and the characteriser's budget.
        cell of step F2: 1.232 and 1.917 ns at 0.005 pF, 1.177 and
        1.825 ns at 0.5 fF, at tt and ss (``signoff run`` of ``make test``);
        at minimum size they were 1.151 and 1.688 ns at 0.04 pF.
-       The datasheet of slice_dfrff_x1 prints both. Strikes after it
-       come with the upset benches of step F.
+       The datasheet of slice_dfrff_x1 prints both. The map of step F1
+       strikes 2 ns into each phase, after it. Since step F3 the bench
+       window_strike strikes m1 inside the window (0.9 ns after the edge
+       at tt, 1.5 ns at ss, where sf is seen to float) at the capped
+       load, beside the map's m1 in the same run, and
+       tests/test_seu_bulk.py fails a strike at which sf is driven. m1
+       upsets there at 10.3 fC at tt and 12.8 fC at ss, 0.117 and 0.153
+       times the 88.2 and 83.5 fC after the window (``signoff sim`` of
+       step F3): the window is the DFRFF's weakest time.
    * - DR-19
      - The study grew to about 95 CPU-minutes against 60 for all signoff
        work, and CI took 68 minutes on 2 cores.
@@ -265,7 +274,7 @@ of the upset study, the re-sizing and the characteriser's budget.
        the least storage node, so the clock inverters were kept at
        0.45/1.05 um, the count stays 30 and the CLK pin stays at 6.00 fF
        at tt. The weakest nodes are m1 at CLK = 1 and s1 at CLK = 0,
-       which the upset study of step F takes up. Step F2 doubled the
+       which the upset study of step F1 takes up. Step F2 doubled the
        clock inverters and the CLK pin became 9.37 fF, and step E1 sized
        slice_buf_x2 for eight such pins and the Metal2 bridge.
        tests/test_buffer_load.py holds the buffer's described load to the
@@ -345,3 +354,72 @@ of the upset study, the re-sizing and the characteriser's budget.
        schematics the sizing alone gives 1.33 to 2.29 times the minimum
        TGFF, and the drawn points over the best TGFF of their width read
        1.03 (FRFF), 1.06 (DFRFF, CLK = 0) and 0.89 (DFRFF, CLK = 1).
+   * - DR-26
+     - The DFRFF master n stack holds mf only at CLK = 1 with Q = 1, where
+       mf and ma sit at 0 V and an n+ drain can only be pulled further
+       toward VSS, so a strike there could never upset.
+     - high
+     - Each stack is struck in the states in which it is off while the
+       other stack holds the output, on its output drain, its inner node
+       and both, each in its own implant's sense. A strike that includes
+       a held node is judged at the end of its phase and of the following
+       one.
+     - Bench stacking (``python3 -m seu.bulk stacks``) at tt, and
+       tests/test_seu_bulk.py, which picks the off stack under a holding
+       one in both senses, leaves both stacks alone when neither holds,
+       and judges a shared strike at both ends. In step F3 the DFRFF's
+       output drain alone upset at 130.4 to 144.3 fC in four of its six
+       struck states and at 454.2 and 839.1 fC in the slave's at
+       CLK = 1, its inner node alone at 402.3 fC or more, and both at
+       once at 1.19 to 1.85 times the output alone (the FRFF 1.58 and
+       1.72), with every pair of drains 0.45 um apart.
+   * - DR-27
+     - A fault reruns its row's whole bench, and upset_map also strikes
+       cn and cp, which no layout labelled, so the guard-cut row would
+       crash under its own fault.
+     - high
+     - The guard-cut row has a bench of its own that strikes only the
+       named labelled master node at CLK = 1 for both stored values.
+     - Bench guard_node (``python3 -m seu.qcrit node slice_dfrff_x1 m2
+       1``), row dfrff_guard_m2_clk1 (at least 120 fC), and the faults
+       check with dfrff_guard_cut_qcrit. m2 reads 219.2 fC at tt and
+       196.8 fC at ss on the design, and 78.6 and 65.5 fC with the guard
+       gate cut (``signoff sim`` on a patched copy in step F3), while m1
+       stays at 88.2 fC at tt, so m2 is the node of the row.
+   * - DR-28
+     - The n+ drains of mf and ma are 0.45 um apart and both sit at 0 V
+       in the only state in which both hold a value; the per-node rule
+       charged mf through its p+ drain across the NWell edge and gave ma
+       no sense.
+     - medium
+     - n+ and p+ pairs are measured apart, and a pair is struck through
+       the implant of its nearest diffusions, both nodes in that sense,
+       or reported as no strike.
+     - seu/spacing.py and tests/test_spacing.py (an n+ and a p+ pair
+       drawn at different gaps, each found under its own implant), bench
+       pairs at tt and tests/test_seu_bulk.py (a pair that neither node
+       can move is no strike). mf and ma of the DFRFF and the FRFF are
+       reported as no strike in step F3.
+   * - DR-29
+     - The layout scripts labelled only the storage and inner nodes, so
+       the spacing code would fail on cn and cp or leave them out.
+     - medium
+     - cn and cp carry Metal1 labels in every flip-flop, and the rebuilt
+       check confirms that the LEF did not change.
+     - The three flip-flop scripts label cn and cp since step F3;
+       tests/test_channel.py holds the TGFF's labels, and the rebuilt
+       check of ``signoff run`` compares each LEF with the committed one.
+   * - DR-30
+     - Each strip is one Activ rectangle cut by 0.45 um gates, so many
+       pairs tie at 0.45 um and the pairs struck would rest on sort order.
+     - medium
+     - Every pair at or below the third-smallest spacing is struck, ties
+       included.
+     - tests/test_spacing.py picks the three least of unequal gaps in
+       both orders and every one of three equal gaps. On the drawn cells
+       of step F3 it picks 3 storage-node pairs a implant in the TGFF
+       (0.45 um), 4 in the FRFF (0.45 um) and 6 in the DFRFF (s2 and sf
+       at 0.21 um, then five at 0.45 um), against the five and seven
+       that the review expected; cn and cp are measured but not struck
+       together.
+

@@ -3,6 +3,8 @@
 # ============================================================================
 """python3 -m seu.qcrit map CELL [CELL ...]
 python3 -m seu.qcrit bank BANK CELL
+python3 -m seu.qcrit window CELL
+python3 -m seu.qcrit node CELL NODE PHASE
 python3 -m seu.qcrit time CELL NODE TIMES.txt
 
 map runs under signoff as a [[bench]] command: it reads $SIGNOFF_HEADER,
@@ -14,6 +16,9 @@ bank runs under signoff too, at tt only, with $SIGNOFF_NETLIST the bank's: it
 strikes the bank's clock buffer with D opposite to Q on every bit, searches
 CELL's m1, m2, s1 and s2 from build/extracted beside it, leaves nodes_BANK.csv
 and nodes_CELL.csv and prints the least charges of each phase and their ratio.
+window strikes CELL's m1 inside the write window after an edge that writes
+each value, at Q's capped load, and node strikes one labelled node of CELL in
+one phase for both stored values; both run under signoff on $SIGNOFF_NETLIST.
 time runs one search on build/extracted/CELL.spice at tt, from the history's
 state and from power-up, and adds both times to TIMES.txt.
 """
@@ -27,7 +32,7 @@ import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from char.benches import pwl, ramp, shifted
@@ -81,14 +86,28 @@ class Unsettled(QcritError):
 class Case:
     phase: int   # the clock level during the strike
     stored: int  # Q before the strike; D is its opposite
+    write: float = None  # ns after a rising edge that writes 1 - stored, for a strike there
+
+    def __post_init__(self):
+        if self.write is not None and (self.phase != 1 or self.write <= 0):
+            raise QcritError("a strike after a write edge comes at CLK = 1, after the edge")
 
     @property
     def label(self):
+        if self.write is not None:
+            return f"write_q{self.stored}_at{round(self.write * 1000)}ps"
         return f"clk{self.phase}_q{self.stored}"
+
+    @property
+    def held(self):
+        """Q at the end of the strike's phase with no upset."""
+        return self.stored if self.write is None else 1 - self.stored
 
     @property
     def following(self):
         """Q at the end of the phase after the strike's: a rising edge loads D."""
+        if self.write is not None:
+            return 1 - self.stored
         return 1 - self.stored if self.phase == 0 else self.stored
 
 
@@ -97,14 +116,29 @@ class Strike:
     node: str
     sign: int        # +1 discharges an n+ drain, -1 charges a p+ drain
     floating: bool   # judged at the end of the following phase
+    also: tuple = ()          # (node, sign) struck at once, the charge split evenly
+    both_ends: bool = False   # judged at the end of its phase and of the following one
+
+    @property
+    def parts(self):
+        return ((self.node, self.sign),) + tuple(self.also)
 
     @property
     def key(self):
-        return f"{self.node}_{'d' if self.sign > 0 else 'c'}"
+        return "_".join(f"{node}_{'d' if sign > 0 else 'c'}" for node, sign in self.parts)
+
+    @property
+    def nodes(self):
+        return "+".join(node for node, _ in self.parts)
 
     @property
     def sense(self):
         return {1: "discharge", -1: "charge", 0: "none"}[self.sign]
+
+    @property
+    def runs_on(self):
+        """Whether the run goes on to the end of the following phase."""
+        return self.floating or self.both_ends
 
 
 @dataclass(frozen=True)
@@ -114,6 +148,7 @@ class Harness:
     loaded and judged."""
     ports: tuple    # (port net, deck node)
     outputs: tuple  # deck nodes of the outputs
+    load: float = LOAD
 
     def node(self, net):
         """The deck's name of a net of the cell: a port by its top-level node."""
@@ -257,6 +292,8 @@ def times(case):
     """Strike, judge, split and stop times (ns) of a case, and its D and CLK edges
     as the characteriser's PWL events."""
     first_mid = 1.0 + FULL / 2
+    if case.write is not None:
+        return write_times(case)
     start = first_mid if case.phase else first_mid + PHASE
     end = 1.0 + PHASE if case.phase else 1.0 + 2 * PHASE
     clock = [(1.0, 1, FULL), (1.0 + PHASE, 0, FULL), (1.0 + 2 * PHASE, 1, FULL)]
@@ -266,6 +303,19 @@ def times(case):
     return {"strike": start + INTO, "judge": end - 0.05, "stop": end - 0.02,
             "next_judge": end + PHASE - 0.05, "next_stop": end + PHASE - 0.02,
             "split": start + INTO - HISTORY_LEAD, "clock": clock, "data": data}
+
+
+def write_times(case):
+    """Times of a strike in the CLK = 1 phase after the edge that writes 1 - stored:
+    the first edge loads the stored value, D moves in the low phase after it,
+    and the second edge writes it."""
+    edges = [(1.0 + index * PHASE, 1 - index % 2, FULL) for index in range(4)]
+    write_mid = 1.0 + 2 * PHASE + FULL / 2
+    end, strike = 1.0 + 3 * PHASE, write_mid + case.write
+    return {"strike": strike, "judge": end - 0.05, "stop": end - 0.02,
+            "next_judge": end + PHASE - 0.05, "next_stop": end + PHASE - 0.02,
+            "split": strike - HISTORY_LEAD, "clock": edges,
+            "data": [(1.0 + PHASE + FULL / 2 + MOVE, 1 - case.stored, FULL)]}
 
 
 def points(events, start):
@@ -295,14 +345,16 @@ def deck(cell, header_path, netlist_path, case, chosen, vdd, control, state=None
              ".param " + " ".join([f"q_{item.key}=0" for item in chosen] or ["q_none=0"]),
              "vdd VDD 0 {vdd}", "vss VSS 0 0", f"vclk CLK 0 {clock}", f"vd D 0 {data}",
              f"xdut {' '.join(node for _, node in harness.ports)} {cell}",
-             *(f"c{node.lower()} {node} 0 {LOAD:.6g}" for node in harness.outputs)]
+             *(f"c{node.lower()} {node} 0 {harness.load:.6g}" for node in harness.outputs)]
     for item in chosen:
         # EXP rising with the short and falling with the long time constant from
         # the same instant is the double exponential; positive current leaves
-        # the struck node
-        peak = f"{{{item.sign} * q_{item.key} * 1e-15 / {fall_tau - RISE_TAU:g}}}"
-        lines.append(f"i_{item.key} xdut.{item.node} 0 exp(0 {peak} {strike:.9g} {RISE_TAU:g} "
-                     f"{strike:.9g} {fall_tau:g})")
+        # the struck node, and a shared strike gives each node its share
+        share = len(item.parts)
+        for index, (node, sign) in enumerate(item.parts):
+            peak = f"{{{sign} * q_{item.key} * 1e-15 / {share} / {fall_tau - RISE_TAU:g}}}"
+            lines.append(f"i_{item.key}_{index} xdut.{node} 0 exp(0 {peak} {strike:.9g} "
+                         f"{RISE_TAU:g} {strike:.9g} {fall_tau:g})")
     if state is not None:
         lines.append(".ic " + " ".join(f"v({node_name(net, harness)})={volts:.9g}"
                                        for net, volts in sorted(state.items())))
@@ -371,12 +423,15 @@ def search_control(case, chosen, vdd, origin=0.0, harness=SLICE):
     """
     lines = []
     for item in chosen:
-        judged = "qnext" if item.floating else "qend"
-        expected = (case.following if item.floating else case.stored) * vdd
-        wrong = " or ".join(f"abs({name} - {expected:g}) gt {vdd / 2:g}"
-                            for name, _ in harness.ends(judged))
+        judged = []
+        if item.both_ends or not item.floating:
+            judged.append(("qend", case.held))
+        if item.runs_on:
+            judged.append(("qnext", case.following))
+        wrong = " or ".join(f"abs({name} - {expected * vdd:g}) gt {vdd / 2:g}"
+                            for tag, expected in judged for name, _ in harness.ends(tag))
         trial = [f"alterparam q_{item.key} = $charge", "reset",
-                 *tran(case, item.floating, origin, harness), f"let upset = {wrong}",
+                 *tran(case, item.runs_on, origin, harness), f"let upset = {wrong}",
                  'set upset = "$&upset"', f'echo "strike {item.key} $charge $upset $runs"']
         lines += [f"set charge = {HIGHEST:g}", *trial,
                   "if $upset = 1",
@@ -418,7 +473,7 @@ def settled(text, nets, case, vdd, outputs=1):
     if len(values) != 2 * outputs:
         raise QcritError(f"cannot read the ends of Q from {ends}")
     for qend in values[0::2]:
-        if abs(qend - case.stored * vdd) > 0.1 * vdd:
+        if abs(qend - case.held * vdd) > 0.1 * vdd:
             raise Unsettled(f"{case.label}: Q is {qend:.3f} V at the end with no strike, so "
                             "the cell is upset at 0 fC")
     qnext = max(values[1::2], key=lambda value: abs(value - case.following * vdd))
@@ -532,7 +587,9 @@ class Prepared:
 
 
 def prepare(cell, header_path, netlist_path, case, nodes, circuit_of, vdd, folder, loads=False,
-            harness=SLICE):
+            harness=SLICE, choose=None):
+    """A settled case and its strikes: those of the map on nodes, or those that
+    choose(levels, floats, vdd) picks from the settled levels."""
     missing = [node for node in nodes if node not in circuit_of.nets]
     if missing:
         raise QcritError(f"{cell} has no net {', '.join(missing)} in its netlist")
@@ -541,10 +598,13 @@ def prepare(cell, header_path, netlist_path, case, nodes, circuit_of, vdd, folde
                                               circuit_of, vdd, folder, harness)
     except CharError as error:
         raise QcritError(str(error)) from None
-    chosen = strikes(nodes, levels, floats, vdd, circuit_of.implants)
+    if choose is None:
+        chosen = strikes(nodes, levels, floats, vdd, circuit_of.implants)
+    else:
+        chosen = choose(levels, floats, vdd)
     # a floating node is judged after the following edge, so a cell that does
     # not load D there cannot be judged; with loads, every cell must load it
-    if (loads or any(item.floating for item in chosen)) \
+    if (loads or any(item.runs_on for item in chosen)) \
             and abs(qnext - case.following * vdd) > 0.1 * vdd:
         raise Unsettled(f"{case.label}: Q is {qnext:.3f} V after the following phase with "
                         "no strike, so the cell does not load D and a floating node cannot "
@@ -591,7 +651,7 @@ def write_nodes(path, cell, corner, found):
                 charge = ("immune" if item.strike.sign == 0 else "held" if item.charge is None
                           else f"{item.charge:.4g}")
                 writer.writerow([cell, corner, prepared.case.phase, prepared.case.stored,
-                                 item.strike.node, f"{item.level:.4g}", item.strike.sense,
+                                 item.strike.nodes, f"{item.level:.4g}", item.strike.sense,
                                  int(item.strike.floating), charge])
 
 
@@ -621,6 +681,7 @@ class Job:
     circuit: Circuit
     harness: Harness = SLICE
     loads: bool = False
+    choose: object = None
 
 
 def map_jobs(cells, netlists, phases=(0, 1), nodes=None, loads=False):
@@ -651,7 +712,7 @@ def run_jobs(jobs, header_path, vdd, folder, workers):
     with ThreadPoolExecutor(max_workers=workers) as pool:
         prepared = list(pool.map(lambda job: prepare(
             job.cell, header_path, job.netlist, job.case, job.nodes, job.circuit, vdd,
-            folder / job.cell / job.case.label, job.loads, job.harness), jobs))
+            folder / job.cell / job.case.label, job.loads, job.harness, job.choose), jobs))
     parts = [(done, done.chosen[index::SEARCH_GROUPS], index) for done in prepared
              for index in range(SEARCH_GROUPS) if done.chosen[index::SEARCH_GROUPS]]
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -806,6 +867,67 @@ def bank_study(bank, reference, netlists, header_path, vdd, corner, folder, work
     return bank_figures(found[bank], found[reference])
 
 
+# ---------------------------------------------------------------- write window
+# ns from the write edge to the strike on m1, inside the DFRFF's window at its
+# capped Q load (1.23 ns at tt, 1.92 ns at ss) once s2 has turned and qd not
+# yet, which is when sf floats; the strike fails if sf does not float then
+WRITE_STRIKE = {"tt": 0.9, "ss": 1.5}
+WINDOW_NODE = "m1"
+WINDOW_FLOATS = "sf"
+
+
+def window_chooser(levels, floats, vdd, kinds):
+    """m1 struck as the map strikes it, judged at both ends, once sf is seen to
+    float at the strike, which puts it inside the write window."""
+    if WINDOW_FLOATS not in floats:
+        raise QcritError(f"{WINDOW_FLOATS} is driven at the strike, so the strike is not "
+                         "inside the write window")
+    return [replace(item, both_ends=True)
+            for item in strikes([WINDOW_NODE], levels, floats, vdd, kinds)]
+
+
+def window_study(cell, netlist, header_path, vdd, corner, folder, workers):
+    """The least charge on m1 inside the write window after each written value."""
+    from char.cells import load as describe
+    if corner not in WRITE_STRIKE:
+        raise QcritError(f"no write-window strike time for the corner {corner}")
+    capped = describe(cell).capped_load
+    if capped is None:
+        raise QcritError(f"{cell} states no max_capacitance on Q")
+    circuit_of = circuit(Path(netlist).read_text(), cell)
+    harness = replace(SLICE, load=capped * 1e-12)
+    choose = lambda levels, floats, vdd: window_chooser(levels, floats, vdd,
+                                                        circuit_of.implants)
+    jobs = [Job(cell, Path(netlist), Case(1, stored, WRITE_STRIKE[corner]), [WINDOW_NODE],
+                circuit_of, harness, loads=True, choose=choose) for stored in (0, 1)]
+    jobs += map_jobs([cell], {cell: netlist}, phases=(1,), nodes=[WINDOW_NODE])
+    found = run_jobs(jobs, header_path, vdd, folder, workers)[cell]
+    write_nodes(folder / f"window_{cell}.csv", cell, corner, found)
+    figures = {"window_strike_ns": WRITE_STRIKE[corner]}
+    inside = [(prepared, outcomes) for prepared, outcomes in found
+              if prepared.case.write is not None]
+    for prepared, outcomes in inside:
+        charge, _ = least(item.charge for item in outcomes if item.strike.sign != 0)
+        figures[f"{short(cell)}_m1_write{1 - prepared.case.stored}_fc"] = charge
+    window, _, _, _ = weakest(inside, 1, (WINDOW_NODE,))
+    mapped, _, _, _ = weakest([item for item in found if item not in inside], 1, (WINDOW_NODE,))
+    figures.update({f"{short(cell)}_m1_window_least_fc": window,
+                    f"{short(cell)}_m1_map_clk1_fc": mapped,
+                    f"{short(cell)}_m1_window_over_map": ratio(window, mapped)})
+    return figures
+
+
+# ---------------------------------------------------------------- one node
+def node_study(cell, netlist, node, phase, header_path, vdd, corner, folder, workers):
+    """The least charge of one labelled node in one phase over both stored
+    values, as the map strikes it."""
+    jobs = map_jobs([cell], {cell: netlist}, phases=(phase,), nodes=[node])
+    found = run_jobs(jobs, header_path, vdd, folder, workers)[cell]
+    write_nodes(folder / f"node_{cell}.csv", cell, corner, found)
+    charge, _, _, _ = weakest(found, phase, (node,))
+    return {f"{short(cell)}_{node}_clk{phase}_fc": charge}
+
+
 def environment(name):
     value = os.environ.get(name)
     if not value:
@@ -866,6 +988,28 @@ def main(argv):
             print(f"{name} = {value:.6g}")
         print(f"bank_seconds = {wall:.1f}")
         print(f"bank_cpu_minutes = {cpu / 60:.2f}")
+    elif (len(argv) == 3 and argv[1] == "window") or (len(argv) == 5 and argv[1] == "node"):
+        cell = argv[2]
+        corner = environment("SIGNOFF_CORNER")
+        folder = Path(environment("SIGNOFF_DIR"))
+        netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
+        if not netlist.is_file():
+            raise QcritError(f"{netlist} is missing: run signoff extract first")
+        header_path = Path(environment("SIGNOFF_HEADER")).resolve()
+        vdd = supply()
+        workers = len(os.sched_getaffinity(0))
+        if argv[1] == "window":
+            work = lambda: window_study(cell, netlist, header_path, vdd, corner, folder, workers)
+        else:
+            if argv[4] not in ("0", "1"):
+                raise QcritError(f"the phase {argv[4]} is neither 0 nor 1")
+            work = lambda: node_study(cell, netlist, argv[3], int(argv[4]), header_path, vdd,
+                                      corner, folder, workers)
+        figures, wall, cpu = timed(work)
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        print(f"{argv[1]}_seconds = {wall:.1f}")
+        print(f"{argv[1]}_cpu_minutes = {cpu / 60:.2f}")
     elif len(argv) == 5 and argv[1] == "time":
         cell, node, out = argv[2], argv[3], Path(argv[4])
         corner = corners()["tt"]

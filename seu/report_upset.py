@@ -4,8 +4,10 @@
 """python3 -m seu.report_upset SPEC_FOLDER TRACES.csv TIMES.txt OUT.md RUN
 
 SPEC_FOLDER is the spec folder of a signoff run, which holds the run folders
-upset_map/CORNER (nodes_CELL.csv and command.log) and guard_filter/CORNER
-(command.log); TRACES.csv is written by seu.trace, TIMES.txt by make
+upset_map/CORNER (nodes_CELL.csv and command.log), guard_filter/CORNER,
+window_strike/CORNER and guard_node/CORNER (command.log), stacking/tt
+(stacks.csv and command.log) and pairs/tt (command.log); the spacing is
+measured on build/gds.  TRACES.csv is written by seu.trace, TIMES.txt by make
 search-times.
 """
 
@@ -14,6 +16,7 @@ import re
 import sys
 from pathlib import Path
 
+from . import spacing
 from .qcrit import (BASELINE, CLAIMS, CLOCK_NODES, FALL_TAU, HIGHEST, LOWEST, PULSE_TAUS, STEPS,
                     STORAGE_NODES, QcritError, short)
 
@@ -288,6 +291,164 @@ def report(maps, filters, traces, times, run):
     return "\n".join(lines)
 
 
+# ---------------------------------------------------------------- bulk strikes
+STACK_PARTS = ("output", "inner", "both")
+
+
+def read_table(path, columns):
+    """Records of a bench's CSV table, which must hold the columns named."""
+    try:
+        with open(path, newline="") as handle:
+            records = list(csv.DictReader(handle))
+    except OSError as error:
+        raise ReportError(f"{path}: {error}") from None
+    if not records:
+        raise ReportError(f"{path}: no rows")
+    for number, record in enumerate(records, 2):
+        if any(record.get(column) in (None, "") for column in columns):
+            raise ReportError(f"{path} line {number}: cannot be read")
+    return records
+
+
+def charge_cell(text, where):
+    if text in ("held", "no strike"):
+        return text
+    try:
+        value = float(text)
+    except ValueError:
+        raise ReportError(f"{where}: '{text}' is no charge") from None
+    if not LOWEST <= value <= HIGHEST:
+        raise ReportError(f"{where}: {value} fC is outside the search")
+    return f"{value:.1f}"
+
+
+def stack_rows(records):
+    """Rows of the stacking table: each stack and state with its three charges."""
+    found = {}
+    for record in records:
+        key = (record["cell"], record["stack"], record["phase"], record["stored"],
+               record["drains_um"])
+        if record["strike"] not in STACK_PARTS:
+            raise ReportError(f"stacking strike '{record['strike']}' is none of {STACK_PARTS}")
+        found.setdefault(key, {})[record["strike"]] = charge_cell(
+            record["qcrit_fc"], f"{record['cell']} {record['stack']}")
+    rows = []
+    for (cell, stack, phase, stored, gap), parts in found.items():
+        if set(parts) != set(STACK_PARTS):
+            raise ReportError(f"{cell} {stack} at CLK = {phase}, Q = {stored} lacks a strike")
+        rows.append(f"| {cell} | {stack.replace('_', ' ')} | CLK = {phase}, Q = {stored} | "
+                    + " | ".join(parts[part] for part in STACK_PARTS) + f" | {gap} |")
+    return rows
+
+
+def stack_ratios(records):
+    """(least, greatest) of the shared strike over the output drain alone, and the
+    least of the inner node alone over it, held strikes counted at the top."""
+    found = {}
+    for record in records:
+        key = (record["cell"], record["stack"], record["phase"], record["stored"])
+        text = charge_cell(record["qcrit_fc"], f"{record['cell']} {record['stack']}")
+        if text != "no strike":
+            found.setdefault(key, {})[record["strike"]] = \
+                HIGHEST if text == "held" else float(record["qcrit_fc"])
+    shared = [parts["both"] / parts["output"] for parts in found.values()
+              if {"both", "output"} <= set(parts)]
+    inner = [parts["inner"] / parts["output"] for parts in found.values()
+             if {"inner", "output"} <= set(parts)]
+    if not shared or not inner:
+        raise ReportError("no stack was struck on its output and both drains")
+    return (min(shared), max(shared)), min(inner)
+
+
+def bulk_report(stacks, spacings, pair_figures, windows, costs, run):
+    """Sections on stacking, node spacing, the nearest pairs and the write window.
+    stacks: records of stacks.csv; spacings: {cell: ([Pair], [picked Pair])};
+    pair_figures and costs: printed figures at tt; windows: {corner: figures}."""
+    lines = ["## 8 Stacking", "",
+             "The bench stacking strikes each guard-gate stack of the FRFF and the DFRFF at tt "
+             "in every state in which it is off while the other stack holds the output. Each "
+             "stack is struck on its output drain, on its inner node and on both at once with "
+             "the charge split evenly, all in its own implant's sense (discharge for n, charge "
+             "for p). A strike that includes the held output is judged on Q at the end of its "
+             "phase and of the following one, and an upset at either counts. An inner node that "
+             "floats is judged at the end of the following phase. The drain spacing is the "
+             "least edge-to-edge distance between the output's and the inner node's drain "
+             f"diffusions of the stack's implant in the built GDS. The figures are from `{run}`.",
+             "",
+             "| Cell | Stack | State | Output drain (fC) | Inner node (fC) | Both (fC) | "
+             "Drain spacing (um) |", "|---|---|---|---|---|---|---|"]
+    lines += stack_rows(stacks)
+    shared, inner = stack_ratios(stacks)
+    worse = "no easier" if shared[0] >= 1 else "easier"
+    lines += ["", f"A strike shared by a stack's two drains needs {shared[0]:.2f} to "
+              f"{shared[1]:.2f} times the charge that upsets its output drain alone, and its "
+              f"inner node alone needs {inner:.2f} times or more. In bulk a track that reaches "
+              f"both drains of a stack is therefore {worse} to upset than one on the output "
+              "drain alone, and the output drain stays the stack's weak point.",
+              "", "## 9 Node spacing", "",
+              "seu/spacing.py extracts the nets of the built GDS with klayout.db, finds each "
+              "storage and clock node by its Metal1 label, and measures the least edge-to-edge "
+              "distance between the drain diffusions (Activ under no GatPoly) of every pair, "
+              "n+ (Activ outside pSD) and p+ (Activ inside pSD) apart. A pair marked struck is "
+              "at or below the third-smallest spacing of the cell's storage-node pairs of that "
+              "implant, ties included. A dash marks a pair with no drains of that implant on "
+              "one side.", ""]
+    for cell, (pairs, picked) in spacings.items():
+        table = {}
+        for pair in pairs:
+            table.setdefault((pair.first, pair.second), {})[pair.implant] = pair
+        lines += [f"The table below gives {cell}.", "",
+                  "| Pair | n+ (um) | p+ (um) | Struck |", "|---|---|---|---|"]
+        for (first, second), own in sorted(table.items(), key=lambda item: min(
+                pair.distance for pair in item[1].values())):
+            marks = [implant for implant, pair in own.items() if pair in picked]
+            lines.append(f"| {first}, {second} | "
+                         + " | ".join(f"{own[implant].distance:.3f}" if implant in own else "-"
+                                      for implant in ("n+", "p+"))
+                         + f" | {', '.join(marks)} |")
+        lines.append("")
+    lines += ["## 10 Nearest pairs struck at once", "",
+              "The bench pairs strikes each struck pair of section 9 at tt with the charge split "
+              "evenly, both nodes in the sense of the pair's implant, in every state in which "
+              "both hold a value, and each node alone as the map strikes it in the same states. "
+              "A pair in which neither node can move toward an upset in that sense is no "
+              "strike. Each figure is the least over the states.", "",
+              "| Cell | Implant | Pair | Spacing (um) | Pair (fC) | First alone (fC) | "
+              "Second alone (fC) |", "|---|---|---|---|---|---|---|"]
+    for cell, (_, picked) in spacings.items():
+        for pair in picked:
+            label = f"{short(cell)}_pair_{pair.first}_{pair.second}_{pair.implant[0]}"
+            if f"{label}_struck" in pair_figures:
+                values = ["no strike", "-", "-"]
+            else:
+                values = [f"{figure(pair_figures, f'{label}_{part}_fc', 'pairs at tt'):.1f}"
+                          if part == "least" or f"{label}_{part}_fc" in pair_figures else "-"
+                          for part in ("least", "first", "second")]
+            lines.append(f"| {cell} | {pair.implant} | {pair.first}, {pair.second} | "
+                         f"{pair.distance:.3f} | " + " | ".join(values) + " |")
+    lines += ["", "## 11 Strike inside the write window", "",
+              "The bench window_strike writes the other value into the DFRFF at a rising edge "
+              "and strikes m1 inside the write window, when s2 has turned and qd not yet, so sf "
+              "floats (the bench fails if it does not). Q is loaded with its max_capacitance. "
+              "m1 floats then, so it is struck in both senses and judged at the end of the "
+              "phase and of the following one. The map's m1 at CLK = 1 is searched in the same "
+              "run.", "",
+              "| Corner | Strike after the edge (ns) | Writing 1 (fC) | Writing 0 (fC) | "
+              "Map's m1 at CLK = 1 (fC) | Window over map |", "|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        found = windows[corner]
+        where = f"window_strike at {corner}"
+        lines.append(f"| {corner} | {figure(found, 'window_strike_ns', where):.2f} | "
+                     f"{figure(found, 'dfrff_m1_write1_fc', where):.1f} | "
+                     f"{figure(found, 'dfrff_m1_write0_fc', where):.1f} | "
+                     f"{figure(found, 'dfrff_m1_map_clk1_fc', where):.1f} | "
+                     f"{figure(found, 'dfrff_m1_window_over_map', where):.3f} |")
+    lines += ["", "The study's benches of this section took "
+              + ", ".join(f"{minutes:.2f} CPU-minutes ({name})" for name, minutes in costs.items())
+              + ".", ""]
+    return "\n".join(lines)
+
+
 def main(argv):
     if len(argv) != 6:
         sys.exit(__doc__.strip())
@@ -300,7 +461,30 @@ def main(argv):
         filters = {corner: read_figures(spec / "guard_filter" / corner / "command.log")
                    for corner in CORNERS}
         text = report(maps, filters, read_traces(traces), read_times(times), run)
-    except (ReportError, QcritError) as error:
+        stacks = read_table(spec / "stacking" / "tt" / "stacks.csv",
+                            ("cell", "stack", "phase", "stored", "strike", "qcrit_fc",
+                             "drains_um"))
+        spacings = {}
+        for cell in STORAGE_NODES:
+            gds = Path(__file__).resolve().parents[1] / "build" / "gds" / f"{cell}.gds"
+            pairs = spacing.pair_table(gds, spacing.cell_nodes(cell), cell)
+            storage = [pair for pair in pairs if pair.first in STORAGE_NODES[cell]
+                       and pair.second in STORAGE_NODES[cell]]
+            spacings[cell] = (pairs, spacing.nearest(storage))
+        pair_figures = read_figures(spec / "pairs" / "tt" / "command.log")
+        windows = {corner: read_figures(spec / "window_strike" / corner / "command.log")
+                   for corner in CORNERS}
+        stack_figures = read_figures(spec / "stacking" / "tt" / "command.log")
+        guard = {corner: read_figures(spec / "guard_node" / corner / "command.log")
+                 for corner in CORNERS}
+        costs = {"stacking at tt": figure(stack_figures, "stacks_cpu_minutes", "stacking"),
+                 "pairs at tt": figure(pair_figures, "pairs_cpu_minutes", "pairs"),
+                 **{f"window_strike at {corner}": figure(windows[corner], "window_cpu_minutes",
+                                                         "window_strike") for corner in CORNERS},
+                 **{f"guard_node at {corner}": figure(guard[corner], "node_cpu_minutes",
+                                                      "guard_node") for corner in CORNERS}}
+        text += "\n" + bulk_report(stacks, spacings, pair_figures, windows, costs, run)
+    except (ReportError, QcritError, spacing.SpacingError) as error:
         sys.exit(f"report_upset: {error}")
     out.write_text(text)
 

@@ -145,7 +145,7 @@ def test_flip_flop_labels(build_gds):
     gds = build_gds("slice_tgff_x1")
 
     nodes = texts(gds, 8, 25)
-    assert set(nodes) == {"m1", "m2", "mf", "s1", "s2", "sf", "VDD", "VSS"}
+    assert set(nodes) == {"m1", "m2", "mf", "s1", "s2", "sf", "cn", "cp", "VDD", "VSS"}
 
     pins = {name: x for name, (x, _) in texts(gds, 10, 25).items()}
     assert pins == {"D": 0.24, "CLK": 0.72, "Q": 11.28}

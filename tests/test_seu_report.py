@@ -5,8 +5,10 @@
 import pytest
 
 from seu.qcrit import STORAGE_NODES
-from seu.report_upset import (ReportError, cell_text, read_figures, read_nodes, read_times,
-                              read_traces, report, weakest)
+from seu.report_upset import (ReportError, bulk_report, cell_text, read_figures, read_nodes,
+                              read_table, read_times, read_traces, report, stack_ratios, stack_rows,
+                              weakest)
+from seu.spacing import Pair
 
 HEADER = "cell,corner,phase,stored,node,level,sense,floating,qcrit_fc\n"
 
@@ -136,3 +138,80 @@ def test_report_without_a_filter_figure_fails(tmp_path):
     with pytest.raises(ReportError, match="no figure frff_m2_clk1_filter_ns"):
         report(fake_maps(tmp_path), {"tt": {"x": 1.0}, "ss": {"x": 1.0}}, [],
                [("c", "cn", "history", 1.0, 1.0)], "run")
+
+
+# ---------------------------------------------------------------- bulk strikes
+STACK_HEADER = "cell,stack,phase,stored,strike,nodes,level,floating,qcrit_fc,drains_um\n"
+
+
+def stacks_file(tmp_path, body):
+    path = tmp_path / "stacks.csv"
+    path.write_text(STACK_HEADER + body)
+    return read_table(path, ("cell", "stack", "phase", "stored", "strike", "qcrit_fc",
+                             "drains_um"))
+
+
+def stack_body(both="220.5"):
+    return ("slice_dfrff_x1,master_n,1,0,output,mf,3.3,0,133.1,0.450\n"
+            "slice_dfrff_x1,master_n,1,0,inner,ma,0.4,1,held,0.450\n"
+            f"slice_dfrff_x1,master_n,1,0,both,mf+ma,3.3,0,{both},0.450\n")
+
+
+def test_stack_rows_give_the_three_strikes_beside_the_spacing(tmp_path):
+    rows = stack_rows(stacks_file(tmp_path, stack_body()))
+    assert rows == ["| slice_dfrff_x1 | master n | CLK = 1, Q = 0 | 133.1 | held | 220.5 | 0.450 |"]
+
+
+@pytest.mark.parametrize("body, message", [
+    (stack_body().splitlines(keepends=True)[0], "lacks a strike"),
+    (stack_body("1500"), "outside the search"),
+    (stack_body("lots"), "no charge"),
+    (stack_body().replace("both,", "twice,"), "none of"),
+])
+def test_incomplete_or_garbled_stack_tables_fail(tmp_path, body, message):
+    with pytest.raises(ReportError, match=message):
+        stack_rows(stacks_file(tmp_path, body))
+
+
+def test_empty_or_short_tables_fail(tmp_path):
+    with pytest.raises(ReportError, match="no rows"):
+        stacks_file(tmp_path, "")
+    with pytest.raises(ReportError, match="line 2: cannot be read"):
+        stacks_file(tmp_path, "slice_dfrff_x1,master_n,1,0,output\n")
+
+
+def test_bulk_report_sets_pairs_beside_their_nodes_and_the_window_beside_the_map(tmp_path):
+    pair, other = Pair("n+", "m1", "mf", 0.45), Pair("n+", "mf", "ma", 0.45)
+    figures = {"dfrff_pair_m1_mf_n_least_fc": 99.55, "dfrff_pair_m1_mf_n_first_fc": 88.17,
+               "dfrff_pair_m1_mf_n_second_fc": 133.05, "dfrff_pair_mf_ma_n_struck": 0}
+    windows = {corner: {"window_strike_ns": 0.9, "dfrff_m1_write1_fc": 10.32,
+                        "dfrff_m1_write0_fc": 25.66, "dfrff_m1_map_clk1_fc": 88.17,
+                        "dfrff_m1_window_over_map": 0.117} for corner in ("tt", "ss")}
+    text = bulk_report(stacks_file(tmp_path, stack_body()),
+                       {"slice_dfrff_x1": ([pair, other], [pair, other])}, figures, windows,
+                       {"pairs at tt": 7.08}, "run")
+    lines = text.splitlines()
+    assert "| slice_dfrff_x1 | n+ | m1, mf | 0.450 | 99.5 | 88.2 | 133.1 |" in lines
+    assert "| slice_dfrff_x1 | n+ | mf, ma | 0.450 | no strike | - | - |" in lines
+    assert "| m1, mf | 0.450 | - | n+ |" in lines
+    assert "| tt | 0.90 | 10.3 | 25.7 | 88.2 | 0.117 |" in lines
+    assert "7.08 CPU-minutes (pairs at tt)" in text
+
+
+def test_bulk_report_without_a_window_figure_fails(tmp_path):
+    with pytest.raises(ReportError, match="no figure dfrff_m1_write1_fc"):
+        bulk_report(stacks_file(tmp_path, stack_body()), {}, {},
+                    {corner: {"window_strike_ns": 0.9} for corner in ("tt", "ss")}, {}, "run")
+
+
+@pytest.mark.parametrize("first, second", [("220.5", "held"), ("held", "220.5")])
+def test_stack_ratios_take_the_least_and_greatest_in_either_order(tmp_path, first, second):
+    body = (stack_body(first) + stack_body(second).replace("master_n,1,0", "slave_p,0,0"))
+    shared, inner = stack_ratios(stacks_file(tmp_path, body))
+    assert shared == (pytest.approx(220.5 / 133.1), pytest.approx(1000 / 133.1))
+    assert inner == pytest.approx(1000 / 133.1)
+
+
+def test_stack_ratios_without_a_shared_strike_fail(tmp_path):
+    with pytest.raises(ReportError, match="no stack was struck"):
+        stack_ratios(stacks_file(tmp_path, stack_body().splitlines(keepends=True)[0]))

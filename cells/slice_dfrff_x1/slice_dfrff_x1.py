@@ -39,7 +39,7 @@ for name, track in pins.items():
     channel.pin(name, track, name)
 channel.route()
 channel.join_inner()
-for node in ("m1", "m2", "mf", "s1", "s2", "sf", "qd", "ma", "mb", "sa", "sb"):
+for node in ("m1", "m2", "mf", "s1", "s2", "sf", "qd", "ma", "mb", "sa", "sb", "cn", "cp"):
     channel.label(node)
 
 cell.write(output_path("build/gds/slice_dfrff_x1.gds"))

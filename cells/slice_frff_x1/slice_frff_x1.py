@@ -49,7 +49,7 @@ channel.place(STRIPS)
 for name, track in pins.items():
     channel.pin(name, track, name)
 channel.route()
-for node in ("m1", "m2", "mf", "s1", "s2", "sf", "ma", "mb"):
+for node in ("m1", "m2", "mf", "s1", "s2", "sf", "ma", "mb", "cn", "cp"):
     channel.label(node)
 
 cell.write(output_path("build/gds/slice_frff_x1.gds"))

@@ -42,7 +42,7 @@ channel.place(STRIPS)
 for name, track in pins.items():
     channel.pin(name, track, name)
 channel.route()
-for node in ("m1", "m2", "mf", "s1", "s2", "sf"):
+for node in ("m1", "m2", "mf", "s1", "s2", "sf", "cn", "cp"):
     channel.label(node)
 
 cell.write(output_path("build/gds/slice_tgff_x1.gds"))

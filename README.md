@@ -154,6 +154,20 @@ The FRFF and the DFRFF were re-sized in step F2 by a sweep of their schematics a
 
 The sizing, not the guard gate, gives most of the gain at the weakest node: a TGFF of the DFRFF's width reaches 62.9 fC at CLK = 0 and 84.7 fC at CLK = 1 on the same grid. The FRFF cannot reach twice the TGFF inside 27 sites, so its row stays pending. The schematic reads the TGFF 9.0 % and the FRFF 4.6 % under their extracted cells, but the DFRFF 24 % under, so the schematic sweep misses the wiring of the larger cell (signoff/pending).
 
+Bulk silicon has no buried oxide, so a track can reach both drains of a guard-gate stack or two storage nodes drawn side by side. The bench `stacking` (seu/bulk.py) strikes each stack of the FRFF and the DFRFF at tt in every state in which it is off while the other stack holds the output, on its output drain, its inner node and both at once with the charge split evenly. seu/spacing.py measures the drain spacing of every pair of storage and clock nodes on the built GDS, n+ and p+ apart, and the bench `pairs` strikes every storage-node pair at or below the third-smallest spacing of its implant at once, beside each node alone. The bench `window_strike` strikes the DFRFF's m1 inside the write window after an edge that writes a new value. The runs of step F3 (`signoff sim`) gave the figures below, and reports/upset.md gives every state and pair.
+
+| Figure at tt | slice_tgff_x1 | slice_frff_x1 | slice_dfrff_x1 |
+|---|---|---|---|
+| Stack output drain alone, least (fC) | - | 61.3 | 130.4 |
+| Stack inner node alone, least (fC) | - | 203.5 | 402.3 |
+| Both drains of a stack, least over output alone | - | 1.58 | 1.19 |
+| Nearest storage-node drains (um) | 0.45 | 0.45 | 0.21 (s2, sf) |
+| Nearest pair at once, least over its weaker node alone | 1.20 | 1.08 | 1.13 |
+
+Every stack's two drains are 0.45 um apart. A strike shared by them needs 1.19 to 1.85 times the charge that upsets the output drain alone, and the least charge that upsets an inner node alone is over three times the least on an output drain, so in bulk the stack neither helps nor hurts: the output drain is the weak point, as it is in an inverter. The nearest pairs need 1.08 to 1.20 times their weaker node, so a shared track is no worse than a single node. Inside the write window m1 upsets at 10.3 fC (tt) and 12.8 fC (ss), 0.12 and 0.15 times its 88.2 and 83.5 fC after the window, so the write window (1.23 ns at tt and 1.92 ns at ss after each edge that loads a new value) is the DFRFF's weakest time. These figures are printed, not bound.
+
+The faults check plants two guard-cut faults beside tgff_d_clk_swap. Both cut sf from the delayed input of the DFRFF master guard gate and tie that input to m2. dfrff_guard_cut_lvs does so in the layout only, and LVS must fail. dfrff_guard_cut_qcrit does so in the layout and the schematic, and the row dfrff_guard_m2_clk1 of the bench `guard_node` must fail. That row holds m2 at CLK = 1 to at least 120 fC. m2 reads 219.2 fC at tt and 196.8 fC at ss on the design and 78.6 and 65.5 fC with the cut, while m1 does not move at tt (88.2 fC), so the guard gate protects m2, not m1.
+
 ## 7 Commands
 
 The build needs Python 3.11 and the tools of the machine image (KLayout, Magic, Netgen, ngspice, Yosys, Icarus Verilog, OpenROAD and `signoff`). Every command creates the Python environment in `.venv` from requirements.txt when it is missing.
