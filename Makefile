@@ -27,7 +27,7 @@ VERILOG       := $(MODELLED:%=build/verilog/%.v) build/verilog/$(BANK).v
 DATASHEETS    := $(MODELLED:%=build/datasheet/%.md) build/datasheet/$(BANK).md
 BANK_FIGURES  := build/char/$(BANK).tt.json build/char/$(BANK).ss.json
 
-.PHONY: all cells lef extract char char-slices bank-sta bank-energy libdiff compare qload search-times upset sweep hardening verilog datasheets block views reports test pytest \
+.PHONY: all cells lef extract char char-slices bank-sta bank-energy spacing libdiff compare qload search-times upset sweep hardening verilog datasheets block views reports test pytest \
         signoff pending env clean
 .SECONDEXPANSION:
 
@@ -232,6 +232,11 @@ build/seu/times.txt: build/extracted/slice_tgff_x1.spice build/extracted/slice_d
 	rm -f $@
 	$(PYTHON) -m seu.qcrit time slice_tgff_x1 cn $@
 	$(PYTHON) -m seu.qcrit time slice_dfrff_x1 cn $@
+
+# Drain spacing of every pair of storage and clock nodes of the flip-flops,
+# n+ and p+ apart, from the built GDS
+spacing: $(foreach cell,$(COMPARED),build/gds/$(cell).gds)
+	$(RUN) -m seu.spacing $(COMPARED)
 
 upset: build/seu/times.txt
 	$(PYTHON) -m seu.trace build/signoff/hvslice/spec/upset_map/tt build/seu/traces.csv

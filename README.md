@@ -187,6 +187,7 @@ The build needs Python 3.11 and the tools of the machine image (KLayout, Magic, 
 | `make views` | copies the built LEF, Liberty, Verilog, datasheets (the bank's into bank/), reports/block.md and reports/compare.md over the committed ones |
 | `make reports` | writes reports/area.md and reports/transistors.md |
 | `make search-times` | times one critical-charge search on the TGFF and one on the DFRFF, from the history's state and from power-up |
+| `make spacing` | prints the drain spacing of every pair of storage and clock nodes of the three flip-flops, n+ and p+ apart |
 | `make upset` | runs the traced strikes on m1 and writes reports/upset.md from the last `signoff run` and the search times |
 | `make sweep` | scores the 64 sizing points of each flip-flop on its schematic into reports/sweep_points.csv (about an hour on 8 cores) |
 | `make hardening` | writes reports/hardening.md from the sweep and the upset map of the last `signoff run` |
