@@ -10,10 +10,9 @@ the two differ by more than the factor that signoff's arcs check allows.
 """
 
 import sys
-from pathlib import Path
 
-from liberty.parser import LibertyParserError, parse_liberty
-
+from . import libdiff
+from .cells import load
 from .spice import ROOT, CharError, corners, header, results, run
 
 BOUND = 1.35
@@ -67,28 +66,28 @@ def energies(text, vdd):
 def stated(liberty, cell, pin):
     """Rise plus fall power (fJ) of an input pin or bus at the tables' first point."""
     try:
-        library = parse_liberty(Path(liberty).read_text())
-    except OSError as error:
-        raise CharError(f"{liberty}: cannot be read ({error.strerror})") from None
-    except LibertyParserError as error:
-        raise CharError(f"{liberty}: not Liberty ({error})") from None
-    for group in library.get_groups("cell"):
-        if group.args[0] != cell:
-            continue
-        for kind in ("pin", "bus"):
-            for found in group.get_groups(kind):
-                if found.args[0] != pin:
-                    continue
-                powers = found.get_groups("internal_power")
-                if len(powers) != 1:
-                    raise CharError(f"{cell} {pin}: {len(powers)} internal_power groups, not 1")
-                total = 0.0
-                for edge in ("rise_power", "fall_power"):
-                    tables = powers[0].get_groups(edge)
-                    if len(tables) != 1:
-                        raise CharError(f"{cell} {pin}: no {edge} table")
-                    total += float(tables[0].get_array("values")[0][0])
-                return total * 1e3
+        library = libdiff.read(liberty)
+        for group in library.get_groups("cell"):
+            if group.args[0] != cell:
+                continue
+            for kind in ("pin", "bus"):
+                for found in group.get_groups(kind):
+                    if found.args[0] != pin:
+                        continue
+                    powers = found.get_groups("internal_power")
+                    if len(powers) != 1:
+                        raise CharError(f"{cell} {pin}: {len(powers)} internal_power groups, "
+                                        "not 1")
+                    total = 0.0
+                    for edge in ("rise_power", "fall_power"):
+                        tables = powers[0].get_groups(edge)
+                        if len(tables) != 1:
+                            raise CharError(f"{cell} {pin}: no {edge} table")
+                        values, _ = libdiff.array(tables[0], f"{cell} {pin} {edge}")
+                        total += float(values.flat[0])
+                    return total * 1e3
+    except libdiff.LibdiffError as error:
+        raise CharError(str(error)) from None
     raise CharError(f"{liberty}: no pin {pin} in cell {cell}")
 
 
@@ -98,21 +97,11 @@ def within(measured, value, bound=BOUND):
     return 1 / bound <= value / measured <= bound
 
 
-def ports_of(netlist, cell):
-    for line in Path(netlist).read_text().splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
-            return words[2:]
-    raise CharError(f"{netlist}: no subcircuit {cell}")
-
-
 def main(argv):
     if len(argv) < 3:
         raise SystemExit(__doc__)
-    cell, bit = argv[1], argv[2]
-    netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
-    if not netlist.is_file():
-        raise CharError(f"{netlist} is missing: run make extract first")
+    cell = load(argv[1], ROOT)
+    bit = argv[2]
     libraries = {"tt": ROOT / "lib" / "hvslice_typ_3p30V_25C.lib",
                  "ss": ROOT / "lib" / "hvslice_slow_3p00V_125C.lib"}
     failed = False
@@ -120,16 +109,16 @@ def main(argv):
         if name not in libraries:
             raise CharError(f"no Liberty for the corner {name}")
         corner = corners()[name]
-        folder = ROOT / "build" / "bit_energy" / cell / name
+        folder = ROOT / "build" / "bit_energy" / cell.name / name
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "header.spice").write_text(header(corner) + "\n")
-        text = run(deck(cell, ports_of(netlist, cell), bit, corner.vdd, folder / "header.spice",
-                        netlist), folder, "deck")
+        text = run(deck(cell.name, cell.ports, bit, corner.vdd, folder / "header.spice",
+                        cell.netlist), folder, "deck")
         rise, fall = energies(text, corner.vdd)
-        value = stated(libraries[name], cell, "D")
+        value = stated(libraries[name], cell.name, "D")
         good = within(rise + fall, value)
         failed |= not good
-        print(f"{cell} D[{bit}] at {name}, CLK = 0: {rise:.1f} fJ rising and {fall:.1f} fJ "
+        print(f"{cell.name} D[{bit}] at {name}, CLK = 0: {rise:.1f} fJ rising and {fall:.1f} fJ "
               f"falling in ngspice, {rise + fall:.1f} fJ, against {value:.1f} fJ in the "
               f"Liberty: {'within' if good else 'outside'} {BOUND}")
     return 1 if failed else 0

@@ -291,10 +291,9 @@ def bank_centres(cell, corner, root=ROOT):
         slice_name, buffer = description["slice"], description["buffer"]
         flop = json.loads((root / "build" / "char" / f"{slice_name}.{corner.name}.json").read_text())
         driver = json.loads((root / "build" / "char" / f"{buffer}.{corner.name}.json").read_text())
-        load = tomllib.loads((root / "cells" / buffer / f"{buffer}.toml").read_text())["load"]["total_pf"]
-        pin = next(pin["name"] for pin in tomllib.loads(
-            (root / "cells" / buffer / f"{buffer}.toml").read_text())["pin"]
-                   if pin["direction"] == "input")
+        described = tomllib.loads((root / "cells" / buffer / f"{buffer}.toml").read_text())
+        load = described["load"]["total_pf"]
+        pin = next(pin["name"] for pin in described["pin"] if pin["direction"] == "input")
         constraints, widths = flop["constraints"], flop["pulse"]
     except (OSError, ValueError, KeyError, StopIteration) as error:
         raise CharError(f"{cell.name}: no slice or buffer figures to bracket from ({error})") from None

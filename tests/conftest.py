@@ -17,20 +17,20 @@ for folder in ("pcells", "scripts", "."):
         sys.path.insert(0, str(ROOT / folder))
 
 
+def build_cell(cell, out):
+    """Run a cell script as the Makefile does, writing its GDS to out."""
+    result = subprocess.run(
+        [sys.executable, f"cells/{cell}/{cell}.py", str(out)],
+        cwd=ROOT, env={**os.environ, "PYTHONPATH": "pcells"},
+        capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return out
+
+
 @pytest.fixture
 def build_gds(tmp_path):
-    """Run a cell script as the Makefile does and return its GDS path."""
-
-    def build(cell):
-        out = tmp_path / f"{cell}.gds"
-        result = subprocess.run(
-            [sys.executable, f"cells/{cell}/{cell}.py", str(out)],
-            cwd=ROOT, env={**os.environ, "PYTHONPATH": "pcells"},
-            capture_output=True, text=True)
-        assert result.returncode == 0, result.stderr
-        return out
-
-    return build
+    """Builder of a cell's GDS in the test's own folder; returns its path."""
+    return lambda cell: build_cell(cell, tmp_path / f"{cell}.gds")
 
 
 @pytest.fixture
@@ -52,11 +52,7 @@ def bank_gds(tmp_path_factory):
 
     folder = tmp_path_factory.mktemp("bank")
     for cell in ("slice_dfrff_x1", "slice_buf_x2", "slice_fill"):
-        result = subprocess.run(
-            [sys.executable, f"cells/{cell}/{cell}.py", str(folder / f"{cell}.gds")],
-            cwd=ROOT, env={**os.environ, "PYTHONPATH": "pcells"},
-            capture_output=True, text=True)
-        assert result.returncode == 0, result.stderr
+        build_cell(cell, folder / f"{cell}.gds")
     out = folder / "regbank8_dfrff.gds"
     tile(out, folder)
     return out

@@ -2,6 +2,7 @@
 # test_bit_energy.py        one bank bit's data energy against the Liberty
 # ============================================================================
 
+import shutil
 from pathlib import Path
 
 import pytest
@@ -10,6 +11,7 @@ from char.bit_energy import BOUND, deck, energies, main, stated, within
 from char.spice import CharError
 
 CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parents[1]
 PORTS = ["D[0]", "D[1]", "CLK", "Q[0]", "Q[1]", "VDD", "VSS"]
 
 
@@ -75,6 +77,8 @@ def test_missing_pin_or_file_or_garbled_liberty_fails(tmp_path):
 
 
 def test_missing_netlist_fails(monkeypatch, tmp_path):
+    (tmp_path / "bank").mkdir()
+    shutil.copy(ROOT / "bank" / "regbank8_dfrff.toml", tmp_path / "bank")
     monkeypatch.setattr("char.bit_energy.ROOT", tmp_path)
     with pytest.raises(CharError, match="is missing"):
         main(["bit_energy", "regbank8_dfrff", "1", "tt"])

@@ -164,7 +164,7 @@ Bulk silicon has no buried oxide, so a track can reach both drains of a guard-ga
 | Nearest storage-node drains (um) | 0.45 | 0.45 | 0.21 (s2, sf) |
 | Nearest pair at once, least over its weaker node alone | 1.20 | 1.08 | 1.13 |
 
-Every stack's two drains are 0.45 um apart. A strike shared by them needs 1.19 to 1.85 times the charge that upsets the output drain alone, and the least charge that upsets an inner node alone is over three times the least on an output drain, so in bulk the stack neither helps nor hurts: the output drain is the weak point, as it is in an inverter. The nearest pairs need 1.08 to 1.20 times their weaker node, so a shared track is no worse than a single node. Inside the write window m1 upsets at 10.3 fC (tt) and 12.8 fC (ss), 0.12 and 0.15 times its 88.2 and 83.5 fC after the window, so the write window (1.23 ns at tt and 1.92 ns at ss after each edge that loads a new value) is the DFRFF's weakest time. These figures are printed, not bound.
+Every stack's two drains are 0.45 um apart. A strike shared by them needs 1.19 to 1.85 times the charge that upsets the output drain alone, and the least charge that upsets an inner node alone is over three times the least on an output drain. In bulk the stack therefore neither helps nor hurts, and the output drain is the weak point, as it is in an inverter. The nearest pairs need 1.08 to 1.20 times their weaker node, so a shared track is no worse than a single node. Inside the write window m1 upsets at 10.3 fC (tt) and 12.8 fC (ss), 0.12 and 0.15 times its 88.2 and 83.5 fC after the window, so the write window (1.23 ns at tt and 1.92 ns at ss after each edge that loads a new value) is the DFRFF's weakest time. These figures are printed, not bound.
 
 The faults check plants two guard-cut faults beside tgff_d_clk_swap. Both cut sf from the delayed input of the DFRFF master guard gate and tie that input to m2. dfrff_guard_cut_lvs does so in the layout only, and LVS must fail. dfrff_guard_cut_qcrit does so in the layout and the schematic, and the row dfrff_guard_m2_clk1 of the bench `guard_node` must fail. That row holds m2 at CLK = 1 to at least 120 fC. m2 reads 219.2 fC at tt and 196.8 fC at ss on the design and 78.6 and 65.5 fC with the cut, while m1 does not move at tt (88.2 fC), so the guard gate protects m2, not m1.
 
