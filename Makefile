@@ -123,12 +123,11 @@ build/compare/compare.md: $(COMPARED:%=build/extracted/%.spice) \
 	@mkdir -p $(@D)
 	$(PYTHON) -m char.compare $@ "make compare" $(COMPARED)
 
-# The load study behind the DFRFF's capped Q load.  It takes about 4
-# CPU-minutes, so it is run by hand when the cell changes, not by all.  The
-# re-sized DFRFF's Q does not settle at 0.08 pF within the time a setup
-# trial waits (its D-rising search fails at the 3 ns top of the bracket at
-# both corners), so the study stops at 0.04 pF.
-QLOADS := 0.0005 0.005 0.01 0.02 0.04
+# The load study of the DFRFF's Q: clock widths, setup and the write window
+# from 0.5 fF to the 0.08 pF of its Liberty, none of which may move now that
+# qd has its own inverter pair.  It takes about 5 CPU-minutes, so it is run
+# by hand when the cell changes, not by all.
+QLOADS := 0.0005 0.005 0.02 0.08
 
 qload: build/extracted/slice_dfrff_x1.spice $(CHAR) cells/slice_dfrff_x1/slice_dfrff_x1_window.sp
 	$(PYTHON) -m char.qload slice_dfrff_x1 $(QLOADS) > build/dfrff_qload.md

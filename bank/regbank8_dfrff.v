@@ -21,11 +21,11 @@ module regbank8_dfrff (
     assign Q = IQ;
 
     specify
-        (posedge CLK *> (Q +: D)) = (1.21579, 1.21232);
-        $setup(D, posedge CLK, 0.213868);
-        $hold(posedge CLK, D, 0.522462);
-        $width(posedge CLK, 0.65625);
-        $width(negedge CLK, 0.647461);
+        (posedge CLK *> (Q +: D)) = (1.39296, 1.39578);
+        $setup(D, posedge CLK, 0.208985);
+        $hold(posedge CLK, D, 0.514649);
+        $width(posedge CLK, 0.643556);
+        $width(negedge CLK, 0.643556);
     endspecify
 
 endmodule

@@ -94,8 +94,8 @@ class Cell:
     def capped_load(self):
         """The output max_capacitance (pF) that the description caps, or None.
 
-        A cell whose internal path runs through its output (the DFRFF's qd
-        follows Q) states the cap, and its constraints are searched at it.
+        A cell whose internal path runs through its output states the cap,
+        and its constraints are searched at it.
         """
         caps = [self.pins[name]["max_capacitance"] for name in self.outputs
                 if "max_capacitance" in self.pins[name]]

@@ -7,8 +7,8 @@ Searches the least CLK high and low widths and the setup times at the
 middle constraint slew, at each load (pF) on the output and at each corner,
 and prints a Markdown table of each figure over its value at the first,
 lightest load.  Where the cell has a write-window bench, its window is run
-at each load too.  It is the study behind a capped max_capacitance (design
-review DR-16 to DR-18); the characteriser checks the cap itself.
+at each load too.  It is the load study of the DFRFF's Q (design review
+DR-16 to DR-18, DR-32); the characteriser checks a stated cap itself.
 """
 
 import itertools
@@ -27,7 +27,7 @@ from .spice import ROOT, CharError, corners, header, run
 # the write-window bench and the limit of its spec row, dfrff_write_window
 WINDOW = "{name}_window.sp"
 WINDOW_LIMIT = 2.0
-CAPPED = re.compile(r"^set capped = \S+$", re.M)
+HEAVY = re.compile(r"^set heavy = \S+$", re.M)
 
 # each figure: (label, search, its edges); the widths take the larger of the edges
 FIGURES = (("CLK high width", "pulse1", ("rise", "fall")),
@@ -44,11 +44,11 @@ def deck(cell, corner, search, edge, load):
 
 
 def window_deck(text, cell, corner, load):
-    """The window bench with its capped load set to load (pF), ready for ngspice."""
-    found = CAPPED.findall(text)
+    """The window bench with its heavy load set to load (pF), ready for ngspice."""
+    found = HEAVY.findall(text)
     if len(found) != 1:
-        raise CharError(f"the window bench sets its capped load {len(found)} times, not once")
-    title, _, body = CAPPED.sub(f"set capped = {load:g}p", text).partition("\n")
+        raise CharError(f"the window bench sets its heavy load {len(found)} times, not once")
+    title, _, body = HEAVY.sub(f"set heavy = {load:g}p", text).partition("\n")
     return "\n".join([title, header(corner), f".include {cell.netlist}", body])
 
 
@@ -135,7 +135,7 @@ def markdown(name, loads, figures, windows, command, minutes):
               f"{picked if picked is not None else 'none'} pF.", ""]
     if windows:
         lines += [f"The write window (rising CLK to sf driven) is run by the cell's window "
-                  "bench with its capped load set to each load, in ns.", "",
+                  "bench with its heavy load set to each load, in ns.", "",
                   "| Corner | " + " | ".join(f"{load:g} pF" for load in loads) + " |",
                   "|---|" + "---|" * len(loads)]
         lines += [f"| {corner} | " + " | ".join(f"{value:.3f}" for value in values) + " |"

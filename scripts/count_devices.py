@@ -107,6 +107,12 @@ def kit_count(path, cell):
 
 def cell_counts(cell, root=ROOT):
     """(schematic count, description count, paper count or None) of one cell."""
+    drawn, described, paper, _ = counts_and_reason(cell, root)
+    return drawn, described, paper
+
+
+def counts_and_reason(cell, root=ROOT):
+    """cell_counts and the description's reason for a count off the paper's, or None."""
     folder = root / "cells" / cell
     subcircuits = count(folder / f"{cell}.spice")
     if cell not in subcircuits:
@@ -117,22 +123,33 @@ def cell_counts(cell, root=ROOT):
         raise NetlistError(f"{cell}.toml: {error}") from None
     if not isinstance(description.get("transistors"), int):
         raise NetlistError(f"{cell}.toml: transistors must be a whole number")
-    return sum(subcircuits[cell].values()), description["transistors"], description.get("paper_count")
+    reason = description.get("paper_count_reason")
+    if reason is not None and (not isinstance(reason, str) or not reason.strip()):
+        raise NetlistError(f"{cell}.toml: paper_count_reason must be a sentence")
+    return (sum(subcircuits[cell].values()), description["transistors"],
+            description.get("paper_count"), reason)
 
 
 def report(cells, root=ROOT, kit=None):
-    """Table rows and mismatches; flip-flops are set beside kit, the kit cell's count."""
+    """Table rows and mismatches; flip-flops are set beside kit, the kit cell's count.
+    A count off the paper's is a mismatch unless the description gives the reason,
+    and then it is listed in reasons."""
     rows = ["| Cell | Schematic | Description | Paper | To " + KIT_CELL + " |",
             "|---|---|---|---|---|"]
-    wrong = []
+    wrong, reasons = [], []
     for cell in cells:
-        drawn, described, paper = cell_counts(cell, root)
-        if drawn != described or (paper is not None and drawn != paper):
+        drawn, described, paper, reason = counts_and_reason(cell, root)
+        off_paper = paper is not None and drawn != paper
+        if reason is not None and not off_paper:
+            wrong.append(f"{cell}: a reason is given, but the schematic holds the paper's {paper}")
+        if drawn != described or (off_paper and reason is None):
             wrong.append(f"{cell}: schematic {drawn}, description {described}, paper {paper}")
+        if off_paper and reason is not None:
+            reasons.append(f"{cell} holds {drawn} against the paper's {paper}. {reason.strip()}")
         ratio = "" if paper is None or kit is None else f"{drawn / kit:.2f}"
         rows.append(f"| {cell} | {drawn} | {described} | {'' if paper is None else paper} "
                     f"| {ratio} |")
-    return rows, wrong
+    return rows, wrong, reasons
 
 
 def main(argv):
@@ -143,7 +160,7 @@ def main(argv):
         sys.exit("count_devices: PDK_ROOT is not set, so the kit's CDL cannot be read")
     try:
         kit = kit_count(Path(pdk) / KIT_CDL, KIT_CELL)
-        rows, wrong = report(argv[2:], kit=kit)
+        rows, wrong, reasons = report(argv[2:], kit=kit)
     except NetlistError as error:
         sys.exit(f"count_devices: {error}")
     if wrong:
@@ -163,6 +180,9 @@ def main(argv):
         *rows,
         "",
     ]
+    if reasons:
+        text += ["Counts that differ from the paper's are given below with their reasons.", ""]
+        text += [f"- {reason}" for reason in reasons] + [""]
     Path(argv[1]).write_text("\n".join(text))
 
 

@@ -3,7 +3,7 @@
 # ============================================================================
 """python3 -m seu.qcrit map CELL [CELL ...]
 python3 -m seu.qcrit bank BANK CELL
-python3 -m seu.qcrit window CELL
+python3 -m seu.qcrit window CELL [CELL ...]
 python3 -m seu.qcrit node CELL NODE PHASE
 python3 -m seu.qcrit time CELL NODE TIMES.txt
 
@@ -16,9 +16,10 @@ bank runs under signoff too, at tt only, with $SIGNOFF_NETLIST the bank's: it
 strikes the bank's clock buffer with D opposite to Q on every bit, searches
 CELL's m1, m2, s1 and s2 from build/extracted beside it, leaves nodes_BANK.csv
 and nodes_CELL.csv and prints the least charges of each phase and their ratio.
-window strikes CELL's m1 inside the write window after an edge that writes
-each value, at Q's capped load, and node strikes one labelled node of CELL in
-one phase for both stored values; both run under signoff on $SIGNOFF_NETLIST.
+window strikes m1 of each CELL at a fixed time after an edge that writes each
+value, inside the first CELL's write window, with the other cells' netlists
+from build/extracted, and node strikes one labelled node of CELL in one phase
+for both stored values; both run under signoff on $SIGNOFF_NETLIST.
 time runs one search on build/extracted/CELL.spice at tt, from the history's
 state and from power-up, and adds both times to TIMES.txt.
 """
@@ -44,13 +45,16 @@ PULSE_TAUS = (20e-12, 150e-12)
 LOWEST, HIGHEST, STEPS = 1.0, 1000.0, 10
 
 # stimulus (ns): clock and data edges of 0.463 ns (20 to 80 %), 6 ns phases;
-# D moves away from the stored Q 0.5 ns into the phase, the strike comes 2 ns
-# into it, after the DFRFF's write window, and Q is judged at its end; the
-# searches start from the state 0.1 ns before the strike
+# D moves away from the stored Q 0.5 ns into the phase, and Q is judged at
+# its end; the searches start from the state 0.1 ns before the strike.  The
+# strike comes 2 ns into CLK = 0 and 2.5 ns into CLK = 1.  After an edge that
+# writes a new value the DFRFF's m1 is only dynamic until sf is driven (the
+# write window, 1.84 ns at ss), and m1 then needs more time to come back to
+# its rail: 2 ns after the edge at ss it still sits at 0.62 V.
 FULL = ramp(0.463)
 PHASE = 6.0
 MOVE = 0.5
-INTO = 2.0
+INTO = {0: 2.0, 1: 2.5}
 LOAD = 2.2e-15
 MAX_STEP = 0.005
 HISTORY_LEAD = 0.1
@@ -63,7 +67,7 @@ CLOCK_NODES = ("cn", "cp")
 STORAGE_NODES = {
     "slice_tgff_x1": ("m1", "m2", "mf", "s1", "s2", "sf"),
     "slice_frff_x1": ("m1", "m2", "mf", "s1", "s2", "sf", "ma", "mb"),
-    "slice_dfrff_x1": ("m1", "m2", "mf", "s1", "s2", "sf", "qd", "ma", "mb", "sa", "sb"),
+    "slice_dfrff_x1": ("m1", "m2", "mf", "s1", "s2", "sf", "qx", "qd", "ma", "mb", "sa", "sb"),
 }
 BASELINE = "slice_tgff_x1"
 # the DFRFF's forward storage nodes, against which its clock is held
@@ -300,9 +304,9 @@ def times(case):
     data = [(start + MOVE, 1 - case.stored, FULL)]
     # a run that ends on a clock edge's breakpoint can stall there, so each run
     # ends just before its phase does
-    return {"strike": start + INTO, "judge": end - 0.05, "stop": end - 0.02,
+    return {"strike": start + INTO[case.phase], "judge": end - 0.05, "stop": end - 0.02,
             "next_judge": end + PHASE - 0.05, "next_stop": end + PHASE - 0.02,
-            "split": start + INTO - HISTORY_LEAD, "clock": clock, "data": data}
+            "split": start + INTO[case.phase] - HISTORY_LEAD, "clock": clock, "data": data}
 
 
 def write_times(case):
@@ -868,52 +872,66 @@ def bank_study(bank, reference, netlists, header_path, vdd, corner, folder, work
 
 
 # ---------------------------------------------------------------- write window
-# ns from the write edge to the strike on m1, inside the DFRFF's window at its
-# capped Q load (1.23 ns at tt, 1.92 ns at ss) once s2 has turned and qd not
-# yet, which is when sf floats; the strike fails if sf does not float then
+# ns from the write edge to the strike on m1.  In the DFRFF that falls inside
+# the write window (1.19 ns at tt, 1.84 ns at ss) once s2 has turned and qd
+# not yet, which is when sf floats; its strike fails if sf does not float
+# then.  The TGFF and the FRFF are struck at the same time after the same
+# edge, so that the three compare like with like.
 WRITE_STRIKE = {"tt": 0.9, "ss": 1.5}
 WINDOW_NODE = "m1"
-WINDOW_FLOATS = "sf"
+WINDOW_FLOATS = {"slice_dfrff_x1": "sf"}
 
 
-def window_chooser(levels, floats, vdd, kinds):
-    """m1 struck as the map strikes it, judged at both ends, once sf is seen to
-    float at the strike, which puts it inside the write window."""
-    if WINDOW_FLOATS not in floats:
-        raise QcritError(f"{WINDOW_FLOATS} is driven at the strike, so the strike is not "
+def window_chooser(cell, levels, floats, vdd, kinds):
+    """m1 struck as the map strikes it, judged at both ends; in a cell whose
+    write window is set by a floating node, only once that node is seen to
+    float at the strike, which puts it inside the window."""
+    needed = WINDOW_FLOATS.get(cell)
+    if needed is not None and needed not in floats:
+        raise QcritError(f"{cell}: {needed} is driven at the strike, so the strike is not "
                          "inside the write window")
     return [replace(item, both_ends=True)
             for item in strikes([WINDOW_NODE], levels, floats, vdd, kinds)]
 
 
-def window_study(cell, netlist, header_path, vdd, corner, folder, workers):
-    """The least charge on m1 inside the write window after each written value."""
-    from char.cells import load as describe
-    if corner not in WRITE_STRIKE:
-        raise QcritError(f"no write-window strike time for the corner {corner}")
-    capped = describe(cell).capped_load
-    if capped is None:
-        raise QcritError(f"{cell} states no max_capacitance on Q")
+def window_jobs(cell, netlist, corner):
+    """m1 of a cell after a write edge of each value, and as the map strikes it."""
     circuit_of = circuit(Path(netlist).read_text(), cell)
-    harness = replace(SLICE, load=capped * 1e-12)
-    choose = lambda levels, floats, vdd: window_chooser(levels, floats, vdd,
+    choose = lambda levels, floats, vdd: window_chooser(cell, levels, floats, vdd,
                                                         circuit_of.implants)
     jobs = [Job(cell, Path(netlist), Case(1, stored, WRITE_STRIKE[corner]), [WINDOW_NODE],
-                circuit_of, harness, loads=True, choose=choose) for stored in (0, 1)]
-    jobs += map_jobs([cell], {cell: netlist}, phases=(1,), nodes=[WINDOW_NODE])
-    found = run_jobs(jobs, header_path, vdd, folder, workers)[cell]
-    write_nodes(folder / f"window_{cell}.csv", cell, corner, found)
+                circuit_of, SLICE, loads=True, choose=choose) for stored in (0, 1)]
+    return jobs + map_jobs([cell], {cell: netlist}, phases=(1,), nodes=[WINDOW_NODE])
+
+
+def window_study(cells, netlists, header_path, vdd, corner, folder, workers):
+    """The least charge on m1 after a write edge of each value, at the map's load,
+    beside m1 as the map strikes it, for each cell."""
+    if corner not in WRITE_STRIKE:
+        raise QcritError(f"no write-window strike time for the corner {corner}")
+    jobs = [job for cell in cells for job in window_jobs(cell, netlists[cell], corner)]
+    found_by_cell = run_jobs(jobs, header_path, vdd, folder, workers)
     figures = {"window_strike_ns": WRITE_STRIKE[corner]}
-    inside = [(prepared, outcomes) for prepared, outcomes in found
-              if prepared.case.write is not None]
-    for prepared, outcomes in inside:
-        charge, _ = least(item.charge for item in outcomes if item.strike.sign != 0)
-        figures[f"{short(cell)}_m1_write{1 - prepared.case.stored}_fc"] = charge
-    window, _, _, _ = weakest(inside, 1, (WINDOW_NODE,))
-    mapped, _, _, _ = weakest([item for item in found if item not in inside], 1, (WINDOW_NODE,))
-    figures.update({f"{short(cell)}_m1_window_least_fc": window,
-                    f"{short(cell)}_m1_map_clk1_fc": mapped,
-                    f"{short(cell)}_m1_window_over_map": ratio(window, mapped)})
+    for cell in cells:
+        found = found_by_cell[cell]
+        write_nodes(folder / f"window_{cell}.csv", cell, corner, found)
+        inside = [(prepared, outcomes) for prepared, outcomes in found
+                  if prepared.case.write is not None]
+        for prepared, outcomes in inside:
+            charge, _ = least(item.charge for item in outcomes if item.strike.sign != 0)
+            figures[f"{short(cell)}_m1_write{1 - prepared.case.stored}_fc"] = charge
+        window, _, _, _ = weakest(inside, 1, (WINDOW_NODE,))
+        mapped, _, _, _ = weakest([item for item in found if item not in inside], 1,
+                                  (WINDOW_NODE,))
+        figures.update({f"{short(cell)}_m1_window_least_fc": window,
+                        f"{short(cell)}_m1_map_clk1_fc": mapped,
+                        f"{short(cell)}_m1_window_over_map": ratio(window, mapped)})
+    if BASELINE in cells:
+        for cell in cells:
+            if cell != BASELINE:
+                figures[f"{short(cell)}_m1_window_over_tgff"] = ratio(
+                    figures[f"{short(cell)}_m1_window_least_fc"],
+                    figures[f"{short(BASELINE)}_m1_window_least_fc"])
     return figures
 
 
@@ -988,7 +1006,7 @@ def main(argv):
             print(f"{name} = {value:.6g}")
         print(f"bank_seconds = {wall:.1f}")
         print(f"bank_cpu_minutes = {cpu / 60:.2f}")
-    elif (len(argv) == 3 and argv[1] == "window") or (len(argv) == 5 and argv[1] == "node"):
+    elif (len(argv) >= 3 and argv[1] == "window") or (len(argv) == 5 and argv[1] == "node"):
         cell = argv[2]
         corner = environment("SIGNOFF_CORNER")
         folder = Path(environment("SIGNOFF_DIR"))
@@ -999,7 +1017,14 @@ def main(argv):
         vdd = supply()
         workers = len(os.sched_getaffinity(0))
         if argv[1] == "window":
-            work = lambda: window_study(cell, netlist, header_path, vdd, corner, folder, workers)
+            cells = argv[2:]
+            netlists = {name: ROOT / "build" / "extracted" / f"{name}.spice" for name in cells}
+            netlists[cell] = netlist
+            for path in netlists.values():
+                if not Path(path).is_file():
+                    raise QcritError(f"{path} is missing: run make extract first")
+            work = lambda: window_study(cells, netlists, header_path, vdd, corner, folder,
+                                        workers)
         else:
             if argv[4] not in ("0", "1"):
                 raise QcritError(f"the phase {argv[4]} is neither 0 nor 1")

@@ -151,7 +151,8 @@ def report(maps, filters, traces, times, run):
              "The bench upset_map strikes every storage node of Table 4 of the architecture "
              "and the clock nodes cn and cp of the extracted slice_tgff_x1, slice_frff_x1 and "
              "slice_dfrff_x1 at tt and ss. D moves away from the stored Q 0.5 ns into each "
-             "clock phase and the strike comes 2 ns into it, after the DFRFF's write window. "
+             "clock phase, and the strike comes 2 ns into CLK = 0 and 2.5 ns into CLK = 1, after "
+             "the DFRFF's write window and the return of its m1 to the rail. "
              f"A strike is a double-exponential current of 5 ps rise and {tau} ps fall whose "
              "sense follows the struck drain's implant. Each search starts from the node "
              "voltages of a 0 fC run 0.1 ns before the strike (.ic), runs "
@@ -429,7 +430,7 @@ def bulk_report(stacks, spacings, pair_figures, windows, costs, run):
     lines += ["", "## 11 Strike inside the write window", "",
               "The bench window_strike writes the other value into the DFRFF at a rising edge "
               "and strikes m1 inside the write window, when s2 has turned and qd not yet, so sf "
-              "floats (the bench fails if it does not). Q is loaded with its max_capacitance. "
+              "floats (the bench fails if it does not). Q is loaded with 2.2 fF, as in the map. "
               "m1 floats then, so it is struck in both senses and judged at the end of the "
               "phase and of the following one. The map's m1 at CLK = 1 is searched in the same "
               "run.", "",
@@ -443,6 +444,19 @@ def bulk_report(stacks, spacings, pair_figures, windows, costs, run):
                      f"{figure(found, 'dfrff_m1_write0_fc', where):.1f} | "
                      f"{figure(found, 'dfrff_m1_map_clk1_fc', where):.1f} | "
                      f"{figure(found, 'dfrff_m1_window_over_map', where):.3f} |")
+    lines += ["", "The same run strikes the TGFF's and the FRFF's m1 at the same time after the "
+              "same write edge, so that the three cells compare like with like.", "",
+              "| Corner | Cell | Writing 1 (fC) | Writing 0 (fC) | Map's m1 at CLK = 1 (fC) | "
+              "Least over the TGFF's |", "|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        found, where = windows[corner], f"window_strike at {corner}"
+        for cell in ("slice_tgff_x1", "slice_frff_x1", "slice_dfrff_x1"):
+            name = short(cell)
+            ratio = ("1.000" if cell == "slice_tgff_x1" else
+                     f"{figure(found, f'{name}_m1_window_over_tgff', where):.3f}")
+            lines.append(f"| {corner} | {cell} | {figure(found, f'{name}_m1_write1_fc', where):.1f} | "
+                         f"{figure(found, f'{name}_m1_write0_fc', where):.1f} | "
+                         f"{figure(found, f'{name}_m1_map_clk1_fc', where):.1f} | {ratio} |")
     lines += ["", "The study's benches of this section took "
               + ", ".join(f"{minutes:.2f} CPU-minutes ({name})" for name, minutes in costs.items())
               + ".", ""]

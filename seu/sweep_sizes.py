@@ -121,7 +121,9 @@ def sized(text, cell, point):
 
 
 # ---------------------------------------------------------------- area
-# Strips of each cell as drawn at minimum size, as the axis of each gate.
+# Strips of each cell as drawn at minimum size, as the axis of each gate.  The
+# DFRFF's last strip holds the slave forward inverter and the qx and qd
+# inverters of its qd pair.
 # Each strip holds one more contacted column than gates, and strips stand
 # Act.b apart between margins of LEFT at both cell edges.
 LEFT = 0.12
@@ -144,7 +146,7 @@ STRIPS = {
         ["clock"],
         ["clock", "", "", "feedback", "guard", "guard", "master", "", "feedback", "guard",
          "guard", ""],
-        ["slave", ""],
+        ["slave", "", ""],
     ],
 }
 

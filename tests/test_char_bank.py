@@ -164,7 +164,7 @@ def bank_figures():
     return {"cell": "regbank8_dfrff", "corner": "tt", "kind": "flipflop",
             "leakage": [{"when": {"CLK": 0, "D": 0, "Q": 0}, "pw": 10.0}],
             "pins": {"CLK": pin, "D": pin}, "arcs": {"CLK": tables},
-            "constraint_loads": [grid.CONSTRAINT_LOAD, 0.004],
+            "constraint_loads": [grid.CONSTRAINT_LOAD],
             "constraints": {kind: {edge: [[0.2] * size] * size for edge in ("rise", "fall")}
                             for kind in ("setup", "hold")},
             "pulse": {"high": [0.6] * size, "low": [0.6] * size}}
@@ -174,11 +174,21 @@ def test_bank_cell_has_an_ff_bank_and_buses():
     text = str(cell_group(DESCRIPTION, bank_figures(), 1014.25))
     assert "ff_bank (IQ, IQN, 8)" in text
     assert "bus (D)" in text and "bus (Q)" in text and text.count("bus_type : bus8") == 2
-    assert "max_capacitance : 0.004" in text
+    assert f"max_capacitance : {grid.LOADS[-1]}" in text
 
 
-def test_bank_figures_at_another_cap_are_refused():
+def test_bank_figures_searched_at_a_cap_the_description_lacks_are_refused():
+    figures = bank_figures()
+    figures["constraint_loads"] = [grid.CONSTRAINT_LOAD, 0.005]
+    with pytest.raises(CharError, match="states no max_capacitance"):
+        cell_group(DESCRIPTION, figures, 1014.25)
+
+
+def test_bank_figures_at_another_cap_than_described_are_refused():
+    description = {**DESCRIPTION, "pin": [dict(pin) for pin in DESCRIPTION["pin"]]}
+    output, = [pin for pin in description["pin"] if pin["name"] == "Q"]
+    output["max_capacitance"] = 0.004
     figures = bank_figures()
     figures["constraint_loads"] = [grid.CONSTRAINT_LOAD, 0.005]
     with pytest.raises(CharError, match="characterise again"):
-        cell_group(DESCRIPTION, figures, 1014.25)
+        cell_group(description, figures, 1014.25)

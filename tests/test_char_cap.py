@@ -9,7 +9,7 @@ import pytest
 from char import grid
 from char.cells import load
 from char.liberty import max_capacitance
-from char.qload import CAPPED, largest_within, ratios, window_deck, window_value
+from char.qload import HEAVY, largest_within, ratios, window_deck, window_value
 from char.run import load_check, within
 from char.spice import ROOT, CharError, corners
 
@@ -29,15 +29,25 @@ def cell_root(tmp_path):
 
 
 def with_cap(root, text):
+    """The DFRFF's description with a cap stated on Q."""
     path = root / "cells" / "slice_dfrff_x1" / "slice_dfrff_x1.toml"
-    path.write_text(path.read_text().replace("max_capacitance = 0.005", text))
+    before = path.read_text()
+    after = before.replace('name      = "Q"\n', f'name      = "Q"\n{text}\n')
+    assert after != before
+    path.write_text(after)
     return load("slice_dfrff_x1", root)
 
 
 # ---------------------------------------------------------------- description
-def test_dfrff_is_searched_at_light_load_and_at_its_cap():
-    assert load("slice_dfrff_x1").constraint_loads == LOADS
+def test_flip_flops_are_searched_at_light_load_only():
+    # qd has its own inverter pair, so no output lies in the DFRFF's internal path
+    assert load("slice_dfrff_x1").constraint_loads == (grid.CONSTRAINT_LOAD,)
+    assert load("slice_dfrff_x1").capped_load is None
     assert load("slice_tgff_x1").constraint_loads == (grid.CONSTRAINT_LOAD,)
+
+
+def test_a_stated_cap_is_searched_beside_the_light_load(cell_root):
+    assert with_cap(cell_root, "max_capacitance = 0.005").constraint_loads == LOADS
 
 
 def test_cap_at_the_largest_table_load_is_taken(cell_root):
@@ -157,10 +167,12 @@ def test_short_figure_is_refused():
 WINDOW_BENCH = ROOT / "cells" / "slice_dfrff_x1" / "slice_dfrff_x1_window.sp"
 
 
-def test_window_bench_runs_at_the_described_cap():
-    line, = CAPPED.findall(WINDOW_BENCH.read_text())
+def test_window_bench_runs_at_the_liberty_max_capacitance():
+    line, = HEAVY.findall(WINDOW_BENCH.read_text())
     assert line.endswith("p")
-    assert float(line.split()[-1][:-1]) == load("slice_dfrff_x1").capped_load
+    assert float(line.split()[-1][:-1]) == grid.LOADS[-1]
+    assert max_capacitance({"name": "Q"}, {"constraint_loads": [grid.CONSTRAINT_LOAD]}) == \
+        grid.LOADS[-1]
 
 
 def test_window_deck_sets_the_load_and_keeps_the_title_first(cell_root):
@@ -168,14 +180,14 @@ def test_window_deck_sets_the_load_and_keeps_the_title_first(cell_root):
     deck = window_deck(WINDOW_BENCH.read_text(), cell, corners()["ss"], 0.005)
     lines = deck.splitlines()
     assert lines[0].startswith("* slice_dfrff_x1 write window")
-    assert "set capped = 0.005p" in lines and "set capped = 0.04p" not in lines
+    assert "set heavy = 0.005p" in lines and "set heavy = 0.08p" not in lines
     assert f".include {cell.netlist}" in lines and ".param vdd=3.0" in lines
 
 
 @pytest.mark.parametrize("text", ["* title\n.control\n.endc\n",
-                                  "* title\nset capped = 1p\nset capped = 2p\n"])
-def test_window_deck_needs_one_capped_line(cell_root, text):
-    with pytest.raises(CharError, match="sets its capped load"):
+                                  "* title\nset heavy = 1p\nset heavy = 2p\n"])
+def test_window_deck_needs_one_heavy_line(cell_root, text):
+    with pytest.raises(CharError, match="sets its heavy load"):
         window_deck(text, load("slice_dfrff_x1", cell_root), corners()["tt"], 0.01)
 
 

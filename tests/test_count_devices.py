@@ -37,7 +37,7 @@ def paper():
 @pytest.mark.parametrize("cell, nmos, pmos", [
     ("slice_tgff_x1", 12, 12),
     ("slice_frff_x1", 13, 13),
-    ("slice_dfrff_x1", 15, 15),
+    ("slice_dfrff_x1", 16, 16),
     ("slice_inv_x1",  1,  1),
     ("slice_buf_x2",  2,  2),
     ("slice_fill",    0,  0),
@@ -49,7 +49,7 @@ def test_schematic_count(cell, nmos, pmos):
 @pytest.mark.parametrize("cell, total", [
     ("slice_tgff_x1", 24),
     ("slice_frff_x1", 26),
-    ("slice_dfrff_x1", 30),
+    ("slice_dfrff_x1", 32),
     ("slice_inv_x1",  2),
     ("slice_buf_x2",  4),
     ("slice_fill",    0),
@@ -106,21 +106,53 @@ def test_report_flags_a_wrong_count(tmp_path, key, flagged):
     assert old in text
     (folder / f"{TGFF}.toml").write_text(text.replace(old, f"{key:<11} = 25"))
 
-    _, wrong = report([TGFF], tmp_path)
+    _, wrong, _ = report([TGFF], tmp_path)
     assert wrong == [f"{TGFF}: {flagged}"]
 
 
+def tgff_copy(tmp_path, extra):
+    """A copy of the TGFF whose description adds the lines extra."""
+    folder = tmp_path / "cells" / TGFF
+    folder.mkdir(parents=True)
+    shutil.copy(schematic(TGFF), folder)
+    text = (ROOT / "cells" / TGFF / f"{TGFF}.toml").read_text()
+    (folder / f"{TGFF}.toml").write_text(text.replace("paper_count = 24", "paper_count = 24\n" +
+                                                      extra, 1))
+    return tmp_path
+
+
+def test_count_off_the_paper_with_a_reason_is_listed_not_flagged():
+    rows, wrong, reasons = report(["slice_dfrff_x1"])
+    assert wrong == []
+    assert rows[2] == "| slice_dfrff_x1 | 32 | 32 | 30 |  |"
+    assert reasons == ["slice_dfrff_x1 holds 32 against the paper's 30. "
+                       + description("slice_dfrff_x1")["paper_count_reason"]]
+
+
+def test_reason_for_a_count_that_matches_the_paper_is_flagged(tmp_path):
+    root = tgff_copy(tmp_path, 'paper_count_reason = "a stale reason."')
+    _, wrong, reasons = report([TGFF], root)
+    assert wrong == [f"{TGFF}: a reason is given, but the schematic holds the paper's 24"]
+    assert reasons == []
+
+
+@pytest.mark.parametrize("extra", ['paper_count_reason = ""', "paper_count_reason = 3"])
+def test_garbled_reason_is_refused(tmp_path, extra):
+    with pytest.raises(NetlistError, match="paper_count_reason must be a sentence"):
+        report([TGFF], tgff_copy(tmp_path, extra))
+
+
 def test_report_of_the_library_flags_nothing():
-    rows, wrong = report(CELLS)
+    rows, wrong, _ = report(CELLS)
     assert wrong == []
     assert rows[3] == "| slice_buf_x2 | 4 | 4 |  |  |"
     assert rows[4] == "| slice_tgff_x1 | 24 | 24 | 24 |  |"
 
 
 def test_report_sets_flip_flops_beside_the_kit_cell():
-    rows, _ = report(["slice_inv_x1", "slice_dfrff_x1"], kit=32)
+    rows, _, _ = report(["slice_inv_x1", "slice_dfrff_x1"], kit=32)
     assert rows[0].endswith(f"| To {KIT_CELL} |")
-    assert rows[2:] == ["| slice_inv_x1 | 2 | 2 |  |  |", "| slice_dfrff_x1 | 30 | 30 | 30 | 0.94 |"]
+    assert rows[2:] == ["| slice_inv_x1 | 2 | 2 |  |  |", "| slice_dfrff_x1 | 32 | 32 | 30 | 1.00 |"]
 
 
 # ---------------------------------------------------------------- kit cell

@@ -133,11 +133,6 @@ def test_built_setup_slack_matches_a_hand_calculation():
     assert budget - greatest - slowest - inverter <= slack <= budget - least - fastest_worst
 
 
-# Listed miss (signoff/pending zeroflip:block:dfrff_q_load): the re-sized
-# DFRFF's Q is capped at 5 fF by its write window at ss, and each of the
-# eight in the chain drives a D pin of 5.6 fF and a 2.2 fF port.
-@pytest.mark.xfail(strict=True, reason="the re-sized DFRFF's 5 fF Q cap is under one D pin "
-                                       "and a port (signoff/pending)")
 def test_built_block_loads_no_output_past_its_max_capacitance():
     """By hand, the heaviest Q in the chain drives one D pin (at most 5.6 fF),
     one inverter (5.7 fF) and a 2.2 fF port, about 13 fF with its wire, so

@@ -158,6 +158,15 @@ def test_floating_node_is_judged_at_the_following_end_only():
     assert "qnext - 0" in upset and "qend" not in upset
 
 
+# ---------------------------------------------------------------- strike times
+@pytest.mark.parametrize("phase, edge, into", [(1, 1.0, 2.5), (0, 7.0, 2.0)])
+def test_map_strikes_2_5_ns_into_clk1_and_2_ns_into_clk0(phase, edge, into):
+    # the DFRFF's m1 comes back to its rail after its write window ends
+    at = times(Case(phase, 0))
+    assert at["strike"] == pytest.approx(edge + 0.772 / 2 + into, abs=1e-3)
+    assert at["split"] == pytest.approx(at["strike"] - 0.1)
+
+
 # ---------------------------------------------------------------- write window
 def test_write_case_strikes_after_the_second_edge():
     case = Case(1, 0, 0.9)
@@ -177,12 +186,20 @@ def test_write_case_outside_the_high_phase_after_the_edge_fails(phase, write):
 
 def test_window_strike_outside_the_window_fails():
     with pytest.raises(QcritError, match="not inside the write window"):
-        window_chooser({"m1": 1.3}, {"m1", "mf"}, VDD, {"m1": {"n", "p"}})
+        window_chooser("slice_dfrff_x1", {"m1": 1.3}, {"m1", "mf"}, VDD, {"m1": {"n", "p"}})
 
 
 def test_window_strike_on_floating_m1_is_struck_both_ways_and_judged_twice():
-    chosen = window_chooser({"m1": 1.3}, {"m1", "mf", "sf"}, VDD, {"m1": {"n", "p"}})
+    chosen = window_chooser("slice_dfrff_x1", {"m1": 1.3}, {"m1", "mf", "sf"}, VDD,
+                            {"m1": {"n", "p"}})
     assert [(item.key, item.both_ends) for item in chosen] == [("m1_d", True), ("m1_c", True)]
+
+
+def test_window_strike_on_a_cell_without_a_floating_guard_output_needs_no_float():
+    # the TGFF's sf is an inverter output, so its m1 is struck at the same
+    # time after the edge whatever floats then
+    chosen = window_chooser("slice_tgff_x1", {"m1": 3.3}, set(), VDD, {"m1": {"n", "p"}})
+    assert [(item.key, item.both_ends) for item in chosen] == [("m1_d", True)]
 
 
 def test_harness_load_reaches_the_deck():

@@ -187,6 +187,12 @@ def test_bulk_report_sets_pairs_beside_their_nodes_and_the_window_beside_the_map
     windows = {corner: {"window_strike_ns": 0.9, "dfrff_m1_write1_fc": 10.32,
                         "dfrff_m1_write0_fc": 25.66, "dfrff_m1_map_clk1_fc": 88.17,
                         "dfrff_m1_window_over_map": 0.117} for corner in ("tt", "ss")}
+    for corner in ("tt", "ss"):
+        windows[corner].update({"tgff_m1_write1_fc": 37.94, "tgff_m1_write0_fc": 37.94,
+                                "tgff_m1_map_clk1_fc": 37.94, "frff_m1_write1_fc": 51.40,
+                                "frff_m1_write0_fc": 50.37, "frff_m1_map_clk1_fc": 52.80,
+                                "frff_m1_window_over_tgff": 1.328,
+                                "dfrff_m1_window_over_tgff": 0.272})
     text = bulk_report(stacks_file(tmp_path, stack_body()),
                        {"slice_dfrff_x1": ([pair, other], [pair, other])}, figures, windows,
                        {"pairs at tt": 7.08}, "run")
@@ -195,7 +201,18 @@ def test_bulk_report_sets_pairs_beside_their_nodes_and_the_window_beside_the_map
     assert "| slice_dfrff_x1 | n+ | mf, ma | 0.450 | no strike | - | - |" in lines
     assert "| m1, mf | 0.450 | - | n+ |" in lines
     assert "| tt | 0.90 | 10.3 | 25.7 | 88.2 | 0.117 |" in lines
+    assert "| tt | slice_tgff_x1 | 37.9 | 37.9 | 37.9 | 1.000 |" in lines
+    assert "| ss | slice_frff_x1 | 51.4 | 50.4 | 52.8 | 1.328 |" in lines
+    assert "| tt | slice_dfrff_x1 | 10.3 | 25.7 | 88.2 | 0.272 |" in lines
     assert "7.08 CPU-minutes (pairs at tt)" in text
+
+
+def test_bulk_report_without_the_tgff_window_fails(tmp_path):
+    windows = {corner: {"window_strike_ns": 0.9, "dfrff_m1_write1_fc": 10.32,
+                        "dfrff_m1_write0_fc": 25.66, "dfrff_m1_map_clk1_fc": 88.17,
+                        "dfrff_m1_window_over_map": 0.117} for corner in ("tt", "ss")}
+    with pytest.raises(ReportError, match="no figure tgff_m1_write1_fc"):
+        bulk_report(stacks_file(tmp_path, stack_body()), {}, {}, windows, {}, "run")
 
 
 def test_bulk_report_without_a_window_figure_fails(tmp_path):

@@ -30,7 +30,7 @@ def test_sized_schematic_changes_only_the_named_devices():
     lines = {line.split()[0]: line for line in
              sweep_sizes.sized(text, "slice_dfrff_x1", point(master_l=0.9, guard=2)).splitlines()
              if line.startswith("X")}
-    assert len(lines) == 30
+    assert len(lines) == 32
     assert "l=0.9u" in lines["XMN4"] and "m=1" in lines["XMN4"]
     assert "l=0.45u" in lines["XMN8"]
     for name in ("XMN5", "XMN12", "XMP5", "XMP12", "XMN9", "XMN13", "XMP9", "XMP13"):
@@ -47,20 +47,20 @@ def test_sized_schematic_without_a_named_device_fails():
 
 # ---------------------------------------------------------------- area
 @pytest.mark.parametrize("cell, sites", [("slice_tgff_x1", 24), ("slice_frff_x1", 26),
-                                         ("slice_dfrff_x1", 30)])
+                                         ("slice_dfrff_x1", 31)])
 def test_minimum_points_are_the_drawn_widths(cell, sites):
     assert sweep_sizes.area_sites(cell, MINIMUM) == sites
 
 
 def test_area_of_one_point_against_a_count_by_hand():
     # DFRFF with the master forward inverter at 0.9 um and guard gates of two
-    # fingers: strips of 1, 12 and 2 gates, and an added strip of 4 guard gates.
+    # fingers: strips of 1, 12 and 3 gates, and an added strip of 4 guard gates.
     #   1 gate:   0.68 + 0.45                         =  1.13
     #   12 gates: 0.68 + 11 x 0.45 + 0.90 + 11 x 0.38 = 10.71
-    #   2 gates:  0.68 + 2 x 0.45 + 0.38              =  1.96
+    #   3 gates:  0.68 + 3 x 0.45 + 2 x 0.38          =  2.79
     #   4 gates:  0.68 + 4 x 0.45 + 3 x 0.38          =  3.62
-    # 0.24 of margins and 3 x 0.21 between the strips give 18.29 um, 38.1 sites.
-    assert sweep_sizes.area_sites("slice_dfrff_x1", point(master_l=0.9, guard=2)) == 39
+    # 0.24 of margins and 3 x 0.21 between the strips give 19.12 um, 39.8 sites.
+    assert sweep_sizes.area_sites("slice_dfrff_x1", point(master_l=0.9, guard=2)) == 40
 
 
 def test_unknown_finger_count_fails():

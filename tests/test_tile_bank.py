@@ -69,7 +69,7 @@ def test_bank_plan_puts_bit_i_in_row_i_plus_one():
     bits = [one for one in bank.placed if one.cell == "slice_dfrff_x1"]
     assert [one.bottom for one in bits] == pytest.approx([5.46 * row for row in range(1, 9)])
     assert [one.flip_y for one in bits] == [row % 2 == 1 for row in range(1, 9)]
-    assert (bank.width, bank.height) == pytest.approx((20.64, 49.14))
+    assert (bank.width, bank.height) == pytest.approx((21.60, 49.14))
 
 
 def test_buffer_output_lands_on_the_clk_track():
@@ -77,7 +77,7 @@ def test_buffer_output_lands_on_the_clk_track():
     buffer, = (one for one in bank.placed if one.cell == "slice_buf_x2")
     assert (buffer.left, buffer.flip_x) == (pytest.approx(0.48), True)
     assert bank.bridge == pytest.approx((0.62, 0.36, 0.82, 48.78))
-    assert sum(one.cell == "slice_fill" for one in bank.placed) == 35
+    assert sum(one.cell == "slice_fill" for one in bank.placed) == 37
 
 
 # ---------------------------------------------------------------- mirrored row

@@ -7,7 +7,7 @@ from hvslice.slice import Slice, output_path
 
 WN, WP, L = 0.45, 1.05, 0.45
 FORWARD_L = 0.9
-SITES     = 43
+SITES     = 45
 ROW_PITCH = 0.38
 ROW_COUNT = 7
 LEFT      = 0.12
@@ -15,7 +15,8 @@ LEFT      = 0.12
 # clock inverters of two fingers each, the input inverter and the master with
 # its guard gate of two fingers (ma over mb on both sides of a supply); both
 # forward inverters at L = 0.9 um about one supply, and the slave with its
-# guard gate of two fingers (sa over sb); the qd and output inverters
+# guard gate of two fingers (sa over sb); the slave forward inverter with the
+# qx inverter, then the qd inverter with the output inverter
 STRIPS = [
     Strip([SUPPLY, "cn", SUPPLY, "cp", SUPPLY, "dn", "m1", "mf", ("ma", "mb"), SUPPLY,
            ("ma", "mb"), "mf"],
@@ -24,8 +25,8 @@ STRIPS = [
     Strip([SUPPLY, "m2", "s1", "sf", ("sa", "sb"), SUPPLY, ("sa", "sb"), "sf"],
           [("m1", "m1"), ("cp", "cn"), ("cn", "cp"), ("s2", "s2"), ("qd", "qd"), ("qd", "qd"),
            ("s2", "s2")], {0: FORWARD_L}),
-    Strip(["s2", SUPPLY, "Q"], [("s1", "s1"), ("s2", "s2")], {0: FORWARD_L}),
-    Strip(["qd", SUPPLY], [("Q", "Q")]),
+    Strip(["s2", SUPPLY, "qx"], [("s1", "s1"), ("s2", "s2")], {0: FORWARD_L}),
+    Strip(["qd", SUPPLY, "Q"], [("qx", "qx"), ("qd", "qd")]),
 ]
 
 cell = Slice("slice_dfrff_x1", sites=SITES)
@@ -39,7 +40,7 @@ for name, track in pins.items():
     channel.pin(name, track, name)
 channel.route()
 channel.join_inner()
-for node in ("m1", "m2", "mf", "s1", "s2", "sf", "qd", "ma", "mb", "sa", "sb", "cn", "cp"):
+for node in ("m1", "m2", "mf", "s1", "s2", "sf", "qx", "qd", "ma", "mb", "sa", "sb", "cn", "cp"):
     channel.label(node)
 
 cell.write(output_path("build/gds/slice_dfrff_x1.gds"))

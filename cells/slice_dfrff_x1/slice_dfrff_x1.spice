@@ -31,9 +31,9 @@ MN6  mf  cp  m1  VSS sg13_hv_nmos m=1 w=0.45u l=0.45u ng=1
 MP6  mf  cn  m1  VDD sg13_hv_pmos m=1 w=1.05u l=0.45u ng=1
 
 * slave: input gate open at CLK = 1, feedback gate open at CLK = 0;
-* the feedback is a guard gate on s2 and qd, a delayed copy of s2 taken
-* from Q; the forward inverter is 0.9 um long and the guard gate has two
-* fingers
+* the feedback is a guard gate on s2 and qd, a delayed copy of s2 from an
+* inverter pair of its own; the forward inverter is 0.9 um long and the
+* guard gate has two fingers
 MN7  m2  cp  s1  VSS sg13_hv_nmos m=1 w=0.45u l=0.45u ng=1
 MP7  m2  cn  s1  VDD sg13_hv_pmos m=1 w=1.05u l=0.45u ng=1
 MN8  s2  s1  VSS VSS sg13_hv_nmos m=1 w=0.45u l=0.9u ng=1
@@ -45,11 +45,13 @@ MP13 sb  qd  VDD VDD sg13_hv_pmos m=2 w=1.05u l=0.45u ng=1
 MN10 sf  cn  s1  VSS sg13_hv_nmos m=1 w=0.45u l=0.45u ng=1
 MP10 sf  cp  s1  VDD sg13_hv_pmos m=1 w=1.05u l=0.45u ng=1
 
-* output inverter
-MN11 Q   s2  VSS VSS sg13_hv_nmos m=1 w=0.45u l=0.45u ng=1
-MP11 Q   s2  VDD VDD sg13_hv_pmos m=1 w=1.05u l=0.45u ng=1
+* qd pair: s2 to qx to qd, inside the slave loop
+MN14 qx  s2  VSS VSS sg13_hv_nmos m=1 w=0.45u l=0.45u ng=1
+MP14 qx  s2  VDD VDD sg13_hv_pmos m=1 w=1.05u l=0.45u ng=1
+MN15 qd  qx  VSS VSS sg13_hv_nmos m=1 w=0.45u l=0.45u ng=1
+MP15 qd  qx  VDD VDD sg13_hv_pmos m=1 w=1.05u l=0.45u ng=1
 
-* second output stage
-MN14 qd  Q   VSS VSS sg13_hv_nmos m=1 w=0.45u l=0.45u ng=1
-MP14 qd  Q   VDD VDD sg13_hv_pmos m=1 w=1.05u l=0.45u ng=1
+* output inverter, driven from qd so that the load on Q stays out of the loop
+MN11 Q   qd  VSS VSS sg13_hv_nmos m=1 w=0.45u l=0.45u ng=1
+MP11 Q   qd  VDD VDD sg13_hv_pmos m=1 w=1.05u l=0.45u ng=1
 .ENDS

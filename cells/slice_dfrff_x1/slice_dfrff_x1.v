@@ -21,11 +21,11 @@ module slice_dfrff_x1 (
     assign Q = IQ;
 
     specify
-        (posedge CLK => (Q +: D)) = (0.918992, 0.915194);
-        $setup(D, posedge CLK, 0.500977);
-        $hold(posedge CLK, D, 0.192383);
-        $width(posedge CLK, 0.664063);
-        $width(negedge CLK, 0.641603);
+        (posedge CLK => (Q +: D)) = (1.09684, 1.09911);
+        $setup(D, posedge CLK, 0.495116);
+        $hold(posedge CLK, D, 0.181641);
+        $width(posedge CLK, 0.648438);
+        $width(negedge CLK, 0.636718);
     endspecify
 
 endmodule

@@ -1,15 +1,16 @@
 * slice_dfrff_x1 write window after a rising edge that loads a new D
 * ============================================================================
-* slice_dfrff_x1_window.sp  rising edge to sf driven, at the capped Q load
+* slice_dfrff_x1_window.sp  rising edge to sf driven, light and full Q load
 * ============================================================================
 
 * After an edge that loads a new D, the slave guard gate sees s2 new and qd
-* old until qd has followed the loaded Q, so sf floats, the master guard
-* gate sees m2 new and sf old, mf floats and m1 is only a dynamic node
-* (design review DR-18).  The window runs from CLK at half the supply to sf
-* at half the supply in its new sense.  Each data value is loaded at Q's
-* max_capacitance in the cell description (capped) and at 0.5 fF, the
-* lightest load of the Liberty tables; Q must take the new D in every run.
+* old until qd has followed s2 through its inverter pair, so sf floats, the
+* master guard gate sees m2 new and sf old, mf floats and m1 is only a
+* dynamic node (design review DR-18, DR-32).  The window runs from CLK at
+* half the supply to sf at half the supply in its new sense.  Each data
+* value is loaded at Q's max_capacitance of 0.08 pF (heavy) and at 0.5 fF,
+* the lightest load of the Liberty tables; Q must take the new D in every
+* run.  Q is outside the slave loop, so the two windows must agree.
 .param level=1 load=0.5f slew_full=0.772n
 vdd   VDD 0 {vdd}
 vss   VSS 0 0
@@ -21,10 +22,10 @@ xdut  D CLK Q VDD VSS slice_dfrff_x1
 cq    Q   0 {load}
 
 .control
-set capped = 0.005p
-let window_capped = 0
+set heavy = 0.08p
+let window_heavy = 0
 let window_light = 0
-foreach load $capped 0.5f
+foreach load $heavy 0.5f
   foreach level 0 1
     alterparam level = $level
     alterparam load = $load
@@ -45,14 +46,14 @@ foreach load $capped 0.5f
     if q_wrong > 0.1 * supply
       let window = 1e3
     end
-    if $load = $capped
-      let window_capped = max(window_capped, window)
+    if $load = $heavy
+      let window_heavy = max(window_heavy, window)
     else
       let window_light = max(window_light, window)
     end
   end
 end
-echo "window_ns = $&window_capped"
+echo "window_ns = $&window_heavy"
 echo "window_light_ns = $&window_light"
 .endc
 .end

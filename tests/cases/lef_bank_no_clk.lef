@@ -7,7 +7,7 @@ VERSION 5.8 ;
 MACRO slice_dfrff_x1
   CLASS CORE ;
   ORIGIN 0 0 ;
-  SIZE 20.64 BY 5.46 ;
+  SIZE 21.6 BY 5.46 ;
   SITE hvslice_site ;
   PIN D
     PORT
@@ -18,7 +18,7 @@ MACRO slice_dfrff_x1
   PIN Q
     PORT
       LAYER Metal2 ;
-        RECT 20.3 0.36 20.5 5.1 ;
+        RECT 21.26 0.36 21.46 5.1 ;
     END
   END Q
 END slice_dfrff_x1

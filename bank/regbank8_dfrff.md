@@ -16,7 +16,7 @@ Signal pins are brought to an edge of the block, one pin for each bit of a bus, 
 |---|---|---|---|---|---|
 | D[7:0] | input | left edge | 5.61 | 5.49 |  |
 | CLK | input | left edge | 5.83 | 5.62 |  |
-| Q[7:0] | output | right edge |  |  | 4 |
+| Q[7:0] | output | right edge |  |  | 80 |
 | VDD | power | Metal1 rails |  |  |  |
 | VSS | ground | Metal1 rails |  |  |  |
 
@@ -26,8 +26,8 @@ The size is the LEF's and the area the Liberty's. The second row stacks 8 slice_
 
 | Layout | Width (um) | Height (um) | Area (um2) | Area per bit (um2) |
 |---|---|---|---|---|
-| regbank8_dfrff | 20.64 | 49.14 | 1014.25 | 126.78 |
-| 8 x slice_dfrff_x1 | 20.64 | 43.68 | 901.56 | 112.69 |
+| regbank8_dfrff | 21.60 | 49.14 | 1061.42 | 132.68 |
+| 8 x slice_dfrff_x1 | 21.60 | 43.68 | 943.49 | 117.94 |
 
 The bank takes 1.125 times the area of its 8 slices.
 
@@ -37,12 +37,12 @@ The figures below are the Liberty's table entries at an input slew of 0.463 ns a
 
 | Figure | tt, 3.30 V, 25 C (ns) | ss, 3.00 V, 125 C (ns) |
 |---|---|---|
-| Delay CLK to Q[7:0], rise | 1.216 | 1.883 |
-| Delay CLK to Q[7:0], fall | 1.212 | 1.881 |
-| Setup D[7:0] to CLK | 0.214 | 0.284 |
-| Hold D[7:0] from CLK | 0.522 | 0.660 |
-| Minimum pulse width CLK, high | 0.656 | 1.084 |
-| Minimum pulse width CLK, low | 0.647 | 0.926 |
+| Delay CLK to Q[7:0], rise | 1.393 | 2.146 |
+| Delay CLK to Q[7:0], fall | 1.396 | 2.167 |
+| Setup D[7:0] to CLK | 0.209 | 0.277 |
+| Hold D[7:0] from CLK | 0.515 | 0.657 |
+| Minimum pulse width CLK, high | 0.644 | 1.062 |
+| Minimum pulse width CLK, low | 0.644 | 0.921 |
 
 ## 4 Leakage
 
@@ -50,11 +50,11 @@ The leakage below is the Liberty's cell leakage power.
 
 | Corner | Leakage (pW) |
 |---|---|
-| tt, 3.30 V, 25 C | 30.18 |
-| ss, 3.00 V, 125 C | 4036.82 |
+| tt, 3.30 V, 25 C | 32.33 |
+| ss, 3.00 V, 125 C | 4337.57 |
 
 ## 5 Layout
 
-The layout is drawn at every hierarchy level in the kit's layer colours, 20.64 um wide.
+The layout is drawn at every hierarchy level in the kit's layer colours, 21.60 um wide.
 
 ![layout](regbank8_dfrff.png)

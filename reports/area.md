@@ -13,7 +13,7 @@ Each area below is the width times the height of the cell's LEF SIZE, as made by
 | slice_buf_x2 | 3.84 | 5.46 | 20.97 |  |  |
 | slice_tgff_x1 | 11.52 | 5.46 | 62.90 | 1 | 62.90 |
 | slice_frff_x1 | 12.96 | 5.46 | 70.76 | 1 | 70.76 |
-| slice_dfrff_x1 | 20.64 | 5.46 | 112.69 | 1 | 112.69 |
+| slice_dfrff_x1 | 21.60 | 5.46 | 117.94 | 1 | 117.94 |
 | slice_fill | 0.48 | 5.46 | 2.62 |  |  |
 
 ## 2 Registers
@@ -27,4 +27,4 @@ Table I of the feedback recovery FF paper (normalised to its TGFF, drawn in a
 |---|---|---|---|---|
 | slice_tgff_x1 | 62.90 | 1.00 | 1.00 | 1.28 |
 | slice_frff_x1 | 70.76 | 1.12 | 1.06 | 1.44 |
-| slice_dfrff_x1 | 112.69 | 1.79 | 1.18 | 2.30 |
+| slice_dfrff_x1 | 117.94 | 1.88 | 1.18 | 2.41 |

@@ -12,11 +12,11 @@ hk_regs is a serial configuration chain of the library's registers with a parall
 | Die area (um2) | 4182.8 |
 | Core (um) | 43.20 x 65.52 |
 | Core area (um2) | 2830.5 |
-| Logic cell area (um2) | 2107.1 |
-| Utilisation | 74.4 % |
+| Logic cell area (um2) | 2149.1 |
+| Utilisation | 75.9 % |
 | Filled share | 100.0 % |
 | Routing violations after detailed routing | 0 |
-| Outputs over their Liberty max_capacitance | 8 |
+| Outputs over their Liberty max_capacitance | 0 |
 
 ## 2 Cells
 
@@ -25,8 +25,8 @@ The cell counts below are those of the final database.
 | Cell | Count | Area each (um2) |
 |---|---|---|
 | slice_buf_x2 | 5 | 20.97 |
-| slice_dfrff_x1 | 8 | 112.69 |
-| slice_fill | 276 | 2.62 |
+| slice_dfrff_x1 | 8 | 117.94 |
+| slice_fill | 260 | 2.62 |
 | slice_frff_x1 | 8 | 70.76 |
 | slice_inv_x1 | 4 | 7.86 |
 | slice_tgff_x1 | 8 | 62.90 |
@@ -37,10 +37,10 @@ OpenROAD's clock tree synthesis builds the tree of the clock from slice_buf_x2 a
 
 | Corner | Edge | Least insertion delay (ns) | Greatest insertion delay (ns) | Skew (ns) |
 |---|---|---|---|---|
-| tt | rise | 0.481 | 0.515 | 0.033 |
-| tt | fall | 0.533 | 0.568 | 0.035 |
-| ss | rise | 0.701 | 0.750 | 0.048 |
-| ss | fall | 0.732 | 0.779 | 0.047 |
+| tt | rise | 0.477 | 0.509 | 0.032 |
+| tt | fall | 0.528 | 0.561 | 0.033 |
+| ss | rise | 0.694 | 0.740 | 0.046 |
+| ss | fall | 0.724 | 0.770 | 0.045 |
 
 ## 4 Timing
 
@@ -48,5 +48,5 @@ OpenSTA inside OpenROAD times the block at both corners after routing, with prop
 
 | Corner | Worst setup slack (ns) | Worst hold slack (ns) |
 |---|---|---|
-| tt | 14.220 | 0.219 |
-| ss | 13.402 | 0.459 |
+| tt | 14.065 | 0.214 |
+| ss | 13.156 | 0.450 |

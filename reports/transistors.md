@@ -15,5 +15,9 @@ the kit's CDL. Counts were made by `make reports`.
 | slice_buf_x2 | 4 | 4 |  |  |
 | slice_tgff_x1 | 24 | 24 | 24 | 0.75 |
 | slice_frff_x1 | 26 | 26 | 26 | 0.81 |
-| slice_dfrff_x1 | 30 | 30 | 30 | 0.94 |
+| slice_dfrff_x1 | 32 | 32 | 30 | 1.00 |
 | slice_fill | 0 | 0 |  |  |
+
+Counts that differ from the paper's are given below with their reasons.
+
+- slice_dfrff_x1 holds 32 against the paper's 30. qd is driven from s2 by an inverter pair of its own (s2 to qx to qd) instead of from Q, so the load on Q stays out of the slave loop and Q drives 0.08 pF like the other slices.
