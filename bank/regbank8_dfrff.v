@@ -21,7 +21,7 @@ module regbank8_dfrff (
     assign Q = IQ;
 
     specify
-        (posedge CLK *> (Q +: D)) = (1.39296, 1.39578);
+        (posedge CLK *> (Q +: D)) = (1.3933, 1.39614);
         $setup(D, posedge CLK, 0.208985);
         $hold(posedge CLK, D, 0.514649);
         $width(posedge CLK, 0.643556);

@@ -330,7 +330,7 @@ def constraint(cell, corner, kind, edge, data_slew, clock_slew, settle, load, na
     split = min(first_move, capture - clock_full / 2) - grid.HISTORY_LEAD
     data += [(f"{middle} - {data_full / 2 * ns:.6g}", old),
              (f"{middle} + {data_full / 2 * ns:.6g}", new)]
-    stop = f"{after} + {(max(clock_full, data_full) + settle / 2) * ns:.9g}"
+    stop = f"{after} + {(max(clock_full, data_full) + grid.WATCH * settle) * ns:.9g}"
     limit = step_limit(min(clock_slew, data_slew))
     title = f"{kind} search, data {edge}"
     gap_at_split = high if kind == "setup" else low
@@ -382,7 +382,7 @@ def pulse_width(cell, corner, level, edge, clock_slew, settle, load, narrow=None
         clock = f"{vdd} * ({rise} - {pulse(test_s, '{gap}', full_s)})"
         clock_time = f"{test_s:.9g} + gap"
     split = test_start - grid.HISTORY_LEAD
-    stop = f"{test_s:.9g} + gap + {(2 * full + settle / 2) * 1e-9:.9g}"
+    stop = f"{test_s:.9g} + gap + {(2 * full + grid.WATCH * settle) * 1e-9:.9g}"
     limit = step_limit(clock_slew)
     title = f"{'high' if level else 'low'} pulse search, Q {edge}"
 

@@ -20,6 +20,7 @@ BANK_STEPS       = 8        # steps of a bank's light-load search inside its bra
 PUSH_OUT         = 0.10
 BACK_MARGIN      = 0.001    # share of the supply a swing back must pass half the swing by
 MARGIN           = 4.0      # settling added to each phase of a search's history (ns)
+WATCH            = 1.0      # share of SETTLE for which a trial watches Q after its last edge
 HISTORY_LEAD     = 0.2      # history end before a search's earliest moving edge (ns)
 HISTORY_SAVED    = 0.002    # span of the history's end that is written out (ns)
 
@@ -38,7 +39,9 @@ CRITERION = ("Setup, hold and minimum pulse width are each the passing end of a 
              f"to 1/{2 ** STEPS} of its bracket ({STEPS} steps): the least time at which Q "
              f"settles to the right value with clock-to-Q at most {round(PUSH_OUT * 100)} % "
              "over its value with the data far from the clock edge, and with no excursion "
-             f"back past half the swing by more than {BACK_MARGIN:.1%} of the supply. A cell "
+             f"back past half the swing by more than {BACK_MARGIN:.1%} of the supply, watched "
+             f"for {WATCH * SETTLE['tt']:g} ns at tt and {WATCH * SETTLE['ss']:g} ns at ss after "
+             "the last edge. A cell "
              "whose output states a max_capacitance is searched at "
              f"{CONSTRAINT_LOAD * 1000:g} fF and at that cap, and takes the greater; every "
              f"other cell is searched at {CONSTRAINT_LOAD * 1000:g} fF. A search at the cap "

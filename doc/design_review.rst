@@ -15,8 +15,9 @@ run of this repository that covers it. A finding whose part is not built yet
 names the step that brings it and has a row in signoff/pending. DR-15 and
 DR-16 are the two cases of the second review of the architecture, DR-17 to
 DR-20 those of the review of its turn-order changes, DR-21 to DR-25 those
-of the upset study, the re-sizing and the characteriser's budget, and DR-26
-to DR-30 those of the stacking, spacing and guard-cut plans of step F3.
+of the upset study, the re-sizing and the characteriser's budget, DR-26
+to DR-30 those of the stacking, spacing and guard-cut plans of step F3, and
+DR-32 and DR-33 those of the qd pair of repair R3.
 
 .. list-table::
    :header-rows: 1
@@ -191,6 +192,8 @@ to DR-30 those of the stacking, spacing and guard-cut plans of step F3.
    * - DR-16
      - qd follows Q, so a DFRFF pulse width found at light load ends
        before qd follows a heavily loaded Q, and sf returns the old value.
+       Since repair R3 qd has an inverter pair of its own and no longer
+       follows Q.
      - high
      - The DFRFF is searched at 2.2 fF and at Q's capped max_capacitance
        (0.04 pF at minimum size, 0.005 pF since the re-sizing of step F2),
@@ -205,9 +208,13 @@ to DR-30 those of the stacking, spacing and guard-cut plans of step F3.
        float rather than drive the old value. On the re-sized cell of
        step F2 it grows at ss from 1.048 ns at 0.5 fF to 1.274 ns at
        0.04 pF (``make qload``). ``make char`` of step E2 searches the
-       bank at 2.2 fF and at 0.004 pF with all eight bits moving; the
-       DFRFF's 0.005 pF stays on signoff/pending
-       (zeroflip:char:bank_loaded_constraints).
+       bank at 2.2 fF and at 0.004 pF with all eight bits moving. Repair
+       R3 takes qd off Q, so the DFRFF and the bank state no cap and are
+       searched at 2.2 fF alone, and Q drives 0.08 pF; ``make qload`` of
+       repair R3 gives the widths and the setup time from 0.5 fF to
+       0.08 pF (reports/dfrff_qload.md). The characteriser keeps the capped
+       search for a cell that states a cap, and tests/test_char_cap.py
+       holds it on a copy of the DFRFF's description with a cap added.
    * - DR-17
      - A pulse width found at 0.3 pF is far over the light-load one, so
        the arcs check, which re-simulates at light load, fails it.
@@ -228,7 +235,9 @@ to DR-30 those of the stacking, spacing and guard-cut plans of step F3.
        rising (0.1 ns on D, 2 ns on CLK). At 0.005 pF the same search
        at ss reads 1.312 (15.6 to 20.5 ps) in one run of the
        characteriser's bank searches at that load, not kept as a make
-       target, so the bank's cap is the lower one.
+       target, so the bank's cap is the lower one. Since repair R3 no
+       cell states a cap, and the arcs check re-simulates the
+       constraints found at 2.2 fF.
    * - DR-18
      - After each write edge sf floats until qd follows Q, so m1 is only
        dynamic for about 2.4 ns at ss and 0.3 pF.
@@ -249,7 +258,13 @@ to DR-30 those of the stacking, spacing and guard-cut plans of step F3.
        tests/test_seu_bulk.py fails a strike at which sf is driven. m1
        upsets there at 10.3 fC at tt and 12.8 fC at ss, 0.117 and 0.153
        times the 88.2 and 83.5 fC after the window (``signoff sim`` of
-       step F3): the window is the DFRFF's weakest time.
+       step F3): the window is the DFRFF's weakest time. Repair R3 takes
+       the window off the load on Q (DR-32) and strikes the map 2.5 ns
+       into CLK = 1; window_strike then gives the DFRFF's m1 11.9 fC at
+       tt and 14.8 fC at ss, 0.313 and 0.479 times the TGFF's m1 struck
+       at the same time after the same edge, and the FRFF's 1.328 and
+       1.411 times (rows dfrff_m1_window_over_tgff and
+       frff_m1_window_over_tgff, printed; ``signoff run`` of repair R3).
    * - DR-19
      - The study grew to about 95 CPU-minutes against 60 for all signoff
        work, and CI took 68 minutes on 2 cores.
@@ -422,4 +437,42 @@ to DR-30 those of the stacking, spacing and guard-cut plans of step F3.
        at 0.21 um, then five at 0.45 um), against the five and seven
        that the review expected; cn and cp are measured but not struck
        together.
-
+   * - DR-32
+     - With qd on a pair of its own and the output inverter also on s2,
+       the schematic window at ss grows from 1.415 ns to 1.52 to
+       1.54 ns, about 1.94 to 2.16 ns once extracted, which meets the
+       2 ns of the rows and of the study's strike.
+     - high
+     - Both forms were simulated on the schematic at ss before one was
+       drawn: with Q from s2 the light-load window was 1.542 ns (1.674 ns
+       with a two-finger output inverter), and with Q from qd 1.448 ns
+       (1.446 and 1.464 ns with a two-finger qd or output inverter), so Q
+       is driven from qd and every inverter of the pair and the output
+       is one finger. The extracted window is held to 1.85 ns at ss at
+       0.5 fF and 0.08 pF. 2 ns after a write edge at ss m1 still sat at
+       0.62 V, coming back from the charge shared with the floating mf,
+       so every CLK = 1 strike of the study comes 2.5 ns into the phase.
+     - Bench dfrff_window under ``signoff run`` of repair R3: rows
+       dfrff_write_window and dfrff_write_window_light (at most 2 ns),
+       their _margin rows (at most 1.85 ns) and dfrff_write_window_load
+       (the two within 5 %). ``signoff sim`` gave 1.837 and 1.839 ns at
+       ss and 1.187 and 1.189 ns at tt, at 0.08 pF and 0.5 fF, a spread
+       of 0.13 and 0.15 %. tests/test_window_spread.py holds the spread
+       to a hand calculation, fails one just past 5 % and a garbled or
+       missing log, and tests/test_seu_bulk.py holds the strike 2.5 ns
+       into CLK = 1 and 2 ns into CLK = 0.
+   * - DR-33
+     - A bank search costs about 36 CPU-seconds at tt and 41 at ss, so
+       the 24 pulse-width searches a corner alone cost 31 CPU-minutes and
+       the energy and capacitance runs another 35.
+     - medium
+     - Repair R3 removes the capped-load searches of the DFRFF and the
+       bank; repair R4 brackets the rest by OpenSTA's values and takes
+       the energies from one full run a corner.
+     - ``make char`` of repair R3 on 8 cores: regbank8_dfrff took
+       111.1 CPU-minutes at both corners (14.7 minutes wall), against
+       155.6 (20.8 minutes wall) for the bank of 38c295a characterised
+       on the same machine, 0.71 times, and slice_dfrff_x1 10.6 against
+       15.8. The bank's 48 searches a corner took 69.1 CPU-minutes and
+       its table runs 39.7. It stays over Table 9's 40 (signoff/pending)
+       until repair R4.

@@ -112,10 +112,28 @@ def test_trials_end_after_their_last_edge_and_grow_with_the_gap():
         deck = search.trials(STATE)
         for gap in (low * 1e-9, high * 1e-9):
             last = max(pwl_points(sources(deck)[name], gap)[0][-1] for name in ("vd", "vclk"))
-            assert control_value(deck, "endtime", gap) >= last + grid.SETTLE["tt"] / 2 * 1e-9, label
+            # the whole settling time: after a short pulse or a late D the DFRFF's
+            # master can lose its new value inside the write window, about 2 ns
+            # after Q has moved at tt
+            assert control_value(deck, "endtime", gap) >= last + grid.SETTLE["tt"] * 1e-9, label
         if label[0] == "hold":
             grown = control_value(deck, "endtime", 3e-9) - control_value(deck, "endtime", 0.0)
             assert grown == pytest.approx(3e-9)
+
+
+@pytest.mark.parametrize("level", [0, 1])
+def test_pulse_trials_watch_q_for_the_whole_settling_time(level):
+    cell = load("slice_dfrff_x1")
+    full = benches.ramp(0.1) * 1e-9
+    search = benches.pulse_width(cell, TT, level, "rise", 0.1, grid.SETTLE["tt"],
+                                 grid.CONSTRAINT_LOAD)
+    deck = search.trials(STATE)
+    for gap in (0.5e-9, 2e-9):
+        # the pulse's second edge ends one ramp after its start plus the gap; a
+        # low pulse's trial starts at that edge, a high pulse's at the first
+        start = control_value(deck, "start", gap)
+        last = start + (0.0 if level == 0 else gap) + full
+        assert control_value(deck, "endtime", gap) - last >= grid.SETTLE["tt"] * 1e-9 - 1e-15
 
 
 def test_trials_start_from_every_undriven_node():

@@ -12,6 +12,10 @@ ROW_PITCH = 0.38
 ROW_COUNT = 7
 LEFT      = 0.12
 
+# Q's strap sits next to the Q pin on the same row, so it moves left within
+# its pad until the two via pads on that row keep M1.b.
+SHIFTS = {"Q": -0.07}
+
 # clock inverters of two fingers each, the input inverter and the master with
 # its guard gate of two fingers (ma over mb on both sides of a supply); both
 # forward inverters at L = 0.9 um about one supply, and the slave with its
@@ -34,7 +38,8 @@ t = cell.template
 pins = {"D": t["metal2.d_track"], "CLK": t["metal2.clk_track"], "Q": -1 - t["metal2.q_track"]}
 pin_xs = [(name, t.metal2_track(track, cell.width)) for name, track in pins.items()]
 rows = assign_rows(STRIPS, LEFT, WN, L, ROW_COUNT, ROW_PITCH, pins=pin_xs, doubled=("cn",))
-channel = Channel(cell, WN, WP, L, rows, ROW_PITCH, LEFT, pin_tracks=pins.values())
+channel = Channel(cell, WN, WP, L, rows, ROW_PITCH, LEFT, pin_tracks=pins.values(),
+                  shifts=SHIFTS)
 channel.place(STRIPS)
 for name, track in pins.items():
     channel.pin(name, track, name)

@@ -21,7 +21,7 @@ module slice_dfrff_x1 (
     assign Q = IQ;
 
     specify
-        (posedge CLK => (Q +: D)) = (1.09684, 1.09911);
+        (posedge CLK => (Q +: D)) = (1.09713, 1.0994);
         $setup(D, posedge CLK, 0.495116);
         $hold(posedge CLK, D, 0.181641);
         $width(posedge CLK, 0.648438);

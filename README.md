@@ -18,7 +18,7 @@ The cells drawn so far are listed below. Areas come from the LEF abstracts (`mak
 | slice_buf_x2 | X = A, clock buffer | 4 | 3.84 x 5.46 | 20.97 |
 | slice_tgff_x1 | Q = D at rising CLK | 24 | 11.52 x 5.46 | 62.90 |
 | slice_frff_x1 | Q = D at rising CLK, hardened at CLK = 1 | 26 | 12.96 x 5.46 | 70.76 |
-| slice_dfrff_x1 | Q = D at rising CLK, hardened at CLK = 0 and 1 | 30 | 20.64 x 5.46 | 112.69 |
+| slice_dfrff_x1 | Q = D at rising CLK, hardened at CLK = 0 and 1 | 32 | 21.60 x 5.46 | 117.94 |
 | slice_fill | filler, rails, wells, implants and taps | 0 | 0.48 x 5.46 | 2.62 |
 
 The inverter has Wn = 0.74 um and Wp = 1.80 um. Its rise over fall delay at a fanout of four is judged at the typical corner by the bench `inv_balance` under `signoff run` (spec rows inv_rise_over_fall_max and _min, 0.8333 to 1.2).
@@ -34,7 +34,7 @@ The TGFF slice (slice_tgff_x1) is the baseline that the hardened flip-flops are 
 
 The feedback recovery flip-flop (slice_frff_x1) is the TGFF with its master feedback inverter replaced by a guard gate on m2 and sf, so the master is restored from the slave while CLK = 1. It keeps the TGFF's device widths and channel, and the guard gate's inner nodes ma and mb sit on a contacted column of their own, labelled like the storage nodes. Its master forward inverter (m1 to m2) is 0.9 um long, the point of the sizing sweep (section 6) with the highest least critical charge inside the area limit. It is 27 sites wide, 1.125 times the TGFF (the specification allows 1.15). A strip may hold gates of two lengths, drawn as abutted hv_mos_stack instances that share their middle column. At a rising edge that loads a new D, mf still floats at the old level when the feedback gate joins it to m1. The bench `frff_edge` (cells/slice_frff_x1/slice_frff_x1_edge.sp) moves D from 0.35 ns (just over its setup time at ss) to 2 ns before the edge and holds m1 at least 0.3 V clear of half the supply at both corners (row frff_edge_m1_margin).
 
-The dual feedback recovery flip-flop (slice_dfrff_x1) also replaces the slave feedback inverter by a guard gate on s2 and qd, where qd is one inverter driven from Q. It is drawn at the point that the sizing sweep chose (section 6): both forward inverters at L = 0.9 um, and the two guard gates and the two clock inverters of two fingers each. The second finger of each guard-gate stack stands on the far side of a shared supply column, and its inner nodes join the first finger's by Metal2 across the middle of the diffusion. The channel rows of this cell are found by a search (hvslice.channel.assign_rows) that keeps M1.b between the nets of a row and every split gate's two nets two rows apart. It is 43 sites wide, 1.79 times the TGFF against the paper's 1.18, and its CLK pin is 9.37 fF at tt. Because qd follows the load on Q, so do the minimum CLK high width, the setup time and the write window after each edge that loads a new D, in which sf floats and m1 is only dynamic. Q's max_capacitance is capped at 0.005 pF, and the constraints are searched at 2.2 fF and at the cap, with the greater taken. The load study reports/dfrff_qload.md (`make qload`) shows that the width and setup move by at most 23 % up to 0.04 pF, while the write window at ss is 1.83 ns at 0.5 fF, 1.92 ns at 0.005 pF and 2.01 ns at 0.01 pF. The cap keeps the window under the 2 ns at which the upset study strikes, and it is under one D pin and an output port, so the eight DFRFF outputs of hk_regs are over it (signoff/pending). At 0.08 pF the slow Q does not settle within a setup trial, so the study stops at 0.04 pF. The bench `dfrff_window` (cells/slice_dfrff_x1/slice_dfrff_x1_window.sp) holds the window to 2 ns at the cap and at 0.5 fF (rows dfrff_write_window and dfrff_write_window_light), and the datasheet prints it.
+The dual feedback recovery flip-flop (slice_dfrff_x1) also replaces the slave feedback inverter by a guard gate on s2 and qd, where qd is a delayed copy of s2 from an inverter pair of its own (s2 to qx to qd). The output inverter is driven from qd, so Q lies outside the slave loop, while qx is a storage node of it and carries a Metal1 label. The paper takes qd from Q, which is 30 transistors, and the pair makes 32 (reports/transistors.md). It is drawn at the point that the sizing sweep chose (section 6): both forward inverters at L = 0.9 um, and the two guard gates and the two clock inverters of two fingers each. The second finger of each guard-gate stack stands on the far side of a shared supply column, and its inner nodes join the first finger's by Metal2 across the middle of the diffusion. The channel rows of this cell are found by a search (hvslice.channel.assign_rows) that keeps M1.b between the nets of a row and every split gate's two nets two rows apart. It is 45 sites wide, 1.88 times the TGFF against the paper's 1.18, and its CLK pin is 9.37 fF at tt. After each edge that loads a new D, sf floats until qd has followed s2, so mf floats and m1 is only dynamic. This write window no longer moves with the load on Q, so Q's max_capacitance is 0.08 pF like that of the other slices, and the constraints are searched at 2.2 fF alone. The bench `dfrff_window` (cells/slice_dfrff_x1/slice_dfrff_x1_window.sp) measures the window at 0.5 fF and at 0.08 pF, and the datasheet prints both. Its rows hold both under 2 ns and under 1.85 ns (dfrff_write_window, dfrff_write_window_light and their _margin rows), and the two within 5 % of each other (dfrff_write_window_load, from scripts/window_spread.py). The load study reports/dfrff_qload.md (`make qload`) gives the widths, the setup time and the window from 0.5 fF to 0.08 pF.
 
 A strike on the TGFF's clock node cn, with D moved away from the stored Q, makes a false clock pulse that loads the new D. The bench `tgff_clock_strike` (seu/tgff_clock_strike.sp) shows it on the extracted cell at the typical corner under `signoff run`: Q holds after 40 fC on cn and takes the new D after 80 fC, at CLK = 0 and at CLK = 1. Its rows are printed only, because the TGFF is the unhardened baseline, and the hardened cells' clock nodes are judged in step D3.
 
@@ -42,7 +42,7 @@ A strike on the TGFF's clock node cn, with D moved away from the stored Q, makes
 
 The characteriser in `char/` simulates the netlists that `signoff extract` writes, with ngspice in batch mode, one thread and one run folder a job, and the model sections that `signoff` loads at each corner. It follows the units, thresholds and table shapes of the kit's sg13g2_stdcell Liberty (ns, pF, 50 % delay points, 20 % to 80 % slews, 7 x 7 delay and slew tables, 3 x 3 constraint tables) with a straight-ramp input edge. Setup, hold and minimum pulse width are bisections of 12 steps inside one ngspice process, on the criterion written in each Liberty header. The corners are those of the kit's 3.3 V I/O library.
 
-A flip-flop's delay, slew and energy tables come from two runs at each input slew. The full run at the lightest load also gives the pin capacitance and the energy of the clock and data pins, and a shorter run covers the other six loads with only the windows in which Q moves kept at full length. Their time step is set by a truncation tolerance (reltol = 1e-6) under a limit of a tenth of the input ramp. Each constraint search first simulates its stimulus once from power-up to just before the earliest edge that differs between its trials. Every trial of the bisection then starts from the node voltages at that point (.ic), so the clock pulses and settling times before the edge under test are simulated once a search instead of once a trial, and the time step near the edge stays that of the whole run. A search at the DFRFF's capped Q load first bisects 64 steps of the same grid around its answer at 2.2 fF, and falls back to the whole bracket where the answer lies outside them. `make char` prints the CPU time of each kind of run at each corner (char/times.py), and `python -m char.libdiff OLD NEW` compares two Liberty files table by table. reports/char_speed.md gives both for the change that brought these methods in.
+A flip-flop's delay, slew and energy tables come from two runs at each input slew. The full run at the lightest load also gives the pin capacitance and the energy of the clock and data pins, and a shorter run covers the other six loads with only the windows in which Q moves kept at full length. Their time step is set by a truncation tolerance (reltol = 1e-6) under a limit of a tenth of the input ramp. Each constraint search first simulates its stimulus once from power-up to just before the earliest edge that differs between its trials. Every trial of the bisection then starts from the node voltages at that point (.ic), so the clock pulses and settling times before the edge under test are simulated once a search instead of once a trial, and the time step near the edge stays that of the whole run. Each trial watches Q for the whole settling time of its corner after its last edge, 3 ns at tt and 6 ns at ss. Until repair R3 it watched for half of that, and the arcs check then found the bank's low CLK pulse at tt and 0.1 ns (585.9 ps in the Liberty) still failing at 624.8 ps. After a short low pulse m2 has not reached its rail when the clock rises, the half-on p stack of the master guard gate pulls the floating mf and m1 back inside the write window, and Q returns to the old value about 2 ns after it moved. The same deck fails the same way on the bank of 38c295a. With the whole settling time the DFRFF's setup, hold and low pulse width grow by up to 25 ps at the 0.1 ns slew, and the other entries do not move. A cell whose description caps an output's max_capacitance is also searched at the cap, first in 64 steps of the same grid around its answer at 2.2 fF; no cell of the library states a cap. `make char` prints the CPU time of each kind of run at each corner (char/times.py), and `python -m char.libdiff OLD NEW` compares two Liberty files table by table. reports/char_speed.md gives both for the change that brought these methods in.
 
 | Corner | Process | VDD | Temperature | Liberty |
 |---|---|---|---|---|
@@ -67,13 +67,13 @@ The key figures at 0.463 ns input slew and 2.2 fF load are given below, from `ma
 | slice_frff_x1 clock-to-Q, fall | 0.729 | 1.086 |
 | slice_frff_x1 setup | 0.202 | 0.328 |
 | slice_frff_x1 hold | 0.178 | 0.267 |
-| slice_dfrff_x1 clock-to-Q, rise | 0.919 | 1.429 |
-| slice_dfrff_x1 clock-to-Q, fall | 0.915 | 1.429 |
-| slice_dfrff_x1 setup | 0.501 | 0.745 |
-| slice_dfrff_x1 hold | 0.192 | 0.235 |
-| slice_dfrff_x1 minimum CLK high width | 0.664 | 1.072 |
+| slice_dfrff_x1 clock-to-Q, rise | 1.097 | 1.694 |
+| slice_dfrff_x1 clock-to-Q, fall | 1.099 | 1.717 |
+| slice_dfrff_x1 setup | 0.495 | 0.737 |
+| slice_dfrff_x1 hold | 0.182 | 0.227 |
+| slice_dfrff_x1 minimum CLK high width | 0.648 | 1.045 |
 
-Setup and hold are the greater of the two data edges. The TGFF's clock-to-Q is over the library's goal of 0.40 ns, which stays on signoff/pending until the clock inverters are sized with their upset hardness. The re-sizing of step F2 costs speed. The FRFF's master forward inverter at L = 0.9 um adds 10 % to clock-to-Q and doubles its setup time. The DFRFF's slave forward inverter at the same length drives s2 into a guard gate of two fingers and the output inverter, so its clock-to-Q is 1.4 to 1.6 times the TGFF's, and its setup time is 0.5 ns at tt.
+Setup and hold are the greater of the two data edges. The TGFF's clock-to-Q is over the library's goal of 0.40 ns, which stays on signoff/pending until the clock inverters are sized with their upset hardness. The re-sizing of step F2 costs speed. The FRFF's master forward inverter at L = 0.9 um adds 10 % to clock-to-Q and doubles its setup time. The DFRFF's slave forward inverter at the same length drives s2 into a guard gate of two fingers and the qx inverter, and Q follows two inverters later, so its clock-to-Q is 1.7 to 2.0 times the TGFF's, and its setup time is 0.5 ns at tt.
 
 `make compare` measures D-Q delay and power at 10 % data activity of the three flip-flops at tt on the extracted netlists (reports/compare.md). D-Q delay is the least time from D to Q over a sweep of the D edge toward the clock edge. The ratios of the run at the commit that carries that report are given below beside Table I of the feedback recovery FF paper, whose ratios are the library's goals.
 
@@ -81,9 +81,9 @@ Setup and hold are the greater of the two data edges. The TGFF's clock-to-Q is o
 |---|---|---|---|---|---|---|
 | slice_tgff_x1 | 0.735 | 1.000 | 1.00 | 36.07 | 1.000 | 1.00 |
 | slice_frff_x1 | 0.967 | 1.316 | 1.06 | 37.94 | 1.052 | 1.03 |
-| slice_dfrff_x1 | 1.476 | 2.007 | 1.08 | 50.59 | 1.403 | 1.02 |
+| slice_dfrff_x1 | 1.655 | 2.252 | 1.08 | 50.92 | 1.412 | 1.02 |
 
-Both hardened cells are over their goals of D-Q delay, and both over their goals of power, the DFRFF by 38 points, because its guard gates and clock inverters have two fingers. Each figure stays on signoff/pending. The sweep of section 6 sets these costs beside the gain in critical charge.
+Both hardened cells are over their goals of D-Q delay, and both over their goals of power, the DFRFF by 39 points, because its guard gates and clock inverters have two fingers. Each figure stays on signoff/pending. The sweep of section 6 sets these costs beside the gain in critical charge.
 
 ## 4 Register bank
 
@@ -93,25 +93,25 @@ The bank's size and pins are given below, with eight slice_dfrff_x1 beside it. P
 
 | Figure | regbank8_dfrff | Eight slice_dfrff_x1 |
 |---|---|---|
-| Size (um) | 20.64 x 49.14 | 20.64 x 5.46 each |
-| Area (um2) | 1014.25 | 901.56 |
-| Area per bit (um2) | 126.78 | 112.69 |
-| Transistors | 244 | 240 |
+| Size (um) | 21.60 x 49.14 | 21.60 x 5.46 each |
+| Area (um2) | 1061.42 | 943.49 |
+| Area per bit (um2) | 132.68 | 117.94 |
+| Transistors | 260 | 256 |
 | CLK pin, tt (fF) | 5.83 | 8 x 9.37 |
 | D pin, tt (fF) | 5.61 | 5.57 |
-| Q max_capacitance (pF) | 0.004 | 0.005 |
+| Q max_capacitance (pF) | 0.08 | 0.08 |
 
 The bank costs 1.125 times the area of its eight flip-flops, the buffer's row. The clock-to-Q of the bank runs through the buffer, so it is about 0.3 ns longer than the slice's, and setup moves earlier and hold later by about as much.
 
 | Figure at 0.463 ns and 2.2 fF | tt (ns) | ss (ns) |
 |---|---|---|
-| clock-to-Q, rise | 1.216 | 1.883 |
-| clock-to-Q, fall | 1.212 | 1.881 |
-| setup | 0.214 | 0.284 |
-| hold | 0.522 | 0.660 |
-| minimum CLK high width | 0.656 | 1.084 |
+| clock-to-Q, rise | 1.393 | 2.146 |
+| clock-to-Q, fall | 1.396 | 2.167 |
+| setup | 0.209 | 0.277 |
+| hold | 0.515 | 0.657 |
+| minimum CLK high width | 0.644 | 1.062 |
 
-The characteriser drives all eight D pins from one source and loads every Q, so each run times the eight bits at once and the Liberty takes the slowest bit. The setup, hold and pulse-width searches start from the DFRFF's answers moved by the buffer's delay, in brackets of 8 steps, and fall back to the whole bracket where the answer lies outside them. Because qd follows Q in every bit, they are searched with every Q at 2.2 fF and at the bank's max_capacitance, for both data values, and the Liberty takes the greater. The bank's cap is 0.004 pF. At the slice's 0.005 pF one setup at ss (D rising, 0.1 ns on D, 2 ns on CLK) moves from 15.6 to 20.5 ps, 1.31 times its light-load value, past the 1.3 that the characteriser allows (signoff/pending). The `make char` of step E2 took 159.5 CPU-minutes for the bank at both corners on 8 cores (21.2 minutes wall), three quarters of it in the 96 searches of each corner, against a budget of 40 (signoff/pending). The bank is one Liberty cell with D and Q buses (ff_bank), and its Verilog model (bank/regbank8_dfrff.v) and datasheet (bank/regbank8_dfrff.md) come from the same generators as the slices'. `make bank-sta` reads the committed Liberty in OpenSTA at both corners and reports a clock-to-Q path and a hold path into build/bank/. The D pin's energy is that of one bit moving with CLK low, when its master follows D. `signoff run` cannot check it in the bank, because its sample of the bank's states holds no D fall with CLK low, so `make bank-energy` moves D[1] alone in ngspice as a stand-in (signoff/pending). It gave 258.5 fJ at tt and 209.6 fJ at ss against the Liberty's 242.8 and 198.4 fJ.
+The characteriser drives all eight D pins from one source and loads every Q, so each run times the eight bits at once and the Liberty takes the slowest bit. The setup, hold and pulse-width searches start from the DFRFF's answers moved by the buffer's delay, in brackets of 8 steps, and fall back to the whole bracket where the answer lies outside them. No bit's internal path runs through its Q, so they are searched with every Q at 2.2 fF alone, for both data values, and Q[7:0] drive the 0.08 pF of the tables. The `make char` of repair R3 took 111.1 CPU-minutes for the bank at both corners on 8 cores (14.7 minutes wall), 36 % of it in table runs and 62 % in the 48 searches of each corner, against 155.6 for the bank of 38c295a characterised on the same machine, against a budget of 40 (signoff/pending). The bank is one Liberty cell with D and Q buses (ff_bank), and its Verilog model (bank/regbank8_dfrff.v) and datasheet (bank/regbank8_dfrff.md) come from the same generators as the slices'. `make bank-sta` reads the committed Liberty in OpenSTA at both corners and reports a clock-to-Q path and a hold path into build/bank/. The D pin's energy is that of one bit moving with CLK low, when its master follows D. `signoff run` cannot check it in the bank, because its sample of the bank's states holds no D fall with CLK low, so `make bank-energy` moves D[1] alone in ngspice as a stand-in (signoff/pending). It gave 304.2 fJ at tt and 248.3 fJ at ss against the Liberty's 242.9 and 198.4 fJ.
 
 The bench `bank_buffer` strikes the buffer's two nodes (its inner node and the clock net it drives) in the extracted bank at tt, with D opposite to Q on every bit, so that a false clock edge would load the new value. It strikes Q = 0 at CLK = 0 and Q = 1 at CLK = 1, one data value a phase, and the same run searches m1, m2, s1 and s2 of the extracted slice_dfrff_x1. The spec rows bank_buffer_over_storage_clk0 and _clk1 hold the buffer's least charge to the flip-flop's least in the same phase (at least 1). The `signoff run` of step E2 gave the figures below.
 
@@ -133,17 +133,17 @@ hk_regs (block/) is a housekeeping configuration chain: a 24-bit shift register 
 
 ## 6 Upset study
 
-The critical-charge search in seu/qcrit.py strikes a node of an extracted cell with a double-exponential current (5 ps rise, 50 ps fall) in the sense that the implant of its off drain allows. A 0 fC run settles each state (both clock phases, both stored values, D moved away from Q 0.5 ns into the phase), and every search then starts from its node voltages 0.1 ns before the strike (.ic). A run that stops on too small a time step is run again from a 0.1 ps first step, and if that stops too, once more with gear integration. A search runs 1000 fC, which reads as held if Q survives, and otherwise bisects from 1 to 1000 fC on a log scale in 10 steps inside one ngspice process. An upset is a wrong Q at the end of the phase. The nets with no conducting path to a rail at the strike are floating. Such a node is struck in every sense its implants allow and judged at the end of the following phase, after the edge at which it meets m1 or s1.
+The critical-charge search in seu/qcrit.py strikes a node of an extracted cell with a double-exponential current (5 ps rise, 50 ps fall) in the sense that the implant of its off drain allows. A 0 fC run settles each state (both clock phases, both stored values, D moved away from Q 0.5 ns into the phase), and every search then starts from its node voltages 0.1 ns before the strike (.ic). The strike comes 2 ns into CLK = 0 and 2.5 ns into CLK = 1. After an edge that writes a new value the DFRFF's m1 is only dynamic until sf is driven, and it then takes more time to come back to its rail: 2 ns after the edge at ss it still sat at 0.62 V, where no strike sense can be chosen. A run that stops on too small a time step is run again from a 0.1 ps first step, and if that stops too, once more with gear integration. A search runs 1000 fC, which reads as held if Q survives, and otherwise bisects from 1 to 1000 fC on a log scale in 10 steps inside one ngspice process. An upset is a wrong Q at the end of the phase. The nets with no conducting path to a rail at the strike are floating. Such a node is struck in every sense its implants allow and judged at the end of the following phase, after the edge at which it meets m1 or s1.
 
-The bench `upset_map` runs under `signoff run` at tt and ss on the TGFF, the FRFF and the DFRFF. It strikes every storage node of Table 4 of the architecture that a cell has, and cn and cp. Its rows hold each hardened cell's least charge to the TGFF's in the phases it claims (at least 2, with stretch rows at the goal of 5), and the DFRFF's clock nodes to its storage nodes. The figures below are from the `signoff run` of step F2 on the re-sized cells (reports/upset.md, `make upset`).
+The bench `upset_map` runs under `signoff run` at tt and ss on the TGFF, the FRFF and the DFRFF. It strikes every storage node of Table 4 of the architecture that a cell has, and cn and cp. Its rows hold each hardened cell's least charge to the TGFF's in the phases it claims (at least 2, with stretch rows at the goal of 5), and the DFRFF's clock nodes to its storage nodes. The figures below are from the `signoff run` of repair R3 (reports/upset.md, `make upset`).
 
 | Cell | tt, CLK = 0 (fC) | tt, CLK = 1 (fC) | ss, CLK = 0 (fC) | ss, CLK = 1 (fC) |
 |---|---|---|---|---|
 | slice_tgff_x1 | 36.4 (s1) | 37.9 (m1) | 29.8 (s1) | 30.8 (m1) |
-| slice_frff_x1 | 40.0 (s1) | 52.8 (m1) | 32.9 (s1) | 44.6 (m1) |
-| slice_dfrff_x1 | 88.2 (s2) | 88.2 (m1) | 87.6 (s2) | 83.5 (m1) |
+| slice_frff_x1 | 40.0 (s1) | 52.8 (m1) | 32.9 (s1) | 44.9 (m1) |
+| slice_dfrff_x1 | 90.6 (s2) | 88.2 (m1) | 88.8 (s2) | 77.0 (m1) |
 
-At minimum size (step F1) the hardened cells were no harder than the TGFF at their weakest node, 0.92 to 0.99 times its least charge. Re-sized, the DFRFF reads 2.42 (CLK = 0) and 2.32 (CLK = 1) times the TGFF at tt and 2.94 and 2.71 at ss, so its hardness rows pass, and its cn and cp hold at 1000 fC, 11 to 12 times its storage nodes. The FRFF reads 1.39 at tt and 1.45 at ss at CLK = 1, inside the 27 sites that its area limit leaves, and its row stays on signoff/pending. A traced strike of step F1 shows why m1 was weak at minimum size. At CLK = 1 the open feedback gate let the strike drag mf with m1 before m2 moved, and the DFRFF's guard gate then drove mf neither way for 430 ps, until the slave had carried the wrong value round to sf. The guard gates do filter a disturbance on their own input: the bench `guard_filter` finds that m2 must be forced for 0.27 ns (FRFF) or 0.62 ns (DFRFF) at tt to upset the cell, 2.1 and 4.9 times the delay of two slice_inv_x1, and s2 for 0.24 ns (1.9 times). The map takes about 3 CPU-minutes a corner on its own. `make search-times` times one search from the history's state and one from power-up, and the first is about half the second.
+At minimum size (step F1) the hardened cells were no harder than the TGFF at their weakest node, 0.92 to 0.99 times its least charge. Re-sized and with its qd pair, the DFRFF reads 2.49 (CLK = 0) and 2.32 (CLK = 1) times the TGFF at tt and 2.98 and 2.50 at ss, so its hardness rows pass, and its cn and cp hold at 1000 fC, 11 to 13 times its storage nodes. qx and qd hold at 1000 fC in every state. The FRFF reads 1.39 at tt and 1.46 at ss at CLK = 1, inside the 27 sites that its area limit leaves, and its row stays on signoff/pending. A traced strike of step F1 shows why m1 was weak at minimum size. At CLK = 1 the open feedback gate let the strike drag mf with m1 before m2 moved, and the DFRFF's guard gate then drove mf neither way for 430 ps, until the slave had carried the wrong value round to sf. The guard gates do filter a disturbance on their own input: the bench `guard_filter` finds that m2 must be forced for 0.27 ns (FRFF) or 0.62 ns (DFRFF) at tt to upset the cell, 2.1 and 4.9 times the delay of two slice_inv_x1, and s2 for 0.23 ns (1.8 times, `signoff run` of repair R3). The map takes about 3 CPU-minutes a corner on its own. `make search-times` times one search from the history's state and one from power-up, and the first is about half the second.
 
 The FRFF and the DFRFF were re-sized in step F2 by a sweep of their schematics at tt (seu/sweep_sizes.py, `make sweep`), and the TGFF was swept on the same grid. Each cell has 64 points: four pairs of master and slave forward-inverter lengths, times one or two fingers for the forward inverters, the guard-gate stacks (the TGFF's feedback inverters), the feedback gates and the clock inverters. Each point is scored by its least critical charge over every node in the phases the cell claims, with the study's searches, and by clock-to-Q, setup, CLK pin capacitance and its width in sites from the strips it needs. The run of the sweep took 278 CPU-minutes, 48 minutes wall on 8 cores. The drawn point is the smallest that reaches twice the minimum TGFF's least charge, inside the FRFF's area limit. reports/hardening.md (`make hardening`) gives every point, the Pareto fronts and the choice, summarised below.
 
@@ -152,21 +152,23 @@ The FRFF and the DFRFF were re-sized in step F2 by a sweep of their schematics a
 | slice_frff_x1 | master forward L = 0.9 um | 27 | 50.4 at CLK = 1 | 1.36 | 1.03 |
 | slice_dfrff_x1 | forward L = 0.9 um, guard gates and clock inverters of two fingers | 43 | 66.9 at CLK = 0, 75.5 at CLK = 1 | 2.02 | 1.06 at CLK = 0, 0.89 at CLK = 1 |
 
+The sweep scored the DFRFF before repair R3 gave it the qd pair, on its 30-transistor schematic, and has not been run again since (signoff/pending). The drawn cell is now 45 sites wide. On its extracted netlist it reads 90.6 fC at CLK = 0 and 88.2 fC at CLK = 1 at tt, 1.44 and 1.04 times the 62.9 and 84.7 fC that the TGFF reaches at the same width on the schematic grid, and 2.49 and 2.32 times the minimum-size TGFF.
+
 The sizing, not the guard gate, gives most of the gain at the weakest node: a TGFF of the DFRFF's width reaches 62.9 fC at CLK = 0 and 84.7 fC at CLK = 1 on the same grid. The FRFF cannot reach twice the TGFF inside 27 sites, so its row stays pending. The schematic reads the TGFF 9.0 % and the FRFF 4.6 % under their extracted cells, but the DFRFF 24 % under, so the schematic sweep misses the wiring of the larger cell (signoff/pending).
 
-Bulk silicon has no buried oxide, so a track can reach both drains of a guard-gate stack or two storage nodes drawn side by side. The bench `stacking` (seu/bulk.py) strikes each stack of the FRFF and the DFRFF at tt in every state in which it is off while the other stack holds the output, on its output drain, its inner node and both at once with the charge split evenly. seu/spacing.py measures the drain spacing of every pair of storage and clock nodes on the built GDS, n+ and p+ apart, and the bench `pairs` strikes every storage-node pair at or below the third-smallest spacing of its implant at once, beside each node alone. The bench `window_strike` strikes the DFRFF's m1 inside the write window after an edge that writes a new value. The runs of step F3 (`signoff sim`) gave the figures below, and reports/upset.md gives every state and pair.
+Bulk silicon has no buried oxide, so a track can reach both drains of a guard-gate stack or two storage nodes drawn side by side. The bench `stacking` (seu/bulk.py) strikes each stack of the FRFF and the DFRFF at tt in every state in which it is off while the other stack holds the output, on its output drain, its inner node and both at once with the charge split evenly. seu/spacing.py measures the drain spacing of every pair of storage and clock nodes on the built GDS, n+ and p+ apart, and the bench `pairs` strikes every storage-node pair at or below the third-smallest spacing of its implant at once, beside each node alone. The bench `window_strike` strikes the DFRFF's m1 inside the write window after an edge that writes a new value, and the TGFF's and the FRFF's m1 at the same time after the same edge. The `signoff run` of repair R3 gave the figures below, and reports/upset.md gives every state and pair.
 
 | Figure at tt | slice_tgff_x1 | slice_frff_x1 | slice_dfrff_x1 |
 |---|---|---|---|
 | Stack output drain alone, least (fC) | - | 61.3 | 130.4 |
 | Stack inner node alone, least (fC) | - | 203.5 | 402.3 |
 | Both drains of a stack, least over output alone | - | 1.58 | 1.19 |
-| Nearest storage-node drains (um) | 0.45 | 0.45 | 0.21 (s2, sf) |
-| Nearest pair at once, least over its weaker node alone | 1.20 | 1.08 | 1.13 |
+| Nearest storage-node drains (um) | 0.45 | 0.45 | 0.21 (s2, sf and qx, qd) |
+| Nearest pair at once, least over its weaker node alone | 1.20 | 1.08 | 1.00 (qx, qd, both held at 1000 fC) |
 
-Every stack's two drains are 0.45 um apart. A strike shared by them needs 1.19 to 1.85 times the charge that upsets the output drain alone, and the least charge that upsets an inner node alone is over three times the least on an output drain. In bulk the stack therefore neither helps nor hurts, and the output drain is the weak point, as it is in an inverter. The nearest pairs need 1.08 to 1.20 times their weaker node, so a shared track is no worse than a single node. Inside the write window m1 upsets at 10.3 fC (tt) and 12.8 fC (ss), 0.12 and 0.15 times its 88.2 and 83.5 fC after the window, so the write window (1.23 ns at tt and 1.92 ns at ss after each edge that loads a new value) is the DFRFF's weakest time. These figures are printed, not bound.
+Every stack's two drains are 0.45 um apart. A strike shared by them needs 1.19 to 1.85 times the charge that upsets the output drain alone, and the least charge that upsets an inner node alone is over three times the least on an output drain. In bulk the stack therefore neither helps nor hurts, and the output drain is the weak point, as it is in an inverter. The nearest pairs need 1.08 to 1.20 times their weaker node, so a shared track is no worse than a single node. The DFRFF's new pair qx and qd, 0.21 um apart, holds at 1000 fC alone and together. Inside the write window (0.9 ns after the edge at tt, 1.5 ns at ss) the DFRFF's m1 upsets at 11.9 fC (tt) and 14.8 fC (ss), 0.13 and 0.19 times its 88.2 and 77.0 fC after the window, while the TGFF's m1 needs 37.9 and 30.8 fC and the FRFF's 50.4 and 43.4 fC at the same time after the same edge. Inside its window the DFRFF is therefore 0.31 (tt) and 0.48 (ss) times as hard as the unhardened TGFF, and the write window (1.19 ns at tt and 1.84 ns at ss after each edge that loads a new value) is its weakest time. These figures are printed, not bound.
 
-The faults check plants two guard-cut faults beside tgff_d_clk_swap. Both cut sf from the delayed input of the DFRFF master guard gate and tie that input to m2. dfrff_guard_cut_lvs does so in the layout only, and LVS must fail. dfrff_guard_cut_qcrit does so in the layout and the schematic, and the row dfrff_guard_m2_clk1 of the bench `guard_node` must fail. That row holds m2 at CLK = 1 to at least 120 fC. m2 reads 219.2 fC at tt and 196.8 fC at ss on the design and 78.6 and 65.5 fC with the cut, while m1 does not move at tt (88.2 fC), so the guard gate protects m2, not m1.
+The faults check plants two guard-cut faults beside tgff_d_clk_swap. Both cut sf from the delayed input of the DFRFF master guard gate and tie that input to m2. dfrff_guard_cut_lvs does so in the layout only, and LVS must fail. dfrff_guard_cut_qcrit does so in the layout and the schematic, and the row dfrff_guard_m2_clk1 of the bench `guard_node` must fail. That row holds m2 at CLK = 1 to at least 120 fC. In the `signoff run` of repair R3 m2 reads 216.3 fC at tt and 191.5 fC at ss on the design and 78.6 and 66.4 fC with the cut, so the guard gate protects m2. Step F3 found that m1 does not move at tt under the cut (88.2 fC).
 
 ## 7 Commands
 

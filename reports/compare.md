@@ -10,6 +10,6 @@ Ratios are to slice_tgff_x1, and the paper's are Table I of the feedback recover
 |---|---|---|---|---|---|---|---|---|
 | slice_tgff_x1 | 0.707 | 0.735 | 0.735 | 1.000 | 1.00 | 36.07 | 1.000 | 1.00 |
 | slice_frff_x1 | 0.919 | 0.967 | 0.967 | 1.316 | 1.06 | 37.94 | 1.052 | 1.03 |
-| slice_dfrff_x1 | 1.655 | 1.518 | 1.655 | 2.251 | 1.08 | 50.92 | 1.412 | 1.02 |
+| slice_dfrff_x1 | 1.655 | 1.518 | 1.655 | 2.252 | 1.08 | 50.92 | 1.412 | 1.02 |
 
-The library's goals are the paper's ratios. Over their goal: slice_frff_x1 D-Q delay (1.316 against 1.06), slice_frff_x1 power (1.052 against 1.03), slice_dfrff_x1 D-Q delay (2.251 against 1.08), slice_dfrff_x1 power (1.412 against 1.02).
+The library's goals are the paper's ratios. Over their goal: slice_frff_x1 D-Q delay (1.316 against 1.06), slice_frff_x1 power (1.052 against 1.03), slice_dfrff_x1 D-Q delay (2.252 against 1.08), slice_dfrff_x1 power (1.412 against 1.02).

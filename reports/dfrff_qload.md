@@ -2,27 +2,27 @@
 
 # slice_dfrff_x1: clock width and setup against the load on Q
 
-Made by `python -m char.qload slice_dfrff_x1 0.0005 0.005 0.01 0.02 0.04` (5.1 CPU-minutes). Each figure is searched at 0.463 ns on CLK and D, as the characteriser searches it, and is given in ns with its ratio to the value at 0.0005 pF.
+Made by `python -m char.qload slice_dfrff_x1 0.0005 0.005 0.01 0.02 0.04` (6.6 CPU-minutes). Each figure is searched at 0.463 ns on CLK and D, as the characteriser searches it, and is given in ns with its ratio to the value at 0.0005 pF.
 
 | Corner | Figure | 0.0005 pF | 0.005 pF | 0.01 pF | 0.02 pF | 0.04 pF |
 |---|---|---|---|---|---|---|
-| tt | CLK high width | 0.649 (1.00) | 0.664 (1.02) | 0.681 (1.05) | 0.715 (1.10) | 0.797 (1.23) |
-| tt | CLK low width | 0.637 (1.00) | 0.643 (1.01) | 0.647 (1.02) | 0.656 (1.03) | 0.674 (1.06) |
-| tt | setup, D rising | 0.494 (1.00) | 0.501 (1.01) | 0.507 (1.03) | 0.516 (1.04) | 0.529 (1.07) |
-| tt | setup, D falling | 0.359 (1.00) | 0.359 (1.00) | 0.359 (1.00) | 0.359 (1.00) | 0.359 (1.00) |
-| ss | CLK high width | 1.048 (1.00) | 1.072 (1.02) | 1.099 (1.05) | 1.152 (1.10) | 1.274 (1.22) |
-| ss | CLK low width | 0.923 (1.00) | 0.930 (1.01) | 0.937 (1.02) | 0.950 (1.03) | 0.969 (1.05) |
-| ss | setup, D rising | 0.736 (1.00) | 0.745 (1.01) | 0.753 (1.02) | 0.766 (1.04) | 0.784 (1.06) |
-| ss | setup, D falling | 0.538 (1.00) | 0.537 (1.00) | 0.537 (1.00) | 0.536 (1.00) | 0.534 (0.99) |
+| tt | CLK high width | 0.648 (1.00) | 0.647 (1.00) | 0.646 (1.00) | 0.646 (1.00) | 0.647 (1.00) |
+| tt | CLK low width | 0.637 (1.00) | 0.637 (1.00) | 0.637 (1.00) | 0.637 (1.00) | 0.637 (1.00) |
+| tt | setup, D rising | 0.495 (1.00) | 0.495 (1.00) | 0.495 (1.00) | 0.495 (1.00) | 0.495 (1.00) |
+| tt | setup, D falling | 0.357 (1.00) | 0.356 (1.00) | 0.356 (1.00) | 0.356 (1.00) | 0.356 (1.00) |
+| ss | CLK high width | 1.045 (1.00) | 1.044 (1.00) | 1.043 (1.00) | 1.042 (1.00) | 1.043 (1.00) |
+| ss | CLK low width | 0.924 (1.00) | 0.923 (1.00) | 0.923 (1.00) | 0.923 (1.00) | 0.923 (1.00) |
+| ss | setup, D rising | 0.737 (1.00) | 0.737 (1.00) | 0.737 (1.00) | 0.737 (1.00) | 0.737 (1.00) |
+| ss | setup, D falling | 0.534 (1.00) | 0.533 (1.00) | 0.533 (1.00) | 0.531 (0.99) | 0.529 (0.99) |
 
 Largest load with every figure within 1.3 times its light-load value: 0.04 pF.
 
-The write window (rising CLK to sf driven) is run by the cell's window bench with its capped load set to each load, in ns.
+The write window (rising CLK to sf driven) is run by the cell's window bench with its heavy load set to each load, in ns.
 
 | Corner | 0.0005 pF | 0.005 pF | 0.01 pF | 0.02 pF | 0.04 pF |
 |---|---|---|---|---|---|
-| tt | 1.177 | 1.232 | 1.288 | 1.386 | 1.565 |
-| ss | 1.825 | 1.917 | 2.006 | 2.167 | 2.457 |
+| tt | 1.189 | 1.188 | 1.187 | 1.187 | 1.187 |
+| ss | 1.839 | 1.837 | 1.837 | 1.837 | 1.837 |
 
-Largest load whose window is at most 2 ns at every corner: 0.005 pF.
+Largest load whose window is at most 2 ns at every corner: 0.04 pF.
 

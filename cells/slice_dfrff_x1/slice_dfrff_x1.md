@@ -34,8 +34,8 @@ The figures below are the Liberty's table entries at an input slew of 0.463 ns a
 
 | Figure | tt, 3.30 V, 25 C (ns) | ss, 3.00 V, 125 C (ns) |
 |---|---|---|
-| Delay CLK to Q, rise | 1.097 | 1.693 |
-| Delay CLK to Q, fall | 1.099 | 1.716 |
+| Delay CLK to Q, rise | 1.097 | 1.694 |
+| Delay CLK to Q, fall | 1.099 | 1.717 |
 | Setup D to CLK | 0.495 | 0.737 |
 | Hold D from CLK | 0.182 | 0.227 |
 | Minimum pulse width CLK, high | 0.648 | 1.045 |
