@@ -125,12 +125,11 @@ build/compare/compare.md: $(COMPARED:%=build/extracted/%.spice) \
 
 # The load study of the DFRFF's Q: clock widths, setup and the write window
 # against the load on Q, none of which may move now that qd has its own
-# inverter pair.  It takes about 5 CPU-minutes, so it is run by hand when
-# the cell changes, not by all.  A setup trial does not wait long enough for
-# Q to settle at 0.08 pF through the one-finger output inverter (the search
-# fails at the 3 ns top of its bracket), so the study stops at 0.04 pF, and
-# the bench dfrff_window gives the window at 0.08 pF.
-QLOADS := 0.0005 0.005 0.01 0.02 0.04
+# inverter pair.  It takes about 7 CPU-minutes, so it is run by hand when
+# the cell changes, not by all.  It runs up to the 0.08 pF of Q's
+# max_capacitance, which a trial can settle since it watches Q for the
+# whole settling time after its last edge.
+QLOADS := 0.0005 0.005 0.01 0.02 0.04 0.08
 
 qload: build/extracted/slice_dfrff_x1.spice $(CHAR) cells/slice_dfrff_x1/slice_dfrff_x1_window.sp
 	$(PYTHON) -m char.qload slice_dfrff_x1 $(QLOADS) > build/dfrff_qload.md

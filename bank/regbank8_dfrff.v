@@ -22,10 +22,10 @@ module regbank8_dfrff (
 
     specify
         (posedge CLK *> (Q +: D)) = (1.3933, 1.39614);
-        $setup(D, posedge CLK, 0.208985);
+        $setup(D, posedge CLK, 0.209962);
         $hold(posedge CLK, D, 0.514649);
         $width(posedge CLK, 0.643556);
-        $width(negedge CLK, 0.643556);
+        $width(negedge CLK, 0.643555);
     endspecify
 
 endmodule

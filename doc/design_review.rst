@@ -212,7 +212,8 @@ DR-32 and DR-33 those of the qd pair of repair R3.
        R3 takes qd off Q, so the DFRFF and the bank state no cap and are
        searched at 2.2 fF alone, and Q drives 0.08 pF; ``make qload`` of
        repair R3 gives the widths and the setup time from 0.5 fF to
-       0.08 pF (reports/dfrff_qload.md). The characteriser keeps the capped
+       0.08 pF (reports/dfrff_qload.md), all within 1 % of their
+       light-load values (the high width at ss 1.045 and 1.047 ns). The characteriser keeps the capped
        search for a cell that states a cap, and tests/test_char_cap.py
        holds it on a copy of the DFRFF's description with a cap added.
    * - DR-17
@@ -237,7 +238,15 @@ DR-32 and DR-33 those of the qd pair of repair R3.
        characteriser's bank searches at that load, not kept as a make
        target, so the bank's cap is the lower one. Since repair R3 no
        cell states a cap, and the arcs check re-simulates the
-       constraints found at 2.2 fF.
+       constraints found at 2.2 fF. Its first ``signoff run`` of repair
+       R3 failed the bank's low CLK width at tt and 0.1 ns (585.9 ps in
+       the Liberty, failing at 624.8 ps): a trial watched Q for half the
+       settling time, and after a short low pulse the half-on p stack of
+       the master guard gate pulls the floating mf and m1 back into the
+       window, so Q returns to the old value about 2 ns after it moved.
+       Each trial now watches Q for the whole settling time, and
+       ``make char`` gives 627.9 ps; tests/test_char_benches.py fails a
+       trial that watches for half of it.
    * - DR-18
      - After each write edge sf floats until qd follows Q, so m1 is only
        dynamic for about 2.4 ns at ss and 0.3 pF.
@@ -470,9 +479,9 @@ DR-32 and DR-33 those of the qd pair of repair R3.
        bank; repair R4 brackets the rest by OpenSTA's values and takes
        the energies from one full run a corner.
      - ``make char`` of repair R3 on 8 cores: regbank8_dfrff took
-       111.1 CPU-minutes at both corners (14.7 minutes wall), against
+       104.2 CPU-minutes at both corners (14.0 minutes wall), against
        155.6 (20.8 minutes wall) for the bank of 38c295a characterised
-       on the same machine, 0.71 times, and slice_dfrff_x1 10.6 against
-       15.8. The bank's 48 searches a corner took 69.1 CPU-minutes and
-       its table runs 39.7. It stays over Table 9's 40 (signoff/pending)
+       on the same machine, 0.67 times, and slice_dfrff_x1 11.1 against
+       15.8. The bank's 48 searches a corner took 68.3 CPU-minutes and
+       its table runs 34.0. It stays over Table 9's 40 (signoff/pending)
        until repair R4.

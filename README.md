@@ -42,7 +42,7 @@ A strike on the TGFF's clock node cn, with D moved away from the stored Q, makes
 
 The characteriser in `char/` simulates the netlists that `signoff extract` writes, with ngspice in batch mode, one thread and one run folder a job, and the model sections that `signoff` loads at each corner. It follows the units, thresholds and table shapes of the kit's sg13g2_stdcell Liberty (ns, pF, 50 % delay points, 20 % to 80 % slews, 7 x 7 delay and slew tables, 3 x 3 constraint tables) with a straight-ramp input edge. Setup, hold and minimum pulse width are bisections of 12 steps inside one ngspice process, on the criterion written in each Liberty header. The corners are those of the kit's 3.3 V I/O library.
 
-A flip-flop's delay, slew and energy tables come from two runs at each input slew. The full run at the lightest load also gives the pin capacitance and the energy of the clock and data pins, and a shorter run covers the other six loads with only the windows in which Q moves kept at full length. Their time step is set by a truncation tolerance (reltol = 1e-6) under a limit of a tenth of the input ramp. Each constraint search first simulates its stimulus once from power-up to just before the earliest edge that differs between its trials. Every trial of the bisection then starts from the node voltages at that point (.ic), so the clock pulses and settling times before the edge under test are simulated once a search instead of once a trial, and the time step near the edge stays that of the whole run. Each trial watches Q for the whole settling time of its corner after its last edge, 3 ns at tt and 6 ns at ss. Until repair R3 it watched for half of that, and the arcs check then found the bank's low CLK pulse at tt and 0.1 ns (585.9 ps in the Liberty) still failing at 624.8 ps. After a short low pulse m2 has not reached its rail when the clock rises, the half-on p stack of the master guard gate pulls the floating mf and m1 back inside the write window, and Q returns to the old value about 2 ns after it moved. The same deck fails the same way on the bank of 38c295a. With the whole settling time the DFRFF's setup, hold and low pulse width grow by up to 25 ps at the 0.1 ns slew, and the other entries do not move. A cell whose description caps an output's max_capacitance is also searched at the cap, first in 64 steps of the same grid around its answer at 2.2 fF; no cell of the library states a cap. `make char` prints the CPU time of each kind of run at each corner (char/times.py), and `python -m char.libdiff OLD NEW` compares two Liberty files table by table. reports/char_speed.md gives both for the change that brought these methods in.
+A flip-flop's delay, slew and energy tables come from two runs at each input slew. The full run at the lightest load also gives the pin capacitance and the energy of the clock and data pins, and a shorter run covers the other six loads with only the windows in which Q moves kept at full length. Their time step is set by a truncation tolerance (reltol = 1e-6) under a limit of a tenth of the input ramp. Each constraint search first simulates its stimulus once from power-up to just before the earliest edge that differs between its trials. Every trial of the bisection then starts from the node voltages at that point (.ic), so the clock pulses and settling times before the edge under test are simulated once a search instead of once a trial, and the time step near the edge stays that of the whole run. Each trial watches Q for the whole settling time of its corner after its last edge, 3 ns at tt and 6 ns at ss. Until repair R3 it watched for half of that, and the arcs check then found the bank's low CLK pulse at tt and 0.1 ns (585.9 ps in the Liberty) still failing at 624.8 ps. After a short low pulse m2 has not reached its rail when the clock rises, the half-on p stack of the master guard gate pulls the floating mf and m1 back inside the write window, and Q returns to the old value about 2 ns after it moved. The same deck fails the same way on the bank of 38c295a. With the whole settling time (`make char` of repair R3, compared by char.libdiff with the Liberty it built before the change) four entries at tt move past 1 % or 2 ps, all at the 0.1 ns slew: the DFRFF's setup with D rising grows by 25.4 ps to 0.502 ns, its hold with D falling by 4.9 ps and its low pulse width by 14.7 ps, and the bank's low pulse width by 42.0 ps to 0.628 ns, now past the 624.8 ps that failed; at ss only the bank's low pulse width moves past, by 13.7 ps. Delay, slew, energy, capacitance and leakage do not move. A cell whose description caps an output's max_capacitance is also searched at the cap, first in 64 steps of the same grid around its answer at 2.2 fF; no cell of the library states a cap. `make char` prints the CPU time of each kind of run at each corner (char/times.py), and `python -m char.libdiff OLD NEW` compares two Liberty files table by table. reports/char_speed.md gives both for the change that brought these methods in.
 
 | Corner | Process | VDD | Temperature | Liberty |
 |---|---|---|---|---|
@@ -107,11 +107,11 @@ The bank costs 1.125 times the area of its eight flip-flops, the buffer's row. T
 |---|---|---|
 | clock-to-Q, rise | 1.393 | 2.146 |
 | clock-to-Q, fall | 1.396 | 2.167 |
-| setup | 0.209 | 0.277 |
+| setup | 0.210 | 0.278 |
 | hold | 0.515 | 0.657 |
 | minimum CLK high width | 0.644 | 1.062 |
 
-The characteriser drives all eight D pins from one source and loads every Q, so each run times the eight bits at once and the Liberty takes the slowest bit. The setup, hold and pulse-width searches start from the DFRFF's answers moved by the buffer's delay, in brackets of 8 steps, and fall back to the whole bracket where the answer lies outside them. No bit's internal path runs through its Q, so they are searched with every Q at 2.2 fF alone, for both data values, and Q[7:0] drive the 0.08 pF of the tables. The `make char` of repair R3 took 111.1 CPU-minutes for the bank at both corners on 8 cores (14.7 minutes wall), 36 % of it in table runs and 62 % in the 48 searches of each corner, against 155.6 for the bank of 38c295a characterised on the same machine, against a budget of 40 (signoff/pending). The bank is one Liberty cell with D and Q buses (ff_bank), and its Verilog model (bank/regbank8_dfrff.v) and datasheet (bank/regbank8_dfrff.md) come from the same generators as the slices'. `make bank-sta` reads the committed Liberty in OpenSTA at both corners and reports a clock-to-Q path and a hold path into build/bank/. The D pin's energy is that of one bit moving with CLK low, when its master follows D. `signoff run` cannot check it in the bank, because its sample of the bank's states holds no D fall with CLK low, so `make bank-energy` moves D[1] alone in ngspice as a stand-in (signoff/pending). It gave 304.2 fJ at tt and 248.3 fJ at ss against the Liberty's 242.9 and 198.4 fJ.
+The characteriser drives all eight D pins from one source and loads every Q, so each run times the eight bits at once and the Liberty takes the slowest bit. The setup, hold and pulse-width searches start from the DFRFF's answers moved by the buffer's delay, in brackets of 8 steps, and fall back to the whole bracket where the answer lies outside them. No bit's internal path runs through its Q, so they are searched with every Q at 2.2 fF alone, for both data values, and Q[7:0] drive the 0.08 pF of the tables. The `make char` of repair R3 (f51ed20 with its Liberty rebuilt) took 104.2 CPU-minutes for the bank at both corners on 8 cores (14.0 minutes wall), 32 % of it in table runs and 66 % in the 48 searches of each corner, against 155.6 for the bank of 38c295a characterised on the same machine, against a budget of 40 (signoff/pending). The bank is one Liberty cell with D and Q buses (ff_bank), and its Verilog model (bank/regbank8_dfrff.v) and datasheet (bank/regbank8_dfrff.md) come from the same generators as the slices'. `make bank-sta` reads the committed Liberty in OpenSTA at both corners and reports a clock-to-Q path and a hold path into build/bank/. The D pin's energy is that of one bit moving with CLK low, when its master follows D. `signoff run` cannot check it in the bank, because its sample of the bank's states holds no D fall with CLK low, so `make bank-energy` moves D[1] alone in ngspice as a stand-in (signoff/pending). It gave 304.2 fJ at tt and 248.3 fJ at ss against the Liberty's 242.9 and 198.4 fJ.
 
 The bench `bank_buffer` strikes the buffer's two nodes (its inner node and the clock net it drives) in the extracted bank at tt, with D opposite to Q on every bit, so that a false clock edge would load the new value. It strikes Q = 0 at CLK = 0 and Q = 1 at CLK = 1, one data value a phase, and the same run searches m1, m2, s1 and s2 of the extracted slice_dfrff_x1. The spec rows bank_buffer_over_storage_clk0 and _clk1 hold the buffer's least charge to the flip-flop's least in the same phase (at least 1). The `signoff run` of step E2 gave the figures below.
 
@@ -128,8 +128,8 @@ hk_regs (block/) is a housekeeping configuration chain: a 24-bit shift register 
 
 | Corner | Insertion delay, rise (ns) | Skew, rise (ns) | Worst setup slack (ns) | Worst hold slack (ns) |
 |---|---|---|---|---|
-| tt | 0.481 to 0.515 | 0.033 | 14.220 | 0.219 |
-| ss | 0.701 to 0.750 | 0.048 | 13.402 | 0.459 |
+| tt | 0.477 to 0.509 | 0.032 | 14.065 | 0.214 |
+| ss | 0.694 to 0.740 | 0.046 | 13.156 | 0.450 |
 
 ## 6 Upset study
 
@@ -184,7 +184,7 @@ The build needs Python 3.11 and the tools of the machine image (KLayout, Magic, 
 | `make bank-sta` | times the bank's committed Liberty in OpenSTA at tt and ss into build/bank/ |
 | `make bank-energy` | moves D[1] of the bank alone with CLK low in ngspice and sets its energy beside the Liberty's at tt and ss |
 | `make compare` | measures D-Q delay and power of the flip-flops into build/compare/compare.md |
-| `make qload` | reruns the DFRFF's load study into reports/dfrff_qload.md (about 4 CPU-minutes) |
+| `make qload` | reruns the DFRFF's load study into reports/dfrff_qload.md (about 7 CPU-minutes) |
 | `make block` | synthesises, places and routes hk_regs into build/block/ |
 | `make views` | copies the built LEF, Liberty, Verilog, datasheets (the bank's into bank/), reports/block.md and reports/compare.md over the committed ones |
 | `make reports` | writes reports/area.md and reports/transistors.md |
