@@ -86,15 +86,29 @@ char-slices: $(FIGURES)
 
 char: $(LIBERTY)
 	$(PYTHON) -m char.times $(LOGIC) $(BANK)
+	$(PYTHON) -m char.bank_model report $(BANK) build/bank_model/bank_model.md "make char"
 
 build/char/%.tt.json build/char/%.ss.json: build/extracted/%.spice $(CHAR) signoff/hvslice.limits.toml
 	@mkdir -p $(@D)
 	$(PYTHON) -m char $*
 
+# The bank's delay tables and the centres of its setup and hold searches come
+# from OpenSTA's timing models of its structural netlist on the slices' figures.
+BANK_MODEL := build/char/$(BANK).model.tt.json build/char/$(BANK).model.ss.json
+
+bank/$(BANK)_struct.v: bank/tile_bank.py bank/$(BANK).toml $(COMMITTED_LEF) $(PCELLS) $(TEMPLATE) \
+                       | $(VENV)/ready
+	$(RUN) bank/tile_bank.py --netlist $@
+
+$(BANK_MODEL) &: bank/$(BANK)_struct.v bank/model_bank.tcl $(CHAR) bank/$(BANK).toml \
+                 build/char/slice_dfrff_x1.tt.json build/char/slice_dfrff_x1.ss.json \
+                 build/char/slice_buf_x2.tt.json build/char/slice_buf_x2.ss.json
+	$(PYTHON) -m char.bank_model $(BANK)
+
 $(BANK_FIGURES) &: build/extracted/$(BANK).spice $(CHAR) signoff/hvslice.limits.toml \
                    build/char/slice_dfrff_x1.tt.json build/char/slice_dfrff_x1.ss.json \
                    build/char/slice_buf_x2.tt.json build/char/slice_buf_x2.ss.json \
-                   bank/$(BANK).toml cells/slice_buf_x2/slice_buf_x2.toml
+                   $(BANK_MODEL) bank/$(BANK).toml cells/slice_buf_x2/slice_buf_x2.toml
 	$(PYTHON) -m char $(BANK)
 
 $(LIBERTY) &: $(FIGURES) $(BANK_FIGURES) $(CHAR) $(COMMITTED_LEF) $(DESCRIPTIONS) \
@@ -273,6 +287,7 @@ views: lef char compare verilog datasheets block
 	cp $(LIBERTY) lib/
 	cp build/block/block.md reports/block.md
 	cp build/compare/compare.md reports/compare.md
+	cp build/bank_model/bank_model.md reports/bank_model.md
 
 # ---------------------------------------------------------------- reports
 reports: reports/area.md reports/transistors.md

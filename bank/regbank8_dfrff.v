@@ -21,8 +21,8 @@ module regbank8_dfrff (
     assign Q = IQ;
 
     specify
-        (posedge CLK *> (Q +: D)) = (1.3933, 1.39614);
-        $setup(D, posedge CLK, 0.209962);
+        (posedge CLK *> (Q +: D)) = (1.41419, 1.41823);
+        $setup(D, posedge CLK, 0.209961);
         $hold(posedge CLK, D, 0.514649);
         $width(posedge CLK, 0.643556);
         $width(negedge CLK, 0.643555);

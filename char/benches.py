@@ -106,18 +106,20 @@ def register_sequence(windows, full, data_full):
     The windows (ns) hold, in order: a pulse that stores 0, D rising, the edge
     that moves Q up, the clock falling, D falling and the edge that moves Q
     down; a full run then adds a pulse with no change of Q, whose clock edges
-    give the clock pin's energy.
+    give the clock pin's energy, with D rising and falling while the clock is
+    high, which give the D pin's energy at CLK = 1.
     """
     start = [0.5]
     for length in windows[:-1]:
         start.append(start[-1] + length)
     clock = [(start[0], 1, full), (start[1], 0, full), (start[3], 1, full), (start[4], 0, full),
              (start[6], 1, full)]
-    if len(windows) == 10:
-        clock += [(start[7], 0, full), (start[8], 1, full), (start[9], 0, full)]
-    elif len(windows) != 7:
-        raise CharError(f"a table run has 7 or 10 windows, not {len(windows)}")
     data = [(start[2], 1, data_full), (start[5], 0, data_full)]
+    if len(windows) == 12:
+        clock += [(start[7], 0, full), (start[8], 1, full), (start[11], 0, full)]
+        data += [(start[9], 1, data_full), (start[10], 0, data_full)]
+    elif len(windows) != 7:
+        raise CharError(f"a table run has 7 or 12 windows, not {len(windows)}")
     return data, clock, start
 
 
@@ -126,7 +128,7 @@ def register_windows(half, full, full_run):
     two edges of Q) and the first, in which Q may swing a whole rail, need half;
     the clock and D pins are measured at the first load only, in the full run."""
     if full_run:
-        return [half] * 10
+        return [half] * 12
     short = round(full + grid.LEAD, 3)
     return [half, short, short, half, short, short, half]
 
@@ -158,36 +160,40 @@ def register_table(cell, corner, slew, settle, loads, full_run):
 # ---------------------------------------------------------------- searches
 def search_block(test, steps, low, high, narrow=None, references=("",)):
     """Control lines of a bisection on the parameter gap (ns at the ends); each
-    trial prints 'search gap pass delay', the high end first, then the low end.
-    With narrow (a, b, width), b and a are tried after the high end, and where
-    b passes and a fails the bisection runs width steps between them; else it
-    tries the low end and runs the whole search.  references name the delay
-    of each output bit that the high end sets as its reference.
+    trial prints 'search gap pass delay', the high end first.  Without narrow the
+    low end follows, then steps halvings.  With narrow (a, b, width) width
+    halvings from a to b follow the high end, and where every one of them passed
+    or every one failed, the answer may lie outside, so the low end and the
+    whole search follow.  references name the delay of each output bit that
+    the high end sets as its reference.
 
     The state lives in control variables, because each tran makes a new
     current plot in which vectors of the last one are no longer seen.
     """
     report = 'echo "search $gap $pass $delay"'
-    lines = [f"set low = {low}e-9", f"set high = {high}e-9",
+
+    def halvings(count):
+        return [
+            "set count = 0", f"while $count < {count}",
+            "let middle = ($low + $high) / 2", 'set gap = "$&middle"', *test, report,
+            "if $pass = 1", "set high = $gap", "let more = $passes + 1", 'set passes = "$&more"',
+            "else", "set low = $gap", "end",
+            "let next = $count + 1", 'set count = "$&next"', "end"]
+
+    lines = [f"set high = {high}e-9",
              *(f"set reference{suffix} = 0" for suffix in references),
              "set gap = $high", *test, report, "if $pass = 1",
              *(f"set reference{suffix} = $delay{suffix}" for suffix in references), "end",
-             f"set steps = {steps}"]
-    whole = ["set gap = $low", *test, report]
+             "set passes = 0"]
+    whole = [f"set low = {low}e-9", f"set high = {high}e-9", "set gap = $low", *test, report,
+             *halvings(steps)]
     if narrow is None:
-        lines += whole
-    else:
-        a, b, width = narrow
-        lines += [f"set gap = {b:.9g}e-9", *test, report, "set upper = $pass",
-                  f"set gap = {a:.9g}e-9", *test, report, "set lower = $pass",
-                  "set inside = 0", "if $upper = 1", "if $lower = 0", "set inside = 1", "end",
-                  "end", "if $inside = 1", f"set low = {a:.9g}e-9", f"set high = {b:.9g}e-9",
-                  f"set steps = {width}", "else", *whole, "end"]
-    return lines + [
-        "set count = 0", "while $count < $steps",
-        "let middle = ($low + $high) / 2", 'set gap = "$&middle"', *test, report,
-        "if $pass = 1", "set high = $gap", "else", "set low = $gap", "end",
-        "let next = $count + 1", 'set count = "$&next"', "end"]
+        return lines + whole
+    a, b, width = narrow
+    return lines + [f"set low = {a:.9g}e-9", f"set high = {b:.9g}e-9", *halvings(width),
+                    "set whole = 0", "if $passes = 0", "set whole = 1", "end",
+                    f"if $passes = {width}", "set whole = 1", "end",
+                    "if $whole = 1", *whole, "end"]
 
 
 def judged(corner, node, edge, suffix):

@@ -74,10 +74,12 @@ def stated(liberty, cell, pin):
                 for found in group.get_groups(kind):
                     if found.args[0] != pin:
                         continue
-                    powers = found.get_groups("internal_power")
+                    # the entry for D moving with CLK low, the one this run checks
+                    powers = [power for power in found.get_groups("internal_power")
+                              if str(power["when"]).strip('"') == "!CLK"]
                     if len(powers) != 1:
-                        raise CharError(f"{cell} {pin}: {len(powers)} internal_power groups, "
-                                        "not 1")
+                        raise CharError(f"{cell} {pin}: {len(powers)} internal_power groups "
+                                        "when !CLK, not 1")
                     total = 0.0
                     for edge in ("rise_power", "fall_power"):
                         tables = powers[0].get_groups(edge)

@@ -16,7 +16,7 @@ HOLD_BRACKET     = (-1.0, 3.0)
 PULSE_BRACKET    = (0.0, 4.0)
 PRIOR_STEPS      = 6        # steps of a capped-load search inside its bracket
 PRIOR_SHIFT      = 0.01     # bracket centre over the light-load answer (ns)
-BANK_STEPS       = 8        # steps of a bank's light-load search inside its bracket
+BANK_STEPS       = 7        # steps of a bank's light-load search inside its bracket
 PUSH_OUT         = 0.10
 BACK_MARGIN      = 0.001    # share of the supply a swing back must pass half the swing by
 MARGIN           = 4.0      # settling added to each phase of a search's history (ns)
@@ -46,9 +46,19 @@ CRITERION = ("Setup, hold and minimum pulse width are each the passing end of a 
              f"{CONSTRAINT_LOAD * 1000:g} fF and at that cap, and takes the greater; every "
              f"other cell is searched at {CONSTRAINT_LOAD * 1000:g} fF. A search at the cap "
              f"first bisects {2 ** PRIOR_STEPS} steps of the same grid around the answer at "
-             f"{CONSTRAINT_LOAD * 1000:g} fF, and the whole bracket where that part does not "
-             "hold the answer. A register bank's search at "
+             f"{CONSTRAINT_LOAD * 1000:g} fF, and the whole bracket where every step of that "
+             "part passed or every one failed. A register bank's search at "
              f"{CONSTRAINT_LOAD * 1000:g} fF first bisects {2 ** BANK_STEPS} steps of the same "
-             "grid around its slice's answer, moved by the delay of the bank's clock buffer, "
-             "and the whole bracket where that part does not hold the answer; every bit of "
+             "grid around OpenSTA's value for the bank (setup and hold) or its slice's answer "
+             "moved by the delays of the bank's clock buffer (pulse width), and the whole "
+             "bracket where every step of that part passed or every one failed; every bit of "
              "the bank moves in each run, and each must pass.")
+
+BANK_TABLES = ("A register bank's clock-to-Q delay and slew tables are OpenSTA's "
+               "write_timing_model of its structural netlist on its slices' tables, one model "
+               "for each input slew. Its pin capacitances and energies come from one ngspice run "
+               f"of the extracted bank at {CAPACITANCE_POINT[0]:g} ns and "
+               f"{CAPACITANCE_POINT[1] * 1000:g} fF, carried to the other slews by the clock "
+               "buffer's energy into the bank's clock load and by the slice's D pin energy, and "
+               "to the other loads by the slice's Q energy at the slew that the buffer gives "
+               "the bits.")

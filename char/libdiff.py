@@ -137,7 +137,8 @@ def figures(library):
             when = str(attribute(group, "when")).strip('"')
             add("leakage", f"{name}/leakage_power[{when}]",
                 np.array([number(attribute(group, "value"), f"{name} leakage {when}")]))
-        for pin in cell.get_groups("pin"):
+        # a bank's buses carry their own timing and power, as pins do
+        for pin in [*cell.get_groups("pin"), *cell.get_groups("bus")]:
             place = f"{name}/{pin.args[0]}"
             for key in PIN_FIGURES:
                 if attribute(pin, key) is not None:

@@ -173,24 +173,23 @@ def search_log(rows, steps, narrow=None):
 
     rows: [(value, passed)], the high end first, then the low end, then each
     step.  The replay must narrow the bracket exactly as bisect() does.  With
-    narrow (a, b, width), the high end is followed by b and a; where b passes
-    and a fails, width steps follow from a to b, and otherwise the low end and
-    the whole search.
+    narrow (a, b, width), width steps from a to b follow the high end; where
+    some of them passed and some failed the answer lies between, and otherwise
+    the low end and the whole search follow.
     """
     if narrow is not None:
         a, b, width = narrow
-        if len(rows) < 3:
-            raise CharError(f"the search printed {len(rows)} steps, not at least 3")
-        for (value, _), end in ((rows[1], b), (rows[2], a)):
-            if abs(value - end) > 1e-5 * abs(end) + 1e-18:
-                raise CharError(f"the narrowed end {value:.6g} is not {end:.6g}")
+        if len(rows) < width + 1:
+            raise CharError(f"the search printed {len(rows)} steps, not at least {width + 1}")
         if not rows[0][1]:
             raise CharError(f"the search fails at its high end, {rows[0][0]:.4g}")
-        if rows[1][1] and not rows[2][1]:
-            if len(rows) != width + 3:
-                raise CharError(f"the narrowed search printed {len(rows)} steps, not {width + 3}")
-            return replay(rows[3:], rows[2][0], rows[1][0])
-        rows = [rows[0]] + rows[3:]
+        inside = rows[1:width + 1]
+        answer = replay(inside, a, b)
+        if 0 < sum(passed for _, passed in inside) < width:
+            if len(rows) != width + 1:
+                raise CharError(f"the narrowed search printed {len(rows)} steps, not {width + 1}")
+            return answer
+        rows = [rows[0]] + rows[width + 1:]
     if len(rows) != steps + 2:
         raise CharError(f"the search printed {len(rows)} steps, not {steps + 2}")
     (high, high_passed), (low, low_passed) = rows[0], rows[1]

@@ -157,7 +157,7 @@ def slowest_bit(figures):
             "slew": greatest([bit["slew"] for bit in figures])}
 
 
-def register_tables(cell, corner, outputs_by_key):
+def register_tables(cell, corner, outputs_by_key, complete=True):
     """Tables of a flip-flop from its table runs: Q's edges at every load, the
     clock and data pins' energy and charge at the first load, from the full run.
 
@@ -172,8 +172,9 @@ def register_tables(cell, corner, outputs_by_key):
     shape = (len(grid.SLEWS), len(grid.LOADS))
     names = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power",
              "fall_power", "clock_rise_power", "clock_fall_power", "data_rise_power",
-             "data_fall_power", "clock_rise_charge", "clock_fall_charge", "data_rise_charge",
-             "data_fall_charge")
+             "data_fall_power", "high_rise_power", "high_fall_power", "clock_rise_charge",
+             "clock_fall_charge", "data_rise_charge", "data_fall_charge", "high_rise_charge",
+             "high_fall_charge")
     table = {name: np.full(shape, np.nan) for name in names}
     whole = {edge: np.full(shape, np.nan) for edge in ("rise", "fall")}
     for (kind, slew_index, *_), (folder, times) in outputs_by_key.items():
@@ -196,13 +197,15 @@ def register_tables(cell, corner, outputs_by_key):
                 whole[edge][at] = energy / 1e-12
             if not times["full_run"]:
                 continue
-            windows = {"clock_rise": 8, "clock_fall": 9, "data_rise": 2, "data_fall": 5}
+            # D moves with CLK low in windows 2 and 5 and with CLK high in 9 and 10
+            windows = {"clock_rise": 8, "clock_fall": 11, "data_rise": 2, "data_fall": 5,
+                       "high_rise": 9, "high_fall": 10}
             for name, event in windows.items():
                 begin, stop = start[event] * NANO, (start[event] + half) * NANO
                 level = 1 if event in (3, 4, 5) else 0
                 for node in nodes:
                     settled(wave["time"], wave[node], stop, level * vdd, vdd)
-                share = bits if name.startswith("data") else 1
+                share = 1 if name.startswith("clock") else bits
                 table[f"{name}_power"][at] = window_energy(wave, vdd, begin, stop) / 1e-12 / share
                 pin = clock_pin if name.startswith("clock") else data_pin
                 table[f"{name}_charge"][at] = input_charge(wave, pin, begin, stop) / share
@@ -212,7 +215,7 @@ def register_tables(cell, corner, outputs_by_key):
             continue
         clock = table["clock_rise_power"][:, [0]]
         table[f"{edge}_power"] = clock + (whole[edge] - clock) / bits
-    for name in names[:6]:
+    for name in names[:6] if complete else ():
         if np.isnan(table[name]).any():
             raise CharError(f"{cell.name}: the table runs left {name} incomplete")
     return table
@@ -236,7 +239,7 @@ SEARCHES = ("setup", "hold", "pulse")
 
 def whole_searches(jobs, outputs):
     """How many bracketed searches missed their bracket and ran the whole one."""
-    return sum(len(results(outputs[job.key], "search")) != job.narrow[2] + 3 for job in jobs)
+    return sum(len(results(outputs[job.key], "search")) != job.narrow[2] + 1 for job in jobs)
 
 
 def search_jobs(cell, corner, folder, n, centres, width=grid.PRIOR_STEPS):
@@ -282,34 +285,97 @@ def buffered(figures, pin, slew, load):
     return at("cell_rise"), at("cell_fall"), (at("rise_transition") + at("fall_transition")) / 2
 
 
-def bank_centres(cell, corner, root=ROOT):
-    """Where a bank's searches at the light load are first bracketed: its slice's
-    answer, read at the slew that the bank's clock buffer gives the slices and
-    moved by the buffer's delay."""
+def bank_figures(cell, corner, root=ROOT):
+    """What a bank's characterisation starts from: its slice's and its buffer's
+    figures of this run, the buffer's described load and input pin, and the
+    OpenSTA model of the bank (char.bank_model)."""
     description = cell.description
+    folder = root / "build" / "char"
     try:
         slice_name, buffer = description["slice"], description["buffer"]
-        flop = json.loads((root / "build" / "char" / f"{slice_name}.{corner.name}.json").read_text())
-        driver = json.loads((root / "build" / "char" / f"{buffer}.{corner.name}.json").read_text())
+        flop = json.loads((folder / f"{slice_name}.{corner.name}.json").read_text())
+        driver = json.loads((folder / f"{buffer}.{corner.name}.json").read_text())
+        model = json.loads((folder / f"{cell.name}.model.{corner.name}.json").read_text())
         described = tomllib.loads((root / "cells" / buffer / f"{buffer}.toml").read_text())
         load = described["load"]["total_pf"]
         pin = next(pin["name"] for pin in described["pin"] if pin["direction"] == "input")
-        constraints, widths = flop["constraints"], flop["pulse"]
+        for key in ("constraints", "pulse", "arcs", "pins"):
+            flop[key]
+        next(pin for name, pin in flop["pins"].items() if name != "CLK")["clock_high"]
+        for key in ("constraints", "arcs"):
+            model[key]
     except (OSError, ValueError, KeyError, StopIteration) as error:
-        raise CharError(f"{cell.name}: no slice or buffer figures to bracket from ({error})") from None
+        raise CharError(f"{cell.name}: no slice, buffer or model figures to start from ({error})") from None
+    return {"flop": flop, "driver": driver, "model": model, "load": load, "pin": pin}
+
+
+def bank_centres(cell, corner, root=ROOT):
+    """Where a bank's searches at the light load are first bracketed: setup and
+    hold at OpenSTA's values for the bank, and the pulse widths at the slice's
+    answer, read at the slew that the bank's clock buffer gives the slices and
+    moved by the buffer's delays."""
+    figures = bank_figures(cell, corner, root)
+    driver, pin, load = figures["driver"], figures["pin"], figures["load"]
+    modelled, widths = figures["model"]["constraints"], figures["flop"]["pulse"]
     slews = grid.CONSTRAINT_SLEWS
     centres = {}
     for j, clock_slew in enumerate(slews):
         rise, fall, inner = buffered(driver, pin, clock_slew, load)
-        for edge, (i, _) in itertools.product(("rise", "fall"), enumerate(slews)):
-            for kind, sign in (("setup", -1), ("hold", 1)):
-                inside = np.interp(inner, slews, constraints[kind][edge][i])
-                centres[(kind, edge, i, j, 0)] = float(inside + sign * rise)
+        for edge, (i, _), kind in itertools.product(("rise", "fall"), enumerate(slews),
+                                                    ("setup", "hold")):
+            centres[(kind, edge, i, j, 0)] = float(modelled[kind][edge][i][j])
         for level, name, sign in ((1, "high", -1), (0, "low", 1)):
             inside = np.interp(inner, slews, widths[name])
             for edge in ("rise", "fall"):
                 centres[("pulse", level, edge, j, 0)] = float(inside + sign * (fall - rise))
     return centres
+
+
+def bank_tables(table, figures):
+    """A bank's tables from one full table run at the capacitance point's slew.
+
+    Clock-to-Q delay and slew are OpenSTA's (char.bank_model).  The energies of
+    the full run are carried along the slew index by the buffer's own energy
+    into the bank's clock load, the D pin's at each clock level by the slice's
+    D pin at the same level, and each Q
+    energy along the load index by the slice's Q energy at the slew that the
+    buffer gives the bits.
+    """
+    first = grid.SLEWS.index(grid.CAPACITANCE_POINT[0])
+    driver, pin, load = figures["driver"], figures["pin"], figures["load"]
+    flop, modelled = figures["flop"], figures["model"]["arcs"]
+    buffer_arc, slice_arc = driver["arcs"][pin], flop["arcs"][next(iter(flop["arcs"]))]
+
+    def at_load(name, i):
+        return float(np.interp(load, grid.LOADS, buffer_arc[name][i]))
+
+    shape = (len(grid.SLEWS), len(grid.LOADS))
+    for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        values = np.array(modelled[name], dtype=float)
+        if values.shape != shape:
+            raise CharError(f"the bank model's {name} is not a {shape[0]} x {shape[1]} table")
+        table[name] = values
+    for edge in ("rise", "fall"):
+        moved = np.array([at_load(f"{edge}_power", i) - at_load(f"{edge}_power", first)
+                          for i in range(shape[0])])
+        table[f"clock_{edge}_power"][:, 0] = table[f"clock_{edge}_power"][first, 0] + moved
+        data_pin = flop["pins"][next(name for name in flop["pins"] if name != "CLK")]
+        for prefix, figures_of in (("data", data_pin), ("high", data_pin["clock_high"])):
+            data = np.array(figures_of[f"{edge}_power"])
+            table[f"{prefix}_{edge}_power"][:, 0] = table[f"{prefix}_{edge}_power"][first, 0] \
+                + data - data[first]
+    rising = table["clock_rise_power"][:, 0] - table["clock_rise_power"][first, 0]
+    for name in ("rise_power", "fall_power"):
+        light = table[name][first, 0]
+        for i in range(shape[0]):
+            inner = (at_load("rise_transition", i) + at_load("fall_transition", i)) / 2
+            row = [float(np.interp(inner, grid.SLEWS, [slice_arc[name][r][k] for r in range(shape[0])]))
+                   for k in range(shape[1])]
+            table[name][i] = light + rising[i] + np.array(row) - row[0]
+    for name, values in table.items():
+        if "charge" not in name and np.isnan(values[:, 0]).any():
+            raise CharError(f"the bank's {name} is incomplete")
+    return table
 
 
 def leakage_figures(text, states, vdd):
@@ -368,10 +434,13 @@ def characterise(name, corner, folder, workers):
                     meta[key] = (path, times)
     else:
         # the first load in a full run that also times the pins, the rest in
-        # a shorter one
+        # a shorter one; a bank has one full run, at the capacitance point
         parts = (("full", [0], True), ("short", list(range(1, len(grid.LOADS))), False))
-        for (index, slew), (part, loads, full_run) in itertools.product(enumerate(grid.SLEWS),
-                                                                          parts):
+        runs = itertools.product(enumerate(grid.SLEWS), parts)
+        if cell.bits:
+            first = grid.SLEWS.index(grid.CAPACITANCE_POINT[0])
+            runs = [((first, grid.SLEWS[first]), parts[0])]
+        for (index, slew), (part, loads, full_run) in runs:
             key = ("table", index, part)
             deck, times = benches.register_table(cell, corner, slew, settle, loads, full_run)
             path = folder / f"table_{index}_{part}"
@@ -425,7 +494,10 @@ def characterise(name, corner, folder, workers):
                                                            "fall_transition", "rise_power", "fall_power")}}
         return result
 
-    table = register_tables(cell, corner, {key: meta[key] for key in meta if key[0] == "table"})
+    table = register_tables(cell, corner, {key: meta[key] for key in meta if key[0] == "table"},
+                            complete=not cell.bits)
+    if cell.bits:
+        table = bank_tables(table, bank_figures(cell, corner))
     result["pins"] = {}
     for pin, prefix in ((cell.clock, "clock"), (cell.data, "data")):
         rise, fall, stated = capacitance(table[f"{prefix}_rise_charge"], table[f"{prefix}_fall_charge"], vdd)
@@ -434,6 +506,8 @@ def characterise(name, corner, folder, workers):
             "rise_capacitance": rise, "fall_capacitance": fall, "capacitance": stated,
             "rise_power": table[f"{prefix}_rise_power"][:, load_index].tolist(),
             "fall_power": table[f"{prefix}_fall_power"][:, load_index].tolist()}
+    result["pins"][cell.data]["clock_high"] = {
+        f"{edge}_power": table[f"high_{edge}_power"][:, 0].tolist() for edge in ("rise", "fall")}
     result["arcs"] = {cell.clock: {name: table[name].tolist() for name in (
         "cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}}
     size, loads = len(grid.CONSTRAINT_SLEWS), cell.constraint_loads

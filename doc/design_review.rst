@@ -16,8 +16,9 @@ names the step that brings it and has a row in signoff/pending. DR-15 and
 DR-16 are the two cases of the second review of the architecture, DR-17 to
 DR-20 those of the review of its turn-order changes, DR-21 to DR-25 those
 of the upset study, the re-sizing and the characteriser's budget, DR-26
-to DR-30 those of the stacking, spacing and guard-cut plans of step F3, and
-DR-32 and DR-33 those of the qd pair of repair R3.
+to DR-30 those of the stacking, spacing and guard-cut plans of step F3,
+DR-32 and DR-33 those of the qd pair of repair R3, and DR-31, DR-34 and
+DR-35 those of the bank's timing model and the CI budget of repair R4.
 
 .. list-table::
    :header-rows: 1
@@ -446,6 +447,27 @@ DR-32 and DR-33 those of the qd pair of repair R3.
        at 0.21 um, then five at 0.45 um), against the five and seven
        that the review expected; cn and cp are measured but not struck
        together.
+   * - DR-31
+     - A timing model built from the slices' constraint tables gives the
+       bank setup times that are too short: OpenSTA's D-rising setup at ss
+       was shorter than ngspice's at every entry.
+     - high
+     - Only the bank's delay and slew tables come from OpenSTA's
+       write_timing_model (char/bank_model.py, bank/model_bank.tcl), each
+       held within 3 % of the bank's ngspice tables. Setup, hold and pulse
+       width stay ngspice searches of the extracted bank, bracketed around
+       OpenSTA's value, and the Liberty states what the search finds.
+     - tests/test_char_bank_model.py holds every delay and slew entry
+       within 3 % of the ngspice tables of 35fdd05
+       (bank/regbank8_dfrff_ngspice.toml), a case just past it, one
+       clock-to-Q entry against a hand sum from the slice Liberty (1.4147 ns
+       against the model's 1.4142 ns), a setup entry with unequal D and CLK
+       slews, and a model with a missing arc, an unparsed table, a slew not
+       asked for and a netlist cell with no Liberty, each of which fails.
+       In ``make char`` of repair R4 OpenSTA's setup with D rising was 4 to
+       23 ps short of the search at tt and 25 to 42 ps at ss, and its hold
+       with D rising 20 to 61 ps long; the tables lie 1.0 to 1.7 % over
+       ngspice in delay and within 1.1 % in slew (reports/bank_model.md).
    * - DR-32
      - With qd on a pair of its own and the output inverter also on s2,
        the schematic window at ss grows from 1.415 ns to 1.52 to
@@ -483,5 +505,18 @@ DR-32 and DR-33 those of the qd pair of repair R3.
        155.6 (20.8 minutes wall) for the bank of 38c295a characterised
        on the same machine, 0.67 times, and slice_dfrff_x1 11.1 against
        15.8. The bank's 48 searches a corner took 68.3 CPU-minutes and
-       its table runs 34.0. It stays over Table 9's 40 (signoff/pending)
-       until repair R4.
+       its table runs 34.0. ``make char`` of repair R4 on the same machine
+       took 50.8 CPU-minutes for the bank (7.6 minutes wall): the tables
+       from OpenSTA and one full run a corner took 1.1, and the searches
+       48.2, each a history run, the high end and 7 halvings of 128 steps
+       around OpenSTA's value, with no trial at the bracket's ends. It stays
+       over Table 9's 40 (signoff/pending), because every trial simulates
+       all eight bits.
+   * - DR-35
+     - The CI budget did not say how many cores it needs; about 26 of
+       35 minutes on 8 cores are parallel work, about 52 minutes on 4.
+     - medium
+     - The budget is stated for 8 cores, which the CI machines have, and
+       ``.ci/run`` prints the core count and says so on fewer.
+     - The core lines of ``.ci/run`` in repair R4, and the README's
+       section on sign-off.

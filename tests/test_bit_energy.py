@@ -65,6 +65,13 @@ def test_stated_energy_is_rise_plus_fall_at_the_first_point():
         pytest.approx((0.090907 + 0.153128) * 1e3)
 
 
+def test_entry_without_a_clock_low_condition_fails(tmp_path):
+    unsplit = tmp_path / "unsplit.lib"
+    unsplit.write_text((CASES / "lib_bank.lib").read_text().replace('when : "!CLK";', ""))
+    with pytest.raises(CharError, match="0 internal_power groups when !CLK"):
+        stated(unsplit, "regbank8_dfrff", "D")
+
+
 def test_missing_pin_or_file_or_garbled_liberty_fails(tmp_path):
     with pytest.raises(CharError, match="no pin E"):
         stated(CASES / "lib_bank.lib", "regbank8_dfrff", "E")

@@ -12,7 +12,8 @@ import pytest
 from char import benches, grid
 from char.cells import Cell, port_names
 from char.liberty import bus_type, cell_group, when
-from char.run import bank_centres, leakage_figures, slowest_bit
+from char.run import bank_centres, bank_tables, leakage_figures, slowest_bit
+from char.run import bank_figures as starting_figures
 from char.spice import CharError, corners, results, run
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -98,22 +99,41 @@ def test_leakage_deck_prints_every_bit():
 
 
 # ---------------------------------------------------------------- brackets
+SHAPE = (len(grid.SLEWS), len(grid.LOADS))
+
+
 def figures(tmp_path, setup=0.5, hold=0.2, high=0.6, low=0.7):
-    """Slice and buffer figures of a hand-made bank: the buffer's delay is 0.3 ns
-    rising and 0.4 ns falling, its slew 0.463 ns at every point."""
+    """Slice, buffer and model figures of a hand-made bank: the buffer's delay is
+    0.3 ns rising and 0.4 ns falling, its slew 0.463 ns at every point, and its
+    energy 0.1 pJ a ns of input slew; the model's setup is 0.25 ns and its hold
+    0.45 ns with D rising, 0.05 ns more with D falling; the slice's Q energy
+    grows by 0.01 pJ a load step and its D pin energy by 0.02 pJ a slew step."""
     folder = tmp_path / "build" / "char"
     folder.mkdir(parents=True)
     size = len(grid.CONSTRAINT_SLEWS)
     flop = {"constraints": {kind: {edge: [[value] * size for _ in range(size)]
                                    for edge in ("rise", "fall")}
                             for kind, value in (("setup", setup), ("hold", hold))},
-            "pulse": {"high": [high] * size, "low": [low] * size}}
-    shape = (len(grid.SLEWS), len(grid.LOADS))
-    arc = {name: np.full(shape, value).tolist() for name, value in
+            "pulse": {"high": [high] * size, "low": [low] * size},
+            "arcs": {"CLK": {name: [[1.0 + 0.01 * k for k in range(SHAPE[1])]] * SHAPE[0]
+                             for name in ("rise_power", "fall_power")}},
+            "pins": {"CLK": {}, "D": {name: [0.1 + 0.02 * i for i in range(SHAPE[0])]
+                                      for name in ("rise_power", "fall_power")}}}
+    flop["pins"]["D"]["clock_high"] = {name: [0.01 + 0.001 * i for i in range(SHAPE[0])]
+                                       for name in ("rise_power", "fall_power")}
+    arc = {name: np.full(SHAPE, value).tolist() for name, value in
            (("cell_rise", 0.3), ("cell_fall", 0.4), ("rise_transition", 0.463),
             ("fall_transition", 0.463))}
+    for name in ("rise_power", "fall_power"):
+        arc[name] = [[0.1 * slew] * SHAPE[1] for slew in grid.SLEWS]
+    model = {"constraints": {kind: {edge: [[value + 0.05 * (edge == "fall")] * size
+                                           for _ in range(size)] for edge in ("rise", "fall")}
+                             for kind, value in (("setup", 0.25), ("hold", 0.45))},
+             "arcs": {name: np.full(SHAPE, 1.5).tolist() for name in
+                      ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}}
     (folder / "slice_dfrff_x1.tt.json").write_text(json.dumps(flop))
     (folder / "slice_buf_x2.tt.json").write_text(json.dumps({"arcs": {"A": arc}}))
+    (folder / "regbank8_dfrff.model.tt.json").write_text(json.dumps(model))
     buffer = tmp_path / "cells" / "slice_buf_x2"
     buffer.mkdir(parents=True)
     (buffer / "slice_buf_x2.toml").write_text(
@@ -121,11 +141,11 @@ def figures(tmp_path, setup=0.5, hold=0.2, high=0.6, low=0.7):
     return tmp_path
 
 
-def test_bank_brackets_move_by_the_buffer_delay(tmp_path):
+def test_bank_brackets_sit_on_the_model_and_the_buffer_delay(tmp_path):
     centres = bank_centres(bank(), TT, figures(tmp_path))
-    # setup earlier and hold later by the rising delay
-    assert centres[("setup", "rise", 0, 2, 0)] == pytest.approx(0.5 - 0.3)
-    assert centres[("hold", "fall", 2, 0, 0)] == pytest.approx(0.2 + 0.3)
+    # setup and hold at OpenSTA's values, each edge its own
+    assert centres[("setup", "rise", 0, 2, 0)] == pytest.approx(0.25)
+    assert centres[("hold", "fall", 2, 0, 0)] == pytest.approx(0.50)
     # the buffer stretches a high pulse and shrinks a low one by fall less rise
     assert centres[("pulse", 1, "rise", 1, 0)] == pytest.approx(0.6 - 0.1)
     assert centres[("pulse", 0, "fall", 1, 0)] == pytest.approx(0.7 + 0.1)
@@ -135,11 +155,60 @@ def test_bank_brackets_move_by_the_buffer_delay(tmp_path):
 def test_bank_without_slice_figures_fails(tmp_path):
     root = figures(tmp_path)
     (root / "build" / "char" / "slice_dfrff_x1.tt.json").unlink()
-    with pytest.raises(CharError, match="no slice or buffer figures"):
+    with pytest.raises(CharError, match="no slice, buffer or model figures"):
         bank_centres(bank(), TT, root)
     (root / "build" / "char" / "slice_dfrff_x1.tt.json").write_text("{ garbled")
-    with pytest.raises(CharError, match="no slice or buffer figures"):
+    with pytest.raises(CharError, match="no slice, buffer or model figures"):
         bank_centres(bank(), TT, root)
+
+
+def test_bank_without_its_model_fails(tmp_path):
+    root = figures(tmp_path)
+    (root / "build" / "char" / "regbank8_dfrff.model.tt.json").write_text('{"arcs": {}}')
+    with pytest.raises(CharError, match="no slice, buffer or model figures"):
+        bank_centres(bank(), TT, root)
+
+
+def full_run_table(clock=2.0, data=0.2, q_rise=2.5, q_fall=2.4):
+    """A table as one full run at the capacitance point leaves it, NaN elsewhere."""
+    first = grid.SLEWS.index(grid.CAPACITANCE_POINT[0])
+    names = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power",
+             "fall_power", "clock_rise_power", "clock_fall_power", "data_rise_power",
+             "data_fall_power", "high_rise_power", "high_fall_power", "clock_rise_charge",
+             "clock_fall_charge", "data_rise_charge", "data_fall_charge", "high_rise_charge",
+             "high_fall_charge")
+    table = {name: np.full(SHAPE, np.nan) for name in names}
+    for name, value in (("clock_rise_power", clock), ("clock_fall_power", clock),
+                        ("data_rise_power", data), ("data_fall_power", data),
+                        ("high_rise_power", data / 10), ("high_fall_power", data / 10),
+                        ("rise_power", q_rise), ("fall_power", q_fall)):
+        table[name][first, 0] = value
+    return table
+
+
+def test_bank_tables_carry_the_full_run_by_hand(tmp_path):
+    """At 2 ns (index 5) against the full run's 0.1 ns (index 1): the clock pin
+    gains the buffer's 0.1 x (2 - 0.1) = 0.19 pJ, the D pin the slice's
+    0.02 x (5 - 1) = 0.08 pJ with CLK low and 0.001 x 4 = 0.004 pJ with CLK
+    high, and Q at 0.08 pF (index 6) the clock's 0.19 pJ and
+    the slice's 0.01 x 6 = 0.06 pJ; delays are the model's."""
+    root = figures(tmp_path)
+    table = bank_tables(full_run_table(), starting_figures(bank(), TT, root))
+    assert table["clock_rise_power"][5, 0] == pytest.approx(2.0 + 0.19)
+    assert table["data_fall_power"][5, 0] == pytest.approx(0.2 + 0.08)
+    assert table["high_rise_power"][5, 0] == pytest.approx(0.02 + 0.004)
+    assert table["rise_power"][5, 6] == pytest.approx(2.5 + 0.19 + 0.06)
+    assert table["fall_power"][1, 0] == pytest.approx(2.4)
+    assert table["fall_power"][0, 3] == pytest.approx(2.4 + 0.1 * (0.05 - 0.1) + 0.03)
+    assert np.all(table["cell_fall"] == 1.5)
+
+
+def test_bank_tables_need_the_full_run(tmp_path):
+    root = figures(tmp_path)
+    table = full_run_table()
+    table["clock_fall_power"][:, 0] = np.nan
+    with pytest.raises(CharError, match="incomplete"):
+        bank_tables(table, starting_figures(bank(), TT, root))
 
 
 # ---------------------------------------------------------------- Liberty
@@ -163,11 +232,28 @@ def bank_figures():
         "cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
     return {"cell": "regbank8_dfrff", "corner": "tt", "kind": "flipflop",
             "leakage": [{"when": {"CLK": 0, "D": 0, "Q": 0}, "pw": 10.0}],
-            "pins": {"CLK": pin, "D": pin}, "arcs": {"CLK": tables},
+            "pins": {"CLK": pin, "D": {**pin, "clock_high": {"rise_power": [0.01] * len(grid.SLEWS),
+                                                             "fall_power": [0.02] * len(grid.SLEWS)}}},
+            "arcs": {"CLK": tables},
             "constraint_loads": [grid.CONSTRAINT_LOAD],
             "constraints": {kind: {edge: [[0.2] * size] * size for edge in ("rise", "fall")}
                             for kind in ("setup", "hold")},
             "pulse": {"high": [0.6] * size, "low": [0.6] * size}}
+
+
+def test_d_energy_is_given_at_each_clock_level():
+    group = cell_group(DESCRIPTION, bank_figures(), 1014.25)
+    data = next(bus for bus in group.groups if bus.group_name == "bus" and bus.args == ["D"])
+    powers = [power for power in data.groups if power.group_name == "internal_power"]
+    assert [str(power["when"]) for power in powers] == ['"!CLK"', '"CLK"']
+    assert "0.02" in str(powers[1]) and "0.02" not in str(powers[0])
+
+
+def test_figures_without_d_energy_at_clock_high_are_refused():
+    figures = bank_figures()
+    del figures["pins"]["D"]["clock_high"]
+    with pytest.raises(CharError, match="no D energy at CLK = 1"):
+        cell_group(DESCRIPTION, figures, 1014.25)
 
 
 def test_bank_cell_has_an_ff_bank_and_buses():

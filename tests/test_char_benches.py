@@ -20,8 +20,16 @@ TT = corners()["tt"]
 
 
 # ---------------------------------------------------------------- table runs
-def test_full_table_run_has_ten_windows_of_half():
-    assert benches.register_windows(3.77, 0.77, True) == [3.77] * 10
+def test_full_table_run_has_twelve_windows_of_half():
+    assert benches.register_windows(3.77, 0.77, True) == [3.77] * 12
+
+
+def test_full_table_run_moves_d_with_the_clock_high():
+    windows = benches.register_windows(3.77, 0.77, True)
+    data, clock, start = benches.register_sequence(windows, 0.77, 0.77)
+    # D rises in window 9 and falls in 10 between the clock's rise in 8 and fall in 11
+    assert [event[:2] for event in data[2:]] == [(start[9], 1), (start[10], 0)]
+    assert [event[:2] for event in clock[-3:]] == [(start[7], 0), (start[8], 1), (start[11], 0)]
 
 
 def test_short_table_run_keeps_half_only_where_q_moves():
@@ -34,7 +42,7 @@ def test_short_table_run_keeps_half_only_where_q_moves():
 
 
 def test_table_run_of_another_length_is_refused():
-    with pytest.raises(CharError, match="7 or 10"):
+    with pytest.raises(CharError, match="7 or 12"):
         benches.register_sequence([1.0] * 8, 0.1, 0.1)
 
 
@@ -230,7 +238,7 @@ def test_narrowed_block_in_ngspice_ends_where_the_whole_search_does(tmp_path, va
     text = run(block_deck(value, narrow), tmp_path, "deck")
     rows = results(text, "search")
     inside = narrow[0] < value <= narrow[1]
-    assert len(rows) == (9 if inside else 16)
+    assert len(rows) == (7 if inside else 20)
     whole = bisect(lambda gap: gap >= value, *grid.SETUP_BRACKET, grid.STEPS)
     # ngspice prints six digits, a hundredth of a picosecond here
     assert search_result(text, narrow) == pytest.approx(whole, abs=1e-5)

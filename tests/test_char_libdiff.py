@@ -133,3 +133,22 @@ def test_moved_area_fails(tmp_path):
 def test_other_time_unit_fails(tmp_path):
     with pytest.raises(LibdiffError, match="time_unit"):
         read(variant(tmp_path, "ps", ('time_unit : "1ns";', 'time_unit : "1ps";')))
+
+
+# ---------------------------------------------------------------- buses
+BANK = Path(__file__).resolve().parent / "cases" / "lib_bank.lib"
+
+
+def test_bank_bus_tables_are_compared(tmp_path, capsys):
+    text = BANK.read_text()
+    first = re.search(r'bus \(Q\) \{.*?cell_rise \(delay_7x7\) \{.*?values \( \\\n\s*"([0-9.]+)', text,
+                      re.S)
+    assert first, "the case has no cell_rise of bus Q"
+    old = first.group(1)
+    moved = text[:first.start(1)] + f"{float(old) * 1.05:.6g}" + text[first.end(1):]
+    path = tmp_path / "moved.lib"
+    path.write_text(moved)
+    assert both_orders(capsys, BANK, path) == [1, 1]
+    code, out = run(capsys, BANK, path)
+    assert "OUT OF BOUND delay at regbank8_dfrff/Q/timing[related_pin=CLK,timing_type=rising_edge]" \
+        "/cell_rise[0, 0]" in out.out

@@ -168,9 +168,10 @@ def test_search_log_refuses_a_short_or_wandering_search():
 def narrowed_rows(value, narrow, low=-1.0, high=3.0, steps=grid.STEPS):
     """The rows a search that tries narrow first prints for a pass at or over value."""
     a, b, width = narrow
-    rows = [(high, high >= value), (b, b >= value), (a, a >= value)]
-    if b >= value > a:
-        return rows + search_rows(value, a, b, width)[2:]
+    inside = search_rows(value, a, b, width)[2:]
+    rows = [(high, high >= value)] + inside
+    if 0 < sum(passed for _, passed in inside) < width:
+        return rows
     return rows + search_rows(value, low, high, steps)[1:]
 
 
@@ -205,19 +206,28 @@ def test_narrowed_search_ends_where_the_whole_one_does(value):
     assert search_log(narrowed_rows(value, narrow), grid.STEPS, narrow) == pytest.approx(whole)
 
 
+@pytest.mark.parametrize("value, rows", [(0.3, 7), (0.3 - 40 * GRID, 20), (0.3 + 40 * GRID, 20)])
+def test_narrowed_search_runs_the_whole_one_only_when_its_steps_all_agree(value, rows):
+    narrow = narrowed(0.3, -1.0, 3.0, grid.STEPS, 6)
+    assert len(narrowed_rows(value, narrow)) == rows
+
+
 def test_narrowed_search_of_the_wrong_shape_fails():
     narrow = narrowed(0.3, -1.0, 3.0, grid.STEPS, 6)
     rows = narrowed_rows(0.3, narrow)
-    with pytest.raises(CharError, match="not 9"):
-        search_log(rows[:-1], grid.STEPS, narrow)
+    with pytest.raises(CharError, match="not 7"):
+        search_log(rows + [rows[-1]], grid.STEPS, narrow)
     moved = [rows[0], (rows[1][0] + 0.01, rows[1][1])] + rows[2:]
-    with pytest.raises(CharError, match="narrowed end"):
+    with pytest.raises(CharError, match="not the middle"):
         search_log(moved, grid.STEPS, narrow)
     failed = [(rows[0][0], False)] + rows[1:]
     with pytest.raises(CharError, match="high end"):
         search_log(failed, grid.STEPS, narrow)
-    with pytest.raises(CharError, match="at least 3"):
-        search_log(rows[:2], grid.STEPS, narrow)
+    with pytest.raises(CharError, match="at least 7"):
+        search_log(rows[:-1], grid.STEPS, narrow)
+    agreeing = narrowed_rows(0.3 + 40 * GRID, narrow)
+    with pytest.raises(CharError, match="not 14"):
+        search_log(agreeing[:-1], grid.STEPS, narrow)
 
 
 def test_garbled_search_output_fails_and_never_reads_as_zero():

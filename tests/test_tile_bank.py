@@ -11,7 +11,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from bank.tile_bank import BankError, plan, tile
+from bank.tile_bank import BankError, netlist, plan, tile
+from bank.tile_bank import wires as wires_of
 from hvslice.layers import LAYERS
 from hvslice.template import load
 
@@ -112,6 +113,24 @@ def test_missing_cell_gds_fails_the_command(tmp_path):
     assert result.returncode != 0
     assert "is missing" in result.stderr
     assert not (tmp_path / "bank.gds").exists()
+
+
+@pytest.mark.parametrize("words", [[], ["bank.gds", "--netlist", "bank.v"]])
+def test_command_takes_a_gds_or_a_netlist_but_not_both(tmp_path, words):
+    result = subprocess.run([sys.executable, "bank/tile_bank.py", *words], cwd=ROOT,
+                            env={**os.environ, "PYTHONPATH": "pcells"}, capture_output=True, text=True)
+    assert result.returncode != 0 and "either OUT.gds or --netlist" in result.stderr
+
+
+def test_netlist_follows_the_drawn_bridge_and_stubs():
+    bank = plan()
+    wires = {(wire.net, wire.part): wire for wire in wires_of(bank)}
+    left, bottom, right, top = bank.bridge
+    assert wires[("clkb", "bridge, buffer row")].length + wires[("clkb", "bridge, bit rows")].length \
+        == pytest.approx(top - bottom)
+    stub = next(stub for stub in bank.stubs if stub.net == "Q[5]")
+    assert wires[("Q[5]", "pin stub")].length == pytest.approx(stub.right - stub.left)
+    assert "slice_dfrff_x1 xbit5 (.D(D[5]), .CLK(clkb), .Q(Q[5]));" in netlist(bank)
 
 
 @pytest.mark.parametrize("case, message", [("lef_bank_no_size.lef", "no SIZE"),

@@ -165,6 +165,18 @@ library (hvslice_bank_case) {
         }
       }
       internal_power () {
+        when : "CLK";
+        rise_power (passive_7) {
+          index_1 ("0.05, 0.1, 0.2, 0.463, 1, 2, 3.5");
+          values ("0.010012, 0.010102, 0.010503, 0.012301, 0.017203, 0.027504, 0.043105");
+        }
+        fall_power (passive_7) {
+          index_1 ("0.05, 0.1, 0.2, 0.463, 1, 2, 3.5");
+          values ("0.011013, 0.011102, 0.011603, 0.013402, 0.018304, 0.028605, 0.044206");
+        }
+      }
+      internal_power () {
+        when : "!CLK";
         rise_power (passive_7) {
           index_1 ("0.05, 0.1, 0.2, 0.463, 1, 2, 3.5");
           values ("0.090907, 0.092261, 0.096145, 0.109637, 0.142643, 0.209957, 0.31503");

@@ -42,7 +42,7 @@ A strike on the TGFF's clock node cn, with D moved away from the stored Q, makes
 
 The characteriser in `char/` simulates the netlists that `signoff extract` writes, with ngspice in batch mode, one thread and one run folder a job, and the model sections that `signoff` loads at each corner. It follows the units, thresholds and table shapes of the kit's sg13g2_stdcell Liberty (ns, pF, 50 % delay points, 20 % to 80 % slews, 7 x 7 delay and slew tables, 3 x 3 constraint tables) with a straight-ramp input edge. Setup, hold and minimum pulse width are bisections of 12 steps inside one ngspice process, on the criterion written in each Liberty header. The corners are those of the kit's 3.3 V I/O library.
 
-A flip-flop's delay, slew and energy tables come from two runs at each input slew. The full run at the lightest load also gives the pin capacitance and the energy of the clock and data pins, and a shorter run covers the other six loads with only the windows in which Q moves kept at full length. Their time step is set by a truncation tolerance (reltol = 1e-6) under a limit of a tenth of the input ramp. Each constraint search first simulates its stimulus once from power-up to just before the earliest edge that differs between its trials. Every trial of the bisection then starts from the node voltages at that point (.ic), so the clock pulses and settling times before the edge under test are simulated once a search instead of once a trial, and the time step near the edge stays that of the whole run. Each trial watches Q for the whole settling time of its corner after its last edge, 3 ns at tt and 6 ns at ss. Until repair R3 it watched for half of that, and the arcs check then found the bank's low CLK pulse at tt and 0.1 ns (585.9 ps in the Liberty) still failing at 624.8 ps. After a short low pulse m2 has not reached its rail when the clock rises, the half-on p stack of the master guard gate pulls the floating mf and m1 back inside the write window, and Q returns to the old value about 2 ns after it moved. The same deck fails the same way on the bank of 38c295a. With the whole settling time (`make char` of repair R3, compared by char.libdiff with the Liberty it built before the change) four entries at tt move past 1 % or 2 ps, all at the 0.1 ns slew: the DFRFF's setup with D rising grows by 25.4 ps to 0.502 ns, its hold with D falling by 4.9 ps and its low pulse width by 14.7 ps, and the bank's low pulse width by 42.0 ps to 0.628 ns, now past the 624.8 ps that failed; at ss only the bank's low pulse width moves past, by 13.7 ps. Delay, slew, energy, capacitance and leakage do not move. A cell whose description caps an output's max_capacitance is also searched at the cap, first in 64 steps of the same grid around its answer at 2.2 fF; no cell of the library states a cap. `make char` prints the CPU time of each kind of run at each corner (char/times.py), and `python -m char.libdiff OLD NEW` compares two Liberty files table by table. reports/char_speed.md gives both for the change that brought these methods in.
+A flip-flop's delay, slew and energy tables come from two runs at each input slew. The full run at the lightest load also gives the pin capacitance and the energy of the clock and data pins, and a shorter run covers the other six loads with only the windows in which Q moves kept at full length. The full run moves D once with the clock low and once with it high, and the D pin's energy is given for each level with `when : "!CLK"` and `when : "CLK"`, as the kit's sg13g2_dfrbpq_1 gives it. Their time step is set by a truncation tolerance (reltol = 1e-6) under a limit of a tenth of the input ramp. Each constraint search first simulates its stimulus once from power-up to just before the earliest edge that differs between its trials. Every trial of the bisection then starts from the node voltages at that point (.ic), so the clock pulses and settling times before the edge under test are simulated once a search instead of once a trial, and the time step near the edge stays that of the whole run. Each trial watches Q for the whole settling time of its corner after its last edge, 3 ns at tt and 6 ns at ss. Until repair R3 it watched for half of that, and the arcs check then found the bank's low CLK pulse at tt and 0.1 ns (585.9 ps in the Liberty) still failing at 624.8 ps. After a short low pulse m2 has not reached its rail when the clock rises, the half-on p stack of the master guard gate pulls the floating mf and m1 back inside the write window, and Q returns to the old value about 2 ns after it moved. The same deck fails the same way on the bank of 38c295a. With the whole settling time (`make char` of repair R3, compared by char.libdiff with the Liberty it built before the change, f51ed20 against 35fdd05) five entries at tt move past 1 % or 2 ps, all at the 0.1 ns slew: the DFRFF's setup with D rising grows by 25.4 ps to 0.502 ns, its hold with D falling by 4.9 ps and its low pulse width by 14.7 ps, and the bank's setup with D rising by 43.0 ps to 0.204 ns and its low pulse width by 42.0 ps to 0.628 ns, now past the 624.8 ps that failed. At ss the bank's setup with D rising grows by 21.5 ps and its low pulse width by 13.7 ps. Delay, slew, energy, capacitance and leakage do not move. The first comparison of that change missed the bank's setup, because char.libdiff did not read the timing of a bus; it reads buses since repair R4. A search that is given a prior answer first halves a bracket of 2^n steps of the same grid around it, with no trial at the bracket's ends. Where some of its trials pass and some fail, the answer lies inside and is the one that the whole search would give. Where all pass or all fail, the low end and the whole search follow. A cell whose description caps an output's max_capacitance is also searched at the cap, first in 64 steps around its answer at 2.2 fF; no cell of the library states a cap. `make char` prints the CPU time of each kind of run at each corner (char/times.py), and `python -m char.libdiff OLD NEW` compares two Liberty files table by table. reports/char_speed.md gives both for the change that brought these methods in.
 
 | Corner | Process | VDD | Temperature | Liberty |
 |---|---|---|---|---|
@@ -105,13 +105,13 @@ The bank costs 1.125 times the area of its eight flip-flops, the buffer's row. T
 
 | Figure at 0.463 ns and 2.2 fF | tt (ns) | ss (ns) |
 |---|---|---|
-| clock-to-Q, rise | 1.393 | 2.146 |
-| clock-to-Q, fall | 1.396 | 2.167 |
+| clock-to-Q, rise | 1.414 | 2.179 |
+| clock-to-Q, fall | 1.418 | 2.203 |
 | setup | 0.210 | 0.278 |
 | hold | 0.515 | 0.657 |
 | minimum CLK high width | 0.644 | 1.062 |
 
-The characteriser drives all eight D pins from one source and loads every Q, so each run times the eight bits at once and the Liberty takes the slowest bit. The setup, hold and pulse-width searches start from the DFRFF's answers moved by the buffer's delay, in brackets of 8 steps, and fall back to the whole bracket where the answer lies outside them. No bit's internal path runs through its Q, so they are searched with every Q at 2.2 fF alone, for both data values, and Q[7:0] drive the 0.08 pF of the tables. The `make char` of repair R3 (f51ed20 with its Liberty rebuilt) took 104.2 CPU-minutes for the bank at both corners on 8 cores (14.0 minutes wall), 32 % of it in table runs and 66 % in the 48 searches of each corner, against 155.6 for the bank of 38c295a characterised on the same machine, against a budget of 40 (signoff/pending). The bank is one Liberty cell with D and Q buses (ff_bank), and its Verilog model (bank/regbank8_dfrff.v) and datasheet (bank/regbank8_dfrff.md) come from the same generators as the slices'. `make bank-sta` reads the committed Liberty in OpenSTA at both corners and reports a clock-to-Q path and a hold path into build/bank/. The D pin's energy is that of one bit moving with CLK low, when its master follows D. `signoff run` cannot check it in the bank, because its sample of the bank's states holds no D fall with CLK low, so `make bank-energy` moves D[1] alone in ngspice as a stand-in (signoff/pending). It gave 304.2 fJ at tt and 248.3 fJ at ss against the Liberty's 242.9 and 198.4 fJ.
+The bank's clock-to-Q delay and slew tables come from OpenSTA. bank/tile_bank.py writes the bank's structural netlist (bank/regbank8_dfrff_struct.v) from the placement it draws, with the drawn layer, length and width of the clock bridge and of each pin stub. char/bank_model.py takes each wire's capacitance from the kit's technology LEF, and bank/model_bank.tcl has OpenSTA read the netlist and the slices' Liberty of the same `make char`, set the wire loads, propagate the clock and run write_timing_model once for each input slew and D slew. The models are merged into the 7 x 7 tables on the library's own indices, the slowest bit at each entry. They lie 1.0 to 1.7 % over the bank's ngspice tables of 35fdd05 in delay and within 1.1 % in slew (reports/bank_model.md), and a test holds every entry within 3 %. The bridge over the bit rows is 43.32 um of Metal2, 4.03 fF, within 1 % of the 4.06 fF that the buffer was sized for. Setup, hold and pulse width stay ngspice searches of the extracted bank with all eight D pins on one source and every Q loaded, each bit judged and the slowest taken, at 2.2 fF alone since no bit's internal path runs through its Q. Setup and hold are first bracketed in 128 steps around OpenSTA's value, and the pulse widths around the DFRFF's answers moved by the buffer's delays. OpenSTA's setup lies 4 to 42 ps short of the search with D rising and its hold 20 to 61 ps long, so the searches set the Liberty's values (reports/bank_model.md gives both for every entry). Pin capacitances and energies come from one full ngspice run of the bank a corner, at 0.1 ns and 0.5 fF. The clock pin's energy is carried to the other slews by the buffer's own energy into the bank's clock load, the D pin's at each clock level by the DFRFF's D pin at the same level, and each Q energy to the other loads by the DFRFF's Q energy at the slew that the buffer gives the bits. The carried tables lie within 2 % of the ngspice tables of 35fdd05 except at 0.08 pF, where the Q rising energy at fast slews reads up to 15 % higher, because those table runs ended their window before the eight loaded outputs had drawn all their charge. The `make char` of repair R4 took 50.8 CPU-minutes for the bank at both corners on 8 cores (7.6 minutes wall), 95 % of it in the 48 searches of each corner, against 104.2 for that of repair R3 on the same machine, against a budget of 40 (signoff/pending); the brackets missed 3 of 48 searches at each corner. The bank is one Liberty cell with D and Q buses (ff_bank), and its Verilog model (bank/regbank8_dfrff.v) and datasheet (bank/regbank8_dfrff.md) come from the same generators as the slices'. `make bank-sta` reads the committed Liberty in OpenSTA at both corners and reports a clock-to-Q path and a hold path into build/bank/. The D pin's energy is given with the clock low (`when : "!CLK"`, the master following D) and with it high (`when : "CLK"`). `make bank-energy` moves D[1] alone in ngspice with the clock low and holds the sum of its rise and fall to the CLK-low entry within 1.35: it gave 304.2 fJ at tt and 248.3 fJ at ss against the Liberty's 242.9 and 198.5 fJ. The arcs check of `signoff run` compares RESULT_ARCS_ENTRY.
 
 The bench `bank_buffer` strikes the buffer's two nodes (its inner node and the clock net it drives) in the extracted bank at tt, with D opposite to Q on every bit, so that a false clock edge would load the new value. It strikes Q = 0 at CLK = 0 and Q = 1 at CLK = 1, one data value a phase, and the same run searches m1, m2, s1 and s2 of the extracted slice_dfrff_x1. The spec rows bank_buffer_over_storage_clk0 and _clk1 hold the buffer's least charge to the flip-flop's least in the same phase (at least 1). The `signoff run` of step E2 gave the figures below.
 
@@ -168,7 +168,7 @@ Bulk silicon has no buried oxide, so a track can reach both drains of a guard-ga
 
 Every stack's two drains are 0.45 um apart. A strike shared by them needs 1.19 to 1.85 times the charge that upsets the output drain alone, and the least charge that upsets an inner node alone is over three times the least on an output drain. In bulk the stack therefore neither helps nor hurts, and the output drain is the weak point, as it is in an inverter. The nearest pairs need 1.08 to 1.20 times their weaker node, so a shared track is no worse than a single node. The DFRFF's new pair qx and qd, 0.21 um apart, holds at 1000 fC alone and together. Inside the write window (0.9 ns after the edge at tt, 1.5 ns at ss) the DFRFF's m1 upsets at 11.9 fC (tt) and 14.8 fC (ss), 0.13 and 0.19 times its 88.2 and 77.0 fC after the window, while the TGFF's m1 needs 37.9 and 30.8 fC and the FRFF's 50.4 and 43.4 fC at the same time after the same edge. Inside its window the DFRFF is therefore 0.31 (tt) and 0.48 (ss) times as hard as the unhardened TGFF, and the write window (1.19 ns at tt and 1.84 ns at ss after each edge that loads a new value) is its weakest time. These figures are printed, not bound.
 
-The faults check plants two guard-cut faults beside tgff_d_clk_swap. Both cut sf from the delayed input of the DFRFF master guard gate and tie that input to m2. dfrff_guard_cut_lvs does so in the layout only, and LVS must fail. dfrff_guard_cut_qcrit does so in the layout and the schematic, and the row dfrff_guard_m2_clk1 of the bench `guard_node` must fail. That row holds m2 at CLK = 1 to at least 120 fC. In the `signoff run` of repair R3 m2 reads 216.3 fC at tt and 191.5 fC at ss on the design and 78.6 and 66.4 fC with the cut, so the guard gate protects m2. Step F3 found that m1 does not move at tt under the cut (88.2 fC).
+The faults check plants two guard-cut faults beside tgff_d_clk_swap, which swaps D and CLK in the TGFF's layout. That fault names the one logic item it must fail (slice_tgff_x1/tt/liberty/Q), so signoff reruns that item alone instead of the logic check of every cell. Both cut sf from the delayed input of the DFRFF master guard gate and tie that input to m2. dfrff_guard_cut_lvs does so in the layout only, and LVS must fail. dfrff_guard_cut_qcrit does so in the layout and the schematic, and the row dfrff_guard_m2_clk1 of the bench `guard_node` must fail. That row holds m2 at CLK = 1 to at least 120 fC. In the `signoff run` of repair R3 m2 reads 216.3 fC at tt and 191.5 fC at ss on the design and 78.6 and 66.4 fC with the cut, so the guard gate protects m2. Step F3 found that m1 does not move at tt under the cut (88.2 fC).
 
 ## 7 Commands
 
@@ -199,3 +199,5 @@ The build needs Python 3.11 and the tools of the machine image (KLayout, Magic, 
 `signoff` is a required tool, installed on the machine and not part of this repository. It judges the built views against the kit's DRC and LVS decks, the abutment of the row cells, the LEF abstracts, and the Liberty and Verilog views against fresh ngspice runs. It also plants each fault of tests/faults in a copy of the project and requires a check to catch it. Its configuration is signoff/hvslice.toml, which includes the locked limits in signoff/hvslice.limits.toml.
 
 The last line of a run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is listed in signoff/pending with its reason. That list also holds every cell, view, study and fault not built yet, and no release is cut while it holds a row.
+
+CI runs `.ci/run`, which installs the packages it uses and then the build steps and `make test`, each printed with its time beside its budget. The specification gives CI 60 minutes, and the budgets are stated for 8 cores, the CI machines' count; on fewer cores the run says so.
