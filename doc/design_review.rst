@@ -512,6 +512,23 @@ DR-35 those of the bank's timing model and the CI budget of repair R4.
        around OpenSTA's value, with no trial at the bracket's ends. It stays
        over Table 9's 40 (signoff/pending), because every trial simulates
        all eight bits.
+   * - DR-34
+     - Splitting the D energy by the clock would leave the bank's CLK-low
+       entry unchecked if the arcs check took only the CLK-high one and
+       ``make bank-energy`` were dropped.
+     - medium
+     - Every flip-flop's D energy is given for CLK low and CLK high with
+       ``when``, as the kit's sg13g2_dfrbpq_1 gives it. ``make
+       bank-energy`` stays in CI and holds the CLK-low entry of D[1] within
+       1.35 whatever signoff reports.
+     - ``make bank-energy`` in CI (304.2 fJ at tt and 248.3 fJ at ss
+       against 242.9 and 198.5 fJ in the Liberty, repair R4), and the arcs
+       check of the ``signoff run`` of repair R4, which compared the
+       CLK-low entry on four bank bits at tt and seven at ss (243.5 to
+       244.0 fJ against 242.9 fJ at tt) and the CLK-high entry on the
+       others, all passing, so the 'tool:' row went.
+       tests/test_bit_energy.py fails a Liberty with no CLK-low entry, and
+       tests/test_char_bank.py holds both entries in the bank's group.
    * - DR-35
      - The CI budget did not say how many cores it needs; about 26 of
        35 minutes on 8 cores are parallel work, about 52 minutes on 4.

@@ -111,7 +111,7 @@ The bank costs 1.125 times the area of its eight flip-flops, the buffer's row. T
 | hold | 0.515 | 0.657 |
 | minimum CLK high width | 0.644 | 1.062 |
 
-The bank's clock-to-Q delay and slew tables come from OpenSTA. bank/tile_bank.py writes the bank's structural netlist (bank/regbank8_dfrff_struct.v) from the placement it draws, with the drawn layer, length and width of the clock bridge and of each pin stub. char/bank_model.py takes each wire's capacitance from the kit's technology LEF, and bank/model_bank.tcl has OpenSTA read the netlist and the slices' Liberty of the same `make char`, set the wire loads, propagate the clock and run write_timing_model once for each input slew and D slew. The models are merged into the 7 x 7 tables on the library's own indices, the slowest bit at each entry. They lie 1.0 to 1.7 % over the bank's ngspice tables of 35fdd05 in delay and within 1.1 % in slew (reports/bank_model.md), and a test holds every entry within 3 %. The bridge over the bit rows is 43.32 um of Metal2, 4.03 fF, within 1 % of the 4.06 fF that the buffer was sized for. Setup, hold and pulse width stay ngspice searches of the extracted bank with all eight D pins on one source and every Q loaded, each bit judged and the slowest taken, at 2.2 fF alone since no bit's internal path runs through its Q. Setup and hold are first bracketed in 128 steps around OpenSTA's value, and the pulse widths around the DFRFF's answers moved by the buffer's delays. OpenSTA's setup lies 4 to 42 ps short of the search with D rising and its hold 20 to 61 ps long, so the searches set the Liberty's values (reports/bank_model.md gives both for every entry). Pin capacitances and energies come from one full ngspice run of the bank a corner, at 0.1 ns and 0.5 fF. The clock pin's energy is carried to the other slews by the buffer's own energy into the bank's clock load, the D pin's at each clock level by the DFRFF's D pin at the same level, and each Q energy to the other loads by the DFRFF's Q energy at the slew that the buffer gives the bits. The carried tables lie within 2 % of the ngspice tables of 35fdd05 except at 0.08 pF, where the Q rising energy at fast slews reads up to 15 % higher, because those table runs ended their window before the eight loaded outputs had drawn all their charge. The `make char` of repair R4 took 50.8 CPU-minutes for the bank at both corners on 8 cores (7.6 minutes wall), 95 % of it in the 48 searches of each corner, against 104.2 for that of repair R3 on the same machine, against a budget of 40 (signoff/pending); the brackets missed 3 of 48 searches at each corner. The bank is one Liberty cell with D and Q buses (ff_bank), and its Verilog model (bank/regbank8_dfrff.v) and datasheet (bank/regbank8_dfrff.md) come from the same generators as the slices'. `make bank-sta` reads the committed Liberty in OpenSTA at both corners and reports a clock-to-Q path and a hold path into build/bank/. The D pin's energy is given with the clock low (`when : "!CLK"`, the master following D) and with it high (`when : "CLK"`). `make bank-energy` moves D[1] alone in ngspice with the clock low and holds the sum of its rise and fall to the CLK-low entry within 1.35: it gave 304.2 fJ at tt and 248.3 fJ at ss against the Liberty's 242.9 and 198.5 fJ. The arcs check of `signoff run` compares RESULT_ARCS_ENTRY.
+The bank's clock-to-Q delay and slew tables come from OpenSTA. bank/tile_bank.py writes the bank's structural netlist (bank/regbank8_dfrff_struct.v) from the placement it draws, with the drawn layer, length and width of the clock bridge and of each pin stub. char/bank_model.py takes each wire's capacitance from the kit's technology LEF, and bank/model_bank.tcl has OpenSTA read the netlist and the slices' Liberty of the same `make char`, set the wire loads, propagate the clock and run write_timing_model once for each input slew and D slew. The models are merged into the 7 x 7 tables on the library's own indices, the slowest bit at each entry. They lie 1.0 to 1.7 % over the bank's ngspice tables of 35fdd05 in delay and within 1.1 % in slew (reports/bank_model.md), and a test holds every entry within 3 %. The bridge over the bit rows is 43.32 um of Metal2, 4.03 fF, within 1 % of the 4.06 fF that the buffer was sized for. Setup, hold and pulse width stay ngspice searches of the extracted bank with all eight D pins on one source and every Q loaded, each bit judged and the slowest taken, at 2.2 fF alone since no bit's internal path runs through its Q. Setup and hold are first bracketed in 128 steps around OpenSTA's value, and the pulse widths around the DFRFF's answers moved by the buffer's delays. OpenSTA's setup lies 4 to 42 ps short of the search with D rising and its hold 20 to 61 ps long, so the searches set the Liberty's values (reports/bank_model.md gives both for every entry). Pin capacitances and energies come from one full ngspice run of the bank a corner, at 0.1 ns and 0.5 fF. The clock pin's energy is carried to the other slews by the buffer's own energy into the bank's clock load, the D pin's at each clock level by the DFRFF's D pin at the same level, and each Q energy to the other loads by the DFRFF's Q energy at the slew that the buffer gives the bits. The carried tables lie within 2 % of the ngspice tables of 35fdd05 except at 0.08 pF, where the Q rising energy at fast slews reads up to 15 % higher, because those table runs ended their window before the eight loaded outputs had drawn all their charge. The `make char` of repair R4 took 50.8 CPU-minutes for the bank at both corners on 8 cores (7.6 minutes wall), 95 % of it in the 48 searches of each corner, against 104.2 for that of repair R3 on the same machine, against a budget of 40 (signoff/pending); the brackets missed 3 of 48 searches at each corner. The bank is one Liberty cell with D and Q buses (ff_bank), and its Verilog model (bank/regbank8_dfrff.v) and datasheet (bank/regbank8_dfrff.md) come from the same generators as the slices'. `make bank-sta` reads the committed Liberty in OpenSTA at both corners and reports a clock-to-Q path and a hold path into build/bank/. The D pin's energy is given with the clock low (`when : "!CLK"`, the master following D) and with it high (`when : "CLK"`). `make bank-energy` moves D[1] alone in ngspice with the clock low and holds the sum of its rise and fall to the CLK-low entry within 1.35: it gave 304.2 fJ at tt and 248.3 fJ at ss against the Liberty's 242.9 and 198.5 fJ. The arcs check of `signoff run` takes each bank bit's rise and fall of D from the states its sample of the bank holds, with the same `when`. In the `signoff run` of repair R4 it compared the CLK-low entry on four bits at tt and seven at ss (243.5 to 244.0 fJ in ngspice against 242.9 fJ at tt, 198.7 to 199.7 fJ against 198.5 fJ at ss) and the CLK-high entry on the others (27.3 to 27.5 fJ against 23.6 fJ at tt, 22.1 fJ against 18.8 fJ at ss), and every bit passed. On slice_dfrff_x1 it compares the CLK-high entry. `make bank-energy` reads 1.25 times what the arcs check reads for the same CLK-low entry. The two decks differ in stimulus and in the window they integrate over, and the difference has not been traced.
 
 The bench `bank_buffer` strikes the buffer's two nodes (its inner node and the clock net it drives) in the extracted bank at tt, with D opposite to Q on every bit, so that a false clock edge would load the new value. It strikes Q = 0 at CLK = 0 and Q = 1 at CLK = 1, one data value a phase, and the same run searches m1, m2, s1 and s2 of the extracted slice_dfrff_x1. The spec rows bank_buffer_over_storage_clk0 and _clk1 hold the buffer's least charge to the flip-flop's least in the same phase (at least 1). The `signoff run` of step E2 gave the figures below.
 
