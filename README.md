@@ -200,4 +200,4 @@ The build needs Python 3.11 and the tools of the machine image (KLayout, Magic, 
 
 The last line of a run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is listed in signoff/pending with its reason. That list also holds every cell, view, study and fault not built yet, and no release is cut while it holds a row.
 
-CI runs `.ci/run`, which installs the packages it uses and then the build steps and `make test`, each printed with its time beside its budget. The specification gives CI 60 minutes, and the budgets are stated for 8 cores, the CI machines' count; on fewer cores the run says so.
+CI runs `.ci/run`, which installs the packages it uses and then the build steps and `make test`, each printed with its time beside its budget. The specification gives CI 60 minutes, and the budgets are stated for 8 cores, the CI machines' count; on fewer cores the run says so. The clean-clone run of 4511e2a took 32.0 minutes on 8 cores with nothing else running: 3.5 minutes for the slices' characterisation, 8.0 for the bank's, 1.6 for the views, 1.2 for pytest and 16.8 for `signoff run`. That of 35fdd05 took 41.9 minutes on the same machine, 13.2 of them the bank's characterisation and 21.8 `signoff run`.
