@@ -157,6 +157,14 @@ def slowest_bit(figures):
             "slew": greatest([bit["slew"] for bit in figures])}
 
 
+# tables of a flip-flop's table runs; the first six are Q's, the rest its pins'
+REGISTER_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power",
+                   "fall_power", "clock_rise_power", "clock_fall_power", "data_rise_power",
+                   "data_fall_power", "high_rise_power", "high_fall_power", "clock_rise_charge",
+                   "clock_fall_charge", "data_rise_charge", "data_fall_charge", "high_rise_charge",
+                   "high_fall_charge")
+
+
 def register_tables(cell, corner, outputs_by_key, complete=True):
     """Tables of a flip-flop from its table runs: Q's edges at every load, the
     clock and data pins' energy and charge at the first load, from the full run.
@@ -170,11 +178,7 @@ def register_tables(cell, corner, outputs_by_key, complete=True):
     bits = len(nodes)
     data_pin, clock_pin = cell.data, cell.clock
     shape = (len(grid.SLEWS), len(grid.LOADS))
-    names = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power",
-             "fall_power", "clock_rise_power", "clock_fall_power", "data_rise_power",
-             "data_fall_power", "high_rise_power", "high_fall_power", "clock_rise_charge",
-             "clock_fall_charge", "data_rise_charge", "data_fall_charge", "high_rise_charge",
-             "high_fall_charge")
+    names = REGISTER_TABLES
     table = {name: np.full(shape, np.nan) for name in names}
     whole = {edge: np.full(shape, np.nan) for edge in ("rise", "fall")}
     for (kind, slew_index, *_), (folder, times) in outputs_by_key.items():

@@ -12,7 +12,7 @@ import pytest
 from char import benches, grid
 from char.cells import Cell, port_names
 from char.liberty import bus_type, cell_group, when
-from char.run import bank_centres, bank_tables, leakage_figures, slowest_bit
+from char.run import REGISTER_TABLES, bank_centres, bank_tables, leakage_figures, slowest_bit
 from char.run import bank_figures as starting_figures
 from char.spice import CharError, corners, results, run
 
@@ -172,12 +172,7 @@ def test_bank_without_its_model_fails(tmp_path):
 def full_run_table(clock=2.0, data=0.2, q_rise=2.5, q_fall=2.4):
     """A table as one full run at the capacitance point leaves it, NaN elsewhere."""
     first = grid.SLEWS.index(grid.CAPACITANCE_POINT[0])
-    names = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power",
-             "fall_power", "clock_rise_power", "clock_fall_power", "data_rise_power",
-             "data_fall_power", "high_rise_power", "high_fall_power", "clock_rise_charge",
-             "clock_fall_charge", "data_rise_charge", "data_fall_charge", "high_rise_charge",
-             "high_fall_charge")
-    table = {name: np.full(SHAPE, np.nan) for name in names}
+    table = {name: np.full(SHAPE, np.nan) for name in REGISTER_TABLES}
     for name, value in (("clock_rise_power", clock), ("clock_fall_power", clock),
                         ("data_rise_power", data), ("data_fall_power", data),
                         ("high_rise_power", data / 10), ("high_fall_power", data / 10),
