@@ -341,9 +341,8 @@ def bank_tables(table, figures):
     Clock-to-Q delay and slew are OpenSTA's (char.bank_model).  The energies of
     the full run are carried along the slew index by the buffer's own energy
     into the bank's clock load, the D pin's at each clock level by the slice's
-    D pin at the same level, and each Q
-    energy along the load index by the slice's Q energy at the slew that the
-    buffer gives the bits.
+    D pin at the same level, and each Q energy along the load index by the
+    slice's Q energy at the slew that the buffer gives the bits.
     """
     first = grid.SLEWS.index(grid.CAPACITANCE_POINT[0])
     driver, pin, load = figures["driver"], figures["pin"], figures["load"]

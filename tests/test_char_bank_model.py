@@ -22,7 +22,7 @@ NETLIST = ROOT / "bank" / "regbank8_dfrff_struct.v"
 REFERENCE = ROOT / "bank" / "regbank8_dfrff_ngspice.toml"
 LIBERTY = {"tt": ROOT / "lib" / "hvslice_typ_3p30V_25C.lib",
            "ss": ROOT / "lib" / "hvslice_slow_3p00V_125C.lib"}
-BOUND = 0.03
+BOUND = bank_model.BOUND
 
 
 @pytest.fixture(scope="module")
@@ -242,6 +242,9 @@ def test_reference_is_a_full_table_at_each_corner(tmp_path):
     (tmp_path / "short.toml").write_text(REFERENCE.read_text().replace("[ss]", "[nokit]"))
     with pytest.raises(CharError, match=r"\[ss\]"):
         bank_model.read_reference(tmp_path / "short.toml")
+    (tmp_path / "unnamed.toml").write_text(REFERENCE.read_text().replace('commit = "35fdd05"', ""))
+    with pytest.raises(CharError, match="no commit"):
+        bank_model.read_reference(tmp_path / "unnamed.toml")
 
 
 # ---------------------------------------------------------------- report
