@@ -43,8 +43,9 @@ def preamble(cell, corner, title):
         f"* {cell.name} {title} at {corner.name}",
         header(corner),
         f".include {cell.netlist}",
-        # gear integration, because trapezoidal steps ring on the supply current
-        ".option method=gear",
+        # gear integration, because trapezoidal steps ring on the supply current;
+        # KLU factors a bank's matrix about a tenth faster than Sparse 1.3
+        ".option method=gear klu" if cell.bits else ".option method=gear",
         f"vdd VDD 0 {corner.vdd}",
         "vss VSS 0 0",
         instance(cell),
@@ -158,14 +159,15 @@ def register_table(cell, corner, slew, settle, loads, full_run):
 
 
 # ---------------------------------------------------------------- searches
-def search_block(test, steps, low, high, narrow=None, references=("",)):
+def search_block(test, steps, low, high, narrow=None, references=("",), check=None):
     """Control lines of a bisection on the parameter gap (ns at the ends); each
     trial prints 'search gap pass delay', the high end first.  Without narrow the
     low end follows, then steps halvings.  With narrow (a, b, width) width
     halvings from a to b follow the high end, and where every one of them passed
     or every one failed, the answer may lie outside, so the low end and the
-    whole search follow.  references name the delay of each output bit that
-    the high end sets as its reference.
+    whole search follow.  With check (ns), one trial at check follows the high
+    end, and the rest runs only where it fails.  references name the delay of
+    each output bit that the high end sets as its reference.
 
     The state lives in control variables, because each tran makes a new
     current plot in which vectors of the last one are no longer seen.
@@ -188,12 +190,17 @@ def search_block(test, steps, low, high, narrow=None, references=("",)):
     whole = [f"set low = {low}e-9", f"set high = {high}e-9", "set gap = $low", *test, report,
              *halvings(steps)]
     if narrow is None:
-        return lines + whole
-    a, b, width = narrow
-    return lines + [f"set low = {a:.9g}e-9", f"set high = {b:.9g}e-9", *halvings(width),
-                    "set whole = 0", "if $passes = 0", "set whole = 1", "end",
-                    f"if $passes = {width}", "set whole = 1", "end",
-                    "if $whole = 1", *whole, "end"]
+        rest = whole
+    else:
+        a, b, width = narrow
+        rest = [f"set low = {a:.9g}e-9", f"set high = {b:.9g}e-9", *halvings(width),
+                "set whole = 0", "if $passes = 0", "set whole = 1", "end",
+                f"if $passes = {width}", "set whole = 1", "end",
+                "if $whole = 1", *whole, "end"]
+    if check is None:
+        return lines + rest
+    return lines + [f"set gap = {check:.9g}e-9", *test, report, "set checked = $pass",
+                    "if $checked = 0", *rest, "end"]
 
 
 def judged(corner, node, edge, suffix):
@@ -258,10 +265,49 @@ class Search:
     """A bisection run in two parts.  The history run takes the cell from power-up
     to split (ns), the last time at which every trial of the bisection is still
     the same; trials(state) is the deck of the trials, each of which starts from
-    the history's node voltages (.ic) with its stimulus shifted by split."""
+    the history's node voltages (.ic) with its stimulus shifted by split.  levels
+    are the clock, data and stored Q levels (0 or 1) at split, where every node
+    has settled but inner nodes that charge through leakage alone."""
     history: str
     split: float
     trials: Callable[[dict], str]
+    levels: tuple
+
+
+def state_history(cell, corner, levels, settle):
+    """History deck that leaves the cell settled at levels (clock, data, stored Q):
+    a clock edge at t0 stores Q with the data at it, the clock falls a phase later
+    where it ends low, the data moves to its level a phase after that, and the
+    run ends two phases later.  Edges have the slew grid.STATE_SLEW."""
+    clock_level, data_level, stored = levels
+    if any(level not in (0, 1) for level in levels):
+        raise CharError(f"a state history needs levels of 0 or 1, not {levels}")
+    full = ramp(grid.STATE_SLEW)
+    half = full + settle + grid.MARGIN
+    t0 = 0.5
+    clock = [(t0, 1, full)] + ([(t0 + half, 0, full)] if clock_level == 0 else [])
+    data = [(t0 + 2 * half, data_level, full)]
+    vdd = corner.vdd
+    lines = [preamble(cell, corner, f"history to clock {clock_level}, data {data_level}, "
+                                    f"stored Q {stored}"),
+             f"v{cell.data.lower()} {cell.data} 0 {pwl(data, vdd, start=stored)}",
+             f"v{cell.clock.lower()} {cell.clock} 0 {pwl(clock, vdd)}",
+             *load_lines(cell, f"{cell.constraint_loads[0]:.6g}p")]
+    return history_deck(lines, t0 + 4 * half, step_limit(grid.STATE_SLEW))
+
+
+def state_matches(state, cell, levels, vdd):
+    """Raise unless a history's state holds the clock, data and every output bit
+    within a tenth of the supply of levels (clock, data, stored Q)."""
+    clock_level, data_level, stored = levels
+    wanted = {cell.clock.lower(): clock_level, cell.data.lower(): data_level,
+              **{node.lower(): stored for node in cell.output_nodes}}
+    for node, level in wanted.items():
+        if node not in state:
+            raise CharError(f"the state history left no voltage on {node}")
+        if abs(state[node] - level * vdd) > 0.1 * vdd:
+            raise CharError(f"the state history left {node} at {state[node]:.3f} V, "
+                            f"not at level {level}")
 
 
 def history_deck(lines, split, limit):
@@ -282,28 +328,37 @@ def initial_conditions(state, driven):
     return ".ic " + " ".join(pairs)
 
 
-def shifted(points, origin, vdd):
+def shifted(points, origin, vdd, late=None):
     """pwl(...) text of (time ns or expression in s, level) points seen from origin
-    (ns); points before it are dropped, the wave holding its level there."""
+    (ns); points before it are dropped, the wave holding its level there.  late,
+    if given, is a pair: an expression in s of each trial's own later origin,
+    and the latest it can be (ns), which no kept point may come before."""
     level, kept = points[0][1], []
     for time, new in points:
         if isinstance(time, str):
-            kept.append((f"{{{time} - {origin * 1e-9:.9g}}}", new))
+            seen = f"({late[0]})" if late else f"{origin * 1e-9:.9g}"
+            kept.append((f"{{{time} - {seen}}}", new))
         elif time < origin:
             level = new
         elif not kept and time > origin and new != level:
             raise CharError(f"the wave moves across the split at {origin} ns")
+        elif late:
+            if time < late[1]:
+                raise CharError(f"the point at {time} ns comes before a trial's own start")
+            kept.append((f"{{{time * 1e-9:.9g} - ({late[0]})}}", new))
         else:
             kept.append((f"{time - origin:.6g}n", new))
     words = [f"0 {level * vdd:.6g}"] + [f"{time} {new * vdd:.6g}" for time, new in kept]
     return "pwl(" + " ".join(words) + ")"
 
 
-def constraint(cell, corner, kind, edge, data_slew, clock_slew, settle, load, narrow=None):
+def constraint(cell, corner, kind, edge, data_slew, clock_slew, settle, load, narrow=None,
+               late=False):
     """Setup or hold search for a data edge ('rise' or 'fall') with load (pF) on the
     output.  The gap runs from the data's 50 % point to the clock's (setup) or from
     the clock's to the data's (hold).  narrow, if given, is the bracket that
-    search_block() tries first."""
+    search_block() tries first.  With late, each trial starts from the history's
+    state just before its own first edge rather than before the bracket's."""
     data_pin, clock_pin = cell.data, cell.clock
     vdd = corner.vdd
     clock_full, data_full = ramp(clock_slew), ramp(data_slew)
@@ -341,21 +396,35 @@ def constraint(cell, corner, kind, edge, data_slew, clock_slew, settle, load, na
     title = f"{kind} search, data {edge}"
     gap_at_split = high if kind == "setup" else low
 
-    def deck(origin):
+    # the state at split holds until a trial's own first edge, so a late trial
+    # starts a lead before the earlier of its data edge and the capture edge
+    latest = capture - clock_full / 2 - grid.HISTORY_LEAD
+    own = (f"min({middle} - {data_full / 2 * ns:.6g}, {(capture - clock_full / 2) * ns:.9g})"
+           f" - {grid.HISTORY_LEAD * ns:.9g}")
+    moved = (own, latest) if late else None
+
+    def deck(origin, late=None):
         return [preamble(cell, corner, title), f".param gap={gap_at_split}e-9",
-                f"v{data_pin.lower()} {data_pin} 0 {shifted(data, origin, vdd)}",
-                f"v{clock_pin.lower()} {clock_pin} 0 {shifted(clock, origin, vdd)}",
+                f"v{data_pin.lower()} {data_pin} 0 {shifted(data, origin, vdd, late)}",
+                f"v{clock_pin.lower()} {clock_pin} 0 {shifted(clock, origin, vdd, late)}",
                 *load_lines(cell, f"{load:.6g}p")]
 
     def trials(state):
-        origin = f" - {split * ns:.9g}"
-        test = trial(corner, cell.output_nodes, "rise" if shown else "fall",
-                     f"{(capture - clock_full / 2 - split) * ns:.9g}", stop + origin, limit)
-        lines = deck(split) + [initial_conditions(state, (data_pin, clock_pin)), ".control"]
+        if late:
+            origin = f" - ({own})"
+            clock_time = f"{(capture - clock_full / 2) * ns:.9g}{origin}"
+        else:
+            origin = f" - {split * ns:.9g}"
+            clock_time = f"{(capture - clock_full / 2 - split) * ns:.9g}"
+        test = trial(corner, cell.output_nodes, "rise" if shown else "fall", clock_time,
+                     stop + origin, limit)
+        lines = deck(split, moved) + [initial_conditions(state, (data_pin, clock_pin)),
+                                      ".control"]
         return "\n".join(lines + search_block(test, grid.STEPS, low, high, narrow, suffixes(cell))
                          + [".endc", ".end", ""])
 
-    return Search(history_deck(deck(0.0), split, limit), split, trials)
+    levels = (0, old, old if kind == "setup" else new)
+    return Search(history_deck(deck(0.0), split, limit), split, trials, levels)
 
 
 def pulse(start, width, full):
@@ -365,10 +434,10 @@ def pulse(start, width, full):
             f"({start:.9g} + {width} + {full:.6g} - time) / {full:.6g})))")
 
 
-def pulse_width(cell, corner, level, edge, clock_slew, settle, load, narrow=None):
+def pulse_width(cell, corner, level, edge, clock_slew, settle, load, narrow=None, check=None):
     """Search of the least clock pulse at level (1 high, 0 low) that moves Q with edge,
     with load (pF) on the output.  narrow, if given, is the bracket that
-    search_block() tries first."""
+    search_block() tries first, and check a width it tries before that."""
     data_pin, clock_pin = cell.data, cell.clock
     vdd = corner.vdd
     full = ramp(clock_slew)
@@ -407,10 +476,11 @@ def pulse_width(cell, corner, level, edge, clock_slew, settle, load, narrow=None
         test = trial(corner, cell.output_nodes, edge, start, stop + origin, limit)
         lines = deck(split) + [initial_conditions(state, (data_pin, clock_pin)), ".control"]
         return "\n".join(lines + search_block(test, grid.STEPS, *grid.PULSE_BRACKET, narrow,
-                                               suffixes(cell))
+                                               suffixes(cell), check)
                          + [".endc", ".end", ""])
 
-    return Search(history_deck(deck(0.0), split, limit), split, trials)
+    levels = (0 if level else 1, new, 1 - new)
+    return Search(history_deck(deck(0.0), split, limit), split, trials, levels)
 
 
 # ---------------------------------------------------------------- leakage

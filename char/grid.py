@@ -17,6 +17,7 @@ PULSE_BRACKET    = (0.0, 4.0)
 PRIOR_STEPS      = 6        # steps of a capped-load search inside its bracket
 PRIOR_SHIFT      = 0.01     # bracket centre over the light-load answer (ns)
 BANK_STEPS       = 7        # steps of a bank's light-load search inside its bracket
+STATE_SLEW       = 0.463    # slew of the edges of a bank's shared state histories (ns)
 PUSH_OUT         = 0.10
 BACK_MARGIN      = 0.001    # share of the supply a swing back must pass half the swing by
 MARGIN           = 4.0      # settling added to each phase of a search's history (ns)
@@ -49,10 +50,16 @@ CRITERION = ("Setup, hold and minimum pulse width are each the passing end of a 
              f"{CONSTRAINT_LOAD * 1000:g} fF, and the whole bracket where every step of that "
              "part passed or every one failed. A register bank's search at "
              f"{CONSTRAINT_LOAD * 1000:g} fF first bisects {2 ** BANK_STEPS} steps of the same "
-             "grid around OpenSTA's value for the bank (setup and hold) or its slice's answer "
-             "moved by the delays of the bank's clock buffer (pulse width), and the whole "
+             "grid around OpenSTA's value for the bank (setup and hold) or its slice's answer for "
+             "the same Q edge moved by the delays of the bank's clock buffer (pulse width), and the whole "
              "bracket where every step of that part passed or every one failed; every bit of "
-             "the bank moves in each run, and each must pass.")
+             "the bank moves in each run, and each must pass. A bank's searches start from one "
+             "history run for each state of clock, data and stored Q that they start in, with "
+             f"edges at {STATE_SLEW:g} ns, and each setup or hold trial starts from that state "
+             f"{HISTORY_LEAD:g} ns before its own first edge. Of the two Q edges of a bank's pulse width, the one "
+             "whose bracket centre is the greater is searched, and the other is tried once at "
+             "its answer after its own high end and searched only where it fails there; the "
+             "width stated is the greater of the two.")
 
 BANK_TABLES = ("A register bank's clock-to-Q delay and slew tables are OpenSTA's "
                "write_timing_model of its structural netlist on its slices' tables, one model "

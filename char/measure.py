@@ -168,15 +168,30 @@ def replay(rows, low, high):
     return high
 
 
-def search_log(rows, steps, narrow=None):
+def search_log(rows, steps, narrow=None, check=None):
     """Replay the 'value pass' rows an ngspice bisection printed; return its answer.
 
     rows: [(value, passed)], the high end first, then the low end, then each
     step.  The replay must narrow the bracket exactly as bisect() does.  With
     narrow (a, b, width), width steps from a to b follow the high end; where
     some of them passed and some failed the answer lies between, and otherwise
-    the low end and the whole search follow.
+    the low end and the whole search follow.  With check, one trial at check
+    follows the high end; where it passed, check is the answer, and otherwise
+    the rest follows as without it.
     """
+    if check is not None:
+        if len(rows) < 2:
+            raise CharError(f"the checked search printed {len(rows)} steps, not at least 2")
+        if not rows[0][1]:
+            raise CharError(f"the search fails at its high end, {rows[0][0]:.4g}")
+        value, passed = rows[1]
+        if abs(value - check) > 1e-5 * abs(check) + 1e-15:
+            raise CharError(f"the check ran at {value:.6g}, not at {check:.6g}")
+        if passed:
+            if len(rows) != 2:
+                raise CharError(f"the passed check printed {len(rows)} steps, not 2")
+            return check
+        rows = [rows[0]] + rows[2:]
     if narrow is not None:
         a, b, width = narrow
         if len(rows) < width + 1:

@@ -25,15 +25,21 @@ NANO = 1e-9
 # ---------------------------------------------------------------- jobs
 class Job:
     """One ngspice process in its own folder, or for a search, its history run in
-    a folder of its own and then its trials."""
+    a folder of its own and then its trials.  A search given a state (node
+    voltages of a shared history run) runs its trials alone; check is the width
+    that it tries first (ns)."""
 
-    def __init__(self, key, folder, deck, may_fail=(), narrow=None):
+    def __init__(self, key, folder, deck, may_fail=(), narrow=None, check=None):
         self.key, self.folder, self.deck, self.may_fail = key, Path(folder), deck, may_fail
-        self.narrow, self.cpu = narrow, None
+        self.narrow, self.check, self.state, self.cpu = narrow, check, None, None
 
     def __call__(self):
         if not isinstance(self.deck, benches.Search):
             text, self.cpu = run_timed(self.deck, self.folder, "deck", self.may_fail)
+            return text
+        if self.state is not None:
+            text, self.cpu = run_timed(self.deck.trials(self.state), self.folder, "deck",
+                                       self.may_fail)
             return text
         history = self.folder / "history"
         _, before = run_timed(self.deck.history, history, "deck")
@@ -82,7 +88,7 @@ def edge_figures(wave, vdd, pin, output, in_edge, out_edge, start, stop, load):
 # Delay, slew, internal energy and pin capacitance all come from the same
 # table runs, so their CPU time is one share.
 RUN_KINDS = {"arc": "tables", "table": "tables", "setup": "setup", "hold": "hold",
-             "pulse": "pulse width", "leakage": "leakage"}
+             "pulse": "pulse width", "leakage": "leakage", "history": "histories"}
 
 
 def cpu_by_kind(jobs):
@@ -225,8 +231,9 @@ def register_tables(cell, corner, outputs_by_key, complete=True):
     return table
 
 
-def search_result(text, narrow=None):
-    """Answer in ns of one search's output; narrow is the bracket (ns) it tried first."""
+def search_result(text, narrow=None, check=None):
+    """Answer in ns of one search's output; narrow is the bracket (ns) it tried
+    first, and check the width (ns) it tried before that."""
     rows = []
     for words in results(text, "search"):
         try:
@@ -235,21 +242,35 @@ def search_result(text, narrow=None):
             raise CharError(f"cannot read search row {words}") from None
     if narrow is not None:
         narrow = (narrow[0] * NANO, narrow[1] * NANO, narrow[2])
-    return search_log(rows, grid.STEPS, narrow) / NANO
+    if check is not None:
+        check = check * NANO
+    return search_log(rows, grid.STEPS, narrow, check) / NANO
 
 
 SEARCHES = ("setup", "hold", "pulse")
 
 
+def search_parts(rows, narrow, check=None):
+    """'checked' where a search's check passed, 'bracket' where it ended inside
+    its bracket, else 'whole', from the count of rows it printed."""
+    if check is not None:
+        if rows == 2:
+            return "checked"
+        rows -= 1
+    return "bracket" if narrow is not None and rows == narrow[2] + 1 else "whole"
+
+
 def whole_searches(jobs, outputs):
     """How many bracketed searches missed their bracket and ran the whole one."""
-    return sum(len(results(outputs[job.key], "search")) != job.narrow[2] + 1 for job in jobs)
+    return sum(search_parts(len(results(outputs[job.key], "search")), job.narrow, job.check)
+               == "whole" for job in jobs)
 
 
-def search_jobs(cell, corner, folder, n, centres, width=grid.PRIOR_STEPS):
+def search_jobs(cell, corner, folder, n, centres, width=grid.PRIOR_STEPS, late=False):
     """Setup, hold and pulse-width searches of a flip-flop at its n-th constraint
     load; where centres holds a time for a search (keyed as at the light load),
-    it first tries an aligned bracket of width steps around it."""
+    it first tries an aligned bracket of width steps around it.  late starts
+    each setup and hold trial just before its own first edge."""
     settle, out_load = grid.SETTLE[corner.name], cell.constraint_loads[n]
     may_fail = ("crossed", "qback")
 
@@ -265,16 +286,53 @@ def search_jobs(cell, corner, folder, n, centres, width=grid.PRIOR_STEPS):
         key = (kind, edge, i, j, n)
         narrow = bracket(key, *(grid.SETUP_BRACKET if kind == "setup" else grid.HOLD_BRACKET))
         deck = benches.constraint(cell, corner, kind, edge, data_slew, clock_slew, settle,
-                                  out_load, narrow)
+                                  out_load, narrow, late)
         jobs.append(Job(key, folder / f"{kind}_{edge}_{i}_{j}_{n}", deck, may_fail, narrow))
-    for level, edge, (i, clock_slew) in itertools.product((1, 0), ("rise", "fall"),
-                                                          enumerate(grid.CONSTRAINT_SLEWS)):
-        key = ("pulse", level, edge, i, n)
-        narrow = bracket(key, *grid.PULSE_BRACKET)
-        deck = benches.pulse_width(cell, corner, level, edge, clock_slew, settle, out_load,
-                                   narrow)
-        jobs.append(Job(key, folder / f"pulse_{level}_{edge}_{i}_{n}", deck, may_fail, narrow))
+    for level, edge, i in itertools.product((1, 0), ("rise", "fall"),
+                                            range(len(grid.CONSTRAINT_SLEWS))):
+        jobs.append(pulse_job(cell, corner, folder, n, centres, width, level, edge, i))
     return jobs
+
+
+def pulse_job(cell, corner, folder, n, centres, width, level, edge, i, check=None):
+    """Pulse-width search of a flip-flop at its n-th constraint load and the i-th
+    constraint slew, bracketed as in search_jobs() and first tried at check (ns)
+    where one is given."""
+    key = ("pulse", level, edge, i, n)
+    narrow = None
+    if centres:
+        narrow = narrowed(centres[key[:-1] + (0,)], *grid.PULSE_BRACKET, grid.STEPS, width)
+    deck = benches.pulse_width(cell, corner, level, edge, grid.CONSTRAINT_SLEWS[i],
+                               grid.SETTLE[corner.name], cell.constraint_loads[n], narrow, check)
+    return Job(key, folder / f"pulse_{level}_{edge}_{i}_{n}", deck, ("crossed", "qback"), narrow,
+               check)
+
+
+def pulse_leads(centres):
+    """{(level, i): Q edge} of each of a bank's pulse widths whose centre is the
+    greater, rise where both are equal; the stated width is the greater of the
+    two edges' answers, so the other edge is first tried once at the lead's."""
+    size = len(grid.CONSTRAINT_SLEWS)
+    return {(level, i): max(("rise", "fall"), key=lambda edge: centres[("pulse", level, edge, i, 0)])
+            for level, i in itertools.product((1, 0), range(size))}
+
+
+def shared_histories(cell, corner, folder, searches, workers):
+    """Run one state history for each state (clock, data, stored Q) that the
+    searches start in, hold its end to that state and give it to each search
+    that starts there; return the history jobs."""
+    settle = grid.SETTLE[corner.name]
+    levels = sorted({job.deck.levels for job in searches})
+    runs = [Job(("history", *state), folder / f"history_{''.join(map(str, state))}",
+                benches.state_history(cell, corner, state, settle)) for state in levels]
+    run_jobs(runs, workers)
+    states = {}
+    for state, job in zip(levels, runs):
+        states[state] = read_state(job.folder / "history.raw")
+        benches.state_matches(states[state], cell, state, corner.vdd)
+    for job in searches:
+        job.state = states[job.deck.levels]
+    return runs, states
 
 
 def buffered(figures, pin, slew, load):
@@ -303,7 +361,7 @@ def bank_figures(cell, corner, root=ROOT):
         described = tomllib.loads((root / "cells" / buffer / f"{buffer}.toml").read_text())
         load = described["load"]["total_pf"]
         pin = next(pin["name"] for pin in described["pin"] if pin["direction"] == "input")
-        for key in ("constraints", "pulse", "arcs", "pins"):
+        for key in ("constraints", "pulse_edges", "arcs", "pins"):
             flop[key]
         next(pin for name, pin in flop["pins"].items() if name != "CLK")["clock_high"]
         for key in ("constraints", "arcs"):
@@ -315,12 +373,12 @@ def bank_figures(cell, corner, root=ROOT):
 
 def bank_centres(cell, corner, root=ROOT):
     """Where a bank's searches at the light load are first bracketed: setup and
-    hold at OpenSTA's values for the bank, and the pulse widths at the slice's
-    answer, read at the slew that the bank's clock buffer gives the slices and
-    moved by the buffer's delays."""
+    hold at OpenSTA's values for the bank, and the pulse widths of each Q edge at
+    the slice's answer for that edge, read at the slew that the bank's clock
+    buffer gives the slices and moved by the buffer's delays."""
     figures = bank_figures(cell, corner, root)
     driver, pin, load = figures["driver"], figures["pin"], figures["load"]
-    modelled, widths = figures["model"]["constraints"], figures["flop"]["pulse"]
+    modelled, widths = figures["model"]["constraints"], figures["flop"]["pulse_edges"]
     slews = grid.CONSTRAINT_SLEWS
     centres = {}
     for j, clock_slew in enumerate(slews):
@@ -329,8 +387,8 @@ def bank_centres(cell, corner, root=ROOT):
                                                     ("setup", "hold")):
             centres[(kind, edge, i, j, 0)] = float(modelled[kind][edge][i][j])
         for level, name, sign in ((1, "high", -1), (0, "low", 1)):
-            inside = np.interp(inner, slews, widths[name])
             for edge in ("rise", "fall"):
+                inside = np.interp(inner, slews, widths[name][edge])
                 centres[("pulse", level, edge, j, 0)] = float(inside + sign * (fall - rise))
     return centres
 
@@ -450,8 +508,17 @@ def characterise(name, corner, folder, workers):
             jobs.append(Job(key, path, deck))
             meta[key] = (path, times)
         if cell.bits:
-            jobs += search_jobs(cell, corner, folder, 0, bank_centres(cell, corner),
-                                grid.BANK_STEPS)
+            # a bank's searches start from shared histories, and of each pulse
+            # width only the lead edge is searched here; the other follows below
+            centres = bank_centres(cell, corner)
+            leads = pulse_leads(centres)
+            searches, followers = [], []
+            for job in search_jobs(cell, corner, folder, 0, centres, grid.BANK_STEPS, True):
+                led = job.key[0] != "pulse" or leads[job.key[1], job.key[3]] == job.key[2]
+                (searches if led else followers).append(job)
+            histories, given = shared_histories(cell, corner, folder, searches + followers,
+                                                workers)
+            jobs += searches
         else:
             jobs += search_jobs(cell, corner, folder, 0, {})
     # the leakage run waits a millisecond in each state, so it goes first
@@ -459,12 +526,27 @@ def characterise(name, corner, folder, workers):
     jobs.insert(0, Job(("leakage",), folder / "leakage", benches.leakage(cell, corner, states)))
 
     outputs = run_jobs(jobs, workers)
-    searched = {job.key: search_result(outputs[job.key], job.narrow) for job in jobs
+    searched = {job.key: search_result(outputs[job.key], job.narrow, job.check) for job in jobs
                 if job.key[0] in SEARCHES}
 
     if cell.bits:
+        # the other edge of each pulse width, tried first at the lead's answer
+        for number, job in enumerate(followers):
+            _, level, edge, i, _ = job.key
+            lead = leads[level, i]
+            followers[number] = pulse_job(cell, corner, folder, 0, centres, grid.BANK_STEPS,
+                                          level, edge, i, searched[("pulse", level, lead, i, 0)])
+            followers[number].state = given[followers[number].deck.levels]
+        outputs.update(run_jobs(followers, workers))
+        searched.update({job.key: search_result(outputs[job.key], job.narrow, job.check)
+                         for job in followers})
+        jobs += followers
         light = [job for job in jobs if job.key[0] in SEARCHES]
-        result["bracketed"] = {"searches": len(light), "whole": whole_searches(light, outputs)}
+        parts = [search_parts(len(results(outputs[job.key], "search")), job.narrow, job.check)
+                 for job in light]
+        result["bracketed"] = {"searches": len(light), "whole": parts.count("whole"),
+                               "checked": parts.count("checked")}
+        jobs += histories
 
     # a capped load is searched in a bracket around the light load's answer
     if cell.kind == "flipflop" and len(cell.constraint_loads) == 2:
@@ -526,6 +608,11 @@ def characterise(name, corner, folder, workers):
                             for edge in ("rise", "fall") for n in range(len(loads))])
                   for i in range(size)]
         result.setdefault("pulse", {})[name] = widths
+        # a bank's other edge is only tried at its lead's answer
+        if not cell.bits:
+            result.setdefault("pulse_edges", {})[name] = {
+                edge: [greatest([searched[("pulse", level, edge, i, n)] for n in range(len(loads))])
+                       for i in range(size)] for edge in ("rise", "fall")}
     if len(loads) == 2:
         result["load_check"] = load_check(searched, loads)
     return result

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from .spice import ROOT, CharError, corners
 
-KINDS = ("tables", "setup", "hold", "pulse width", "leakage")
+KINDS = ("tables", "setup", "hold", "pulse width", "histories", "leakage")
 
 
 def gather(cells, folder):

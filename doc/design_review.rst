@@ -509,9 +509,20 @@ DR-35 those of the bank's timing model and the CI budget of repair R4.
        took 50.8 CPU-minutes for the bank (7.6 minutes wall): the tables
        from OpenSTA and one full run a corner took 1.1, and the searches
        48.2, each a history run, the high end and 7 halvings of 128 steps
-       around OpenSTA's value, with no trial at the bracket's ends. It stays
-       over Table 9's 40 (signoff/pending), because every trial simulates
-       all eight bits.
+       around OpenSTA's value, with no trial at the bracket's ends, over
+       Table 9's 40. The second part of repair R4 runs one history for
+       each state of CLK, D and stored Q (six a corner instead of 48),
+       starts each setup and hold trial 0.2 ns before its own first edge,
+       tries the lesser pulse-width edge once at the greater's answer, and
+       solves the bank with KLU. The bank's characterisation of a6579fd
+       and of the new method, run side by side with four workers each on
+       the 8 cores, took 64.3 and 38.1 CPU-minutes; ``make char`` of the
+       new method took 34.6 (logic cells 28.5) and, in an earlier run of
+       the same day with the same bank decks, 44.5 (logic cells 30.7).
+       The bank's stated setup moved by at most 1.0 ps, its pulse width by
+       2.0 ps and its hold by up to 5.9 ps shorter (char.libdiff against
+       the Liberty of a6579fd), because the stacks' inner nodes start from
+       other voltages.
    * - DR-34
      - Splitting the D energy by the clock would leave the bank's CLK-low
        entry unchecked if the arcs check took only the CLK-high one and

@@ -10,9 +10,10 @@ import numpy as np
 import pytest
 
 from char import benches, grid
-from char.cells import Cell, port_names
+from char.cells import Cell, load, port_names
 from char.liberty import bus_type, cell_group, when
-from char.run import REGISTER_TABLES, bank_centres, bank_tables, leakage_figures, slowest_bit
+from char.run import (REGISTER_TABLES, bank_centres, bank_tables, leakage_figures, pulse_leads,
+                      slowest_bit)
 from char.run import bank_figures as starting_figures
 from char.spice import CharError, corners, results, run
 
@@ -93,6 +94,12 @@ def test_leakage_needs_every_bit_to_keep_q():
         leakage_figures(lost, STATES, 3.3)
 
 
+def test_bank_decks_alone_use_klu():
+    assert ".option method=gear klu" in benches.preamble(bank(), TT, "probe").splitlines()
+    slice_deck = benches.preamble(load("slice_dfrff_x1"), TT, "probe").splitlines()
+    assert ".option method=gear" in slice_deck and not any("klu" in line for line in slice_deck)
+
+
 def test_leakage_deck_prints_every_bit():
     deck = benches.leakage(bank(), TT, STATES)
     assert 'echo "leak 0 $&current ' + " ".join(f"$&qlevel_{bit}" for bit in range(8)) in deck
@@ -106,15 +113,19 @@ def figures(tmp_path, setup=0.5, hold=0.2, high=0.6, low=0.7):
     """Slice, buffer and model figures of a hand-made bank: the buffer's delay is
     0.3 ns rising and 0.4 ns falling, its slew 0.463 ns at every point, and its
     energy 0.1 pJ a ns of input slew; the model's setup is 0.25 ns and its hold
-    0.45 ns with D rising, 0.05 ns more with D falling; the slice's Q energy
-    grows by 0.01 pJ a load step and its D pin energy by 0.02 pJ a slew step."""
+    0.45 ns with D rising, 0.05 ns more with D falling; the slice's high pulse
+    for Q falling is 0.05 ns under that for Q rising, and its low pulse 0.02 ns
+    over; the slice's Q energy grows by 0.01 pJ a load step and its D pin
+    energy by 0.02 pJ a slew step."""
     folder = tmp_path / "build" / "char"
     folder.mkdir(parents=True)
     size = len(grid.CONSTRAINT_SLEWS)
     flop = {"constraints": {kind: {edge: [[value] * size for _ in range(size)]
                                    for edge in ("rise", "fall")}
                             for kind, value in (("setup", setup), ("hold", hold))},
-            "pulse": {"high": [high] * size, "low": [low] * size},
+            "pulse": {"high": [high] * size, "low": [low + 0.02] * size},
+            "pulse_edges": {"high": {"rise": [high] * size, "fall": [high - 0.05] * size},
+                            "low": {"rise": [low] * size, "fall": [low + 0.02] * size}},
             "arcs": {"CLK": {name: [[1.0 + 0.01 * k for k in range(SHAPE[1])]] * SHAPE[0]
                              for name in ("rise_power", "fall_power")}},
             "pins": {"CLK": {}, "D": {name: [0.1 + 0.02 * i for i in range(SHAPE[0])]
@@ -146,10 +157,24 @@ def test_bank_brackets_sit_on_the_model_and_the_buffer_delay(tmp_path):
     # setup and hold at OpenSTA's values, each edge its own
     assert centres[("setup", "rise", 0, 2, 0)] == pytest.approx(0.25)
     assert centres[("hold", "fall", 2, 0, 0)] == pytest.approx(0.50)
-    # the buffer stretches a high pulse and shrinks a low one by fall less rise
+    # the buffer stretches a high pulse and shrinks a low one by fall less rise,
+    # each Q edge from the slice's own answer for it
     assert centres[("pulse", 1, "rise", 1, 0)] == pytest.approx(0.6 - 0.1)
-    assert centres[("pulse", 0, "fall", 1, 0)] == pytest.approx(0.7 + 0.1)
+    assert centres[("pulse", 1, "fall", 1, 0)] == pytest.approx(0.55 - 0.1)
+    assert centres[("pulse", 0, "rise", 1, 0)] == pytest.approx(0.7 + 0.1)
+    assert centres[("pulse", 0, "fall", 1, 0)] == pytest.approx(0.72 + 0.1)
     assert len(centres) == 4 * 9 + 4 * 3
+
+
+def test_pulse_lead_is_the_greater_edge_in_either_order(tmp_path):
+    leads = pulse_leads(bank_centres(bank(), TT, figures(tmp_path)))
+    assert leads == {(1, i): "rise" for i in range(3)} | {(0, i): "fall" for i in range(3)}
+
+
+def test_pulse_lead_of_equal_edges_is_rise():
+    centres = {("pulse", level, edge, i, 0): 0.5 for level in (0, 1) for edge in ("rise", "fall")
+               for i in range(3)}
+    assert set(pulse_leads(centres).values()) == {"rise"}
 
 
 def test_bank_without_slice_figures_fails(tmp_path):

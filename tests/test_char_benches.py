@@ -102,6 +102,47 @@ def test_trials_see_the_history_stimulus_shifted_by_the_split():
                 assert np.all(np.diff(seen[0]) > 0), (label, gap, name)
 
 
+def late_searches():
+    cell = load("slice_tgff_x1")
+    for kind, edge in itertools.product(("setup", "hold"), ("rise", "fall")):
+        bracket = grid.SETUP_BRACKET if kind == "setup" else grid.HOLD_BRACKET
+        for data_slew, clock_slew in ((0.1, 2.0), (2.0, 0.1)):
+            search = benches.constraint(cell, TT, kind, edge, data_slew, clock_slew,
+                                        grid.SETTLE["tt"], grid.CONSTRAINT_LOAD, late=True)
+            yield (kind, edge, data_slew, clock_slew), search, bracket
+
+
+def last_move(points):
+    """Start (s) of the last ramp of a wave's (times, volts)."""
+    times, volts = points
+    return times[np.flatnonzero(np.diff(volts))[-1]]
+
+
+def test_late_trials_see_the_history_stimulus_from_their_own_start():
+    for label, search, (low, high) in late_searches():
+        history, deck = sources(search.history), search.trials(STATE)
+        trials = sources(deck)
+        for gap in (low * 1e-9, 0.3e-9, high * 1e-9):
+            whole = {name: pwl_points(history[name], gap) for name in ("vd", "vclk")}
+            seen = {name: pwl_points(trials[name], gap) for name in ("vd", "vclk")}
+            # each trial starts a lead before the earlier of its data and clock edges
+            origin = min(last_move(whole["vd"]), last_move(whole["vclk"])) \
+                - grid.HISTORY_LEAD * 1e-9
+            assert origin >= search.split * 1e-9 - 1e-14, (label, gap)
+            for name in ("vd", "vclk"):
+                after = np.linspace(origin, whole[name][0][-1] + 1e-9, 400)
+                assert np.allclose(np.interp(after, *whole[name]),
+                                   np.interp(after - origin, *seen[name]), atol=1e-3), (label, gap)
+                assert np.all(np.diff(seen[name][0]) > 0), (label, gap, name)
+            assert control_value(deck, "start", gap) == pytest.approx(
+                last_move(whole["vclk"]) - origin, abs=1e-15), (label, gap)
+
+
+def test_point_before_a_late_trial_start_is_refused():
+    with pytest.raises(CharError, match="before a trial's own start"):
+        benches.shifted([(0.0, 0), (1.0, 0), (2.0, 1)], 0.5, 3.3, ("1.5e-9 - gap", 1.5))
+
+
 def test_history_ends_before_every_moving_edge():
     for label, search, (low, high) in searches():
         history = sources(search.history)
@@ -164,6 +205,60 @@ def test_pulse_search_clock_is_seen_from_the_split():
         f"(time + {search.split * 1e-9:.9g})", "")
 
 
+def levels_of(history, split):
+    """(clock, data, data at the clock's last rise) of a history deck at split (ns),
+    sampled from its D and CLK sources."""
+    times = np.linspace(0.0, split * 1e-9, 4001)
+    waves = {}
+    for line in history.splitlines():
+        if line.startswith("vd "):
+            waves["d"] = np.interp(times, *pwl_points(line, 0.0))
+        elif line.startswith("vclk "):
+            waves["clk"] = np.interp(times, *pwl_points(line, 0.0))
+        elif line.startswith("bclk "):
+            expression = line.split(" = ", 1)[1].replace("{gap}", "0")
+            waves["clk"] = np.array([eval(expression.replace("time", repr(float(t))),
+                                          {"max": max, "min": min}) for t in times])
+    clock, data = (waves[name] / TT.vdd for name in ("clk", "d"))
+    rises = np.flatnonzero((clock[:-1] < 0.5) & (clock[1:] >= 0.5))
+    return round(clock[-1]), round(data[-1]), round(data[rises[-1]])
+
+
+def test_every_search_states_the_levels_its_own_history_leaves():
+    cell = load("slice_dfrff_x1")
+    decks = [search for _, search, _ in searches()]
+    decks += [benches.pulse_width(cell, TT, level, edge, slew, grid.SETTLE["tt"],
+                                  grid.CONSTRAINT_LOAD)
+              for level, edge, slew in itertools.product((0, 1), ("rise", "fall"), (0.1, 2.0))]
+    for search in decks:
+        assert levels_of(search.history, search.split) == search.levels, search.history[:60]
+
+
+@pytest.mark.parametrize("levels", list(itertools.product((0, 1), repeat=3)))
+def test_state_history_ends_at_its_levels(levels):
+    deck = benches.state_history(load("slice_dfrff_x1"), TT, levels, grid.SETTLE["tt"])
+    stop = float(next(line.split()[2] for line in deck.splitlines()
+                      if line.startswith("tran")).rstrip("n"))
+    assert levels_of(deck, stop) == levels
+
+
+def test_state_history_of_a_level_past_one_is_refused():
+    with pytest.raises(CharError, match="levels of 0 or 1"):
+        benches.state_history(load("slice_dfrff_x1"), TT, (0, 2, 1), grid.SETTLE["tt"])
+
+
+def test_state_must_hold_clock_data_and_every_bit():
+    cell = SimpleNamespace(clock="CLK", data="D", output_nodes=["q_0", "q_1"])
+    state = {"clk": 0.0, "d": 3.3, "q_0": 0.0, "q_1": 0.2, "xdut.m1": 1.0}
+    benches.state_matches(state, cell, (0, 1, 0), TT.vdd)
+    for node, volts in (("q_1", 0.4), ("clk", 3.3), ("d", 0.3)):
+        with pytest.raises(CharError, match=node):
+            benches.state_matches({**state, node: volts}, cell, (0, 1, 0), TT.vdd)
+    with pytest.raises(CharError, match="no voltage on q_1"):
+        benches.state_matches({key: value for key, value in state.items() if key != "q_1"},
+                              cell, (0, 1, 0), TT.vdd)
+
+
 def test_wave_that_moves_across_the_split_fails():
     with pytest.raises(CharError, match="across the split"):
         benches.shifted([(0.0, 0), (1.0, 0), (2.0, 1)], 1.5, 3.3)
@@ -223,13 +318,24 @@ def test_raw_without_node_voltages_fails(tmp_path):
 
 
 # ---------------------------------------------------------------- bisection block
-def block_deck(value, narrow):
+def block_deck(value, narrow, check=None):
     """A bisection whose trial passes at or over value (ns), run by ngspice alone."""
     test = ["let g = $gap", "set pass = 0", f"if g >= {value}e-9", "set pass = 1", "end",
             'set delay = "1e-9"']
     lines = ["* bisection block", "r1 a 0 1k", "v1 a 0 1", ".control", "op"]
-    lines += benches.search_block(test, grid.STEPS, *grid.SETUP_BRACKET, narrow)
+    lines += benches.search_block(test, grid.STEPS, *grid.SETUP_BRACKET, narrow, check=check)
     return "\n".join(lines + [".endc", ".end", ""])
+
+
+@pytest.mark.parametrize("value, count", [(0.3, 2), (0.33, 8), (1.7, 21)])
+def test_checked_block_in_ngspice_stops_only_where_its_check_passes(tmp_path, value, count):
+    narrow = narrowed(0.3, *grid.SETUP_BRACKET, grid.STEPS, 6)
+    check = 0.3125
+    text = run(block_deck(value, narrow, check), tmp_path, "deck")
+    assert len(results(text, "search")) == count
+    answer = check if value <= check else bisect(lambda gap: gap >= value,
+                                                 *grid.SETUP_BRACKET, grid.STEPS)
+    assert search_result(text, narrow, check) == pytest.approx(answer, abs=1e-5)
 
 
 @pytest.mark.parametrize("value", [0.3, 0.32, 0.1, 1.7])

@@ -9,7 +9,7 @@ from char import benches, grid
 from char.cells import load
 from char.measure import (bisect, crossing, greatest, integral, least, narrowed,
                           read_wrdata, search_log, transition)
-from char.run import capacitance, leakage_figures, search_result, slowest
+from char.run import capacitance, leakage_figures, search_parts, search_result, slowest
 from char.spice import CharError, check_log, corners
 
 TIME = np.linspace(0.0, 10e-9, 1001)
@@ -228,6 +228,44 @@ def test_narrowed_search_of_the_wrong_shape_fails():
     agreeing = narrowed_rows(0.3 + 40 * GRID, narrow)
     with pytest.raises(CharError, match="not 14"):
         search_log(agreeing[:-1], grid.STEPS, narrow)
+
+
+def checked_rows(value, check, narrow):
+    """The rows a search first tried at check prints for a pass at or over value."""
+    rows = narrowed_rows(value, narrow)
+    return [rows[0], (check, check >= value)] + ([] if check >= value else rows[1:])
+
+
+@pytest.mark.parametrize("value", [0.3, 0.3 + 2 * GRID])
+def test_checked_search_passing_at_its_check_answers_the_check(value):
+    narrow = narrowed(0.3, -1.0, 3.0, grid.STEPS, 6)
+    check = 0.3 + 2 * GRID
+    assert search_log(checked_rows(value, check, narrow), grid.STEPS, narrow, check) == check
+
+
+@pytest.mark.parametrize("value", [0.3 + 3 * GRID, 0.3 + 40 * GRID])
+def test_checked_search_failing_at_its_check_searches_on(value):
+    narrow = narrowed(0.3, -1.0, 3.0, grid.STEPS, 6)
+    check = 0.3 + 2 * GRID
+    whole = bisect(threshold(value), -1.0, 3.0, grid.STEPS)
+    rows = checked_rows(value, check, narrow)
+    assert search_log(rows, grid.STEPS, narrow, check) == pytest.approx(whole)
+    assert search_parts(len(rows), narrow, check) == ("bracket" if len(rows) == 8 else "whole")
+
+
+def test_checked_search_of_the_wrong_shape_fails():
+    narrow = narrowed(0.3, -1.0, 3.0, grid.STEPS, 6)
+    check = 0.3 + 2 * GRID
+    rows = checked_rows(0.3, check, narrow)
+    assert search_parts(len(rows), narrow, check) == "checked"
+    with pytest.raises(CharError, match="not 2"):
+        search_log(rows + [rows[-1]], grid.STEPS, narrow, check)
+    with pytest.raises(CharError, match="not at 0.3"):
+        search_log([rows[0], (check + GRID, True)], grid.STEPS, narrow, check)
+    with pytest.raises(CharError, match="high end"):
+        search_log([(rows[0][0], False), rows[1]], grid.STEPS, narrow, check)
+    with pytest.raises(CharError, match="at least 2"):
+        search_log(rows[:1], grid.STEPS, narrow, check)
 
 
 def test_garbled_search_output_fails_and_never_reads_as_zero():
