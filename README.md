@@ -111,7 +111,7 @@ The bank costs 1.125 times the area of its eight flip-flops, the buffer's row. T
 | hold | 0.515 | 0.657 |
 | minimum CLK high width | 0.644 | 1.062 |
 
-The bank's clock-to-Q delay and slew tables come from OpenSTA. bank/tile_bank.py writes the bank's structural netlist (bank/regbank8_dfrff_struct.v) from the placement it draws, with the drawn layer, length and width of the clock bridge and of each pin stub. char/bank_model.py takes each wire's capacitance from the kit's technology LEF, and bank/model_bank.tcl has OpenSTA read the netlist and the slices' Liberty of the same `make char`, set the wire loads, propagate the clock and run write_timing_model once for each input slew and D slew. The models are merged into the 7 x 7 tables on the library's own indices, the slowest bit at each entry. They lie 1.0 to 1.7 % over the bank's ngspice tables of 35fdd05 in delay and within 1.1 % in slew (reports/bank_model.md), and a test holds every entry within 3 %. The bridge over the bit rows is 43.32 um of Metal2, 4.03 fF, within 1 % of the 4.06 fF that the buffer was sized for. Setup, hold and pulse width stay ngspice searches of the extracted bank with all eight D pins on one source and every Q loaded, each bit judged and the slowest taken, at 2.2 fF alone since no bit's internal path runs through its Q. Setup and hold are first bracketed in 128 steps around OpenSTA's value, and the pulse width of each Q edge around the DFRFF's answer for the same edge moved by the buffer's delays. OpenSTA's setup lies 4 to 42 ps short of the search with D rising and its hold 21 to 60 ps long, so the searches set the Liberty's values (reports/bank_model.md gives both for every entry). Pin capacitances and energies come from one full ngspice run of the bank a corner, at 0.1 ns and 0.5 fF. The clock pin's energy is carried to the other slews by the buffer's own energy into the bank's clock load, the D pin's at each clock level by the DFRFF's D pin at the same level, and each Q energy to the other loads by the DFRFF's Q energy at the slew that the buffer gives the bits. The carried tables lie within 2 % of the ngspice tables of 35fdd05 except at 0.08 pF, where the Q rising energy at fast slews reads up to 15 % higher, because those table runs ended their window before the eight loaded outputs had drawn all their charge. The bank's searches share their history runs. Every search starts from a settled state of CLK, D and the stored Q, so one history run with 0.463 ns edges serves all the searches of a state, six a corner where each of the 48 searches had its own. Each setup and hold trial then starts from that state 0.2 ns before its own first edge rather than before the earliest edge of the whole bracket. The stated pulse width is the greater of the two Q edges, so only the edge whose DFRFF answer is the greater (Q rising, at every slew and level) is searched, and the other is tried once at its answer after its own high end; it passed there in all six at each corner. The bank's decks use the KLU solver, which factored its matrix 2 to 25 % faster than Sparse 1.3 on four saved search decks with the same printed results. The first `make char` of repair R4 took 50.8 CPU-minutes for the bank at both corners on 8 cores, against 104.2 for that of repair R3 on the same machine. On a later day the same machine ran slower, and the change was judged by running the bank's characterisation of a6579fd and of the present method side by side, four workers each on the 8 cores: 64.3 CPU-minutes before and 38.1 after (0.59 times), 16.8 and 10.1 minutes wall. The `make char` of this repair then took 34.6 CPU-minutes for the bank at both corners (16.6 at tt, 18.0 at ss, 5.0 minutes wall), the history runs 1.0 of them, while the five logic cells took 28.5 against the 22.5 of the first run, so the machine ran about 1.27 times slower than on that day. In the clean-clone CI of 0dd6d3a it took 35.4 CPU-minutes (5.1 minutes wall), and an earlier `make char` of the same day with the same bank decks took 44.5, so the figure moves by a fifth between runs on this machine. Of the 48 bracketed searches a corner one missed its bracket at tt (the high pulse with Q rising at 2 ns, whose answer lay on the bracket's end) and none at ss. The shared histories leave the guard-gate stacks' inner nodes, which charge through leakage alone, at slightly other voltages than a search's own history did, and the bank's hold moved by up to 5.9 ps (shorter, tt, D falling at 2 ns on D and 0.1 ns on CLK), setup by 1.0 ps and pulse width by 2.0 ps. The bank's hold therefore depends by a few picoseconds on how long its stacks have been idle, which no history of the characteriser settles. The bank is one Liberty cell with D and Q buses (ff_bank), and its Verilog model (bank/regbank8_dfrff.v) and datasheet (bank/regbank8_dfrff.md) come from the same generators as the slices'. `make bank-sta` reads the committed Liberty in OpenSTA at both corners and reports a clock-to-Q path and a hold path into build/bank/. The D pin's energy is given with the clock low (`when : "!CLK"`, the master following D) and with it high (`when : "CLK"`). `make bank-energy` moves D[1] alone in ngspice with the clock low and holds the sum of its rise and fall to the CLK-low entry within 1.35: it gave 304.2 fJ at tt and 248.3 fJ at ss against the Liberty's 242.9 and 198.5 fJ. The arcs check of `signoff run` takes each bank bit's rise and fall of D from the states its sample of the bank holds, with the same `when`. In the `signoff run` of repair R4 it compared the CLK-low entry on four bits at tt and seven at ss (243.5 to 244.0 fJ in ngspice against 242.9 fJ at tt, 198.7 to 199.7 fJ against 198.5 fJ at ss) and the CLK-high entry on the others (27.3 to 27.5 fJ against 23.6 fJ at tt, 22.1 fJ against 18.8 fJ at ss), and every bit passed. On slice_dfrff_x1 it compares the CLK-high entry. `make bank-energy` reads 1.25 times what the arcs check reads for the same CLK-low entry. The two decks differ in stimulus and in the window they integrate over, and the difference has not been traced.
+The bank's clock-to-Q delay and slew tables come from OpenSTA. bank/tile_bank.py writes the bank's structural netlist (bank/regbank8_dfrff_struct.v) from the placement it draws, with the drawn layer, length and width of the clock bridge and of each pin stub. char/bank_model.py takes each wire's capacitance from the kit's technology LEF, and bank/model_bank.tcl has OpenSTA read the netlist and the slices' Liberty of the same `make char`, set the wire loads, propagate the clock and run write_timing_model once for each input slew and D slew. The models are merged into the 7 x 7 tables on the library's own indices, the slowest bit at each entry. They lie 1.0 to 1.7 % over the bank's ngspice tables of 35fdd05 in delay and within 1.1 % in slew (reports/bank_model.md), and a test holds every entry within 3 %. The bridge over the bit rows is 43.32 um of Metal2, 4.03 fF, within 1 % of the 4.06 fF that the buffer was sized for. Setup, hold and pulse width stay ngspice searches of the extracted bank with all eight D pins on one source and every Q loaded, each bit judged and the slowest taken, at 2.2 fF alone since no bit's internal path runs through its Q. Setup and hold are first bracketed in 128 steps around OpenSTA's value, and the pulse width of each Q edge around the DFRFF's answer for the same edge moved by the buffer's delays. OpenSTA's setup lies 4 to 42 ps short of the search with D rising and its hold 21 to 60 ps long, so the searches set the Liberty's values (reports/bank_model.md gives both for every entry). Pin capacitances and energies come from one full ngspice run of the bank a corner, at 0.1 ns and 0.5 fF. The clock pin's energy is carried to the other slews by the buffer's own energy into the bank's clock load, the D pin's at each clock level by the DFRFF's D pin at the same level, and each Q energy to the other loads by the DFRFF's Q energy at the slew that the buffer gives the bits. The carried tables lie within 2 % of the ngspice tables of 35fdd05 except at 0.08 pF, where the Q rising energy at fast slews reads up to 15 % higher, because those table runs ended their window before the eight loaded outputs had drawn all their charge. The bank's searches share their history runs. Every search starts from a settled state of CLK, D and the stored Q, so one history run with 0.463 ns edges serves all the searches of a state, six a corner where each of the 48 searches had its own. Each setup and hold trial then starts from that state 0.2 ns before its own first edge rather than before the earliest edge of the whole bracket. The stated pulse width is the greater of the two Q edges, so only the edge whose DFRFF answer is the greater (Q rising, at every slew and level) is searched, and the other is tried once at its answer after its own high end; it passed there in all six at each corner. The bank's decks use the KLU solver, which factored its matrix 2 to 25 % faster than Sparse 1.3 on four saved search decks with the same printed results. The first `make char` of repair R4 took 50.8 CPU-minutes for the bank at both corners on 8 cores, against 104.2 for that of repair R3 on the same machine. On a later day the same machine ran slower, and the change was judged by running the bank's characterisation of a6579fd and of the present method side by side, four workers each on the 8 cores: 64.3 CPU-minutes before and 38.1 after (0.59 times), 16.8 and 10.1 minutes wall. The `make char` of this repair then took 34.6 CPU-minutes for the bank at both corners (16.6 at tt, 18.0 at ss, 5.0 minutes wall), the history runs 1.0 of them, while the five logic cells took 28.5 against the 22.5 of the first run, so the machine ran about 1.27 times slower than on that day. In the clean-clone CI of 0dd6d3a it took 35.4 CPU-minutes (5.1 minutes wall), in that of c3fc711 40.7 (5.9 minutes wall), and in an earlier `make char` of the same day with the same bank decks 44.5, so the figure moves by a fifth between runs on this machine and Table 9's 40 is not met in every run (signoff/pending). Of the 48 bracketed searches a corner one missed its bracket at tt (the high pulse with Q rising at 2 ns, whose answer lay on the bracket's end) and none at ss. The shared histories leave the guard-gate stacks' inner nodes, which charge through leakage alone, at slightly other voltages than a search's own history did, and the bank's hold moved by up to 5.9 ps (shorter, tt, D falling at 2 ns on D and 0.1 ns on CLK), setup by 1.0 ps and pulse width by 2.0 ps. The bank's hold therefore depends by a few picoseconds on how long its stacks have been idle, which no history of the characteriser settles. The bank is one Liberty cell with D and Q buses (ff_bank), and its Verilog model (bank/regbank8_dfrff.v) and datasheet (bank/regbank8_dfrff.md) come from the same generators as the slices'. `make bank-sta` reads the committed Liberty in OpenSTA at both corners and reports a clock-to-Q path and a hold path into build/bank/. The D pin's energy is given with the clock low (`when : "!CLK"`, the master following D) and with it high (`when : "CLK"`). `make bank-energy` moves D[1] alone in ngspice with the clock low and holds the sum of its rise and fall to the CLK-low entry within 1.35: it gave 304.2 fJ at tt and 248.3 fJ at ss against the Liberty's 242.9 and 198.5 fJ. The arcs check of `signoff run` takes each bank bit's rise and fall of D from the states its sample of the bank holds, with the same `when`. In the `signoff run` of repair R4 it compared the CLK-low entry on four bits at tt and seven at ss (243.5 to 244.0 fJ in ngspice against 242.9 fJ at tt, 198.7 to 199.7 fJ against 198.5 fJ at ss) and the CLK-high entry on the others (27.3 to 27.5 fJ against 23.6 fJ at tt, 22.1 fJ against 18.8 fJ at ss), and every bit passed. On slice_dfrff_x1 it compares the CLK-high entry. `make bank-energy` reads 1.25 times what the arcs check reads for the same CLK-low entry. The two decks differ in stimulus and in the window they integrate over, and the difference has not been traced.
 
 The bench `bank_buffer` strikes the buffer's two nodes (its inner node and the clock net it drives) in the extracted bank at tt, with D opposite to Q on every bit, so that a false clock edge would load the new value. It strikes Q = 0 at CLK = 0 and Q = 1 at CLK = 1, one data value a phase, and the same run searches m1, m2, s1 and s2 of the extracted slice_dfrff_x1. The spec rows bank_buffer_over_storage_clk0 and _clk1 hold the buffer's least charge to the flip-flop's least in the same phase (at least 1). The `signoff run` of step E2 gave the figures below.
 
@@ -200,4 +200,4 @@ The build needs Python 3.11 and the tools of the machine image (KLayout, Magic, 
 
 The last line of a run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is listed in signoff/pending with its reason. That list also holds every cell, view, study and fault not built yet, and no release is cut while it holds a row.
 
-CI runs `.ci/run`, which installs the packages it uses and then the build steps and `make test`, each printed with its time beside its budget. The specification gives CI 60 minutes, and the budgets are stated for 8 cores, the CI machines' count; on fewer cores the run says so. The clean-clone run of 4511e2a took 32.0 minutes on 8 cores with nothing else running: 3.5 minutes for the slices' characterisation, 8.0 for the bank's, 1.6 for the views, 1.2 for pytest and 16.8 for `signoff run`. That of 35fdd05 took 41.9 minutes on the same machine, 13.2 of them the bank's characterisation and 21.8 `signoff run`. That of 0dd6d3a took 32.6 minutes on the same machine on a slower day (the slices' characterisation took 4.3 minutes against 3.5 for 4511e2a): 5.2 for the bank's characterisation, 1.8 for the views, 1.6 for pytest and 18.5 for `signoff run`.
+CI runs `.ci/run`, which installs the packages it uses and then the build steps and `make test`, each printed with its time beside its budget. The specification gives CI 60 minutes, and the budgets are stated for 8 cores, the CI machines' count; on fewer cores the run says so. The clean-clone run of 4511e2a took 32.0 minutes on 8 cores with nothing else running: 3.5 minutes for the slices' characterisation, 8.0 for the bank's, 1.6 for the views, 1.2 for pytest and 16.8 for `signoff run`. That of 35fdd05 took 41.9 minutes on the same machine, 13.2 of them the bank's characterisation and 21.8 `signoff run`. That of 0dd6d3a took 32.6 minutes on the same machine on a slower day (the slices' characterisation took 4.3 minutes against 3.5 for 4511e2a): 5.2 for the bank's characterisation, 1.8 for the views, 1.6 for pytest and 18.5 for `signoff run`. That of c3fc711 took 34.5 minutes: 6.0 for the bank's characterisation and 19.6 for `signoff run`.
