@@ -5,9 +5,9 @@
 VENV     := .venv
 PYTHON   := $(VENV)/bin/python
 RUN      := PYTHONPATH=pcells $(PYTHON)
-CELLS    := slice_inv_x1 slice_buf_x2 slice_tgff_x1 slice_frff_x1 slice_dfrff_x1 slice_fill
+CELLS    := slice_inv_x1 slice_buf_x2 slice_tgff_x1 slice_frff_x1 slice_dfrff_x1 slice_fill slice_tap
 LOGIC    := slice_inv_x1 slice_buf_x2 slice_tgff_x1 slice_frff_x1 slice_dfrff_x1
-MODELLED := $(LOGIC) slice_fill
+MODELLED := $(LOGIC) slice_fill slice_tap
 BANK     := regbank8_dfrff
 CHAR     := $(wildcard char/*.py)
 LIBS     := hvslice_typ_3p30V_25C hvslice_slow_3p00V_125C

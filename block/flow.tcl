@@ -10,7 +10,7 @@ source $out/template.tcl
 # ---------------------------------------------------------------- design
 read_lef $kit/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 read_lef template/hvslice_site.lef
-foreach cell {slice_inv_x1 slice_buf_x2 slice_tgff_x1 slice_frff_x1 slice_dfrff_x1 slice_fill} {
+foreach cell {slice_inv_x1 slice_buf_x2 slice_tgff_x1 slice_frff_x1 slice_dfrff_x1 slice_fill slice_tap} {
     read_lef cells/$cell/$cell.lef
 }
 
@@ -42,6 +42,9 @@ foreach layer {Metal2 Metal4} {
     make_tracks $layer -x_offset $template(m2_offset) -x_pitch $template(m2_pitch) \
         -y_offset $template(m1_offset) -y_pitch $template(m1_pitch)
 }
+
+# every row ends in a slice_tap on each side
+tapcell -endcap_master slice_tap -endcap_prefix ENDCAP_
 
 # ---------------------------------------------------------------- power grid
 add_global_connection -net VDD -pin_pattern {^VDD$} -power

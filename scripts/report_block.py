@@ -16,7 +16,7 @@ from pathlib import Path
 from report_area import AreaError, macro_size
 
 ROOT = Path(__file__).resolve().parents[1]
-FILLER = "slice_fill"
+PHYSICAL = ("slice_fill", "slice_tap")      # cells with no logic
 NEEDED = ("setup_slack_tt", "hold_slack_tt", "setup_slack_ss", "hold_slack_ss",
           "route_violations", "max_cap_violations", "die_um", "core_um",
           "clock_buffers", "clock_fanout")
@@ -144,7 +144,7 @@ def summary(figures, root=ROOT):
         areas[cell] = width * height
     core_width, core_height = figures["core_um"]
     die_width, die_height = figures["die_um"]
-    logic = sum(counts[cell] * areas[cell] for cell in counts if cell != FILLER)
+    logic = sum(counts[cell] * areas[cell] for cell in counts if cell not in PHYSICAL)
     return {
         "die": (die_width, die_height), "core": (core_width, core_height),
         "counts": counts, "areas": areas, "logic_area": logic,
@@ -165,7 +165,8 @@ def report(figures, clocks, run, root=ROOT):
         "",
         "hk_regs is a serial configuration chain of the library's registers with a parallel "
         "read port, placed and routed by block/flow.tcl in OpenROAD. Utilisation counts the "
-        "logic cells over the core, and the filled share counts slice_fill too.",
+        "logic cells over the core, and the filled share counts slice_fill and the slice_tap "
+        "endcaps too.",
         "",
         "| Figure | Value |",
         "|---|---|",

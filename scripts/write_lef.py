@@ -22,6 +22,7 @@ from hvslice.template import load                      # noqa: E402
 METALS = {"Metal1": "Metal1.text", "Metal2": "Metal2.text", "Metal3": "Metal3.text"}
 USES = {"input": "SIGNAL", "output": "SIGNAL", "inout": "SIGNAL",
         "power": "POWER", "ground": "GROUND"}
+CLASSES = ("CORE", "CORE WELLTAP")
 DIRECTIONS = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT",
               "power": "INOUT", "ground": "INOUT"}
 
@@ -54,6 +55,8 @@ def read_description(path):
             raise LefError(f"{path}: pin {pin['name']} has bus = {bus!r}, not a whole number of bits")
     if not isinstance(data.get("row", True), bool):
         raise LefError(f"{path}: row must be true or false")
+    if data.get("lef_class", "CORE") not in CLASSES:
+        raise LefError(f"{path}: lef_class {data['lef_class']!r} is none of {', '.join(CLASSES)}")
     return data
 
 
@@ -168,7 +171,7 @@ def abstract(gds, description, template=None):
         "DIVIDERCHAR \"/\" ;",
         "",
         f"MACRO {name}",
-        "  CLASS BLOCK ;" if block else "  CLASS CORE ;",
+        "  CLASS BLOCK ;" if block else f"  CLASS {desc.get('lef_class', 'CORE')} ;",
         "  ORIGIN 0 0 ;",
         f"  FOREIGN {name} 0 0 ;",
         f"  SIZE {number(width)} BY {number(height)} ;",

@@ -92,7 +92,7 @@ def test_flip_flop_pins_on_metal2_tracks(flip_flop_lef):
 
 
 # ---------------------------------------------------------------- committed views
-@pytest.mark.parametrize("cell", ["slice_inv_x1", "slice_tgff_x1", "slice_fill"])
+@pytest.mark.parametrize("cell", ["slice_inv_x1", "slice_tgff_x1", "slice_fill", "slice_tap"])
 def test_abstract_matches_committed_lef(build_gds, cell):
     folder = ROOT / "cells" / cell
     lef = abstract(build_gds(cell), folder / f"{cell}.toml")
@@ -128,6 +128,19 @@ def test_unknown_pin_direction_is_refused(inverter_gds, tmp_path):
     description.write_text(INVERTER.read_text().replace('"output"', '"sideways"'))
 
     with pytest.raises(LefError, match="'Y'"):
+        abstract(inverter_gds, description)
+
+
+def test_tap_is_a_welltap_and_the_filler_plain_core(build_gds):
+    for cell, kind in (("slice_tap", "CORE WELLTAP"), ("slice_fill", "CORE")):
+        lef = abstract(build_gds(cell), ROOT / "cells" / cell / f"{cell}.toml")
+        assert f"  CLASS {kind} ;" in lef.splitlines()
+
+
+def test_unknown_lef_class_is_refused(inverter_gds, tmp_path):
+    description = tmp_path / "slice_inv_x1.toml"
+    description.write_text(INVERTER.read_text().replace('sites', 'lef_class = "ENDCAP"\nsites', 1))
+    with pytest.raises(LefError, match="ENDCAP"):
         abstract(inverter_gds, description)
 
 

@@ -40,6 +40,15 @@ def test_report_names_the_run_and_every_cell():
     assert "| ss | 14.700 | 0.600 |" in text
 
 
+def test_endcaps_fill_the_core_but_are_no_logic():
+    figures = read_figures(CASES / "block_figures.txt")
+    plain = summary(figures)
+    capped = summary({**figures, "cells_slice_tap": [24.0]})
+    tap = 0.48 * 5.46
+    assert capped["logic_area"] == pytest.approx(plain["logic_area"])
+    assert capped["filled"] - plain["filled"] == pytest.approx(24 * tap / (43.2 * 43.68))
+
+
 @pytest.mark.parametrize("case, message", [
     ("block_figures_garbled.txt", "is not a name and numbers"),
     ("block_figures_no_slack.txt", "no setup_slack_ss, hold_slack_ss"),

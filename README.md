@@ -20,8 +20,9 @@ The cells drawn so far are listed below. Areas come from the LEF abstracts (`mak
 | slice_frff_x1 | Q = D at rising CLK, hardened at CLK = 1 | 26 | 12.96 x 5.46 | 70.76 |
 | slice_dfrff_x1 | Q = D at rising CLK, hardened at CLK = 0 and 1 | 32 | 21.60 x 5.46 | 117.94 |
 | slice_fill | filler, rails, wells, implants and taps | 0 | 0.48 x 5.46 | 2.62 |
+| slice_tap | tap and row endcap, rails, wells, implants and taps | 0 | 0.48 x 5.46 | 2.62 |
 
-The inverter has Wn = 0.74 um and Wp = 1.80 um. Its rise over fall delay at a fanout of four is judged at the typical corner by the bench `inv_balance` under `signoff run` (spec rows inv_rise_over_fall_max and _min, 0.8333 to 1.2).
+Every slice carries its own ntap and ptap strips under the rails, so no row needs a tap cell between its slices. slice_tap is one site of the same frame, with CLASS CORE WELLTAP in its LEF. It is named as the library's tap in signoff/hvslice.toml, and block/flow.tcl places it as the endcap at both ends of every row (tapcell -endcap_master). It has no Liberty timing, only its area. The inverter has Wn = 0.74 um and Wp = 1.80 um. Its rise over fall delay at a fanout of four is judged at the typical corner by the bench `inv_balance` under `signoff run` (spec rows inv_rise_over_fall_max and _min, 0.8333 to 1.2).
 
 The clock buffer (slice_buf_x2) is two inverters of 0.74/2.00 um devices, the second of two fingers. It is sized for the clock of the register bank, eight CLK pins of slice_dfrff_x1 (9.37 fF each at tt) and a Metal2 bridge over eight rows (4.06 fF from the kit's technology LEF), 79.0 fF in all. Its P devices are wider than the inverter's so that the rising output slew at that load comes within 20 % of the falling one. The bench `buf_balance` (cells/slice_buf_x2/slice_buf_x2_balance.sp) drives the eight CLK pins from a 0.463 ns ramp on A, and the spec rows buf_rise_over_fall and buf_slew_rise_over_fall hold both ratios between 0.8333 and 1.2 at tt. `signoff sim signoff/hvslice.toml buf_balance` gave the figures below on the extracted cell.
 
@@ -124,12 +125,12 @@ A false clock edge from the buffer would load the new D into all eight bits, and
 
 ## 5 Routed block
 
-hk_regs (block/) is a housekeeping configuration chain: a 24-bit shift register with a parallel read port, of eight slice_tgff_x1, eight slice_frff_x1 and eight slice_dfrff_x1, with four slice_inv_x1 in the chain and at the serial output. Yosys maps it onto the library, and block/flow.tcl places and routes it in OpenROAD on hvslice_site, with the Metal1 rails of the slices, Metal3 and Metal4 straps, a fixed router seed and slice_fill in every gap. OpenROAD's clock tree synthesis builds the clock tree from slice_buf_x2 alone after placement. block/hk_regs.sdc limits fanout to eight, the load the buffer is sized for, and CTS takes its leaf fanout from that limit, so the 24 registers hang from four leaf buffers under one root. OpenSTA then times the block with propagated clocks. block/def2gds.py merges the cell GDS into build/block/hk_regs.gds, which the routed check of `signoff run` judges with the kit's DRC and LVS decks. reports/block.md gives the area, cell counts, the tree's buffers, insertion delay and skew, the slacks and the count of outputs over their max_capacitance of the last `make block`. The run of the commit that carries that report gave the figures below.
+hk_regs (block/) is a housekeeping configuration chain: a 24-bit shift register with a parallel read port, of eight slice_tgff_x1, eight slice_frff_x1 and eight slice_dfrff_x1, with four slice_inv_x1 in the chain and at the serial output. Yosys maps it onto the library, and block/flow.tcl places and routes it in OpenROAD on hvslice_site, with the Metal1 rails of the slices, Metal3 and Metal4 straps, a fixed router seed, slice_tap as the endcap at both ends of each of the 12 rows (24 in all) and slice_fill in every gap. OpenROAD's clock tree synthesis builds the clock tree from slice_buf_x2 alone after placement. block/hk_regs.sdc limits fanout to eight, the load the buffer is sized for, and CTS takes its leaf fanout from that limit, so the 24 registers hang from four leaf buffers under one root. OpenSTA then times the block with propagated clocks. block/def2gds.py merges the cell GDS into build/block/hk_regs.gds, which the routed check of `signoff run` judges with the kit's DRC and LVS decks. reports/block.md gives the area, cell counts, the tree's buffers, insertion delay and skew, the slacks and the count of outputs over their max_capacitance of the last `make block`. The run of the commit that carries that report gave the figures below.
 
 | Corner | Insertion delay, rise (ns) | Skew, rise (ns) | Worst setup slack (ns) | Worst hold slack (ns) |
 |---|---|---|---|---|
-| tt | 0.477 to 0.509 | 0.032 | 14.065 | 0.214 |
-| ss | 0.694 to 0.740 | 0.046 | 13.156 | 0.450 |
+| tt | 0.477 to 0.509 | 0.033 | 14.041 | 0.214 |
+| ss | 0.693 to 0.741 | 0.048 | 13.121 | 0.450 |
 
 ## 6 Upset study
 

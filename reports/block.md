@@ -4,7 +4,7 @@
 
 ## 1 Floorplan
 
-hk_regs is a serial configuration chain of the library's registers with a parallel read port, placed and routed by block/flow.tcl in OpenROAD. Utilisation counts the logic cells over the core, and the filled share counts slice_fill too.
+hk_regs is a serial configuration chain of the library's registers with a parallel read port, placed and routed by block/flow.tcl in OpenROAD. Utilisation counts the logic cells over the core, and the filled share counts slice_fill and the slice_tap endcaps too.
 
 | Figure | Value |
 |---|---|
@@ -26,9 +26,10 @@ The cell counts below are those of the final database.
 |---|---|---|
 | slice_buf_x2 | 5 | 20.97 |
 | slice_dfrff_x1 | 8 | 117.94 |
-| slice_fill | 260 | 2.62 |
+| slice_fill | 236 | 2.62 |
 | slice_frff_x1 | 8 | 70.76 |
 | slice_inv_x1 | 4 | 7.86 |
+| slice_tap | 24 | 2.62 |
 | slice_tgff_x1 | 8 | 62.90 |
 
 ## 3 Clock tree
@@ -37,10 +38,10 @@ OpenROAD's clock tree synthesis builds the tree of the clock from slice_buf_x2 a
 
 | Corner | Edge | Least insertion delay (ns) | Greatest insertion delay (ns) | Skew (ns) |
 |---|---|---|---|---|
-| tt | rise | 0.477 | 0.509 | 0.032 |
-| tt | fall | 0.528 | 0.561 | 0.033 |
-| ss | rise | 0.694 | 0.740 | 0.046 |
-| ss | fall | 0.724 | 0.770 | 0.045 |
+| tt | rise | 0.477 | 0.509 | 0.033 |
+| tt | fall | 0.528 | 0.562 | 0.034 |
+| ss | rise | 0.693 | 0.741 | 0.048 |
+| ss | fall | 0.724 | 0.771 | 0.047 |
 
 ## 4 Timing
 
@@ -48,5 +49,5 @@ OpenSTA inside OpenROAD times the block at both corners after routing, with prop
 
 | Corner | Worst setup slack (ns) | Worst hold slack (ns) |
 |---|---|---|
-| tt | 14.065 | 0.214 |
-| ss | 13.156 | 0.450 |
+| tt | 14.041 | 0.214 |
+| ss | 13.121 | 0.450 |

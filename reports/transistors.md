@@ -17,6 +17,7 @@ the kit's CDL. Counts were made by `make reports`.
 | slice_frff_x1 | 26 | 26 | 26 | 0.81 |
 | slice_dfrff_x1 | 32 | 32 | 30 | 1.00 |
 | slice_fill | 0 | 0 |  |  |
+| slice_tap | 0 | 0 |  |  |
 
 Counts that differ from the paper's are given below with their reasons.
 
