@@ -3,6 +3,7 @@
 # ============================================================================
 
 import itertools
+from collections import Counter
 import json
 import os
 import resource
@@ -260,10 +261,10 @@ def search_parts(rows, narrow, check=None):
     return "bracket" if narrow is not None and rows == narrow[2] + 1 else "whole"
 
 
-def whole_searches(jobs, outputs):
-    """How many bracketed searches missed their bracket and ran the whole one."""
-    return sum(search_parts(len(results(outputs[job.key], "search")), job.narrow, job.check)
-               == "whole" for job in jobs)
+def search_shapes(jobs, outputs):
+    """How many finished searches ended in each of the parts of search_parts()."""
+    return Counter(search_parts(len(results(outputs[job.key], "search")), job.narrow, job.check)
+                   for job in jobs)
 
 
 def search_jobs(cell, corner, folder, n, centres, width=grid.PRIOR_STEPS, late=False):
@@ -311,7 +312,7 @@ def pulse_job(cell, corner, folder, n, centres, width, level, edge, i, check=Non
 def pulse_leads(centres):
     """{(level, i): Q edge} of each of a bank's pulse widths whose centre is the
     greater, rise where both are equal; the stated width is the greater of the
-    two edges' answers, so the other edge is first tried once at the lead's."""
+    two edges' answers, so the other edge is first tried once at this edge's."""
     size = len(grid.CONSTRAINT_SLEWS)
     return {(level, i): max(("rise", "fall"), key=lambda edge: centres[("pulse", level, edge, i, 0)])
             for level, i in itertools.product((1, 0), range(size))}
@@ -320,7 +321,7 @@ def pulse_leads(centres):
 def shared_histories(cell, corner, folder, searches, workers):
     """Run one state history for each state (clock, data, stored Q) that the
     searches start in, hold its end to that state and give it to each search
-    that starts there; return the history jobs."""
+    that starts there; return the history jobs and {levels: state}."""
     settle = grid.SETTLE[corner.name]
     levels = sorted({job.deck.levels for job in searches})
     runs = [Job(("history", *state), folder / f"history_{''.join(map(str, state))}",
@@ -508,8 +509,8 @@ def characterise(name, corner, folder, workers):
             jobs.append(Job(key, path, deck))
             meta[key] = (path, times)
         if cell.bits:
-            # a bank's searches start from shared histories, and of each pulse
-            # width only the lead edge is searched here; the other follows below
+            # a bank's searches start from shared histories; of each pulse width
+            # the edge with the greater centre is searched first, the other after
             centres = bank_centres(cell, corner)
             leads = pulse_leads(centres)
             searches, followers = [], []
@@ -530,22 +531,20 @@ def characterise(name, corner, folder, workers):
                 if job.key[0] in SEARCHES}
 
     if cell.bits:
-        # the other edge of each pulse width, tried first at the lead's answer
-        for number, job in enumerate(followers):
-            _, level, edge, i, _ = job.key
-            lead = leads[level, i]
-            followers[number] = pulse_job(cell, corner, folder, 0, centres, grid.BANK_STEPS,
-                                          level, edge, i, searched[("pulse", level, lead, i, 0)])
-            followers[number].state = given[followers[number].deck.levels]
+        # the other edge of each pulse width, tried first at the first edge's answer
+        followers = [pulse_job(cell, corner, folder, 0, centres, grid.BANK_STEPS, level, edge, i,
+                               searched[("pulse", level, leads[level, i], i, 0)])
+                     for _, level, edge, i, _ in (job.key for job in followers)]
+        for job in followers:
+            job.state = given[job.deck.levels]
         outputs.update(run_jobs(followers, workers))
         searched.update({job.key: search_result(outputs[job.key], job.narrow, job.check)
                          for job in followers})
         jobs += followers
         light = [job for job in jobs if job.key[0] in SEARCHES]
-        parts = [search_parts(len(results(outputs[job.key], "search")), job.narrow, job.check)
-                 for job in light]
-        result["bracketed"] = {"searches": len(light), "whole": parts.count("whole"),
-                               "checked": parts.count("checked")}
+        shapes = search_shapes(light, outputs)
+        result["bracketed"] = {"searches": len(light), "whole": shapes["whole"],
+                               "checked": shapes["checked"]}
         jobs += histories
 
     # a capped load is searched in a bracket around the light load's answer
@@ -556,7 +555,8 @@ def characterise(name, corner, folder, workers):
         searched.update({job.key: search_result(outputs[job.key], job.narrow)
                          for job in capped})
         jobs += capped
-        result["narrowed"] = {"searches": len(capped), "whole": whole_searches(capped, outputs)}
+        result["narrowed"] = {"searches": len(capped),
+                              "whole": search_shapes(capped, outputs)["whole"]}
     result["cpu"] = cpu_by_kind(jobs)
     vdd = corner.vdd
     result["leakage"] = [{"when": state, "pw": watts}

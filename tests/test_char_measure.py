@@ -2,6 +2,8 @@
 # test_char_measure.py      crossings, picks and searches of the characteriser
 # ============================================================================
 
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
@@ -9,7 +11,8 @@ from char import benches, grid
 from char.cells import load
 from char.measure import (bisect, crossing, greatest, integral, least, narrowed,
                           read_wrdata, search_log, transition)
-from char.run import capacitance, leakage_figures, search_parts, search_result, slowest
+from char.run import (capacitance, leakage_figures, search_parts, search_result, search_shapes,
+                      slowest)
 from char.spice import CharError, check_log, corners
 
 TIME = np.linspace(0.0, 10e-9, 1001)
@@ -266,6 +269,18 @@ def test_checked_search_of_the_wrong_shape_fails():
         search_log([(rows[0][0], False), rows[1]], grid.STEPS, narrow, check)
     with pytest.raises(CharError, match="at least 2"):
         search_log(rows[:1], grid.STEPS, narrow, check)
+
+
+def test_search_shapes_count_each_part():
+    narrow = narrowed(0.3, -1.0, 3.0, grid.STEPS, 6)
+    check = 0.3 + 2 * GRID
+    printed = {"checked": checked_rows(0.3, check, narrow),
+               "bracket": checked_rows(0.3 + 3 * GRID, check, narrow),
+               "whole": checked_rows(0.3 + 40 * GRID, check, narrow)}
+    jobs = [SimpleNamespace(key=name, narrow=narrow, check=check) for name in printed]
+    outputs = {name: "".join(f"search {value} {int(passed)} 1e-9\n" for value, passed in rows)
+               for name, rows in printed.items()}
+    assert search_shapes(jobs, outputs) == {"checked": 1, "bracket": 1, "whole": 1}
 
 
 def test_garbled_search_output_fails_and_never_reads_as_zero():
