@@ -5,8 +5,8 @@
 VENV     := .venv
 PYTHON   := $(VENV)/bin/python
 RUN      := PYTHONPATH=pcells $(PYTHON)
-CELLS    := slice_inv_x1 slice_buf_x2 slice_tgff_x1 slice_frff_x1 slice_dfrff_x1 slice_fill slice_tap
-LOGIC    := slice_inv_x1 slice_buf_x2 slice_tgff_x1 slice_frff_x1 slice_dfrff_x1
+CELLS    := slice_inv_x1 slice_buf_x2 slice_tgff_x1 slice_frff_x1 slice_dfrff_x1 slice_tie slice_fill slice_tap
+LOGIC    := slice_inv_x1 slice_buf_x2 slice_tgff_x1 slice_frff_x1 slice_dfrff_x1 slice_tie
 MODELLED := $(LOGIC) slice_fill slice_tap
 BANK     := regbank8_dfrff
 CHAR     := $(wildcard char/*.py)
@@ -28,7 +28,7 @@ DATASHEETS    := $(MODELLED:%=build/datasheet/%.md) build/datasheet/$(BANK).md
 BANK_FIGURES  := build/char/$(BANK).tt.json build/char/$(BANK).ss.json
 
 .PHONY: all cells lef extract char char-slices bank-sta bank-energy spacing libdiff compare qload search-times upset sweep hardening verilog datasheets block views reports test pytest \
-        signoff pending env clean
+        pcell-sweep signoff pending env clean
 .SECONDEXPANSION:
 
 all: cells lef char compare verilog datasheets block
@@ -272,6 +272,21 @@ hardening:
 	$(RUN) -m seu.sweep_sizes report build/signoff/hvslice/spec reports/hardening.md \
 	    "make sweep and make test"
 
+# ---------------------------------------------------------------- PCell sweep
+# One cell for each set of sweep/sweep.toml in one GDS, and a netlist for
+# each written from its parameters; signoff/pcells.toml judges them.
+SWEEP_NETLISTS := build/sweep_pcells/.written
+
+pcell-sweep: build/gds/pcell_sweep.gds $(SWEEP_NETLISTS)
+
+build/gds/pcell_sweep.gds: sweep/sweep.toml sweep/batch.py $(PCELLS) $(TEMPLATE) | $(VENV)/ready
+	@mkdir -p $(@D)
+	$(RUN) sweep/batch.py --gds $@
+
+$(SWEEP_NETLISTS): sweep/sweep.toml sweep/batch.py $(PCELLS) $(TEMPLATE) | $(VENV)/ready
+	$(RUN) sweep/batch.py --netlists $(@D)
+	touch $@
+
 # ---------------------------------------------------------------- views
 # Views are built into build/.  `make views` copies them over the committed
 # ones, which signoff compares with each new build.
@@ -306,9 +321,12 @@ pytest: $(VENV)/ready extract build/block/figures.txt
 	@start=$$(date +%s); $(PYTHON) -m pytest -q tests; status=$$?; \
 	echo "==== pytest: $$(( $$(date +%s) - start )) s"; exit $$status
 
-signoff: all
+signoff: all pcell-sweep
 	@start=$$(date +%s); $(SIGNOFF) run -j $$(nproc) signoff/hvslice.toml; status=$$?; \
-	echo "==== signoff run: $$(( $$(date +%s) - start )) s"; exit $$status
+	echo "==== signoff run: $$(( $$(date +%s) - start )) s"; \
+	start=$$(date +%s); $(SIGNOFF) run -j $$(nproc) signoff/pcells.toml; pcells=$$?; \
+	echo "==== signoff run pcells: $$(( $$(date +%s) - start )) s"; \
+	[ $$status -eq 0 ] && [ $$pcells -eq 0 ]
 
 pending:
 	@echo "==== signoff/pending"

@@ -10,7 +10,7 @@ source $out/template.tcl
 # ---------------------------------------------------------------- design
 read_lef $kit/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 read_lef template/hvslice_site.lef
-foreach cell {slice_inv_x1 slice_buf_x2 slice_tgff_x1 slice_frff_x1 slice_dfrff_x1 slice_fill slice_tap} {
+foreach cell {slice_inv_x1 slice_buf_x2 slice_tgff_x1 slice_frff_x1 slice_dfrff_x1 slice_fill slice_tap slice_tie} {
     read_lef cells/$cell/$cell.lef
 }
 

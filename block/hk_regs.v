@@ -5,12 +5,14 @@
 `timescale 1ns/1ps
 
 module hk_regs #(
-    parameter integer BITS = 24
+    parameter integer BITS = 24,
+    parameter [7:0]   ID   = 8'hA5
 ) (
     input  wire            clk,
     input  wire            sdi,
     output wire            sdo,
-    output wire [BITS-1:0] cfg
+    output wire [BITS-1:0] cfg,
+    output wire [7:0]      id
 );
 
     localparam integer PART = BITS / 3;
@@ -52,5 +54,8 @@ module hk_regs #(
     // on the last register's output.
     assign cfg = chain[BITS:1];
     assign sdo = ~chain[BITS];
+
+    // identification word, one tie cell a bit
+    assign id = ID;
 
 endmodule

@@ -493,7 +493,7 @@ def leakage(cell, corner, states):
     current has not died away after tens of nanoseconds.
     """
     vdd, wait = corner.vdd, grid.LEAKAGE_WAIT
-    lines = [preamble(cell, corner, "leakage"), ".option abstol=1e-16"]
+    lines = [preamble(cell, corner, "leakage"), f".option abstol={grid.LEAKAGE_ABSTOL:g}"]
     # gear took minutes of CPU a state on a bank; its wait has no edge to ring
     if cell.bits:
         lines.append(".option method=trap")

@@ -88,7 +88,9 @@ class Cell:
     def kind(self):
         if not self.outputs:
             return "passive"
-        return "flipflop" if self.clock else "combinational"
+        if self.clock:
+            return "flipflop"
+        return "combinational" if self.inputs else "tie"
 
     @property
     def capped_load(self):

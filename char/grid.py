@@ -35,6 +35,10 @@ GATE_STEP = 0.002
 TABLE_RELTOL = 1e-6
 LEAD = 1.0                # unmeasured windows of a short table run, beyond the ramp
 LEAKAGE_WAIT = 1.0e6
+LEAKAGE_ABSTOL = 1e-16    # ngspice current tolerance of the leakage runs (A)
+LEAKAGE_FLOOR = ("A leakage state whose supply current is under ngspice's current tolerance "
+                 f"of {LEAKAGE_ABSTOL:g} A in the leakage run is stated at that current times "
+                 "the supply, as a bound.")
 
 CRITERION = ("Setup, hold and minimum pulse width are each the passing end of a bisection "
              f"to 1/{2 ** STEPS} of its bracket ({STEPS} steps): the least time at which Q "

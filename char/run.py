@@ -440,9 +440,10 @@ def bank_tables(table, figures):
     return table
 
 
-def leakage_figures(text, states, vdd):
+def leakage_figures(text, states, vdd, levels_wanted=None):
     """[(state, pW)] of a leakage run; a state whose stored Q is lost on any bit is
-    an error."""
+    an error, as is an output of a tie away from the level in levels_wanted
+    (0 or 1 for each output node, in order)."""
     found = {}
     for words in results(text, "leak"):
         try:
@@ -461,7 +462,22 @@ def leakage_figures(text, states, vdd):
         for level in levels:
             if "Q" in state and abs(level - state["Q"] * vdd) > 0.1 * vdd:
                 raise CharError(f"state {state} lost its stored Q ({level:.3f} V)")
-        figures.append((state, -current * vdd / 1e-12))
+        if levels_wanted is not None:
+            if len(levels) != len(levels_wanted):
+                raise CharError(f"leakage row {number} holds {len(levels)} output levels, "
+                                f"not {len(levels_wanted)}")
+            for bit, (level, wanted) in enumerate(zip(levels, levels_wanted)):
+                if abs(level - wanted * vdd) > 0.1 * vdd:
+                    raise CharError(f"output {bit} sits at {level:.3f} V, not within 10 % "
+                                    f"of {wanted * vdd:g} V")
+        # under the current tolerance the sign and size are the solver's, so
+        # the tolerance stands as a bound
+        floor = grid.LEAKAGE_ABSTOL * vdd / 1e-12
+        watts = -current * vdd / 1e-12
+        if watts < -floor:
+            raise CharError(f"state {state} gives {watts:.4g} pW, a negative leakage past "
+                            f"the {floor:.3g} pW of the current tolerance")
+        figures.append((state, max(watts, floor)))
     return figures
 
 
@@ -494,7 +510,7 @@ def characterise(name, corner, folder, workers):
                     path = folder / f"arc_{pin}_{label}_{index}"
                     jobs.append(Job(key, path, deck))
                     meta[key] = (path, times)
-    else:
+    elif cell.kind == "flipflop":
         # the first load in a full run that also times the pins, the rest in
         # a shorter one; a bank has one full run, at the capacitance point
         parts = (("full", [0], True), ("short", list(range(1, len(grid.LOADS))), False))
@@ -559,8 +575,12 @@ def characterise(name, corner, folder, workers):
                               "whole": search_shapes(capped, outputs)["whole"]}
     result["cpu"] = cpu_by_kind(jobs)
     vdd = corner.vdd
+    wanted = [cell.function(pin)({}) for pin in cell.outputs] if cell.kind == "tie" else None
     result["leakage"] = [{"when": state, "pw": watts}
-                         for state, watts in leakage_figures(outputs[("leakage",)], states, vdd)]
+                         for state, watts in leakage_figures(outputs[("leakage",)], states, vdd,
+                                                             wanted)]
+    if cell.kind == "tie":
+        return result
 
     if cell.kind == "combinational":
         arcs = {key: meta[key] for key in meta if key[0] == "arc"}

@@ -19,6 +19,7 @@ of the upset study, the re-sizing and the characteriser's budget, DR-26
 to DR-30 those of the stacking, spacing and guard-cut plans of step F3,
 DR-32 and DR-33 those of the qd pair of repair R3, and DR-31, DR-34 and
 DR-35 those of the bank's timing model and the CI budget of repair R4.
+DR-36 to DR-38 were found in step G, by its issue and by the PCell sweep.
 
 .. list-table::
    :header-rows: 1
@@ -63,8 +64,10 @@ DR-35 those of the bank's timing model and the CI budget of repair R4.
        a contact where Cnt.c asks 0.07 um.
      - high
      - W of 0.30 um or more where a contact sits, refused with Cnt.c.
-     - tests/test_pcells.py refuses W = 0.295 um and draws 0.30 um. The
-       sweep's drc comes in step G (zeroflip:sweep:pcells).
+     - tests/test_pcells.py refuses W = 0.295 um and draws 0.30 um, and
+       tests/test_sweep.py refuses a sweep set at 0.295 um. The drc of
+       ``signoff run signoff/pcells.toml`` passes every variant at
+       W = 0.30 um (step G).
    * - DR-5
      - A bench printing "above 1000 fC" for a held node gave a figure
        with no value, so its row failed.
@@ -91,7 +94,10 @@ DR-35 those of the bank's timing model and the CI budget of repair R4.
        characterises.
      - tgff_d_clk_swap in signoff/hvslice.toml builds only
        build/gds/slice_tgff_x1.gds, and the faults check of ``signoff
-       run`` shows it caught by logic. pcell_short_gate comes in step G.
+       run`` shows it caught by logic. pcell_short_gate in
+       signoff/pcells.toml remakes only build/gds/pcell_sweep.gds with
+       sweep/batch.py, and the faults check of step G shows it caught by
+       drc (Gat.a3 on hv_mos_stack_n_w0p74_l0p45_f1_s1).
    * - DR-8
      - Cutting the guard gate's delayed input left a floating gate, so the
        operating point was singular or the latch lost its state unstruck.
@@ -548,3 +554,44 @@ DR-35 those of the bank's timing model and the CI budget of repair R4.
        ``.ci/run`` prints the core count and says so on fewer.
      - The core lines of ``.ci/run`` in repair R4, and the README's
        section on sign-off.
+   * - DR-36
+     - The issue of step G names the case: a tie whose two nodes hold
+       each other (a PMOS and an NMOS gated by each other's drain) can be
+       latched into its wrong state by a particle, a lasting error. That
+       circuit was neither drawn nor simulated here.
+     - high
+     - slice_tie drives HI from a PMOS gated by a diode-connected NMOS and
+       LO from an NMOS gated by a diode-connected PMOS, so it has one
+       stable state. Each output and inner node carries only the
+       diffusion whose strike pushes it toward the level it holds.
+     - The bench tie_strike under ``signoff run`` strikes HI, LO, x and y
+       with 1000 fC at tt and ss, and its four rows hold the output back
+       within 10 % of its rail 10 ns later (all under 1e-5 of the supply,
+       ``signoff sim`` of step G).
+   * - DR-37
+     - The sweep found that hv_inverter, hv_tgate and hv_guard_gate at
+       the slices' 0.80 um gap break NW.d1 under the kit's general rules,
+       which need 1.24 um between the n Activ and the p Activ (NW.c1 plus
+       NW.d1), so they were not legal outside a slice.
+     - medium
+     - The three PCells take digital (true by default) and refuse a gap
+       under 0.62 um inside DigiBnd or 1.24 um outside it with NW.d1.
+       The sweep draws DigiBnd over the digital variants and adds one
+       variant of each at 1.24 um outside it. The slices' GDS are
+       unchanged (every layer's XOR empty).
+     - drc of the 59 variants in ``signoff run signoff/pcells.toml``;
+       tests/test_pcells.py refuses 0.80 and 1.235 um outside DigiBnd and
+       draws 1.24 um.
+   * - DR-38
+     - hv_tgate at Wn or Wp = 0.30 um put its gate contact's Metal1 pad
+       0.135 um from the square pad of a lone contact, where M1.b asks
+       0.18 um.
+     - medium
+     - Each gate contact of hv_tgate is lifted in 5 nm steps, at most
+       200, only until its pad clears the column pads by M1.b, and the
+       least gap grows with the n contact's lift.
+     - drc of hv_tgate_wn0p30_wp1p00_l0p45_g0p80_d1 and
+       hv_tgate_wn0p74_wp0p30_l0p45_g0p80_d1 in ``signoff run
+       signoff/pcells.toml``; tests/test_pcells.py measures M1.b around
+       the gate pads at Wn = 0.30, Wp = 0.30 and both, and refuses a lift
+       past its step count.

@@ -156,6 +156,10 @@ def pin_loads(pin, corners, where):
         raise DatasheetError(f"{where}: an input needs a capacitance in both libraries")
     loads = [attribute(corner.pins[pin["name"]], "max_capacitance", where)
              for corner in corners]
+    if pin["direction"] == "output" and pin.get("function") in ("0", "1"):
+        if any(value is not None for value in loads):
+            raise DatasheetError(f"{where}: a tie output has no max_capacitance")
+        return ["" if value is None else f"{value * 1000:.2f}" for value in capacitances] + [""]
     if pin["direction"] == "output" and not all(isinstance(value, (int, float))
                                                 for value in loads):
         raise DatasheetError(f"{where}: an output needs a max_capacitance in both libraries")
@@ -319,7 +323,8 @@ def leakage_section(name, corners):
         leakage = attribute(corner.cell, "cell_leakage_power", name)
         if not isinstance(leakage, (int, float)):
             raise DatasheetError(f"{name}: library {corner.library} gives no cell_leakage_power")
-        rows.append([corner.label, f"{leakage:.2f}"])
+        # a tie's bound is far under a hundredth of a pW
+        rows.append([corner.label, f"{leakage:.2f}" if leakage >= 0.01 else f"{leakage:.2g}"])
     return ["The leakage below is the Liberty's cell leakage power.", "",
             *table(["Corner", "Leakage (pW)"], rows)]
 
@@ -399,9 +404,11 @@ def compose(description, description_path, typical_path, slow_path, gds, markdow
 
     sections = [("Pins", pin_section(description, corners, sites)),
                 ("Area", area_section(name, corners, sites, width, height))]
+    inputs = [pin for pin in signal_pins(description) if pin["direction"] == "input"]
+    if inputs:
+        sections.append(("Timing", timing_section(description, corners, values_path)))
     if signal_pins(description):
-        sections += [("Timing", timing_section(description, corners, values_path)),
-                     ("Leakage", leakage_section(name, corners))]
+        sections.append(("Leakage", leakage_section(name, corners)))
     sections.append(layout_section(gds, name, markdown_path, picture_path, width))
     return page(description, (description_path, typical_path, slow_path), gds, corners, sections)
 

@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 PAPER = Path(__file__).resolve().parent / "fixtures" / "paper_table1.toml"
 CELLS = ["slice_inv_x1", "slice_buf_x2", "slice_tgff_x1", "slice_frff_x1", "slice_dfrff_x1",
-         "slice_fill", "slice_tap"]
+         "slice_tie", "slice_fill", "slice_tap"]
 TGFF = "slice_tgff_x1"
 
 
@@ -40,6 +40,7 @@ def paper():
     ("slice_dfrff_x1", 16, 16),
     ("slice_inv_x1",  1,  1),
     ("slice_buf_x2",  2,  2),
+    ("slice_tie",     2,  2),
     ("slice_fill",    0,  0),
     ("slice_tap",     0,  0),
 ])
@@ -53,6 +54,7 @@ def test_schematic_count(cell, nmos, pmos):
     ("slice_dfrff_x1", 32),
     ("slice_inv_x1",  2),
     ("slice_buf_x2",  4),
+    ("slice_tie",     4),
     ("slice_fill",    0),
     ("slice_tap",     0),
 ])

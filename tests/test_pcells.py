@@ -160,9 +160,11 @@ def test_every_pcell_draws_at_its_defaults():
 # library's 0.45 um for both types, so n and p share one gate line.
 DEFAULTS = {
     "hv_mos_stack":  {"type": "n", "w": 0.74, "l": 0.45, "fingers": 1, "stack": 1},
-    "hv_inverter":   {"wn": 0.74, "wp": 1.80, "l": 0.45, "fingers": 1, "gap": 0.80},
-    "hv_tgate":      {"wn": 0.74, "wp": 1.00, "l": 0.45, "gap": 0.80},
-    "hv_guard_gate": {"wn": 0.74, "wp": 1.80, "l": 0.45, "fingers": 1, "gap": 0.80},
+    "hv_inverter":   {"wn": 0.74, "wp": 1.80, "l": 0.45, "fingers": 1, "gap": 0.80,
+                      "digital": True},
+    "hv_tgate":      {"wn": 0.74, "wp": 1.00, "l": 0.45, "gap": 0.80, "digital": True},
+    "hv_guard_gate": {"wn": 0.74, "wp": 1.80, "l": 0.45, "fingers": 1, "gap": 0.80,
+                      "digital": True},
 }
 
 
@@ -194,7 +196,8 @@ def test_pcell_defaults_are_pinned(name):
     defaults = declared(name)
     assert sorted(defaults) == sorted(DEFAULTS[name])
     for key, value in DEFAULTS[name].items():
-        assert defaults[key] == (value if isinstance(value, str) else pytest.approx(value)), key
+        exact = isinstance(value, (str, bool))
+        assert defaults[key] == (value if exact else pytest.approx(value)), key
 
 
 @pytest.mark.parametrize("name, kind, count", [
@@ -367,3 +370,205 @@ def test_inverter_contact_at_an_odd_gap_stays_on_grid():
     drawing = devices.inverter(0.74, 1.80, 0.45, gap=0.805)
     for box in layer_boxes(drawing, "Cont"):
         assert all(rules.on_grid(value) for value in box)
+
+
+# ---------------------------------------------------------------- n over p limits
+# One grid step past each lower limit, and the limit itself, for the PCells
+# that draw an n and a p device.
+PAIRS = [(devices.inverter, 1.80), (devices.tgate, 1.00), (devices.guard_gate, 1.80)]
+
+
+@pytest.mark.parametrize("build, wp", PAIRS)
+@pytest.mark.parametrize("side", ["wn", "wp"])
+def test_pair_narrow_width_is_refused(build, wp, side):
+    widths = {"wn": 0.74, "wp": wp, side: 0.295}
+    assert "Cnt.c" in refusal(build, l=0.45, **widths)
+
+
+@pytest.mark.parametrize("build, wp", PAIRS)
+def test_pair_short_gate_is_refused_by_the_n_minimum(build, wp):
+    # 0.445 um passes the p device's Gat.a4, so the n device's Gat.a3 refuses it
+    assert "Gat.a3" in refusal(build, 0.74, wp, 0.445)
+
+
+@pytest.mark.parametrize("build, wp", PAIRS)
+def test_pair_at_its_least_width_and_length_is_drawn(build, wp):
+    drawing = build(0.30, 0.30, 0.45)
+    heights = sorted(top - bottom for _, bottom, _, top in layer_boxes(drawing, "Activ"))
+    assert heights == pytest.approx([0.30, 0.30])
+
+
+@pytest.mark.parametrize("build", [devices.inverter, devices.guard_gate])
+def test_pair_of_no_fingers_is_refused(build):
+    assert "fingers" in refusal(build, 0.74, 1.80, 0.45, fingers=0)
+
+
+@pytest.mark.parametrize("build", [devices.inverter, devices.guard_gate])
+def test_pair_of_one_finger_is_drawn(build):
+    assert build(0.74, 1.80, 0.45, fingers=1).gates
+
+
+@pytest.mark.parametrize("count, value", [("fingers", 1), ("stack", 1)])
+def test_stack_of_one_is_drawn(count, value):
+    assert devices.mos_stack("n", 0.74, 0.45, **{count: value}).gates
+
+
+# A PCell that refuses its parameters is handed back by KLayout as a cell
+# with no Activ, and its bounding box is a point rather than empty.
+def test_library_cell_past_a_limit_draws_no_activ():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("hv_mos_stack", "hvslice",
+                              {"type": "n", "w": 0.74, "l": 0.445, "fingers": 1, "stack": 1})
+    assert cell.begin_shapes_rec(layout.layer(1, 0)).at_end()
+    assert not cell.bbox().empty()
+
+
+# ---------------------------------------------------------------- NWell gap
+# Outside DigiBnd the p device's NWell needs NW.c1 around its Activ and NW.d1
+# to the n Activ; inside it the .digibnd values hold.
+GENERAL_GAP = rules.rule("NW.c1") + rules.rule("NW.d1")
+
+
+@pytest.mark.parametrize("build, wp", PAIRS)
+def test_general_pair_at_the_slice_gap_is_refused(build, wp):
+    assert "NW.d1" in refusal(build, 0.74, wp, 0.45, gap=0.80, digital=False)
+
+
+@pytest.mark.parametrize("build, wp", PAIRS)
+def test_general_pair_a_step_under_the_well_gap_is_refused(build, wp):
+    gap = round(GENERAL_GAP - rules.GRID, 3)
+    assert "NW.d1" in refusal(build, 0.74, wp, 0.45, gap=gap, digital=False)
+
+
+@pytest.mark.parametrize("build, wp", PAIRS)
+def test_general_pair_at_the_well_gap_is_drawn(build, wp):
+    drawing = build(0.74, wp, 0.45, gap=GENERAL_GAP, digital=False)
+    bottoms = sorted(bottom for _, bottom, _, _ in layer_boxes(drawing, "Activ"))
+    assert bottoms == pytest.approx([0, 0.74 + GENERAL_GAP])
+
+
+@pytest.mark.parametrize("build, wp", PAIRS)
+def test_digital_pair_at_the_slice_gap_is_drawn(build, wp):
+    assert build(0.74, wp, 0.45, gap=0.80, digital=True).gates
+
+
+@pytest.mark.parametrize("build, wp", PAIRS)
+def test_digital_is_the_default(build, wp):
+    assert build(0.74, wp, 0.45).boxes == build(0.74, wp, 0.45, digital=True).boxes
+
+
+def test_digital_well_gap_is_under_the_implant_gap():
+    # so no slice gap that pSD.j1 lets through is refused by the NWell
+    digital = rules.rule("NW.c1.digibnd") + rules.rule("NW.d1.digibnd")
+    assert digital < rules.rule("pSD.i1") + rules.rule("pSD.j1")
+    assert devices.well_gap(True) == pytest.approx(digital)
+    assert devices.well_gap(False) == pytest.approx(GENERAL_GAP)
+
+
+@pytest.mark.parametrize("name, wp", [("hv_inverter", 1.80), ("hv_tgate", 1.00),
+                                      ("hv_guard_gate", 1.80)])
+def test_library_cell_takes_the_digital_flag(name, wp):
+    def activ(**values):
+        layout = db.Layout()
+        layout.dbu = 0.001
+        cell = layout.create_cell(name, "hvslice", {"wn": 0.74, "wp": wp, **values})
+        return not cell.begin_shapes_rec(layout.layer(1, 0)).at_end()
+
+    assert activ(gap=0.80)
+    assert not activ(gap=0.80, digital=False)
+    assert activ(gap=GENERAL_GAP, digital=False)
+
+
+@pytest.mark.parametrize("name, build", [("hv_inverter", devices.inverter),
+                                         ("hv_tgate", devices.tgate),
+                                         ("hv_guard_gate", devices.guard_gate)])
+def test_slice_table_passes_the_digital_flag(name, build):
+    from hvslice.slice import DRAWINGS
+    values = {"wn": 0.74, "wp": 1.00, "l": 0.45, "gap": GENERAL_GAP, "digital": False}
+    assert DRAWINGS[name](values).boxes == build(0.74, 1.00, 0.45, gap=GENERAL_GAP,
+                                                 digital=False).boxes
+    with pytest.raises(ValueError, match="NW.d1"):
+        DRAWINGS[name](values | {"gap": 0.80})
+
+
+# ---------------------------------------------------------------- Metal1 pads
+def metal_region(drawing):
+    region = db.Region()
+    for left, bottom, right, top in layer_boxes(drawing, "Metal1"):
+        region.insert(db.Box(round(left * 1000), round(bottom * 1000),
+                             round(right * 1000), round(top * 1000)))
+    return region
+
+
+def pad_spacing(drawing, pad):
+    """Least distance from a gate contact's Metal1 pad to the other Metal1."""
+    others = [box for box in layer_boxes(drawing, "Metal1") if box != pad]
+    return min(devices.box_distance(pad, other) for other in others)
+
+
+def tgate_pads(drawing, wn, wp, gap=0.80):
+    """Metal1 pads of the n gate contact (in the gap) and the p one (above)."""
+    top = wn + gap + wp
+    contacts = [centre(box) for box in layer_boxes(drawing, "Cont")
+                if drawing.gates[0] < centre(box)[0] < drawing.gates[0] + 0.45]
+    pads = []
+    for low, high in ((wn, wn + gap), (top, top + 1)):
+        (spot,) = [point for point in contacts if low < point[1] < high]
+        (pad,) = [box for box in layer_boxes(drawing, "Metal1")
+                  if box[0] < spot[0] < box[2] and box[1] < spot[1] < box[3]]
+        pads.append(pad)
+    return pads
+
+
+@pytest.mark.parametrize("wn, wp", [(0.30, 1.00), (0.74, 0.30), (0.30, 0.30)])
+def test_tgate_gate_pads_keep_m1b_from_the_column_pads(wn, wp):
+    drawing = devices.tgate(wn, wp, 0.45)
+    for pad in tgate_pads(drawing, wn, wp):
+        assert pad_spacing(drawing, pad) >= rules.rule("M1.b") - 1e-9
+    assert metal_region(drawing).space_check(round(rules.rule("M1.b") * 1000)).is_empty()
+
+
+def test_tgate_lifts_its_contact_only_where_m1b_asks():
+    # at 0.74 um the column pads are narrow and the contacts sit Cnt.e off the Activ
+    usual = rules.rule("Cnt.e") + rules.rule("Cnt.a") / 2
+    wide = devices.tgate(0.74, 1.00, 0.45)
+    (n_pad, p_pad) = tgate_pads(wide, 0.74, 1.00)
+    assert (n_pad[1] + n_pad[3]) / 2 == pytest.approx(0.74 + usual)
+    assert (p_pad[1] + p_pad[3]) / 2 == pytest.approx(0.74 + 0.80 + 1.00 + usual)
+
+    narrow = devices.tgate(0.30, 0.30, 0.45)
+    (n_pad, p_pad) = tgate_pads(narrow, 0.30, 0.30)
+    assert (n_pad[1] + n_pad[3]) / 2 > 0.30 + usual
+    assert (p_pad[1] + p_pad[3]) / 2 > 0.30 + 0.80 + 0.30 + usual
+    for pad in (n_pad, p_pad):
+        assert pad_spacing(narrow, pad) == pytest.approx(rules.rule("M1.b"), abs=0.006)
+
+
+def test_tgate_lifted_contact_keeps_the_least_gap():
+    drawing = devices.tgate(0.30, 1.00, 0.45, gap=0.80)
+    poly = layer_boxes(drawing, "GatPoly")
+    n_top = max(top for _, bottom, _, top in poly if bottom < 0.30)
+    p_bottom = min(bottom for _, bottom, _, top in poly if top > 0.30 + 0.80)
+    assert p_bottom - n_top >= rules.rule("Gat.b") - 1e-9
+
+    # the lift raises the least gap to 0.80 um, so Cnt.e refuses a step under it
+    assert "Cnt.e" in refusal(devices.tgate, 0.30, 1.00, 0.45, gap=0.795)
+
+
+@pytest.mark.parametrize("build, fingers", [(devices.inverter, 1), (devices.inverter, 3),
+                                            (devices.guard_gate, 1), (devices.guard_gate, 3)])
+@pytest.mark.parametrize("gap, digital", [(0.80, True), (GENERAL_GAP, False)])
+def test_pair_at_its_least_widths_keeps_m1b(build, fingers, gap, digital):
+    drawing = build(0.30, 0.30, 0.45, fingers, gap, digital)
+    assert metal_region(drawing).space_check(round(rules.rule("M1.b") * 1000)).is_empty()
+
+
+def test_gate_contact_lift_past_its_step_count_is_refused(monkeypatch):
+    # at Wn = 0.30 um the n contact is lifted 0.07 um, 14 grid steps, which
+    # takes 15 tries counting the first height
+    monkeypatch.setattr(devices, "LIFT_STEPS", 14)
+    with pytest.raises(ValueError, match="M1.b: no gate contact height"):
+        devices.tgate(0.30, 1.00, 0.45)
+    monkeypatch.setattr(devices, "LIFT_STEPS", 15)
+    devices.tgate(0.30, 1.00, 0.45)

@@ -125,6 +125,24 @@ def test_filler_sheet_has_no_timing(sheet):
     assert "## 3 Layout" in text
 
 
+def test_tie_sheet_has_leakage_and_no_timing(sheet):
+    text = sheet("slice_tie")
+    assert "| HI | output | 4 |  |  |  |" in text
+    assert "| LO | output | 0 |  |  |  |" in text
+    assert "Timing" not in text
+    assert "| 0.00033 |" in text
+    assert "## 3 Leakage" in text and "## 4 Layout" in text
+
+
+def test_tie_output_with_a_max_capacitance_is_refused(build_gds, tmp_path):
+    liberty = tmp_path / "tie_cap.lib"
+    liberty.write_text(LIBERTY.read_text().replace('function : "1";',
+                                                   'function : "1";\n      max_capacitance : 0.04;'))
+    with pytest.raises(DatasheetError, match="a tie output has no max_capacitance"):
+        datasheet(description("slice_tie"), LIBERTY, liberty, build_gds("slice_tie"),
+                  tmp_path / "sheet.md")
+
+
 # ---------------------------------------------------------------- layout picture
 def test_picture_is_a_png_80_pixels_to_the_um(sheet, tmp_path):
     sheet("slice_tgff_x1")

@@ -16,7 +16,7 @@ from write_verilog import VerilogError, model
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBERTY = Path(__file__).resolve().parent / "cases" / "liberty_small.lib"
-CELLS = ["slice_inv_x1", "slice_tgff_x1", "slice_fill"]
+CELLS = ["slice_inv_x1", "slice_tgff_x1", "slice_fill", "slice_tie"]
 
 
 def description(cell):
@@ -93,6 +93,21 @@ def test_flip_flop_model():
 
 def test_filler_model_is_empty():
     assert "module slice_fill;\nendmodule\n" in model(description("slice_fill"), LIBERTY)
+
+
+def test_tie_model_has_constants_and_no_specify():
+    text = model(description("slice_tie"), LIBERTY)
+    assert "    assign HI = 1'b1;" in text.splitlines()
+    assert "    assign LO = 1'b0;" in text.splitlines()
+    assert "specify" not in text.split("module")[1]
+
+
+@pytest.mark.parametrize("pin_name, wrong", [("HI", "0"), ("LO", "1")])
+def test_tie_liberty_of_the_other_level_is_refused(tmp_path, pin_name, wrong):
+    def change(library):
+        pin(library, "slice_tie", pin_name)["function"] = EscapedString(wrong)
+    with pytest.raises(VerilogError, match="is not the description's"):
+        model(description("slice_tie"), edited_liberty(tmp_path, change))
 
 
 # ---------------------------------------------------------------- table picks

@@ -56,9 +56,10 @@ class HvInverter(_Device):
         self.param("l", self.TypeDouble, "L (um)", default=0.45)
         self.param("fingers", self.TypeInt, "Fingers", default=1)
         self.param("gap", self.TypeDouble, "Activ gap (um)", default=0.80)
+        self.param("digital", self.TypeBoolean, "Inside DigiBnd", default=True)
 
     def drawing(self):
-        return devices.inverter(self.wn, self.wp, self.l, self.fingers, self.gap)
+        return devices.inverter(self.wn, self.wp, self.l, self.fingers, self.gap, self.digital)
 
 
 class HvTgate(_Device):
@@ -68,9 +69,10 @@ class HvTgate(_Device):
         self.param("wp", self.TypeDouble, "Wp (um)", default=1.00)
         self.param("l", self.TypeDouble, "L (um)", default=0.45)
         self.param("gap", self.TypeDouble, "Activ gap (um)", default=0.80)
+        self.param("digital", self.TypeBoolean, "Inside DigiBnd", default=True)
 
     def drawing(self):
-        return devices.tgate(self.wn, self.wp, self.l, self.gap)
+        return devices.tgate(self.wn, self.wp, self.l, self.gap, self.digital)
 
 
 class HvGuardGate(_Device):
@@ -81,9 +83,10 @@ class HvGuardGate(_Device):
         self.param("l", self.TypeDouble, "L (um)", default=0.45)
         self.param("fingers", self.TypeInt, "Fingers", default=1)
         self.param("gap", self.TypeDouble, "Activ gap (um)", default=0.80)
+        self.param("digital", self.TypeBoolean, "Inside DigiBnd", default=True)
 
     def drawing(self):
-        return devices.guard_gate(self.wn, self.wp, self.l, self.fingers, self.gap)
+        return devices.guard_gate(self.wn, self.wp, self.l, self.fingers, self.gap, self.digital)
 
 
 class HvsliceLibrary(db.Library):

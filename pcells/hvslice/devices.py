@@ -10,7 +10,7 @@ stack is the lower-left corner of its Activ.
 import math
 from dataclasses import dataclass, field
 
-from .rules import on_grid, rule, snap
+from .rules import GRID, on_grid, rule, snap
 
 
 @dataclass
@@ -111,6 +111,36 @@ def gate_contact(drawing, x, y):
     drawing.add("Metal1", x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
 
 
+LIFT_STEPS = 200          # grid steps a gate contact may be lifted, 1 um
+
+
+def box_distance(first, second):
+    """Euclidean distance between two (left, bottom, right, top) boxes."""
+    across = max(first[0] - second[2], second[0] - first[2], 0.0)
+    along = max(first[1] - second[3], second[1] - first[3], 0.0)
+    return math.hypot(across, along)
+
+
+def clear_height(below, x, y):
+    """Least y from y up at which a gate contact at x keeps M1.b from the
+    Metal1 of the device below it.
+
+    A lone contact's square pad is wider than a column, and at the least
+    widths it comes within M1.b of a gate contact's pad at the usual height.
+    """
+    pads = [box[1:] for box in below.boxes if box[0] == "Metal1"]
+    start = y
+    for _ in range(LIFT_STEPS):
+        trial = Drawing()
+        gate_contact(trial, x, y)
+        (pad,) = [box[1:] for box in trial.boxes if box[0] == "Metal1"]
+        if all(box_distance(pad, other) >= rule("M1.b") - 1e-9 for other in pads):
+            return y
+        y = snap(y + GRID)
+    raise ValueError(f"M1.b: no gate contact height within {LIFT_STEPS * GRID:.2f} um "
+                     f"above y = {start} um clears the Metal1 below it")
+
+
 # ---------------------------------------------------------------- devices
 def end_extension():
     return rule("Cnt.c") + rule("Cnt.a") + rule("Cnt.f")
@@ -155,7 +185,13 @@ def mos_stack(kind, w, l, fingers=1, stack=1):
     return d
 
 
-def check_gap(gap, least, what):
+def well_gap(digital):
+    """Least Activ gap that the NWell rules leave between n and p devices."""
+    suffix = ".digibnd" if digital else ""
+    return rule("NW.c1" + suffix) + rule("NW.d1" + suffix)
+
+
+def check_gap(gap, least, what, digital):
     check_grid(gap=gap)
     if gap < least - 1e-9:
         raise ValueError(f"Cnt.e: gap = {gap} um is under the {least:.2f} um that {what} needs")
@@ -164,6 +200,12 @@ def check_gap(gap, least, what):
     if gap < implant - 1e-9:
         raise ValueError(f"pSD.j1: gap = {gap} um puts the n Activ inside the p device's "
                          f"implant ({implant:.2f} um needed)")
+    well = well_gap(digital)
+    if gap < well - 1e-9:
+        suffix, where = (".digibnd", "inside") if digital else ("", "outside")
+        raise ValueError(f"NW.d1{suffix}: gap = {gap} um is under the {well:.2f} um "
+                         f"(NW.c1{suffix} + NW.d1{suffix}) that the p device's NWell "
+                         f"needs {where} DigiBnd")
 
 
 def over(n, p, wn, gap, wp):
@@ -184,15 +226,20 @@ def gate_contact_reach():
     return rule("Cnt.e") + rule("Cnt.a") + rule("Cnt.d")
 
 
-def inverter(wn, wp, l, fingers=1, gap=0.80):
-    """n and p stacks on shared straight gates, gates contacted in the gap."""
+def inverter(wn, wp, l, fingers=1, gap=0.80, digital=True):
+    """n and p stacks on shared straight gates, gates contacted in the gap.
+
+    A digital device must lie inside DigiBnd, whose NWell rules allow the
+    narrower gap.
+    """
     check_width(wn)
     check_width(wp)
     check_grid(Wn=wn, Wp=wp, L=l, gap=gap)
     check_count(fingers=fingers)
     check_length("n", l)
     check_length("p", l)
-    check_gap(gap, 2 * rule("Cnt.e") + rule("Cnt.a"), "a gate contact between the devices")
+    check_gap(gap, 2 * rule("Cnt.e") + rule("Cnt.a"), "a gate contact between the devices",
+              digital)
 
     n = mos_stack("n", wn, l, fingers, 1)
     p = mos_stack("p", wp, l, fingers, 1).moved(0, wn + gap)
@@ -212,39 +259,46 @@ def inverter(wn, wp, l, fingers=1, gap=0.80):
     return d
 
 
-def tgate(wn, wp, l, gap=0.80):
+def tgate(wn, wp, l, gap=0.80, digital=True):
     """n over p on separate gates, n contacted in the gap, p above its Activ.
 
-    The n and p columns line up, and the cell script joins them.
+    The n and p columns line up, and the cell script joins them.  A digital
+    device must lie inside DigiBnd, whose NWell rules allow the narrower gap.
     """
     check_width(wn)
     check_width(wp)
     check_grid(Wn=wn, Wp=wp, L=l, gap=gap)
     check_length("n", l)
     check_length("p", l)
-    least = gate_contact_reach() + rule("Gat.b") + rule("Gat.c")
-    check_gap(gap, least, "the n gate's contact beside the p gate's end")
 
+    # each gate contact lifted off its Activ only as far as M1.b asks
     n = mos_stack("n", wn, l)
+    centre = n.gates[0] + l / 2
+    reach = gate_contact_reach()
+    usual = rule("Cnt.e") + rule("Cnt.a") / 2
+    n_lift = snap(clear_height(n, centre, snap(wn + usual)) - wn - usual)
+    p_lift = snap(clear_height(mos_stack("p", wp, l), centre, snap(wp + usual)) - wp - usual)
+    least = n_lift + reach + rule("Gat.b") + rule("Gat.c")
+    check_gap(gap, least, "the n gate's contact beside the p gate's end", digital)
+
     p = mos_stack("p", wp, l).moved(0, wn + gap)
     d = over(n, p, wn, gap, wp)
     gate = n.gates[0]
-    centre = gate + l / 2
-    reach = gate_contact_reach()
     top = wn + gap + wp
-    d.add("GatPoly", gate, -rule("Gat.c"), gate + l, wn + reach)
-    d.add("GatPoly", gate, wn + gap - rule("Gat.c"), gate + l, top + reach)
-    gate_contact(d, centre, wn + rule("Cnt.e") + rule("Cnt.a") / 2)
-    gate_contact(d, centre, top + rule("Cnt.e") + rule("Cnt.a") / 2)
+    d.add("GatPoly", gate, -rule("Gat.c"), gate + l, wn + n_lift + reach)
+    d.add("GatPoly", gate, wn + gap - rule("Gat.c"), gate + l, top + p_lift + reach)
+    gate_contact(d, centre, wn + n_lift + usual)
+    gate_contact(d, centre, top + p_lift + usual)
     return d
 
 
-def guard_gate(wn, wp, l, fingers=1, gap=0.80):
+def guard_gate(wn, wp, l, fingers=1, gap=0.80, digital=True):
     """Two series n under two series p on shared straight gates, each gate
     contacted in the gap.
 
     In every finger the left gate is input A and the right one B.  Supply
-    columns are columns[0::2] and the output Y is columns[1::2].
+    columns are columns[0::2] and the output Y is columns[1::2].  A digital
+    device must lie inside DigiBnd, whose NWell rules allow the narrower gap.
     """
     check_width(wn)
     check_width(wp)
@@ -259,7 +313,7 @@ def guard_gate(wn, wp, l, fingers=1, gap=0.80):
     rise, what = 0.0, "a row of gate contacts"
     if pitch - poly < rule("Gat.b") or pitch - pad < rule("M1.b"):
         rise, what = max(poly + rule("Gat.b"), pad + rule("M1.b")), "A's contact below B's"
-    check_gap(gap, 2 * rule("Cnt.e") + rule("Cnt.a") + rise, what)
+    check_gap(gap, 2 * rule("Cnt.e") + rule("Cnt.a") + rise, what, digital)
 
     n = mos_stack("n", wn, l, fingers, 2)
     p = mos_stack("p", wp, l, fingers, 2).moved(0, wn + gap)

@@ -16,10 +16,13 @@ DRAWINGS = {
     "hv_mos_stack":  lambda p: devices.mos_stack(p["type"], p["w"], p["l"],
                                                  p.get("fingers", 1), p.get("stack", 1)),
     "hv_inverter":   lambda p: devices.inverter(p["wn"], p["wp"], p["l"],
-                                                p.get("fingers", 1), p.get("gap", 0.80)),
-    "hv_tgate":      lambda p: devices.tgate(p["wn"], p["wp"], p["l"], p.get("gap", 0.80)),
+                                                p.get("fingers", 1), p.get("gap", 0.80),
+                                                p.get("digital", True)),
+    "hv_tgate":      lambda p: devices.tgate(p["wn"], p["wp"], p["l"], p.get("gap", 0.80),
+                                             p.get("digital", True)),
     "hv_guard_gate": lambda p: devices.guard_gate(p["wn"], p["wp"], p["l"],
-                                                  p.get("fingers", 1), p.get("gap", 0.80)),
+                                                  p.get("fingers", 1), p.get("gap", 0.80),
+                                                  p.get("digital", True)),
 }
 
 

@@ -314,4 +314,17 @@ library (hvslice_small) {
   cell (slice_fill) {
     area : 2.6208;
   }
+
+  cell (slice_tie) {
+    area : 13.104;
+    cell_leakage_power : 0.00033;
+    pin (HI) {
+      direction : output;
+      function : "1";
+    }
+    pin (LO) {
+      direction : output;
+      function : "0";
+    }
+  }
 }

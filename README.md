@@ -19,10 +19,20 @@ The cells drawn so far are listed below. Areas come from the LEF abstracts (`mak
 | slice_tgff_x1 | Q = D at rising CLK | 24 | 11.52 x 5.46 | 62.90 |
 | slice_frff_x1 | Q = D at rising CLK, hardened at CLK = 1 | 26 | 12.96 x 5.46 | 70.76 |
 | slice_dfrff_x1 | Q = D at rising CLK, hardened at CLK = 0 and 1 | 32 | 21.60 x 5.46 | 117.94 |
+| slice_tie | HI = 1, LO = 0 | 4 | 2.40 x 5.46 | 13.10 |
 | slice_fill | filler, rails, wells, implants and taps | 0 | 0.48 x 5.46 | 2.62 |
 | slice_tap | tap and row endcap, rails, wells, implants and taps | 0 | 0.48 x 5.46 | 2.62 |
 
 Every slice carries its own ntap and ptap strips under the rails, so no row needs a tap cell between its slices. slice_tap is one site of the same frame, with CLASS CORE WELLTAP in its LEF. It is named as the library's tap in signoff/hvslice.toml, and block/flow.tcl places it as the endcap at both ends of every row (tapcell -endcap_master). It has no Liberty timing, only its area. The inverter has Wn = 0.74 um and Wp = 1.80 um. Its rise over fall delay at a fanout of four is judged at the typical corner by the bench `inv_balance` under `signoff run` (spec rows inv_rise_over_fall_max and _min, 0.8333 to 1.2).
+
+The tie slice (slice_tie) gives one constant of each level. HI is the drain of a PMOS whose gate is held low by a diode-connected NMOS, and LO the drain of an NMOS whose gate is held high by a diode-connected PMOS, all four devices 0.74 um wide. No gate sits on a rail, and the cell has one stable state only. HI carries p diffusion alone and LO n diffusion alone, so a strike in either output's own implant sense drives it toward its own rail. The inner nodes likewise carry only the diffusion whose strike pushes them further toward the level they hold (x p diffusion at VDD, y n diffusion at VSS). Its Liberty gives the functions "1" and "0", no pin capacitance and no arc. The supply current of its one state lies under ngspice's current tolerance of 1e-16 A in the leakage run, so its leakage is stated at that tolerance times the supply, 3.3e-4 pW at tt and 3.0e-4 pW at ss, as a bound. tests/test_tie.py holds this bound against an operating point at a hundredth of that tolerance, which also puts HI and LO at their rails. The bench `tie_strike` (cells/slice_tie/slice_tie_strike.sp) strikes HI, LO, x and y in turn with 1000 fC, each output driving four inverter inputs, and reads the output each strike bears on 10 ns later. Its rows (tie_hi_back, tie_lo_back, tie_lo_back_after_x and tie_hi_back_after_y) hold each within 10 % of its rail. `signoff sim signoff/hvslice.toml tie_strike` gave the figures below on the extracted cell.
+
+| Corner | HI after HI struck | LO after LO struck | LO after x struck | HI after y struck |
+|---|---|---|---|---|
+| tt | 3.0e-6 | 1.5e-6 | 1.5e-6 | 2.9e-6 |
+| ss | 7.3e-6 | 3.1e-6 | 3.1e-6 | 7.0e-6 |
+
+The figures are the distance from the rail 10 ns after the strike, as a share of the supply. During the strike the struck node reaches 15 to 62 V from its rail, because the kit's junction model turns linear above its IMAX of 2.0 mA (NMOS) and 2.5 mA (PMOS) and no longer clamps the node. These peaks are an artefact of the current-source strike and are not judged.
 
 The clock buffer (slice_buf_x2) is two inverters of 0.74/2.00 um devices, the second of two fingers. It is sized for the clock of the register bank, eight CLK pins of slice_dfrff_x1 (9.37 fF each at tt) and a Metal2 bridge over eight rows (4.06 fF from the kit's technology LEF), 79.0 fF in all. Its P devices are wider than the inverter's so that the rising output slew at that load comes within 20 % of the falling one. The bench `buf_balance` (cells/slice_buf_x2/slice_buf_x2_balance.sp) drives the eight CLK pins from a 0.463 ns ramp on A, and the spec rows buf_rise_over_fall and buf_slew_rise_over_fall hold both ratios between 0.8333 and 1.2 at tt. `signoff sim signoff/hvslice.toml buf_balance` gave the figures below on the extracted cell.
 
@@ -125,12 +135,12 @@ A false clock edge from the buffer would load the new D into all eight bits, and
 
 ## 5 Routed block
 
-hk_regs (block/) is a housekeeping configuration chain: a 24-bit shift register with a parallel read port, of eight slice_tgff_x1, eight slice_frff_x1 and eight slice_dfrff_x1, with four slice_inv_x1 in the chain and at the serial output. Yosys maps it onto the library, and block/flow.tcl places and routes it in OpenROAD on hvslice_site, with the Metal1 rails of the slices, Metal3 and Metal4 straps, a fixed router seed, slice_tap as the endcap at both ends of each of the 12 rows (24 in all) and slice_fill in every gap. OpenROAD's clock tree synthesis builds the clock tree from slice_buf_x2 alone after placement. block/hk_regs.sdc limits fanout to eight, the load the buffer is sized for, and CTS takes its leaf fanout from that limit, so the 24 registers hang from four leaf buffers under one root. OpenSTA then times the block with propagated clocks. block/def2gds.py merges the cell GDS into build/block/hk_regs.gds, which the routed check of `signoff run` judges with the kit's DRC and LVS decks. reports/block.md gives the area, cell counts, the tree's buffers, insertion delay and skew, the slacks and the count of outputs over their max_capacitance of the last `make block`. The run of the commit that carries that report gave the figures below.
+hk_regs (block/) is a housekeeping configuration chain: a 24-bit shift register with a parallel read port, of eight slice_tgff_x1, eight slice_frff_x1 and eight slice_dfrff_x1, with four slice_inv_x1 in the chain and at the serial output. An eight-bit identification word (the parameter ID, 8'hA5) is readable on the output port id. Yosys maps the design onto the library and each constant bit onto a slice_tie of its own with hilomap, eight in all, so that every port keeps a net of its own. block/flow.tcl places and routes it in OpenROAD on hvslice_site, with the Metal1 rails of the slices, Metal3 and Metal4 straps, a fixed router seed, slice_tap as the endcap at both ends of each of the 12 rows (24 in all) and slice_fill in every gap. OpenROAD's clock tree synthesis builds the clock tree from slice_buf_x2 alone after placement. block/hk_regs.sdc limits fanout to eight, the load the buffer is sized for, and CTS takes its leaf fanout from that limit, so the 24 registers hang from four leaf buffers under one root. OpenSTA then times the block with propagated clocks. block/def2gds.py merges the cell GDS into build/block/hk_regs.gds, which the routed check of `signoff run` judges with the kit's DRC and LVS decks. reports/block.md gives the area, cell counts, the tree's buffers, insertion delay and skew, the slacks and the count of outputs over their max_capacitance of the last `make block`. The run of the commit that carries that report gave the figures below.
 
 | Corner | Insertion delay, rise (ns) | Skew, rise (ns) | Worst setup slack (ns) | Worst hold slack (ns) |
 |---|---|---|---|---|
-| tt | 0.477 to 0.509 | 0.033 | 14.041 | 0.214 |
-| ss | 0.693 to 0.741 | 0.048 | 13.121 | 0.450 |
+| tt | 0.481 to 0.509 | 0.027 | 14.026 | 0.217 |
+| ss | 0.700 to 0.740 | 0.040 | 13.099 | 0.455 |
 
 ## 6 Upset study
 
@@ -171,14 +181,32 @@ Every stack's two drains are 0.45 um apart. A strike shared by them needs 1.19 t
 
 The faults check plants two guard-cut faults beside tgff_d_clk_swap, which swaps D and CLK in the TGFF's layout. That fault names the one logic item it must fail (slice_tgff_x1/tt/liberty/Q), so signoff reruns that item alone instead of the logic check of every cell. Both cut sf from the delayed input of the DFRFF master guard gate and tie that input to m2. dfrff_guard_cut_lvs does so in the layout only, and LVS must fail. dfrff_guard_cut_qcrit does so in the layout and the schematic, and the row dfrff_guard_m2_clk1 of the bench `guard_node` must fail. That row holds m2 at CLK = 1 to at least 120 fC. In the `signoff run` of repair R3 m2 reads 216.3 fC at tt and 191.5 fC at ss on the design and 78.6 and 66.4 fC with the cut, so the guard gate protects m2. Step F3 found that m1 does not move at tt under the cut (88.2 fC).
 
-## 7 Commands
+## 7 PCell sweep
+
+The PCells are checked away from the sizes that the slices use by a sweep. sweep/batch.py places one instance of each parameter set of sweep/sweep.toml in build/gds/pcell_sweep.gds, each in a cell named after its parameters (hv_mos_stack_n_w0p30_l0p45_f1_s1), and writes each variant's netlist from its parameters into build/sweep_pcells/. Each set starts from the PCell's defaults and moves one parameter at a time. W takes the least contacted width of 0.30 um, the middle of the gate band and the whole band of the slice template (0.78 um for n and 2.72 um for p). L takes 0.45, 0.90 and 1.80 um, the longest gate that a strip of the sizing grid is drawn with, and 0.40 um for a p stack. A stack has one to four fingers and one to three gates in series. Every gate is contacted, the substrate and the NWell of a p device are tapped, and every contacted column and every gate is a port of its own.
+
+The three PCells that place an n device under a p device (hv_inverter, hv_tgate, hv_guard_gate) leave the slices' 0.80 um between their Activ areas, which NW.c1 and NW.d1 allow only inside DigiBnd. They take a parameter digital, true by default, and refuse a gap under 0.62 um inside DigiBnd or under 1.24 um outside it, naming NW.d1. The sweep draws DigiBnd over their digital variants as the template does over a slice, adds one variant of each outside DigiBnd at 1.24 um, and draws the hv_mos_stack variants under the kit's general rules. The table below gives the variant count.
+
+| PCell | Variants |
+|---|---|
+| hv_mos_stack, n | 11 |
+| hv_mos_stack, p | 12 |
+| hv_inverter | 13 |
+| hv_tgate | 10 |
+| hv_guard_gate | 13 |
+| all | 59 |
+
+`signoff run signoff/pcells.toml` runs the kit's DRC on every variant of the array and LVS on each against its netlist, and plants the fault pcell_short_gate (tests/faults/pcell_short_gate.patch), which draws every gate of hv_mos_stack 0.01 um shorter than its L. The kit's deck catches it with Gat.a3 on the n stack at L = 0.45 um. The PCells' own check still refuses an L under the minimum with ValueError. The runs of step G took 16 to 20 s wall and 0.9 CPU-minutes (user and system time) on 8 cores. Its spec check stays open with a 'tool:' row (signoff/pending), because signoff asks an analog configuration for a specification row that a DRC and LVS array does not have.
+
+## 8 Commands
 
 The build needs Python 3.11 and the tools of the machine image (KLayout, Magic, Netgen, ngspice, Yosys, Icarus Verilog, OpenROAD and `signoff`). Every command creates the Python environment in `.venv` from requirements.txt when it is missing.
 
 | Command | Does |
 |---|---|
 | `make` | builds every GDS, LEF, extracted netlist, Liberty, Verilog model and datasheet into build/ |
-| `make test` | runs pytest, then `signoff run signoff/hvslice.toml` on what was just built, then prints signoff/pending |
+| `make test` | runs pytest, then `signoff run signoff/hvslice.toml` and `signoff run signoff/pcells.toml` on what was just built, then prints signoff/pending |
+| `make pcell-sweep` | places every set of sweep/sweep.toml in build/gds/pcell_sweep.gds and writes each variant's netlist into build/sweep_pcells/ |
 | `make extract` | writes build/extracted/CELL.spice with `signoff extract` |
 | `make char-slices` | characterises the logic cells into build/char/ and prints the CPU time of each kind of run |
 | `make char` | also characterises regbank8_dfrff, writes build/lib/ and prints the CPU time of each kind of run |
@@ -195,9 +223,9 @@ The build needs Python 3.11 and the tools of the machine image (KLayout, Magic, 
 | `make sweep` | scores the 64 sizing points of each flip-flop on its schematic into reports/sweep_points.csv (about an hour on 8 cores) |
 | `make hardening` | writes reports/hardening.md from the sweep and the upset map of the last `signoff run` |
 
-## 8 Sign-off
+## 9 Sign-off
 
-`signoff` is a required tool, installed on the machine and not part of this repository. It judges the built views against the kit's DRC and LVS decks, the abutment of the row cells, the LEF abstracts, and the Liberty and Verilog views against fresh ngspice runs. It also plants each fault of tests/faults in a copy of the project and requires a check to catch it. Its configuration is signoff/hvslice.toml, which includes the locked limits in signoff/hvslice.limits.toml.
+`signoff` is a required tool, installed on the machine and not part of this repository. It judges the built views against the kit's DRC and LVS decks, the abutment of the row cells, the LEF abstracts, and the Liberty and Verilog views against fresh ngspice runs. It also plants each fault of tests/faults in a copy of the project and requires a check to catch it. Its configuration is signoff/hvslice.toml, which includes the locked limits in signoff/hvslice.limits.toml. signoff/pcells.toml judges the PCell sweep (section 7).
 
 The last line of a run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is listed in signoff/pending with its reason. That list also holds every cell, view, study and fault not built yet, and no release is cut while it holds a row.
 

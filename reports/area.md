@@ -14,6 +14,7 @@ Each area below is the width times the height of the cell's LEF SIZE, as made by
 | slice_tgff_x1 | 11.52 | 5.46 | 62.90 | 1 | 62.90 |
 | slice_frff_x1 | 12.96 | 5.46 | 70.76 | 1 | 70.76 |
 | slice_dfrff_x1 | 21.60 | 5.46 | 117.94 | 1 | 117.94 |
+| slice_tie | 2.40 | 5.46 | 13.10 |  |  |
 | slice_fill | 0.48 | 5.46 | 2.62 |  |  |
 | slice_tap | 0.48 | 5.46 | 2.62 |  |  |
 

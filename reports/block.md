@@ -12,8 +12,8 @@ hk_regs is a serial configuration chain of the library's registers with a parall
 | Die area (um2) | 4182.8 |
 | Core (um) | 43.20 x 65.52 |
 | Core area (um2) | 2830.5 |
-| Logic cell area (um2) | 2149.1 |
-| Utilisation | 75.9 % |
+| Logic cell area (um2) | 2253.9 |
+| Utilisation | 79.6 % |
 | Filled share | 100.0 % |
 | Routing violations after detailed routing | 0 |
 | Outputs over their Liberty max_capacitance | 0 |
@@ -26,11 +26,12 @@ The cell counts below are those of the final database.
 |---|---|---|
 | slice_buf_x2 | 5 | 20.97 |
 | slice_dfrff_x1 | 8 | 117.94 |
-| slice_fill | 236 | 2.62 |
+| slice_fill | 196 | 2.62 |
 | slice_frff_x1 | 8 | 70.76 |
 | slice_inv_x1 | 4 | 7.86 |
 | slice_tap | 24 | 2.62 |
 | slice_tgff_x1 | 8 | 62.90 |
+| slice_tie | 8 | 13.10 |
 
 ## 3 Clock tree
 
@@ -38,10 +39,10 @@ OpenROAD's clock tree synthesis builds the tree of the clock from slice_buf_x2 a
 
 | Corner | Edge | Least insertion delay (ns) | Greatest insertion delay (ns) | Skew (ns) |
 |---|---|---|---|---|
-| tt | rise | 0.477 | 0.509 | 0.033 |
-| tt | fall | 0.528 | 0.562 | 0.034 |
-| ss | rise | 0.693 | 0.741 | 0.048 |
-| ss | fall | 0.724 | 0.771 | 0.047 |
+| tt | rise | 0.481 | 0.509 | 0.027 |
+| tt | fall | 0.532 | 0.561 | 0.029 |
+| ss | rise | 0.700 | 0.740 | 0.040 |
+| ss | fall | 0.731 | 0.770 | 0.039 |
 
 ## 4 Timing
 
@@ -49,5 +50,5 @@ OpenSTA inside OpenROAD times the block at both corners after routing, with prop
 
 | Corner | Worst setup slack (ns) | Worst hold slack (ns) |
 |---|---|---|
-| tt | 14.041 | 0.214 |
-| ss | 13.121 | 0.450 |
+| tt | 14.026 | 0.217 |
+| ss | 13.099 | 0.455 |
