@@ -5,8 +5,10 @@
 VENV     := .venv
 PYTHON   := $(VENV)/bin/python
 RUN      := PYTHONPATH=pcells $(PYTHON)
-CELLS    := slice_inv_x1 slice_buf_x2 slice_tgff_x1 slice_frff_x1 slice_dfrff_x1 slice_tie slice_fill slice_tap
-LOGIC    := slice_inv_x1 slice_buf_x2 slice_tgff_x1 slice_frff_x1 slice_dfrff_x1 slice_tie
+CELLS    := slice_inv_x1 slice_buf_x2 slice_nand2 slice_tgff_x1 slice_frff_x1 slice_dfrff_x1 slice_ggff_x1 slice_tie \
+            slice_fill slice_tap
+LOGIC    := slice_inv_x1 slice_buf_x2 slice_nand2 slice_tgff_x1 slice_frff_x1 slice_dfrff_x1 slice_ggff_x1 \
+            slice_tie
 MODELLED := $(LOGIC) slice_fill slice_tap
 BANK     := regbank8_dfrff
 CHAR     := $(wildcard char/*.py)
@@ -128,7 +130,7 @@ libdiff: $(LIBERTY)
 	done; exit $$status
 
 # D-Q delay and power of the flip-flops at tt, beside the TGFF and the paper
-COMPARED := slice_tgff_x1 slice_frff_x1 slice_dfrff_x1
+COMPARED := slice_tgff_x1 slice_frff_x1 slice_dfrff_x1 slice_ggff_x1
 
 compare: build/compare/compare.md
 

@@ -10,7 +10,7 @@ source $out/template.tcl
 # ---------------------------------------------------------------- design
 read_lef $kit/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 read_lef template/hvslice_site.lef
-foreach cell {slice_inv_x1 slice_buf_x2 slice_tgff_x1 slice_frff_x1 slice_dfrff_x1 slice_fill slice_tap slice_tie} {
+foreach cell {slice_inv_x1 slice_buf_x2 slice_tgff_x1 slice_frff_x1 slice_dfrff_x1 slice_fill slice_tap slice_tie slice_nand2 slice_ggff_x1} {
     read_lef cells/$cell/$cell.lef
 }
 
@@ -24,8 +24,8 @@ read_sdc block/hk_regs.sdc
 # ---------------------------------------------------------------- floorplan
 # The core starts on a whole site and a whole row, so cell pins fall on the
 # Metal2 tracks and the rails on Metal1 tracks.
-set sites 90
-set rows  12
+set sites 114
+set rows  14
 set margin_x [expr {12 * $template(site_width)}]
 set margin_y $template(row_height)
 set core_x [expr {$sites * $template(site_width)}]

@@ -10,7 +10,7 @@ set_clock_uncertainty 0.25 [get_clocks clk]
 # leaf fanout from this limit.
 set_max_fanout 8 [current_design]
 
-set_input_delay  4.0 -clock clk [get_ports sdi]
+set_input_delay  4.0 -clock clk [get_ports {sdi we}]
 set_output_delay 4.0 -clock clk [get_ports {sdo cfg[*]}]
 set_input_transition 0.463 [all_inputs]
 set_load 0.0022 [all_outputs]

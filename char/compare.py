@@ -29,6 +29,9 @@ LOAD = 0.0022
 # the re-sized DFRFF needs 0.49 ns of setup at tt
 GAPS = [round(0.80 - 0.01 * step, 3) for step in range(91)]
 
+# comparison cells: set beside the others, with no goal of their own
+COMPARISON = ("slice_ggff_x1",)
+
 # power run: clock period (ns), cycles, cycles in which D moves
 PERIOD = 10.0
 CYCLES = 20
@@ -162,11 +165,42 @@ def cell_figures(rise_text, fall_text, power_text):
 
 # ---------------------------------------------------------------- report
 def paper(name, root=ROOT):
+    """(D-Q, power, area) of the paper's Table I over its TGFF, None where not given."""
     try:
         description = tomllib.loads((root / "cells" / name / f"{name}.toml").read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise CharError(f"{name}.toml: {error}") from None
-    return description.get("paper_dq"), description.get("paper_power")
+    return description.get("paper_dq"), description.get("paper_power"), description.get("paper_area")
+
+
+def area(name, root=ROOT):
+    """Area in um2 from the cell's committed LEF."""
+    path = root / "cells" / name / f"{name}.lef"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise CharError(f"{path}: {error.strerror}") from None
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 5 and words[0] == "SIZE" and words[2] == "BY":
+            return float(words[1]) * float(words[3])
+    raise CharError(f"{path}: no SIZE")
+
+
+def against(figures, papers, areas, reference):
+    """Rows of each other cell over the reference cell: (name, [(ratio, paper ratio)]) for
+    area, D-Q delay and power; a paper ratio is None where the paper gives none."""
+    rows = []
+    base = figures[reference]
+    for name, figure in figures.items():
+        if name == reference:
+            continue
+        measured = (areas[name] / areas[reference], figure["dq"] / base["dq"],
+                    figure["power"] / base["power"])
+        given = [(papers[name][index], papers[reference][index]) for index in (2, 0, 1)]
+        printed = [None if cell is None or other is None else cell / other for cell, other in given]
+        rows.append((name, list(zip(measured, printed))))
+    return rows
 
 
 def markdown(figures, run, root=ROOT):
@@ -188,7 +222,7 @@ def markdown(figures, run, root=ROOT):
              "|---|---|---|---|---|---|---|---|---|"]
     papers = {name: paper(name, root) for name in names}
     for name, figure in figures.items():
-        paper_dq, paper_power = papers[name]
+        paper_dq, paper_power, _ = papers[name]
         lines.append(
             f"| {name} | {figure['rise']:.3f} | {figure['fall']:.3f} | {figure['dq']:.3f} | "
             f"{figure['dq'] / base['dq']:.3f} | {'' if paper_dq is None else f'{paper_dq:.2f}'} | "
@@ -198,7 +232,23 @@ def markdown(figures, run, root=ROOT):
     lines += ["", "The library's goals are the paper's ratios. "
               + (f"Over their goal: {', '.join(missed)}." if missed else
                  "Every ratio is within its goal."), ""]
+    for reference in (name for name in names if name in COMPARISON):
+        areas = {name: area(name, root) for name in names}
+        lines += [f"The table below sets every cell against {reference}, area from the committed "
+                  "LEF, with the paper's ratio in parentheses where its Table I gives both "
+                  "cells.", "",
+                  f"| Cell | Area to {short_name(reference)} | D-Q to {short_name(reference)} "
+                  f"| Power to {short_name(reference)} |", "|---|---|---|---|"]
+        for name, ratios in against(figures, papers, areas, reference):
+            lines.append(f"| {name} | " + " | ".join(
+                f"{value:.3f}" + ("" if given is None else f" ({given:.2f})")
+                for value, given in ratios) + " |")
+        lines.append("")
     return "\n".join(lines)
+
+
+def short_name(name):
+    return name.removeprefix("slice_").removesuffix("_x1").upper()
 
 
 def misses(figures, papers):
@@ -208,6 +258,8 @@ def misses(figures, papers):
     base = figures[names[0]]
     found = []
     for name in names[1:]:
+        if name in COMPARISON:
+            continue
         for key, label, goal in (("dq", "D-Q delay", papers[name][0]),
                                  ("power", "power", papers[name][1])):
             if goal is None:

@@ -353,7 +353,9 @@ DR-36 to DR-38 were found in step G, by its issue and by the PCell sweep.
        minutes of wall time), over the aim of 14, so the budget row
        stays on signoff/pending. Every Liberty value is within 1 % or
        2 ps of fa8a0cf's but one hold time of slice_frff_x1 at ss, which
-       was wrong before (reports/char_speed.md, section 4).
+       was wrong before (reports/char_speed.md, section 4). Step H adds
+       slice_nand2 (1.3 CPU-minutes at both corners) and slice_ggff_x1
+       (8.1), ``python -m char`` of the two on 8 cores.
    * - DR-24
      - The minimum-size cells read 0.92 to 0.97 against hardness rows of
        2, and the schematic probe traded one phase for the other, so no
@@ -385,6 +387,9 @@ DR-36 to DR-38 were found in step G, by its issue and by the PCell sweep.
        schematics the sizing alone gives 1.33 to 2.29 times the minimum
        TGFF, and the drawn points over the best TGFF of their width read
        1.03 (FRFF), 1.06 (DFRFF, CLK = 0) and 0.89 (DFRFF, CLK = 1).
+       Step H sets the GGFF, drawn at 37 sites and not swept, beside the
+       same front in section 5 of reports/hardening.md, from its
+       extracted cell in the ``signoff run`` of step H.
    * - DR-26
      - The DFRFF master n stack holds mf only at CLK = 1 with Q = 1, where
        mf and ma sit at 0 V and an n+ drain can only be pulled further

@@ -25,6 +25,7 @@ from .qcrit import HIGHEST, Case, QcritError, Strike, circuit, environment, shor
 GUARD_GATES = {
     "slice_frff_x1": (("master", "mf", "ma", "mb"),),
     "slice_dfrff_x1": (("master", "mf", "ma", "mb"), ("slave", "sf", "sa", "sb")),
+    "slice_ggff_x1": (("master", "mf", "ma", "mb"), ("slave", "sf", "sa", "sb")),
 }
 CORNER = "tt"
 SIGN = {"n": 1, "p": -1}

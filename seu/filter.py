@@ -26,6 +26,7 @@ from .qcrit import (ABORTED, FULL, MAX_STEP, Case, QcritError, circuit, environm
 GATES = {
     "slice_frff_x1": (("m2", 1),),
     "slice_dfrff_x1": (("m2", 1), ("s2", 0)),
+    "slice_ggff_x1": (("m2", 1), ("s2", 0)),
 }
 INVERTER = "slice_inv_x1"
 NARROW, WIDE, STEPS = 0.005, 4.0, 12     # ns

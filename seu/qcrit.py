@@ -68,12 +68,16 @@ STORAGE_NODES = {
     "slice_tgff_x1": ("m1", "m2", "mf", "s1", "s2", "sf"),
     "slice_frff_x1": ("m1", "m2", "mf", "s1", "s2", "sf", "ma", "mb"),
     "slice_dfrff_x1": ("m1", "m2", "mf", "s1", "s2", "sf", "qx", "qd", "ma", "mb", "sa", "sb"),
+    "slice_ggff_x1": ("m1", "m2", "mf", "s1", "s2", "sf", "mx", "md", "sx", "sd", "ma", "mb",
+                      "sa", "sb"),
 }
 BASELINE = "slice_tgff_x1"
 # the DFRFF's forward storage nodes, against which its clock is held
 FORWARD_NODES = ("m1", "m2", "s1", "s2")
 # the hardened cells' claims: (cell, phase) over the TGFF in the same phase
 CLAIMS = (("slice_frff_x1", 1), ("slice_dfrff_x1", 0), ("slice_dfrff_x1", 1))
+# the GGFF is compared in both phases and claims nothing
+COMPARED = (("slice_ggff_x1", 0), ("slice_ggff_x1", 1))
 RAILS = ("VDD", "VSS", "0")
 
 
@@ -771,7 +775,7 @@ def study(cells, netlists, header_path, vdd, corner, folder, workers):
                 clock, _, _, _ = weakest(found, phase, CLOCK_NODES)
                 storage, _, _, _ = weakest(found, phase, FORWARD_NODES)
                 figures[f"dfrff_clock_over_storage_clk{phase}"] = ratio(clock, storage)
-    for cell, phase in CLAIMS:
+    for cell, phase in CLAIMS + COMPARED:
         if cell in mapped and BASELINE in mapped:
             figures[f"{short(cell)}_over_tgff_clk{phase}"] = ratio(lows[(cell, phase)],
                                                                    lows[(BASELINE, phase)])

@@ -496,6 +496,8 @@ def agreement(swept, extracted, bound=0.10):
 
 # ---------------------------------------------------------------- report
 CLAIM_NAMES = {"slice_frff_x1": "frff", "slice_dfrff_x1": "dfrff"}
+# drawn but not swept, set beside the TGFF's front
+COMPARISON = {"slice_ggff_x1": "ggff"}
 
 
 def phase_text(phases):
@@ -509,6 +511,17 @@ def charge_text(value):
 def point_text(record):
     return (f"L {record['master_l']:g}/{record['slave_l']:g}, forward {record['forward']}, "
             f"guard {record['guard']}, feedback {record['feedback']}, clock {record['clock']}")
+
+
+def comparison_sites(cell, root=ROOT):
+    path = root / "cells" / cell / f"{cell}.toml"
+    try:
+        sites = tomllib.loads(path.read_text()).get("sites")
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SweepError(f"{path}: {error}") from None
+    if isinstance(sites, bool) or not isinstance(sites, int) or sites < 1:
+        raise SweepError(f"{path}: sites = {sites!r} is not a whole number of sites")
+    return sites
 
 
 def extracted_least(figures, cell, phases):
@@ -647,8 +660,31 @@ def report(records, figures, run):
                      f"{swept / measured - 1:+.1%} | {within} |")
     lines.append("")
 
+    # comparison cells
+    lines += ["## 5 Comparison flip-flop", "",
+              "The GGFF was drawn at the TGFF's device sizes and not swept. Its least charge "
+              "on the extracted cell at tt, from the upset map, is set below over the "
+              "extracted minimum-size TGFF of the same map, and over the best TGFF point of "
+              "at most its width on the schematic grid of this sweep, which reads the TGFF "
+              "lower than its extracted cell (section 4).", "",
+              "| Cell | Sites | Phase | Extracted (fC) | Minimum TGFF, extracted (fC) | TGFF of "
+              "equal area, schematic (fC) | Over minimum TGFF | Over TGFF of equal area |",
+              "|---|---|---|---|---|---|---|---|"]
+    for cell, name in COMPARISON.items():
+        sites = comparison_sites(cell)
+        for phase in (0, 1):
+            keys = (f"{name}_least_clk{phase}_fc", f"tgff_least_clk{phase}_fc")
+            missing = [key for key in keys if key not in figures]
+            if missing:
+                raise SweepError(f"the upset map printed no {', '.join(missing)}")
+            mine, low = (figures[key] for key in keys)
+            equal = best_within(tgff, (phase,), sites)
+            lines.append(f"| {cell} | {sites} | CLK = {phase} | {mine:.1f} | {low:.1f} | "
+                         f"{equal:.1f} | {mine / low:.2f} | {mine / equal:.2f} |")
+    lines.append("")
+
     # every point
-    lines += ["## 5 Every point", "",
+    lines += ["## 6 Every point", "",
               "Every point of the sweep is listed below, with the node that upsets first in each "
               "phase.", "",
               "| Cell | L master/slave (um) | Forward | Guard | Feedback | Clock | Sites | "

@@ -4,7 +4,8 @@
 
 import pytest
 
-from char.compare import GAPS, cell_figures, least_dq, misses, power_value, sweep_rows
+from char.compare import (GAPS, against, area, cell_figures, least_dq, misses, power_value,
+                           sweep_rows)
 from char.spice import CharError
 
 
@@ -124,3 +125,42 @@ def test_ratio_at_its_goal_is_met_and_just_past_it_missed():
 def test_cell_without_a_paper_ratio_fails():
     with pytest.raises(CharError, match="no paper ratio"):
         misses(figures(1.0, 10.0), {"base": (1.0, 1.0), "cell": (None, 1.03)})
+
+
+# ---------------------------------------------------------------- against a comparison cell
+def test_cells_over_the_comparison_cell_by_hand():
+    figures = {"slice_tgff_x1": {"dq": 0.70, "power": 35.0},
+               "slice_ggff_x1": {"dq": 1.40, "power": 40.0},
+               "slice_frff_x1": {"dq": 0.98, "power": 36.0}}
+    papers = {"slice_tgff_x1": (1.0, 1.0, 1.0), "slice_ggff_x1": (2.20, 1.06, 1.47),
+              "slice_frff_x1": (1.06, 1.03, None)}
+    areas = {"slice_tgff_x1": 60.0, "slice_ggff_x1": 90.0, "slice_frff_x1": 66.0}
+    rows = dict(against(figures, papers, areas, "slice_ggff_x1"))
+    # FRFF: area 66/90, D-Q 0.98/1.40 against the paper's 1.06/2.20, power 36/40
+    # against 1.03/1.06; the paper gives no FRFF area here
+    (area_ratio, area_paper), (dq, dq_paper), (power, power_paper) = rows["slice_frff_x1"]
+    assert area_ratio == pytest.approx(0.7333, abs=1e-4) and area_paper is None
+    assert dq == pytest.approx(0.70) and dq_paper == pytest.approx(0.4818, abs=1e-4)
+    assert power == pytest.approx(0.90) and power_paper == pytest.approx(0.9717, abs=1e-4)
+    # the TGFF against the GGFF is the inverse of the GGFF's own ratios
+    (area_ratio, area_paper), (dq, dq_paper), _ = rows["slice_tgff_x1"]
+    assert area_ratio == pytest.approx(60 / 90) and area_paper == pytest.approx(1 / 1.47)
+    assert dq == pytest.approx(0.5) and dq_paper == pytest.approx(1 / 2.20)
+    assert "slice_ggff_x1" not in rows
+
+
+def test_comparison_cell_has_no_goal():
+    figures = {"base": {"dq": 1.0, "power": 10.0}, "slice_ggff_x1": {"dq": 3.0, "power": 20.0}}
+    assert misses(figures, {"base": (1.0, 1.0), "slice_ggff_x1": (2.20, 1.06)}) == []
+
+
+def test_area_from_a_missing_or_garbled_lef_fails(tmp_path):
+    folder = tmp_path / "cells" / "slice_x"
+    folder.mkdir(parents=True)
+    with pytest.raises(CharError):
+        area("slice_x", tmp_path)
+    (folder / "slice_x.lef").write_text("MACRO slice_x\n  SIZE 1.0 5.46 ;\nEND slice_x\n")
+    with pytest.raises(CharError, match="no SIZE"):
+        area("slice_x", tmp_path)
+    (folder / "slice_x.lef").write_text("MACRO slice_x\n  SIZE 1.44 BY 5.46 ;\nEND slice_x\n")
+    assert area("slice_x", tmp_path) == pytest.approx(7.8624)

@@ -16,8 +16,8 @@ from count_devices import KIT_CDL, KIT_CELL, NetlistError, cell_counts, count, k
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 PAPER = Path(__file__).resolve().parent / "fixtures" / "paper_table1.toml"
-CELLS = ["slice_inv_x1", "slice_buf_x2", "slice_tgff_x1", "slice_frff_x1", "slice_dfrff_x1",
-         "slice_tie", "slice_fill", "slice_tap"]
+CELLS = ["slice_inv_x1", "slice_buf_x2", "slice_nand2", "slice_tgff_x1", "slice_frff_x1",
+         "slice_dfrff_x1", "slice_ggff_x1", "slice_tie", "slice_fill", "slice_tap"]
 TGFF = "slice_tgff_x1"
 
 
@@ -38,6 +38,8 @@ def paper():
     ("slice_tgff_x1", 12, 12),
     ("slice_frff_x1", 13, 13),
     ("slice_dfrff_x1", 16, 16),
+    ("slice_ggff_x1", 18, 18),
+    ("slice_nand2",   2,  2),
     ("slice_inv_x1",  1,  1),
     ("slice_buf_x2",  2,  2),
     ("slice_tie",     2,  2),
@@ -52,6 +54,8 @@ def test_schematic_count(cell, nmos, pmos):
     ("slice_tgff_x1", 24),
     ("slice_frff_x1", 26),
     ("slice_dfrff_x1", 32),
+    ("slice_ggff_x1", 36),
+    ("slice_nand2",   4),
     ("slice_inv_x1",  2),
     ("slice_buf_x2",  4),
     ("slice_tie",     4),
@@ -150,7 +154,9 @@ def test_report_of_the_library_flags_nothing():
     rows, wrong, _ = report(CELLS)
     assert wrong == []
     assert rows[3] == "| slice_buf_x2 | 4 | 4 |  |  |"
-    assert rows[4] == "| slice_tgff_x1 | 24 | 24 | 24 |  |"
+    assert rows[4] == "| slice_nand2 | 4 | 4 |  |  |"
+    assert rows[5] == "| slice_tgff_x1 | 24 | 24 | 24 |  |"
+    assert rows[8] == "| slice_ggff_x1 | 36 | 36 | 36 |  |"
 
 
 def test_report_sets_flip_flops_beside_the_kit_cell():

@@ -16,8 +16,8 @@ from write_site_lef import site_lef
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
-CELLS = ["slice_inv_x1", "slice_buf_x2", "slice_tgff_x1", "slice_frff_x1", "slice_dfrff_x1",
-         "slice_tie", "slice_fill", "slice_tap"]
+CELLS = ["slice_inv_x1", "slice_buf_x2", "slice_nand2", "slice_tgff_x1", "slice_frff_x1",
+         "slice_dfrff_x1", "slice_ggff_x1", "slice_tie", "slice_fill", "slice_tap"]
 TGFF = "slice_tgff_x1"
 
 

@@ -115,7 +115,8 @@ def fake_maps(tmp_path):
 
 def test_report_sets_each_claim_over_the_tgff_in_its_corner(tmp_path):
     filters = {corner: {"inverter_pair_ns": 0.128, **{
-        f"{name}_{kind}": value for name in ("frff_m2_clk1", "dfrff_m2_clk1", "dfrff_s2_clk0")
+        f"{name}_{kind}": value for name in ("frff_m2_clk1", "dfrff_m2_clk1", "dfrff_s2_clk0",
+                                             "ggff_m2_clk1", "ggff_s2_clk0")
         for kind, value in (("filter_ns", 0.25), ("held", 0), ("over_inverters", 1.95))}}
         for corner in ("tt", "ss")}
     traces = [{"cell": "slice_dfrff_x1", "stored": "1", "qcrit_fc": "34.75", "struck_fc": "38.23",
@@ -128,6 +129,10 @@ def test_report_sets_each_claim_over_the_tgff_in_its_corner(tmp_path):
     # the FRFF is the second cell listed (60 fC at CLK = 1) over the TGFF's 30 fC
     assert "| slice_frff_x1 at CLK = 1 over slice_tgff_x1 | 2.00 | 2.00 |" in lines
     assert "| slice_dfrff_x1 at CLK = 0 over slice_tgff_x1 | 3.00 | 3.00 |" in lines
+    # the GGFF, fourth, is compared in both phases and claims nothing
+    assert "| slice_ggff_x1 at CLK = 0 over slice_tgff_x1 | 4.00 | 4.00 |" in lines
+    assert "| slice_ggff_x1 at CLK = 1 over slice_tgff_x1 | 4.00 | 4.00 |" in lines
+    assert "| GGFF slave, s2 at CLK = 0 | 0.250 | 1.95 | 0.250 | 1.95 |" in lines
     assert "| slice_tgff_x1 | tt | 40.0 | s1, 0 | 30.0 | m1, 1 |" in lines
     assert "| slice_tgff_x1 | tt | 0 | 1 | mf | 0.36 | charge | held |" in lines
     assert "| 134.5 to 563.9 |" in text

@@ -252,7 +252,8 @@ def report_records():
 
 
 FIGURES = {"tgff_least_clk0_fc": 34.0, "tgff_least_clk1_fc": 38.0, "frff_least_clk1_fc": 47.0,
-           "dfrff_least_clk0_fc": 70.0, "dfrff_least_clk1_fc": 80.0}
+           "dfrff_least_clk0_fc": 70.0, "dfrff_least_clk1_fc": 80.0, "ggff_least_clk0_fc": 40.0,
+           "ggff_least_clk1_fc": 55.0}
 
 
 def test_report_picks_splits_and_checks(monkeypatch):
@@ -278,3 +279,39 @@ def test_report_without_an_extracted_figure_fails(monkeypatch):
     del figures["frff_least_clk1_fc"]
     with pytest.raises(SweepError, match="frff_least_clk1_fc"):
         sweep_sizes.report(report_records(), figures, "a test")
+
+
+def test_report_sets_the_comparison_cell_beside_the_tgff_front(monkeypatch):
+    monkeypatch.setattr(sweep_sizes, "points", lambda: [MINIMUM, point(guard=2)])
+    text, _ = sweep_sizes.report(report_records(), FIGURES, "a test")
+    # 37 sites take the 29-site TGFF: 40 / 34 and 40 / 45 at CLK = 0, 55 / 38 and 55 / 50
+    assert "| slice_ggff_x1 | 37 | CLK = 0 | 40.0 | 34.0 | 45.0 | 1.18 | 0.89 |" in text
+    assert "| slice_ggff_x1 | 37 | CLK = 1 | 55.0 | 38.0 | 50.0 | 1.45 | 1.10 |" in text
+
+
+def test_report_sets_the_comparison_cell_only_against_tgffs_of_its_width(monkeypatch):
+    monkeypatch.setattr(sweep_sizes, "points", lambda: [MINIMUM, point(guard=2)])
+    monkeypatch.setattr(sweep_sizes, "comparison_sites", lambda cell: 28)
+    text, _ = sweep_sizes.report(report_records(), FIGURES, "a test")
+    # under 29 sites only the 24-site TGFF counts
+    assert "| slice_ggff_x1 | 28 | CLK = 0 | 40.0 | 34.0 | 33.0 | 1.18 | 1.21 |" in text
+
+
+def test_report_without_the_comparison_figure_fails(monkeypatch):
+    monkeypatch.setattr(sweep_sizes, "points", lambda: [MINIMUM, point(guard=2)])
+    figures = dict(FIGURES)
+    del figures["ggff_least_clk1_fc"]
+    with pytest.raises(SweepError, match="ggff_least_clk1_fc"):
+        sweep_sizes.report(report_records(), figures, "a test")
+
+
+def test_comparison_sites_missing_or_garbled_fail(tmp_path):
+    with pytest.raises(SweepError):
+        sweep_sizes.comparison_sites("slice_x", tmp_path)
+    folder = tmp_path / "cells" / "slice_x"
+    folder.mkdir(parents=True)
+    (folder / "slice_x.toml").write_text('sites = "many"\n')
+    with pytest.raises(SweepError, match="not a whole number"):
+        sweep_sizes.comparison_sites("slice_x", tmp_path)
+    (folder / "slice_x.toml").write_text("sites = 37\n")
+    assert sweep_sizes.comparison_sites("slice_x", tmp_path) == 37

@@ -16,14 +16,23 @@ The cells drawn so far are listed below. Areas come from the LEF abstracts (`mak
 |---|---|---|---|---|
 | slice_inv_x1 | Y = !A | 2 | 1.44 x 5.46 | 7.86 |
 | slice_buf_x2 | X = A, clock buffer | 4 | 3.84 x 5.46 | 20.97 |
+| slice_nand2 | Y = !(A & B) | 4 | 2.40 x 5.46 | 13.10 |
 | slice_tgff_x1 | Q = D at rising CLK | 24 | 11.52 x 5.46 | 62.90 |
 | slice_frff_x1 | Q = D at rising CLK, hardened at CLK = 1 | 26 | 12.96 x 5.46 | 70.76 |
 | slice_dfrff_x1 | Q = D at rising CLK, hardened at CLK = 0 and 1 | 32 | 21.60 x 5.46 | 117.94 |
+| slice_ggff_x1 | Q = D at rising CLK, comparison | 36 | 17.76 x 5.46 | 96.97 |
 | slice_tie | HI = 1, LO = 0 | 4 | 2.40 x 5.46 | 13.10 |
 | slice_fill | filler, rails, wells, implants and taps | 0 | 0.48 x 5.46 | 2.62 |
 | slice_tap | tap and row endcap, rails, wells, implants and taps | 0 | 0.48 x 5.46 | 2.62 |
 
 Every slice carries its own ntap and ptap strips under the rails, so no row needs a tap cell between its slices. slice_tap is one site of the same frame, with CLASS CORE WELLTAP in its LEF. It is named as the library's tap in signoff/hvslice.toml, and block/flow.tcl places it as the endcap at both ends of every row (tapcell -endcap_master). It has no Liberty timing, only its area. The inverter has Wn = 0.74 um and Wp = 1.80 um. Its rise over fall delay at a fanout of four is judged at the typical corner by the bench `inv_balance` under `signoff run` (spec rows inv_rise_over_fall_max and _min, 0.8333 to 1.2).
+
+The two-input NAND (slice_nand2) has two series NMOS of 0.78 um, the most that the NMOS band holds, and two parallel PMOS of 1.47 um. A drives the NMOS next to the output. The devices stand on two straight gate lines from n to p as in the tie, with the n side drawn as two fingers in series through the labelled middle column x. Wp was chosen on the extracted cell so that the rise over fall delay at a fanout of four slice_inv_x1 inputs lies nearest 1 from both inputs. The bench `nand_balance` (cells/slice_nand2/slice_nand2_balance.sp) holds both between 0.8333 and 1.2 at tt (rows nand_rise_over_fall and nand_rise_over_fall_b). `signoff sim signoff/hvslice.toml nand_balance` gave the figures below on the extracted cell.
+
+| Corner | Rise from A (ps) | Fall from A (ps) | Rise over fall, A | Rise from B (ps) | Fall from B (ps) | Rise over fall, B |
+|---|---|---|---|---|---|---|
+| tt | 163.7 | 165.9 | 0.986 | 170.9 | 167.7 | 1.019 |
+| ss | 243.1 | 253.9 | 0.957 | 254.4 | 255.6 | 0.995 |
 
 The tie slice (slice_tie) gives one constant of each level. HI is the drain of a PMOS whose gate is held low by a diode-connected NMOS, and LO the drain of an NMOS whose gate is held high by a diode-connected PMOS, all four devices 0.74 um wide. No gate sits on a rail, and the cell has one stable state only. HI carries p diffusion alone and LO n diffusion alone, so a strike in either output's own implant sense drives it toward its own rail. The inner nodes likewise carry only the diffusion whose strike pushes them further toward the level they hold (x p diffusion at VDD, y n diffusion at VSS). Its Liberty gives the functions "1" and "0", no pin capacitance and no arc. The supply current of its one state lies under ngspice's current tolerance of 1e-16 A in the leakage run, so its leakage is stated at that tolerance times the supply, 3.3e-4 pW at tt and 3.0e-4 pW at ss, as a bound. tests/test_tie.py holds this bound against an operating point at a hundredth of that tolerance, which also puts HI and LO at their rails. The bench `tie_strike` (cells/slice_tie/slice_tie_strike.sp) strikes HI, LO, x and y in turn with 1000 fC, each output driving four inverter inputs, and reads the output each strike bears on 10 ns later. Its rows (tie_hi_back, tie_lo_back, tie_lo_back_after_x and tie_hi_back_after_y) hold each within 10 % of its rail. `signoff sim signoff/hvslice.toml tie_strike` gave the figures below on the extracted cell.
 
@@ -46,6 +55,8 @@ The TGFF slice (slice_tgff_x1) is the baseline that the hardened flip-flops are 
 The feedback recovery flip-flop (slice_frff_x1) is the TGFF with its master feedback inverter replaced by a guard gate on m2 and sf, so the master is restored from the slave while CLK = 1. It keeps the TGFF's device widths and channel, and the guard gate's inner nodes ma and mb sit on a contacted column of their own, labelled like the storage nodes. Its master forward inverter (m1 to m2) is 0.9 um long, the point of the sizing sweep (section 6) with the highest least critical charge inside the area limit. It is 27 sites wide, 1.125 times the TGFF (the specification allows 1.15). A strip may hold gates of two lengths, drawn as abutted hv_mos_stack instances that share their middle column. At a rising edge that loads a new D, mf still floats at the old level when the feedback gate joins it to m1. The bench `frff_edge` (cells/slice_frff_x1/slice_frff_x1_edge.sp) moves D from 0.35 ns (just over its setup time at ss) to 2 ns before the edge and holds m1 at least 0.3 V clear of half the supply at both corners (row frff_edge_m1_margin).
 
 The dual feedback recovery flip-flop (slice_dfrff_x1) also replaces the slave feedback inverter by a guard gate on s2 and qd, where qd is a delayed copy of s2 from an inverter pair of its own (s2 to qx to qd). The output inverter is driven from qd, so Q lies outside the slave loop, while qx is a storage node of it and carries a Metal1 label. The paper takes qd from Q, which is 30 transistors, and the pair makes 32 (reports/transistors.md). It is drawn at the point that the sizing sweep chose (section 6): both forward inverters at L = 0.9 um, and the two guard gates and the two clock inverters of two fingers each. The second finger of each guard-gate stack stands on the far side of a shared supply column, and its inner nodes join the first finger's by Metal2 across the middle of the diffusion. The channel rows of this cell are found by a search (hvslice.channel.assign_rows) that keeps M1.b between the nets of a row and every split gate's two nets two rows apart. It is 45 sites wide, 1.88 times the TGFF against the paper's 1.18, and its CLK pin is 9.37 fF at tt. After each edge that loads a new D, sf floats until qd has followed s2, so mf floats and m1 is only dynamic. This write window no longer moves with the load on Q, so Q's max_capacitance is 0.08 pF like that of the other slices, and the constraints are searched at 2.2 fF alone. The bench `dfrff_window` (cells/slice_dfrff_x1/slice_dfrff_x1_window.sp) measures the window at 0.5 fF and at 0.08 pF, and the datasheet prints both. Its rows hold both under 2 ns and under 1.85 ns (dfrff_write_window, dfrff_write_window_light and their _margin rows), and the two within 5 % of each other (dfrff_write_window_load, from scripts/window_spread.py). The load study reports/dfrff_qload.md (`make qload`) gives the widths, the setup time and the window from 0.5 fF to 0.08 pF.
+
+The guard-gate flip-flop (slice_ggff_x1) is the comparison slice of the feedback recovery FF paper. It is the TGFF with both feedback inverters replaced by guard gates whose second input is their own direct input delayed by an inverter pair (m2 to mx to md in the master, s2 to sx to sd in the slave), 36 transistors at the TGFF's device sizes, so that it is compared as the paper compares it. A pulse on m2 or s2 shorter than the pair's delay leaves the feedback node floating instead of turning it. It is drawn as five diffusion strips: the input inverter and the master with its guard gate (ma over mb) beside the CLK inverter, the master's delay pair, the cp inverter with the slave, its guard gate (sa over sb) and forward inverter, the slave's delay pair, and the output inverter. The eight inverter outputs each end a strip, and both ends of the cell are supply columns so that no strap comes near the D or Q pin, so it takes 37 sites, 1.54 times the TGFF's area against the paper's 1.47. The master guard gate waits for md, so mf can float at the old level when the feedback gate joins it to m1 at an edge that loads a new D. The bench `ggff_edge` (cells/slice_ggff_x1/slice_ggff_x1_edge.sp) checks it as `frff_edge` checks the FRFF, from 0.25 ns (just over its setup time at ss) to 2 ns before the edge, and `signoff sim` gave m1 1.33 V (tt) and 0.59 V (ss) clear of half the supply against the row's 0.3 V.
 
 A strike on the TGFF's clock node cn, with D moved away from the stored Q, makes a false clock pulse that loads the new D. The bench `tgff_clock_strike` (seu/tgff_clock_strike.sp) shows it on the extracted cell at the typical corner under `signoff run`: Q holds after 40 fC on cn and takes the new D after 80 fC, at CLK = 0 and at CLK = 1. Its rows are printed only, because the TGFF is the unhardened baseline, and the hardened cells' clock nodes are judged in step D3.
 
@@ -86,15 +97,22 @@ The key figures at 0.463 ns input slew and 2.2 fF load are given below, from `ma
 
 Setup and hold are the greater of the two data edges. The TGFF's clock-to-Q is over the library's goal of 0.40 ns, which stays on signoff/pending until the clock inverters are sized with their upset hardness. The re-sizing of step F2 costs speed. The FRFF's master forward inverter at L = 0.9 um adds 10 % to clock-to-Q and doubles its setup time. The DFRFF's slave forward inverter at the same length drives s2 into a guard gate of two fingers and the qx inverter, and Q follows two inverters later, so its clock-to-Q is 1.7 to 2.0 times the TGFF's, and its setup time is 0.5 ns at tt.
 
-`make compare` measures D-Q delay and power at 10 % data activity of the three flip-flops at tt on the extracted netlists (reports/compare.md). D-Q delay is the least time from D to Q over a sweep of the D edge toward the clock edge. The ratios of the run at the commit that carries that report are given below beside Table I of the feedback recovery FF paper, whose ratios are the library's goals.
+`make compare` measures D-Q delay and power at 10 % data activity of the four flip-flops at tt on the extracted netlists (reports/compare.md). D-Q delay is the least time from D to Q over a sweep of the D edge toward the clock edge. The ratios of the run at the commit that carries that report are given below beside Table I of the feedback recovery FF paper, whose ratios are the library's goals.
 
 | Cell | D-Q (ns) | To TGFF | Paper | Power (uW) | To TGFF | Paper |
 |---|---|---|---|---|---|---|
 | slice_tgff_x1 | 0.735 | 1.000 | 1.00 | 36.07 | 1.000 | 1.00 |
 | slice_frff_x1 | 0.967 | 1.316 | 1.06 | 37.94 | 1.052 | 1.03 |
 | slice_dfrff_x1 | 1.655 | 2.252 | 1.08 | 50.92 | 1.412 | 1.02 |
+| slice_ggff_x1 | 0.830 | 1.129 | 2.20 | 37.21 | 1.032 | 1.06 |
 
-Both hardened cells are over their goals of D-Q delay, and both over their goals of power, the DFRFF by 39 points, because its guard gates and clock inverters have two fingers. Each figure stays on signoff/pending. The sweep of section 6 sets these costs beside the gain in critical charge.
+Both hardened cells are over their goals of D-Q delay, and both over their goals of power, the DFRFF by 39 points, because its guard gates and clock inverters have two fingers. Each figure stays on signoff/pending. The sweep of section 6 sets these costs beside the gain in critical charge. The GGFF is a comparison and has no goal. Its D-Q delay is 1.13 times the TGFF's against the paper's 2.20, because the path from D to Q passes the same devices as the TGFF's, with the inputs of the delay pairs and guard gates as added load on m2 and s2, and the delay pairs lie only in the feedback. The paper's 2.20 was not traced to its circuit. Its area is 1.54 times the TGFF's (paper 1.47) and its power 1.03 times (paper 1.06). Against the GGFF, the table below sets each cell's ratio beside the paper's in parentheses.
+
+| Cell | Area to GGFF | D-Q to GGFF | Power to GGFF |
+|---|---|---|---|
+| slice_tgff_x1 | 0.649 (0.68) | 0.886 (0.45) | 0.969 (0.94) |
+| slice_frff_x1 | 0.730 (0.72) | 1.165 (0.48) | 1.020 (0.97) |
+| slice_dfrff_x1 | 1.216 (0.80) | 1.994 (0.49) | 1.369 (0.96) |
 
 ## 4 Register bank
 
@@ -135,12 +153,12 @@ A false clock edge from the buffer would load the new D into all eight bits, and
 
 ## 5 Routed block
 
-hk_regs (block/) is a housekeeping configuration chain: a 24-bit shift register with a parallel read port, of eight slice_tgff_x1, eight slice_frff_x1 and eight slice_dfrff_x1, with four slice_inv_x1 in the chain and at the serial output. An eight-bit identification word (the parameter ID, 8'hA5) is readable on the output port id. Yosys maps the design onto the library and each constant bit onto a slice_tie of its own with hilomap, eight in all, so that every port keeps a net of its own. block/flow.tcl places and routes it in OpenROAD on hvslice_site, with the Metal1 rails of the slices, Metal3 and Metal4 straps, a fixed router seed, slice_tap as the endcap at both ends of each of the 12 rows (24 in all) and slice_fill in every gap. OpenROAD's clock tree synthesis builds the clock tree from slice_buf_x2 alone after placement. block/hk_regs.sdc limits fanout to eight, the load the buffer is sized for, and CTS takes its leaf fanout from that limit, so the 24 registers hang from four leaf buffers under one root. OpenSTA then times the block with propagated clocks. block/def2gds.py merges the cell GDS into build/block/hk_regs.gds, which the routed check of `signoff run` judges with the kit's DRC and LVS decks. reports/block.md gives the area, cell counts, the tree's buffers, insertion delay and skew, the slacks and the count of outputs over their max_capacitance of the last `make block`. The run of the commit that carries that report gave the figures below.
+hk_regs (block/) is a housekeeping configuration chain: a 32-bit shift register with a parallel read port, of eight slice_tgff_x1, eight slice_frff_x1, eight slice_dfrff_x1 and a comparison register of eight slice_ggff_x1, with slice_inv_x1 in the chain and at the serial output. The TGFF group loads only while the write enable we is high: a multiplexer of three slice_nand2 ahead of each of its registers feeds back its own Q while we is low, so the group holds its value. An eight-bit identification word (the parameter ID, 8'hA5) is readable on the output port id. Yosys maps the logic to NAND gates and inverters with ABC, and those onto slice_nand2 and slice_inv_x1 (ABC refuses a Liberty of only two gate classes), and each constant bit onto a slice_tie of its own with hilomap, eight in all, so that every port keeps a net of its own. block/flow.tcl places and routes it in OpenROAD on hvslice_site, with the Metal1 rails of the slices, Metal3 and Metal4 straps, a fixed router seed, slice_tap as the endcap at both ends of each of the 14 rows (28 in all) and slice_fill in every gap. OpenROAD's clock tree synthesis builds the clock tree from slice_buf_x2 alone after placement. block/hk_regs.sdc limits fanout to eight, the load the buffer is sized for, and CTS takes its leaf fanout from that limit, and the 32 registers hang from a tree of nine buffers. OpenSTA then times the block with propagated clocks. block/def2gds.py merges the cell GDS into build/block/hk_regs.gds, which the routed check of `signoff run` judges with the kit's DRC and LVS decks. reports/block.md gives the area, cell counts, the tree's buffers, insertion delay and skew, the slacks and the count of outputs over their max_capacitance of the last `make block`. tests/test_block_function.py simulates the mapped netlist with the slices' Verilog models in Icarus Verilog for 120 cycles: the chain shifts while we is high, the TGFF group holds while it is low and the rest shift on, and id reads 8'hA5 throughout. The same bench with we replaced by sdi in the netlist, or with one ID bit taken from a tie's LO, counts errors. The core is 114 sites by 14 rows (54.72 x 76.44 um) inside a die of 66.24 x 87.36 um, 82.3 % of it in logic cells. The run of the commit that carries that report gave the figures below.
 
 | Corner | Insertion delay, rise (ns) | Skew, rise (ns) | Worst setup slack (ns) | Worst hold slack (ns) |
 |---|---|---|---|---|
-| tt | 0.481 to 0.509 | 0.027 | 14.026 | 0.217 |
-| ss | 0.700 to 0.740 | 0.040 | 13.099 | 0.455 |
+| tt | 0.519 to 0.548 | 0.029 | 14.024 | 0.216 |
+| ss | 0.758 to 0.801 | 0.043 | 13.094 | 0.456 |
 
 ## 6 Upset study
 
@@ -153,6 +171,9 @@ The bench `upset_map` runs under `signoff run` at tt and ss on the TGFF, the FRF
 | slice_tgff_x1 | 36.4 (s1) | 37.9 (m1) | 29.8 (s1) | 30.8 (m1) |
 | slice_frff_x1 | 40.0 (s1) | 52.8 (m1) | 32.9 (s1) | 44.9 (m1) |
 | slice_dfrff_x1 | 90.6 (s2) | 88.2 (m1) | 88.8 (s2) | 77.0 (m1) |
+| slice_ggff_x1 | 35.2 (s1) | 41.7 (m1) | 28.8 (s1) | 35.0 (m1) |
+
+The GGFF row is from the `signoff run` of step H, in which the other three cells read the same figures. The GGFF claims no hardness, so its rows are printed only. It reads 0.97 times the TGFF's least charge at CLK = 0 at both corners and 1.10 (tt) and 1.14 (ss) at CLK = 1. Its weakest nodes are the latch inputs s1 and m1, which drive no guard-gate input directly. A strike there that turns s2 or m2 reaches the delayed input two inverter delays later, so the guard gate is expected to delay the loss of the old value rather than stop it; no trace of such a strike was run. The guard gates do filter their own direct input: m2 must be forced for 1.51 (tt) and 1.47 (ss) times the delay of two slice_inv_x1, and s2 for 0.97 (tt) and 1.47 (ss) times, so at tt the slave guard gate lets through a pulse slightly shorter than two inverter delays (0.125 ns against 0.128 ns). A TGFF of the GGFF's 37 sites on the sizing grid reaches 62.9 fC at CLK = 0 and 83.5 fC at CLK = 1 on its schematic, which reads lower than a drawn cell, so the GGFF's 35.2 and 41.7 fC are 0.56 and 0.50 of it (reports/hardening.md, section 5): its area buys far less charge than the same area spent on the TGFF's devices.
 
 At minimum size (step F1) the hardened cells were no harder than the TGFF at their weakest node, 0.92 to 0.99 times its least charge. Re-sized and with its qd pair, the DFRFF reads 2.49 (CLK = 0) and 2.32 (CLK = 1) times the TGFF at tt and 2.98 and 2.50 at ss, so its hardness rows pass, and its cn and cp hold at 1000 fC, 11 to 13 times its storage nodes. qx and qd hold at 1000 fC in every state. The FRFF reads 1.39 at tt and 1.46 at ss at CLK = 1, inside the 27 sites that its area limit leaves, and its row stays on signoff/pending. A traced strike of step F1 shows why m1 was weak at minimum size. At CLK = 1 the open feedback gate let the strike drag mf with m1 before m2 moved, and the DFRFF's guard gate then drove mf neither way for 430 ps, until the slave had carried the wrong value round to sf. The guard gates do filter a disturbance on their own input: the bench `guard_filter` finds that m2 must be forced for 0.27 ns (FRFF) or 0.62 ns (DFRFF) at tt to upset the cell, 2.1 and 4.9 times the delay of two slice_inv_x1, and s2 for 0.23 ns (1.8 times, `signoff run` of repair R3). The map takes about 3 CPU-minutes a corner on its own. `make search-times` times one search from the history's state and one from power-up, and the first is about half the second.
 
@@ -229,4 +250,4 @@ The build needs Python 3.11 and the tools of the machine image (KLayout, Magic, 
 
 The last line of a run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is listed in signoff/pending with its reason. That list also holds every cell, view, study and fault not built yet, and no release is cut while it holds a row.
 
-CI runs `.ci/run`, which installs the packages it uses and then the build steps and `make test`, each printed with its time beside its budget. The specification gives CI 60 minutes, and the budgets are stated for 8 cores, the CI machines' count; on fewer cores the run says so. The clean-clone run of 4511e2a took 32.0 minutes on 8 cores with nothing else running: 3.5 minutes for the slices' characterisation, 8.0 for the bank's, 1.6 for the views, 1.2 for pytest and 16.8 for `signoff run`. That of 35fdd05 took 41.9 minutes on the same machine, 13.2 of them the bank's characterisation and 21.8 `signoff run`. That of 0dd6d3a took 32.6 minutes on the same machine on a slower day (the slices' characterisation took 4.3 minutes against 3.5 for 4511e2a): 5.2 for the bank's characterisation, 1.8 for the views, 1.6 for pytest and 18.5 for `signoff run`. That of c3fc711 took 34.5 minutes: 6.0 for the bank's characterisation and 19.6 for `signoff run`.
+CI runs `.ci/run`, which installs the packages it uses and then the build steps and `make test`, each printed with its time beside its budget. The specification gives CI 60 minutes, and the budgets are stated for 8 cores, the CI machines' count; on fewer cores the run says so. The clean-clone run of 4511e2a took 32.0 minutes on 8 cores with nothing else running: 3.5 minutes for the slices' characterisation, 8.0 for the bank's, 1.6 for the views, 1.2 for pytest and 16.8 for `signoff run`. That of 35fdd05 took 41.9 minutes on the same machine, 13.2 of them the bank's characterisation and 21.8 `signoff run`. That of 0dd6d3a took 32.6 minutes on the same machine on a slower day (the slices' characterisation took 4.3 minutes against 3.5 for 4511e2a): 5.2 for the bank's characterisation, 1.8 for the views, 1.6 for pytest and 18.5 for `signoff run`. That of c3fc711 took 34.5 minutes: 6.0 for the bank's characterisation and 19.6 for `signoff run`. That of 9bc0376 (step G, with the tie and the PCell sweep) took 33.0 minutes: 3.4 for the slices' characterisation, 5.2 for the bank's, 19.8 for `signoff run signoff/hvslice.toml` and 0.3 for `signoff run signoff/pcells.toml`.

@@ -8,12 +8,12 @@ hk_regs is a serial configuration chain of the library's registers with a parall
 
 | Figure | Value |
 |---|---|
-| Die (um) | 54.72 x 76.44 |
-| Die area (um2) | 4182.8 |
-| Core (um) | 43.20 x 65.52 |
-| Core area (um2) | 2830.5 |
-| Logic cell area (um2) | 2253.9 |
-| Utilisation | 79.6 % |
+| Die (um) | 66.24 x 87.36 |
+| Die area (um2) | 5786.7 |
+| Core (um) | 54.72 x 76.44 |
+| Core area (um2) | 4182.8 |
+| Logic cell area (um2) | 3443.7 |
+| Utilisation | 82.3 % |
 | Filled share | 100.0 % |
 | Routing violations after detailed routing | 0 |
 | Outputs over their Liberty max_capacitance | 0 |
@@ -24,25 +24,27 @@ The cell counts below are those of the final database.
 
 | Cell | Count | Area each (um2) |
 |---|---|---|
-| slice_buf_x2 | 5 | 20.97 |
+| slice_buf_x2 | 9 | 20.97 |
 | slice_dfrff_x1 | 8 | 117.94 |
-| slice_fill | 196 | 2.62 |
+| slice_fill | 254 | 2.62 |
 | slice_frff_x1 | 8 | 70.76 |
-| slice_inv_x1 | 4 | 7.86 |
-| slice_tap | 24 | 2.62 |
+| slice_ggff_x1 | 8 | 96.97 |
+| slice_inv_x1 | 6 | 7.86 |
+| slice_nand2 | 24 | 13.10 |
+| slice_tap | 28 | 2.62 |
 | slice_tgff_x1 | 8 | 62.90 |
 | slice_tie | 8 | 13.10 |
 
 ## 3 Clock tree
 
-OpenROAD's clock tree synthesis builds the tree of the clock from slice_buf_x2 alone, 5 buffers in all, the most that one drives being 6 pins. The insertion delay runs from the clk port to the register CLK pins, and the skew is the greatest less the least of them, as OpenSTA's report_clock_latency gives them after routing.
+OpenROAD's clock tree synthesis builds the tree of the clock from slice_buf_x2 alone, 9 buffers in all, the most that one drives being 8 pins. The insertion delay runs from the clk port to the register CLK pins, and the skew is the greatest less the least of them, as OpenSTA's report_clock_latency gives them after routing.
 
 | Corner | Edge | Least insertion delay (ns) | Greatest insertion delay (ns) | Skew (ns) |
 |---|---|---|---|---|
-| tt | rise | 0.481 | 0.509 | 0.027 |
-| tt | fall | 0.532 | 0.561 | 0.029 |
-| ss | rise | 0.700 | 0.740 | 0.040 |
-| ss | fall | 0.731 | 0.770 | 0.039 |
+| tt | rise | 0.519 | 0.548 | 0.029 |
+| tt | fall | 0.576 | 0.607 | 0.031 |
+| ss | rise | 0.758 | 0.801 | 0.043 |
+| ss | fall | 0.788 | 0.831 | 0.043 |
 
 ## 4 Timing
 
@@ -50,5 +52,5 @@ OpenSTA inside OpenROAD times the block at both corners after routing, with prop
 
 | Corner | Worst setup slack (ns) | Worst hold slack (ns) |
 |---|---|---|
-| tt | 14.026 | 0.217 |
-| ss | 13.099 | 0.455 |
+| tt | 14.024 | 0.216 |
+| ss | 13.094 | 0.456 |

@@ -71,7 +71,16 @@ The least charge of each drawn point on its schematic is set below beside the up
 | slice_frff_x1 | CLK = 1 | 50.4 | 52.8 | -4.6% | yes |
 | slice_dfrff_x1 | CLK = 0 and CLK = 1 | 66.9 | 88.2 | -24.2% | no |
 
-## 5 Every point
+## 5 Comparison flip-flop
+
+The GGFF was drawn at the TGFF's device sizes and not swept. Its least charge on the extracted cell at tt, from the upset map, is set below over the extracted minimum-size TGFF of the same map, and over the best TGFF point of at most its width on the schematic grid of this sweep, which reads the TGFF lower than its extracted cell (section 4).
+
+| Cell | Sites | Phase | Extracted (fC) | Minimum TGFF, extracted (fC) | TGFF of equal area, schematic (fC) | Over minimum TGFF | Over TGFF of equal area |
+|---|---|---|---|---|---|---|---|
+| slice_ggff_x1 | 37 | CLK = 0 | 35.2 | 36.4 | 62.9 | 0.97 | 0.56 |
+| slice_ggff_x1 | 37 | CLK = 1 | 41.7 | 37.9 | 83.5 | 1.10 | 0.50 |
+
+## 6 Every point
 
 Every point of the sweep is listed below, with the node that upsets first in each phase.
 

@@ -13,9 +13,11 @@ the kit's CDL. Counts were made by `make reports`.
 |---|---|---|---|---|
 | slice_inv_x1 | 2 | 2 |  |  |
 | slice_buf_x2 | 4 | 4 |  |  |
+| slice_nand2 | 4 | 4 |  |  |
 | slice_tgff_x1 | 24 | 24 | 24 | 0.75 |
 | slice_frff_x1 | 26 | 26 | 26 | 0.81 |
 | slice_dfrff_x1 | 32 | 32 | 30 | 1.00 |
+| slice_ggff_x1 | 36 | 36 | 36 | 1.12 |
 | slice_tie | 4 | 4 |  |  |
 | slice_fill | 0 | 0 |  |  |
 | slice_tap | 0 | 0 |  |  |

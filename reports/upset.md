@@ -2,7 +2,7 @@
 
 # Upset study
 
-The bench upset_map strikes every storage node of Table 4 of the architecture and the clock nodes cn and cp of the extracted slice_tgff_x1, slice_frff_x1 and slice_dfrff_x1 at tt and ss. D moves away from the stored Q 0.5 ns into each clock phase, and the strike comes 2 ns into CLK = 0 and 2.5 ns into CLK = 1, after the DFRFF's write window and the return of its m1 to the rail. A strike is a double-exponential current of 5 ps rise and 50 ps fall whose sense follows the struck drain's implant. Each search starts from the node voltages of a 0 fC run 0.1 ns before the strike (.ic), runs 1000 fC and otherwise bisects from 1 to 1000 fC on a log scale in 10 steps. An upset is a wrong Q at the end of the phase. A floating node, a net with no conducting path to a rail at the strike, is struck in every sense its implants allow and judged on Q at the end of the following phase, after the edge at which it meets m1 or s1. The figures are from `make test, make search-times and make upset`.
+The bench upset_map strikes every storage node of Table 4 of the architecture and the clock nodes cn and cp of the extracted slice_tgff_x1, slice_frff_x1, slice_dfrff_x1 and slice_ggff_x1 at tt and ss. D moves away from the stored Q 0.5 ns into each clock phase, and the strike comes 2 ns into CLK = 0 and 2.5 ns into CLK = 1, after the DFRFF's write window and the return of its m1 to the rail. A strike is a double-exponential current of 5 ps rise and 50 ps fall whose sense follows the struck drain's implant. Each search starts from the node voltages of a 0 fC run 0.1 ns before the strike (.ic), runs 1000 fC and otherwise bisects from 1 to 1000 fC on a log scale in 10 steps. An upset is a wrong Q at the end of the phase. A floating node, a net with no conducting path to a rail at the strike, is struck in every sense its implants allow and judged on Q at the end of the following phase, after the edge at which it meets m1 or s1. The figures are from `make test, make search-times and make upset`.
 
 ## 1 Least critical charge and hardness
 
@@ -16,6 +16,8 @@ The table below gives each cell's least critical charge over every node in each 
 | slice_frff_x1 | ss | 32.9 | s1, 0 | 44.9 | m1, 0 |
 | slice_dfrff_x1 | tt | 90.6 | s2, 0 | 88.2 | m1, 0 |
 | slice_dfrff_x1 | ss | 88.8 | s2, 0 | 77.0 | m1, 1 |
+| slice_ggff_x1 | tt | 35.2 | s1, 0 | 41.7 | m1, 0 |
+| slice_ggff_x1 | ss | 28.8 | s1, 0 | 35.0 | m1, 0 |
 
 The hardened cells are held against the drawn minimum-size TGFF in the phases they claim. The rows require at least 2 and print the library's goal of 5.
 
@@ -24,6 +26,13 @@ The hardened cells are held against the drawn minimum-size TGFF in the phases th
 | slice_frff_x1 at CLK = 1 over slice_tgff_x1 | 1.39 | 1.46 |
 | slice_dfrff_x1 at CLK = 0 over slice_tgff_x1 | 2.49 | 2.98 |
 | slice_dfrff_x1 at CLK = 1 over slice_tgff_x1 | 2.32 | 2.50 |
+
+The comparison cells claim no hardness. The table below gives their least critical charge over the TGFF's in the same phase, and its rows are printed only.
+
+| Comparison | tt | ss |
+|---|---|---|
+| slice_ggff_x1 at CLK = 0 over slice_tgff_x1 | 0.97 | 0.97 |
+| slice_ggff_x1 at CLK = 1 over slice_tgff_x1 | 1.10 | 1.14 |
 
 ## 2 Node map
 
@@ -76,6 +85,27 @@ The table below gives slice_dfrff_x1 at tt.
 | cn | held | held | held | held |
 | cp | held | held | held | held |
 
+The table below gives slice_ggff_x1 at tt.
+
+| Node | CLK = 0, Q = 0 | CLK = 0, Q = 1 | CLK = 1, Q = 0 | CLK = 1, Q = 1 |
+|---|---|---|---|---|
+| m1 | held | held | 41.7 | 42.3 |
+| m2 | held | held | 105.1 | 105.1 |
+| mf | held | held | 47.7 | 50.0 |
+| s1 | 35.2 | 36.0 | 220.7 | 180.2 |
+| s2 | 94.3 | 94.3 | held | held |
+| sf | 43.1 | 41.4 | 916.0 | 694.7 |
+| mx | held | held | held | held |
+| md | held | held | held | held |
+| sx | held | held | held | held |
+| sd | held | held | held | held |
+| ma | no strike | held (f) | 155.4 (f) | no strike |
+| mb | held (f) | no strike | no strike | 303.0 (f) |
+| sa | no strike | held (f) | no strike | held (f) |
+| sb | held (f) | no strike | held (f) | no strike |
+| cn | 78.1 | 80.2 | 83.5 | 83.5 |
+| cp | held | 84.7 | held | 140.4 |
+
 The table below gives slice_tgff_x1 at ss.
 
 | Node | CLK = 0, Q = 0 | CLK = 0, Q = 1 | CLK = 1, Q = 0 | CLK = 1, Q = 1 |
@@ -123,6 +153,27 @@ The table below gives slice_dfrff_x1 at ss.
 | cn | held | held | held | held |
 | cp | held | held | held | held |
 
+The table below gives slice_ggff_x1 at ss.
+
+| Node | CLK = 0, Q = 0 | CLK = 0, Q = 1 | CLK = 1, Q = 0 | CLK = 1, Q = 1 |
+|---|---|---|---|---|
+| m1 | held | held | 35.0 | 35.0 |
+| m2 | held | held | 121.1 | 102.3 |
+| mf | held | held | 41.1 | 42.5 |
+| s1 | 28.8 | 29.6 | 391.5 | 194.1 |
+| s2 | 90.0 | 119.4 | held | held |
+| sf | 35.2 | 33.8 | held | 738.2 |
+| mx | held | held | held | held |
+| md | held | held | held | held |
+| sx | held | held | held | held |
+| sd | held | held | held | held |
+| ma | no strike | held (f) | 157.5 (f) | no strike |
+| mb | held (f) | no strike | no strike | 356.3 (f) |
+| sa | no strike | held (f) | no strike | held (f) |
+| sb | held (f) | no strike | held (f) | no strike |
+| cn | 64.7 | 66.9 | 73.5 | 73.0 |
+| cp | held | 97.6 | held | 155.4 |
+
 ## 3 Floating nodes
 
 The table below lists each floating node with its level before the strike.
@@ -161,6 +212,22 @@ The table below lists each floating node with its level before the strike.
 | slice_dfrff_x1 | ss | 1 | 0 | sb | 3.08 | charge | held |
 | slice_dfrff_x1 | ss | 1 | 1 | mb | 3.13 | charge | 779.1 |
 | slice_dfrff_x1 | ss | 1 | 1 | sa | -0.07 | discharge | held |
+| slice_ggff_x1 | tt | 0 | 0 | mb | 3.62 | charge | held |
+| slice_ggff_x1 | tt | 0 | 0 | sb | 3.27 | charge | held |
+| slice_ggff_x1 | tt | 0 | 1 | ma | -0.27 | discharge | held |
+| slice_ggff_x1 | tt | 0 | 1 | sa | 0.07 | discharge | held |
+| slice_ggff_x1 | tt | 1 | 0 | ma | -0.25 | discharge | 155.4 |
+| slice_ggff_x1 | tt | 1 | 0 | sb | 3.27 | charge | held |
+| slice_ggff_x1 | tt | 1 | 1 | mb | 3.32 | charge | 303.0 |
+| slice_ggff_x1 | tt | 1 | 1 | sa | 0.07 | discharge | held |
+| slice_ggff_x1 | ss | 0 | 0 | mb | 3.25 | charge | held |
+| slice_ggff_x1 | ss | 0 | 0 | sb | 3.18 | charge | held |
+| slice_ggff_x1 | ss | 0 | 1 | ma | -0.24 | discharge | held |
+| slice_ggff_x1 | ss | 0 | 1 | sa | -0.21 | discharge | held |
+| slice_ggff_x1 | ss | 1 | 0 | ma | -0.18 | discharge | 157.5 |
+| slice_ggff_x1 | ss | 1 | 0 | sb | 3.23 | charge | held |
+| slice_ggff_x1 | ss | 1 | 1 | mb | 3.01 | charge | 356.3 |
+| slice_ggff_x1 | ss | 1 | 1 | sa | -0.24 | discharge | held |
 
 ## 4 Why m1 is weak
 
@@ -182,6 +249,8 @@ The bench guard_filter forces a guard gate's direct input to the other rail thro
 | FRFF master, m2 at CLK = 1 | 0.274 | 2.13 | 0.315 | 1.68 |
 | DFRFF master, m2 at CLK = 1 | 0.624 | 4.86 | 1.045 | 5.59 |
 | DFRFF slave, s2 at CLK = 0 | 0.234 | 1.82 | 0.316 | 1.69 |
+| GGFF master, m2 at CLK = 1 | 0.194 | 1.51 | 0.274 | 1.47 |
+| GGFF slave, s2 at CLK = 0 | 0.125 | 0.97 | 0.274 | 1.47 |
 
 The two-inverter delay is 0.128 ns at tt and 0.187 ns at ss.
 
@@ -197,6 +266,8 @@ Each cell's weakest node in each phase at tt is struck again with a fall of 20 a
 | slice_frff_x1 | CLK = 1 | 49.7 | 52.8 | 63.8 |
 | slice_dfrff_x1 | CLK = 0 | 98.9 | 90.6 | 87.0 |
 | slice_dfrff_x1 | CLK = 1 | 98.9 | 88.2 | 104.4 |
+| slice_ggff_x1 | CLK = 0 | 32.3 | 35.2 | 47.7 |
+| slice_ggff_x1 | CLK = 1 | 39.0 | 41.7 | 53.2 |
 
 ## 7 Cost
 
@@ -204,12 +275,12 @@ One search on cn at tt, CLK = 0 and Q = 0 was timed by `make search-times` from 
 
 | Cell | Node | Start | Wall (s) | CPU (s) |
 |---|---|---|---|---|
-| slice_tgff_x1 | cn | history | 3.8 | 3.8 |
-| slice_tgff_x1 | cn | power-up | 8.9 | 8.9 |
-| slice_dfrff_x1 | cn | history | 2.7 | 2.7 |
-| slice_dfrff_x1 | cn | power-up | 4.1 | 4.1 |
+| slice_tgff_x1 | cn | history | 4.0 | 4.0 |
+| slice_tgff_x1 | cn | power-up | 9.9 | 9.9 |
+| slice_dfrff_x1 | cn | history | 3.0 | 3.0 |
+| slice_dfrff_x1 | cn | power-up | 3.7 | 3.7 |
 
-The map took 6.5 CPU-minutes at tt, with the pulse-length runs, and 5.6 at ss, against the 60 that Table 9 of the architecture allows for every signoff run.
+The map took 9.0 CPU-minutes at tt, with the pulse-length runs, and 8.0 at ss, against the 60 that Table 9 of the architecture allows for every signoff run.
 
 ## 8 Stacking
 
@@ -223,10 +294,18 @@ The bench stacking strikes each guard-gate stack of the FRFF and the DFRFF at tt
 | slice_dfrff_x1 | slave p | CLK = 1, Q = 0 | 839.1 | held | held | 0.450 |
 | slice_dfrff_x1 | master p | CLK = 1, Q = 1 | 144.3 | 718.5 | 228.2 | 0.450 |
 | slice_dfrff_x1 | slave n | CLK = 1, Q = 1 | 451.1 | held | 685.4 | 0.450 |
+| slice_ggff_x1 | master p | CLK = 0, Q = 0 | held | held | held | 0.450 |
+| slice_ggff_x1 | slave p | CLK = 0, Q = 0 | 43.1 | held | 71.5 | 0.450 |
+| slice_ggff_x1 | master n | CLK = 0, Q = 1 | held | held | held | 0.450 |
+| slice_ggff_x1 | slave n | CLK = 0, Q = 1 | 41.4 | held | 64.7 | 0.450 |
+| slice_ggff_x1 | master n | CLK = 1, Q = 0 | 47.7 | 155.4 | 74.5 | 0.450 |
+| slice_ggff_x1 | slave p | CLK = 1, Q = 0 | 916.0 | held | held | 0.450 |
+| slice_ggff_x1 | master p | CLK = 1, Q = 1 | 50.0 | 303.0 | 83.5 | 0.450 |
+| slice_ggff_x1 | slave n | CLK = 1, Q = 1 | 694.7 | held | held | 0.450 |
 | slice_frff_x1 | master n | CLK = 1, Q = 0 | 61.2 | 203.5 | 96.9 | 0.450 |
 | slice_frff_x1 | master p | CLK = 1, Q = 1 | 63.4 | 386.3 | 108.7 | 0.450 |
 
-A strike shared by a stack's two drains needs 1.19 to 1.85 times the charge that upsets its output drain alone, and its inner node alone needs 1.19 times or more. In bulk a track that reaches both drains of a stack is therefore no easier to upset than one on the output drain alone, and the output drain stays the stack's weak point.
+A strike shared by a stack's two drains needs 1.00 to 1.85 times the charge that upsets its output drain alone, and its inner node alone needs 1.00 times or more. In bulk a track that reaches both drains of a stack is therefore no easier to upset than one on the output drain alone, and the output drain stays the stack's weak point.
 
 ## 9 Node spacing
 
@@ -406,6 +485,127 @@ The table below gives slice_dfrff_x1.
 | qx, cn | 17.310 | 17.310 |  |
 | qd, cn | 17.860 | 17.860 |  |
 
+The table below gives slice_ggff_x1.
+
+| Pair | n+ (um) | p+ (um) | Struck |
+|---|---|---|---|
+| s2, sd | 0.210 | 0.210 | n+, p+ |
+| mx, cp | 0.210 | 0.210 |  |
+| md, cn | 0.210 | 0.210 |  |
+| m1, mf | 0.450 | 0.450 | n+, p+ |
+| m2, s1 | 0.450 | 0.450 | n+, p+ |
+| mf, ma | 0.450 | - | n+ |
+| s1, sf | 0.450 | 0.450 | n+, p+ |
+| sf, sa | 0.450 | - | n+ |
+| mf, mb | - | 0.450 | p+ |
+| sf, sb | - | 0.450 | p+ |
+| m1, ma | 1.280 | - |  |
+| m2, sf | 1.280 | 1.280 |  |
+| m2, cp | 1.280 | 1.280 |  |
+| s1, sa | 1.280 | - |  |
+| s2, sa | 1.280 | - |  |
+| mx, md | 1.280 | 1.280 |  |
+| sx, sd | 1.280 | 1.280 |  |
+| ma, cn | 1.280 | - |  |
+| m1, mb | - | 1.280 |  |
+| s1, sb | - | 1.280 |  |
+| s2, sb | - | 1.280 |  |
+| mb, cn | - | 1.280 |  |
+| m2, mx | 1.830 | 1.830 |  |
+| s2, sx | 1.830 | 1.830 |  |
+| mx, cn | 1.830 | 1.830 |  |
+| md, ma | 1.830 | - |  |
+| md, cp | 1.830 | 1.830 |  |
+| sd, sa | 1.830 | - |  |
+| md, mb | - | 1.830 |  |
+| sd, sb | - | 1.830 |  |
+| m2, sa | 2.110 | - |  |
+| mf, cn | 2.110 | 2.110 |  |
+| s1, cp | 2.110 | 2.110 |  |
+| s2, sf | 2.110 | 2.110 |  |
+| m2, sb | - | 2.110 |  |
+| cn, cp | 2.380 | 2.380 |  |
+| mf, md | 2.660 | 2.660 |  |
+| s1, mx | 2.660 | 2.660 |  |
+| sf, sd | 2.660 | 2.660 |  |
+| m1, cn | 2.940 | 2.940 |  |
+| s1, s2 | 2.940 | 2.940 |  |
+| sf, cp | 2.940 | 2.940 |  |
+| m2, md | 3.450 | 3.450 |  |
+| mx, ma | 3.450 | - |  |
+| sx, sa | 3.450 | - |  |
+| mx, mb | - | 3.450 |  |
+| sx, sb | - | 3.450 |  |
+| m1, md | 3.490 | 3.490 |  |
+| s1, sd | 3.490 | 3.490 |  |
+| sf, mx | 3.490 | 3.490 |  |
+| m2, s2 | 3.770 | 3.770 |  |
+| sa, cp | 3.770 | - |  |
+| sb, cp | - | 3.770 |  |
+| m2, cn | 4.000 | 4.000 |  |
+| ma, cp | 4.000 | - |  |
+| mb, cp | - | 4.000 |  |
+| mf, mx | 4.280 | 4.280 |  |
+| s1, md | 4.280 | 4.280 |  |
+| sf, sx | 4.280 | 4.280 |  |
+| m2, sd | 4.320 | 4.320 |  |
+| mx, sa | 4.320 | - |  |
+| mx, sb | - | 4.320 |  |
+| mf, cp | 4.830 | 4.830 |  |
+| s1, cn | 4.830 | 4.830 |  |
+| m1, mx | 5.110 | 5.110 |  |
+| s1, sx | 5.110 | 5.110 |  |
+| sf, md | 5.110 | 5.110 |  |
+| s2, cp | 5.430 | 5.430 |  |
+| m2, ma | 5.620 | - |  |
+| m2, mb | - | 5.620 |  |
+| m1, cp | 5.660 | 5.660 |  |
+| sf, cn | 5.660 | 5.660 |  |
+| m2, sx | 5.940 | 5.940 |  |
+| md, sa | 5.940 | - |  |
+| md, sb | - | 5.940 |  |
+| s2, mx | 5.980 | 5.980 |  |
+| sd, cp | 5.980 | 5.980 |  |
+| m2, mf | 6.450 | 6.450 |  |
+| s1, ma | 6.450 | - |  |
+| s1, mb | - | 6.450 |  |
+| sa, cn | 6.490 | - |  |
+| sb, cn | - | 6.490 |  |
+| mx, sd | 6.530 | 6.530 |  |
+| m1, m2 | 7.280 | 7.280 |  |
+| mf, s1 | 7.280 | 7.280 |  |
+| sf, ma | 7.280 | - |  |
+| sf, mb | - | 7.280 |  |
+| s2, md | 7.600 | 7.600 |  |
+| sx, cp | 7.600 | 7.600 |  |
+| m1, s1 | 8.110 | 8.110 |  |
+| mf, sf | 8.110 | 8.110 |  |
+| ma, sa | 8.110 | - |  |
+| mb, sb | - | 8.110 |  |
+| s2, cn | 8.150 | 8.150 |  |
+| mx, sx | 8.150 | 8.150 |  |
+| md, sd | 8.150 | 8.150 |  |
+| sd, cn | 8.700 | 8.700 |  |
+| m1, sf | 8.940 | 8.940 |  |
+| mf, sa | 8.940 | - |  |
+| mf, sb | - | 8.940 |  |
+| m1, sa | 9.770 | - |  |
+| s2, ma | 9.770 | - |  |
+| md, sx | 9.770 | 9.770 |  |
+| m1, sb | - | 9.770 |  |
+| s2, mb | - | 9.770 |  |
+| sx, cn | 10.320 | 10.320 |  |
+| sd, ma | 10.320 | - |  |
+| sd, mb | - | 10.320 |  |
+| mf, s2 | 10.600 | 10.600 |  |
+| mf, sd | 11.150 | 11.150 |  |
+| m1, s2 | 11.430 | 11.430 |  |
+| sx, ma | 11.940 | - |  |
+| sx, mb | - | 11.940 |  |
+| m1, sd | 11.980 | 11.980 |  |
+| mf, sx | 12.770 | 12.770 |  |
+| m1, sx | 13.600 | 13.600 |  |
+
 ## 10 Nearest pairs struck at once
 
 The bench pairs strikes each struck pair of section 9 at tt with the charge split evenly, both nodes in the sense of the pair's implant, in every state in which both hold a value, and each node alone as the map strikes it in the same states. A pair in which neither node can move toward an upset in that sense is no strike. Each figure is the least over the states.
@@ -440,6 +640,18 @@ The bench pairs strikes each struck pair of section 9 at tt with the charge spli
 | slice_dfrff_x1 | p+ | mf, mb | 0.450 | no strike | - | - |
 | slice_dfrff_x1 | p+ | s1, sf | 0.450 | 113.9 | 91.2 | 134.0 |
 | slice_dfrff_x1 | p+ | sf, sb | 0.450 | no strike | - | - |
+| slice_ggff_x1 | n+ | s2, sd | 0.210 | 131.3 | 94.3 | 1000.0 |
+| slice_ggff_x1 | n+ | m1, mf | 0.450 | 45.8 | 41.7 | 47.7 |
+| slice_ggff_x1 | n+ | m2, s1 | 0.450 | 70.1 | 105.1 | 35.2 |
+| slice_ggff_x1 | n+ | mf, ma | 0.450 | no strike | - | - |
+| slice_ggff_x1 | n+ | s1, sf | 0.450 | 39.5 | 35.9 | 41.4 |
+| slice_ggff_x1 | n+ | sf, sa | 0.450 | no strike | - | - |
+| slice_ggff_x1 | p+ | s2, sd | 0.210 | 134.0 | 94.3 | 1000.0 |
+| slice_ggff_x1 | p+ | m1, mf | 0.450 | 47.1 | 42.3 | 50.0 |
+| slice_ggff_x1 | p+ | m2, s1 | 0.450 | 67.3 | 105.1 | 35.2 |
+| slice_ggff_x1 | p+ | mf, mb | 0.450 | no strike | - | - |
+| slice_ggff_x1 | p+ | s1, sf | 0.450 | 39.8 | 35.2 | 43.1 |
+| slice_ggff_x1 | p+ | sf, sb | 0.450 | no strike | - | - |
 
 ## 11 Strike inside the write window
 
@@ -461,4 +673,4 @@ The same run strikes the TGFF's and the FRFF's m1 at the same time after the sam
 | ss | slice_frff_x1 | 44.9 | 43.4 | 44.9 | 1.411 |
 | ss | slice_dfrff_x1 | 14.8 | 26.5 | 77.0 | 0.479 |
 
-The study's benches of this section took 4.17 CPU-minutes (stacking at tt), 6.54 CPU-minutes (pairs at tt), 1.70 CPU-minutes (window_strike at tt), 1.61 CPU-minutes (window_strike at ss), 0.24 CPU-minutes (guard_node at tt), 0.29 CPU-minutes (guard_node at ss).
+The study's benches of this section took 6.78 CPU-minutes (stacking at tt), 8.59 CPU-minutes (pairs at tt), 1.65 CPU-minutes (window_strike at tt), 2.06 CPU-minutes (window_strike at ss), 0.27 CPU-minutes (guard_node at tt), 0.27 CPU-minutes (guard_node at ss).
