@@ -18,6 +18,7 @@ import tomllib
 
 from . import benches, grid
 from .cells import load
+from .liberty import area_of
 from .measure import greatest, least
 from .run import Job, run_jobs
 from .spice import ROOT, CharError, corners, results
@@ -173,20 +174,6 @@ def paper(name, root=ROOT):
     return description.get("paper_dq"), description.get("paper_power"), description.get("paper_area")
 
 
-def area(name, root=ROOT):
-    """Area in um2 from the cell's committed LEF."""
-    path = root / "cells" / name / f"{name}.lef"
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise CharError(f"{path}: {error.strerror}") from None
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) == 5 and words[0] == "SIZE" and words[2] == "BY":
-            return float(words[1]) * float(words[3])
-    raise CharError(f"{path}: no SIZE")
-
-
 def against(figures, papers, areas, reference):
     """Rows of each other cell over the reference cell: (name, [(ratio, paper ratio)]) for
     area, D-Q delay and power; a paper ratio is None where the paper gives none."""
@@ -233,7 +220,7 @@ def markdown(figures, run, root=ROOT):
               + (f"Over their goal: {', '.join(missed)}." if missed else
                  "Every ratio is within its goal."), ""]
     for reference in (name for name in names if name in COMPARISON):
-        areas = {name: area(name, root) for name in names}
+        areas = {name: area_of({"name": name}, root) for name in names}
         lines += [f"The table below sets every cell against {reference}, area from the committed "
                   "LEF, with the paper's ratio in parentheses where its Table I gives both "
                   "cells.", "",

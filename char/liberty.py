@@ -271,8 +271,13 @@ def max_capacitance(pin, figures):
 
 
 def area_of(description, root=ROOT):
+    """Area in um2 from the cell's committed LEF."""
     lef = folder_of(description["name"], root) / f"{description['name']}.lef"
-    for line in lef.read_text().splitlines():
+    try:
+        text = lef.read_text()
+    except OSError as error:
+        raise CharError(f"{lef}: {error.strerror}") from None
+    for line in text.splitlines():
         words = line.split()
         if len(words) == 5 and words[0] == "SIZE" and words[2] == "BY":
             return float(words[1]) * float(words[3])

@@ -4,8 +4,8 @@
 
 import pytest
 
-from char.compare import (GAPS, against, area, cell_figures, least_dq, misses, power_value,
-                           sweep_rows)
+from char.compare import GAPS, against, cell_figures, least_dq, misses, power_value, sweep_rows
+from char.liberty import area_of
 from char.spice import CharError
 
 
@@ -158,9 +158,9 @@ def test_area_from_a_missing_or_garbled_lef_fails(tmp_path):
     folder = tmp_path / "cells" / "slice_x"
     folder.mkdir(parents=True)
     with pytest.raises(CharError):
-        area("slice_x", tmp_path)
+        area_of({"name": "slice_x"}, tmp_path)
     (folder / "slice_x.lef").write_text("MACRO slice_x\n  SIZE 1.0 5.46 ;\nEND slice_x\n")
     with pytest.raises(CharError, match="no SIZE"):
-        area("slice_x", tmp_path)
+        area_of({"name": "slice_x"}, tmp_path)
     (folder / "slice_x.lef").write_text("MACRO slice_x\n  SIZE 1.44 BY 5.46 ;\nEND slice_x\n")
-    assert area("slice_x", tmp_path) == pytest.approx(7.8624)
+    assert area_of({"name": "slice_x"}, tmp_path) == pytest.approx(7.8624)

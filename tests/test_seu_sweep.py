@@ -281,20 +281,20 @@ def test_report_without_an_extracted_figure_fails(monkeypatch):
         sweep_sizes.report(report_records(), figures, "a test")
 
 
-def test_report_sets_the_comparison_cell_beside_the_tgff_front(monkeypatch):
+# 37 sites take the 29-site TGFF (45 and 50 fC), 28 sites only the 24-site one
+# (33 and 37 fC); the GGFF's 40 and 55 fC against the minimum's 34 and 38 fC
+@pytest.mark.parametrize("sites, rows", [
+    (37, ["| slice_ggff_x1 | 37 | CLK = 0 | 40.0 | 34.0 | 45.0 | 1.18 | 0.89 |",
+          "| slice_ggff_x1 | 37 | CLK = 1 | 55.0 | 38.0 | 50.0 | 1.45 | 1.10 |"]),
+    (28, ["| slice_ggff_x1 | 28 | CLK = 0 | 40.0 | 34.0 | 33.0 | 1.18 | 1.21 |",
+          "| slice_ggff_x1 | 28 | CLK = 1 | 55.0 | 38.0 | 37.0 | 1.45 | 1.49 |"]),
+])
+def test_report_sets_the_comparison_cell_beside_the_tgff_of_its_width(monkeypatch, sites, rows):
     monkeypatch.setattr(sweep_sizes, "points", lambda: [MINIMUM, point(guard=2)])
+    monkeypatch.setattr(sweep_sizes, "comparison_sites", lambda cell: sites)
     text, _ = sweep_sizes.report(report_records(), FIGURES, "a test")
-    # 37 sites take the 29-site TGFF: 40 / 34 and 40 / 45 at CLK = 0, 55 / 38 and 55 / 50
-    assert "| slice_ggff_x1 | 37 | CLK = 0 | 40.0 | 34.0 | 45.0 | 1.18 | 0.89 |" in text
-    assert "| slice_ggff_x1 | 37 | CLK = 1 | 55.0 | 38.0 | 50.0 | 1.45 | 1.10 |" in text
-
-
-def test_report_sets_the_comparison_cell_only_against_tgffs_of_its_width(monkeypatch):
-    monkeypatch.setattr(sweep_sizes, "points", lambda: [MINIMUM, point(guard=2)])
-    monkeypatch.setattr(sweep_sizes, "comparison_sites", lambda cell: 28)
-    text, _ = sweep_sizes.report(report_records(), FIGURES, "a test")
-    # under 29 sites only the 24-site TGFF counts
-    assert "| slice_ggff_x1 | 28 | CLK = 0 | 40.0 | 34.0 | 33.0 | 1.18 | 1.21 |" in text
+    for row in rows:
+        assert row in text.splitlines()
 
 
 def test_report_without_the_comparison_figure_fails(monkeypatch):
