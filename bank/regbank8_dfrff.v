@@ -21,11 +21,11 @@ module regbank8_dfrff (
     assign Q = IQ;
 
     specify
-        (posedge CLK *> (Q +: D)) = (1.41419, 1.41823);
-        $setup(D, posedge CLK, 0.209961);
-        $hold(posedge CLK, D, 0.514649);
-        $width(posedge CLK, 0.643556);
-        $width(negedge CLK, 0.643555);
+        (posedge CLK *> (Q +: D)) = (1.26297, 1.3061);
+        $setup(D, posedge CLK, 0.0634765);
+        $hold(posedge CLK, D, 0.265625);
+        $width(posedge CLK, 0.493164);
+        $width(negedge CLK, 0.533204);
     endspecify
 
 endmodule

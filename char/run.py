@@ -490,6 +490,26 @@ def leakage_states(cell):
 
 
 # ---------------------------------------------------------------- cells
+def table_jobs(cell, corner, folder, whole=True):
+    """(jobs, {key: (folder, times)}) of a flip-flop's table runs: at each input
+    slew the first load in a full run that also times the pins and the rest in a
+    shorter one, or with whole false only the full run at the capacitance point."""
+    parts = (("full", [0], True), ("short", list(range(1, len(grid.LOADS))), False))
+    runs = itertools.product(enumerate(grid.SLEWS), parts)
+    if not whole:
+        first = grid.SLEWS.index(grid.CAPACITANCE_POINT[0])
+        runs = [((first, grid.SLEWS[first]), parts[0])]
+    jobs, meta = [], {}
+    for (index, slew), (part, loads, full_run) in runs:
+        key = ("table", index, part)
+        deck, times = benches.register_table(cell, corner, slew, grid.SETTLE[corner.name], loads,
+                                             full_run)
+        path = Path(folder) / f"table_{index}_{part}"
+        jobs.append(Job(key, path, deck))
+        meta[key] = (path, times)
+    return jobs, meta
+
+
 def characterise(name, corner, folder, workers):
     """Figures of one cell at one corner, as a dictionary that the Liberty writer reads."""
     cell = load(name)
@@ -511,19 +531,10 @@ def characterise(name, corner, folder, workers):
                     jobs.append(Job(key, path, deck))
                     meta[key] = (path, times)
     elif cell.kind == "flipflop":
-        # the first load in a full run that also times the pins, the rest in
-        # a shorter one; a bank has one full run, at the capacitance point
-        parts = (("full", [0], True), ("short", list(range(1, len(grid.LOADS))), False))
-        runs = itertools.product(enumerate(grid.SLEWS), parts)
-        if cell.bits:
-            first = grid.SLEWS.index(grid.CAPACITANCE_POINT[0])
-            runs = [((first, grid.SLEWS[first]), parts[0])]
-        for (index, slew), (part, loads, full_run) in runs:
-            key = ("table", index, part)
-            deck, times = benches.register_table(cell, corner, slew, settle, loads, full_run)
-            path = folder / f"table_{index}_{part}"
-            jobs.append(Job(key, path, deck))
-            meta[key] = (path, times)
+        # a bank has one full run, at the capacitance point
+        table_runs, table_meta = table_jobs(cell, corner, folder, whole=not cell.bits)
+        jobs += table_runs
+        meta.update(table_meta)
         if cell.bits:
             # a bank's searches start from shared histories; of each pulse width
             # the edge with the greater centre is searched first, the other after

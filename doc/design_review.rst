@@ -19,7 +19,8 @@ of the upset study, the re-sizing and the characteriser's budget, DR-26
 to DR-30 those of the stacking, spacing and guard-cut plans of step F3,
 DR-32 and DR-33 those of the qd pair of repair R3, and DR-31, DR-34 and
 DR-35 those of the bank's timing model and the CI budget of repair R4.
-DR-36 to DR-38 were found in step G, by its issue and by the PCell sweep.
+DR-36 to DR-38 were found in step G, by its issue and by the PCell sweep,
+and DR-44 after step H.
 
 .. list-table::
    :header-rows: 1
@@ -600,3 +601,9 @@ DR-36 to DR-38 were found in step G, by its issue and by the PCell sweep.
        signoff/pcells.toml``; tests/test_pcells.py measures M1.b around
        the gate pads at Wn = 0.30, Wp = 0.30 and both, and refuses a lift
        past its step count.
+   * - DR-44
+     - On fast silicon at 3.3 V and 125 C the extracted DFRFF lost every
+       write of 1 (64 of the bank's 144 samples wrong).
+     - high
+     - The master forward inverter has two fingers.
+     - range_write, bank_range_write and dfrff_edge under ``signoff run``.

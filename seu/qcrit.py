@@ -877,11 +877,11 @@ def bank_study(bank, reference, netlists, header_path, vdd, corner, folder, work
 
 # ---------------------------------------------------------------- write window
 # ns from the write edge to the strike on m1.  In the DFRFF that falls inside
-# the write window (1.19 ns at tt, 1.84 ns at ss) once s2 has turned and qd
+# the write window (1.05 ns at tt, 1.62 ns at ss) once s2 has turned and qd
 # not yet, which is when sf floats; its strike fails if sf does not float
 # then.  The TGFF and the FRFF are struck at the same time after the same
 # edge, so that the three compare like with like.
-WRITE_STRIKE = {"tt": 0.9, "ss": 1.5}
+WRITE_STRIKE = {"tt": 0.8, "ss": 1.2}
 WINDOW_NODE = "m1"
 WINDOW_FLOATS = {"slice_dfrff_x1": "sf"}
 

@@ -242,9 +242,22 @@ def test_reference_is_a_full_table_at_each_corner(tmp_path):
     (tmp_path / "short.toml").write_text(REFERENCE.read_text().replace("[ss]", "[nokit]"))
     with pytest.raises(CharError, match=r"\[ss\]"):
         bank_model.read_reference(tmp_path / "short.toml")
-    (tmp_path / "unnamed.toml").write_text(REFERENCE.read_text().replace('commit = "35fdd05"', ""))
+    commit = data["commit"]
+    (tmp_path / "unnamed.toml").write_text(REFERENCE.read_text().replace(f'commit = "{commit}"', ""))
     with pytest.raises(CharError, match="no commit"):
         bank_model.read_reference(tmp_path / "unnamed.toml")
+
+
+def test_written_reference_reads_back(tmp_path):
+    tables = {corner: {name: [[round(0.1 * (i + 1) + 0.01 * k + 0.001 * n, 6)
+                               for k in range(len(grid.LOADS))] for i in range(len(grid.SLEWS))]
+                       for n, name in enumerate(bank_model.TABLES)} for corner in ("tt", "ss")}
+    bank_model.write_reference("regbank8_dfrff", "abc1234", tables, tmp_path / "written.toml")
+    data = bank_model.read_reference(tmp_path / "written.toml")
+    assert data["commit"] == "abc1234"
+    for corner in ("tt", "ss"):
+        for name in bank_model.TABLES:
+            assert np.allclose(data[corner][name], tables[corner][name], rtol=1e-6)
 
 
 # ---------------------------------------------------------------- report
@@ -275,4 +288,4 @@ def test_report_gives_each_table_and_every_constraint(models):
                                                       reference["ss"]["cell_fall"])
     assert f"| ss | cell_fall | {difference:+.2%} | {grid.SLEWS[i]:g} | {grid.LOADS[k]:g} |" in text
     assert len([line for line in text.splitlines() if line.startswith(("| setup", "| hold"))]) == 36
-    assert "ngspice tables of 35fdd05" in text
+    assert f"ngspice tables of {reference['commit']}" in text

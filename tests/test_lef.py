@@ -184,7 +184,7 @@ def test_block_pins_follow_the_schematic(bank_lef):
 
 
 @pytest.mark.parametrize("pin, edge", [("D[0]", 0.0), ("D[7]", 0.0), ("CLK", 0.0),
-                                       ("Q[0]", 21.60), ("Q[7]", 21.60)])
+                                       ("Q[0]", 23.04), ("Q[7]", 23.04)])
 def test_block_signal_pin_reaches_its_edge_on_metal3(bank_lef, pin, edge):
     block = pin_block(bank_lef, re.escape(pin))
     rects = rects_of(block)
@@ -195,7 +195,7 @@ def test_block_signal_pin_reaches_its_edge_on_metal3(bank_lef, pin, edge):
 @pytest.mark.parametrize("pin, first", [("VSS", 0), ("VDD", 1)])
 def test_block_supply_pins_are_the_rails(bank_lef, pin, first):
     rects = rects_of(pin_block(bank_lef, pin))
-    assert {(left, right) for left, _, right, _ in rects} == {(0.0, 21.60)}
+    assert {(left, right) for left, _, right, _ in rects} == {(0.0, 23.04)}
     centres = [round((bottom + top) / 2, 6) for _, bottom, _, top in rects]
     assert centres == [round(5.46 * k, 6) for k in range(first, 10, 2)]
 

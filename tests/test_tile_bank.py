@@ -70,7 +70,7 @@ def test_bank_plan_puts_bit_i_in_row_i_plus_one():
     bits = [one for one in bank.placed if one.cell == "slice_dfrff_x1"]
     assert [one.bottom for one in bits] == pytest.approx([5.46 * row for row in range(1, 9)])
     assert [one.flip_y for one in bits] == [row % 2 == 1 for row in range(1, 9)]
-    assert (bank.width, bank.height) == pytest.approx((21.60, 49.14))
+    assert (bank.width, bank.height) == pytest.approx((23.04, 49.14))
 
 
 def test_buffer_output_lands_on_the_clk_track():

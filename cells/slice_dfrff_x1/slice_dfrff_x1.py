@@ -7,7 +7,7 @@ from hvslice.slice import Slice, output_path
 
 WN, WP, L = 0.45, 1.05, 0.45
 FORWARD_L = 0.9
-SITES     = 45
+SITES     = 48
 ROW_PITCH = 0.38
 ROW_COUNT = 7
 LEFT      = 0.12
@@ -17,18 +17,19 @@ LEFT      = 0.12
 SHIFTS = {"Q": -0.07}
 
 # clock inverters of two fingers each, the input inverter and the master with
-# its guard gate of two fingers (ma over mb on both sides of a supply); both
-# forward inverters at L = 0.9 um about one supply, and the slave with its
-# guard gate of two fingers (sa over sb); the slave forward inverter with the
-# qx inverter, then the qd inverter with the output inverter
+# its guard gate of two fingers (ma over mb on both sides of a supply); the
+# master forward inverter of two fingers at L = 0.9 um about one supply, and
+# the slave with its guard gate of two fingers (sa over sb); the slave
+# forward inverter at L = 0.9 um with the qx inverter, then the qd inverter
+# with the output inverter
 STRIPS = [
     Strip([SUPPLY, "cn", SUPPLY, "cp", SUPPLY, "dn", "m1", "mf", ("ma", "mb"), SUPPLY,
            ("ma", "mb"), "mf"],
           [("CLK", "CLK"), ("CLK", "CLK"), ("cn", "cn"), ("cn", "cn"), ("D", "D"), ("cn", "cp"),
            ("cp", "cn"), ("m2", "m2"), ("sf", "sf"), ("sf", "sf"), ("m2", "m2")]),
-    Strip([SUPPLY, "m2", "s1", "sf", ("sa", "sb"), SUPPLY, ("sa", "sb"), "sf"],
-          [("m1", "m1"), ("cp", "cn"), ("cn", "cp"), ("s2", "s2"), ("qd", "qd"), ("qd", "qd"),
-           ("s2", "s2")], {0: FORWARD_L}),
+    Strip(["m2", SUPPLY, "m2", "s1", "sf", ("sa", "sb"), SUPPLY, ("sa", "sb"), "sf"],
+          [("m1", "m1"), ("m1", "m1"), ("cp", "cn"), ("cn", "cp"), ("s2", "s2"), ("qd", "qd"),
+           ("qd", "qd"), ("s2", "s2")], {0: FORWARD_L, 1: FORWARD_L}),
     Strip(["s2", SUPPLY, "qx"], [("s1", "s1"), ("s2", "s2")], {0: FORWARD_L}),
     Strip(["qd", SUPPLY, "Q"], [("qx", "qx"), ("qd", "qd")]),
 ]

@@ -17,12 +17,13 @@ MP2  dn  D   VDD VDD sg13_hv_pmos m=1 w=1.05u l=0.45u ng=1
 
 * master: input gate open at CLK = 0, feedback gate open at CLK = 1;
 * the feedback is a guard gate on m2 and sf, which drives mf only when
-* the slave agrees with the master; the forward inverter is 0.9 um long and
-* the guard gate has two fingers
+* the slave agrees with the master, and has two fingers; the forward
+* inverter is 0.9 um long with two fingers, so that m2 stays near its rail
+* while s1 and the floating mf share their old charge at a writing edge
 MN3  dn  cn  m1  VSS sg13_hv_nmos m=1 w=0.45u l=0.45u ng=1
 MP3  dn  cp  m1  VDD sg13_hv_pmos m=1 w=1.05u l=0.45u ng=1
-MN4  m2  m1  VSS VSS sg13_hv_nmos m=1 w=0.45u l=0.9u ng=1
-MP4  m2  m1  VDD VDD sg13_hv_pmos m=1 w=1.05u l=0.9u ng=1
+MN4  m2  m1  VSS VSS sg13_hv_nmos m=2 w=0.45u l=0.9u ng=1
+MP4  m2  m1  VDD VDD sg13_hv_pmos m=2 w=1.05u l=0.9u ng=1
 MN5  mf  m2  ma  VSS sg13_hv_nmos m=2 w=0.45u l=0.45u ng=1
 MN12 ma  sf  VSS VSS sg13_hv_nmos m=2 w=0.45u l=0.45u ng=1
 MP5  mf  m2  mb  VDD sg13_hv_pmos m=2 w=1.05u l=0.45u ng=1

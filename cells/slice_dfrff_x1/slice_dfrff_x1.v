@@ -21,11 +21,11 @@ module slice_dfrff_x1 (
     assign Q = IQ;
 
     specify
-        (posedge CLK => (Q +: D)) = (1.09713, 1.0994);
-        $setup(D, posedge CLK, 0.495116);
-        $hold(posedge CLK, D, 0.181641);
-        $width(posedge CLK, 0.648438);
-        $width(negedge CLK, 0.636718);
+        (posedge CLK => (Q +: D)) = (0.951016, 0.993046);
+        $setup(D, posedge CLK, 0.374023);
+        $hold(posedge CLK, D, -0.0292968);
+        $width(posedge CLK, 0.466797);
+        $width(negedge CLK, 0.527344);
     endspecify
 
 endmodule

@@ -10,8 +10,10 @@
 * how close m1 comes to half the supply from the edge, or from the time m1
 * has made 90 % of its move if that is later, to 2 ns after the edge; Q
 * must still take the new D.  The shortest lead is just over the setup time
-* at ss (0.737 ns, D rising, 0.463 ns edges).
-.param lead=0.75n level=1 slew_full=0.772n
+* at ss (0.556 ns, D rising, 0.463 ns edges).  There m1 finishes its move
+* only once sf turns, over 2 ns after the edge, so where it has not made
+* 90 % of its move inside the watch, the watch starts at the edge.
+.param lead=0.6n level=1 slew_full=0.772n
 vdd   VDD 0 {vdd}
 vss   VSS 0 0
 vclk  CLK 0 pwl(0 0 1n 0 {1n + slew_full} {vdd} 3n {vdd} {3n + slew_full} 0
@@ -24,7 +26,7 @@ cq    Q   0 2.2f
 .control
 let least = 1e3
 foreach level 0 1
-  foreach lead 0.75n 1n 2n
+  foreach lead 0.6n 1n 2n
     alterparam level = $level
     alterparam lead = $lead
     reset
@@ -38,6 +40,9 @@ foreach level 0 1
       let settled = 0.1 * supply
       meas tran arrived when v(xdut.m1)=$&settled fall=1 from=4n
       let start = max(edge, arrived)
+      if start > stop
+        let start = edge
+      end
       meas tran high max v(xdut.m1) from=$&start to=$&stop
       let margin = half - high
       let q_wrong = abs(q_end - supply)
@@ -45,6 +50,9 @@ foreach level 0 1
       let settled = 0.9 * supply
       meas tran arrived when v(xdut.m1)=$&settled rise=1 from=4n
       let start = max(edge, arrived)
+      if start > stop
+        let start = edge
+      end
       meas tran low min v(xdut.m1) from=$&start to=$&stop
       let margin = low - half
       let q_wrong = abs(q_end)

@@ -19,7 +19,7 @@ The cells drawn so far are listed below. Areas come from the LEF abstracts (`mak
 | slice_nand2 | Y = !(A & B) | 4 | 2.40 x 5.46 | 13.10 |
 | slice_tgff_x1 | Q = D at rising CLK | 24 | 11.52 x 5.46 | 62.90 |
 | slice_frff_x1 | Q = D at rising CLK, hardened at CLK = 1 | 26 | 12.96 x 5.46 | 70.76 |
-| slice_dfrff_x1 | Q = D at rising CLK, hardened at CLK = 0 and 1 | 32 | 21.60 x 5.46 | 117.94 |
+| slice_dfrff_x1 | Q = D at rising CLK, hardened at CLK = 0 and 1 | 32 | 23.04 x 5.46 | 125.80 |
 | slice_ggff_x1 | Q = D at rising CLK, comparison | 36 | 17.76 x 5.46 | 96.97 |
 | slice_tie | HI = 1, LO = 0 | 4 | 2.40 x 5.46 | 13.10 |
 | slice_fill | filler, rails, wells, implants and taps | 0 | 0.48 x 5.46 | 2.62 |
@@ -54,7 +54,7 @@ The TGFF slice (slice_tgff_x1) is the baseline that the hardened flip-flops are 
 
 The feedback recovery flip-flop (slice_frff_x1) is the TGFF with its master feedback inverter replaced by a guard gate on m2 and sf, so the master is restored from the slave while CLK = 1. It keeps the TGFF's device widths and channel, and the guard gate's inner nodes ma and mb sit on a contacted column of their own, labelled like the storage nodes. Its master forward inverter (m1 to m2) is 0.9 um long, the point of the sizing sweep (section 6) with the highest least critical charge inside the area limit. It is 27 sites wide, 1.125 times the TGFF (the specification allows 1.15). A strip may hold gates of two lengths, drawn as abutted hv_mos_stack instances that share their middle column. At a rising edge that loads a new D, mf still floats at the old level when the feedback gate joins it to m1. The bench `frff_edge` (cells/slice_frff_x1/slice_frff_x1_edge.sp) moves D from 0.35 ns (just over its setup time at ss) to 2 ns before the edge and holds m1 at least 0.3 V clear of half the supply at both corners (row frff_edge_m1_margin).
 
-The dual feedback recovery flip-flop (slice_dfrff_x1) also replaces the slave feedback inverter by a guard gate on s2 and qd, where qd is a delayed copy of s2 from an inverter pair of its own (s2 to qx to qd). The output inverter is driven from qd, so Q lies outside the slave loop, while qx is a storage node of it and carries a Metal1 label. The paper takes qd from Q, which is 30 transistors, and the pair makes 32 (reports/transistors.md). It is drawn at the point that the sizing sweep chose (section 6): both forward inverters at L = 0.9 um, and the two guard gates and the two clock inverters of two fingers each. The second finger of each guard-gate stack stands on the far side of a shared supply column, and its inner nodes join the first finger's by Metal2 across the middle of the diffusion. The channel rows of this cell are found by a search (hvslice.channel.assign_rows) that keeps M1.b between the nets of a row and every split gate's two nets two rows apart. It is 45 sites wide, 1.88 times the TGFF against the paper's 1.18, and its CLK pin is 9.37 fF at tt. After each edge that loads a new D, sf floats until qd has followed s2, so mf floats and m1 is only dynamic. This write window no longer moves with the load on Q, so Q's max_capacitance is 0.08 pF like that of the other slices, and the constraints are searched at 2.2 fF alone. The bench `dfrff_window` (cells/slice_dfrff_x1/slice_dfrff_x1_window.sp) measures the window at 0.5 fF and at 0.08 pF, and the datasheet prints both. Its rows hold both under 2 ns and under 1.85 ns (dfrff_write_window, dfrff_write_window_light and their _margin rows), and the two within 5 % of each other (dfrff_write_window_load, from scripts/window_spread.py). The load study reports/dfrff_qload.md (`make qload`) gives the widths, the setup time and the window from 0.5 fF to 0.08 pF.
+The dual feedback recovery flip-flop (slice_dfrff_x1) also replaces the slave feedback inverter by a guard gate on s2 and qd, where qd is a delayed copy of s2 from an inverter pair of its own (s2 to qx to qd). The output inverter is driven from qd, so Q lies outside the slave loop, while qx is a storage node of it and carries a Metal1 label. The paper takes qd from Q, which is 30 transistors, and the pair makes 32 (reports/transistors.md). It is drawn at the point that the sizing sweep chose (section 6), with both forward inverters at L = 0.9 um and the two guard gates and the two clock inverters of two fingers each, and the master forward inverter has two fingers as well. At an edge that loads a new D, s1 and the floating mf share their old charge onto m2 and m1, and once m2 leaves its rail the master guard gate's stack that agrees with the old sf pulls m1 toward the old value until sf turns. The second finger holds m2 near its rail and doubles the gate capacitance on m1, so that every write lands over the operating range below. The second finger of each guard-gate stack stands on the far side of a shared supply column, and its inner nodes join the first finger's by Metal2 across the middle of the diffusion. The channel rows of this cell are found by a search (hvslice.channel.assign_rows) that keeps M1.b between the nets of a row and every split gate's two nets two rows apart. It is 48 sites wide, 2.00 times the TGFF against the paper's 1.18, and its CLK pin is 9.37 fF at tt. After each edge that loads a new D, sf floats until qd has followed s2, so mf floats and m1 is only dynamic. This write window no longer moves with the load on Q, so Q's max_capacitance is 0.08 pF like that of the other slices, and the constraints are searched at 2.2 fF alone. The bench `dfrff_window` (cells/slice_dfrff_x1/slice_dfrff_x1_window.sp) measures the window at 0.5 fF and at 0.08 pF, and the datasheet prints both. Its rows hold both under 2 ns and under 1.85 ns (dfrff_write_window, dfrff_write_window_light and their _margin rows), and the two within 5 % of each other (dfrff_write_window_load, from scripts/window_spread.py). The load study reports/dfrff_qload.md (`make qload`) gives the widths, the setup time and the window from 0.5 fF to 0.08 pF.
 
 The guard-gate flip-flop (slice_ggff_x1) is the comparison slice of the feedback recovery FF paper. It is the TGFF with both feedback inverters replaced by guard gates whose second input is their own direct input delayed by an inverter pair (m2 to mx to md in the master, s2 to sx to sd in the slave), 36 transistors at the TGFF's device sizes, so that it is compared as the paper compares it. A pulse on m2 or s2 shorter than the pair's delay leaves the feedback node floating instead of turning it. It is drawn as five diffusion strips: the input inverter and the master with its guard gate (ma over mb) beside the CLK inverter, the master's delay pair, the cp inverter with the slave, its guard gate (sa over sb) and forward inverter, the slave's delay pair, and the output inverter. The eight inverter outputs each end a strip, and both ends of the cell are supply columns so that no strap comes near the D or Q pin, so it takes 37 sites, 1.54 times the TGFF's area against the paper's 1.47. The master guard gate waits for md, so mf can float at the old level when the feedback gate joins it to m1 at an edge that loads a new D. The bench `ggff_edge` (cells/slice_ggff_x1/slice_ggff_x1_edge.sp) checks it as `frff_edge` checks the FRFF, from 0.25 ns (just over its setup time at ss) to 2 ns before the edge, and `signoff sim` gave m1 1.33 V (tt) and 0.59 V (ss) clear of half the supply against the row's 0.3 V.
 
@@ -89,13 +89,13 @@ The key figures at 0.463 ns input slew and 2.2 fF load are given below, from `ma
 | slice_frff_x1 clock-to-Q, fall | 0.729 | 1.086 |
 | slice_frff_x1 setup | 0.202 | 0.328 |
 | slice_frff_x1 hold | 0.178 | 0.267 |
-| slice_dfrff_x1 clock-to-Q, rise | 1.097 | 1.694 |
-| slice_dfrff_x1 clock-to-Q, fall | 1.099 | 1.717 |
-| slice_dfrff_x1 setup | 0.495 | 0.737 |
-| slice_dfrff_x1 hold | 0.182 | 0.227 |
-| slice_dfrff_x1 minimum CLK high width | 0.648 | 1.045 |
+| slice_dfrff_x1 clock-to-Q, rise | 0.951 | 1.448 |
+| slice_dfrff_x1 clock-to-Q, fall | 0.993 | 1.527 |
+| slice_dfrff_x1 setup | 0.374 | 0.556 |
+| slice_dfrff_x1 hold | -0.029 | -0.021 |
+| slice_dfrff_x1 minimum CLK high width | 0.467 | 0.767 |
 
-Setup and hold are the greater of the two data edges. The TGFF's clock-to-Q is over the library's goal of 0.40 ns, which stays on signoff/pending until the clock inverters are sized with their upset hardness. The re-sizing of step F2 costs speed. The FRFF's master forward inverter at L = 0.9 um adds 10 % to clock-to-Q and doubles its setup time. The DFRFF's slave forward inverter at the same length drives s2 into a guard gate of two fingers and the qx inverter, and Q follows two inverters later, so its clock-to-Q is 1.7 to 2.0 times the TGFF's, and its setup time is 0.5 ns at tt.
+Setup and hold are the greater of the two data edges. The TGFF's clock-to-Q is over the library's goal of 0.40 ns, which stays on signoff/pending until the clock inverters are sized with their upset hardness. The re-sizing of step F2 costs speed. The FRFF's master forward inverter at L = 0.9 um adds 10 % to clock-to-Q and doubles its setup time. The DFRFF's slave forward inverter at the same length drives s2 into a guard gate of two fingers and the qx inverter, and Q follows two inverters later, so its clock-to-Q is 1.5 to 1.8 times the TGFF's, and its setup time is 0.37 ns at tt.
 
 `make compare` measures D-Q delay and power at 10 % data activity of the four flip-flops at tt on the extracted netlists (reports/compare.md). D-Q delay is the least time from D to Q over a sweep of the D edge toward the clock edge. The ratios of the run at the commit that carries that report are given below beside Table I of the feedback recovery FF paper, whose ratios are the library's goals.
 
@@ -103,16 +103,16 @@ Setup and hold are the greater of the two data edges. The TGFF's clock-to-Q is o
 |---|---|---|---|---|---|---|
 | slice_tgff_x1 | 0.735 | 1.000 | 1.00 | 36.07 | 1.000 | 1.00 |
 | slice_frff_x1 | 0.967 | 1.316 | 1.06 | 37.94 | 1.052 | 1.03 |
-| slice_dfrff_x1 | 1.655 | 2.252 | 1.08 | 50.92 | 1.412 | 1.02 |
+| slice_dfrff_x1 | 1.434 | 1.950 | 1.08 | 52.46 | 1.455 | 1.02 |
 | slice_ggff_x1 | 0.830 | 1.129 | 2.20 | 37.21 | 1.032 | 1.06 |
 
-Both hardened cells are over their goals of D-Q delay, and both over their goals of power, the DFRFF by 39 points, because its guard gates and clock inverters have two fingers. Each figure stays on signoff/pending. The sweep of section 6 sets these costs beside the gain in critical charge. The GGFF is a comparison and has no goal. Its D-Q delay is 1.13 times the TGFF's against the paper's 2.20, because the path from D to Q passes the same devices as the TGFF's, with the inputs of the delay pairs and guard gates as added load on m2 and s2, and the delay pairs lie only in the feedback. The paper's 2.20 was not traced to its circuit. Its area is 1.54 times the TGFF's (paper 1.47) and its power 1.03 times (paper 1.06). Against the GGFF, the table below sets each cell's ratio beside the paper's in parentheses.
+Both hardened cells are over their goals of D-Q delay, and both over their goals of power, the DFRFF by 44 points, because its guard gates, clock inverters and master forward inverter have two fingers. Each figure stays on signoff/pending. The sweep of section 6 sets these costs beside the gain in critical charge. The GGFF is a comparison and has no goal. Its D-Q delay is 1.13 times the TGFF's against the paper's 2.20, because the path from D to Q passes the same devices as the TGFF's, with the inputs of the delay pairs and guard gates as added load on m2 and s2, and the delay pairs lie only in the feedback. The paper's 2.20 was not traced to its circuit. Its area is 1.54 times the TGFF's (paper 1.47) and its power 1.03 times (paper 1.06). Against the GGFF, the table below sets each cell's ratio beside the paper's in parentheses.
 
 | Cell | Area to GGFF | D-Q to GGFF | Power to GGFF |
 |---|---|---|---|
 | slice_tgff_x1 | 0.649 (0.68) | 0.886 (0.45) | 0.969 (0.94) |
 | slice_frff_x1 | 0.730 (0.72) | 1.165 (0.48) | 1.020 (0.97) |
-| slice_dfrff_x1 | 1.216 (0.80) | 1.994 (0.49) | 1.369 (0.96) |
+| slice_dfrff_x1 | 1.297 (0.80) | 1.727 (0.49) | 1.410 (0.96) |
 
 ## 4 Register bank
 
@@ -122,9 +122,9 @@ The bank's size and pins are given below, with eight slice_dfrff_x1 beside it. P
 
 | Figure | regbank8_dfrff | Eight slice_dfrff_x1 |
 |---|---|---|
-| Size (um) | 21.60 x 49.14 | 21.60 x 5.46 each |
-| Area (um2) | 1061.42 | 943.49 |
-| Area per bit (um2) | 132.68 | 117.94 |
+| Size (um) | 23.04 x 49.14 | 23.04 x 5.46 each |
+| Area (um2) | 1132.19 | 1006.39 |
+| Area per bit (um2) | 141.52 | 125.80 |
 | Transistors | 260 | 256 |
 | CLK pin, tt (fF) | 5.83 | 8 x 9.37 |
 | D pin, tt (fF) | 5.61 | 5.57 |
@@ -134,11 +134,11 @@ The bank costs 1.125 times the area of its eight flip-flops, the buffer's row. T
 
 | Figure at 0.463 ns and 2.2 fF | tt (ns) | ss (ns) |
 |---|---|---|
-| clock-to-Q, rise | 1.414 | 2.179 |
-| clock-to-Q, fall | 1.418 | 2.203 |
-| setup | 0.210 | 0.278 |
-| hold | 0.515 | 0.657 |
-| minimum CLK high width | 0.644 | 1.062 |
+| clock-to-Q, rise | 1.263 | 1.932 |
+| clock-to-Q, fall | 1.306 | 2.011 |
+| setup | 0.063 | 0.098 |
+| hold | 0.266 | 0.441 |
+| minimum CLK high width | 0.493 | 0.808 |
 
 The bank's clock-to-Q delay and slew tables come from OpenSTA. bank/tile_bank.py writes the bank's structural netlist (bank/regbank8_dfrff_struct.v) from the placement it draws, with the drawn layer, length and width of the clock bridge and of each pin stub. char/bank_model.py takes each wire's capacitance from the kit's technology LEF, and bank/model_bank.tcl has OpenSTA read the netlist and the slices' Liberty of the same `make char`, set the wire loads, propagate the clock and run write_timing_model once for each input slew and D slew. The models are merged into the 7 x 7 tables on the library's own indices, the slowest bit at each entry. They lie 1.0 to 1.7 % over the bank's ngspice tables of 35fdd05 in delay and within 1.1 % in slew (reports/bank_model.md), and a test holds every entry within 3 %. The bridge over the bit rows is 43.32 um of Metal2, 4.03 fF, within 1 % of the 4.06 fF that the buffer was sized for. Setup, hold and pulse width stay ngspice searches of the extracted bank with all eight D pins on one source and every Q loaded, each bit judged and the slowest taken, at 2.2 fF alone since no bit's internal path runs through its Q. Setup and hold are first bracketed in 128 steps around OpenSTA's value, and the pulse width of each Q edge around the DFRFF's answer for the same edge moved by the buffer's delays. OpenSTA's setup lies 4 to 42 ps short of the search with D rising and its hold 21 to 60 ps long, so the searches set the Liberty's values (reports/bank_model.md gives both for every entry). Pin capacitances and energies come from one full ngspice run of the bank a corner, at 0.1 ns and 0.5 fF. The clock pin's energy is carried to the other slews by the buffer's own energy into the bank's clock load, the D pin's at each clock level by the DFRFF's D pin at the same level, and each Q energy to the other loads by the DFRFF's Q energy at the slew that the buffer gives the bits. The carried tables lie within 2 % of the ngspice tables of 35fdd05 except at 0.08 pF, where the Q rising energy at fast slews reads up to 15 % higher, because those table runs ended their window before the eight loaded outputs had drawn all their charge. The bank's searches share their history runs. Every search starts from a settled state of CLK, D and the stored Q, so one history run with 0.463 ns edges serves all the searches of a state, six a corner where each of the 48 searches had its own. Each setup and hold trial then starts from that state 0.2 ns before its own first edge rather than before the earliest edge of the whole bracket. The stated pulse width is the greater of the two Q edges, so only the edge whose DFRFF answer is the greater (Q rising, at every slew and level) is searched, and the other is tried once at its answer after its own high end; it passed there in all six at each corner. The bank's decks use the KLU solver, which factored its matrix 2 to 25 % faster than Sparse 1.3 on four saved search decks with the same printed results. The first `make char` of repair R4 took 50.8 CPU-minutes for the bank at both corners on 8 cores, against 104.2 for that of repair R3 on the same machine. On a later day the same machine ran slower, and the change was judged by running the bank's characterisation of a6579fd and of the present method side by side, four workers each on the 8 cores: 64.3 CPU-minutes before and 38.1 after (0.59 times), 16.8 and 10.1 minutes wall. The `make char` of this repair then took 34.6 CPU-minutes for the bank at both corners (16.6 at tt, 18.0 at ss, 5.0 minutes wall), the history runs 1.0 of them, while the five logic cells took 28.5 against the 22.5 of the first run, so the machine ran about 1.27 times slower than on that day. In the clean-clone CI of 0dd6d3a it took 35.4 CPU-minutes (5.1 minutes wall), in that of c3fc711 40.7 (5.9 minutes wall), and in an earlier `make char` of the same day with the same bank decks 44.5, so the figure moves by a fifth between runs on this machine and Table 9's 40 is not met in every run (signoff/pending). Of the 48 bracketed searches a corner one missed its bracket at tt (the high pulse with Q rising at 2 ns, whose answer lay on the bracket's end) and none at ss. The shared histories leave the guard-gate stacks' inner nodes, which charge through leakage alone, at slightly other voltages than a search's own history did, and the bank's hold moved by up to 5.9 ps (shorter, tt, D falling at 2 ns on D and 0.1 ns on CLK), setup by 1.0 ps and pulse width by 2.0 ps. The bank's hold therefore depends by a few picoseconds on how long its stacks have been idle, which no history of the characteriser settles. The bank is one Liberty cell with D and Q buses (ff_bank), and its Verilog model (bank/regbank8_dfrff.v) and datasheet (bank/regbank8_dfrff.md) come from the same generators as the slices'. `make bank-sta` reads the committed Liberty in OpenSTA at both corners and reports a clock-to-Q path and a hold path into build/bank/. The D pin's energy is given with the clock low (`when : "!CLK"`, the master following D) and with it high (`when : "CLK"`). `make bank-energy` moves D[1] alone in ngspice with the clock low and holds the sum of its rise and fall to the CLK-low entry within 1.35: it gave 304.2 fJ at tt and 248.3 fJ at ss against the Liberty's 242.9 and 198.5 fJ. The arcs check of `signoff run` takes each bank bit's rise and fall of D from the states its sample of the bank holds, with the same `when`. In the `signoff run` of repair R4 it compared the CLK-low entry on four bits at tt and seven at ss (243.5 to 244.0 fJ in ngspice against 242.9 fJ at tt, 198.7 to 199.7 fJ against 198.5 fJ at ss) and the CLK-high entry on the others (27.3 to 27.5 fJ against 23.6 fJ at tt, 22.1 fJ against 18.8 fJ at ss), and every bit passed. On slice_dfrff_x1 it compares the CLK-high entry. `make bank-energy` reads 1.25 times what the arcs check reads for the same CLK-low entry. The two decks differ in stimulus and in the window they integrate over, and the difference has not been traced.
 

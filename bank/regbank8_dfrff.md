@@ -26,8 +26,8 @@ The size is the LEF's and the area the Liberty's. The second row stacks 8 slice_
 
 | Layout | Width (um) | Height (um) | Area (um2) | Area per bit (um2) |
 |---|---|---|---|---|
-| regbank8_dfrff | 21.60 | 49.14 | 1061.42 | 132.68 |
-| 8 x slice_dfrff_x1 | 21.60 | 43.68 | 943.49 | 117.94 |
+| regbank8_dfrff | 23.04 | 49.14 | 1132.19 | 141.52 |
+| 8 x slice_dfrff_x1 | 23.04 | 43.68 | 1006.39 | 125.80 |
 
 The bank takes 1.125 times the area of its 8 slices.
 
@@ -37,12 +37,12 @@ The figures below are the Liberty's table entries at an input slew of 0.463 ns a
 
 | Figure | tt, 3.30 V, 25 C (ns) | ss, 3.00 V, 125 C (ns) |
 |---|---|---|
-| Delay CLK to Q[7:0], rise | 1.414 | 2.179 |
-| Delay CLK to Q[7:0], fall | 1.418 | 2.203 |
-| Setup D[7:0] to CLK | 0.210 | 0.278 |
-| Hold D[7:0] from CLK | 0.515 | 0.657 |
-| Minimum pulse width CLK, high | 0.644 | 1.062 |
-| Minimum pulse width CLK, low | 0.644 | 0.921 |
+| Delay CLK to Q[7:0], rise | 1.263 | 1.932 |
+| Delay CLK to Q[7:0], fall | 1.306 | 2.011 |
+| Setup D[7:0] to CLK | 0.063 | 0.098 |
+| Hold D[7:0] from CLK | 0.266 | 0.441 |
+| Minimum pulse width CLK, high | 0.493 | 0.808 |
+| Minimum pulse width CLK, low | 0.533 | 0.763 |
 
 ## 4 Leakage
 
@@ -50,11 +50,11 @@ The leakage below is the Liberty's cell leakage power.
 
 | Corner | Leakage (pW) |
 |---|---|
-| tt, 3.30 V, 25 C | 32.33 |
-| ss, 3.00 V, 125 C | 4337.59 |
+| tt, 3.30 V, 25 C | 33.88 |
+| ss, 3.00 V, 125 C | 4508.81 |
 
 ## 5 Layout
 
-The layout is drawn at every hierarchy level in the kit's layer colours, 21.60 um wide.
+The layout is drawn at every hierarchy level in the kit's layer colours, 23.04 um wide.
 
 ![layout](regbank8_dfrff.png)

@@ -14,7 +14,7 @@ Each area below is the width times the height of the cell's LEF SIZE, as made by
 | slice_nand2 | 2.40 | 5.46 | 13.10 |  |  |
 | slice_tgff_x1 | 11.52 | 5.46 | 62.90 | 1 | 62.90 |
 | slice_frff_x1 | 12.96 | 5.46 | 70.76 | 1 | 70.76 |
-| slice_dfrff_x1 | 21.60 | 5.46 | 117.94 | 1 | 117.94 |
+| slice_dfrff_x1 | 23.04 | 5.46 | 125.80 | 1 | 125.80 |
 | slice_ggff_x1 | 17.76 | 5.46 | 96.97 | 1 | 96.97 |
 | slice_tie | 2.40 | 5.46 | 13.10 |  |  |
 | slice_fill | 0.48 | 5.46 | 2.62 |  |  |
@@ -31,5 +31,5 @@ Table I of the feedback recovery FF paper (normalised to its TGFF, drawn in a
 |---|---|---|---|---|
 | slice_tgff_x1 | 62.90 | 1.00 | 1.00 | 1.28 |
 | slice_frff_x1 | 70.76 | 1.12 | 1.06 | 1.44 |
-| slice_dfrff_x1 | 117.94 | 1.88 | 1.18 | 2.41 |
+| slice_dfrff_x1 | 125.80 | 2.00 | 1.18 | 2.57 |
 | slice_ggff_x1 | 96.97 | 1.54 | 1.47 | 1.98 |

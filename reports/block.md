@@ -12,8 +12,8 @@ hk_regs is a serial configuration chain of the library's registers with a parall
 | Die area (um2) | 5786.7 |
 | Core (um) | 54.72 x 76.44 |
 | Core area (um2) | 4182.8 |
-| Logic cell area (um2) | 3443.7 |
-| Utilisation | 82.3 % |
+| Logic cell area (um2) | 3506.6 |
+| Utilisation | 83.8 % |
 | Filled share | 100.0 % |
 | Routing violations after detailed routing | 0 |
 | Outputs over their Liberty max_capacitance | 0 |
@@ -25,8 +25,8 @@ The cell counts below are those of the final database.
 | Cell | Count | Area each (um2) |
 |---|---|---|
 | slice_buf_x2 | 9 | 20.97 |
-| slice_dfrff_x1 | 8 | 117.94 |
-| slice_fill | 254 | 2.62 |
+| slice_dfrff_x1 | 8 | 125.80 |
+| slice_fill | 230 | 2.62 |
 | slice_frff_x1 | 8 | 70.76 |
 | slice_ggff_x1 | 8 | 96.97 |
 | slice_inv_x1 | 6 | 7.86 |
@@ -41,10 +41,10 @@ OpenROAD's clock tree synthesis builds the tree of the clock from slice_buf_x2 a
 
 | Corner | Edge | Least insertion delay (ns) | Greatest insertion delay (ns) | Skew (ns) |
 |---|---|---|---|---|
-| tt | rise | 0.519 | 0.548 | 0.029 |
-| tt | fall | 0.576 | 0.607 | 0.031 |
-| ss | rise | 0.758 | 0.801 | 0.043 |
-| ss | fall | 0.788 | 0.831 | 0.043 |
+| tt | rise | 0.520 | 0.547 | 0.027 |
+| tt | fall | 0.578 | 0.606 | 0.029 |
+| ss | rise | 0.759 | 0.799 | 0.040 |
+| ss | fall | 0.790 | 0.829 | 0.040 |
 
 ## 4 Timing
 
@@ -52,5 +52,5 @@ OpenSTA inside OpenROAD times the block at both corners after routing, with prop
 
 | Corner | Worst setup slack (ns) | Worst hold slack (ns) |
 |---|---|---|
-| tt | 14.024 | 0.216 |
-| ss | 13.094 | 0.456 |
+| tt | 14.155 | 0.217 |
+| ss | 13.315 | 0.458 |

@@ -10,10 +10,10 @@ Ratios are to slice_tgff_x1, and the paper's are Table I of the feedback recover
 |---|---|---|---|---|---|---|---|---|
 | slice_tgff_x1 | 0.707 | 0.735 | 0.735 | 1.000 | 1.00 | 36.07 | 1.000 | 1.00 |
 | slice_frff_x1 | 0.919 | 0.967 | 0.967 | 1.316 | 1.06 | 37.94 | 1.052 | 1.03 |
-| slice_dfrff_x1 | 1.655 | 1.518 | 1.655 | 2.252 | 1.08 | 50.92 | 1.412 | 1.02 |
+| slice_dfrff_x1 | 1.434 | 1.422 | 1.434 | 1.950 | 1.08 | 52.46 | 1.455 | 1.02 |
 | slice_ggff_x1 | 0.806 | 0.830 | 0.830 | 1.129 | 2.20 | 37.21 | 1.032 | 1.06 |
 
-The library's goals are the paper's ratios. Over their goal: slice_frff_x1 D-Q delay (1.316 against 1.06), slice_frff_x1 power (1.052 against 1.03), slice_dfrff_x1 D-Q delay (2.252 against 1.08), slice_dfrff_x1 power (1.412 against 1.02).
+The library's goals are the paper's ratios. Over their goal: slice_frff_x1 D-Q delay (1.316 against 1.06), slice_frff_x1 power (1.052 against 1.03), slice_dfrff_x1 D-Q delay (1.950 against 1.08), slice_dfrff_x1 power (1.455 against 1.02).
 
 The table below sets every cell against slice_ggff_x1, area from the committed LEF, with the paper's ratio in parentheses where its Table I gives both cells.
 
@@ -21,4 +21,4 @@ The table below sets every cell against slice_ggff_x1, area from the committed L
 |---|---|---|---|
 | slice_tgff_x1 | 0.649 (0.68) | 0.886 (0.45) | 0.969 (0.94) |
 | slice_frff_x1 | 0.730 (0.72) | 1.165 (0.48) | 1.020 (0.97) |
-| slice_dfrff_x1 | 1.216 (0.80) | 1.994 (0.49) | 1.369 (0.96) |
+| slice_dfrff_x1 | 1.297 (0.80) | 1.727 (0.49) | 1.410 (0.96) |

@@ -15,8 +15,8 @@ Signal pins are Metal2 tracks over the cell's height, counted from 0 at the left
 | Pin | Direction | Metal2 track | Capacitance at tt (fF) | Capacitance at ss (fF) | Largest load (fF) |
 |---|---|---|---|---|---|
 | D | input | 0 | 5.57 | 5.45 |  |
-| CLK | input | 1 | 9.37 | 9.13 |  |
-| Q | output | 44 |  |  | 80 |
+| CLK | input | 1 | 9.37 | 9.14 |  |
+| Q | output | 47 |  |  | 80 |
 | VDD | power | Metal1 rail |  |  |  |
 | VSS | ground | Metal1 rail |  |  |  |
 
@@ -26,7 +26,7 @@ The size follows the site grid of the slice template, and the area is the Libert
 
 | Sites | Width (um) | Height (um) | Area (um2) |
 |---|---|---|---|
-| 45 | 21.60 | 5.46 | 117.94 |
+| 48 | 23.04 | 5.46 | 125.80 |
 
 ## 3 Timing
 
@@ -34,14 +34,14 @@ The figures below are the Liberty's table entries at an input slew of 0.463 ns a
 
 | Figure | tt, 3.30 V, 25 C (ns) | ss, 3.00 V, 125 C (ns) |
 |---|---|---|
-| Delay CLK to Q, rise | 1.097 | 1.694 |
-| Delay CLK to Q, fall | 1.099 | 1.717 |
-| Setup D to CLK | 0.495 | 0.737 |
-| Hold D from CLK | 0.182 | 0.227 |
-| Minimum pulse width CLK, high | 0.648 | 1.045 |
-| Minimum pulse width CLK, low | 0.637 | 0.924 |
-| Write window at 0.08 pF on Q, CLK = 1 hardening starts after it | 1.187 | 1.837 |
-| Write window at 0.5 fF on Q | 1.189 | 1.839 |
+| Delay CLK to Q, rise | 0.951 | 1.448 |
+| Delay CLK to Q, fall | 0.993 | 1.527 |
+| Setup D to CLK | 0.374 | 0.556 |
+| Hold D from CLK | -0.029 | -0.021 |
+| Minimum pulse width CLK, high | 0.467 | 0.767 |
+| Minimum pulse width CLK, low | 0.527 | 0.759 |
+| Write window at 0.08 pF on Q, CLK = 1 hardening starts after it | 1.048 | 1.616 |
+| Write window at 0.5 fF on Q | 1.050 | 1.620 |
 
 ## 4 Leakage
 
@@ -49,11 +49,11 @@ The leakage below is the Liberty's cell leakage power.
 
 | Corner | Leakage (pW) |
 |---|---|
-| tt, 3.30 V, 25 C | 3.91 |
-| ss, 3.00 V, 125 C | 518.08 |
+| tt, 3.30 V, 25 C | 3.98 |
+| ss, 3.00 V, 125 C | 538.29 |
 
 ## 5 Layout
 
-The layout is drawn at every hierarchy level in the kit's layer colours, 21.60 um wide.
+The layout is drawn at every hierarchy level in the kit's layer colours, 23.04 um wide.
 
 ![layout](slice_dfrff_x1.png)
