@@ -141,8 +141,8 @@ build/compare/compare.md: $(COMPARED:%=build/extracted/%.spice) \
 
 # The load study of the DFRFF's Q: clock widths, setup and the write window
 # against the load on Q, none of which may move now that qd has its own
-# inverter pair.  It takes about 7 CPU-minutes, so it is run by hand when
-# the cell changes, not by all.  It runs up to the 0.08 pF of Q's
+# inverter pair.  It took 13 CPU-minutes in repair R5, so it is run by hand
+# when the cell changes, not by all.  It runs up to the 0.08 pF of Q's
 # max_capacitance, which a trial can settle since it watches Q for the
 # whole settling time after its last edge.
 QLOADS := 0.0005 0.005 0.01 0.02 0.04 0.08

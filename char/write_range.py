@@ -34,13 +34,15 @@ import numpy as np
 from .benches import ramp
 from .measure import crossing, read_wrdata
 from .spice import ROOT, CharError, Corner, header, run
+from seu.qcrit import QcritError, environment, timed
 
 # ---------------------------------------------------------------- range
 PROCESSES    = ("tt", "ss", "ff")
 SUPPLIES     = (3.0, 3.3, 3.6)
 TEMPERATURES = (-40, 25, 125)
 
-# crossings at which the bank is run, those of the range hardest on a write
+# crossings at which the bank is run, where the master guard gate's stack
+# conducts most from a sagging m2
 BANK_CROSSINGS = (("ff", 3.3, 125), ("ff", 3.0, 125), ("ff", 3.6, 125), ("ff", 3.6, -40),
                   ("tt", 3.6, 125))
 
@@ -315,13 +317,6 @@ def bank_bench(bank, netlists, folder, workers):
     return figures, rows
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise RangeError(f"${name} is not set: run this bench under signoff")
-    return value
-
-
 def main(argv):
     if len(argv) < 3 or argv[1] not in ("cells", "bank") or \
             (argv[1] == "cells" and any(cell not in CELLS for cell in argv[2:])) or \
@@ -337,9 +332,12 @@ def main(argv):
             raise RangeError(f"{path} is missing: run make extract first")
     workers = max(1, os.cpu_count() or 1)
     if kind == "cells":
-        figures, rows = cells_bench(cells, netlists, folder, workers)
+        work = lambda: cells_bench(cells, netlists, folder, workers)
     else:
-        figures, rows = bank_bench(cells[0], netlists, folder, workers)
+        work = lambda: bank_bench(cells[0], netlists, folder, workers)
+    (figures, rows), wall, cpu = timed(work)
+    figures[f"{kind}_seconds"] = round(wall, 1)
+    figures[f"{kind}_cpu_minutes"] = round(cpu / 60, 2)
     with open(folder / "writes.csv", "w", newline="") as out:
         writer = csv.writer(out)
         writer.writerow(["cell", "process", "vdd", "temp", "wrong", "m1_margin_v"])
@@ -351,5 +349,5 @@ def main(argv):
 if __name__ == "__main__":
     try:
         main(sys.argv)
-    except (RangeError, CharError, KeyError) as error:
+    except (RangeError, CharError, QcritError, KeyError) as error:
         sys.exit(f"char.write_range: {error}")

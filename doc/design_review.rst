@@ -282,6 +282,8 @@ and DR-44 after step H.
        at the same time after the same edge, and the FRFF's 1.328 and
        1.411 times (rows dfrff_m1_window_over_tgff and
        frff_m1_window_over_tgff, printed; ``signoff run`` of repair R3).
+       Since repair R5 the window closes at 1.05 ns (tt) and 1.62 ns (ss),
+       and window_strike strikes 0.8 and 1.2 ns after the edge.
    * - DR-19
      - The study grew to about 95 CPU-minutes against 60 for all signoff
        work, and CI took 68 minutes on 2 cores.
@@ -418,11 +420,14 @@ and DR-44 after step H.
      - The guard-cut row has a bench of its own that strikes only the
        named labelled master node at CLK = 1 for both stored values.
      - Bench guard_node (``python3 -m seu.qcrit node slice_dfrff_x1 m2
-       1``), row dfrff_guard_m2_clk1 (at least 120 fC), and the faults
+       1``), row dfrff_guard_m2_clk1 (at least 250 fC), and the faults
        check with dfrff_guard_cut_qcrit. m2 reads 219.2 fC at tt and
        196.8 fC at ss on the design, and 78.6 and 65.5 fC with the guard
        gate cut (``signoff sim`` on a patched copy in step F3), while m1
-       stays at 88.2 fC at tt, so m2 is the node of the row.
+       stays at 88.2 fC at tt, so m2 is the node of the row. With the
+       master forward inverter of two fingers (repair R5) m2 reads 492.5
+       and 399.5 fC on the design and 117.8 and 98.2 fC under the fault
+       (faults check of ``signoff run``), so the minimum rose from 120 fC.
    * - DR-28
      - The n+ drains of mf and ma are 0.45 um apart and both sit at 0 V
        in the only state in which both hold a value; the per-node rule
@@ -470,8 +475,9 @@ and DR-44 after step H.
        width stay ngspice searches of the extracted bank, bracketed around
        OpenSTA's value, and the Liberty states what the search finds.
      - tests/test_char_bank_model.py holds every delay and slew entry
-       within 3 % of the ngspice tables of 35fdd05
-       (bank/regbank8_dfrff_ngspice.toml), a case just past it, one
+       within 3 % of the ngspice tables of the extracted bank
+       (bank/regbank8_dfrff_ngspice.toml, of 6c3a27e since repair R5,
+       from ``python -m char.bank_model reference``), a case just past it, one
        clock-to-Q entry against a hand sum from the slice Liberty (1.4147 ns
        against the model's 1.4142 ns), a setup entry with unequal D and CLK
        slews, and a model with a missing arc, an unparsed table, a slew not

@@ -238,7 +238,7 @@ def test_netlist_naming_a_cell_with_no_liberty_fails(tmp_path, models):
 
 def test_reference_is_a_full_table_at_each_corner(tmp_path):
     data = bank_model.read_reference(REFERENCE)
-    assert data["tt"]["cell_rise"][3][1] == pytest.approx(1.3933)
+    assert data["tt"]["cell_rise"][3][1] == pytest.approx(1.24357)
     (tmp_path / "short.toml").write_text(REFERENCE.read_text().replace("[ss]", "[nokit]"))
     with pytest.raises(CharError, match=r"\[ss\]"):
         bank_model.read_reference(tmp_path / "short.toml")

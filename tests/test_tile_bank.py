@@ -78,7 +78,7 @@ def test_buffer_output_lands_on_the_clk_track():
     buffer, = (one for one in bank.placed if one.cell == "slice_buf_x2")
     assert (buffer.left, buffer.flip_x) == (pytest.approx(0.48), True)
     assert bank.bridge == pytest.approx((0.62, 0.36, 0.82, 48.78))
-    assert sum(one.cell == "slice_fill" for one in bank.placed) == 37
+    assert sum(one.cell == "slice_fill" for one in bank.placed) == 40
 
 
 # ---------------------------------------------------------------- mirrored row

@@ -12,6 +12,7 @@ from char import write_range as bench
 from char.spice import ROOT, Corner, header, run
 from char.write_range import (Crossing, RangeError, clock_points, data_points, least_margin,
                               m1_margin, rising_edges, samples, wrong_samples)
+from seu.qcrit import QcritError
 
 VDD = 3.3
 NS = 1e-9
@@ -197,7 +198,7 @@ def test_a_wrong_command_line_is_refused(argv):
 
 def test_the_bench_needs_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    with pytest.raises(RangeError, match="SIGNOFF_DIR"):
+    with pytest.raises(QcritError, match="SIGNOFF_DIR"):
         bench.main(["x", "cells", "slice_dfrff_x1"])
 
 

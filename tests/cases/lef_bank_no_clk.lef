@@ -7,7 +7,7 @@ VERSION 5.8 ;
 MACRO slice_dfrff_x1
   CLASS CORE ;
   ORIGIN 0 0 ;
-  SIZE 21.6 BY 5.46 ;
+  SIZE 23.04 BY 5.46 ;
   SITE hvslice_site ;
   PIN D
     PORT
@@ -18,7 +18,7 @@ MACRO slice_dfrff_x1
   PIN Q
     PORT
       LAYER Metal2 ;
-        RECT 21.26 0.36 21.46 5.1 ;
+        RECT 22.7 0.36 22.9 5.1 ;
     END
   END Q
 END slice_dfrff_x1

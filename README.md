@@ -58,6 +58,20 @@ The dual feedback recovery flip-flop (slice_dfrff_x1) also replaces the slave fe
 
 The guard-gate flip-flop (slice_ggff_x1) is the comparison slice of the feedback recovery FF paper. It is the TGFF with both feedback inverters replaced by guard gates whose second input is their own direct input delayed by an inverter pair (m2 to mx to md in the master, s2 to sx to sd in the slave), 36 transistors at the TGFF's device sizes, so that it is compared as the paper compares it. A pulse on m2 or s2 shorter than the pair's delay leaves the feedback node floating instead of turning it. It is drawn as five diffusion strips: the input inverter and the master with its guard gate (ma over mb) beside the CLK inverter, the master's delay pair, the cp inverter with the slave, its guard gate (sa over sb) and forward inverter, the slave's delay pair, and the output inverter. The eight inverter outputs each end a strip, and both ends of the cell are supply columns so that no strap comes near the D or Q pin, so it takes 37 sites, 1.54 times the TGFF's area against the paper's 1.47. The master guard gate waits for md, so mf can float at the old level when the feedback gate joins it to m1 at an edge that loads a new D. The bench `ggff_edge` (cells/slice_ggff_x1/slice_ggff_x1_edge.sp) checks it as `frff_edge` checks the FRFF, from 0.25 ns (just over its setup time at ss) to 2 ns before the edge, and `signoff sim` gave m1 1.33 V (tt) and 0.59 V (ss) clear of half the supply against the row's 0.3 V.
 
+The DFRFF's master guard gate waits for sf, and sf for qd, so at an edge that loads a new D its mf floats at the old level longest of the three guard-gate cells. The bench `dfrff_edge` (cells/slice_dfrff_x1/slice_dfrff_x1_edge.sp) checks it as `frff_edge` checks the FRFF, from 0.6 ns (just over its setup time at ss) to 2 ns before the edge. At ss with D 0.6 ns early, m1 finishes its move only once sf turns, over 2 ns after the edge, so where m1 has not made 90 % of its move inside the watch, the watch starts at the edge. `signoff sim` gave m1 0.66 V (tt) and 0.34 V (ss) clear of half the supply against the row's 0.3 V.
+
+Every flip-flop is written over the range of the kit's 3.3 V I/O library, on typical, slow and fast silicon at 3.0, 3.3 and 3.6 V and -40, 25 and 125 C, 27 crossings in all. The locked corners are tt and ss at one supply and temperature each, so the bench `range_write` (char/write_range.py) writes the header of each crossing with the kit's model sections itself and runs once. Each flip-flop loads 0, 1 and 0 at edges 20 ns apart, once from ideal 0.463 ns ramps with D 5 ns before the edge, and once with its CLK through a slice_buf_x2 of its own loaded with 70 fF and D 0.7 ns before the buffer's input edge. Q is sampled 9 and 19 ns after each edge, and m1 is watched for 2 ns after each edge that writes a new value, as in `frff_edge`. The bench `bank_range_write` runs regbank8_dfrff with CLK and each D through a slice_inv_x1, Q[3:0] at 2.2 fF and Q[7:4] at 80 fF, each with an inverter input, through the words 00, FF, 55, AA, 01, FE, 80, 7F and 00 at 50 MHz, with D moving 5 ns before each edge and every Q sampled 9 and 19 ns after it, 144 samples a crossing, at five crossings where the master guard gate's stack conducts most from a sagging m2 (fast silicon at 125 C and 3.0, 3.3 and 3.6 V, fast silicon at 3.6 V and -40 C, and typical silicon at 3.6 V and 125 C). The rows allow no wrong sample and hold m1 at least 0.3 V clear of half the supply. The `signoff run` of repair R5 gave the figures below; a test holds the DFRFF's samples and margin at one crossing to a plain deck read with .meas.
+
+| Cell | Wrong samples | Least m1 margin (V) | At |
+|---|---|---|---|
+| slice_tgff_x1 | 0 of 270 | 1.38 | ff, 3.0 V, 125 C |
+| slice_frff_x1 | 0 of 270 | 0.77 | ss, 3.0 V, -40 C |
+| slice_dfrff_x1 | 0 of 270 | 0.62 | ss, 3.0 V, -40 C |
+| slice_ggff_x1 | 0 of 270 | 1.31 | ff, 3.0 V, 125 C |
+| regbank8_dfrff | 0 of 720 | | |
+
+The benches take their figures at a 20 ps step limit, which reads the DFRFF's margin up to 6 mV over a 5 ps one at the five crossings compared. Run alone on 8 cores they took 13.6 and 9.8 CPU-minutes (112 and 125 s wall).
+
 A strike on the TGFF's clock node cn, with D moved away from the stored Q, makes a false clock pulse that loads the new D. The bench `tgff_clock_strike` (seu/tgff_clock_strike.sp) shows it on the extracted cell at the typical corner under `signoff run`: Q holds after 40 fC on cn and takes the new D after 80 fC, at CLK = 0 and at CLK = 1. Its rows are printed only, because the TGFF is the unhardened baseline, and the hardened cells' clock nodes are judged in step D3.
 
 ## 3 Models
@@ -140,16 +154,16 @@ The bank costs 1.125 times the area of its eight flip-flops, the buffer's row. T
 | hold | 0.266 | 0.441 |
 | minimum CLK high width | 0.493 | 0.808 |
 
-The bank's clock-to-Q delay and slew tables come from OpenSTA. bank/tile_bank.py writes the bank's structural netlist (bank/regbank8_dfrff_struct.v) from the placement it draws, with the drawn layer, length and width of the clock bridge and of each pin stub. char/bank_model.py takes each wire's capacitance from the kit's technology LEF, and bank/model_bank.tcl has OpenSTA read the netlist and the slices' Liberty of the same `make char`, set the wire loads, propagate the clock and run write_timing_model once for each input slew and D slew. The models are merged into the 7 x 7 tables on the library's own indices, the slowest bit at each entry. They lie 1.0 to 1.7 % over the bank's ngspice tables of 35fdd05 in delay and within 1.1 % in slew (reports/bank_model.md), and a test holds every entry within 3 %. The bridge over the bit rows is 43.32 um of Metal2, 4.03 fF, within 1 % of the 4.06 fF that the buffer was sized for. Setup, hold and pulse width stay ngspice searches of the extracted bank with all eight D pins on one source and every Q loaded, each bit judged and the slowest taken, at 2.2 fF alone since no bit's internal path runs through its Q. Setup and hold are first bracketed in 128 steps around OpenSTA's value, and the pulse width of each Q edge around the DFRFF's answer for the same edge moved by the buffer's delays. OpenSTA's setup lies 4 to 42 ps short of the search with D rising and its hold 21 to 60 ps long, so the searches set the Liberty's values (reports/bank_model.md gives both for every entry). Pin capacitances and energies come from one full ngspice run of the bank a corner, at 0.1 ns and 0.5 fF. The clock pin's energy is carried to the other slews by the buffer's own energy into the bank's clock load, the D pin's at each clock level by the DFRFF's D pin at the same level, and each Q energy to the other loads by the DFRFF's Q energy at the slew that the buffer gives the bits. The carried tables lie within 2 % of the ngspice tables of 35fdd05 except at 0.08 pF, where the Q rising energy at fast slews reads up to 15 % higher, because those table runs ended their window before the eight loaded outputs had drawn all their charge. The bank's searches share their history runs. Every search starts from a settled state of CLK, D and the stored Q, so one history run with 0.463 ns edges serves all the searches of a state, six a corner where each of the 48 searches had its own. Each setup and hold trial then starts from that state 0.2 ns before its own first edge rather than before the earliest edge of the whole bracket. The stated pulse width is the greater of the two Q edges, so only the edge whose DFRFF answer is the greater (Q rising, at every slew and level) is searched, and the other is tried once at its answer after its own high end; it passed there in all six at each corner. The bank's decks use the KLU solver, which factored its matrix 2 to 25 % faster than Sparse 1.3 on four saved search decks with the same printed results. The first `make char` of repair R4 took 50.8 CPU-minutes for the bank at both corners on 8 cores, against 104.2 for that of repair R3 on the same machine. On a later day the same machine ran slower, and the change was judged by running the bank's characterisation of a6579fd and of the present method side by side, four workers each on the 8 cores: 64.3 CPU-minutes before and 38.1 after (0.59 times), 16.8 and 10.1 minutes wall. The `make char` of this repair then took 34.6 CPU-minutes for the bank at both corners (16.6 at tt, 18.0 at ss, 5.0 minutes wall), the history runs 1.0 of them, while the five logic cells took 28.5 against the 22.5 of the first run, so the machine ran about 1.27 times slower than on that day. In the clean-clone CI of 0dd6d3a it took 35.4 CPU-minutes (5.1 minutes wall), in that of c3fc711 40.7 (5.9 minutes wall), and in an earlier `make char` of the same day with the same bank decks 44.5, so the figure moves by a fifth between runs on this machine and Table 9's 40 is not met in every run (signoff/pending). Of the 48 bracketed searches a corner one missed its bracket at tt (the high pulse with Q rising at 2 ns, whose answer lay on the bracket's end) and none at ss. The shared histories leave the guard-gate stacks' inner nodes, which charge through leakage alone, at slightly other voltages than a search's own history did, and the bank's hold moved by up to 5.9 ps (shorter, tt, D falling at 2 ns on D and 0.1 ns on CLK), setup by 1.0 ps and pulse width by 2.0 ps. The bank's hold therefore depends by a few picoseconds on how long its stacks have been idle, which no history of the characteriser settles. The bank is one Liberty cell with D and Q buses (ff_bank), and its Verilog model (bank/regbank8_dfrff.v) and datasheet (bank/regbank8_dfrff.md) come from the same generators as the slices'. `make bank-sta` reads the committed Liberty in OpenSTA at both corners and reports a clock-to-Q path and a hold path into build/bank/. The D pin's energy is given with the clock low (`when : "!CLK"`, the master following D) and with it high (`when : "CLK"`). `make bank-energy` moves D[1] alone in ngspice with the clock low and holds the sum of its rise and fall to the CLK-low entry within 1.35: it gave 304.2 fJ at tt and 248.3 fJ at ss against the Liberty's 242.9 and 198.5 fJ. The arcs check of `signoff run` takes each bank bit's rise and fall of D from the states its sample of the bank holds, with the same `when`. In the `signoff run` of repair R4 it compared the CLK-low entry on four bits at tt and seven at ss (243.5 to 244.0 fJ in ngspice against 242.9 fJ at tt, 198.7 to 199.7 fJ against 198.5 fJ at ss) and the CLK-high entry on the others (27.3 to 27.5 fJ against 23.6 fJ at tt, 22.1 fJ against 18.8 fJ at ss), and every bit passed. On slice_dfrff_x1 it compares the CLK-high entry. `make bank-energy` reads 1.25 times what the arcs check reads for the same CLK-low entry. The two decks differ in stimulus and in the window they integrate over, and the difference has not been traced.
+The bank's clock-to-Q delay and slew tables come from OpenSTA. bank/tile_bank.py writes the bank's structural netlist (bank/regbank8_dfrff_struct.v) from the placement it draws, with the drawn layer, length and width of the clock bridge and of each pin stub. char/bank_model.py takes each wire's capacitance from the kit's technology LEF, and bank/model_bank.tcl has OpenSTA read the netlist and the slices' Liberty of the same `make char`, set the wire loads, propagate the clock and run write_timing_model once for each input slew and D slew. The models are merged into the 7 x 7 tables on the library's own indices, the slowest bit at each entry. They lie 1.1 to 1.7 % over the bank's ngspice tables of 6c3a27e in delay and within 1.3 % in slew (reports/bank_model.md), and a test holds every entry within 3 %. Those tables come from ngspice table runs of the extracted bank at every input slew and load, as a slice's are made, by `python -m char.bank_model reference` (bank/regbank8_dfrff_ngspice.toml), which is run by hand when the bank changes; it took 64.9 CPU-minutes, 11.3 minutes wall on 8 cores. The bridge over the bit rows is 43.32 um of Metal2, 4.03 fF, within 1 % of the 4.06 fF that the buffer was sized for. Setup, hold and pulse width stay ngspice searches of the extracted bank with all eight D pins on one source and every Q loaded, each bit judged and the slowest taken, at 2.2 fF alone since no bit's internal path runs through its Q. Setup and hold are first bracketed in 128 steps around OpenSTA's value, and the pulse width of each Q edge around the DFRFF's answer for the same edge moved by the buffer's delays. In `make char` of repair R5 OpenSTA's setup with D rising lies up to 14 ps short of the search at tt and 4 to 33 ps short at ss, and its hold with D rising 28 to 66 ps long at tt and 49 to 123 ps at ss, so the searches set the Liberty's values (reports/bank_model.md gives both for every entry). Pin capacitances and energies come from one full ngspice run of the bank a corner, at 0.1 ns and 0.5 fF. The clock pin's energy is carried to the other slews by the buffer's own energy into the bank's clock load, the D pin's at each clock level by the DFRFF's D pin at the same level, and each Q energy to the other loads by the DFRFF's Q energy at the slew that the buffer gives the bits. The carried tables lie within 2 % of the ngspice tables of 35fdd05 except at 0.08 pF, where the Q rising energy at fast slews reads up to 15 % higher, because those table runs ended their window before the eight loaded outputs had drawn all their charge. The bank's searches share their history runs. Every search starts from a settled state of CLK, D and the stored Q, so one history run with 0.463 ns edges serves all the searches of a state, six a corner where each of the 48 searches had its own. Each setup and hold trial then starts from that state 0.2 ns before its own first edge rather than before the earliest edge of the whole bracket. The stated pulse width is the greater of the two Q edges, so only the edge whose DFRFF answer is the greater (Q rising, at every slew and level) is searched, and the other is tried once at its answer after its own high end; it passed there in all six at each corner. The bank's decks use the KLU solver, which factored its matrix 2 to 25 % faster than Sparse 1.3 on four saved search decks with the same printed results. The first `make char` of repair R4 took 50.8 CPU-minutes for the bank at both corners on 8 cores, against 104.2 for that of repair R3 on the same machine. On a later day the same machine ran slower, and the change was judged by running the bank's characterisation of a6579fd and of the present method side by side, four workers each on the 8 cores: 64.3 CPU-minutes before and 38.1 after (0.59 times), 16.8 and 10.1 minutes wall. The `make char` of this repair then took 34.6 CPU-minutes for the bank at both corners (16.6 at tt, 18.0 at ss, 5.0 minutes wall), the history runs 1.0 of them, while the five logic cells took 28.5 against the 22.5 of the first run, so the machine ran about 1.27 times slower than on that day. In the clean-clone CI of 0dd6d3a it took 35.4 CPU-minutes (5.1 minutes wall), in that of c3fc711 40.7 (5.9 minutes wall), and in an earlier `make char` of the same day with the same bank decks 44.5, so the figure moves by a fifth between runs on this machine and Table 9's 40 is not met in every run (signoff/pending). Of the 48 bracketed searches a corner one missed its bracket at tt in repair R4 (the high pulse with Q rising at 2 ns, whose answer lay on the bracket's end) and none at ss. In `make char` of repair R5, 5 searches at tt and 10 at ss went on to the whole bracket, at ss eight of the nine holds with D rising, where OpenSTA's value lies 49 to 123 ps over the search, and the bank took 88.2 CPU-minutes at both corners (13.2 minutes wall), on a machine that ran the unchanged slices 1.9 times slower than in step H. The shared histories leave the guard-gate stacks' inner nodes, which charge through leakage alone, at slightly other voltages than a search's own history did, and the bank's hold moved by up to 5.9 ps (shorter, tt, D falling at 2 ns on D and 0.1 ns on CLK), setup by 1.0 ps and pulse width by 2.0 ps. The bank's hold therefore depends by a few picoseconds on how long its stacks have been idle, which no history of the characteriser settles. The bank is one Liberty cell with D and Q buses (ff_bank), and its Verilog model (bank/regbank8_dfrff.v) and datasheet (bank/regbank8_dfrff.md) come from the same generators as the slices'. `make bank-sta` reads the committed Liberty in OpenSTA at both corners and reports a clock-to-Q path and a hold path into build/bank/. The D pin's energy is given with the clock low (`when : "!CLK"`, the master following D) and with it high (`when : "CLK"`). `make bank-energy` moves D[1] alone in ngspice with the clock low and holds the sum of its rise and fall to the CLK-low entry within 1.35: it gave 304.2 fJ at tt and 248.3 fJ at ss against the Liberty's 242.9 and 198.5 fJ. The arcs check of `signoff run` takes each bank bit's rise and fall of D from the states its sample of the bank holds, with the same `when`. In the `signoff run` of repair R4 it compared the CLK-low entry on four bits at tt and seven at ss (243.5 to 244.0 fJ in ngspice against 242.9 fJ at tt, 198.7 to 199.7 fJ against 198.5 fJ at ss) and the CLK-high entry on the others (27.3 to 27.5 fJ against 23.6 fJ at tt, 22.1 fJ against 18.8 fJ at ss), and every bit passed. On slice_dfrff_x1 it compares the CLK-high entry. `make bank-energy` reads 1.25 times what the arcs check reads for the same CLK-low entry. The two decks differ in stimulus and in the window they integrate over, and the difference has not been traced.
 
-The bench `bank_buffer` strikes the buffer's two nodes (its inner node and the clock net it drives) in the extracted bank at tt, with D opposite to Q on every bit, so that a false clock edge would load the new value. It strikes Q = 0 at CLK = 0 and Q = 1 at CLK = 1, one data value a phase, and the same run searches m1, m2, s1 and s2 of the extracted slice_dfrff_x1. The spec rows bank_buffer_over_storage_clk0 and _clk1 hold the buffer's least charge to the flip-flop's least in the same phase (at least 1). The `signoff run` of step E2 gave the figures below.
+The bench `bank_buffer` strikes the buffer's two nodes (its inner node and the clock net it drives) in the extracted bank at tt, with D opposite to Q on every bit, so that a false clock edge would load the new value. It strikes Q = 0 at CLK = 0 and Q = 1 at CLK = 1, one data value a phase, and the same run searches m1, m2, s1 and s2 of the extracted slice_dfrff_x1. The spec rows bank_buffer_over_storage_clk0 and _clk1 hold the buffer's least charge to the flip-flop's least in the same phase (at least 1). `signoff sim` of repair R5 gave the figures below.
 
 | Phase | Buffer node, least (fC) | slice_dfrff_x1, least of m1, m2, s1, s2 (fC) | Ratio |
 |---|---|---|---|
-| CLK = 0, Q = 0 | held at 1000 (both nodes) | 88.2 (s2) | 11.34 |
-| CLK = 1, Q = 1 | 485.9 (clkb) | 88.2 (m1, Q = 0) | 5.51 |
+| CLK = 0, Q = 0 | 523.3 (clkb), 738.2 (inner node) | 91.2 (s1 and s2) | 5.74 |
+| CLK = 1, Q = 1 | 454.2 (clkb), inner node held at 1000 | 90.0 (m1) | 5.05 |
 
-A false clock edge from the buffer would load the new D into all eight bits, and it needs 5.5 times the charge that upsets one bit at CLK = 1. The buffer's inner node holds at 1000 fC in both phases. The run took 3.7 CPU-minutes.
+A false clock edge from the buffer would load the new D into all eight bits, and it needs 5.0 times the charge that upsets one bit at CLK = 1. The buffer's nodes upset under 1000 fC because the master forward inverter of two fingers lets m2 write the slave through a short false pulse. The bench took 8.1 CPU-minutes alone (`signoff sim` of repair R5) on a machine that ran the characterisation 1.9 times slower than that of step H.
 
 ## 5 Routed block
 
@@ -164,18 +178,18 @@ hk_regs (block/) is a housekeeping configuration chain: a 32-bit shift register 
 
 The critical-charge search in seu/qcrit.py strikes a node of an extracted cell with a double-exponential current (5 ps rise, 50 ps fall) in the sense that the implant of its off drain allows. A 0 fC run settles each state (both clock phases, both stored values, D moved away from Q 0.5 ns into the phase), and every search then starts from its node voltages 0.1 ns before the strike (.ic). The strike comes 2 ns into CLK = 0 and 2.5 ns into CLK = 1. After an edge that writes a new value the DFRFF's m1 is only dynamic until sf is driven, and it then takes more time to come back to its rail: 2 ns after the edge at ss it still sat at 0.62 V, where no strike sense can be chosen. A run that stops on too small a time step is run again from a 0.1 ps first step, and if that stops too, once more with gear integration. A search runs 1000 fC, which reads as held if Q survives, and otherwise bisects from 1 to 1000 fC on a log scale in 10 steps inside one ngspice process. An upset is a wrong Q at the end of the phase. The nets with no conducting path to a rail at the strike are floating. Such a node is struck in every sense its implants allow and judged at the end of the following phase, after the edge at which it meets m1 or s1.
 
-The bench `upset_map` runs under `signoff run` at tt and ss on the TGFF, the FRFF and the DFRFF. It strikes every storage node of Table 4 of the architecture that a cell has, and cn and cp. Its rows hold each hardened cell's least charge to the TGFF's in the phases it claims (at least 2, with stretch rows at the goal of 5), and the DFRFF's clock nodes to its storage nodes. The figures below are from the `signoff run` of repair R3 (reports/upset.md, `make upset`).
+The bench `upset_map` runs under `signoff run` at tt and ss on the TGFF, the FRFF and the DFRFF. It strikes every storage node of Table 4 of the architecture that a cell has, and cn and cp. Its rows hold each hardened cell's least charge to the TGFF's in the phases it claims (at least 2, with stretch rows at the goal of 5), and the DFRFF's clock nodes to its storage nodes. The figures below are from the `signoff run` of repair R5 (reports/upset.md, `make upset`).
 
 | Cell | tt, CLK = 0 (fC) | tt, CLK = 1 (fC) | ss, CLK = 0 (fC) | ss, CLK = 1 (fC) |
 |---|---|---|---|---|
 | slice_tgff_x1 | 36.4 (s1) | 37.9 (m1) | 29.8 (s1) | 30.8 (m1) |
 | slice_frff_x1 | 40.0 (s1) | 52.8 (m1) | 32.9 (s1) | 44.9 (m1) |
-| slice_dfrff_x1 | 90.6 (s2) | 88.2 (m1) | 88.8 (s2) | 77.0 (m1) |
+| slice_dfrff_x1 | 91.2 (s1, s2) | 90.0 (m1) | 90.0 (s2) | 77.0 (m1) |
 | slice_ggff_x1 | 35.2 (s1) | 41.7 (m1) | 28.8 (s1) | 35.0 (m1) |
 
-The GGFF row is from the `signoff run` of step H, in which the other three cells read the same figures. The GGFF claims no hardness, so its rows are printed only. It reads 0.97 times the TGFF's least charge at CLK = 0 at both corners and 1.10 (tt) and 1.14 (ss) at CLK = 1. Its weakest nodes are the latch inputs s1 and m1, which drive no guard-gate input directly. A strike there that turns s2 or m2 reaches the delayed input two inverter delays later, so the guard gate is expected to delay the loss of the old value rather than stop it; no trace of such a strike was run. The guard gates do filter their own direct input: m2 must be forced for 1.51 (tt) and 1.47 (ss) times the delay of two slice_inv_x1, and s2 for 0.97 (tt) and 1.47 (ss) times, so at tt the slave guard gate lets through a pulse slightly shorter than two inverter delays (0.125 ns against 0.128 ns). A TGFF of the GGFF's 37 sites on the sizing grid reaches 62.9 fC at CLK = 0 and 83.5 fC at CLK = 1 on its schematic, which reads lower than a drawn cell, so the GGFF's 35.2 and 41.7 fC are 0.56 and 0.50 of it (reports/hardening.md, section 5): its area buys far less charge than the same area spent on the TGFF's devices.
+The TGFF, FRFF and GGFF read the same figures as in the `signoff run` of step H. The GGFF claims no hardness, so its rows are printed only. It reads 0.97 times the TGFF's least charge at CLK = 0 at both corners and 1.10 (tt) and 1.14 (ss) at CLK = 1. Its weakest nodes are the latch inputs s1 and m1, which drive no guard-gate input directly. A strike there that turns s2 or m2 reaches the delayed input two inverter delays later, so the guard gate is expected to delay the loss of the old value rather than stop it; no trace of such a strike was run. The guard gates do filter their own direct input: m2 must be forced for 1.51 (tt) and 1.47 (ss) times the delay of two slice_inv_x1, and s2 for 0.97 (tt) and 1.47 (ss) times, so at tt the slave guard gate lets through a pulse slightly shorter than two inverter delays (0.125 ns against 0.128 ns). A TGFF of the GGFF's 37 sites on the sizing grid reaches 62.9 fC at CLK = 0 and 83.5 fC at CLK = 1 on its schematic, which reads lower than a drawn cell, so the GGFF's 35.2 and 41.7 fC are 0.56 and 0.50 of it (reports/hardening.md, section 5): its area buys far less charge than the same area spent on the TGFF's devices.
 
-At minimum size (step F1) the hardened cells were no harder than the TGFF at their weakest node, 0.92 to 0.99 times its least charge. Re-sized and with its qd pair, the DFRFF reads 2.49 (CLK = 0) and 2.32 (CLK = 1) times the TGFF at tt and 2.98 and 2.50 at ss, so its hardness rows pass, and its cn and cp hold at 1000 fC, 11 to 13 times its storage nodes. qx and qd hold at 1000 fC in every state. The FRFF reads 1.39 at tt and 1.46 at ss at CLK = 1, inside the 27 sites that its area limit leaves, and its row stays on signoff/pending. A traced strike of step F1 shows why m1 was weak at minimum size. At CLK = 1 the open feedback gate let the strike drag mf with m1 before m2 moved, and the DFRFF's guard gate then drove mf neither way for 430 ps, until the slave had carried the wrong value round to sf. The guard gates do filter a disturbance on their own input: the bench `guard_filter` finds that m2 must be forced for 0.27 ns (FRFF) or 0.62 ns (DFRFF) at tt to upset the cell, 2.1 and 4.9 times the delay of two slice_inv_x1, and s2 for 0.23 ns (1.8 times, `signoff run` of repair R3). The map takes about 3 CPU-minutes a corner on its own. `make search-times` times one search from the history's state and one from power-up, and the first is about half the second.
+At minimum size (step F1) the hardened cells were no harder than the TGFF at their weakest node, 0.92 to 0.99 times its least charge. Re-sized, with its qd pair and its master forward inverter of two fingers, the DFRFF reads 2.50 (CLK = 0) and 2.37 (CLK = 1) times the TGFF at tt and 3.02 and 2.50 at ss, so its hardness rows pass. Its cn and cp hold at 1000 fC at ss. At tt cn upsets at 627.8 fC (CLK = 0, Q = 0), 708.9 fC (CLK = 1, Q = 1) and 1000 fC (CLK = 1, Q = 0), 6.9 and 7.9 times its storage nodes, because the stronger m2 writes the slave through a shorter false pulse. qx and qd hold at 1000 fC in every state. The FRFF reads 1.39 at tt and 1.46 at ss at CLK = 1, inside the 27 sites that its area limit leaves, and its row stays on signoff/pending. A traced strike of step F1 shows why m1 was weak at minimum size. At CLK = 1 the open feedback gate let the strike drag mf with m1 before m2 moved, and the DFRFF's guard gate then drove mf neither way for 430 ps, until the slave had carried the wrong value round to sf. The guard gates do filter a disturbance on their own input: the bench `guard_filter` finds that m2 must be forced for 0.27 ns (FRFF) or 0.75 ns (DFRFF) at tt to upset the cell, 2.1 and 5.9 times the delay of two slice_inv_x1, and s2 for 0.23 ns (1.8 times, `signoff run` of repair R5). The map takes about 3 CPU-minutes a corner on its own. `make search-times` times one search from the history's state and one from power-up, and the first is about half the second.
 
 The FRFF and the DFRFF were re-sized in step F2 by a sweep of their schematics at tt (seu/sweep_sizes.py, `make sweep`), and the TGFF was swept on the same grid. Each cell has 64 points: four pairs of master and slave forward-inverter lengths, times one or two fingers for the forward inverters, the guard-gate stacks (the TGFF's feedback inverters), the feedback gates and the clock inverters. Each point is scored by its least critical charge over every node in the phases the cell claims, with the study's searches, and by clock-to-Q, setup, CLK pin capacitance and its width in sites from the strips it needs. The run of the sweep took 278 CPU-minutes, 48 minutes wall on 8 cores. The drawn point is the smallest that reaches twice the minimum TGFF's least charge, inside the FRFF's area limit. reports/hardening.md (`make hardening`) gives every point, the Pareto fronts and the choice, summarised below.
 
@@ -184,23 +198,23 @@ The FRFF and the DFRFF were re-sized in step F2 by a sweep of their schematics a
 | slice_frff_x1 | master forward L = 0.9 um | 27 | 50.4 at CLK = 1 | 1.36 | 1.03 |
 | slice_dfrff_x1 | forward L = 0.9 um, guard gates and clock inverters of two fingers | 43 | 66.9 at CLK = 0, 75.5 at CLK = 1 | 2.02 | 1.06 at CLK = 0, 0.89 at CLK = 1 |
 
-The sweep scored the DFRFF before repair R3 gave it the qd pair, on its 30-transistor schematic, and has not been run again since (signoff/pending). The drawn cell is now 45 sites wide. On its extracted netlist it reads 90.6 fC at CLK = 0 and 88.2 fC at CLK = 1 at tt, 1.44 and 1.04 times the 62.9 and 84.7 fC that the TGFF reaches at the same width on the schematic grid, and 2.49 and 2.32 times the minimum-size TGFF.
+The sweep scored the DFRFF on its 30-transistor schematic, before it had the qd pair and the master forward inverter of two fingers, and has not been run again since (signoff/pending). The grid gives both forward inverters the same finger count, so it holds no point of the drawn circuit. The drawn cell is 48 sites wide. On its extracted netlist it reads 91.2 fC at CLK = 0 and 90.0 fC at CLK = 1 at tt, 1.45 and 1.06 times the 62.9 and 84.7 fC that the TGFF reaches at the same width on the schematic grid, and 2.50 and 2.37 times the minimum-size TGFF.
 
-The sizing, not the guard gate, gives most of the gain at the weakest node: a TGFF of the DFRFF's width reaches 62.9 fC at CLK = 0 and 84.7 fC at CLK = 1 on the same grid. The FRFF cannot reach twice the TGFF inside 27 sites, so its row stays pending. The schematic reads the TGFF 9.0 % and the FRFF 4.6 % under their extracted cells, but the DFRFF 24 % under, so the schematic sweep misses the wiring of the larger cell (signoff/pending).
+The sizing, not the guard gate, gives most of the gain at the weakest node: a TGFF of the DFRFF's width reaches 62.9 fC at CLK = 0 and 84.7 fC at CLK = 1 on the same grid. The FRFF cannot reach twice the TGFF inside 27 sites, so its row stays pending. The schematic reads the TGFF 9.0 % and the FRFF 4.6 % under their extracted cells, but the DFRFF's swept point 26 % under the drawn cell, which also has the qd pair and the second finger (signoff/pending).
 
-Bulk silicon has no buried oxide, so a track can reach both drains of a guard-gate stack or two storage nodes drawn side by side. The bench `stacking` (seu/bulk.py) strikes each stack of the FRFF and the DFRFF at tt in every state in which it is off while the other stack holds the output, on its output drain, its inner node and both at once with the charge split evenly. seu/spacing.py measures the drain spacing of every pair of storage and clock nodes on the built GDS, n+ and p+ apart, and the bench `pairs` strikes every storage-node pair at or below the third-smallest spacing of its implant at once, beside each node alone. The bench `window_strike` strikes the DFRFF's m1 inside the write window after an edge that writes a new value, and the TGFF's and the FRFF's m1 at the same time after the same edge. The `signoff run` of repair R3 gave the figures below, and reports/upset.md gives every state and pair.
+Bulk silicon has no buried oxide, so a track can reach both drains of a guard-gate stack or two storage nodes drawn side by side. The bench `stacking` (seu/bulk.py) strikes each stack of the FRFF and the DFRFF at tt in every state in which it is off while the other stack holds the output, on its output drain, its inner node and both at once with the charge split evenly. seu/spacing.py measures the drain spacing of every pair of storage and clock nodes on the built GDS, n+ and p+ apart, and the bench `pairs` strikes every storage-node pair at or below the third-smallest spacing of its implant at once, beside each node alone. The bench `window_strike` strikes the DFRFF's m1 inside the write window after an edge that writes a new value, and the TGFF's and the FRFF's m1 at the same time after the same edge. The `signoff run` of repair R5 gave the figures below, and reports/upset.md gives every state and pair.
 
 | Figure at tt | slice_tgff_x1 | slice_frff_x1 | slice_dfrff_x1 |
 |---|---|---|---|
-| Stack output drain alone, least (fC) | - | 61.3 | 130.4 |
-| Stack inner node alone, least (fC) | - | 203.5 | 402.3 |
-| Both drains of a stack, least over output alone | - | 1.58 | 1.19 |
+| Stack output drain alone, least (fC) | - | 61.3 | 131.3 |
+| Stack inner node alone, least (fC) | - | 203.5 | 418.9 |
+| Both drains of a stack, least over output alone | - | 1.58 | 1.00 (slave stacks at CLK = 1, held at 1000 fC alone and shared) |
 | Nearest storage-node drains (um) | 0.45 | 0.45 | 0.21 (s2, sf and qx, qd) |
 | Nearest pair at once, least over its weaker node alone | 1.20 | 1.08 | 1.00 (qx, qd, both held at 1000 fC) |
 
-Every stack's two drains are 0.45 um apart. A strike shared by them needs 1.19 to 1.85 times the charge that upsets the output drain alone, and the least charge that upsets an inner node alone is over three times the least on an output drain. In bulk the stack therefore neither helps nor hurts, and the output drain is the weak point, as it is in an inverter. The nearest pairs need 1.08 to 1.20 times their weaker node, so a shared track is no worse than a single node. The DFRFF's new pair qx and qd, 0.21 um apart, holds at 1000 fC alone and together. Inside the write window (0.9 ns after the edge at tt, 1.5 ns at ss) the DFRFF's m1 upsets at 11.9 fC (tt) and 14.8 fC (ss), 0.13 and 0.19 times its 88.2 and 77.0 fC after the window, while the TGFF's m1 needs 37.9 and 30.8 fC and the FRFF's 50.4 and 43.4 fC at the same time after the same edge. Inside its window the DFRFF is therefore 0.31 (tt) and 0.48 (ss) times as hard as the unhardened TGFF, and the write window (1.19 ns at tt and 1.84 ns at ss after each edge that loads a new value) is its weakest time. These figures are printed, not bound.
+Every stack's two drains are 0.45 um apart. Where the output drain alone upsets, a strike shared by the two drains needs 1.49 to 1.85 times its charge, and the least charge that upsets an inner node alone is over three times the least on an output drain. In bulk the stack therefore neither helps nor hurts, and the output drain is the weak point, as it is in an inverter. The nearest pairs need 1.08 to 1.20 times their weaker node, so a shared track is no worse than a single node. The DFRFF's new pair qx and qd, 0.21 um apart, holds at 1000 fC alone and together. Inside the write window (0.8 ns after the edge at tt and 1.2 ns at ss, when s2 has turned and qd not yet) the DFRFF's m1 upsets at 35.9 fC (tt) and 30.6 fC (ss), 0.40 times its 90.0 and 77.0 fC after the window, while the TGFF's m1 needs 37.9 and 30.8 fC and the FRFF's 48.0 and 40.3 fC at the same time after the same edge. Inside its window the DFRFF is therefore 0.95 (tt) and 0.99 (ss) times as hard as the unhardened TGFF, and the write window (1.05 ns at tt and 1.62 ns at ss after each edge that loads a new value) is its weakest time. These figures are printed, not bound.
 
-The faults check plants two guard-cut faults beside tgff_d_clk_swap, which swaps D and CLK in the TGFF's layout. That fault names the one logic item it must fail (slice_tgff_x1/tt/liberty/Q), so signoff reruns that item alone instead of the logic check of every cell. Both cut sf from the delayed input of the DFRFF master guard gate and tie that input to m2. dfrff_guard_cut_lvs does so in the layout only, and LVS must fail. dfrff_guard_cut_qcrit does so in the layout and the schematic, and the row dfrff_guard_m2_clk1 of the bench `guard_node` must fail. That row holds m2 at CLK = 1 to at least 120 fC. In the `signoff run` of repair R3 m2 reads 216.3 fC at tt and 191.5 fC at ss on the design and 78.6 and 66.4 fC with the cut, so the guard gate protects m2. Step F3 found that m1 does not move at tt under the cut (88.2 fC).
+The faults check plants two guard-cut faults beside tgff_d_clk_swap, which swaps D and CLK in the TGFF's layout. That fault names the one logic item it must fail (slice_tgff_x1/tt/liberty/Q), so signoff reruns that item alone instead of the logic check of every cell. Both cut sf from the delayed input of the DFRFF master guard gate and tie that input to m2. dfrff_guard_cut_lvs does so in the layout only, and LVS must fail. dfrff_guard_cut_qcrit does so in the layout and the schematic, and the row dfrff_guard_m2_clk1 of the bench `guard_node` must fail. That row holds m2 at CLK = 1 to at least 250 fC. In the `signoff run` of repair R5 m2 reads 492.5 fC at tt and 399.5 fC at ss on the design and 117.8 and 98.2 fC with the cut, so the guard gate protects m2. Step F3 found that m1 does not move at tt under the cut (88.2 fC).
 
 ## 7 PCell sweep
 
@@ -234,7 +248,7 @@ The build needs Python 3.11 and the tools of the machine image (KLayout, Magic, 
 | `make bank-sta` | times the bank's committed Liberty in OpenSTA at tt and ss into build/bank/ |
 | `make bank-energy` | moves D[1] of the bank alone with CLK low in ngspice and sets its energy beside the Liberty's at tt and ss |
 | `make compare` | measures D-Q delay and power of the flip-flops into build/compare/compare.md |
-| `make qload` | reruns the DFRFF's load study into reports/dfrff_qload.md (about 7 CPU-minutes) |
+| `make qload` | reruns the DFRFF's load study into reports/dfrff_qload.md (13.0 CPU-minutes in repair R5) |
 | `make block` | synthesises, places and routes hk_regs into build/block/ |
 | `make views` | copies the built LEF, Liberty, Verilog, datasheets (the bank's into bank/), reports/block.md and reports/compare.md over the committed ones |
 | `make reports` | writes reports/area.md and reports/transistors.md |

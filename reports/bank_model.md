@@ -2,18 +2,18 @@
 
 # regbank8_dfrff: OpenSTA's timing model against ngspice
 
-The Liberty's clock-to-Q delay and slew tables of regbank8_dfrff are OpenSTA's write_timing_model of its structural netlist (bank/tile_bank.py --netlist) on the slices' tables, one model for each input slew, with the drawn wires as net loads. They are held within 3% of the bank's ngspice tables of 35fdd05 at every entry. The table below gives each table's greatest difference, as the model over ngspice, with its input slew (ns) and load (pF).
+The Liberty's clock-to-Q delay and slew tables of regbank8_dfrff are OpenSTA's write_timing_model of its structural netlist (bank/tile_bank.py --netlist) on the slices' tables, one model for each input slew, with the drawn wires as net loads. They are held within 3% of the bank's ngspice tables of 6c3a27e at every entry. The table below gives each table's greatest difference, as the model over ngspice, with its input slew (ns) and load (pF).
 
 | Corner | Table | Greatest difference | Slew | Load |
 |---|---|---|---|---|
-| tt | cell_rise | -10.09% | 0.05 | 0.0005 |
-| tt | cell_fall | -6.95% | 0.05 | 0.0005 |
-| tt | rise_transition | -0.78% | 0.463 | 0.0005 |
-| tt | fall_transition | -0.30% | 0.05 | 0.0005 |
-| ss | cell_rise | -10.72% | 0.05 | 0.0005 |
-| ss | cell_fall | -7.74% | 0.05 | 0.0005 |
-| ss | rise_transition | -0.73% | 0.05 | 0.0005 |
-| ss | fall_transition | -0.55% | 0.2 | 0.0005 |
+| tt | cell_rise | +1.69% | 0.05 | 0.0005 |
+| tt | cell_fall | +1.68% | 0.05 | 0.0005 |
+| tt | rise_transition | -1.27% | 0.1 | 0.0005 |
+| tt | fall_transition | -0.98% | 1 | 0.0005 |
+| ss | cell_rise | +1.74% | 0.05 | 0.0005 |
+| ss | cell_fall | +1.72% | 0.05 | 0.0005 |
+| ss | rise_transition | -1.12% | 0.05 | 0.0005 |
+| ss | fall_transition | -1.10% | 2 | 0.0005 |
 
 Setup and hold stay ngspice searches of the extracted bank, each first bracketed around OpenSTA's value. The table below gives OpenSTA's value beside the search's answer (ns) for every entry, D's slew first.
 

@@ -2,18 +2,18 @@
 
 # slice_dfrff_x1: clock width and setup against the load on Q
 
-Made by `python -m char.qload slice_dfrff_x1 0.0005 0.005 0.01 0.02 0.04 0.08` (6.8 CPU-minutes). Each figure is searched at 0.463 ns on CLK and D, as the characteriser searches it, and is given in ns with its ratio to the value at 0.0005 pF.
+Made by `python -m char.qload slice_dfrff_x1 0.0005 0.005 0.01 0.02 0.04 0.08` (13.0 CPU-minutes). Each figure is searched at 0.463 ns on CLK and D, as the characteriser searches it, and is given in ns with its ratio to the value at 0.0005 pF.
 
 | Corner | Figure | 0.0005 pF | 0.005 pF | 0.01 pF | 0.02 pF | 0.04 pF | 0.08 pF |
 |---|---|---|---|---|---|---|---|
-| tt | CLK high width | 0.648 (1.00) | 0.647 (1.00) | 0.646 (1.00) | 0.646 (1.00) | 0.647 (1.00) | 0.649 (1.00) |
-| tt | CLK low width | 0.637 (1.00) | 0.637 (1.00) | 0.637 (1.00) | 0.637 (1.00) | 0.637 (1.00) | 0.637 (1.00) |
-| tt | setup, D rising | 0.495 (1.00) | 0.495 (1.00) | 0.495 (1.00) | 0.495 (1.00) | 0.494 (1.00) | 0.494 (1.00) |
-| tt | setup, D falling | 0.357 (1.00) | 0.356 (1.00) | 0.356 (1.00) | 0.356 (1.00) | 0.356 (1.00) | 0.356 (1.00) |
-| ss | CLK high width | 1.045 (1.00) | 1.044 (1.00) | 1.043 (1.00) | 1.042 (1.00) | 1.043 (1.00) | 1.047 (1.00) |
-| ss | CLK low width | 0.924 (1.00) | 0.923 (1.00) | 0.923 (1.00) | 0.923 (1.00) | 0.923 (1.00) | 0.923 (1.00) |
-| ss | setup, D rising | 0.737 (1.00) | 0.737 (1.00) | 0.737 (1.00) | 0.737 (1.00) | 0.737 (1.00) | 0.737 (1.00) |
-| ss | setup, D falling | 0.534 (1.00) | 0.533 (1.00) | 0.533 (1.00) | 0.531 (0.99) | 0.529 (0.99) | 0.526 (0.99) |
+| tt | CLK high width | 0.468 (1.00) | 0.467 (1.00) | 0.466 (1.00) | 0.466 (1.00) | 0.467 (1.00) | 0.469 (1.00) |
+| tt | CLK low width | 0.527 (1.00) | 0.526 (1.00) | 0.526 (1.00) | 0.524 (0.99) | 0.522 (0.99) | 0.521 (0.99) |
+| tt | setup, D rising | 0.374 (1.00) | 0.373 (1.00) | 0.372 (0.99) | 0.370 (0.99) | 0.367 (0.98) | 0.364 (0.97) |
+| tt | setup, D falling | 0.353 (1.00) | 0.353 (1.00) | 0.352 (1.00) | 0.352 (1.00) | 0.350 (0.99) | 0.349 (0.99) |
+| ss | CLK high width | 0.767 (1.00) | 0.766 (1.00) | 0.765 (1.00) | 0.764 (1.00) | 0.766 (1.00) | 0.769 (1.00) |
+| ss | CLK low width | 0.761 (1.00) | 0.758 (1.00) | 0.756 (0.99) | 0.752 (0.99) | 0.746 (0.98) | 0.738 (0.97) |
+| ss | setup, D rising | 0.556 (1.00) | 0.554 (1.00) | 0.552 (0.99) | 0.548 (0.99) | 0.542 (0.98) | 0.534 (0.96) |
+| ss | setup, D falling | 0.515 (1.00) | 0.513 (1.00) | 0.512 (0.99) | 0.510 (0.99) | 0.507 (0.98) | 0.503 (0.98) |
 
 Largest load with every figure within 1.3 times its light-load value: 0.08 pF.
 
@@ -21,8 +21,8 @@ The write window (rising CLK to sf driven) is run by the cell's window bench wit
 
 | Corner | 0.0005 pF | 0.005 pF | 0.01 pF | 0.02 pF | 0.04 pF | 0.08 pF |
 |---|---|---|---|---|---|---|
-| tt | 1.189 | 1.188 | 1.187 | 1.187 | 1.187 | 1.187 |
-| ss | 1.839 | 1.837 | 1.837 | 1.837 | 1.837 | 1.837 |
+| tt | 1.050 | 1.049 | 1.049 | 1.048 | 1.048 | 1.048 |
+| ss | 1.620 | 1.618 | 1.617 | 1.617 | 1.617 | 1.616 |
 
 Largest load whose window is at most 2 ns at every corner: 0.08 pF.
 

@@ -69,7 +69,7 @@ The least charge of each drawn point on its schematic is set below beside the up
 |---|---|---|---|---|---|
 | slice_tgff_x1 | CLK = 0 and CLK = 1 | 33.1 | 36.4 | -9.0% | yes |
 | slice_frff_x1 | CLK = 1 | 50.4 | 52.8 | -4.6% | yes |
-| slice_dfrff_x1 | CLK = 0 and CLK = 1 | 66.9 | 88.2 | -24.2% | no |
+| slice_dfrff_x1 | CLK = 0 and CLK = 1 | 66.9 | 90.0 | -25.7% | no |
 
 ## 5 Comparison flip-flop
 

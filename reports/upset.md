@@ -14,8 +14,8 @@ The table below gives each cell's least critical charge over every node in each 
 | slice_tgff_x1 | ss | 29.8 | s1, 0 | 30.8 | m1, 1 |
 | slice_frff_x1 | tt | 40.0 | s1, 0 | 52.8 | m1, 0 |
 | slice_frff_x1 | ss | 32.9 | s1, 0 | 44.9 | m1, 0 |
-| slice_dfrff_x1 | tt | 90.6 | s2, 0 | 88.2 | m1, 0 |
-| slice_dfrff_x1 | ss | 88.8 | s2, 0 | 77.0 | m1, 1 |
+| slice_dfrff_x1 | tt | 91.2 | s1, 0 | 90.0 | m1, 0 |
+| slice_dfrff_x1 | ss | 90.0 | s2, 0 | 77.0 | m1, 0 |
 | slice_ggff_x1 | tt | 35.2 | s1, 0 | 41.7 | m1, 0 |
 | slice_ggff_x1 | ss | 28.8 | s1, 0 | 35.0 | m1, 0 |
 
@@ -24,8 +24,8 @@ The hardened cells are held against the drawn minimum-size TGFF in the phases th
 | Claim | tt | ss |
 |---|---|---|
 | slice_frff_x1 at CLK = 1 over slice_tgff_x1 | 1.39 | 1.46 |
-| slice_dfrff_x1 at CLK = 0 over slice_tgff_x1 | 2.49 | 2.98 |
-| slice_dfrff_x1 at CLK = 1 over slice_tgff_x1 | 2.32 | 2.50 |
+| slice_dfrff_x1 at CLK = 0 over slice_tgff_x1 | 2.50 | 3.02 |
+| slice_dfrff_x1 at CLK = 1 over slice_tgff_x1 | 2.37 | 2.50 |
 
 The comparison cells claim no hardness. The table below gives their least critical charge over the TGFF's in the same phase, and its rows are printed only.
 
@@ -70,19 +70,19 @@ The table below gives slice_dfrff_x1 at tt.
 
 | Node | CLK = 0, Q = 0 | CLK = 0, Q = 1 | CLK = 1, Q = 0 | CLK = 1, Q = 1 |
 |---|---|---|---|---|
-| m1 | held | held | 88.2 | 88.8 |
-| m2 | held | held | 303.0 | 216.3 |
-| mf | held (f) | held (f) | 133.1 | 144.3 |
-| s1 | 91.2 | 95.0 | 344.4 | 189.0 |
-| s2 | 90.6 | 115.5 | held | held |
-| sf | 134.0 | 130.4 | 839.1 | 451.1 |
+| m1 | held | held | 90.0 | 90.0 |
+| m2 | held | held | 492.5 | 499.2 |
+| mf | held (f) | held (f) | 141.4 | 151.2 |
+| s1 | 91.2 | 95.6 | 427.4 | 242.5 |
+| s2 | 91.2 | 117.0 | held | held |
+| sf | 134.9 | 131.3 | held | held |
 | qx | held | held | held | held |
 | qd | held | held | held | held |
-| ma | held (f) | no strike | 402.2 (f) | no strike |
-| mb | no strike | held (f) | no strike | 718.5 (f) |
+| ma | held (f) | no strike | 418.9 (f) | no strike |
+| mb | no strike | held (f) | no strike | 779.1 (f) |
 | sa | no strike | held (f) | no strike | held (f) |
 | sb | held (f) | no strike | held (f) | no strike |
-| cn | held | held | held | held |
+| cn | 627.8 | held | 1000.0 | 708.9 |
 | cp | held | held | held | held |
 
 The table below gives slice_ggff_x1 at tt.
@@ -138,16 +138,16 @@ The table below gives slice_dfrff_x1 at ss.
 
 | Node | CLK = 0, Q = 0 | CLK = 0, Q = 1 | CLK = 1, Q = 0 | CLK = 1, Q = 1 |
 |---|---|---|---|---|
-| m1 | held | held | 82.4 | 77.0 |
-| m2 | held | held | 266.6 | 191.5 |
-| mf | held (f) | held (f) | 136.7 | 171.9 |
-| s1 | 94.3 | 94.3 | 383.7 | 190.2 |
-| s2 | 88.8 | 119.4 | held | held |
-| sf | 135.8 | 117.0 | 941.1 | 407.7 |
+| m1 | held | held | 77.0 | 77.6 |
+| m2 | held | held | 405.0 | 399.5 |
+| mf | held (f) | held (f) | 143.3 | 203.5 |
+| s1 | 95.0 | 95.0 | 466.6 | 239.3 |
+| s2 | 90.0 | 121.9 | held | held |
+| sf | 135.8 | 117.8 | held | 873.8 |
 | qx | held | held | held | held |
 | qd | held | held | held | held |
-| ma | held (f) | no strike | 421.7 (f) | no strike |
-| mb | no strike | held (f) | no strike | 779.1 (f) |
+| ma | held (f) | no strike | 451.1 (f) | no strike |
+| mb | no strike | held (f) | no strike | 960.3 (f) |
 | sa | no strike | held (f) | no strike | held (f) |
 | sb | held (f) | no strike | held (f) | no strike |
 | cn | held | held | held | held |
@@ -192,26 +192,26 @@ The table below lists each floating node with its level before the strike.
 | slice_frff_x1 | ss | 0 | 1 | mf | 0.26 | discharge, charge | held |
 | slice_frff_x1 | ss | 1 | 0 | ma | -0.26 | discharge | 220.7 |
 | slice_frff_x1 | ss | 1 | 1 | mb | 3.22 | charge | 454.2 |
-| slice_dfrff_x1 | tt | 0 | 0 | ma | 2.36 | discharge | held |
-| slice_dfrff_x1 | tt | 0 | 0 | mf | 3.51 | discharge, charge | held |
+| slice_dfrff_x1 | tt | 0 | 0 | ma | 2.37 | discharge | held |
+| slice_dfrff_x1 | tt | 0 | 0 | mf | 3.62 | discharge, charge | held |
 | slice_dfrff_x1 | tt | 0 | 0 | sb | 3.43 | charge | held |
 | slice_dfrff_x1 | tt | 0 | 1 | mb | 1.29 | charge | held |
-| slice_dfrff_x1 | tt | 0 | 1 | mf | 0.08 | discharge, charge | held |
-| slice_dfrff_x1 | tt | 0 | 1 | sa | -0.07 | discharge | held |
-| slice_dfrff_x1 | tt | 1 | 0 | ma | -0.25 | discharge | 402.2 |
+| slice_dfrff_x1 | tt | 0 | 1 | mf | -0.09 | discharge, charge | held |
+| slice_dfrff_x1 | tt | 0 | 1 | sa | 0.07 | discharge | held |
+| slice_dfrff_x1 | tt | 1 | 0 | ma | -0.25 | discharge | 418.9 |
 | slice_dfrff_x1 | tt | 1 | 0 | sb | 3.43 | charge | held |
-| slice_dfrff_x1 | tt | 1 | 1 | mb | 3.56 | charge | 718.5 |
-| slice_dfrff_x1 | tt | 1 | 1 | sa | -0.08 | discharge | held |
-| slice_dfrff_x1 | ss | 0 | 0 | ma | 1.91 | discharge | held |
-| slice_dfrff_x1 | ss | 0 | 0 | mf | 3.18 | discharge, charge | held |
-| slice_dfrff_x1 | ss | 0 | 0 | sb | 3.08 | charge | held |
-| slice_dfrff_x1 | ss | 0 | 1 | mb | 1.32 | charge | held |
-| slice_dfrff_x1 | ss | 0 | 1 | mf | -0.01 | discharge, charge | held |
-| slice_dfrff_x1 | ss | 0 | 1 | sa | -0.07 | discharge | held |
-| slice_dfrff_x1 | ss | 1 | 0 | ma | -0.22 | discharge | 421.7 |
-| slice_dfrff_x1 | ss | 1 | 0 | sb | 3.08 | charge | held |
-| slice_dfrff_x1 | ss | 1 | 1 | mb | 3.13 | charge | 779.1 |
-| slice_dfrff_x1 | ss | 1 | 1 | sa | -0.07 | discharge | held |
+| slice_dfrff_x1 | tt | 1 | 1 | mb | 3.27 | charge | 779.1 |
+| slice_dfrff_x1 | tt | 1 | 1 | sa | 0.07 | discharge | held |
+| slice_dfrff_x1 | ss | 0 | 0 | ma | 1.96 | discharge | held |
+| slice_dfrff_x1 | ss | 0 | 0 | mf | 3.28 | discharge, charge | held |
+| slice_dfrff_x1 | ss | 0 | 0 | sb | 3.07 | charge | held |
+| slice_dfrff_x1 | ss | 0 | 1 | mb | 1.33 | charge | held |
+| slice_dfrff_x1 | ss | 0 | 1 | mf | -0.17 | discharge, charge | held |
+| slice_dfrff_x1 | ss | 0 | 1 | sa | 0.05 | discharge | held |
+| slice_dfrff_x1 | ss | 1 | 0 | ma | -0.22 | discharge | 451.1 |
+| slice_dfrff_x1 | ss | 1 | 0 | sb | 3.07 | charge | held |
+| slice_dfrff_x1 | ss | 1 | 1 | mb | 2.97 | charge | 960.3 |
+| slice_dfrff_x1 | ss | 1 | 1 | sa | 0.05 | discharge | held |
 | slice_ggff_x1 | tt | 0 | 0 | mb | 3.62 | charge | held |
 | slice_ggff_x1 | tt | 0 | 0 | sb | 3.27 | charge | held |
 | slice_ggff_x1 | tt | 0 | 1 | ma | -0.27 | discharge | held |
@@ -236,7 +236,7 @@ m1 at CLK = 1 is struck at tt with 1.1 times its critical charge, in the stored 
 | Cell | Q before | Critical (fC) | Struck (fC) | m1 (ps) | m2 (ps) | mf (ps) | sf (ps) | Q (ps) | Guard gate drives neither way (ps) |
 |---|---|---|---|---|---|---|---|---|---|
 | slice_tgff_x1 | 0 | 37.94 | 41.73 | 21.5 | 147.9 | 86.2 | 362.1 | 413.8 | no guard gate |
-| slice_dfrff_x1 | 0 | 88.17 | 96.99 | 14.2 | 253.4 | 66.7 | 1098.9 | 1011.5 | 253.4 to 1098.9 |
+| slice_dfrff_x1 | 0 | 89.97 | 98.97 | 20.1 | 206.0 | 114.6 | 996.7 | 905.6 | 206.0 to 996.7 |
 
 At CLK = 1 the master feedback gate is open, so in both cells the strike drags mf across half the supply with m1, before m2 has moved, and the feedback that would restore m1 is lost with it. In the DFRFF the guard gate then sees m2 and sf disagree and drives mf neither way until the transparent slave has carried the wrong value round to sf. The guard gate filters a disturbance on m2, not one on m1 or mf.
 
@@ -247,8 +247,8 @@ The bench guard_filter forces a guard gate's direct input to the other rail thro
 | Guard gate | tt (ns) | Over two inverters | ss (ns) | Over two inverters |
 |---|---|---|---|---|
 | FRFF master, m2 at CLK = 1 | 0.274 | 2.13 | 0.315 | 1.68 |
-| DFRFF master, m2 at CLK = 1 | 0.624 | 4.86 | 1.045 | 5.59 |
-| DFRFF slave, s2 at CLK = 0 | 0.234 | 1.82 | 0.316 | 1.69 |
+| DFRFF master, m2 at CLK = 1 | 0.754 | 5.87 | 1.155 | 6.17 |
+| DFRFF slave, s2 at CLK = 0 | 0.234 | 1.82 | 0.344 | 1.84 |
 | GGFF master, m2 at CLK = 1 | 0.194 | 1.51 | 0.274 | 1.47 |
 | GGFF slave, s2 at CLK = 0 | 0.125 | 0.97 | 0.274 | 1.47 |
 
@@ -264,8 +264,8 @@ Each cell's weakest node in each phase at tt is struck again with a fall of 20 a
 | slice_tgff_x1 | CLK = 1 | 33.4 | 37.9 | 54.2 |
 | slice_frff_x1 | CLK = 0 | 35.7 | 40.0 | 57.3 |
 | slice_frff_x1 | CLK = 1 | 49.7 | 52.8 | 63.8 |
-| slice_dfrff_x1 | CLK = 0 | 98.9 | 90.6 | 87.0 |
-| slice_dfrff_x1 | CLK = 1 | 98.9 | 88.2 | 104.4 |
+| slice_dfrff_x1 | CLK = 0 | 132.2 | 91.2 | 104.4 |
+| slice_dfrff_x1 | CLK = 1 | 85.8 | 90.0 | 106.5 |
 | slice_ggff_x1 | CLK = 0 | 32.3 | 35.2 | 47.7 |
 | slice_ggff_x1 | CLK = 1 | 39.0 | 41.7 | 53.2 |
 
@@ -275,12 +275,12 @@ One search on cn at tt, CLK = 0 and Q = 0 was timed by `make search-times` from 
 
 | Cell | Node | Start | Wall (s) | CPU (s) |
 |---|---|---|---|---|
-| slice_tgff_x1 | cn | history | 4.0 | 4.0 |
-| slice_tgff_x1 | cn | power-up | 9.9 | 9.9 |
-| slice_dfrff_x1 | cn | history | 3.0 | 3.0 |
-| slice_dfrff_x1 | cn | power-up | 3.7 | 3.7 |
+| slice_tgff_x1 | cn | history | 7.2 | 7.2 |
+| slice_tgff_x1 | cn | power-up | 19.1 | 19.1 |
+| slice_dfrff_x1 | cn | history | 20.3 | 20.3 |
+| slice_dfrff_x1 | cn | power-up | 44.5 | 44.5 |
 
-The map took 9.0 CPU-minutes at tt, with the pulse-length runs, and 8.0 at ss, against the 60 that Table 9 of the architecture allows for every signoff run.
+The map took 14.9 CPU-minutes at tt, with the pulse-length runs, and 13.2 at ss, against the 60 that Table 9 of the architecture allows for every signoff run.
 
 ## 8 Stacking
 
@@ -288,12 +288,12 @@ The bench stacking strikes each guard-gate stack of the FRFF and the DFRFF at tt
 
 | Cell | Stack | State | Output drain (fC) | Inner node (fC) | Both (fC) | Drain spacing (um) |
 |---|---|---|---|---|---|---|
-| slice_dfrff_x1 | slave p | CLK = 0, Q = 0 | 134.0 | held | 247.5 | 0.450 |
-| slice_dfrff_x1 | slave n | CLK = 0, Q = 1 | 130.4 | held | 223.7 | 0.450 |
-| slice_dfrff_x1 | master n | CLK = 1, Q = 0 | 133.1 | 402.2 | 199.4 | 0.450 |
-| slice_dfrff_x1 | slave p | CLK = 1, Q = 0 | 839.1 | held | held | 0.450 |
-| slice_dfrff_x1 | master p | CLK = 1, Q = 1 | 144.3 | 718.5 | 228.2 | 0.450 |
-| slice_dfrff_x1 | slave n | CLK = 1, Q = 1 | 451.1 | held | 685.4 | 0.450 |
+| slice_dfrff_x1 | slave p | CLK = 0, Q = 0 | 134.9 | held | 249.2 | 0.450 |
+| slice_dfrff_x1 | slave n | CLK = 0, Q = 1 | 131.3 | held | 225.2 | 0.450 |
+| slice_dfrff_x1 | master n | CLK = 1, Q = 0 | 141.4 | 418.9 | 210.5 | 0.450 |
+| slice_dfrff_x1 | slave p | CLK = 1, Q = 0 | held | held | held | 0.450 |
+| slice_dfrff_x1 | master p | CLK = 1, Q = 1 | 151.2 | 779.1 | 244.2 | 0.450 |
+| slice_dfrff_x1 | slave n | CLK = 1, Q = 1 | held | held | held | 0.450 |
 | slice_ggff_x1 | master p | CLK = 0, Q = 0 | held | held | held | 0.450 |
 | slice_ggff_x1 | slave p | CLK = 0, Q = 0 | 43.1 | held | 71.5 | 0.450 |
 | slice_ggff_x1 | master n | CLK = 0, Q = 1 | held | held | held | 0.450 |
@@ -397,16 +397,19 @@ The table below gives slice_dfrff_x1.
 
 | Pair | n+ (um) | p+ (um) | Struck |
 |---|---|---|---|
+| m2, mf | 0.210 | 0.210 | n+, p+ |
 | s2, sf | 0.210 | 0.210 | n+, p+ |
 | qx, qd | 0.210 | 0.210 | n+, p+ |
-| m1, mf | 0.450 | 0.450 | n+, p+ |
-| m2, s1 | 0.450 | 0.450 | n+, p+ |
-| mf, ma | 0.450 | - | n+ |
-| s1, sf | 0.450 | 0.450 | n+, p+ |
-| sf, sa | 0.450 | - | n+ |
-| mf, mb | - | 0.450 | p+ |
-| sf, sb | - | 0.450 | p+ |
+| m1, mf | 0.450 | 0.450 |  |
+| m2, s1 | 0.450 | 0.450 |  |
+| mf, ma | 0.450 | - |  |
+| s1, sf | 0.450 | 0.450 |  |
+| sf, sa | 0.450 | - |  |
+| mf, mb | - | 0.450 |  |
+| sf, sb | - | 0.450 |  |
+| m2, ma | 1.000 | - |  |
 | s2, sa | 1.000 | - |  |
+| m2, mb | - | 1.000 |  |
 | s2, sb | - | 1.000 |  |
 | m1, ma | 1.280 | - |  |
 | m2, sf | 1.280 | 1.280 |  |
@@ -414,76 +417,73 @@ The table below gives slice_dfrff_x1.
 | cn, cp | 1.280 | 1.280 |  |
 | m1, mb | - | 1.280 |  |
 | s1, sb | - | 1.280 |  |
-| m2, mf | 1.450 | 1.450 |  |
 | s2, qx | 1.730 | 1.730 |  |
 | m1, cp | 2.110 | 2.110 |  |
 | m2, sa | 2.110 | - |  |
 | m2, sb | - | 2.110 |  |
-| m2, ma | 2.240 | - |  |
-| m2, mb | - | 2.240 |  |
-| mf, s1 | 2.280 | 2.280 |  |
 | s2, qd | 2.280 | 2.280 |  |
 | sf, qx | 2.280 | 2.280 |  |
 | sf, qd | 2.830 | 2.830 |  |
 | mf, cp | 2.940 | 2.940 |  |
-| s1, ma | 3.070 | - |  |
 | qx, sa | 3.070 | - |  |
-| s1, mb | - | 3.070 |  |
 | qx, sb | - | 3.070 |  |
-| mf, sf | 3.110 | 3.110 |  |
+| mf, s1 | 3.560 | 3.560 |  |
 | qd, sa | 3.620 | - |  |
 | qd, sb | - | 3.620 |  |
 | m1, cn | 3.770 | 3.770 |  |
 | ma, cp | 3.770 | - |  |
 | mb, cp | - | 3.770 |  |
-| sf, ma | 3.900 | - |  |
-| sf, mb | - | 3.900 |  |
-| mf, sa | 3.940 | - |  |
-| mf, sb | - | 3.940 |  |
+| m1, m2 | 4.320 | 4.320 |  |
 | s1, s2 | 4.320 | 4.320 |  |
+| s1, ma | 4.350 | - |  |
+| s1, mb | - | 4.350 |  |
+| mf, sf | 4.390 | 4.390 |  |
 | mf, cn | 4.600 | 4.600 |  |
-| ma, sa | 4.730 | - |  |
-| mb, sb | - | 4.730 |  |
 | m2, s2 | 5.150 | 5.150 |  |
+| sf, ma | 5.180 | - |  |
+| sf, mb | - | 5.180 |  |
+| mf, sa | 5.220 | - |  |
+| mf, sb | - | 5.220 |  |
 | ma, cn | 5.430 | - |  |
 | mb, cn | - | 5.430 |  |
-| m1, m2 | 5.560 | 5.560 |  |
-| m1, s1 | 6.390 | 6.390 |  |
+| ma, sa | 6.010 | - |  |
+| mb, sb | - | 6.010 |  |
 | s1, qx | 6.390 | 6.390 |  |
+| m2, cp | 6.810 | 6.810 |  |
 | s1, qd | 6.940 | 6.940 |  |
-| mf, s2 | 6.980 | 6.980 |  |
-| m1, sf | 7.220 | 7.220 |  |
 | m2, qx | 7.220 | 7.220 |  |
+| m1, s1 | 7.670 | 7.670 |  |
 | m2, qd | 7.770 | 7.770 |  |
-| s2, ma | 7.770 | - |  |
-| s2, mb | - | 7.770 |  |
-| m1, sa | 8.050 | - |  |
-| m2, cp | 8.050 | 8.050 |  |
-| m1, sb | - | 8.050 |  |
-| s1, cp | 8.880 | 8.880 |  |
-| mf, qx | 9.050 | 9.050 |  |
-| mf, qd | 9.600 | 9.600 |  |
-| m2, cn | 9.710 | 9.710 |  |
-| sf, cp | 9.710 | 9.710 |  |
-| qx, ma | 9.840 | - |  |
-| qx, mb | - | 9.840 |  |
-| qd, ma | 10.390 | - |  |
-| qd, mb | - | 10.390 |  |
-| s1, cn | 10.540 | 10.540 |  |
-| sa, cp | 10.540 | - |  |
-| sb, cp | - | 10.540 |  |
-| m1, s2 | 11.090 | 11.090 |  |
-| sf, cn | 11.370 | 11.370 |  |
-| sa, cn | 12.200 | - |  |
-| sb, cn | - | 12.200 |  |
-| m1, qx | 13.160 | 13.160 |  |
-| s2, cp | 13.580 | 13.580 |  |
-| m1, qd | 13.710 | 13.710 |  |
-| s2, cn | 15.240 | 15.240 |  |
-| qx, cp | 15.650 | 15.650 |  |
-| qd, cp | 16.200 | 16.200 |  |
-| qx, cn | 17.310 | 17.310 |  |
-| qd, cn | 17.860 | 17.860 |  |
+| mf, s2 | 8.260 | 8.260 |  |
+| m2, cn | 8.470 | 8.470 |  |
+| m1, sf | 8.500 | 8.500 |  |
+| s2, ma | 9.050 | - |  |
+| s2, mb | - | 9.050 |  |
+| m1, sa | 9.330 | - |  |
+| m1, sb | - | 9.330 |  |
+| s1, cp | 10.160 | 10.160 |  |
+| mf, qx | 10.330 | 10.330 |  |
+| mf, qd | 10.880 | 10.880 |  |
+| sf, cp | 10.990 | 10.990 |  |
+| qx, ma | 11.120 | - |  |
+| qx, mb | - | 11.120 |  |
+| qd, ma | 11.670 | - |  |
+| qd, mb | - | 11.670 |  |
+| s1, cn | 11.820 | 11.820 |  |
+| sa, cp | 11.820 | - |  |
+| sb, cp | - | 11.820 |  |
+| m1, s2 | 12.370 | 12.370 |  |
+| sf, cn | 12.650 | 12.650 |  |
+| sa, cn | 13.480 | - |  |
+| sb, cn | - | 13.480 |  |
+| m1, qx | 14.440 | 14.440 |  |
+| s2, cp | 14.860 | 14.860 |  |
+| m1, qd | 14.990 | 14.990 |  |
+| s2, cn | 16.520 | 16.520 |  |
+| qx, cp | 16.930 | 16.930 |  |
+| qd, cp | 17.480 | 17.480 |  |
+| qx, cn | 18.590 | 18.590 |  |
+| qd, cn | 19.140 | 19.140 |  |
 
 The table below gives slice_ggff_x1.
 
@@ -626,20 +626,12 @@ The bench pairs strikes each struck pair of section 9 at tt with the charge spli
 | slice_frff_x1 | p+ | m2, s1 | 0.450 | 73.0 | 88.8 | 40.0 |
 | slice_frff_x1 | p+ | mf, mb | 0.450 | no strike | - | - |
 | slice_frff_x1 | p+ | s1, sf | 0.450 | 51.4 | 40.0 | 62.1 |
-| slice_dfrff_x1 | n+ | s2, sf | 0.210 | 270.2 | 90.6 | 130.4 |
+| slice_dfrff_x1 | n+ | m2, mf | 0.210 | 1000.0 | 492.5 | 141.4 |
+| slice_dfrff_x1 | n+ | s2, sf | 0.210 | 277.6 | 91.2 | 131.3 |
 | slice_dfrff_x1 | n+ | qx, qd | 0.210 | 1000.0 | 1000.0 | 1000.0 |
-| slice_dfrff_x1 | n+ | m1, mf | 0.450 | 99.6 | 88.2 | 133.1 |
-| slice_dfrff_x1 | n+ | m2, s1 | 0.450 | 156.4 | 216.3 | 91.2 |
-| slice_dfrff_x1 | n+ | mf, ma | 0.450 | no strike | - | - |
-| slice_dfrff_x1 | n+ | s1, sf | 0.450 | 117.8 | 95.0 | 130.4 |
-| slice_dfrff_x1 | n+ | sf, sa | 0.450 | no strike | - | - |
-| slice_dfrff_x1 | p+ | s2, sf | 0.210 | 383.7 | 90.6 | 130.4 |
+| slice_dfrff_x1 | p+ | m2, mf | 0.210 | 1000.0 | 492.5 | 141.4 |
+| slice_dfrff_x1 | p+ | s2, sf | 0.210 | 402.2 | 91.2 | 131.3 |
 | slice_dfrff_x1 | p+ | qx, qd | 0.210 | 1000.0 | 1000.0 | 1000.0 |
-| slice_dfrff_x1 | p+ | m1, mf | 0.450 | 103.7 | 88.8 | 144.3 |
-| slice_dfrff_x1 | p+ | m2, s1 | 0.450 | 162.9 | 303.0 | 91.2 |
-| slice_dfrff_x1 | p+ | mf, mb | 0.450 | no strike | - | - |
-| slice_dfrff_x1 | p+ | s1, sf | 0.450 | 113.9 | 91.2 | 134.0 |
-| slice_dfrff_x1 | p+ | sf, sb | 0.450 | no strike | - | - |
 | slice_ggff_x1 | n+ | s2, sd | 0.210 | 131.3 | 94.3 | 1000.0 |
 | slice_ggff_x1 | n+ | m1, mf | 0.450 | 45.8 | 41.7 | 47.7 |
 | slice_ggff_x1 | n+ | m2, s1 | 0.450 | 70.1 | 105.1 | 35.2 |
@@ -659,18 +651,18 @@ The bench window_strike writes the other value into the DFRFF at a rising edge a
 
 | Corner | Strike after the edge (ns) | Writing 1 (fC) | Writing 0 (fC) | Map's m1 at CLK = 1 (fC) | Window over map |
 |---|---|---|---|---|---|
-| tt | 0.90 | 11.9 | 27.8 | 88.2 | 0.135 |
-| ss | 1.50 | 14.8 | 26.5 | 77.0 | 0.192 |
+| tt | 0.80 | 35.9 | 42.6 | 90.0 | 0.400 |
+| ss | 1.20 | 30.6 | 35.0 | 77.0 | 0.397 |
 
 The same run strikes the TGFF's and the FRFF's m1 at the same time after the same write edge, so that the three cells compare like with like.
 
 | Corner | Cell | Writing 1 (fC) | Writing 0 (fC) | Map's m1 at CLK = 1 (fC) | Least over the TGFF's |
 |---|---|---|---|---|---|
 | tt | slice_tgff_x1 | 37.9 | 37.9 | 37.9 | 1.000 |
-| tt | slice_frff_x1 | 51.4 | 50.4 | 52.8 | 1.328 |
-| tt | slice_dfrff_x1 | 11.9 | 27.8 | 88.2 | 0.313 |
-| ss | slice_tgff_x1 | 30.8 | 31.0 | 30.8 | 1.000 |
-| ss | slice_frff_x1 | 44.9 | 43.4 | 44.9 | 1.411 |
-| ss | slice_dfrff_x1 | 14.8 | 26.5 | 77.0 | 0.479 |
+| tt | slice_frff_x1 | 48.7 | 48.0 | 52.8 | 1.266 |
+| tt | slice_dfrff_x1 | 35.9 | 42.6 | 90.0 | 0.947 |
+| ss | slice_tgff_x1 | 30.8 | 30.8 | 30.8 | 1.000 |
+| ss | slice_frff_x1 | 42.0 | 40.3 | 44.9 | 1.310 |
+| ss | slice_dfrff_x1 | 30.6 | 35.0 | 77.0 | 0.993 |
 
-The study's benches of this section took 6.78 CPU-minutes (stacking at tt), 8.59 CPU-minutes (pairs at tt), 1.65 CPU-minutes (window_strike at tt), 2.06 CPU-minutes (window_strike at ss), 0.27 CPU-minutes (guard_node at tt), 0.27 CPU-minutes (guard_node at ss).
+The study's benches of this section took 10.63 CPU-minutes (stacking at tt), 12.09 CPU-minutes (pairs at tt), 3.45 CPU-minutes (window_strike at tt), 3.78 CPU-minutes (window_strike at ss), 0.47 CPU-minutes (guard_node at tt), 0.57 CPU-minutes (guard_node at ss).
