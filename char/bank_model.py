@@ -24,6 +24,8 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from . import grid, liberty
+from .cells import load
+from .run import register_tables, run_jobs, table_jobs
 from .spice import ROOT, CharError, corners
 
 SCRIPT = ROOT / "bank" / "model_bank.tcl"
@@ -221,9 +223,6 @@ def ngspice_tables(bank, corner, workers, root=ROOT):
     """{name: 7 x 7 list} of the bank's clock-to-Q delay and slew tables from
     ngspice table runs of its extracted netlist at every input slew and load,
     the slowest bit at each entry, as a slice's tables are made."""
-    from .cells import load
-    from .run import register_tables, run_jobs, table_jobs
-
     cell = load(bank)
     jobs, meta = table_jobs(cell, corner, root / "build" / "bank_reference" / bank / corner.name)
     run_jobs(jobs, workers)

@@ -66,7 +66,6 @@ BITS      = 8
 BUFFER    = "slice_buf_x2"
 INVERTER  = "slice_inv_x1"
 CELLS     = ("slice_dfrff_x1", "slice_tgff_x1", "slice_frff_x1", "slice_ggff_x1")
-STIMULI   = ("ideal", "buffer")
 
 
 class RangeError(RuntimeError):
@@ -210,11 +209,11 @@ def cells_deck(cells, netlists, crossing_):
              f"vdl DL 0 {source(data_points(WRITES, LATE), crossing_.vdd)}"]
     probes = ["v(clk)"]
     for cell in cells:
-        name = short(cell)
-        lines += [f"xbuf_{name} CLK clk_{name} VDD VSS {BUFFER}", f"cclk_{name} clk_{name} 0 {CLOCK_CAP:g}"]
-        probes.append(f"v(clk_{name})")
-        for stimulus, clock, data in (("ideal", "CLK", "DE"), ("buffer", f"clk_{name}", "DL")):
-            name = f"{short(cell)}_{stimulus}"
+        base = short(cell)
+        lines += [f"xbuf_{base} CLK clk_{base} VDD VSS {BUFFER}", f"cclk_{base} clk_{base} 0 {CLOCK_CAP:g}"]
+        probes.append(f"v(clk_{base})")
+        for stimulus, clock, data in (("ideal", "CLK", "DE"), ("buffer", f"clk_{base}", "DL")):
+            name = f"{base}_{stimulus}"
             lines += [f"x{name} {data} {clock} q_{name} VDD VSS {cell}", f"c{name} q_{name} 0 {LOAD:g}"]
             probes += [f"v(q_{name})", f"v(x{name}.m1)"]
     lines += [".control", f"tran 1p {stop:.6g}n 0 {MAX_STEP:g}n", f"wrdata wave {' '.join(probes)}",
