@@ -42,8 +42,10 @@ LEAKAGE_FLOOR = ("A leakage state whose supply current is under ngspice's curren
 
 CRITERION = ("Setup, hold and minimum pulse width are each the passing end of a bisection "
              f"to 1/{2 ** STEPS} of its bracket ({STEPS} steps): the least time at which Q "
-             f"settles to the right value with clock-to-Q at most {round(PUSH_OUT * 100)} % "
-             "over its value with the data far from the clock edge, and with no excursion "
+             f"settles to the right value with its delay, timed from the start of the ramp "
+             f"of the clock edge that moves it, at most {round(PUSH_OUT * 100)} % over its "
+             "value with the data far from the clock edge or, for a pulse width, the widest "
+             "pulse of the bracket, and with no excursion "
              f"back past half the swing by more than {BACK_MARGIN:.1%} of the supply, watched "
              f"for {WATCH * SETTLE['tt']:g} ns at tt and {WATCH * SETTLE['ss']:g} ns at ss after "
              "the last edge. A cell "

@@ -20,7 +20,7 @@ to DR-30 those of the stacking, spacing and guard-cut plans of step F3,
 DR-32 and DR-33 those of the qd pair of repair R3, and DR-31, DR-34 and
 DR-35 those of the bank's timing model and the CI budget of repair R4.
 DR-36 to DR-38 were found in step G, by its issue and by the PCell sweep,
-and DR-44 after step H.
+and DR-44 and DR-45 after step H.
 
 .. list-table::
    :header-rows: 1
@@ -613,3 +613,11 @@ and DR-44 after step H.
      - high
      - The master forward inverter has two fingers.
      - range_write, bank_range_write and dfrff_edge under ``signoff run``.
+   * - DR-45
+     - The Liberty header put the 10 % allowance on clock-to-Q, from the
+       clock's 50 % point; the searches time the delay from the ramp's
+       start, and the issue's re-simulation found holds up to 35 ps under
+       the stated criterion.
+     - low
+     - The header states the criterion as applied.
+     - tests/test_char_benches.py (trial start, push-out).

@@ -138,6 +138,39 @@ def test_late_trials_see_the_history_stimulus_from_their_own_start():
                 last_move(whole["vclk"]) - origin, abs=1e-15), (label, gap)
 
 
+def clock_wave(deck, gap, times):
+    """Volts of a trial deck's clock, a pwl or B source, at times (s) for one gap."""
+    line = sources(deck).get("vclk") or next(line for line in deck.splitlines()
+                                             if line.startswith("bclk"))
+    if line.startswith("vclk"):
+        return np.interp(times, *pwl_points(line, gap))
+    expression = line.split(" = ", 1)[1].replace("{gap}", repr(gap))
+    return eval(expression, {"max": np.maximum, "min": np.minimum, "time": times})
+
+
+def last_rise(volts, times):
+    """Start (s) of the last ramp that leaves the low rail upward."""
+    leaves = np.flatnonzero((volts[:-1] <= 1e-9) & (volts[1:] > 1e-9))
+    return times[leaves[-1]]
+
+
+def test_every_trial_times_its_delay_from_the_start_of_the_clock_ramp():
+    # the criterion that each Liberty header states
+    assert "timed from the start of the ramp of the clock edge that moves it" in grid.CRITERION
+    cell = load("slice_dfrff_x1")
+    decks = [(label, search.trials(STATE), (low * 1e-9, 0.0, high * 1e-9))
+             for label, search, (low, high) in searches()]
+    decks += [((level, edge), benches.pulse_width(cell, TT, level, edge, 0.463, grid.SETTLE["tt"],
+                                                 grid.CONSTRAINT_LOAD).trials(STATE),
+               (1e-9, 2e-9)) for level, edge in itertools.product((0, 1), ("rise", "fall"))]
+    times = np.arange(0.0, 12e-9, 1e-13)
+    for label, deck, gaps in decks:
+        for gap in gaps:
+            start = last_rise(clock_wave(deck, gap, times), times)
+            assert control_value(deck, "start", gap) == pytest.approx(start, abs=1.5e-13), \
+                (label, gap)
+
+
 def test_point_before_a_late_trial_start_is_refused():
     with pytest.raises(CharError, match="before a trial's own start"):
         benches.shifted([(0.0, 0), (1.0, 0), (2.0, 1)], 0.5, 3.3, ("1.5e-9 - gap", 1.5))
@@ -282,6 +315,24 @@ def test_swing_back_counts_only_past_its_margin(tmp_path, share, passed):
                ("crossed", "qback"))
     rows = results(text, "search")
     assert len(rows) == 1 and (float(rows[0][1]) == 1) is passed
+
+
+def push_out_deck(share):
+    """Q rises through half the supply at 2 ns against a reference of 2 ns / share."""
+    lines = ["* push-out", "vq q 0 pwl(0 0 1n 0 3n 3.3)", "rq q 0 1k", ".param gap=0",
+             ".control", f"set reference = {2e-9 / share:.9g}", "set gap = 0"]
+    lines += benches.trial(TT, "Q", "rise", "0", "6e-9", 0.01)
+    lines += ['echo "search $gap $pass $delay"', ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+@pytest.mark.parametrize("share, passed", [(1 + grid.PUSH_OUT - 0.005, True),
+                                           (1 + grid.PUSH_OUT + 0.005, False)])
+def test_delay_passes_only_within_its_push_out(tmp_path, share, passed):
+    text = run(push_out_deck(share), tmp_path, "deck", ("crossed", "qback"))
+    rows = results(text, "search")
+    assert len(rows) == 1 and (float(rows[0][1]) == 1) is passed
+    assert float(rows[0][2]) == pytest.approx(2e-9, rel=1e-3)
 
 
 # ---------------------------------------------------------------- history state

@@ -76,7 +76,7 @@ A strike on the TGFF's clock node cn, with D moved away from the stored Q, makes
 
 ## 3 Models
 
-The characteriser in `char/` simulates the netlists that `signoff extract` writes, with ngspice in batch mode, one thread and one run folder a job, and the model sections that `signoff` loads at each corner. It follows the units, thresholds and table shapes of the kit's sg13g2_stdcell Liberty (ns, pF, 50 % delay points, 20 % to 80 % slews, 7 x 7 delay and slew tables, 3 x 3 constraint tables) with a straight-ramp input edge. Setup, hold and minimum pulse width are bisections of 12 steps inside one ngspice process, on the criterion written in each Liberty header. The corners are those of the kit's 3.3 V I/O library.
+The characteriser in `char/` simulates the netlists that `signoff extract` writes, with ngspice in batch mode, one thread and one run folder a job, and the model sections that `signoff` loads at each corner. It follows the units, thresholds and table shapes of the kit's sg13g2_stdcell Liberty (ns, pF, 50 % delay points, 20 % to 80 % slews, 7 x 7 delay and slew tables, 3 x 3 constraint tables) with a straight-ramp input edge. Setup, hold and minimum pulse width are bisections of 12 steps inside one ngspice process, on the criterion written in each Liberty header. The cells are specified from 3.0 to 3.6 V and from -40 to 125 C on typical, slow and fast silicon, the range of the kit's 3.3 V I/O library. Each flip-flop writes at all 27 crossings of that range, and the bank at the five of them hardest on a write (section 2). The Liberty files cover only the typical and slow corners of that library, in the table below. Its fast corner, ff at 3.6 V and -40 C, has none, so hold on fast silicon is not timed by them.
 
 A flip-flop's delay, slew and energy tables come from two runs at each input slew. The full run at the lightest load also gives the pin capacitance and the energy of the clock and data pins, and a shorter run covers the other six loads with only the windows in which Q moves kept at full length. The full run moves D once with the clock low and once with it high, and the D pin's energy is given for each level with `when : "!CLK"` and `when : "CLK"`, as the kit's sg13g2_dfrbpq_1 gives it. Their time step is set by a truncation tolerance (reltol = 1e-6) under a limit of a tenth of the input ramp. Each constraint search first simulates its stimulus once from power-up to just before the earliest edge that differs between its trials. Every trial of the bisection then starts from the node voltages at that point (.ic), so the clock pulses and settling times before the edge under test are simulated once a search instead of once a trial, and the time step near the edge stays that of the whole run. Each trial watches Q for the whole settling time of its corner after its last edge, 3 ns at tt and 6 ns at ss. Until repair R3 it watched for half of that, and the arcs check then found the bank's low CLK pulse at tt and 0.1 ns (585.9 ps in the Liberty) still failing at 624.8 ps. After a short low pulse m2 has not reached its rail when the clock rises, the half-on p stack of the master guard gate pulls the floating mf and m1 back inside the write window, and Q returns to the old value about 2 ns after it moved. The same deck fails the same way on the bank of 38c295a. With the whole settling time (`make char` of repair R3, compared by char.libdiff with the Liberty it built before the change, f51ed20 against 35fdd05) five entries at tt move past 1 % or 2 ps, all at the 0.1 ns slew: the DFRFF's setup with D rising grows by 25.4 ps to 0.502 ns, its hold with D falling by 4.9 ps and its low pulse width by 14.7 ps, and the bank's setup with D rising by 43.0 ps to 0.204 ns and its low pulse width by 42.0 ps to 0.628 ns, now past the 624.8 ps that failed. At ss the bank's setup with D rising grows by 21.5 ps and its low pulse width by 13.7 ps. Delay, slew, energy, capacitance and leakage do not move. The first comparison of that change missed the bank's setup, because char.libdiff did not read the timing of a bus; it reads buses since repair R4. A search that is given a prior answer first halves a bracket of 2^n steps of the same grid around it, with no trial at the bracket's ends. Where some of its trials pass and some fail, the answer lies inside and is the one that the whole search would give. Where all pass or all fail, the low end and the whole search follow. A cell whose description caps an output's max_capacitance is also searched at the cap, first in 64 steps around its answer at 2.2 fF; no cell of the library states a cap. `make char` prints the CPU time of each kind of run at each corner (char/times.py), and `python -m char.libdiff OLD NEW` compares two Liberty files table by table. reports/char_speed.md gives both for the change that brought these methods in.
 
