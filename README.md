@@ -264,4 +264,4 @@ The build needs Python 3.11 and the tools of the machine image (KLayout, Magic, 
 
 The last line of a run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is listed in signoff/pending with its reason. That list also holds every cell, view, study and fault not built yet, and no release is cut while it holds a row.
 
-CI runs `.ci/run`, which installs the packages it uses and then the build steps and `make test`, each printed with its time beside its budget. The specification gives CI 60 minutes, and the budgets are stated for 8 cores, the CI machines' count; on fewer cores the run says so. The clean-clone run of 4511e2a took 32.0 minutes on 8 cores with nothing else running: 3.5 minutes for the slices' characterisation, 8.0 for the bank's, 1.6 for the views, 1.2 for pytest and 16.8 for `signoff run`. That of 35fdd05 took 41.9 minutes on the same machine, 13.2 of them the bank's characterisation and 21.8 `signoff run`. That of 0dd6d3a took 32.6 minutes on the same machine on a slower day (the slices' characterisation took 4.3 minutes against 3.5 for 4511e2a): 5.2 for the bank's characterisation, 1.8 for the views, 1.6 for pytest and 18.5 for `signoff run`. That of c3fc711 took 34.5 minutes: 6.0 for the bank's characterisation and 19.6 for `signoff run`. That of 9bc0376 (step G, with the tie and the PCell sweep) took 33.0 minutes: 3.4 for the slices' characterisation, 5.2 for the bank's, 19.8 for `signoff run signoff/hvslice.toml` and 0.3 for `signoff run signoff/pcells.toml`.
+CI runs `.ci/run`, which installs the packages it uses and then the build steps and `make test`, each printed with its time beside its budget. The specification gives CI 60 minutes, and the budgets are stated for 8 cores, the CI machines' count; on fewer cores the run says so. The clean-clone run of e67fbe0 took 36.9 minutes on 8 cores with nothing else running: 4.6 for the slices' characterisation, 6.8 for the bank's, 1.7 for the views, 1.4 for pytest, 20.6 for `signoff run signoff/hvslice.toml` and 0.2 for `signoff run signoff/pcells.toml`. The landing run of the writes over the range (6c3a27e to 3e89eac) took 73.3 minutes on the landing CI machine, past the 60, so the CI time stays on signoff/pending.
