@@ -298,12 +298,13 @@ def test_wave_that_moves_across_the_split_fails():
 
 
 # ---------------------------------------------------------------- trial criterion
-def trial_deck(dip):
-    """Q rises through half the supply at 2 ns, then dips back by dip volts."""
+def trial_deck(dip, reference=0):
+    """Q rises through half the supply at 2 ns, then dips back by dip volts; the
+    trial's reference delay is reference (s), none at 0."""
     half = TT.vdd / 2
     lines = ["* trial criterion", "vq q 0 pwl(0 0 1n 0 3n 3.3 4n 3.3 4.2n "
              f"{half - dip:.6g} 4.4n 3.3)", "rq q 0 1k", ".param gap=0", ".control",
-             "set reference = 0", "set gap = 0"]
+             f"set reference = {reference:.9g}", "set gap = 0"]
     lines += benches.trial(TT, "Q", "rise", "0", "6e-9", 0.01)
     lines += ['echo "search $gap $pass $delay"', ".endc", ".end", ""]
     return "\n".join(lines)
@@ -317,19 +318,11 @@ def test_swing_back_counts_only_past_its_margin(tmp_path, share, passed):
     assert len(rows) == 1 and (float(rows[0][1]) == 1) is passed
 
 
-def push_out_deck(share):
-    """Q rises through half the supply at 2 ns against a reference of 2 ns / share."""
-    lines = ["* push-out", "vq q 0 pwl(0 0 1n 0 3n 3.3)", "rq q 0 1k", ".param gap=0",
-             ".control", f"set reference = {2e-9 / share:.9g}", "set gap = 0"]
-    lines += benches.trial(TT, "Q", "rise", "0", "6e-9", 0.01)
-    lines += ['echo "search $gap $pass $delay"', ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
 @pytest.mark.parametrize("share, passed", [(1 + grid.PUSH_OUT - 0.005, True),
                                            (1 + grid.PUSH_OUT + 0.005, False)])
 def test_delay_passes_only_within_its_push_out(tmp_path, share, passed):
-    text = run(push_out_deck(share), tmp_path, "deck", ("crossed", "qback"))
+    # a delay of 2 ns against a reference of 2 ns / share, with no swing back
+    text = run(trial_deck(0.0, 2e-9 / share), tmp_path, "deck", ("crossed", "qback"))
     rows = results(text, "search")
     assert len(rows) == 1 and (float(rows[0][1]) == 1) is passed
     assert float(rows[0][2]) == pytest.approx(2e-9, rel=1e-3)
