@@ -22,10 +22,10 @@ module regbank8_dfrff (
 
     specify
         (posedge CLK *> (Q +: D)) = (1.26297, 1.3061);
-        $setup(D, posedge CLK, 0.0634765);
-        $hold(posedge CLK, D, 0.265625);
-        $width(posedge CLK, 0.493164);
-        $width(negedge CLK, 0.533204);
+        $setup(D, posedge CLK, 0.0683593);
+        $hold(posedge CLK, D, 0.263673);
+        $width(posedge CLK, 0.486328);
+        $width(negedge CLK, 0.528321);
     endspecify
 
 endmodule

@@ -22,6 +22,23 @@ def step_limit(slew):
     return min(max(ramp(slew) / 10, 0.002), 0.05)
 
 
+def fine_limit(limit):
+    """Step limit (ns) of a search's history runs and of the trials that take its answer."""
+    return min(limit, grid.FINE_STEP)
+
+
+def at_share(deck, share):
+    """The deck with every run at the fine step limit moved to share of it."""
+    fine = f"{grid.FINE_STEP:.6g}n"
+    lines = []
+    for line in deck.splitlines():
+        words = line.split()
+        if words and words[0] == "tran" and words[-1] == fine:
+            line = " ".join(words[:-1] + [f"{grid.FINE_STEP * share:.6g}n"])
+        lines.append(line)
+    return "\n".join(lines) + ("\n" if deck.endswith("\n") else "")
+
+
 def pwl(events, vdd, start=0):
     """PWL text of a digital wave: events are (time of the ramp's start, level, ramp)."""
     points = [(0.0, start * vdd)]
@@ -159,7 +176,7 @@ def register_table(cell, corner, slew, settle, loads, full_run):
 
 
 # ---------------------------------------------------------------- searches
-def search_block(test, steps, low, high, narrow=None, references=("",), check=None):
+def search_block(test, fine, steps, low, high, narrow=None, references=("",), check=None):
     """Control lines of a bisection on the parameter gap (ns at the ends); each
     trial prints 'search gap pass delay', the high end first.  Without narrow the
     low end follows, then steps halvings.  With narrow (a, b, width) width
@@ -167,7 +184,8 @@ def search_block(test, steps, low, high, narrow=None, references=("",), check=No
     or every one failed, the answer may lie outside, so the low end and the
     whole search follow.  With check (ns), one trial at check follows the high
     end, and the rest runs only where it fails.  references name the delay of
-    each output bit that the high end sets as its reference.
+    each output bit that the high end sets as its reference.  The answer is then
+    taken again with the trial lines fine, as refine_block() gives.
 
     The state lives in control variables, because each tran makes a new
     current plot in which vectors of the last one are no longer seen.
@@ -197,10 +215,53 @@ def search_block(test, steps, low, high, narrow=None, references=("",), check=No
                 "set whole = 0", "if $passes = 0", "set whole = 1", "end",
                 f"if $passes = {width}", "set whole = 1", "end",
                 "if $whole = 1", *whole, "end"]
+    unit = (high - low) / 2 ** steps
     if check is None:
-        return lines + rest
+        return lines + rest + ["set found = $high", "set inward = 1"] + \
+            refine_block(fine, unit, high, references)
     return lines + [f"set gap = {check:.9g}e-9", *test, report, "set checked = $pass",
-                    "if $checked = 0", *rest, "end"]
+                    "set found = $gap", "set inward = 0",
+                    "if $checked = 0", *rest, "set found = $high", "set inward = 1", "end"] + \
+        refine_block(fine, unit, high, references)
+
+
+def refine_block(fine, unit, high, references=("",)):
+    """Control lines that take a search's answer $found again with the trial
+    lines fine, on the grid of unit (ns); each trial prints 'refine gap pass
+    delay'.  The high end runs first and sets the references.  Where $found
+    fails, the gap moves out by 1, 2, 4 ... units until it passes; where it
+    passes and $inward is 1, it moves in until it fails.  Halvings between the
+    last failing and the first passing gap then end one unit apart.  Each move
+    counts, and the moves stop at grid.REFINE_MOVES."""
+    report = 'echo "refine $gap $pass $delay"'
+
+    def moves(step, passing, failing):
+        return [
+            "while $moving = 1", f"let next = {step}", 'set gap = "$&next"', *fine, report,
+            "if $pass = 1", *passing, "else", *failing, "end",
+            "let more = $moves + 1", 'set moves = "$&more"',
+            f"if $moves = {grid.REFINE_MOVES}", "set moving = 0", "end",
+            "end"]
+
+    doubled = ["let twice = $span * 2", 'set span = "$&twice"']
+    return [
+        f"set gap = {high}e-9", *fine, report, "if $pass = 1",
+        *(f"set reference{suffix} = $delay{suffix}" for suffix in references), "end",
+        "set gap = $found", *fine, report,
+        "set top = $found", "set bottom = $found", f'set span = "{unit:.9g}e-9"',
+        "set moves = 0", "set moving = 1",
+        "if $pass = 1",
+        "set moving = $inward",
+        *moves("$top - $span", ["set top = $gap", *doubled], ["set bottom = $gap", "set moving = 0"]),
+        "else",
+        *moves("$bottom + $span", ["set top = $gap", "set moving = 0"], ["set bottom = $gap", *doubled]),
+        "end",
+        "let apart = $top - $bottom",
+        f"while apart > {1.5 * unit:.9g}e-9",
+        "let middle = ($bottom + $top) / 2", 'set gap = "$&middle"', *fine, report,
+        "if $pass = 1", "set top = $gap", "else", "set bottom = $gap", "end",
+        "let apart = $top - $bottom",
+        "end"]
 
 
 def judged(corner, node, edge, suffix):
@@ -293,7 +354,7 @@ def state_history(cell, corner, levels, settle):
              f"v{cell.data.lower()} {cell.data} 0 {pwl(data, vdd, start=stored)}",
              f"v{cell.clock.lower()} {cell.clock} 0 {pwl(clock, vdd)}",
              *load_lines(cell, f"{cell.constraint_loads[0]:.6g}p")]
-    return history_deck(lines, t0 + 4 * half, step_limit(grid.STATE_SLEW))
+    return history_deck(lines, t0 + 4 * half, fine_limit(step_limit(grid.STATE_SLEW)))
 
 
 def state_matches(state, cell, levels, vdd):
@@ -416,15 +477,16 @@ def constraint(cell, corner, kind, edge, data_slew, clock_slew, settle, load, na
         else:
             origin = f" - {split * ns:.9g}"
             clock_time = f"{(capture - clock_full / 2 - split) * ns:.9g}"
-        test = trial(corner, cell.output_nodes, "rise" if shown else "fall", clock_time,
-                     stop + origin, limit)
+        test, fine = (trial(corner, cell.output_nodes, "rise" if shown else "fall", clock_time,
+                            stop + origin, step) for step in (limit, fine_limit(limit)))
         lines = deck(split, moved) + [initial_conditions(state, (data_pin, clock_pin)),
                                       ".control"]
-        return "\n".join(lines + search_block(test, grid.STEPS, low, high, narrow, suffixes(cell))
+        return "\n".join(lines + search_block(test, fine, grid.STEPS, low, high, narrow,
+                                               suffixes(cell))
                          + [".endc", ".end", ""])
 
     levels = (0, old, old if kind == "setup" else new)
-    return Search(history_deck(deck(0.0), split, limit), split, trials, levels)
+    return Search(history_deck(deck(0.0), split, fine_limit(limit)), split, trials, levels)
 
 
 def pulse(start, width, full):
@@ -473,14 +535,15 @@ def pulse_width(cell, corner, level, edge, clock_slew, settle, load, narrow=None
         origin = f" - {split * 1e-9:.9g}"
         start = (f"{clock_time - split * 1e-9:.9g}" if level
                  else f"{test_s - split * 1e-9:.9g} + gap")
-        test = trial(corner, cell.output_nodes, edge, start, stop + origin, limit)
+        test, fine = (trial(corner, cell.output_nodes, edge, start, stop + origin, step)
+                      for step in (limit, fine_limit(limit)))
         lines = deck(split) + [initial_conditions(state, (data_pin, clock_pin)), ".control"]
-        return "\n".join(lines + search_block(test, grid.STEPS, *grid.PULSE_BRACKET, narrow,
+        return "\n".join(lines + search_block(test, fine, grid.STEPS, *grid.PULSE_BRACKET, narrow,
                                                suffixes(cell), check)
                          + [".endc", ".end", ""])
 
     levels = (0 if level else 1, new, 1 - new)
-    return Search(history_deck(deck(0.0), split, limit), split, trials, levels)
+    return Search(history_deck(deck(0.0), split, fine_limit(limit)), split, trials, levels)
 
 
 # ---------------------------------------------------------------- leakage

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import grid
 from .spice import CharError
 
 
@@ -213,3 +214,60 @@ def search_log(rows, steps, narrow=None, check=None):
     if low_passed:
         raise CharError(f"the search passes at its low end, {low:.4g}")
     return replay(rows[2:], low, high)
+
+
+def refine_log(rows, found, high, unit, inward=True, moves=grid.REFINE_MOVES):
+    """Replay the 'value pass' rows of refine_block(); return the least passing
+    gap one unit over a failing one, both at the fine step.
+
+    rows: the high end, then found (the answer at the coarse step), then the
+    moves from found by 1, 2, 4 ... units, out where found failed and in where
+    it passed and inward is set, then the halvings down to one unit.  Without
+    inward a passing found is the answer.
+    """
+    rows = list(rows)
+
+    def take(expected, what):
+        if not rows:
+            raise CharError(f"the refine printed no row for {what} at {expected:.6g}")
+        value, passed = rows.pop(0)
+        if abs(value - expected) > 1e-5 * abs(expected) + 1e-3 * unit:
+            raise CharError(f"the refine ran {what} at {value:.6g}, not at {expected:.6g}")
+        return passed
+
+    if not unit > 0:
+        raise CharError(f"a refine on a grid of {unit}")
+    if not take(high, "its high end"):
+        raise CharError(f"the search fails at its high end, {high:.4g}, at the fine step")
+    top = bottom = found
+    span, moved = unit, 0
+    if take(found, "the coarse answer"):
+        settled = not inward
+        while not settled and moved < moves:
+            gap = top - span
+            if take(gap, "a move in"):
+                top, span = gap, 2 * span
+            else:
+                bottom, settled = gap, True
+            moved += 1
+    else:
+        settled = False
+        while not settled and moved < moves:
+            gap = bottom + span
+            if take(gap, "a move out"):
+                top, settled = gap, True
+            else:
+                bottom, span = gap, 2 * span
+            moved += 1
+    if not settled:
+        raise CharError(f"the refine moved {moves} times from {found:.6g} and found no "
+                        "passing gap beside a failing one")
+    while top - bottom > 1.5 * unit:
+        middle = (bottom + top) / 2
+        if take(middle, "a halving"):
+            top = middle
+        else:
+            bottom = middle
+    if rows:
+        raise CharError(f"the refine printed {len(rows)} rows past its answer")
+    return top

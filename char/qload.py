@@ -107,8 +107,8 @@ def study(name, loads, folder, workers):
                             f"window_{load:g}", window_deck(text, cell, corner, load)))
     outputs = run_jobs(jobs, workers)
     figures, windows = {}, {}
-    for corner, (label, _, edges) in itertools.product(corners().values(), FIGURES):
-        values = [greatest([search_result(outputs[(corner.name, load, label, edge)])
+    for corner, (label, search, edges) in itertools.product(corners().values(), FIGURES):
+        values = [greatest([search_result(outputs[(corner.name, load, label, edge)], search[:5])
                             for edge in edges]) for load in loads]
         figures[(corner.name, label)] = values
     if bench.is_file():

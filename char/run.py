@@ -17,7 +17,7 @@ import numpy as np
 from . import benches, grid
 from .cells import load
 from .measure import (crossing, greatest, integral, narrowed, read_state, read_wrdata,
-                      search_log, settled, transition)
+                      refine_log, search_log, settled, transition)
 from .spice import ROOT, CharError, corners, results, run_timed
 
 NANO = 1e-9
@@ -36,18 +36,33 @@ class Job:
 
     def __call__(self):
         if not isinstance(self.deck, benches.Search):
-            text, self.cpu = run_timed(self.deck, self.folder, "deck", self.may_fail)
+            text, self.cpu = run_fine(self.deck, self.folder, self.may_fail)
             return text
         if self.state is not None:
-            text, self.cpu = run_timed(self.deck.trials(self.state), self.folder, "deck",
-                                       self.may_fail)
+            text, self.cpu = run_fine(self.deck.trials(self.state), self.folder, self.may_fail)
             return text
         history = self.folder / "history"
-        _, before = run_timed(self.deck.history, history, "deck")
+        _, before = run_fine(self.deck.history, history)
         state = read_state(history / "history.raw")
-        text, trials = run_timed(self.deck.trials(state), self.folder, "deck", self.may_fail)
+        text, trials = run_fine(self.deck.trials(state), self.folder, self.may_fail)
         self.cpu = before + trials
         return text
+
+
+def run_fine(deck, folder, may_fail=()):
+    """(output, CPU seconds) of a deck run as 'deck' in folder.  ngspice stops with
+    'Timestep too small' where a breakpoint lies a whole number of half steps
+    from an earlier one at the fine step limit, so such a deck is run again at
+    each share of grid.FINE_RETRIES of that limit."""
+    for share in (1.0, *grid.FINE_RETRIES):
+        try:
+            return run_timed(benches.at_share(deck, share), folder, "deck", may_fail)
+        except CharError:
+            log = Path(folder) / "deck.out"
+            if not log.is_file() or "Timestep too small" not in log.read_text():
+                raise
+    raise CharError(f"{folder}: ngspice found the step too small at "
+                    f"{len(grid.FINE_RETRIES) + 1} fine step limits")
 
 
 def run_jobs(jobs, workers):
@@ -232,20 +247,33 @@ def register_tables(cell, corner, outputs_by_key, complete=True):
     return table
 
 
-def search_result(text, narrow=None, check=None):
-    """Answer in ns of one search's output; narrow is the bracket (ns) it tried
-    first, and check the width (ns) it tried before that."""
+BRACKETS = {"setup": grid.SETUP_BRACKET, "hold": grid.HOLD_BRACKET, "pulse": grid.PULSE_BRACKET}
+
+
+def search_rows(text, tag):
     rows = []
-    for words in results(text, "search"):
+    for words in results(text, tag):
         try:
             rows.append((float(words[0]), float(words[1]) == 1))
         except (IndexError, ValueError):
-            raise CharError(f"cannot read search row {words}") from None
+            raise CharError(f"cannot read {tag} row {words}") from None
+    return rows
+
+
+def search_result(text, kind, narrow=None, check=None):
+    """Answer in ns of one setup, hold or pulse search's output, taken at the
+    fine step; narrow is the bracket (ns) it tried first, and check the width
+    (ns) it tried before that."""
+    rows = search_rows(text, "search")
     if narrow is not None:
         narrow = (narrow[0] * NANO, narrow[1] * NANO, narrow[2])
     if check is not None:
         check = check * NANO
-    return search_log(rows, grid.STEPS, narrow, check) / NANO
+    found = search_log(rows, grid.STEPS, narrow, check)
+    low, high = BRACKETS[kind]
+    checked = check is not None and rows[1][1]
+    return refine_log(search_rows(text, "refine"), found, high * NANO,
+                      (high - low) / 2 ** grid.STEPS * NANO, not checked) / NANO
 
 
 SEARCHES = ("setup", "hold", "pulse")
@@ -554,7 +582,7 @@ def characterise(name, corner, folder, workers):
     jobs.insert(0, Job(("leakage",), folder / "leakage", benches.leakage(cell, corner, states)))
 
     outputs = run_jobs(jobs, workers)
-    searched = {job.key: search_result(outputs[job.key], job.narrow, job.check) for job in jobs
+    searched = {job.key: search_result(outputs[job.key], job.key[0], job.narrow, job.check) for job in jobs
                 if job.key[0] in SEARCHES}
 
     if cell.bits:
@@ -565,7 +593,7 @@ def characterise(name, corner, folder, workers):
         for job in followers:
             job.state = given[job.deck.levels]
         outputs.update(run_jobs(followers, workers))
-        searched.update({job.key: search_result(outputs[job.key], job.narrow, job.check)
+        searched.update({job.key: search_result(outputs[job.key], job.key[0], job.narrow, job.check)
                          for job in followers})
         jobs += followers
         light = [job for job in jobs if job.key[0] in SEARCHES]
@@ -579,7 +607,7 @@ def characterise(name, corner, folder, workers):
         centres = {key: value + grid.PRIOR_SHIFT for key, value in searched.items()}
         capped = search_jobs(cell, corner, folder, 1, centres)
         outputs.update(run_jobs(capped, workers))
-        searched.update({job.key: search_result(outputs[job.key], job.narrow)
+        searched.update({job.key: search_result(outputs[job.key], job.key[0], job.narrow)
                          for job in capped})
         jobs += capped
         result["narrowed"] = {"searches": len(capped),

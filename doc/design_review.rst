@@ -20,7 +20,7 @@ to DR-30 those of the stacking, spacing and guard-cut plans of step F3,
 DR-32 and DR-33 those of the qd pair of repair R3, and DR-31, DR-34 and
 DR-35 those of the bank's timing model and the CI budget of repair R4.
 DR-36 to DR-38 were found in step G, by its issue and by the PCell sweep,
-and DR-44 and DR-45 after step H.
+and DR-44 to DR-46 after step H.
 
 .. list-table::
    :header-rows: 1
@@ -621,3 +621,10 @@ and DR-44 and DR-45 after step H.
      - low
      - The header states the criterion as applied.
      - tests/test_char_benches.py (trial start, push-out).
+   * - DR-46
+     - Searches at a 50 ps step limit gave 55 of 480 Liberty entries at
+       which the extracted cells store the wrong value.
+     - medium
+     - Each answer is taken again at 5 ps; nine holds still miss by 1 to
+       5 ps (signoff/pending).
+     - liberty_entries under ``signoff run``; tests/test_char_benches.py.

@@ -239,7 +239,7 @@ def timing(cell, corner, folder):
         search = benches.constraint(cell, corner, "setup", edge, SLEW, SLEW, settle,
                                     grid.CONSTRAINT_LOAD)
         job = Job(("setup",), folder / f"setup_{edge}", search, ("crossed", "qback"))
-        figures[f"setup_{edge}"] = search_result(job())
+        figures[f"setup_{edge}"] = search_result(job(), "setup")
     return figures
 
 

@@ -362,12 +362,18 @@ def test_raw_without_node_voltages_fails(tmp_path):
 
 
 # ---------------------------------------------------------------- bisection block
-def block_deck(value, narrow, check=None):
-    """A bisection whose trial passes at or over value (ns), run by ngspice alone."""
-    test = ["let g = $gap", "set pass = 0", f"if g >= {value}e-9", "set pass = 1", "end",
+def threshold_test(value):
+    return ["let g = $gap", "set pass = 0", f"if g >= {value}e-9", "set pass = 1", "end",
             'set delay = "1e-9"']
+
+
+def block_deck(value, narrow, check=None, fine=None):
+    """A bisection whose trial passes at or over value (ns), and whose fine trial
+    passes at or over fine (value where not given), run by ngspice alone."""
     lines = ["* bisection block", "r1 a 0 1k", "v1 a 0 1", ".control", "op"]
-    lines += benches.search_block(test, grid.STEPS, *grid.SETUP_BRACKET, narrow, check=check)
+    lines += benches.search_block(threshold_test(value),
+                                  threshold_test(value if fine is None else fine), grid.STEPS,
+                                  *grid.SETUP_BRACKET, narrow, check=check)
     return "\n".join(lines + [".endc", ".end", ""])
 
 
@@ -379,7 +385,7 @@ def test_checked_block_in_ngspice_stops_only_where_its_check_passes(tmp_path, va
     assert len(results(text, "search")) == count
     answer = check if value <= check else bisect(lambda gap: gap >= value,
                                                  *grid.SETUP_BRACKET, grid.STEPS)
-    assert search_result(text, narrow, check) == pytest.approx(answer, abs=1e-5)
+    assert search_result(text, "setup", narrow, check) == pytest.approx(answer, abs=1e-5)
 
 
 @pytest.mark.parametrize("value", [0.3, 0.32, 0.1, 1.7])
@@ -391,4 +397,59 @@ def test_narrowed_block_in_ngspice_ends_where_the_whole_search_does(tmp_path, va
     assert len(rows) == (7 if inside else 20)
     whole = bisect(lambda gap: gap >= value, *grid.SETUP_BRACKET, grid.STEPS)
     # ngspice prints six digits, a hundredth of a picosecond here
-    assert search_result(text, narrow) == pytest.approx(whole, abs=1e-5)
+    assert search_result(text, "setup", narrow) == pytest.approx(whole, abs=1e-5)
+
+
+GRID_NS = (grid.SETUP_BRACKET[1] - grid.SETUP_BRACKET[0]) / 2 ** grid.STEPS
+
+
+@pytest.mark.parametrize("moved, rows", [(0, 3), (10, 9), (-5, 7), (1, 3), (-1, 5), (300, 19)])
+def test_refine_in_ngspice_takes_the_fine_answer_on_the_grid(tmp_path, moved, rows):
+    # the coarse trial passes from 0.3, the fine one moved grid steps away
+    coarse = bisect(lambda gap: gap >= 0.3, *grid.SETUP_BRACKET, grid.STEPS)
+    fine = coarse + (moved - 0.5) * GRID_NS
+    text = run(block_deck(0.3, None, fine=fine), tmp_path, "deck")
+    assert len(results(text, "refine")) == rows
+    answer = bisect(lambda gap: gap >= fine, *grid.SETUP_BRACKET, grid.STEPS)
+    assert answer == pytest.approx(coarse + moved * GRID_NS)
+    assert search_result(text, "setup") == pytest.approx(answer, abs=1e-5)
+
+
+@pytest.mark.parametrize("fine, answer, rows", [(0.29, 0.3125, 2), (0.32, 0.3203125, 9)])
+def test_refine_of_a_passed_check_only_moves_out(tmp_path, fine, answer, rows):
+    narrow = narrowed(0.3, *grid.SETUP_BRACKET, grid.STEPS, 6)
+    text = run(block_deck(0.3, narrow, 0.3125, fine), tmp_path, "deck")
+    assert len(results(text, "search")) == 2 and len(results(text, "refine")) == rows
+    assert search_result(text, "setup", narrow, 0.3125) == pytest.approx(answer, abs=1e-5)
+
+
+def test_refine_that_never_settles_fails(tmp_path):
+    # the fine trial fails all the way past the bracket's own high end
+    text = run(block_deck(0.3, None, fine=5.0), tmp_path, "deck")
+    with pytest.raises(CharError, match="high end"):
+        search_result(text, "setup")
+
+
+def test_every_search_takes_its_answer_at_the_fine_step():
+    cell = load("slice_dfrff_x1")
+    decks = [search.trials(STATE) for _, search, _ in searches()]
+    decks += [benches.pulse_width(cell, TT, level, "rise", slew, grid.SETTLE["tt"],
+                                  grid.CONSTRAINT_LOAD).trials(STATE)
+              for level, slew in itertools.product((0, 1), grid.CONSTRAINT_SLEWS)]
+    for deck in decks:
+        lines = deck.splitlines()
+        refine = lines.index('set gap = $found') if 'set gap = $found' in lines else None
+        assert refine is not None
+        limits = [float(line.split()[-1].rstrip("n")) for line in lines if line.startswith("tran ")]
+        fine = [float(line.split()[-1].rstrip("n")) for line in lines[refine:]
+                if line.startswith("tran ")]
+        assert fine and set(fine) == {grid.FINE_STEP}
+        assert min(limits) == grid.FINE_STEP and max(limits) > grid.FINE_STEP
+
+
+def test_a_retry_moves_only_the_runs_at_the_fine_step():
+    deck = "* d\n.control\ntran 1p 5n 0 0.05n\ntran 1p 5n 0 0.005n\ntran 1p 9n 8n 0.005n\n.endc\n"
+    moved = benches.at_share(deck, 0.96).splitlines()
+    assert moved[2] == "tran 1p 5n 0 0.05n"
+    assert moved[3:5] == ["tran 1p 5n 0 0.0048n", "tran 1p 9n 8n 0.0048n"]
+    assert benches.at_share(deck, 1.0) == deck

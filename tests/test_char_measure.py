@@ -10,7 +10,7 @@ import pytest
 from char import benches, grid
 from char.cells import load
 from char.measure import (bisect, crossing, greatest, integral, least, narrowed,
-                          read_wrdata, search_log, transition)
+                          read_wrdata, refine_log, search_log, transition)
 from char.run import (capacitance, leakage_figures, search_parts, search_result, search_shapes,
                       slowest)
 from char.spice import CharError, check_log, corners
@@ -285,9 +285,92 @@ def test_search_shapes_count_each_part():
 
 def test_garbled_search_output_fails_and_never_reads_as_zero():
     with pytest.raises(CharError, match="cannot read search row"):
-        search_result("search 1e-9 yes 2e-10\n")
+        search_result("search 1e-9 yes 2e-10\n", "setup")
     with pytest.raises(CharError, match="printed 0 steps"):
-        search_result("ngspice ended early\n")
+        search_result("ngspice ended early\n", "setup")
+    whole = "".join(f"search {value * 1e-9:.6g} {int(passed)} 1e-9\n"
+                    for value, passed in search_rows(0.3))
+    with pytest.raises(CharError, match="cannot read refine row"):
+        search_result(whole + "refine 3e-9 1 1e-9\nrefine 0.3e-9 pass 1e-9\n", "setup")
+    with pytest.raises(CharError, match="no row for its high end"):
+        search_result(whole, "setup")
+
+
+# ---------------------------------------------------------------- refine at the fine step
+def refine_rows(found, fine, inward=True, high=3.0, unit=GRID, moves=grid.REFINE_MOVES):
+    """The rows refine_block() prints where the fine trial passes at or over fine."""
+    rows = [(high, high >= fine), (found, found >= fine)]
+    top = bottom = found
+    span, moved, settled = unit, 0, False
+    if found >= fine:
+        settled = not inward
+        while not settled and moved < moves:
+            gap = top - span
+            rows.append((gap, gap >= fine))
+            if gap >= fine:
+                top, span = gap, 2 * span
+            else:
+                bottom, settled = gap, True
+            moved += 1
+    else:
+        while not settled and moved < moves:
+            gap = bottom + span
+            rows.append((gap, gap >= fine))
+            if gap >= fine:
+                top, settled = gap, True
+            else:
+                bottom, span = gap, 2 * span
+            moved += 1
+    while top - bottom > 1.5 * unit:
+        middle = (top + bottom) / 2
+        rows.append((middle, middle >= fine))
+        top, bottom = (middle, bottom) if middle >= fine else (top, middle)
+    return rows
+
+
+FOUND = bisect(threshold(0.3), -1.0, 3.0, grid.STEPS)
+
+
+@pytest.mark.parametrize("moved", [0, 1, -1, 10, -10, 37, -100])
+def test_refine_log_ends_one_grid_step_over_a_fine_failure(moved):
+    fine = FOUND + (moved - 0.5) * GRID
+    assert refine_log(refine_rows(FOUND, fine), FOUND, 3.0, GRID) == \
+        pytest.approx(FOUND + moved * GRID)
+
+
+def test_refine_log_of_a_passed_check_moves_only_out():
+    assert refine_log(refine_rows(FOUND, FOUND - 9.5 * GRID, False), FOUND, 3.0, GRID,
+                      False) == FOUND
+    assert refine_log(refine_rows(FOUND, FOUND + 4.5 * GRID, False), FOUND, 3.0, GRID,
+                      False) == pytest.approx(FOUND + 5 * GRID)
+
+
+@pytest.mark.parametrize("moves, settles", [(11, False), (12, True)])
+def test_refine_log_gives_up_past_its_moves(moves, settles):
+    # a fine answer 2047.5 units out needs exactly 12 moves: 1, 3, ... 4095
+    fine = FOUND + 2047.5 * GRID
+    rows = refine_rows(FOUND, fine, high=6.0, moves=moves)
+    if settles:
+        assert refine_log(rows, FOUND, 6.0, GRID, moves=moves) == pytest.approx(FOUND + 2048 * GRID)
+    else:
+        with pytest.raises(CharError, match=f"moved {moves} times"):
+            refine_log(rows, FOUND, 6.0, GRID, moves=moves)
+
+
+def test_refine_log_of_the_wrong_shape_fails():
+    rows = refine_rows(FOUND, FOUND + 9.5 * GRID)
+    with pytest.raises(CharError, match="high end"):
+        refine_log([(3.0, False)] + rows[1:], FOUND, 3.0, GRID)
+    with pytest.raises(CharError, match="past its answer"):
+        refine_log(rows + [rows[-1]], FOUND, 3.0, GRID)
+    with pytest.raises(CharError, match="no row for a halving"):
+        refine_log(rows[:-1], FOUND, 3.0, GRID)
+    with pytest.raises(CharError, match="not at"):
+        refine_log(rows[:1] + [(FOUND + GRID, False)] + rows[2:], FOUND, 3.0, GRID)
+    with pytest.raises(CharError, match="a move out"):
+        refine_log(rows[:2] + [(FOUND + 2 * GRID, False)] + rows[3:], FOUND, 3.0, GRID)
+    with pytest.raises(CharError, match="grid of 0"):
+        refine_log(rows, FOUND, 3.0, 0.0)
 
 
 # ---------------------------------------------------------------- ngspice output

@@ -22,10 +22,10 @@ module slice_dfrff_x1 (
 
     specify
         (posedge CLK => (Q +: D)) = (0.951016, 0.993046);
-        $setup(D, posedge CLK, 0.374023);
-        $hold(posedge CLK, D, -0.0292968);
-        $width(posedge CLK, 0.466797);
-        $width(negedge CLK, 0.527344);
+        $setup(D, posedge CLK, 0.373046);
+        $hold(posedge CLK, D, -0.0175781);
+        $width(posedge CLK, 0.459961);
+        $width(negedge CLK, 0.523438);
     endspecify
 
 endmodule

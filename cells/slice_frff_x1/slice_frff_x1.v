@@ -22,10 +22,10 @@ module slice_frff_x1 (
 
     specify
         (posedge CLK => (Q +: D)) = (0.63067, 0.72927);
-        $setup(D, posedge CLK, 0.202149);
-        $hold(posedge CLK, D, 0.177735);
-        $width(posedge CLK, 0.425782);
-        $width(negedge CLK, 0.522462);
+        $setup(D, posedge CLK, 0.199219);
+        $hold(posedge CLK, D, 0.187501);
+        $width(posedge CLK, 0.418946);
+        $width(negedge CLK, 0.516603);
     endspecify
 
 endmodule

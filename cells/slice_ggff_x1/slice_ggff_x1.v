@@ -22,10 +22,10 @@ module slice_ggff_x1 (
 
     specify
         (posedge CLK => (Q +: D)) = (0.571449, 0.655507);
-        $setup(D, posedge CLK, 0.154296);
-        $hold(posedge CLK, D, 0.0224609);
-        $width(posedge CLK, 0.38086);
-        $width(negedge CLK, 0.480469);
+        $setup(D, posedge CLK, 0.148437);
+        $hold(posedge CLK, D, 0.03125);
+        $width(posedge CLK, 0.374024);
+        $width(negedge CLK, 0.475586);
     endspecify
 
 endmodule

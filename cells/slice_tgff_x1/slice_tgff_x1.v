@@ -22,10 +22,10 @@ module slice_tgff_x1 (
 
     specify
         (posedge CLK => (Q +: D)) = (0.572725, 0.662941);
-        $setup(D, posedge CLK, 0.0791015);
-        $hold(posedge CLK, D, 0.0527344);
-        $width(posedge CLK, 0.386719);
-        $width(negedge CLK, 0.460938);
+        $setup(D, posedge CLK, 0.0732421);
+        $hold(posedge CLK, D, 0.0634766);
+        $width(posedge CLK, 0.381836);
+        $width(negedge CLK, 0.453125);
     endspecify
 
 endmodule

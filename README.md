@@ -76,7 +76,7 @@ A strike on the TGFF's clock node cn, with D moved away from the stored Q, makes
 
 ## 3 Models
 
-The characteriser in `char/` simulates the netlists that `signoff extract` writes, with ngspice in batch mode, one thread and one run folder a job, and the model sections that `signoff` loads at each corner. It follows the units, thresholds and table shapes of the kit's sg13g2_stdcell Liberty (ns, pF, 50 % delay points, 20 % to 80 % slews, 7 x 7 delay and slew tables, 3 x 3 constraint tables) with a straight-ramp input edge. Setup, hold and minimum pulse width are bisections of 12 steps inside one ngspice process, on the criterion written in each Liberty header. The cells are specified from 3.0 to 3.6 V and from -40 to 125 C on typical, slow and fast silicon, the range of the kit's 3.3 V I/O library. Each flip-flop writes at all 27 crossings of that range, and the bank at the five of them hardest on a write (section 2). The Liberty files cover only the typical and slow corners of that library, in the table below. Its fast corner, ff at 3.6 V and -40 C, has none, so hold on fast silicon is not timed by them.
+The characteriser in `char/` simulates the netlists that `signoff extract` writes, with ngspice in batch mode, one thread and one run folder a job, and the model sections that `signoff` loads at each corner. It follows the units, thresholds and table shapes of the kit's sg13g2_stdcell Liberty (ns, pF, 50 % delay points, 20 % to 80 % slews, 7 x 7 delay and slew tables, 3 x 3 constraint tables) with a straight-ramp input edge. Setup, hold and minimum pulse width are bisections of 12 steps inside one ngspice process, on the criterion written in each Liberty header. The bisection runs under the step limit of the table runs, and its answer is then taken again at a 5 ps limit in the same process. A trial at the high end sets the delays that the push-out is judged against, and the answer is tried and moved out, or in where it passes, by 1, 2, 4 and more grid steps and then halved, until a passing time lies one grid step over a failing one. The search's history run uses the same 5 ps limit. ngspice stops with 'Timestep too small' where a breakpoint lies a whole number of half steps from an earlier one, so such a deck is run again at 0.96 and then 0.92 times the limit, as 32 of the 1064 decks (all of them history runs) of the `make char` that built the present Liberty files were. At the coarse limit alone the DFRFF's hold with D falling at 0.463 ns on both pins read -54.7 ps at tt, where the cell stores the wrong value, and now reads -44.0 ps. Seven searches that the coarse limit had put where the cell stores the wrong value (four cells, both corners) gave the same answers with the 5 ps limit and with a 2.5 ps one, and two of them moved by one grid step of 0.98 ps with a 10 ps one (runs of the change that brought this in). The cells are specified from 3.0 to 3.6 V and from -40 to 125 C on typical, slow and fast silicon, the range of the kit's 3.3 V I/O library. Each flip-flop writes at all 27 crossings of that range, and the bank at the five of them hardest on a write (section 2). The Liberty files cover only the typical and slow corners of that library, in the table below. Its fast corner, ff at 3.6 V and -40 C, has none, so hold on fast silicon is not timed by them.
 
 A flip-flop's delay, slew and energy tables come from two runs at each input slew. The full run at the lightest load also gives the pin capacitance and the energy of the clock and data pins, and a shorter run covers the other six loads with only the windows in which Q moves kept at full length. The full run moves D once with the clock low and once with it high, and the D pin's energy is given for each level with `when : "!CLK"` and `when : "CLK"`, as the kit's sg13g2_dfrbpq_1 gives it. Their time step is set by a truncation tolerance (reltol = 1e-6) under a limit of a tenth of the input ramp. Each constraint search first simulates its stimulus once from power-up to just before the earliest edge that differs between its trials. Every trial of the bisection then starts from the node voltages at that point (.ic), so the clock pulses and settling times before the edge under test are simulated once a search instead of once a trial, and the time step near the edge stays that of the whole run. Each trial watches Q for the whole settling time of its corner after its last edge, 3 ns at tt and 6 ns at ss. Until repair R3 it watched for half of that, and the arcs check then found the bank's low CLK pulse at tt and 0.1 ns (585.9 ps in the Liberty) still failing at 624.8 ps. After a short low pulse m2 has not reached its rail when the clock rises, the half-on p stack of the master guard gate pulls the floating mf and m1 back inside the write window, and Q returns to the old value about 2 ns after it moved. The same deck fails the same way on the bank of 38c295a. With the whole settling time (`make char` of repair R3, compared by char.libdiff with the Liberty it built before the change, f51ed20 against 35fdd05) five entries at tt move past 1 % or 2 ps, all at the 0.1 ns slew: the DFRFF's setup with D rising grows by 25.4 ps to 0.502 ns, its hold with D falling by 4.9 ps and its low pulse width by 14.7 ps, and the bank's setup with D rising by 43.0 ps to 0.204 ns and its low pulse width by 42.0 ps to 0.628 ns, now past the 624.8 ps that failed. At ss the bank's setup with D rising grows by 21.5 ps and its low pulse width by 13.7 ps. Delay, slew, energy, capacitance and leakage do not move. The first comparison of that change missed the bank's setup, because char.libdiff did not read the timing of a bus; it reads buses since repair R4. A search that is given a prior answer first halves a bracket of 2^n steps of the same grid around it, with no trial at the bracket's ends. Where some of its trials pass and some fail, the answer lies inside and is the one that the whole search would give. Where all pass or all fail, the low end and the whole search follow. A cell whose description caps an output's max_capacitance is also searched at the cap, first in 64 steps around its answer at 2.2 fF; no cell of the library states a cap. `make char` prints the CPU time of each kind of run at each corner (char/times.py), and `python -m char.libdiff OLD NEW` compares two Liberty files table by table. reports/char_speed.md gives both for the change that brought these methods in.
 
@@ -84,6 +84,8 @@ A flip-flop's delay, slew and energy tables come from two runs at each input sle
 |---|---|---|---|---|
 | tt | mos_tt | 3.30 V | 25 C | lib/hvslice_typ_3p30V_25C.lib |
 | ss | mos_ss | 3.00 V | 125 C | lib/hvslice_slow_3p00V_125C.lib |
+
+The bench `liberty_entries` (char/entry_check.py) tries every setup, hold and pulse-width entry of both Liberty files on the extracted flip-flops and bank under `signoff run`, 240 a corner. Each entry is one run from power-up at the 5 ps limit, with straight ramps of the entry's slews, 2.2 fF on every bit, a first clock edge that stores the opposite value, and D moved exactly at the entry's time or the clock pulse exactly the entry's width. An entry is wrong where any bit stores the wrong value or swings back past half the supply in the 9 ns after the last clock edge, and its rows allow none. On the Liberty files of 7371630 it finds 34 wrong entries at tt and 21 at ss, the same 34 at tt with a 2.5 ps limit, and on the present ones 3 at tt and 6 at ss (runs of the change that brought it in). All nine are holds with a 0.463 or 2 ns clock slew, of the DFRFF and the bank, and the cell stores from 1 to 2 ps later, and from under 5 ps for the bank's hold with D falling at 2 ns on both pins at ss. The search's own trial passes there. The two runs differ in their history before the edge, and the DFRFF's mf, which floats above the supply after the first store, starts at 3.58 V in the bench and at 3.56 V in the search at tt. The bench's outcome did not change with its phases from 3 to 12 ns, so the cause is not traced, and the nine stay on signoff/pending.
 
 The Verilog model of each cell (cells/CELL/CELL.v) comes from its description and the typical Liberty, with specify delays, setup, hold and widths taken from the Liberty at 0.463 ns input slew and 2.2 fF load. Each cell also has a one-page datasheet (cells/CELL/CELL.md) with a layout picture.
 
@@ -97,17 +99,17 @@ The key figures at 0.463 ns input slew and 2.2 fF load are given below, from `ma
 | slice_buf_x2 delay A to X, fall | 0.211 | 0.266 |
 | slice_tgff_x1 clock-to-Q, rise | 0.573 | 0.827 |
 | slice_tgff_x1 clock-to-Q, fall | 0.663 | 0.972 |
-| slice_tgff_x1 setup | 0.079 | 0.128 |
-| slice_tgff_x1 hold | 0.053 | 0.107 |
+| slice_tgff_x1 setup | 0.073 | 0.122 |
+| slice_tgff_x1 hold | 0.063 | 0.111 |
 | slice_frff_x1 clock-to-Q, rise | 0.631 | 0.912 |
 | slice_frff_x1 clock-to-Q, fall | 0.729 | 1.086 |
-| slice_frff_x1 setup | 0.202 | 0.328 |
-| slice_frff_x1 hold | 0.178 | 0.267 |
+| slice_frff_x1 setup | 0.199 | 0.327 |
+| slice_frff_x1 hold | 0.188 | 0.262 |
 | slice_dfrff_x1 clock-to-Q, rise | 0.951 | 1.448 |
 | slice_dfrff_x1 clock-to-Q, fall | 0.993 | 1.527 |
-| slice_dfrff_x1 setup | 0.374 | 0.556 |
-| slice_dfrff_x1 hold | -0.029 | -0.021 |
-| slice_dfrff_x1 minimum CLK high width | 0.467 | 0.767 |
+| slice_dfrff_x1 setup | 0.373 | 0.556 |
+| slice_dfrff_x1 hold | -0.018 | -0.008 |
+| slice_dfrff_x1 minimum CLK high width | 0.460 | 0.761 |
 
 Setup and hold are the greater of the two data edges. The TGFF's clock-to-Q is over the library's goal of 0.40 ns, which stays on signoff/pending until the clock inverters are sized with their upset hardness. The re-sizing of step F2 costs speed. The FRFF's master forward inverter at L = 0.9 um adds 10 % to clock-to-Q and doubles its setup time. The DFRFF's slave forward inverter at the same length drives s2 into a guard gate of two fingers and the qx inverter, and Q follows two inverters later, so its clock-to-Q is 1.5 to 1.8 times the TGFF's, and its setup time is 0.37 ns at tt.
 
@@ -150,11 +152,11 @@ The bank costs 1.125 times the area of its eight flip-flops, the buffer's row. T
 |---|---|---|
 | clock-to-Q, rise | 1.263 | 1.932 |
 | clock-to-Q, fall | 1.306 | 2.011 |
-| setup | 0.063 | 0.098 |
-| hold | 0.266 | 0.441 |
-| minimum CLK high width | 0.493 | 0.808 |
+| setup | 0.068 | 0.099 |
+| hold | 0.264 | 0.442 |
+| minimum CLK high width | 0.486 | 0.803 |
 
-The bank's clock-to-Q delay and slew tables come from OpenSTA. bank/tile_bank.py writes the bank's structural netlist (bank/regbank8_dfrff_struct.v) from the placement it draws, with the drawn layer, length and width of the clock bridge and of each pin stub. char/bank_model.py takes each wire's capacitance from the kit's technology LEF, and bank/model_bank.tcl has OpenSTA read the netlist and the slices' Liberty of the same `make char`, set the wire loads, propagate the clock and run write_timing_model once for each input slew and D slew. The models are merged into the 7 x 7 tables on the library's own indices, the slowest bit at each entry. They lie 1.1 to 1.7 % over the bank's ngspice tables of 6c3a27e in delay and within 1.3 % in slew (reports/bank_model.md), and a test holds every entry within 3 %. Those tables come from ngspice table runs of the extracted bank at every input slew and load, as a slice's are made, by `python -m char.bank_model reference` (bank/regbank8_dfrff_ngspice.toml), which is run by hand when the bank changes; it took 64.9 CPU-minutes, 11.3 minutes wall on 8 cores. The bridge over the bit rows is 43.32 um of Metal2, 4.03 fF, within 1 % of the 4.06 fF that the buffer was sized for. Setup, hold and pulse width stay ngspice searches of the extracted bank with all eight D pins on one source and every Q loaded, each bit judged and the slowest taken, at 2.2 fF alone since no bit's internal path runs through its Q. Setup and hold are first bracketed in 128 steps around OpenSTA's value, and the pulse width of each Q edge around the DFRFF's answer for the same edge moved by the buffer's delays. In `make char` of repair R5 OpenSTA's setup with D rising lies up to 14 ps short of the search at tt and 4 to 33 ps short at ss, and its hold with D rising 28 to 66 ps long at tt and 49 to 123 ps at ss, so the searches set the Liberty's values (reports/bank_model.md gives both for every entry). Pin capacitances and energies come from one full ngspice run of the bank a corner, at 0.1 ns and 0.5 fF. The clock pin's energy is carried to the other slews by the buffer's own energy into the bank's clock load, the D pin's at each clock level by the DFRFF's D pin at the same level, and each Q energy to the other loads by the DFRFF's Q energy at the slew that the buffer gives the bits. The carried tables lie within 2 % of the ngspice tables of 35fdd05 except at 0.08 pF, where the Q rising energy at fast slews reads up to 15 % higher, because those table runs ended their window before the eight loaded outputs had drawn all their charge. The bank's searches share their history runs. Every search starts from a settled state of CLK, D and the stored Q, so one history run with 0.463 ns edges serves all the searches of a state, six a corner where each of the 48 searches had its own. Each setup and hold trial then starts from that state 0.2 ns before its own first edge rather than before the earliest edge of the whole bracket. The stated pulse width is the greater of the two Q edges, so only the edge whose DFRFF answer is the greater (Q rising, at every slew and level) is searched, and the other is tried once at its answer after its own high end; it passed there in all six at each corner. The bank's decks use the KLU solver, which factored its matrix 2 to 25 % faster than Sparse 1.3 on four saved search decks with the same printed results. The first `make char` of repair R4 took 50.8 CPU-minutes for the bank at both corners on 8 cores, against 104.2 for that of repair R3 on the same machine. On a later day the same machine ran slower, and the change was judged by running the bank's characterisation of a6579fd and of the present method side by side, four workers each on the 8 cores: 64.3 CPU-minutes before and 38.1 after (0.59 times), 16.8 and 10.1 minutes wall. The `make char` of this repair then took 34.6 CPU-minutes for the bank at both corners (16.6 at tt, 18.0 at ss, 5.0 minutes wall), the history runs 1.0 of them, while the five logic cells took 28.5 against the 22.5 of the first run, so the machine ran about 1.27 times slower than on that day. In the clean-clone CI of 0dd6d3a it took 35.4 CPU-minutes (5.1 minutes wall), in that of c3fc711 40.7 (5.9 minutes wall), and in an earlier `make char` of the same day with the same bank decks 44.5, so the figure moves by a fifth between runs on this machine and Table 9's 40 is not met in every run (signoff/pending). Of the 48 bracketed searches a corner one missed its bracket at tt in repair R4 (the high pulse with Q rising at 2 ns, whose answer lay on the bracket's end) and none at ss. In `make char` of repair R5, 5 searches at tt and 10 at ss went on to the whole bracket, at ss eight of the nine holds with D rising, where OpenSTA's value lies 49 to 123 ps over the search, and the bank took 88.2 CPU-minutes at both corners (13.2 minutes wall), on a machine that ran the unchanged slices 1.9 times slower than in step H. The shared histories leave the guard-gate stacks' inner nodes, which charge through leakage alone, at slightly other voltages than a search's own history did, and the bank's hold moved by up to 5.9 ps (shorter, tt, D falling at 2 ns on D and 0.1 ns on CLK), setup by 1.0 ps and pulse width by 2.0 ps. The bank's hold therefore depends by a few picoseconds on how long its stacks have been idle, which no history of the characteriser settles. The bank is one Liberty cell with D and Q buses (ff_bank), and its Verilog model (bank/regbank8_dfrff.v) and datasheet (bank/regbank8_dfrff.md) come from the same generators as the slices'. `make bank-sta` reads the committed Liberty in OpenSTA at both corners and reports a clock-to-Q path and a hold path into build/bank/. The D pin's energy is given with the clock low (`when : "!CLK"`, the master following D) and with it high (`when : "CLK"`). `make bank-energy` moves D[1] alone in ngspice with the clock low and holds the sum of its rise and fall to the CLK-low entry within 1.35: it gave 304.2 fJ at tt and 248.3 fJ at ss against the Liberty's 242.9 and 198.5 fJ. The arcs check of `signoff run` takes each bank bit's rise and fall of D from the states its sample of the bank holds, with the same `when`. In the `signoff run` of repair R4 it compared the CLK-low entry on four bits at tt and seven at ss (243.5 to 244.0 fJ in ngspice against 242.9 fJ at tt, 198.7 to 199.7 fJ against 198.5 fJ at ss) and the CLK-high entry on the others (27.3 to 27.5 fJ against 23.6 fJ at tt, 22.1 fJ against 18.8 fJ at ss), and every bit passed. On slice_dfrff_x1 it compares the CLK-high entry. `make bank-energy` reads 1.25 times what the arcs check reads for the same CLK-low entry. The two decks differ in stimulus and in the window they integrate over, and the difference has not been traced.
+The bank's clock-to-Q delay and slew tables come from OpenSTA. bank/tile_bank.py writes the bank's structural netlist (bank/regbank8_dfrff_struct.v) from the placement it draws, with the drawn layer, length and width of the clock bridge and of each pin stub. char/bank_model.py takes each wire's capacitance from the kit's technology LEF, and bank/model_bank.tcl has OpenSTA read the netlist and the slices' Liberty of the same `make char`, set the wire loads, propagate the clock and run write_timing_model once for each input slew and D slew. The models are merged into the 7 x 7 tables on the library's own indices, the slowest bit at each entry. They lie 1.1 to 1.7 % over the bank's ngspice tables of 6c3a27e in delay and within 1.3 % in slew (reports/bank_model.md), and a test holds every entry within 3 %. Those tables come from ngspice table runs of the extracted bank at every input slew and load, as a slice's are made, by `python -m char.bank_model reference` (bank/regbank8_dfrff_ngspice.toml), which is run by hand when the bank changes; it took 64.9 CPU-minutes, 11.3 minutes wall on 8 cores. The bridge over the bit rows is 43.32 um of Metal2, 4.03 fF, within 1 % of the 4.06 fF that the buffer was sized for. Setup, hold and pulse width stay ngspice searches of the extracted bank with all eight D pins on one source and every Q loaded, each bit judged and the slowest taken, at 2.2 fF alone since no bit's internal path runs through its Q. Setup and hold are first bracketed in 128 steps around OpenSTA's value, and the pulse width of each Q edge around the DFRFF's answer for the same edge moved by the buffer's delays. In the `make char` that built the present Liberty files OpenSTA's setup with D rising lies 1 to 15 ps short of the search at tt and 6 to 33 ps short at ss, and its hold with D rising 30 to 64 ps long at tt and 56 to 123 ps at ss, so the searches set the Liberty's values (reports/bank_model.md gives both for every entry). Pin capacitances and energies come from one full ngspice run of the bank a corner, at 0.1 ns and 0.5 fF. The clock pin's energy is carried to the other slews by the buffer's own energy into the bank's clock load, the D pin's at each clock level by the DFRFF's D pin at the same level, and each Q energy to the other loads by the DFRFF's Q energy at the slew that the buffer gives the bits. The carried tables lie within 2 % of the ngspice tables of 35fdd05 except at 0.08 pF, where the Q rising energy at fast slews reads up to 15 % higher, because those table runs ended their window before the eight loaded outputs had drawn all their charge. The bank's searches share their history runs. Every search starts from a settled state of CLK, D and the stored Q, so one history run with 0.463 ns edges serves all the searches of a state, six a corner where each of the 48 searches had its own. Each setup and hold trial then starts from that state 0.2 ns before its own first edge rather than before the earliest edge of the whole bracket. The stated pulse width is the greater of the two Q edges, so only the edge whose DFRFF answer is the greater (Q rising, at every slew and level) is searched, and the other is tried once at its answer after its own high end; it passed there in all six at each corner. The bank's decks use the KLU solver, which factored its matrix 2 to 25 % faster than Sparse 1.3 on four saved search decks with the same printed results. The first `make char` of repair R4 took 50.8 CPU-minutes for the bank at both corners on 8 cores, against 104.2 for that of repair R3 on the same machine. On a later day the same machine ran slower, and the change was judged by running the bank's characterisation of a6579fd and of the present method side by side, four workers each on the 8 cores: 64.3 CPU-minutes before and 38.1 after (0.59 times), 16.8 and 10.1 minutes wall. The `make char` of this repair then took 34.6 CPU-minutes for the bank at both corners (16.6 at tt, 18.0 at ss, 5.0 minutes wall), the history runs 1.0 of them, while the five logic cells took 28.5 against the 22.5 of the first run, so the machine ran about 1.27 times slower than on that day. In the clean-clone CI of 0dd6d3a it took 35.4 CPU-minutes (5.1 minutes wall), in that of c3fc711 40.7 (5.9 minutes wall), and in an earlier `make char` of the same day with the same bank decks 44.5, so the figure moves by a fifth between runs on this machine and Table 9's 40 is not met in every run (signoff/pending). Since each search takes its answer again at a 5 ps step limit (section 3), `make char` takes 142.2 CPU-minutes for the bank at both corners (62.3 at tt, 79.9 at ss, 22.9 minutes wall on 8 cores) and 80.4 for the logic cells and the tie, against 37.2 to 43.5 and 27.4 to 31.0 in the clean-clone CI runs of e67fbe0, a84f172 and 7371630 on the same machine, which ran six single searches beside it for part of the bank's run. Of the 48 bracketed searches a corner one missed its bracket at tt in repair R4 (the high pulse with Q rising at 2 ns, whose answer lay on the bracket's end) and none at ss. In `make char` of repair R5, 5 searches at tt and 10 at ss went on to the whole bracket, at ss eight of the nine holds with D rising, where OpenSTA's value lies 49 to 123 ps over the search, and the bank took 88.2 CPU-minutes at both corners (13.2 minutes wall), on a machine that ran the unchanged slices 1.9 times slower than in step H. The shared histories leave the guard-gate stacks' inner nodes, which charge through leakage alone, at slightly other voltages than a search's own history did, and the bank's hold moved by up to 5.9 ps (shorter, tt, D falling at 2 ns on D and 0.1 ns on CLK), setup by 1.0 ps and pulse width by 2.0 ps. The bank's hold therefore depends by a few picoseconds on how long its stacks have been idle, which no history of the characteriser settles. The bank is one Liberty cell with D and Q buses (ff_bank), and its Verilog model (bank/regbank8_dfrff.v) and datasheet (bank/regbank8_dfrff.md) come from the same generators as the slices'. `make bank-sta` reads the committed Liberty in OpenSTA at both corners and reports a clock-to-Q path and a hold path into build/bank/. The D pin's energy is given with the clock low (`when : "!CLK"`, the master following D) and with it high (`when : "CLK"`). `make bank-energy` moves D[1] alone in ngspice with the clock low and holds the sum of its rise and fall to the CLK-low entry within 1.35: it gave 304.2 fJ at tt and 248.3 fJ at ss against the Liberty's 242.9 and 198.5 fJ. The arcs check of `signoff run` takes each bank bit's rise and fall of D from the states its sample of the bank holds, with the same `when`. In the `signoff run` of repair R4 it compared the CLK-low entry on four bits at tt and seven at ss (243.5 to 244.0 fJ in ngspice against 242.9 fJ at tt, 198.7 to 199.7 fJ against 198.5 fJ at ss) and the CLK-high entry on the others (27.3 to 27.5 fJ against 23.6 fJ at tt, 22.1 fJ against 18.8 fJ at ss), and every bit passed. On slice_dfrff_x1 it compares the CLK-high entry. `make bank-energy` reads 1.25 times what the arcs check reads for the same CLK-low entry. The two decks differ in stimulus and in the window they integrate over, and the difference has not been traced.
 
 The bench `bank_buffer` strikes the buffer's two nodes (its inner node and the clock net it drives) in the extracted bank at tt, with D opposite to Q on every bit, so that a false clock edge would load the new value. It strikes Q = 0 at CLK = 0 and Q = 1 at CLK = 1, one data value a phase, and the same run searches m1, m2, s1 and s2 of the extracted slice_dfrff_x1. The spec rows bank_buffer_over_storage_clk0 and _clk1 hold the buffer's least charge to the flip-flop's least in the same phase (at least 1). `signoff sim` of repair R5 gave the figures below.
 

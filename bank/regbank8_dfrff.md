@@ -39,10 +39,10 @@ The figures below are the Liberty's table entries at an input slew of 0.463 ns a
 |---|---|---|
 | Delay CLK to Q[7:0], rise | 1.263 | 1.932 |
 | Delay CLK to Q[7:0], fall | 1.306 | 2.011 |
-| Setup D[7:0] to CLK | 0.063 | 0.098 |
-| Hold D[7:0] from CLK | 0.266 | 0.441 |
-| Minimum pulse width CLK, high | 0.493 | 0.808 |
-| Minimum pulse width CLK, low | 0.533 | 0.763 |
+| Setup D[7:0] to CLK | 0.068 | 0.099 |
+| Hold D[7:0] from CLK | 0.264 | 0.442 |
+| Minimum pulse width CLK, high | 0.486 | 0.803 |
+| Minimum pulse width CLK, low | 0.528 | 0.760 |
 
 ## 4 Leakage
 

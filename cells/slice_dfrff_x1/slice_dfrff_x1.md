@@ -36,10 +36,10 @@ The figures below are the Liberty's table entries at an input slew of 0.463 ns a
 |---|---|---|
 | Delay CLK to Q, rise | 0.951 | 1.448 |
 | Delay CLK to Q, fall | 0.993 | 1.527 |
-| Setup D to CLK | 0.374 | 0.556 |
-| Hold D from CLK | -0.029 | -0.021 |
-| Minimum pulse width CLK, high | 0.467 | 0.767 |
-| Minimum pulse width CLK, low | 0.527 | 0.759 |
+| Setup D to CLK | 0.373 | 0.556 |
+| Hold D from CLK | -0.018 | -0.008 |
+| Minimum pulse width CLK, high | 0.460 | 0.761 |
+| Minimum pulse width CLK, low | 0.523 | 0.758 |
 | Write window at 0.08 pF on Q, CLK = 1 hardening starts after it | 1.048 | 1.616 |
 | Write window at 0.5 fF on Q | 1.050 | 1.620 |
 

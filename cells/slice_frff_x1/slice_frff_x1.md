@@ -36,10 +36,10 @@ The figures below are the Liberty's table entries at an input slew of 0.463 ns a
 |---|---|---|
 | Delay CLK to Q, rise | 0.631 | 0.912 |
 | Delay CLK to Q, fall | 0.729 | 1.086 |
-| Setup D to CLK | 0.202 | 0.328 |
-| Hold D from CLK | 0.178 | 0.267 |
-| Minimum pulse width CLK, high | 0.426 | 0.581 |
-| Minimum pulse width CLK, low | 0.522 | 0.702 |
+| Setup D to CLK | 0.199 | 0.327 |
+| Hold D from CLK | 0.188 | 0.262 |
+| Minimum pulse width CLK, high | 0.419 | 0.576 |
+| Minimum pulse width CLK, low | 0.517 | 0.698 |
 
 ## 4 Leakage
 

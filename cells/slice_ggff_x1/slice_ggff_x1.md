@@ -36,10 +36,10 @@ The figures below are the Liberty's table entries at an input slew of 0.463 ns a
 |---|---|---|
 | Delay CLK to Q, rise | 0.571 | 0.822 |
 | Delay CLK to Q, fall | 0.656 | 0.961 |
-| Setup D to CLK | 0.154 | 0.243 |
-| Hold D from CLK | 0.022 | 0.054 |
-| Minimum pulse width CLK, high | 0.381 | 0.534 |
-| Minimum pulse width CLK, low | 0.480 | 0.628 |
+| Setup D to CLK | 0.148 | 0.241 |
+| Hold D from CLK | 0.031 | 0.059 |
+| Minimum pulse width CLK, high | 0.374 | 0.527 |
+| Minimum pulse width CLK, low | 0.476 | 0.624 |
 
 ## 4 Leakage
 

@@ -36,10 +36,10 @@ The figures below are the Liberty's table entries at an input slew of 0.463 ns a
 |---|---|---|
 | Delay CLK to Q, rise | 0.573 | 0.827 |
 | Delay CLK to Q, fall | 0.663 | 0.972 |
-| Setup D to CLK | 0.079 | 0.128 |
-| Hold D from CLK | 0.053 | 0.107 |
-| Minimum pulse width CLK, high | 0.387 | 0.534 |
-| Minimum pulse width CLK, low | 0.461 | 0.588 |
+| Setup D to CLK | 0.073 | 0.122 |
+| Hold D from CLK | 0.063 | 0.111 |
+| Minimum pulse width CLK, high | 0.382 | 0.528 |
+| Minimum pulse width CLK, low | 0.453 | 0.583 |
 
 ## 4 Leakage
 
