@@ -178,48 +178,48 @@ def test_dfrff_hold_of_the_old_liberty_is_wrong_and_the_fine_answer_stores(
     assert check.judge(wave, cell.output_nodes, case, VDD) is stored
 
 
+def failing_runs(monkeypatch, log, count):
+    """Make the first count ngspice runs stop with log in their output; return
+    the list of the decks they were given."""
+    real, tried = runner.run_timed, []
+
+    def stopping(text, folder, name, may_fail=()):
+        if len(tried) >= count:
+            return real(text, folder, name, may_fail)
+        tried.append(text)
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "deck.out").write_text(log + "\n")
+        raise CharError(f"ngspice: {log}")
+
+    monkeypatch.setattr(runner, "run_timed", stopping)
+    return tried
+
+
+TGFF_SETUP = check.Entry("slice_tgff_x1", "setup", "rise", 0.463, 0.463, 1.0)
+
+
 @pytest.mark.parametrize("failures, limit", [(0, 1.0), (1, grid.FINE_RETRIES[0]),
                                              (2, grid.FINE_RETRIES[1]), (3, None)])
 def test_run_that_finds_the_step_too_small_is_repeated_at_a_smaller_step(
         tmp_path, typical, monkeypatch, failures, limit):
-    # ngspice is made to stop on the first runs, as it does where a breakpoint
-    # lies a whole number of half steps from an earlier one
-    real, tried = runner.run_timed, []
-
-    def stopping(text, folder, name, may_fail=()):
-        if len(tried) >= failures:
-            return real(text, folder, name, may_fail)
-        tried.append(text)
-        Path(folder).mkdir(parents=True, exist_ok=True)
-        (Path(folder) / "deck.out").write_text("doAnalyses: TRAN:  Timestep too small\n")
-        raise CharError("ngspice exited 1")
-
-    monkeypatch.setattr(runner, "run_timed", stopping)
+    # ngspice stops so where a breakpoint lies a whole number of half steps
+    # from an earlier one
+    failing_runs(monkeypatch, "doAnalyses: TRAN:  Timestep too small", failures)
     cell = load("slice_tgff_x1")
-    case = check.Entry("slice_tgff_x1", "setup", "rise", 0.463, 0.463, 1.0)
     if limit is None:
         with pytest.raises(CharError, match="too small at 3 fine step limits"):
-            check.simulate(cell, case, cell.netlist, typical, VDD, tmp_path)
+            check.simulate(cell, TGFF_SETUP, cell.netlist, typical, VDD, tmp_path)
         return
-    wave = check.simulate(cell, case, cell.netlist, typical, VDD, tmp_path)
+    wave = check.simulate(cell, TGFF_SETUP, cell.netlist, typical, VDD, tmp_path)
     used = next(line for line in (tmp_path / "deck.sp").read_text().splitlines()
                 if line.startswith("tran")).split()[-1]
     assert used == f"{grid.FINE_STEP * limit:.6g}n"
-    assert check.judge(wave, cell.output_nodes, case, VDD)
+    assert check.judge(wave, cell.output_nodes, TGFF_SETUP, VDD)
 
 
 def test_run_that_fails_otherwise_is_not_repeated(tmp_path, typical, monkeypatch):
-    tried = []
-
-    def failing(text, folder, name, may_fail=()):
-        tried.append(text)
-        Path(folder).mkdir(parents=True, exist_ok=True)
-        (Path(folder) / "deck.out").write_text("Error: no such vector v(q)\n")
-        raise CharError("ngspice: no such vector")
-
-    monkeypatch.setattr(runner, "run_timed", failing)
+    tried = failing_runs(monkeypatch, "Error: no such vector v(q)", 3)
     cell = load("slice_tgff_x1")
-    case = check.Entry("slice_tgff_x1", "setup", "rise", 0.463, 0.463, 1.0)
     with pytest.raises(CharError, match="no such vector"):
-        check.simulate(cell, case, cell.netlist, typical, VDD, tmp_path)
+        check.simulate(cell, TGFF_SETUP, cell.netlist, typical, VDD, tmp_path)
     assert len(tried) == 1

@@ -266,4 +266,4 @@ The build needs Python 3.11 and the tools of the machine image (KLayout, Magic, 
 
 The last line of a run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is listed in signoff/pending with its reason. That list also holds every cell, view, study and fault not built yet, and no release is cut while it holds a row.
 
-CI runs `.ci/run`, which installs the packages it uses and then the build steps and `make test`, each printed with its time beside its budget. The specification gives CI 60 minutes, and the budgets are stated for 8 cores, the CI machines' count; on fewer cores the run says so. The clean-clone run of e67fbe0 took 36.9 minutes on 8 cores with nothing else running: 4.6 for the slices' characterisation, 6.8 for the bank's, 1.7 for the views, 1.4 for pytest, 20.6 for `signoff run signoff/hvslice.toml` and 0.2 for `signoff run signoff/pcells.toml`. The landing run of the writes over the range (6c3a27e to 3e89eac) took 73.3 minutes on the landing CI machine, past the 60, so the CI time stays on signoff/pending.
+CI runs `.ci/run`, which installs the packages it uses and then the build steps and `make test`, each printed with its time beside its budget. The specification gives CI 60 minutes, and the budgets are stated for 8 cores, the CI machines' count; on fewer cores the run says so. The clean-clone run of e67fbe0 took 36.9 minutes on 8 cores with nothing else running: 4.6 for the slices' characterisation, 6.8 for the bank's, 1.7 for the views, 1.4 for pytest, 20.6 for `signoff run signoff/hvslice.toml` and 0.2 for `signoff run signoff/pcells.toml`. The landing run of the writes over the range (6c3a27e to 3e89eac) took 73.3 minutes on the landing CI machine, past the 60, so the CI time stays on signoff/pending. Since each search takes its answer at a 5 ps step limit and `liberty_entries` tries every Liberty entry, the clean-clone run of 1da9210 took 76.7 minutes on the same 8 cores with nothing else running: 11.6 for the slices' characterisation (83.1 CPU-minutes), 22.1 for the bank's (140.9), 2.1 for the views, 2.4 for pytest and 36.0 for `signoff run signoff/hvslice.toml`. It failed only because reports/block.md had been built from the earlier Liberty files, and the hold slack moved by 1 ps.

@@ -52,5 +52,5 @@ OpenSTA inside OpenROAD times the block at both corners after routing, with prop
 
 | Corner | Worst setup slack (ns) | Worst hold slack (ns) |
 |---|---|---|
-| tt | 14.155 | 0.217 |
-| ss | 13.315 | 0.458 |
+| tt | 14.155 | 0.216 |
+| ss | 13.315 | 0.459 |
